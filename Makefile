@@ -1,0 +1,50 @@
+# Rudet: `make` builds the generator, draws every cell and signs each one off;
+# `make check` runs every test.  Outputs go under build/ (never committed).
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+BUILD  := build
+RUDET  := $(BUILD)/rudet
+JOBS   ?= $(shell nproc)
+# The system Python has klayout.db (the pyenv one does not).
+PY     := /usr/bin/python3
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all program gen signoff sim check unit test lef clean
+all: signoff sim
+
+program:
+	@cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	@cmake --build $(BUILD) -j $(JOBS) >/dev/null
+
+gen: program
+	@$(RUDET) gen --all --out $(BUILD)
+
+# One line per cell as it is signed off, then the summary table.
+signoff: gen
+	@rm -rf $(BUILD)/signoff; mkdir -p $(BUILD)/reports
+	@$(RUDET) list | cut -f1 | xargs -P $(JOBS) -I{} bash flow/signoff_cell.sh {} ; \
+	  status=$$?; \
+	  { echo "cell,magic_drc,klayout_drc,lvs,single_cuts,avoidable_single_cuts,relaxed_misses"; \
+	    for c in $$($(RUDET) list | cut -f1); do cat $(BUILD)/signoff/$$c/row.csv 2>/dev/null || echo "$$c,error,error,error,error,error,error"; done; \
+	  } > $(BUILD)/reports/signoff.csv; \
+	  echo; column -s, -t $(BUILD)/reports/signoff.csv; \
+	  exit $$status
+
+# The inverter's extracted-RC delay at tt and ss (report committed in cells/rudet_sl__inv/).
+sim: gen
+	@bash spice/inv_report.sh rudet_sl__inv
+
+# Regenerate the committed LEF views from the layout.
+lef: gen
+	@for c in $$($(RUDET) list | cut -f1); do mkdir -p cells/$$c; cp $(BUILD)/lef/$$c.lef cells/$$c/; done
+
+unit: program
+	@cd $(BUILD) && ctest --output-on-failure | tail -3
+
+test: gen
+	@$(PY) tests/run.py -j $(JOBS)
+
+check: unit test
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,58 @@
+#include "cells/registry.hpp"
+#include <stdexcept>
+#include "cells/inv.hpp"
+
+namespace rudet::cells {
+
+const std::vector<CellEntry>& all_cells() {
+  static const std::vector<CellEntry> cells = {
+      {"rudet_sl__tap", "tap slice: rails, n-well and substrate taps", build_tap},
+      {"rudet_sl__inv", "slice inverter A -> Y", build_inv},
+  };
+  return cells;
+}
+
+const CellEntry* find_cell(const std::string& name) {
+  for (auto& e : all_cells())
+    if (e.name == name) return &e;
+  return nullptr;
+}
+
+const geom::Cell& build_cell(geom::Library& lib, const tech::Rules& r, const std::string& name) {
+  if (auto* c = lib.find(name)) return *c;
+  const CellEntry* e = find_cell(name);
+  if (!e) throw std::runtime_error("unknown cell '" + name + "' (see 'rudet list')");
+  geom::Cell& c = lib.add(name);
+  e->build(c, r);
+  return c;
+}
+
+const geom::Cell& build_context(geom::Library& lib, const tech::Rules& r, const geom::Cell& cell) {
+  const geom::Cell& tap = build_cell(lib, r, "rudet_sl__tap");
+  geom::Cell& ctx = lib.add(cell.name + "__ctx");
+  geom::Coord x = 0;
+  ctx.place(tap, "tap_l", geom::Orient::R0, {x, 0});
+  x += tap.boundary.width();
+  ctx.place(cell, "dut", geom::Orient::R0, {x, 0});
+  x += cell.boundary.width();
+  ctx.place(tap, "tap_r", geom::Orient::R0, {x, 0});
+  x += tap.boundary.width();
+  ctx.boundary = {0, 0, x, cell.boundary.height()};
+  return ctx;
+}
+
+const geom::Cell& build_array(geom::Library& lib, const geom::Cell& cell) {
+  using geom::Orient;
+  geom::Cell& a = lib.add(cell.name + "__array");
+  geom::Coord w = cell.boundary.width(), h = cell.boundary.height();
+  // Columns 0 and 2 upright, column 1 mirrored (MY, placed by its right edge);
+  // rows 0 and 2 upright, row 1 mirrored (MX, placed by its top edge).
+  a.place_array(cell, "r0c0", Orient::R0, {0, 0}, 2, 2, 2 * w, 2 * h);      // (0,0) (2,0) (0,2) (2,2)
+  a.place_array(cell, "myc1", Orient::MY, {2 * w, 0}, 1, 2, 0, 2 * h);     // (1,0) (1,2)
+  a.place_array(cell, "mxr1", Orient::MX, {0, 2 * h}, 2, 1, 2 * w, 0);     // (0,1) (2,1)
+  a.place(cell, "r180", Orient::R180, {2 * w, 2 * h});                     // (1,1)
+  a.boundary = {0, 0, 3 * w, 3 * h};
+  return a;
+}
+
+}  // namespace rudet::cells

@@ -1,0 +1,28 @@
+// Every cell the program can draw, by name, plus the sign-off contexts around each one.
+#pragma once
+#include <functional>
+#include <string>
+#include <vector>
+#include "geom/geom.hpp"
+#include "tech/rules.hpp"
+
+namespace rudet::cells {
+
+struct CellEntry {
+  std::string name;
+  std::string description;
+  std::function<void(geom::Cell&, const tech::Rules&)> build;
+};
+
+const std::vector<CellEntry>& all_cells();
+const CellEntry* find_cell(const std::string& name);  // nullptr if unknown
+
+// Builds the named cell into lib (once).  Throws std::runtime_error for an unknown name.
+const geom::Cell& build_cell(geom::Library& lib, const tech::Rules& r, const std::string& name);
+// <cell>__ctx: the cell between two tap slices.
+const geom::Cell& build_context(geom::Library& lib, const tech::Rules& r, const geom::Cell& cell);
+// <cell>__array: 3 x 3 abutment array, columns alternately mirrored (MY), rows alternately
+// mirrored (MX) so rails are shared; uses GDS arrays (AREF) for the repeated placements.
+const geom::Cell& build_array(geom::Library& lib, const geom::Cell& cell);
+
+}  // namespace rudet::cells

@@ -1,0 +1,172 @@
+// rudet: draws, checks and writes the views of the Rudet SKY130 cells.
+//   rudet list
+//   rudet gen   [--rules F] [--out DIR] (--all | CELL...)   GDS, .mag, LEF, sign-off contexts
+//   rudet audit [--rules F] [--out DIR] (--all | CELL...)   yield audit; exit 1 on an avoidable single cut
+//   rudet audit --gds FILE.gds CELL                          the same audit on a GDS file (e.g. a damaged copy)
+//   rudet damage CELL KIND OUT.gds [--rules F]               a damaged flat copy for the damage tests
+//   rudet dump CELL                                          flat shapes, one per line (readback tests)
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
+#include <string>
+#include <vector>
+#include "audit/damage.hpp"
+#include "audit/yield_audit.hpp"
+#include "cells/registry.hpp"
+#include "geom/gds_reader.hpp"
+#include "geom/gds_writer.hpp"
+#include "geom/mag_writer.hpp"
+#include "geom/output.hpp"
+#include "views/lef.hpp"
+
+namespace {
+
+struct Args {
+  std::string cmd;
+  std::string rules = rudet::tech::default_rules_path();
+  std::string out = "build";
+  std::string gds;  // audit a GDS file instead of a generated cell
+  bool all = false;
+  std::vector<std::string> names;
+};
+
+[[noreturn]] void usage_error(const std::string& msg) {
+  throw std::runtime_error(msg + " (usage: rudet list | gen|audit [--rules F] [--out DIR] (--all|CELL...) | damage CELL KIND OUT.gds)");
+}
+
+Args parse(int argc, char** argv) {
+  Args a;
+  if (argc < 2) usage_error("no command");
+  a.cmd = argv[1];
+  for (int i = 2; i < argc; ++i) {
+    std::string s = argv[i];
+    if (s == "--rules" || s == "--out" || s == "--gds") {
+      if (i + 1 >= argc) usage_error(s + " needs a value");
+      (s == "--rules" ? a.rules : s == "--out" ? a.out : a.gds) = argv[++i];
+    } else if (s == "--all") {
+      a.all = true;
+    } else if (!s.empty() && s[0] == '-') {
+      usage_error("unknown option '" + s + "'");
+    } else {
+      a.names.push_back(s);
+    }
+  }
+  return a;
+}
+
+std::vector<std::string> selected(const Args& a) {
+  std::vector<std::string> names = a.names;
+  if (a.all) {
+    if (!names.empty()) usage_error("give --all or cell names, not both");
+    for (auto& e : rudet::cells::all_cells()) names.push_back(e.name);
+  }
+  if (names.empty()) usage_error("no cell given");
+  for (auto& n : names)
+    if (!rudet::cells::find_cell(n)) throw std::runtime_error("unknown cell '" + n + "' (see 'rudet list')");
+  return names;
+}
+
+void require_pdk() {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set (the sky130A kit is needed)");
+  if (!std::filesystem::exists(std::string(root) + "/sky130A/libs.tech/magic/sky130A.tech"))
+    throw std::runtime_error(std::string("PDK_ROOT=") + root + " holds no sky130A kit");
+}
+
+int cmd_gen(const Args& a) {
+  require_pdk();
+  auto names = selected(a);
+  auto rules = rudet::tech::load_rules(a.rules);
+  // Draw everything first: a cell that cannot be drawn stops the run before any file is written.
+  rudet::geom::Library lib;
+  std::vector<const rudet::geom::Cell*> cells;
+  for (auto& n : names) cells.push_back(&rudet::cells::build_cell(lib, rules, n));
+  std::vector<std::pair<const rudet::geom::Cell*, const rudet::geom::Cell*>> ctx;
+  for (auto* c : cells)
+    ctx.push_back({&rudet::cells::build_context(lib, rules, *c), &rudet::cells::build_array(lib, *c)});
+  for (size_t i = 0; i < cells.size(); ++i) {
+    const auto& c = *cells[i];
+    rudet::geom::write_gds(c, a.out + "/gds/" + c.name + ".gds");
+    rudet::geom::write_gds(*ctx[i].first, a.out + "/gds/" + ctx[i].first->name + ".gds");
+    rudet::geom::write_gds(*ctx[i].second, a.out + "/gds/" + ctx[i].second->name + ".gds");
+    rudet::geom::write_mag_hierarchy(*ctx[i].first, a.out + "/mag");
+    rudet::geom::write_mag_hierarchy(*ctx[i].second, a.out + "/mag");
+    rudet::geom::write_atomic(a.out + "/lef/" + c.name + ".lef", rudet::views::lef_text(c));
+    std::cout << "generated " << c.name << " " << c.boundary.width() / 1000.0 << " x " << c.boundary.height() / 1000.0
+              << " um\n";
+  }
+  return 0;
+}
+
+int cmd_audit(const Args& a) {
+  auto rules = rudet::tech::load_rules(a.rules);
+  rudet::geom::Library lib;
+  std::vector<std::string> names;
+  if (!a.gds.empty()) {
+    if (a.names.size() != 1 || a.all) usage_error("audit --gds takes one top cell name");
+    names = a.names;
+  } else {
+    names = selected(a);
+  }
+  int bad = 0;
+  for (auto& n : names) {
+    const auto& c = a.gds.empty() ? rudet::cells::build_cell(lib, rules, n) : rudet::geom::read_gds(lib, a.gds, n);
+    auto res = rudet::audit::run_audit(c, rules);
+    rudet::geom::write_atomic(a.out + "/reports/" + n + ".audit.csv", rudet::audit::audit_csv(res));
+    std::cout << "AUDIT " << n << " connections=" << res.connections << " single_cuts=" << res.single_cuts.size()
+              << " avoidable=" << res.avoidable() << " relaxed_misses=" << res.misses()
+              << " below_minimum=" << res.errors() << "\n";
+    for (auto& s : res.single_cuts)
+      if (s.avoidable) std::cout << "  avoidable single " << s.layer << " at " << s.cut.x0 / 1000.0 << "," << s.cut.y0 / 1000.0 << " um: " << s.below << " to " << s.above << "\n";
+    for (auto& f : res.findings)
+      std::cout << "  " << f.severity << " " << f.rule_id << " " << f.what << " at " << f.where.x0 / 1000.0 << ","
+                << f.where.y0 / 1000.0 << " um\n";
+    if (res.avoidable() || res.errors()) ++bad;
+  }
+  return bad ? 1 : 0;
+}
+
+int cmd_damage(const Args& a) {
+  if (a.names.size() != 3) usage_error("damage takes CELL KIND OUT.gds");
+  auto rules = rudet::tech::load_rules(a.rules);
+  rudet::geom::Library lib;
+  const auto& c = rudet::cells::build_cell(lib, rules, a.names[0]);
+  auto d = rudet::audit::make_damage(c, rules, a.names[1]);
+  rudet::geom::write_gds(d.cell, a.names[2]);
+  std::cout << "DAMAGE " << a.names[1] << " " << d.detail << "\n";
+  return 0;
+}
+
+int cmd_dump(const Args& a) {
+  if (a.names.size() != 1) usage_error("dump takes one cell");
+  auto rules = rudet::tech::load_rules(a.rules);
+  rudet::geom::Library lib;
+  const auto& c = rudet::cells::build_cell(lib, rules, a.names[0]);
+  for (auto& s : c.flat_shapes()) {
+    auto& li = rudet::tech::info(s.layer);
+    std::cout << li.gds_layer << "/" << li.gds_datatype;
+    for (auto& p : s.points) std::cout << " " << p.x << " " << p.y;
+    std::cout << "\n";
+  }
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    Args a = parse(argc, argv);
+    if (a.cmd == "list") {
+      for (auto& e : rudet::cells::all_cells()) std::cout << e.name << "\t" << e.description << "\n";
+      return 0;
+    }
+    if (a.cmd == "gen") return cmd_gen(a);
+    if (a.cmd == "audit") return cmd_audit(a);
+    if (a.cmd == "damage") return cmd_damage(a);
+    if (a.cmd == "dump") return cmd_dump(a);
+    usage_error("unknown command '" + a.cmd + "'");
+  } catch (const std::exception& e) {
+    std::cerr << "rudet: error: " << e.what() << "\n";
+    return 2;
+  }
+}

@@ -1,0 +1,30 @@
+// SKY130 drawing layers as GDS layer/datatype pairs (checked against the kit's sky130A.lyp
+// and Magic's GDS section; see shared recipes).  Every writer takes its numbers from here.
+#pragma once
+#include <string>
+
+namespace rudet::tech {
+
+enum class Layer : int {
+  nwell, diff, tap, poly, licon, li1, mcon, met1, via, met2, via2, met3, nsdm, psdm, npc,
+  prBoundary, count
+};
+constexpr int layer_count = static_cast<int>(Layer::count);
+
+struct LayerInfo {
+  const char* name;      // kit name (li1, met1, ...)
+  int gds_layer;
+  int gds_datatype;      // drawing purpose
+  int gds_pin_datatype;  // pin purpose (-1 if the layer carries no pins)
+  int gds_text_datatype; // label purpose
+  bool is_cut;           // licon, mcon, via, via2
+};
+
+const LayerInfo& info(Layer l);
+Layer layer_by_name(const std::string& name);  // throws on unknown
+
+// For a cut layer: the conductor below and above it.
+Layer cut_bottom(Layer cut);
+Layer cut_top(Layer cut);
+
+}  // namespace rudet::tech

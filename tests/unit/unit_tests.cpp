@@ -1,0 +1,158 @@
+// Unit tests of the geometry core, rule table, devices and audit (run by ctest).
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+#include "audit/yield_audit.hpp"
+#include "cells/registry.hpp"
+#include "cells/slice.hpp"
+#include "devices/contact.hpp"
+#include "geom/gds_writer.hpp"
+#include "geom/region.hpp"
+#include "tech/rules.hpp"
+
+using namespace rudet;
+using geom::Rect;
+
+static int failures = 0, passes = 0;
+#define CHECK(cond)                                                              \
+  do {                                                                           \
+    if (!(cond)) {                                                               \
+      std::printf("  FAILED %s:%d: %s\n", __FILE__, __LINE__, #cond);             \
+      throw std::runtime_error("check failed");                                  \
+    }                                                                            \
+  } while (0)
+
+static std::string case_path(const std::string& n) { return std::string(RUDET_SOURCE_DIR) + "/tests/cases/" + n; }
+
+static std::string load_error(const std::string& path) {
+  try {
+    tech::load_rules(path);
+  } catch (const std::runtime_error& e) {
+    return e.what();
+  }
+  return "";
+}
+
+static void test_transforms() {
+  geom::Transform mx{geom::Orient::MX, {0, 100}};
+  CHECK((mx.apply(geom::Point{10, 20}) == geom::Point{10, 80}));
+  geom::Transform r90{geom::Orient::R90, {0, 0}};
+  CHECK((r90.apply(geom::Point{10, 0}) == geom::Point{0, 10}));
+  // MX then MY is R180.
+  geom::Transform my{geom::Orient::MY, {0, 0}};
+  geom::Transform mx0{geom::Orient::MX, {}};
+  CHECK(mx0.then(my).orient == geom::Orient::R180);
+  // GDS encoding: MY is reflect + 180 degrees.
+  CHECK(my.gds_reflect() && my.gds_angle() == 180);
+  for (int o = 0; o < 8; ++o) {  // every orientation composed with its GDS form gives itself
+    geom::Transform t{static_cast<geom::Orient>(o), {}};
+    geom::Transform g{t.gds_reflect() ? geom::Orient::MX : geom::Orient::R0, {}};
+    geom::Orient rot[] = {geom::Orient::R0, geom::Orient::R90, geom::Orient::R180, geom::Orient::R270};
+    geom::Transform rt{rot[t.gds_angle() / 90], {}};
+    CHECK(g.then(rt).orient == t.orient);
+  }
+}
+
+static void test_region() {
+  geom::Region a, b;
+  a.add(Rect{0, 0, 100, 100});
+  b.add(Rect{50, 0, 150, 100});
+  CHECK((a | b).area() == 15000);
+  CHECK((a & b).area() == 5000);
+  CHECK((a ^ b).area() == 10000);
+  CHECK((a - b).area() == 5000);
+  CHECK(a.grown(10).bbox() == (Rect{-10, -10, 110, 110}));
+  CHECK(a.shrunk(60).empty());
+  geom::Region c = a;
+  c.add(Rect{300, 0, 400, 100});
+  CHECK(c.components().size() == 2);
+}
+
+static void test_cut_array() {
+  // 0.54 um holds exactly two 0.17 cuts at 0.20 spacing; 0.535 only one.
+  CHECK(devices::cut_array(Rect{0, 0, 170, 540}, 170, 200).size() == 2);
+  CHECK(devices::cut_array(Rect{0, 0, 170, 535}, 170, 200).size() == 1);
+  CHECK(devices::cut_array(Rect{0, 0, 165, 540}, 170, 200).empty());
+  for (auto& r : devices::cut_array(Rect{0, 0, 1000, 1000}, 170, 200)) CHECK(r.on_grid());
+}
+
+static void test_rules_good() {
+  auto r = tech::load_rules(tech::default_rules_path());
+  CHECK(r.met1_spacing.minimum == 140 && r.met1_spacing.relaxed == 170);
+  CHECK(r.licon_size.minimum == r.licon_size.relaxed);
+  for (auto& [id, rule] : r.by_id())
+    if (rule->kind != tech::RuleKind::cut) CHECK(rule->relaxed > rule->minimum);
+}
+
+static void test_rules_bad() {
+  CHECK(load_error(case_path("rules_relaxed_below_min.csv")).find("m1.2 relaxed value must be larger") != std::string::npos);
+  CHECK(load_error(case_path("rules_missing_rule.csv")).find("rule via.2 is missing") != std::string::npos);
+  CHECK(load_error(case_path("rules_off_grid.csv")).find("off the 0.005 um grid") != std::string::npos);
+  CHECK(load_error(case_path("rules_cut_not_fixed.csv")).find("fixed cut size") != std::string::npos);
+  CHECK(load_error(case_path("rules_bad_number.csv")).find("bad value") != std::string::npos);
+  CHECK(load_error(case_path("does_not_exist.csv")).find("cannot be read") != std::string::npos);
+}
+
+static void test_gds_deterministic_and_arrays() {
+  auto r = tech::load_rules(tech::default_rules_path());
+  geom::Library lib;
+  const auto& inv = cells::build_cell(lib, r, "rudet_sl__inv");
+  const auto& arr = cells::build_array(lib, inv);
+  std::string a = geom::gds_bytes(arr), b = geom::gds_bytes(arr);
+  CHECK(a == b);
+  // The array keeps AREF records (0x0B00) and the leaf cell once.
+  int arefs = 0;
+  for (size_t i = 0; i + 4 <= a.size();) {
+    int len = (static_cast<unsigned char>(a[i]) << 8) | static_cast<unsigned char>(a[i + 1]);
+    if (a[i + 2] == 0x0B && a[i + 3] == 0x00) ++arefs;
+    if (len < 4) break;
+    i += len;
+  }
+  CHECK(arefs == 3);
+  CHECK(arr.flat_shapes().size() == 9 * inv.shapes.size());
+}
+
+static void test_every_cell_on_grid_and_audit_clean() {
+  auto r = tech::load_rules(tech::default_rules_path());
+  geom::Library lib;
+  for (auto& e : cells::all_cells()) {
+    const auto& c = cells::build_cell(lib, r, e.name);
+    CHECK(c.boundary.height() == cells::slice::pitch);
+    CHECK(c.boundary.width() % cells::slice::width_grid == 0);
+    for (auto& s : c.flat_shapes()) CHECK(s.bbox().on_grid());
+    auto a = audit::run_audit(c, r);
+    CHECK(a.avoidable() == 0 && a.errors() == 0);
+  }
+}
+
+static void test_pitch_is_whole_tracks() {
+  CHECK(cells::slice::pitch % geom::um(0.34) == 0);
+}
+
+int main() {
+  std::vector<std::pair<const char*, std::function<void()>>> tests = {
+      {"transforms", test_transforms},
+      {"region booleans", test_region},
+      {"cut array", test_cut_array},
+      {"rule table loads", test_rules_good},
+      {"bad rule tables refused", test_rules_bad},
+      {"gds deterministic, arrays kept", test_gds_deterministic_and_arrays},
+      {"cells on grid, audit clean", test_every_cell_on_grid_and_audit_clean},
+      {"pitch whole tracks", test_pitch_is_whole_tracks},
+  };
+  for (auto& [name, fn] : tests) {
+    try {
+      fn();
+      ++passes;
+      std::printf("ok   %s\n", name);
+    } catch (const std::exception& e) {
+      ++failures;
+      std::printf("FAIL %s: %s\n", name, e.what());
+    }
+  }
+  std::printf("unit: %d passed, %d failed\n", passes, failures);
+  return failures ? 1 : 0;
+}

@@ -1,0 +1,113 @@
+# Rudet: an open SKY130 cell and test-tile generator
+
+Rudet is a C++17 program, with its own geometry core, that draws, checks and characterises
+SKY130 cells for a study of double-edge-triggered flip-flops (DETFFs) and their timing monitors.
+Every cell is generated from source: layout (GDS and Magic `.mag`), LEF, and reports. Each one is
+signed off with Magic and KLayout DRC, netgen LVS against a CDL written by hand, and a yield audit.
+Only the sky130A processes under `$PDK_ROOT` are used. No kit cell is copied.
+
+Right now the library holds the foundation (geometry core, rule table, sign-off harness) and two
+slices: the slice inverter `rudet_sl__inv` and the tap slice `rudet_sl__tap`. The DETFFs,
+characterisation, tile and row cells are the open issues.
+
+## After cloning: two commands
+
+```
+make          # build the program, draw every cell, sign each off (one line per cell, then a table)
+make check    # every test: C++ unit tests (ctest) and the sign-off, view and damage tests
+```
+
+`make` writes `build/reports/signoff.csv` with these columns: Magic DRC, KLayout DRC, LVS, single
+cuts, avoidable single cuts, relaxed-rule misses. It also writes the inverter's delay report,
+`cells/rudet_sl__inv/inv_delay.md`. CI (`.ci/run`) runs both commands on a clean clone and ends
+with `N passed, N failed`.
+
+### What a machine needs
+The `chip` machine kind has all of it: g++ 12, CMake, Boost headers (Boost.Polygon), Magic,
+netgen, KLayout (with `klayout.db` in `/usr/bin/python3`), ngspice, and the sky130A kit at
+`$PDK_ROOT` (default `/opt/pdk`). On a fresh machine, `.ci/run` installs whatever is missing.
+Tools come from Debian (`cmake g++ libboost-dev magic netgen-lvs ngspice klayout`). The
+`klayout` Python module comes from PyPI. Tests run with `/usr/bin/python3` and the standard
+library plus `klayout.db`. There is no pytest on this machine, so `tests/run.py` is a small
+runner of our own.
+
+## The slice and its pitch
+
+A *slice* is a full-custom, pitch-matched horizontal strip. No row template is used.
+
+- **Pitch (height) 4.08 um = 12 x 0.34 um, fixed.** 0.34 um is one routing track: met1 and met2
+  width plus spacing at the relaxed rules (0.17 + 0.17). Twelve tracks hold:
+  - two 0.48 um met1 rails, each with a tap strip under it;
+  - an n row and a p row sized for two-cut diffusion contacts. 0.66 um is the least diffusion
+    width that takes two licons above each other at the relaxed enclosure
+    (2 x 0.17 + 0.20 + 2 x 0.06). The p row is 1.0 um;
+  - the relaxed tap-to-diffusion and well spacings;
+  - a middle channel for two-cut poly contacts and mcon/via stacks up to met2.
+
+  A pitch of 10 tracks (3.40 um) leaves no channel once the rails, rows and relaxed spacings
+  are in.
+- Widths are whole tracks (multiples of 0.34 um).
+- VGND (with p-taps) runs on the bottom edge. VPWR (with n-taps and the n-well) runs on the top
+  edge. Slices abut side by side, and they stack when every other row is mirrored (MX), which
+  shares the rails.
+- Every slice carries its own well and substrate taps.
+- Signal pins are met2 stubs on the data track (y = 2.04 um, track 6). Inputs touch the left
+  edge and outputs touch the right edge, so an output abuts the next slice's input.
+- All of these numbers are written once, in `src/cells/slice.hpp`.
+
+## Yield first: the rule table
+
+`tech/sky130_rules.csv` is the single source of every dimension the generator draws. Each row
+gives the kit rule id, the kit minimum, a relaxed value, and the reason for it. The generator
+draws to the relaxed column only.
+
+The program refuses a table in any of these cases:
+- relaxed is not larger than minimum (cut sizes are fixed and must be equal);
+- a value is off the 0.005 um grid;
+- a rule is missing or duplicated;
+- a number is malformed.
+
+Every contact and via that has room gets two cuts. `rudet audit` lists every single-cut
+connection, with the two conductor pieces it joins and whether a second cut would fit, and exits
+non-zero for an avoidable one. It also lists every place that meets only the minimum of a
+width, spacing, enclosure or area rule.
+
+## The program
+
+```
+build/rudet list
+build/rudet gen   [--rules F] [--out DIR] (--all | CELL...)   # GDS, .mag, LEF + <cell>__ctx, <cell>__array
+build/rudet audit [--rules F] [--out DIR] (--all | CELL... | --gds FILE CELL)
+build/rudet damage CELL KIND OUT.gds                          # planted damage for the tests
+build/rudet dump CELL                                         # flat shapes (readback test)
+```
+
+Bad input exits non-zero with one line on stderr and writes nothing. Bad input means an unknown
+cell, a bad option, a missing or malformed rule table, or a missing `PDK_ROOT`. Views are written
+to a temporary name and then renamed. Two runs give byte-identical GDS.
+`benchmarks/generate.sh` times the whole library against the one-second goal.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `src/geom/` | geometry core (grid, rects, polygons, orientations, cells, arrays), Boost.Polygon regions, GDS writer and reader, `.mag` writer |
+| `src/tech/` | SKY130 layer map (GDS pairs, pin purposes) and the rule-table loader |
+| `src/devices/` | cut arrays and li1-to-met2 stacks, MOS rows, tap rails |
+| `src/cells/` | slice frame and one generator per cell; registry and sign-off contexts |
+| `src/views/` | LEF writer |
+| `src/audit/` | yield audit and planted damage |
+| `cells/<cell>/` | hand-written CDL, committed LEF, short reports |
+| `flow/` | Magic Tcl, KLayout and netgen scripts; `signoff_cell.sh` |
+| `spice/` | ngspice benches |
+| `tests/` | `run.py` runner, tests, `cases/` (inputs we wrote), `unit/` (C++) |
+
+The sign-off of a cell has five parts:
+1. Magic `drc(full)` and the kit KLayout deck (`sky130A_mr.drc`, feol+beol) on
+   `<cell>__ctx`, which is the cell between two tap slices.
+2. The same two DRC runs on `<cell>__array`, a 3 x 3 array with mirrored columns (MY) and rows
+   (MX).
+3. Magic extraction, then netgen against `cells/<cell>/<cell>.cdl`. A pass needs a unique match
+   and no property errors.
+4. The yield audit of the GDS.
+5. For the inverter, an RC-extracted ngspice run at tt (1.8 V, 25 C) and ss (1.6 V, 100 C).
