@@ -29,7 +29,7 @@ MACRO rudet_sl__inv
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.360 0.240 ;
+        RECT 0.000 -0.160 1.360 0.160 ;
     END
   END VGND
   PIN VPWR
@@ -37,7 +37,7 @@ MACRO rudet_sl__inv
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 1.360 4.320 ;
+        RECT 0.000 3.920 1.360 4.240 ;
     END
   END VPWR
   OBS

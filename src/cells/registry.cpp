@@ -1,5 +1,6 @@
 #include "cells/registry.hpp"
 #include <stdexcept>
+#include "cells/detff.hpp"
 #include "cells/inv.hpp"
 
 namespace rudet::cells {
@@ -8,6 +9,18 @@ const std::vector<CellEntry>& all_cells() {
   static const std::vector<CellEntry> cells = {
       {"rudet_sl__tap", "tap slice: rails, n-well and substrate taps", build_tap},
       {"rudet_sl__inv", "slice inverter A -> Y", build_inv},
+      {"rudet_sl__detff_hossain", "DETFF (Hossain): NMOS pass gates, PMOS clocked feedback",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_hossain_spec()); }},
+      {"rudet_sl__detff_blair", "DETFF (Blair): transmission gates in paths and feedback",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_blair_spec()); }},
+      {"rudet_sl__detff_khan", "DETFF (Khan): TG master and slave, PMOS pass feedback",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_khan_spec()); }},
+      {"rudet_sl__detff_pedram", "DETFF (Pedram): data-steered clock feedback",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_pedram_spec()); }},
+      {"rudet_sl__detff_proposed", "DETFF (proposed): NMOS pass master, TG slave, PMOS feedback",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_proposed_spec()); }},
+      {"rudet_sl__detff_monitor", "timing-monitor DETFF: shadow latch after each edge, ERR flag",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_monitor_spec()); }},
   };
   return cells;
 }

@@ -21,7 +21,8 @@ constexpr Coord track = um(0.34);
 constexpr Coord pitch = 12 * track;  // 4.08 um
 // Slice widths are whole tracks, so met2 pin stubs and vertical met1 line up across slices.
 constexpr Coord width_grid = track;
-constexpr Coord met1_rail_half = um(0.24);  // 0.48 um rails: IR drop across a long slice row
+// 0.32 um rails: the widest that keeps the relaxed met1 spacing to a routing-grid wire on row 1.
+constexpr Coord met1_rail_half = um(0.16);
 // Track (centre y) of the data pins on met2: the middle track, the same in every slice so that
 // an output abuts the next slice's input.
 constexpr Coord data_pin_y = 6 * track;      // 2.04 um

@@ -27,7 +27,7 @@ struct Rule {
   X(licon_size, "licon.1") X(licon_spacing, "licon.2") X(diff_enclosure_licon, "licon.5a")  \
   X(diff_enclosure_licon_end, "licon.5c") X(tap_enclosure_licon_end, "licon.7")             \
   X(poly_enclosure_licon, "licon.8") X(poly_enclosure_licon_end, "licon.8a")                \
-  X(licon_spacing_gate, "licon.11") X(polylicon_spacing_diff, "licon.14")                   \
+  X(polylicon_spacing_psdm, "licon.9") X(licon_spacing_gate, "licon.11") X(polylicon_spacing_diff, "licon.14")                   \
   X(npc_enclosure_polylicon, "licon.15") X(li1_width, "li.1") X(li1_spacing, "li.3")        \
   X(li1_enclosure_licon_end, "li.5") X(li1_area, "li.6") X(mcon_size, "ct.1")               \
   X(mcon_spacing, "ct.2") X(li1_enclosure_mcon, "ct.4") X(met1_width, "m1.1")               \

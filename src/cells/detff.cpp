@@ -1,0 +1,208 @@
+// The DETFF slices.  Each takes CLK, makes CKB inside (its energy is the cell's), and has
+// D (left, row 4), CLK (left, row 2), Q (right, row 4); the monitor adds ERR (right, row 2).
+//
+// Common structure (Hossain, Blair, Khan, proposed): two latches in parallel.
+//   upper path: D -[in switch]- A1 -INV- B1 -[out switch]- X,  feedback B1 -INV- C1 -[fb switch]- A1
+//   lower path: the same with A2, B2, C2 on the opposite clock phase
+//   X -INV5- Q, CLK -INV- CKB
+// Sizes (um, L 0.15): full-swing data inverters and switches use the row heights where two
+// contacts fit (n 0.66, p 1.0 / 0.66); keepers (feedback inverters and switches) are minimum
+// (0.42) so they lose to the input switch; the inverter after an NMOS-only pass gate is skewed
+// (n 0.66, p 0.42) so that the degraded high (VDD - Vtn) still flips it.
+#include "cells/detff.hpp"
+
+namespace rudet::cells {
+
+namespace {
+const Coord kN = um(0.66), kP = um(1.00), kMin = um(0.42), kPmid = um(0.66);
+
+void inv(std::vector<Mos>& v, const std::string& name, const std::string& in, const std::string& out, Coord wn, Coord wp) {
+  v.push_back({name + "_n", false, wn, out, in, "VGND"});
+  v.push_back({name + "_p", true, wp, out, in, "VPWR"});
+}
+// Transmission gate between a and b, on when gn is high (gp is its complement).
+void tg(std::vector<Mos>& v, const std::string& name, const std::string& a, const std::string& b, const std::string& gn,
+        const std::string& gp, Coord wn, Coord wp) {
+  v.push_back({name + "_n", false, wn, b, gn, a});
+  v.push_back({name + "_p", true, wp, b, gp, a});
+}
+PinSpec pin(const std::string& net, bool left, int row, const char* dir) { return {net, left, row, dir}; }
+std::vector<PinSpec> ff_pins() {
+  return {pin("D", true, 4, "INPUT"), pin("CLK", true, 2, "INPUT"), pin("Q", false, 4, "OUTPUT")};
+}
+// Clock inverter and output inverter share the VGND/VPWR column: CKB | CLK | V | X | Q.
+void clock_and_output(MatrixSpec& s, int col, Coord out_wn, Coord out_wp) {
+  inv(s.devices, "ckinv", "CLK", "CKB", kN, kP);
+  inv(s.devices, "inv5", "X", "Q", out_wn, out_wp);
+  s.chains.push_back({false, col, {"ckinv_n", "inv5_n"}});
+  s.chains.push_back({true, col, {"ckinv_p", "inv5_p"}});
+}
+}  // namespace
+
+// Hossain: NMOS pass gates in both paths (in and out), PMOS clocked feedback.  18 transistors.
+// Upper path samples while CLK = 0 and drives X while CLK = 1; lower path the opposite.
+MatrixSpec detff_hossain_spec() {
+  MatrixSpec s;
+  auto& v = s.devices;
+  v.push_back({"mn1", false, kN, "A1", "CKB", "D"});
+  v.push_back({"mn2", false, kN, "A2", "CLK", "D"});
+  inv(v, "inv2", "A1", "B1", kN, kMin);   // after an NMOS pass gate: skewed
+  inv(v, "inv3", "A2", "B2", kN, kMin);
+  inv(v, "fb1", "B1", "C1", kMin, kMin);
+  inv(v, "fb2", "B2", "C2", kMin, kMin);
+  v.push_back({"mp1", true, kMin, "A1", "CKB", "C1"});  // feedback on while CLK = 1 (holding)
+  v.push_back({"mp2", true, kMin, "A2", "CLK", "C2"});
+  v.push_back({"mn3", false, kN, "X", "CLK", "B1"});
+  v.push_back({"mn4", false, kN, "X", "CKB", "B2"});
+  s.chains = {{false, 0, {"mn1", "mn2"}},
+              {false, 6, {"fb1_n", "inv2_n", "mn3", "mn4", "inv3_n", "fb2_n"}},
+              {true, 4, {"mp1", "fb1_p", "inv2_p"}},
+              {true, 14, {"inv3_p", "fb2_p", "mp2"}}};
+  clock_and_output(s, 22, kN, kMin);  // X only reaches VDD - Vtn: skewed output inverter
+  s.pins = ff_pins();
+  return s;
+}
+
+// Blair: transmission gates in both paths and in both feedback loops.  24 transistors.
+// Upper path samples while CLK = 1 (captures on the falling edge), lower path while CLK = 0.
+MatrixSpec detff_blair_spec() {
+  MatrixSpec s;
+  auto& v = s.devices;
+  tg(v, "tg1", "D", "A1", "CLK", "CKB", kN, kPmid);
+  tg(v, "tg2", "D", "A2", "CKB", "CLK", kN, kPmid);
+  inv(v, "inv2", "A1", "B1", kN, kP);
+  inv(v, "inv4", "A2", "B2", kN, kP);
+  inv(v, "fb1", "B1", "C1", kMin, kMin);
+  inv(v, "fb2", "B2", "C2", kMin, kMin);
+  tg(v, "tgf1", "C1", "A1", "CKB", "CLK", kMin, kMin);
+  tg(v, "tgf2", "C2", "A2", "CLK", "CKB", kMin, kMin);
+  tg(v, "tg3", "B1", "X", "CKB", "CLK", kN, kPmid);
+  tg(v, "tg4", "B2", "X", "CLK", "CKB", kN, kPmid);
+  s.chains = {{false, 0, {"tg1_n", "tg2_n"}},
+              {true, 0, {"tg1_p", "tg2_p"}},
+              {false, 6, {"tgf1_n", "fb1_n", "inv2_n", "tg3_n", "tg4_n", "inv4_n", "fb2_n", "tgf2_n"}},
+              {true, 6, {"tgf1_p", "fb1_p", "inv2_p", "tg3_p", "tg4_p", "inv4_p", "fb2_p", "tgf2_p"}}};
+  clock_and_output(s, 24, kN, kP);
+  s.pins = ff_pins();
+  return s;
+}
+
+// Khan: transmission-gate master (in) and slave (out) switches, PMOS pass-transistor feedback.
+// 22 transistors.  Upper path samples while CLK = 0, lower while CLK = 1.
+MatrixSpec detff_khan_spec() {
+  MatrixSpec s;
+  auto& v = s.devices;
+  tg(v, "tg1", "D", "A1", "CKB", "CLK", kN, kPmid);
+  tg(v, "tg3", "D", "A2", "CLK", "CKB", kN, kPmid);
+  inv(v, "inv1", "A1", "B1", kN, kP);
+  inv(v, "inv3", "A2", "B2", kN, kP);
+  inv(v, "fb1", "B1", "C1", kMin, kMin);
+  inv(v, "fb2", "B2", "C2", kMin, kMin);
+  v.push_back({"p1", true, kMin, "A1", "CKB", "C1"});
+  v.push_back({"p2", true, kMin, "A2", "CLK", "C2"});
+  tg(v, "tg2", "B1", "X", "CLK", "CKB", kN, kPmid);
+  tg(v, "tg4", "B2", "X", "CKB", "CLK", kN, kPmid);
+  s.chains = {{false, 0, {"tg1_n", "tg3_n"}},
+              {true, 0, {"tg1_p", "tg3_p"}},
+              {false, 8, {"fb1_n", "inv1_n", "tg2_n", "tg4_n", "inv3_n", "fb2_n"}},
+              {true, 6, {"p1", "fb1_p", "inv1_p", "tg2_p", "tg4_p", "inv3_p", "fb2_p", "p2"}}};
+  clock_and_output(s, 24, kN, kP);
+  s.pins = ff_pins();
+  return s;
+}
+
+// Proposed: NMOS pass-transistor master, transmission-gate slave, PMOS feedback.  20 transistors.
+MatrixSpec detff_proposed_spec() {
+  MatrixSpec s;
+  auto& v = s.devices;
+  v.push_back({"mn1", false, kN, "A1", "CKB", "D"});
+  v.push_back({"mn2", false, kN, "A2", "CLK", "D"});
+  inv(v, "inv1", "A1", "B1", kN, kMin);   // after an NMOS pass gate: skewed
+  inv(v, "inv3", "A2", "B2", kN, kMin);
+  inv(v, "fb1", "B1", "C1", kMin, kMin);
+  inv(v, "fb2", "B2", "C2", kMin, kMin);
+  v.push_back({"p1", true, kMin, "A1", "CKB", "C1"});
+  v.push_back({"p2", true, kMin, "A2", "CLK", "C2"});
+  tg(v, "tg1", "B1", "X", "CLK", "CKB", kN, kPmid);
+  tg(v, "tg2", "B2", "X", "CKB", "CLK", kN, kPmid);
+  s.chains = {{false, 0, {"mn1", "mn2"}},
+              {false, 6, {"fb1_n", "inv1_n", "tg1_n", "tg2_n", "inv3_n", "fb2_n"}},
+              {true, 4, {"p1", "fb1_p", "inv1_p", "tg1_p", "tg2_p", "inv3_p", "fb2_p", "p2"}}};
+  clock_and_output(s, 22, kN, kP);
+  s.pins = ff_pins();
+  return s;
+}
+
+// Pedram: the stored data steers the clock into the feedback.  Each latch: an input TG,
+// an inverter, and a keeper pair gated by the inverter output that ties the storage node to a
+// clock line (NMOS to the line that is low, PMOS to the line that is high while holding).
+// While the latch is open the keeper fights the input (the contention the paper describes).
+// Output: a TG multiplexer picks the holding latch, then INV5.  20 transistors.
+// Upper latch: open while CLK = 1.  Lower latch: open while CLK = 0.
+MatrixSpec detff_pedram_spec() {
+  MatrixSpec s;
+  auto& v = s.devices;
+  tg(v, "tg1", "D", "X1", "CLK", "CKB", kN, kPmid);
+  tg(v, "tg2", "D", "X2", "CKB", "CLK", kN, kPmid);
+  inv(v, "inv1", "X1", "Y1", kN, kP);
+  inv(v, "inv2", "X2", "Y2", kN, kP);
+  v.push_back({"mn1", false, kMin, "X1", "Y1", "CLK"});
+  v.push_back({"mp1", true, kMin, "X1", "Y1", "CKB"});
+  v.push_back({"mn2", false, kMin, "X2", "Y2", "CKB"});
+  v.push_back({"mp2", true, kMin, "X2", "Y2", "CLK"});
+  tg(v, "tgo1", "Y1", "X", "CKB", "CLK", kN, kPmid);  // upper holds while CLK = 0
+  tg(v, "tgo2", "Y2", "X", "CLK", "CKB", kN, kPmid);
+  s.chains = {{false, 0, {"mn1", "tg1_n", "tg2_n", "mn2"}},
+              {true, 0, {"mp1", "tg1_p", "tg2_p", "mp2"}},
+              {false, 10, {"inv1_n", "tgo1_n", "tgo2_n", "inv2_n"}},
+              {true, 10, {"inv1_p", "tgo1_p", "tgo2_p", "inv2_p"}}};
+  clock_and_output(s, 20, kN, kP);
+  s.pins = ff_pins();
+  return s;
+}
+
+// Timing monitor: the proposed DETFF plus a shadow latch that samples D a delay Td after every
+// clock edge, and ERR = (Q != shadow) masked while the shadow window is open.
+//   CKD = CLK delayed by three more inverters after CKB (CKB -> N1 -> N2 -> CKD)
+//   P   = CLK xor CKD, a pulse Td wide after each edge (TG mux: CLK ? N2 : CKD), PB = !P
+//   shadow latch open while P = 1: S1 follows D, SB = !S1 is held from the end of the window
+//   E   = Q xor SB (TG mux: SB ? X : Q, X being !Q inside the DETFF); ERR = nor(P, E)
+// So ERR = 1 when the value captured at the edge differs from D at edge + Td: data arrived late.
+MatrixSpec detff_monitor_spec() {
+  MatrixSpec s = detff_proposed_spec();
+  auto& v = s.devices;
+  inv(v, "dl1", "CKB", "N1", kMin, kMin);
+  inv(v, "dl2", "N1", "N2", kMin, kMin);
+  inv(v, "dl3", "N2", "CKD", kMin, kMin);
+  tg(v, "tgp0", "CKD", "P", "CKB", "CLK", kMin, kMin);  // CLK = 0: P = CKD
+  tg(v, "tgp1", "N2", "P", "CLK", "CKB", kMin, kMin);   // CLK = 1: P = !CKD
+  inv(v, "pinv", "P", "PB", kMin, kMin);
+  tg(v, "tgs", "D", "S1", "P", "PB", kN, kPmid);
+  inv(v, "sinv", "S1", "SB", kN, kP);
+  inv(v, "sfb", "SB", "SF", kMin, kMin);
+  tg(v, "tgsf", "SF", "S1", "PB", "P", kMin, kMin);
+  tg(v, "tgx1", "X", "E", "SB", "S1", kMin, kMin);    // SB = 1: E = X = !Q
+  tg(v, "tgx0", "Q", "E", "S1", "SB", kMin, kMin);    // SB = 0: E = Q
+  // ERR = nor(P, E): two series pmos, two parallel nmos.
+  v.push_back({"nor_na", false, kMin, "ERR", "P", "VGND"});
+  v.push_back({"nor_nb", false, kMin, "ERR", "E", "VGND"});
+  v.push_back({"nor_pa", true, kMin, "NM", "P", "VPWR"});
+  v.push_back({"nor_pb", true, kMin, "ERR", "E", "NM"});
+  int c = 28;
+  s.chains.push_back({false, c, {"dl1_n", "dl2_n"}});
+  s.chains.push_back({true, c, {"dl1_p", "dl2_p"}});
+  s.chains.push_back({false, c + 6, {"dl3_n", "pinv_n"}});
+  s.chains.push_back({true, c + 6, {"dl3_p", "pinv_p"}});
+  s.chains.push_back({false, c + 12, {"tgp1_n", "tgp0_n"}});
+  s.chains.push_back({true, c + 12, {"tgp1_p", "tgp0_p"}});
+  s.chains.push_back({false, c + 18, {"tgs_n", "tgsf_n", "sfb_n", "sinv_n"}});
+  s.chains.push_back({true, c + 18, {"tgs_p", "tgsf_p", "sfb_p", "sinv_p"}});
+  s.chains.push_back({false, c + 28, {"tgx1_n", "tgx0_n"}});
+  s.chains.push_back({true, c + 28, {"tgx1_p", "tgx0_p"}});
+  s.chains.push_back({false, c + 34, {"nor_na", "nor_nb"}});
+  s.chains.push_back({true, c + 34, {"nor_pa", "nor_pb"}});
+  s.pins.push_back(pin("ERR", false, 2, "OUTPUT"));
+  return s;
+}
+
+}  // namespace rudet::cells

@@ -1,0 +1,81 @@
+// Grid router for the slice cells: three routing layers (li1, met1, met2) on a grid whose pitch
+// makes any two occupied nodes of different nets DRC-clean at the relaxed rules, so routing is
+// correct by construction.  Pre-drawn shapes (diffusion straps, poly-contact pads, rails, pin
+// stubs) turn nearby nodes into terminals of their net or into blockages.
+//
+// Geometry drawn for a net:
+//   li1   node squares and wires 0.23 um wide (an mcon with its relaxed li1 enclosure)
+//   met1  / met2 node squares and wires 0.29 um wide (a via with its relaxed enclosure);
+//         a via or mcon node gets a pad elongated in y to meet the end-enclosure rule
+//   cuts  at node centres; every via and mcon takes a second cut in a neighbouring node when
+//         that node is free on both layers (yield), else stays single and the audit lists it.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+#include "geom/geom.hpp"
+#include "tech/rules.hpp"
+
+namespace rudet::route {
+using geom::Coord;
+using geom::Layer;
+using geom::Rect;
+
+struct GridSpec {
+  Coord x0 = 0, y0 = 0;      // centre of node (0, 0)
+  Coord pitch_x = 0, pitch_y = 0;
+  int cols = 0, rows = 0;
+};
+
+// The pitches the relaxed rules require (see grid_router.cpp).
+Coord min_pitch_x(const tech::Rules& r);
+Coord min_pitch_y(const tech::Rules& r);
+
+struct Fixed {
+  Layer layer;
+  Rect rect;
+  std::string net;   // "" for a shape no net may route into (it only blocks)
+};
+
+class GridRouter {
+ public:
+  GridRouter(const tech::Rules& r, GridSpec g);
+  void add_fixed(const Fixed& f);
+  // Routes every net that has two or more terminals; nets named in `skip` are not routed
+  // (power: joined by their straps and rails).  Throws with the net name on failure.
+  void route(const std::vector<std::string>& skip);
+  // Draws wires, pads and cuts into the cell.
+  void draw(geom::Cell& c) const;
+  int single_cut_vias() const;
+
+ private:
+  struct Node { int l, i, j; };
+  const tech::Rules& r_;
+  GridSpec g_;
+  std::vector<Fixed> fixed_;
+  std::vector<std::string> nets_;
+  std::map<std::string, int> net_id_;
+  // owner[l][i][j]: -1 free, -2 blocked, else net id
+  std::vector<int> owner_;
+  std::vector<int> via_;        // via_[l][i][j]: net id of a cut from layer l up to l+1 here, else -1
+  std::vector<std::vector<int>> node_near_;  // nets whose fixed shapes come within spacing of the node
+  std::vector<std::vector<int>> edge_near_;  // same for the wire from node to its +x / +y neighbour
+  std::vector<std::vector<Node>> terminals_; // per net: terminal nodes
+  struct Seg { int l, i0, j0, i1, j1, net; };
+  std::vector<Seg> segs_;
+  struct Cut { int l, i, j, net; };  // cut from layer l to l+1
+  std::vector<Cut> cuts_;
+
+  int idx(int l, int i, int j) const { return (l * g_.cols + i) * g_.rows + j; }
+  int net(const std::string& n);
+  Rect node_rect(int l, int i, int j) const;
+  Rect edge_rect(int l, int i, int j, bool horizontal) const;
+  bool node_ok(int net, int l, int i, int j) const;
+  bool edge_ok(int net, int l, int i, int j, bool horizontal) const;
+  bool cut_ok(int net, int l, int i, int j) const;
+  void prepare();
+  bool route_net(int net);
+  void add_second_cuts();
+};
+
+}  // namespace rudet::route
