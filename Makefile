@@ -18,6 +18,7 @@ program:
 
 gen: program
 	@$(RUDET) gen --all --out $(BUILD)
+	@for c in $$($(RUDET) list | cut -f1 | grep '^rudet_sc__'); do $(PY) flow/row_context.py $$c || exit 1; done
 
 # One line per cell as it is signed off, then the summary table.
 signoff: gen

@@ -5,8 +5,10 @@
 //   rudet audit --gds FILE.gds CELL                          the same audit on a GDS file (e.g. a damaged copy)
 //   rudet damage CELL KIND OUT.gds [--rules F]               a damaged flat copy for the damage tests
 //   rudet dump CELL                                          flat shapes, one per line (readback tests)
+//   rudet info CELL                                          size, pins, devices, audit summary (datasheets)
 #include <cstdlib>
 #include <filesystem>
+#include <map>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -81,17 +83,26 @@ int cmd_gen(const Args& a) {
   rudet::geom::Library lib;
   std::vector<const rudet::geom::Cell*> cells;
   for (auto& n : names) cells.push_back(&rudet::cells::build_cell(lib, rules, n));
+  // Slices get their sign-off contexts here (tap slices, abutment array); row cells get theirs
+  // from flow/row_context.py, which places the kit's own tap cells, read in place.
   std::vector<std::pair<const rudet::geom::Cell*, const rudet::geom::Cell*>> ctx;
-  for (auto* c : cells)
-    ctx.push_back({&rudet::cells::build_context(lib, rules, *c), &rudet::cells::build_array(lib, *c)});
+  for (auto* c : cells) {
+    if (rudet::cells::find_cell(c->name)->row) ctx.push_back({nullptr, nullptr});
+    else ctx.push_back({&rudet::cells::build_context(lib, rules, *c), &rudet::cells::build_array(lib, *c)});
+  }
   for (size_t i = 0; i < cells.size(); ++i) {
     const auto& c = *cells[i];
+    bool row = rudet::cells::find_cell(c.name)->row;
     rudet::geom::write_gds(c, a.out + "/gds/" + c.name + ".gds");
-    rudet::geom::write_gds(*ctx[i].first, a.out + "/gds/" + ctx[i].first->name + ".gds");
-    rudet::geom::write_gds(*ctx[i].second, a.out + "/gds/" + ctx[i].second->name + ".gds");
-    rudet::geom::write_mag_hierarchy(*ctx[i].first, a.out + "/mag");
-    rudet::geom::write_mag_hierarchy(*ctx[i].second, a.out + "/mag");
-    rudet::geom::write_atomic(a.out + "/lef/" + c.name + ".lef", rudet::views::lef_text(c));
+    if (row) {
+      rudet::geom::write_mag_hierarchy(c, a.out + "/mag");
+    } else {
+      rudet::geom::write_gds(*ctx[i].first, a.out + "/gds/" + ctx[i].first->name + ".gds");
+      rudet::geom::write_gds(*ctx[i].second, a.out + "/gds/" + ctx[i].second->name + ".gds");
+      rudet::geom::write_mag_hierarchy(*ctx[i].first, a.out + "/mag");
+      rudet::geom::write_mag_hierarchy(*ctx[i].second, a.out + "/mag");
+    }
+    rudet::geom::write_atomic(a.out + "/lef/" + c.name + ".lef", rudet::views::lef_text(c, row ? "unithd" : ""));
     std::cout << "generated " << c.name << " " << c.boundary.width() / 1000.0 << " x " << c.boundary.height() / 1000.0
               << " um\n";
   }
@@ -120,7 +131,7 @@ int cmd_audit(const Args& a) {
       if (s.avoidable) std::cout << "  avoidable single " << s.layer << " at " << s.cut.x0 / 1000.0 << "," << s.cut.y0 / 1000.0 << " um: " << s.below << " to " << s.above << "\n";
     for (auto& f : res.findings)
       std::cout << "  " << f.severity << " " << f.rule_id << " " << f.what << " at " << f.where.x0 / 1000.0 << ","
-                << f.where.y0 / 1000.0 << " um\n";
+                << f.where.y0 / 1000.0 << " um" << (f.reason.empty() ? "" : " (" + f.reason + ")") << "\n";
     if (res.avoidable() || res.errors()) ++bad;
   }
   return bad ? 1 : 0;
@@ -130,10 +141,48 @@ int cmd_damage(const Args& a) {
   if (a.names.size() != 3) usage_error("damage takes CELL KIND OUT.gds");
   auto rules = rudet::tech::load_rules(a.rules);
   rudet::geom::Library lib;
-  const auto& c = rudet::cells::build_cell(lib, rules, a.names[0]);
-  auto d = rudet::audit::make_damage(c, rules, a.names[1]);
+  rudet::audit::Damage d;
+  const std::string& kind = a.names[1];
+  if (kind.rfind("cut_net:", 0) == 0) {
+    // An inner node cut: the same cell drawn with that net left open.
+    const auto* e = rudet::cells::find_cell(a.names[0]);
+    if (!e) throw std::runtime_error("unknown cell '" + a.names[0] + "' (see 'rudet list')");
+    if (!e->spec) throw std::runtime_error(a.names[0] + " is not a gate-matrix cell: cut_net does not apply");
+    auto spec = e->spec();
+    spec.unrouted.push_back(kind.substr(8));
+    d.cell.name = a.names[0];
+    rudet::cells::build_matrix(d.cell, rules, spec);
+    d.detail = "net " + kind.substr(8) + " left unrouted";
+  } else {
+    const auto& c = rudet::cells::build_cell(lib, rules, a.names[0]);
+    d = rudet::audit::make_damage(c, rules, kind);
+  }
   rudet::geom::write_gds(d.cell, a.names[2]);
   std::cout << "DAMAGE " << a.names[1] << " " << d.detail << "\n";
+  return 0;
+}
+
+// Facts for the datasheet: size, pins, devices (from the cell's description), audit summary.
+int cmd_info(const Args& a) {
+  if (a.names.size() != 1) usage_error("info takes one cell");
+  auto rules = rudet::tech::load_rules(a.rules);
+  rudet::geom::Library lib;
+  const auto& c = rudet::cells::build_cell(lib, rules, a.names[0]);
+  std::cout << "cell " << c.name << "\nwidth_um " << c.boundary.width() / 1000.0 << "\nheight_um "
+            << c.boundary.height() / 1000.0 << "\narea_um2 " << c.boundary.width() * c.boundary.height() / 1e6 << "\n";
+  for (auto& p : c.pins)
+    std::cout << "pin " << p.net << " " << p.direction << " " << rudet::tech::info(p.layer).name << " " << p.rect.x0 / 1000.0
+              << " " << p.rect.y0 / 1000.0 << " " << p.rect.x1 / 1000.0 << " " << p.rect.y1 / 1000.0 << "\n";
+  if (auto* e = rudet::cells::find_cell(c.name); e && e->spec)
+    for (auto& m : e->spec().devices)
+      std::cout << "device " << m.name << " " << (m.pmos ? "pfet_01v8" : "nfet_01v8") << " w=" << m.w / 1000.0
+                << " l=0.15 d=" << m.d << " g=" << m.g << " s=" << m.s << "\n";
+  auto res = rudet::audit::run_audit(c, rules);
+  std::cout << "audit connections=" << res.connections << " single_cuts=" << res.single_cuts.size()
+            << " avoidable=" << res.avoidable() << " relaxed_misses=" << res.misses() << "\n";
+  std::map<std::string, int> kinds;
+  for (auto& s : res.single_cuts) kinds[s.layer + " " + s.below.substr(0, s.below.find(' '))]++;
+  for (auto& [k, n] : kinds) std::cout << "single_cut " << k << " " << n << "\n";
   return 0;
 }
 
@@ -164,6 +213,7 @@ int main(int argc, char** argv) {
     if (a.cmd == "audit") return cmd_audit(a);
     if (a.cmd == "damage") return cmd_damage(a);
     if (a.cmd == "dump") return cmd_dump(a);
+    if (a.cmd == "info") return cmd_info(a);
     usage_error("unknown command '" + a.cmd + "'");
   } catch (const std::exception& e) {
     std::cerr << "rudet: error: " << e.what() << "\n";

@@ -93,3 +93,29 @@ def test_lef_pin_moved_off_its_shape_is_caught():
     assert check_lef_pins_on_layout(src, gds, CELL) == []
     errs = check_lef_pins_on_layout(bad, gds, CELL)
     assert len(errs) == 1 and errs[0].startswith("A met2"), errs
+
+def _lvs_cell(cell, gds, d):
+    spice = os.path.join(d, "lay.spice")
+    assert flow("extract.sh", "lvs", gds, cell, spice).returncode == 0
+    rpt = os.path.join(d, "lvs.rpt")
+    r = flow("lvs.sh", spice, os.path.join(ROOT, "cells", cell, cell + ".cdl"), cell, rpt)
+    mm = run(["/usr/bin/python3", os.path.join(ROOT, "flow", "lvs_mismatch.py"), rpt]).stdout if r.returncode else ""
+    return r, mm
+
+def test_d_and_clk_swapped_fails_lvs_on_those_pins():
+    cell = "rudet_sl__detff_proposed"
+    d = tmpdir("dmg_swap")
+    gds = os.path.join(d, cell + ".gds")
+    run([RUDET, "damage", cell, "swap_pins:D:CLK", gds], check=True)
+    r, mm = _lvs_cell(cell, gds, d)
+    assert r.returncode == 1, r.stdout
+    assert re.search(r"^PIN layout=CLK schematic=D$", mm, re.M) and re.search(r"^PIN layout=D schematic=CLK$", mm, re.M), mm
+
+def test_shadow_latch_output_cut_fails_lvs_on_that_net():
+    cell = "rudet_sl__detff_monitor"
+    d = tmpdir("dmg_shadow")
+    gds = os.path.join(d, cell + ".gds")
+    run([RUDET, "damage", cell, "cut_net:SB", gds], check=True)
+    r, mm = _lvs_cell(cell, gds, d)
+    assert r.returncode == 1, r.stdout
+    assert re.search(r"^NET \S+ schematic=SB ", mm, re.M), mm

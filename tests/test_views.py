@@ -26,7 +26,8 @@ def _klayout_shapes(gds, top):
 
 def test_klayout_reads_back_exactly_the_shapes_written():
     for c in cells():
-        for top in (c, c + "__array"):
+        # Row cells' arrays hold the kit's tap cells (flow/row_context.py): only slices here.
+        for top in (c, c + "__array") if c.startswith("rudet_sl__") else (c,):
             dump = run([RUDET, "dump", c], check=True).stdout if top == c else None
             got = _klayout_shapes(os.path.join(BUILD, "gds", top + ".gds"), top)
             if dump is None:
@@ -49,7 +50,8 @@ def test_mag_view_extracts_like_gds():
     for c in cells():
         # A slice without devices (the tap) extracts to an empty netlist in a hierarchy:
         # only the cell itself is compared there.
-        tops = (c, c + "__ctx", c + "__array") if c != "rudet_sl__tap" else (c,)
+        # Row cells' contexts are built by KLayout with kit tap cells and have no .mag view.
+        tops = (c, c + "__ctx", c + "__array") if c.startswith("rudet_sl__") and c != "rudet_sl__tap" else (c,)
         for top in tops:
             a, b = os.path.join(d, top + ".gds.spice"), os.path.join(d, top + ".mag.spice")
             r1 = flow("extract.sh", "lvs", os.path.join(BUILD, "gds", top + ".gds"), top, a)
@@ -86,15 +88,18 @@ def check_lef_pins_on_layout(lef_path, gds_path, top):
     ly = kdb.Layout()
     ly.read(gds_path)
     cell = ly.cell(top)
-    names = {"li1": 67, "met1": 68, "met2": 69}
+    # LEF layer -> (pin shape layer/datatype, label layer/datatype), as the kit and Magic use them
+    names = {"li1": ((67, 16), (67, 5)), "met1": ((68, 16), (68, 5)), "met2": ((69, 16), (69, 5)),
+             "nwell": ((64, 16), (64, 5)), "pwell": ((122, 16), (64, 59))}
     with open(lef_path) as f:
         pins = _lef_pins(f.read())
     assert pins, "LEF has no pins"
     bad = []
     for net, rects in pins.items():
         for layer, (x0, y0, x1, y1) in rects:
-            li = ly.find_layer(names[layer], 16)
-            tl = ly.find_layer(names[layer], 5)
+            (pl, pd), (tl_, td) = names[layer]
+            li = ly.find_layer(pl, pd)
+            tl = ly.find_layer(tl_, td)
             ok = False
             for s in cell.shapes(li).each() if li is not None else []:
                 b = s.bbox()

@@ -1,10 +1,10 @@
 * rudet_sl__detff_monitor: timing-monitor DETFF, written by hand from the circuit.
 * Main flip-flop: the proposed DETFF (D, CLK -> Q, internal X = !Q, CKB = !CLK).
-* Window: CKD = CLK delayed (CKB -> N1 -> N2 -> CKD); P = CLK xor CKD is high for Td after
-* every edge (TG mux: CLK=0 passes CKD, CLK=1 passes N2 = !CKD); PB = !P.
-* Shadow latch open while P=1 (TGS), closed by the feedback TG while P=0: SB = !D(edge + Td).
-* E = Q xor SB (TG mux: SB=1 passes X = !Q, SB=0 passes Q).  ERR = nor(P, E).
-* 48 transistors.
+* Window: CKD = CLK delayed by six inverters, CKDB = !CKD; P = CLK xor CKD is high for Td after
+* every edge (TG mux: CLK=0 passes CKD, CLK=1 passes CKDB); PB = !P, PP = !PB (buffered window).
+* Shadow latch open while PP=1 (TGS), closed by the feedback TG while PP=0: SB = !D(edge + Td).
+* E = Q xor SB (TG mux: SB=1 passes X = !Q, SB=0 passes Q).  ERR = nor(PP, E).
+* 56 transistors.
 .subckt rudet_sl__detff_monitor D CLK Q ERR VPWR VGND
 * --- main DETFF (proposed) ---
 XCKN CKB CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
@@ -27,37 +27,45 @@ XTG2N X CKB B2 VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
 XTG2P X CLK B2 VPWR sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
 XI5N Q X VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
 XI5P Q X VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-* --- delay line ---
+* --- delay line: CKD = CLK after six inverters, CKDB = !CKD ---
 XD1N N1 CKB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XD1P N1 CKB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XD2N N2 N1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XD2P N2 N1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XD3N CKD N2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XD3P CKD N2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* --- pulse P = CLK xor CKD ---
+XD3N N3 N2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XD3P N3 N2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XD4N N4 N3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XD4P N4 N3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XD5N CKD N4 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XD5P CKD N4 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XD6N CKDB CKD VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XD6P CKDB CKD VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* --- window P = CLK xor CKD (mux), PB = !P, PP = !PB ---
 XP0N P CKB CKD VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP0P P CLK CKD VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XP1N P CLK N2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP1P P CKB N2 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP1N P CLK CKDB VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1P P CKB CKDB VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPBN PB P VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPBP PB P VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XPPN PP PB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPPP PP PB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * --- shadow latch ---
-XSN S1 P D VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XSN S1 PP D VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
 XSP S1 PB D VPWR sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
 XSIN SB S1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
 XSIP SB S1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XSFN SF SB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSFP SF SB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSTN S1 PB SF VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XSTP S1 P SF VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XSTP S1 PP SF VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * --- compare E = Q xor SB ---
 XX1N E SB X VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX1P E S1 X VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XX0N E S1 Q VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XX0P E SB Q VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * --- ERR = nor(P, E) ---
-XRNA ERR P VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XRNA ERR PP VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XRNB ERR E VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XRPA NM P VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XRPA NM PP VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XRPB ERR E NM VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends

@@ -11,7 +11,7 @@ using geom::Layer;
 using geom::Rect;
 using geom::Region;
 
-const char* damage_kinds() { return "met1_spacing, li1_spacing, poly_contact, one_cut"; }
+const char* damage_kinds() { return "met1_spacing, li1_spacing, poly_contact, one_cut, swap_pins:A:B, cut_net:NET"; }
 
 static std::string um(Coord v) {
   char b[32];
@@ -86,6 +86,15 @@ Damage make_damage(const geom::Cell& c, const tech::Rules& r, const std::string&
     if (removed == 0) throw std::runtime_error(d.name + ": nothing to remove for damage " + kind);
     if (kind == "poly_contact") dmg.detail = std::to_string(removed) + " poly licons removed";
     d.shapes = kept;
+  } else if (kind.rfind("swap_pins:", 0) == 0) {
+    auto a = kind.substr(10, kind.find(':', 10) - 10), b = kind.substr(kind.find(':', 10) + 1);
+    int found = 0;
+    for (auto& p : d.pins) {
+      if (p.net == a) { p.net = b; ++found; }
+      else if (p.net == b) { p.net = a; ++found; }
+    }
+    if (found != 2) throw std::runtime_error(d.name + ": pins " + a + " and " + b + " not both found");
+    dmg.detail = "pins " + a + " and " + b + " swapped";
   } else {
     throw std::runtime_error("unknown damage '" + kind + "' (one of: " + damage_kinds() + ")");
   }

@@ -17,6 +17,8 @@ struct Damage {
 //   li1_spacing   the same on li1 (li.3)
 //   poly_contact  every licon of the input poly contact removed (the gate's only contact)
 //   one_cut       one cut of a two-cut mcon pair removed (LVS stays clean, the audit must object)
+//   swap_pins:A:B the pin shapes of A and B trade names (inputs swapped)
+//   cut_net:NET   (gate-matrix cells, see make_cut_net) the cell redrawn with NET left unrouted
 Damage make_damage(const geom::Cell& c, const tech::Rules& r, const std::string& kind);
 const char* damage_kinds();
 

@@ -112,26 +112,45 @@ void single_cuts(const geom::Cell& c, const tech::Rules& r, Flat& f, AuditResult
       SingleCut s{c.name, tech::info(cr.cut).name, rects[0], bi >= 0 ? f.describe(below, bi) : "nothing",
                   ai >= 0 ? f.describe(above, ai) : "nothing", false};
       if (bi >= 0 && ai >= 0) {
-        // Where could cut squares go?  Inside both conductors, with the relaxed all-round
-        // enclosures, and (for licon) off gates / off diffusion.
-        Coord enc_below = 0, enc_above = 0;
+        // Where could cut squares go?  Inside both conductors with the relaxed enclosures: the
+        // all-round value on every side and the end value on one pair of opposite sides (for
+        // each conductor on its own), and (for licon) off gates / off diffusion.
+        Coord all_b = 0, end_b = 0, all_a = 0, end_a = 0;
         Region keepout;
         switch (cr.cut) {
           case Layer::licon:
-            enc_below = below == Layer::poly ? r.poly_enclosure_licon.relaxed : r.diff_enclosure_licon.relaxed;
-            if (below == Layer::poly) keepout = (f.at(Layer::diff) | f.at(Layer::tap)).grown(r.polylicon_spacing_diff.relaxed);
-            else keepout = (f.at(Layer::poly) & f.at(Layer::diff)).grown(r.licon_spacing_gate.relaxed);
-            enc_above = 0;
+            if (below == Layer::poly) {
+              all_b = r.poly_enclosure_licon.relaxed;
+              end_b = r.poly_enclosure_licon_end.relaxed;
+              keepout = (f.at(Layer::diff) | f.at(Layer::tap)).grown(r.polylicon_spacing_diff.relaxed);
+            } else {
+              all_b = r.diff_enclosure_licon.relaxed;
+              end_b = below == Layer::tap ? r.tap_enclosure_licon_end.relaxed : r.diff_enclosure_licon_end.relaxed;
+              keepout = (f.at(Layer::poly) & f.at(Layer::diff)).grown(r.licon_spacing_gate.relaxed);
+            }
+            end_a = r.li1_enclosure_licon_end.relaxed;
             break;
           case Layer::mcon:
-            enc_below = r.li1_enclosure_mcon.relaxed;
-            enc_above = r.met1_enclosure_mcon.relaxed;
+            all_b = end_b = r.li1_enclosure_mcon.relaxed;
+            all_a = r.met1_enclosure_mcon.relaxed;
+            end_a = r.met1_enclosure_mcon_end.relaxed;
             break;
           default:
-            enc_below = r.met1_enclosure_via.relaxed;
-            enc_above = r.met2_enclosure_via.relaxed;
+            all_b = r.met1_enclosure_via.relaxed;
+            end_b = r.met1_enclosure_via_end.relaxed;
+            all_a = r.met2_enclosure_via.relaxed;
+            end_a = r.met2_enclosure_via_end.relaxed;
         }
-        Region room = (f.comps(below)[bi].region.shrunk(enc_below) & f.comps(above)[ai].region.shrunk(enc_above)) - keepout;
+        const Region& pb = f.comps(below)[bi].region;
+        const Region& pa = f.comps(above)[ai].region;
+        Region room;
+        for (int xb = 0; xb < 2; ++xb)
+          for (int xa = 0; xa < 2; ++xa) {
+            Region b = xb ? pb.shrunk(end_b, all_b) : pb.shrunk(all_b, end_b);
+            Region a = xa ? pa.shrunk(end_a, all_a) : pa.shrunk(all_a, end_a);
+            room = room | (b & a);
+          }
+        room = room - keepout;
         // Centres a cut may take (shrunk 1 nm less than half a cut, so a room exactly one cut
         // wide keeps a 2 nm sliver); two cuts fit when those centres span one cut pitch.
         Region centres = room.shrunk(cr.size->relaxed / 2 - 1);
@@ -146,7 +165,10 @@ void single_cuts(const geom::Cell& c, const tech::Rules& r, Flat& f, AuditResult
 
 void finding(AuditResult& out, const geom::Cell& c, const tech::Rule& rule, bool below_min, const Rect& where,
              const std::string& what) {
-  out.findings.push_back({c.name, rule.id, below_min ? "below_minimum" : "minimum_only", where, what});
+  std::string reason;
+  for (auto& m : c.minimum_reasons)
+    if (m.rule_id == rule.id && m.area.contains(where)) reason = m.reason;
+  out.findings.push_back({c.name, rule.id, below_min ? "below_minimum" : "minimum_only", where, what, reason});
 }
 
 void check_width(const geom::Cell& c, Flat& f, Layer l, const tech::Rule& rule, AuditResult& out) {
@@ -248,7 +270,8 @@ std::string audit_csv(const AuditResult& a) {
       << (s.avoidable ? "avoidable: room for two cuts" : "no room for a second cut") << "\n";
   for (auto& f : a.findings)
     o << "rule," << f.cell << "," << f.rule_id << "," << um(f.where.x0) << "," << um(f.where.y0) << ","
-      << um(f.where.x1) << "," << um(f.where.y1) << "," << f.what << "," << f.severity << "\n";
+      << um(f.where.x1) << "," << um(f.where.y1) << "," << f.what << (f.reason.empty() ? "" : ": " + f.reason) << ","
+      << f.severity << "\n";
   return o.str();
 }
 

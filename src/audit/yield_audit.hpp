@@ -28,6 +28,7 @@ struct RuleFinding {
   std::string severity;  // "minimum_only" or "below_minimum"
   geom::Rect where;
   std::string what;
+  std::string reason;    // why the layout stays at the minimum here ("" if none given)
 };
 
 struct AuditResult {

@@ -10,6 +10,8 @@
 // (0.42) so they lose to the input switch; the inverter after an NMOS-only pass gate is skewed
 // (n 0.66, p 0.42) so that the degraded high (VDD - Vtn) still flips it.
 #include "cells/detff.hpp"
+#include <algorithm>
+#include <stdexcept>
 
 namespace rudet::cells {
 
@@ -163,45 +165,71 @@ MatrixSpec detff_pedram_spec() {
 
 // Timing monitor: the proposed DETFF plus a shadow latch that samples D a delay Td after every
 // clock edge, and ERR = (Q != shadow) masked while the shadow window is open.
-//   CKD = CLK delayed by three more inverters after CKB (CKB -> N1 -> N2 -> CKD)
-//   P   = CLK xor CKD, a pulse Td wide after each edge (TG mux: CLK ? N2 : CKD), PB = !P
-//   shadow latch open while P = 1: S1 follows D, SB = !S1 is held from the end of the window
-//   E   = Q xor SB (TG mux: SB ? X : Q, X being !Q inside the DETFF); ERR = nor(P, E)
+//   CKD  = CLK delayed by six inverters (CKB -> N1 .. N4 -> CKD), CKDB = !CKD one stage later
+//   P    = CLK xor CKD, high for Td after each edge (TG mux: CLK = 0 passes CKD, CLK = 1 passes
+//          CKDB); P drives one inverter only (PB), then PP = !PB drives the latch and the NOR,
+//          so the mux charges a small load and P swings fully within the window
+//   shadow latch open while PP = 1: S1 follows D, SB = !S1 is held from the end of the window
+//   E    = Q xor SB (TG mux: SB ? X : Q, X being !Q inside the DETFF); ERR = nor(PP, E)
 // So ERR = 1 when the value captured at the edge differs from D at edge + Td: data arrived late.
 MatrixSpec detff_monitor_spec() {
   MatrixSpec s = detff_proposed_spec();
   auto& v = s.devices;
   inv(v, "dl1", "CKB", "N1", kMin, kMin);
   inv(v, "dl2", "N1", "N2", kMin, kMin);
-  inv(v, "dl3", "N2", "CKD", kMin, kMin);
-  tg(v, "tgp0", "CKD", "P", "CKB", "CLK", kMin, kMin);  // CLK = 0: P = CKD
-  tg(v, "tgp1", "N2", "P", "CLK", "CKB", kMin, kMin);   // CLK = 1: P = !CKD
+  inv(v, "dl3", "N2", "N3", kMin, kMin);
+  inv(v, "dl4", "N3", "N4", kMin, kMin);
+  inv(v, "dl5", "N4", "CKD", kMin, kMin);
+  inv(v, "dl6", "CKD", "CKDB", kMin, kMin);
+  tg(v, "tgp0", "CKD", "P", "CKB", "CLK", kMin, kMin);   // CLK = 0: P = CKD
+  tg(v, "tgp1", "CKDB", "P", "CLK", "CKB", kMin, kMin);  // CLK = 1: P = !CKD
   inv(v, "pinv", "P", "PB", kMin, kMin);
-  tg(v, "tgs", "D", "S1", "P", "PB", kN, kPmid);
+  inv(v, "pbuf", "PB", "PP", kMin, kMin);
+  tg(v, "tgs", "D", "S1", "PP", "PB", kN, kPmid);
   inv(v, "sinv", "S1", "SB", kN, kP);
   inv(v, "sfb", "SB", "SF", kMin, kMin);
-  tg(v, "tgsf", "SF", "S1", "PB", "P", kMin, kMin);
+  tg(v, "tgsf", "SF", "S1", "PB", "PP", kMin, kMin);
   tg(v, "tgx1", "X", "E", "SB", "S1", kMin, kMin);    // SB = 1: E = X = !Q
   tg(v, "tgx0", "Q", "E", "S1", "SB", kMin, kMin);    // SB = 0: E = Q
-  // ERR = nor(P, E): two series pmos, two parallel nmos.
-  v.push_back({"nor_na", false, kMin, "ERR", "P", "VGND"});
+  // ERR = nor(PP, E): two series pmos, two parallel nmos.
+  v.push_back({"nor_na", false, kMin, "ERR", "PP", "VGND"});
   v.push_back({"nor_nb", false, kMin, "ERR", "E", "VGND"});
-  v.push_back({"nor_pa", true, kMin, "NM", "P", "VPWR"});
+  v.push_back({"nor_pa", true, kMin, "NM", "PP", "VPWR"});
   v.push_back({"nor_pb", true, kMin, "ERR", "E", "NM"});
   int c = 28;
-  s.chains.push_back({false, c, {"dl1_n", "dl2_n"}});
-  s.chains.push_back({true, c, {"dl1_p", "dl2_p"}});
-  s.chains.push_back({false, c + 6, {"dl3_n", "pinv_n"}});
-  s.chains.push_back({true, c + 6, {"dl3_p", "pinv_p"}});
-  s.chains.push_back({false, c + 12, {"tgp1_n", "tgp0_n"}});
-  s.chains.push_back({true, c + 12, {"tgp1_p", "tgp0_p"}});
-  s.chains.push_back({false, c + 18, {"tgs_n", "tgsf_n", "sfb_n", "sinv_n"}});
-  s.chains.push_back({true, c + 18, {"tgs_p", "tgsf_p", "sfb_p", "sinv_p"}});
-  s.chains.push_back({false, c + 28, {"tgx1_n", "tgx0_n"}});
-  s.chains.push_back({true, c + 28, {"tgx1_p", "tgx0_p"}});
-  s.chains.push_back({false, c + 34, {"nor_na", "nor_nb"}});
-  s.chains.push_back({true, c + 34, {"nor_pa", "nor_pb"}});
+  for (const char* pair : {"dl1 dl2", "dl3 dl4", "dl5 dl6", "pinv pbuf"}) {
+    std::string a = pair, b = a.substr(a.find(' ') + 1);
+    a = a.substr(0, a.find(' '));
+    s.chains.push_back({false, c, {a + "_n", b + "_n"}});
+    s.chains.push_back({true, c, {a + "_p", b + "_p"}});
+    c += 6;
+  }
+  s.chains.push_back({false, c, {"tgp1_n", "tgp0_n"}});
+  s.chains.push_back({true, c, {"tgp1_p", "tgp0_p"}});
+  c += 6;
+  s.chains.push_back({false, c, {"tgs_n", "tgsf_n", "sfb_n", "sinv_n"}});
+  s.chains.push_back({true, c, {"tgs_p", "tgsf_p", "sfb_p", "sinv_p"}});
+  c += 10;
+  s.chains.push_back({false, c, {"tgx1_n", "tgx0_n"}});
+  s.chains.push_back({true, c, {"tgx1_p", "tgx0_p"}});
+  c += 6;
+  s.chains.push_back({false, c, {"nor_na", "nor_nb"}});
+  s.chains.push_back({true, c, {"nor_pa", "nor_pb"}});
   s.pins.push_back(pin("ERR", false, 2, "OUTPUT"));
+  return s;
+}
+
+MatrixSpec inv_spec() {
+  MatrixSpec s;
+  inv(s.devices, "inv", "A", "Y", kN, kP);
+  s.chains = {{false, 0, {"inv_n"}}, {true, 0, {"inv_p"}}};
+  s.pins = {pin("A", true, 4, "INPUT"), pin("Y", false, 4, "OUTPUT")};
+  return s;
+}
+
+MatrixSpec row_spec(MatrixSpec s) {
+  for (auto& m : s.devices) m.w = std::min(m.w, m.pmos ? row::p_max_w : row::n_max_w);
+  s.chains.clear();  // the row form places its devices itself
   return s;
 }
 

@@ -8,4 +8,7 @@ MatrixSpec detff_khan_spec();
 MatrixSpec detff_pedram_spec();
 MatrixSpec detff_proposed_spec();
 MatrixSpec detff_monitor_spec();
+MatrixSpec inv_spec();
+// The same circuit for the row form: device widths limited to the row heights (n 0.56, p 0.91).
+MatrixSpec row_spec(MatrixSpec s);
 }

@@ -1,13 +1,15 @@
 #include "cells/matrix.hpp"
 #include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
 #include <map>
+#include <set>
 #include <stdexcept>
 #include "devices/contact.hpp"
 #include "route/grid_router.hpp"
 
 namespace rudet::cells {
-
-Coord grid_pitch_y() { return slice::pitch / (kGridRows - 1); }
 
 namespace {
 constexpr Coord kGateLength = um(0.15);
@@ -21,18 +23,208 @@ struct ColumnUse {
 
 std::string other(const Mos& m, const std::string& n) { return m.d == n ? m.s : m.d; }
 bool has(const Mos& m, const std::string& n) { return m.d == n || m.s == n; }
+
+// Geometry of a form: routing grid and the two device rows.
+struct Frame {
+  Coord height, x0, pitch_y;
+  int grid_rows;
+  Coord ntop, pbot;          // channel-side edges of the n and p rows
+  Coord n_max_w, p_max_w;
+  Coord rail_li_half, rail_met1_half;
+};
+
+Frame frame_of(const tech::Rules& r, Form form) {
+  Frame f;
+  if (form == Form::slice) {
+    f.height = slice::pitch;
+    f.grid_rows = 9;  // rows 0..8, rails on 0 and 8
+    f.x0 = route::min_pitch_x(r);
+    f.ntop = slice::ndiff_y0(r) + slice::n_row_w;
+    f.pbot = slice::pdiff_y1(r) - slice::p_row_w;
+    f.n_max_w = slice::n_row_w;
+    f.p_max_w = slice::p_row_w;
+    f.rail_li_half = devices::tap_half_height(r);
+    f.rail_met1_half = slice::met1_rail_half;
+  } else {
+    f.height = row::height;
+    f.grid_rows = 6;  // rows 0..5 at 0.544 um
+    f.x0 = row::site_width;
+    // One poly-contact level between the rows: licon.14 above the n row, licon.9 + the psdm
+    // enclosure below the p row; the p row starts where nwell encloses it (kit nwell edge 1.305).
+    f.pbot = um(1.305) + r.nwell_enclosure_pdiff.relaxed;
+    f.ntop = f.pbot - r.implant_enclosure_diff.relaxed - r.polylicon_spacing_psdm.relaxed - r.licon_size.relaxed -
+             r.polylicon_spacing_diff.relaxed;
+    f.n_max_w = row::n_max_w;
+    f.p_max_w = row::p_max_w;
+    f.rail_li_half = (r.mcon_size.relaxed + 2 * r.li1_enclosure_mcon.relaxed) / 2;
+    f.rail_met1_half = um(0.24);  // the kit's 0.48 um rails, so OpenROAD's followpins line up
+  }
+  // Rows evenly spread over the height, rounded up to the grid (the row form's top row then
+  // sits 5 nm above the VPWR rail centre; it belongs to the rail and is never routed).
+  Coord span = f.grid_rows - 1;
+  f.pitch_y = (f.height + span * geom::kGrid - 1) / span / geom::kGrid * geom::kGrid;
+  return f;
+}
+
+void draw_row_frame(Cell& c, const tech::Rules& r, const Frame& f, Coord width) {
+  const Coord H = f.height;
+  // Rails: the kit's li1 (0.17 um) and met1 (0.48 um) rails, so abutment with kit cells leaves
+  // no notch; each rail mcon gets its own li1 pad for the relaxed enclosure, one per inner site
+  // (pads 0.46 um apart keep the relaxed li1 spacing between them and from the cell edges).
+  const Coord kit_li_half = um(0.085);
+  for (Coord y : {Coord(0), H}) {
+    c.add_rect(Layer::li1, {0, y - kit_li_half, width, y + kit_li_half});
+    c.minimum_reasons.push_back({r.li1_width.id, {0, y - kit_li_half, width, y + kit_li_half},
+                                 "the kit's 0.17 um li1 rail, so the rail abuts sky130_fd_sc_hd cells without a notch"});
+    c.add_rect(Layer::met1, {0, y - f.rail_met1_half, width, y + f.rail_met1_half});
+    for (Coord x = row::site_width + row::site_width / 2; x + row::site_width < width; x += row::site_width) {
+      c.add_rect(Layer::mcon, Rect::centered(x, y, r.mcon_size.relaxed, r.mcon_size.relaxed));
+      c.add_rect(Layer::li1, Rect::centered(x, y, 2 * f.rail_li_half, 2 * f.rail_li_half));
+    }
+  }
+  // Wells and implants where the kit's cells have theirs, so that abutment joins them.
+  const Coord kit_over = um(0.19);
+  c.add_rect(Layer::nwell, {-kit_over, um(1.305), width + kit_over, H + kit_over});
+  c.add_rect(Layer::nsdm, {0, -kit_over, width, um(1.015)});
+  c.add_rect(Layer::psdm, {0, f.pbot - r.implant_enclosure_diff.relaxed, width, H + kit_over});
+  c.add_pin("VGND", Layer::met1, {0, -f.rail_met1_half, width, f.rail_met1_half}, "INOUT", "GROUND");
+  c.add_pin("VPWR", Layer::met1, {0, H - f.rail_met1_half, width, H + f.rail_met1_half}, "INOUT", "POWER");
+  c.add_pin("VNB", Layer::pwell, {um(0.145), -um(0.085), um(0.315), um(0.085)}, "INOUT", "GROUND");
+  c.add_pin("VPB", Layer::nwell, {um(0.145), H - um(0.085), um(0.315), H + um(0.085)}, "INOUT", "POWER");
+  c.boundary = {0, 0, width, H};
+}
 }  // namespace
 
-void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec) {
-  const Coord H = slice::pitch;
-  const Coord px = route::min_pitch_x(r), py = grid_pitch_y();
-  const Coord x0 = px;  // column 0 one pitch in from the left edge
+std::vector<Chain> auto_place(const MatrixSpec& spec) {
+  struct Unit { const Mos* n = nullptr; const Mos* p = nullptr; };
+  std::vector<Unit> units;
+  std::map<std::string, std::vector<const Mos*>> ng, pg;
+  for (auto& m : spec.devices) (m.pmos ? pg : ng)[m.g].push_back(&m);
+  std::set<std::string> gates;
+  for (auto& m : spec.devices) gates.insert(m.g);
+  for (auto& g : gates) {
+    auto& a = ng[g];
+    auto& b = pg[g];
+    size_t k = 0;
+    for (; k < a.size() && k < b.size(); ++k) units.push_back({a[k], b[k]});
+    for (size_t i = k; i < a.size(); ++i) units.push_back({a[i], nullptr});
+    for (size_t i = k; i < b.size(); ++i) units.push_back({nullptr, b[i]});
+  }
+  // Order the units along the row.  Each unit shares its left column with the previous one
+  // when every row that has devices on both sides meets with the same net (orientations are
+  // chosen to make that so); otherwise a gap column separates them.  The order is searched
+  // (deterministic annealing) for the fewest nets crossing any column, then the width: the row
+  // form has few horizontal tracks, so the densest column decides whether it routes.
+  struct Placed { Unit u; std::string nl, nr, pl, pr; int gate_col; };
+  auto lay = [&](const std::vector<int>& order) {
+    std::vector<Placed> out;
+    int col = 1;
+    for (int k : order) {
+      const Unit& u = units[k];
+      int best = -1;
+      Placed bp;
+      for (int fn = 0; fn < 2; ++fn)
+        for (int fp = 0; fp < 2; ++fp) {
+          Placed p{u, "", "", "", "", 0};
+          if (u.n) { p.nl = fn ? u.n->d : u.n->s; p.nr = other(*u.n, p.nl); }
+          if (u.p) { p.pl = fp ? u.p->d : u.p->s; p.pr = other(*u.p, p.pl); }
+          int score = 0;
+          bool ok = !out.empty();
+          if (!out.empty()) {
+            const Placed& last = out.back();
+            if (u.n && last.u.n) { ok &= p.nl == last.nr; ++score; }
+            if (u.p && last.u.p) { ok &= p.pl == last.pr; ++score; }
+          }
+          score = ok ? score + 1 : 0;
+          if (score > best) { best = score; bp = p; }
+        }
+      if (!out.empty()) col = out.back().gate_col + (best > 0 ? 2 : 4);
+      bp.gate_col = col;
+      out.push_back(bp);
+    }
+    return out;
+  };
+  auto cost = [&](const std::vector<Placed>& pl) {
+    std::map<std::string, std::pair<int, int>> span;
+    auto touch = [&](const std::string& n, int c) {
+      if (n.empty() || n == "VGND" || n == "VPWR") return;
+      auto it = span.find(n);
+      if (it == span.end()) span[n] = {c, c};
+      else { it->second.first = std::min(it->second.first, c); it->second.second = std::max(it->second.second, c); }
+    };
+    for (auto& p : pl) {
+      for (const Mos* m : {p.u.n, p.u.p})
+        if (m) touch(m->g, p.gate_col);
+      touch(p.nl, p.gate_col - 1); touch(p.pl, p.gate_col - 1);
+      touch(p.nr, p.gate_col + 1); touch(p.pr, p.gate_col + 1);
+    }
+    for (auto& pin : spec.pins) touch(pin.net, pin.left ? 0 : pl.back().gate_col + 1);
+    int width = pl.back().gate_col + 2, dens = 0, total = 0;
+    for (int c = 0; c < width; ++c) {
+      int d = 0;
+      for (auto& [n, sp] : span) d += sp.first < c && c <= sp.second;
+      dens = std::max(dens, d);
+      total += d;
+    }
+    return dens * 1000 + total * 4 + width * 10;
+  };
+  std::vector<int> order(units.size());
+  for (size_t k = 0; k < units.size(); ++k) order[k] = static_cast<int>(k);
+  std::vector<int> best_order = order;
+  int cur = cost(lay(order)), best_cost = cur;
+  unsigned seed = 12345u;
+  auto rnd = [&]() { seed = seed * 1103515245u + 12345u; return (seed >> 8) & 0xffffff; };
+  const int iters = 20000;
+  for (int it = 0; it < iters && units.size() > 1; ++it) {
+    std::vector<int> cand = order;
+    size_t a = rnd() % cand.size(), b = rnd() % cand.size();
+    if (rnd() % 2) std::swap(cand[a], cand[b]);
+    else { int x = cand[a]; cand.erase(cand.begin() + a); cand.insert(cand.begin() + b, x); }
+    int cc = cost(lay(cand));
+    double temp = 200.0 * (1.0 - double(it) / iters) + 1.0;
+    if (cc <= cur || (rnd() % 100000) / 100000.0 < std::exp((cur - cc) / temp)) {
+      order = cand;
+      cur = cc;
+      if (cc < best_cost) { best_cost = cc; best_order = cand; }
+    }
+  }
+  std::vector<Placed> placed = lay(best_order);
+  if (std::getenv("RUDET_ROUTE_DEBUG")) std::fprintf(stderr, "auto_place: cost %d (density x1000 + ...)\n", best_cost);
+  // Chains per row: runs of devices whose gate columns are two apart.
+  std::vector<Chain> chains;
+  for (int p = 0; p < 2; ++p) {
+    Chain cur;
+    int last_gate = -100;
+    for (auto& pl : placed) {
+      const Mos* m = p ? pl.u.p : pl.u.n;
+      if (!m) continue;
+      if (!cur.devices.empty() && pl.gate_col == last_gate + 2) {
+        cur.devices.push_back(m->name);
+      } else {
+        if (!cur.devices.empty()) chains.push_back(cur);
+        cur = Chain{p == 1, pl.gate_col - 1, {m->name}};
+      }
+      last_gate = pl.gate_col;
+    }
+    if (!cur.devices.empty()) chains.push_back(cur);
+  }
+  return chains;
+}
+
+void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form form) {
+  MatrixSpec spec = spec_in;
+  if (form == Form::row) spec.chains = auto_place(spec);
+  const Frame f = frame_of(r, form);
+  const Coord H = f.height;
+  const Coord px = route::min_pitch_x(r), py = f.pitch_y;
+  const Coord x0 = f.x0;
   std::map<std::string, const Mos*> dev;
   for (auto& m : spec.devices) dev[m.name] = &m;
   std::map<std::string, int> used;
 
   // Lay out the chains on the columns of each row.
   std::map<int, ColumnUse> rows[2];
+  std::map<std::string, std::pair<std::string, std::string>> sides;  // device -> (left, right) net
   int max_col = 0;
   for (auto& ch : spec.chains) {
     auto& row = rows[ch.pmos ? 1 : 0];
@@ -88,13 +280,20 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec) {
                                    " too close (" + r.diff_spacing.id + ")");
       }
   int cols = max_col + 1;
-  Coord width = round_to_width_grid(x0 + (cols - 1) * px + px);
+  if (form == Form::row) {
+    // Room for the staggered met1 pins of both ends (two columns per pin on each side).
+    int k_in = 0, k_out = 0;
+    for (auto& pin : spec.pins) (pin.left ? k_in : k_out)++;
+    cols = std::max(cols, 2 * k_in + 2 * k_out);
+  }
+  Coord width = form == Form::slice ? round_to_width_grid(x0 + (cols - 1) * px + px)
+                                    : x0 + (cols - 1) * px + row::site_width;
+  if (form == Form::row && width % row::site_width) throw std::logic_error(c.name + ": row cell off the site grid");
   auto X = [&](int col) { return x0 + col * px; };
 
-  const Coord ntop = slice::ndiff_y0(r) + slice::n_row_w;   // channel side of the n row
-  const Coord pbot = slice::pdiff_y1(r) - slice::p_row_w;   // channel side of the p row
+  const Coord ntop = f.ntop, pbot = f.pbot;
   const Coord ext = r.licon_size.relaxed / 2 + r.diff_enclosure_licon_end.relaxed;
-  route::GridRouter router(r, {x0, 0, px, py, cols, kGridRows});
+  route::GridRouter router(r, {x0, 0, px, py, cols, f.grid_rows});
 
   // Diffusion, one rectangle per device.
   for (auto& ch : spec.chains)
@@ -102,7 +301,7 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec) {
       const Mos& m = *dev.at(ch.devices[k]);
       int cs = ch.col + 2 * static_cast<int>(k);
       Coord y0 = ch.pmos ? pbot : ntop - m.w, y1 = ch.pmos ? pbot + m.w : ntop;
-      if (m.w < um(0.42) || m.w > (ch.pmos ? slice::p_row_w : slice::n_row_w))
+      if (m.w < um(0.42) || m.w > (ch.pmos ? f.p_max_w : f.n_max_w))
         throw std::runtime_error(c.name + ": " + m.name + " width outside 0.42 um .. row height");
       c.add_rect(Layer::diff, {X(cs) - ext, y0, X(cs + 2) + ext, y1});
     }
@@ -129,6 +328,7 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec) {
     }
   // Gates and their contacts.
   const Coord chan_mid = (3 * py + 4 * py) / 2;
+  const Coord half = kGateLength / 2;
   for (int col = 0; col < cols; ++col) {
     const ColumnUse* g[2] = {nullptr, nullptr};
     for (int p = 0; p < 2; ++p) {
@@ -137,7 +337,6 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec) {
     }
     if (!g[0] && !g[1]) continue;
     bool joint = g[0] && g[1] && g[0]->gate_net == g[1]->gate_net;
-    // A poly line through the channel must not have a contact pad in a neighbouring column.
     auto gate_at = [&](int cc) {
       for (int p = 0; p < 2; ++p) {
         auto it = rows[p].find(cc);
@@ -145,11 +344,15 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec) {
       }
       return false;
     };
-    if (joint && (gate_at(col - 1) || gate_at(col + 1)))
-      throw std::runtime_error(c.name + ": shared gate at column " + std::to_string(col) + " next to another gate (" +
+    // A poly line through the channel must not have a contact pad in a neighbouring column;
+    // in the row form every contact sits on the same level, so no two gates may be neighbours.
+    if ((joint || form == Form::row) && (gate_at(col - 1) || gate_at(col + 1)))
+      throw std::runtime_error(c.name + ": gate at column " + std::to_string(col) + " next to another gate (" +
                                r.poly_spacing.id + ")");
+    if (form == Form::row && g[0] && g[1] && !joint)
+      throw std::runtime_error(c.name + ": row form cannot split the gates of column " + std::to_string(col));
     Coord x = X(col);
-    auto contact = [&](Coord cy, int ncuts, const std::string& net, Coord li_y0, Coord li_y1) {
+    auto contact = [&](Coord cy, int ncuts, const std::string& net) {
       Coord h = ncuts * r.licon_size.relaxed + (ncuts - 1) * r.licon_spacing.relaxed;
       Rect room = Rect::centered(x, cy, r.licon_size.relaxed, h);
       Rect cuts = devices::bbox(devices::draw_cuts(c, Layer::licon, room, r.licon_size, r.licon_spacing));
@@ -157,51 +360,83 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec) {
       c.add_rect(Layer::poly, pad);
       c.add_rect(Layer::npc, cuts.grown(r.npc_enclosure_polylicon.relaxed));
       Rect li = cuts.grown(r.li1_enclosure_mcon.relaxed, r.li1_enclosure_licon_end.relaxed);
-      li.y0 = std::min(li.y0, li_y0);
-      li.y1 = std::max(li.y1, li_y1);
       c.add_rect(Layer::li1, li);
       router.add_fixed({Layer::li1, li, net});
       return pad;
     };
-    Coord half = kGateLength / 2;
+    Coord n_contact = ntop + r.polylicon_spacing_diff.relaxed + r.licon_size.relaxed / 2;
+    Coord p_clear = std::max(r.polylicon_spacing_diff.relaxed, r.implant_enclosure_diff.relaxed + r.polylicon_spacing_psdm.relaxed);
+    Coord p_contact = pbot - p_clear - r.licon_size.relaxed / 2;
     if (joint) {
       Coord y0 = ntop - g[0]->gate_w - r.poly_endcap.relaxed, y1 = pbot + g[1]->gate_w + r.poly_endcap.relaxed;
       c.add_rect(Layer::poly, {x - half, y0, x + half, y1});
-      contact(chan_mid, 2, g[0]->gate_net, chan_mid, chan_mid);
+      // Slice: two cuts in the middle of the channel.  Row: one cut at the single level.
+      if (form == Form::slice) contact(chan_mid, 2, g[0]->gate_net);
+      else contact(n_contact, 1, g[0]->gate_net);
       continue;
     }
-    if (g[0]) {  // n gate: contact just above the n row, landing on grid row 3
-      Coord cy = ntop + r.polylicon_spacing_diff.relaxed + r.licon_size.relaxed / 2;
-      Rect pad = contact(cy, 1, g[0]->gate_net, cy, cy);
+    if (g[0]) {  // n gate: contact just above the n row
+      Rect pad = contact(n_contact, 1, g[0]->gate_net);
       c.add_rect(Layer::poly, {x - half, ntop - g[0]->gate_w - r.poly_endcap.relaxed, x + half, pad.y0 + half});
     }
-    if (g[1]) {  // p gate: contact just below the p row; its li1 reaches down to grid row 4
-      Coord clear = std::max(r.polylicon_spacing_diff.relaxed,
-                             r.implant_enclosure_diff.relaxed + r.polylicon_spacing_psdm.relaxed);
-      Coord cy = pbot - clear - r.licon_size.relaxed / 2;
-      Rect pad = contact(cy, 1, g[1]->gate_net, cy, cy);
+    if (g[1]) {  // p gate: contact just below the p row (at the single level in the row form)
+      Rect pad = contact(form == Form::slice ? p_contact : n_contact, 1, g[1]->gate_net);
       c.add_rect(Layer::poly, {x - half, pad.y1 - half, x + half, pbot + g[1]->gate_w + r.poly_endcap.relaxed});
     }
   }
-  // Pins: met2 stubs from the edge to the first or last column.
+  // Pins.
   Coord w2 = r.via_size.relaxed + 2 * r.met2_enclosure_via.relaxed;
-  for (auto& pin : spec.pins) {
-    Coord y = pin.row * py;
-    Rect stub = pin.left ? Rect{0, y - w2 / 2, X(0) + w2 / 2, y + w2 / 2}
-                         : Rect{X(cols - 1) - w2 / 2, y - w2 / 2, width, y + w2 / 2};
-    c.add_rect(Layer::met2, stub);
-    c.add_pin(pin.net, Layer::met2, stub, pin.direction);
-    router.add_fixed({Layer::met2, stub, pin.net});
+  if (form == Form::slice) {
+    // met2 stubs from the edge to the first or last column.
+    for (auto& pin : spec.pins) {
+      Coord y = pin.row * py;
+      Rect stub = pin.left ? Rect{0, y - w2 / 2, X(0) + w2 / 2, y + w2 / 2}
+                           : Rect{X(cols - 1) - w2 / 2, y - w2 / 2, width, y + w2 / 2};
+      c.add_rect(Layer::met2, stub);
+      c.add_pin(pin.net, Layer::met2, stub, pin.direction);
+      router.add_fixed({Layer::met2, stub, pin.net});
+    }
+  } else {
+    // met1 pins over two columns at grid row 2 or 3 (each spans a vertical and a horizontal met1
+    // track of the kit's 0.34 um grid), inputs at the left end, outputs at the right; met2 is
+    // kept clear above them so that the block router can drop a via onto them.
+    Coord w1 = r.via_size.relaxed + 2 * r.met1_enclosure_via.relaxed;
+    Coord ph = r.via_size.relaxed / 2 + r.met1_enclosure_via_end.relaxed;
+    // Pins on one side are staggered (row 2 then row 3, two columns further in) so that no
+    // column loses both of its met1 rows to pins.
+    int k_in = 0, k_out = 0;
+    for (auto& pin : spec.pins) {
+      int k = pin.left ? k_in++ : k_out++;
+      int rowi = 2 + k;
+      if (rowi > 3) throw std::runtime_error(c.name + ": more than two pins on one side of a row cell");
+      int c0 = pin.left ? 2 * k : cols - 2 - 2 * k;
+      Coord y = rowi * py;
+      Rect pr{X(c0) - w1 / 2, y - ph, X(c0 + 1) + w1 / 2, y + ph};
+      c.add_rect(Layer::met1, pr);
+      c.add_pin(pin.net, Layer::met1, pr, pin.direction);
+      router.add_fixed({Layer::met1, pr, pin.net});
+      router.add_fixed({Layer::met2, pr, ""});
+    }
   }
   // Rails as the router sees them.
-  Coord th = devices::tap_half_height(r);
-  router.add_fixed({Layer::li1, {0, -th, width, th}, "VGND"});
-  router.add_fixed({Layer::li1, {0, H - th, width, H + th}, "VPWR"});
-  router.add_fixed({Layer::met1, {0, -slice::met1_rail_half, width, slice::met1_rail_half}, "VGND"});
-  router.add_fixed({Layer::met1, {0, H - slice::met1_rail_half, width, H + slice::met1_rail_half}, "VPWR"});
-  router.route({"VGND", "VPWR"});
+  Coord lh = f.rail_li_half, mh = f.rail_met1_half;
+  router.add_fixed({Layer::li1, {0, -lh, width, lh}, "VGND"});
+  router.add_fixed({Layer::li1, {0, H - lh, width, H + lh}, "VPWR"});
+  router.add_fixed({Layer::met1, {0, -mh, width, mh}, "VGND"});
+  router.add_fixed({Layer::met1, {0, H - mh, width, H + mh}, "VPWR"});
+  // met2 on the rail rows would meet the mirrored neighbour's: keep it off the edges.
+  router.add_fixed({Layer::met2, {0, -geom::kGrid, width, geom::kGrid}, ""});
+  router.add_fixed({Layer::met2, {0, H - geom::kGrid, width, H + geom::kGrid}, ""});
+  std::vector<std::string> skip = {"VGND", "VPWR"};
+  skip.insert(skip.end(), spec.unrouted.begin(), spec.unrouted.end());
+  try {
+    router.route(skip);
+  } catch (const std::runtime_error& e) {
+    throw std::runtime_error(c.name + ": " + e.what());
+  }
   router.draw(c);
-  draw_slice_frame(c, r, width);
+  if (form == Form::slice) draw_slice_frame(c, r, width);
+  else draw_row_frame(c, r, f, width);
 }
 
 }  // namespace rudet::cells

@@ -39,10 +39,26 @@ struct MatrixSpec {
   std::vector<Mos> devices;
   std::vector<Chain> chains;
   std::vector<PinSpec> pins;
+  std::vector<std::string> unrouted;  // nets left open on purpose (damage tests only)
 };
 
-constexpr int kGridRows = 9;  // rows 0..8: rails on 0 and 8
-Coord grid_pitch_y();
-void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec);
+// Two forms of the same circuit:
+//  slice  the project's full-custom slice (slice.hpp): taps inside, met2 pins at the edges,
+//         placement given by spec.chains;
+//  row    a cell on the kit's unithd site (2.72 um high, width a multiple of 0.46 um), rails,
+//         wells and implants that abut sky130_fd_sc_hd cells, no taps (the kit's tap cells
+//         provide them), VPB/VNB body pins, met1 pins on the kit's met1 tracks; placed
+//         automatically (auto_place) because its channel holds one poly-contact level only.
+enum class Form { slice, row };
+namespace row {
+constexpr Coord height = um(2.72);
+constexpr Coord site_width = um(0.46);
+constexpr Coord n_max_w = um(0.56);  // n row below the single contact level
+constexpr Coord p_max_w = um(0.91);
+}  // namespace row
+void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form form = Form::slice);
+// Orders the devices into chains for the row form (joint n/p gate columns where the gates
+// share a net, shared diffusion wherever the nets allow, a gap column otherwise).
+std::vector<Chain> auto_place(const MatrixSpec& spec);
 
 }  // namespace rudet::cells

@@ -5,23 +5,42 @@
 
 namespace rudet::cells {
 
-const std::vector<CellEntry>& all_cells() {
-  static const std::vector<CellEntry> cells = {
-      {"rudet_sl__tap", "tap slice: rails, n-well and substrate taps", build_tap},
-      {"rudet_sl__inv", "slice inverter A -> Y", build_inv},
+static std::vector<CellEntry> base_cells() {
+  std::vector<CellEntry> cells = {
+      {"rudet_sl__tap", "tap slice: rails, n-well and substrate taps", build_tap, nullptr},
+      {"rudet_sl__inv", "slice inverter A -> Y", build_inv, nullptr},
       {"rudet_sl__detff_hossain", "DETFF (Hossain): NMOS pass gates, PMOS clocked feedback",
-       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_hossain_spec()); }},
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_hossain_spec()); }, detff_hossain_spec},
       {"rudet_sl__detff_blair", "DETFF (Blair): transmission gates in paths and feedback",
-       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_blair_spec()); }},
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_blair_spec()); }, detff_blair_spec},
       {"rudet_sl__detff_khan", "DETFF (Khan): TG master and slave, PMOS pass feedback",
-       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_khan_spec()); }},
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_khan_spec()); }, detff_khan_spec},
       {"rudet_sl__detff_pedram", "DETFF (Pedram): data-steered clock feedback",
-       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_pedram_spec()); }},
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_pedram_spec()); }, detff_pedram_spec},
       {"rudet_sl__detff_proposed", "DETFF (proposed): NMOS pass master, TG slave, PMOS feedback",
-       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_proposed_spec()); }},
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_proposed_spec()); }, detff_proposed_spec},
       {"rudet_sl__detff_monitor", "timing-monitor DETFF: shadow latch after each edge, ERR flag",
-       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_monitor_spec()); }},
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_monitor_spec()); }, detff_monitor_spec},
   };
+  return cells;
+}
+
+namespace {
+std::vector<CellEntry> with_row_cells() {
+  std::vector<CellEntry> v = base_cells();
+  auto row = [&](const std::string& name, const std::string& what, std::function<MatrixSpec()> spec) {
+    v.push_back({name, what, [spec](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, spec(), Form::row); }, spec,
+                 true});
+  };
+  row("rudet_sc__inv_1", "row-cell inverter", [] { return row_spec(inv_spec()); });
+  // The DETFF row cells do not route yet on the 2.72 um row (issue 6: the densest column of
+  // each needs 5 to 8 horizontal tracks; the row offers 6 on met1/met2 and almost none on li1).
+  return v;
+}
+}  // namespace
+
+const std::vector<CellEntry>& all_cells() {
+  static const std::vector<CellEntry> cells = with_row_cells();
   return cells;
 }
 

@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 #include "geom/geom.hpp"
+#include "cells/matrix.hpp"
 #include "tech/rules.hpp"
 
 namespace rudet::cells {
@@ -12,6 +13,8 @@ struct CellEntry {
   std::string name;
   std::string description;
   std::function<void(geom::Cell&, const tech::Rules&)> build;
+  std::function<MatrixSpec()> spec;  // for gate-matrix cells: the description build() draws
+  bool row = false;                   // a row cell (unithd site): its sign-off contexts use kit tap cells
 };
 
 const std::vector<CellEntry>& all_cells();

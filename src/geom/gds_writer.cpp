@@ -96,7 +96,7 @@ void write_cell(Stream& g, const Cell& c) {
     auto& li = tech::info(p.layer);
     boundary(li.gds_layer, li.gds_pin_datatype, rect_pts(p.rect));
     g.rec(TEXT);
-    g.rec(LAYER, Stream::i16({li.gds_layer}));
+    g.rec(LAYER, Stream::i16({li.gds_text_layer}));
     g.rec(TEXTTYPE, Stream::i16({li.gds_text_datatype}));
     g.rec(PRESENTATION, Stream::i16({0x0005}));  // centre/middle
     g.rec(XY, Stream::i32({(p.rect.x0 + p.rect.x1) / 2, (p.rect.y0 + p.rect.y1) / 2}));

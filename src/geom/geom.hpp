@@ -69,6 +69,14 @@ struct Pin {
   std::string direction;  // INPUT, OUTPUT, INOUT
 };
 
+// A place drawn at a rule's minimum on purpose (still legal), with the reason; the relaxed-rule
+// audit lists it with that reason.  It never hides a finding.
+struct MinimumReason {
+  std::string rule_id;
+  Rect area;
+  std::string reason;
+};
+
 struct Cell;
 
 struct Instance {
@@ -85,6 +93,7 @@ struct Cell {
   std::vector<Pin> pins;
   std::vector<Instance> instances;
   Rect boundary;  // prBoundary: the abutment box
+  std::vector<MinimumReason> minimum_reasons;
 
   void add_rect(Layer l, const Rect& r);
   void add_polygon(Layer l, std::vector<Point> pts);

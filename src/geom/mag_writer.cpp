@@ -20,7 +20,9 @@ const char* mag_layer_of_pin(Layer l) {
     case Layer::met1: return "metal1";
     case Layer::met2: return "metal2";
     case Layer::met3: return "metal3";
-    default: throw std::logic_error("pins are drawn on li1, met1, met2 or met3");
+    case Layer::nwell: return "nwell";
+    case Layer::pwell: return "pwell";
+    default: throw std::logic_error("pins are drawn on li1, met1-3, nwell or pwell");
   }
 }
 }  // namespace
@@ -71,6 +73,11 @@ std::string mag_text(const Cell& c) {
       {"via2", via2},
       {"metal3", met3 - via2},
   };
+  // A VNB pin needs pwell under its label (Magic's GDS reader makes it from the SUBPIN shape).
+  Region pwell_pins;
+  for (auto& p : c.pins)
+    if (p.layer == Layer::pwell) pwell_pins.add(p.rect);
+  types.insert(types.begin() + 1, {"pwell", pwell_pins});
   for (auto& [name, reg] : types) {
     auto rs = reg.rects();
     if (rs.empty()) continue;

@@ -1,5 +1,8 @@
 #include "route/grid_router.hpp"
+#include "geom/region.hpp"
 #include <algorithm>
+#include <cstdio>
+#include <cstdlib>
 #include <cmath>
 #include <queue>
 #include <set>
@@ -99,7 +102,9 @@ void GridRouter::prepare() {
           terminals_[id].push_back({l, i, j});
           node_near_[idx(l, i, j)].push_back(id);
         } else if (distance(nr, f.rect) < spacing(r_, l) || nr.overlaps(f.rect)) {
-          node_near_[idx(l, i, j)].push_back(id == -2 ? -2 : -3 - id);  // near but not touching: blocks all
+          // Near but not touching: only the shape's own net may use the node (draw() then
+          // fills the gap to the shape); a blocker shape closes it to every net.
+          node_near_[idx(l, i, j)].push_back(id == -2 ? -2 : -3 - id);
         }
         for (int h = 0; h < 2; ++h) {
           if ((h == 0 && i + 1 >= g_.cols) || (h == 1 && j + 1 >= g_.rows)) continue;
@@ -111,13 +116,15 @@ void GridRouter::prepare() {
         }
       }
   }
-  // A node is pre-owned by the single net it touches; anything else near it blocks it.
+  // A node is pre-owned by the single net it touches or comes near; a node near two nets, or
+  // near a blocker, is closed.
   for (int k = 0; k < n; ++k) {
     auto& v = node_near_[k];
     if (v.empty()) continue;
-    int own = v[0];
+    auto net_of = [](int x) { return x >= 0 ? x : x <= -3 ? -3 - x : -2; };
+    int own = net_of(v[0]);
     bool mixed = false;
-    for (int x : v) mixed |= x != own;
+    for (int x : v) mixed |= net_of(x) != own;
     owner_[k] = (own >= 0 && !mixed) ? own : -2;
   }
   for (auto& t : terminals_) {  // drop terminal nodes that turned out blocked
@@ -127,8 +134,9 @@ void GridRouter::prepare() {
 
 bool GridRouter::node_ok(int n, int l, int i, int j) const {
   if (i < 0 || j < 0 || i >= g_.cols || j >= g_.rows) return false;
-  int o = owner_[idx(l, i, j)];
-  return o == -1 || o == n;
+  int k = idx(l, i, j);
+  int o = owner_[k];
+  return o == -1 || o == n || foreign(n, k);
 }
 
 bool GridRouter::edge_ok(int n, int l, int i, int j, bool horizontal) const {
@@ -141,12 +149,15 @@ bool GridRouter::edge_ok(int n, int l, int i, int j, bool horizontal) const {
 
 bool GridRouter::cut_ok(int n, int l, int i, int j) const {
   if (!node_ok(n, l, i, j) || !node_ok(n, l + 1, i, j)) return false;
-  if (l == 1)  // via pads elongated in y: no other net's via directly above or below
+  // Via pads are elongated in y; where the row pitch cannot hold two such pads apart, no other
+  // net's via may sit directly above or below.
+  bool close = g_.pitch_y < 2 * pad_half(r_, 2, 1) + spacing(r_, 2) || g_.pitch_y < 2 * pad_half(r_, 1, 1) + spacing(r_, 1);
+  if (l == 1 && close)
     for (int dj : {-1, 1}) {
       int jj = j + dj;
       if (jj < 0 || jj >= g_.rows) continue;
       int v = via_[idx(1, i, jj)];
-      if (v >= 0 && v != n) return false;
+      if (v >= 0 && v != n && !(soft_ && base_owner_[idx(1, i, jj)] == -1)) return false;
     }
   return true;
 }
@@ -192,15 +203,29 @@ bool GridRouter::route_net(int n) {
       if (target[k] >= 0 && !in_tree[k]) { hit = k; break; }
       int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows), i = rem / g_.rows, j = rem % g_.rows;
       auto relax = [&](int k2, int c) {
+        if (foreign(n, k2)) c += 40 + hist_[k2];
         if (d + c < dist[k2]) { dist[k2] = d + c; prev[k2] = k; q.push({d + c, k2}); }
       };
-      const int hcost[kLayers] = {4, 2, 1}, vcost[kLayers] = {4, 1, 2};
-      if (node_ok(n, l, i + 1, j) && edge_ok(n, l, i, j, true)) relax(idx(l, i + 1, j), hcost[l]);
-      if (node_ok(n, l, i - 1, j) && edge_ok(n, l, i - 1, j, true)) relax(idx(l, i - 1, j), hcost[l]);
+      const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
+      // Long met2 runs go where met1 below is closed (no via could land there anyway), so the
+      // rows with via access stay free for the nets that need to come up.
+      auto h = [&](int ii) {
+        if (l != 2) return hcost[l];
+        bool access = base_owner_[idx(1, ii, j)] == -1 && base_owner_[idx(1, i, j)] == -1;
+        return access ? 3 : 1;
+      };
+      if (node_ok(n, l, i + 1, j) && edge_ok(n, l, i, j, true)) relax(idx(l, i + 1, j), h(i + 1));
+      if (node_ok(n, l, i - 1, j) && edge_ok(n, l, i - 1, j, true)) relax(idx(l, i - 1, j), h(i - 1));
       if (node_ok(n, l, i, j + 1) && edge_ok(n, l, i, j, false)) relax(idx(l, i, j + 1), vcost[l]);
       if (node_ok(n, l, i, j - 1) && edge_ok(n, l, i, j - 1, false)) relax(idx(l, i, j - 1), vcost[l]);
-      if (l + 1 < kLayers && cut_ok(n, l, i, j)) relax(idx(l + 1, i, j), 3);
-      if (l > 0 && cut_ok(n, l - 1, i, j)) relax(idx(l - 1, i, j), 3);
+      // A via costs more where no neighbour could take its second cut (yield).
+      auto via_cost = [&](int lc) {
+        for (auto [di, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}})
+          if (cut_ok(n, lc, i + di, j + dj)) return 3;
+        return 8;
+      };
+      if (l + 1 < kLayers && cut_ok(n, l, i, j)) relax(idx(l + 1, i, j), via_cost(l));
+      if (l > 0 && cut_ok(n, l - 1, i, j)) relax(idx(l - 1, i, j), via_cost(l - 1));
     }
     if (hit < 0) return false;
     done[target[hit]] = 1;
@@ -211,6 +236,20 @@ bool GridRouter::route_net(int n) {
       i = rem / g_.rows;
       j = rem % g_.rows;
     };
+    if (soft_) {
+      for (int k = hit; k >= 0; k = prev[k]) {
+        if (foreign(n, k)) { victims_.insert(owner_[k]); hist_[k] += 10; }
+        int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows), i = rem / g_.rows, j = rem % g_.rows;
+        bool close = g_.pitch_y < 2 * pad_half(r_, 2, 1) + spacing(r_, 2);
+        if (l == 1 && close)
+          for (int jj : {j - 1, j + 1})
+            if (jj >= 0 && jj < g_.rows && via_[idx(1, i, jj)] >= 0 && via_[idx(1, i, jj)] != n) victims_.insert(via_[idx(1, i, jj)]);
+      }
+      done[target[hit]] = 1;
+      for (auto& t : groups[target[hit]]) in_tree[idx(t.l, t.i, t.j)] = 1;
+      for (int k = hit; k >= 0; k = prev[k]) in_tree[k] = 1;
+      continue;
+    }
     for (int k = hit; prev[k] >= 0; k = prev[k]) {
       int p = prev[k];
       int l1, i1, j1, l2, i2, j2;
@@ -230,43 +269,144 @@ bool GridRouter::route_net(int n) {
   return true;
 }
 
+void GridRouter::rip_up(int net) {
+  for (size_t k = 0; k < owner_.size(); ++k) {
+    if (owner_[k] == net && base_owner_[k] == -1) owner_[k] = -1;
+    if (via_[k] == net) via_[k] = -1;
+  }
+  segs_.erase(std::remove_if(segs_.begin(), segs_.end(), [&](const Seg& s) { return s.net == net; }), segs_.end());
+  cuts_.erase(std::remove_if(cuts_.begin(), cuts_.end(), [&](const Cut& c) { return c.net == net; }), cuts_.end());
+}
+
 void GridRouter::route(const std::vector<std::string>& skip) {
   prepare();
-  std::vector<int> order;
+  base_owner_ = owner_;
+  hist_.assign(owner_.size(), 0);
+  std::vector<int> queue;
   for (size_t n = 0; n < nets_.size(); ++n)
-    if (std::find(skip.begin(), skip.end(), nets_[n]) == skip.end()) order.push_back(static_cast<int>(n));
-  const std::vector<int> base_owner = owner_;
-  for (int attempt = 0; attempt < 60; ++attempt) {
-    owner_ = base_owner;
-    via_.assign(via_.size(), -1);
-    segs_.clear();
-    cuts_.clear();
-    int failed = -1;
-    for (size_t k = 0; k < order.size(); ++k)
-      if (!route_net(order[k])) { failed = static_cast<int>(k); break; }
-    if (failed < 0) {
-      add_second_cuts();
-      return;
+    if (std::find(skip.begin(), skip.end(), nets_[n]) == skip.end()) queue.push_back(static_cast<int>(n));
+  // Route each net; when one cannot find a free path, find the cheapest path through other
+  // nets' wires, rip those nets up, take the path, and queue them again (negotiated rip-up).
+  int budget = 600;
+  while (!queue.empty()) {
+    int n = queue.front();
+    queue.erase(queue.begin());
+    if (route_net(n)) continue;
+    soft_ = true;
+    victims_.clear();
+    bool found = route_net(n);
+    soft_ = false;
+    if (!found || victims_.empty() || --budget < 0) {
+      if (std::getenv("RUDET_ROUTE_DEBUG")) {  // the grid as it stood: '#' closed, '.' free, letters nets
+        for (int l = 0; l < kLayers; ++l) {
+          std::fprintf(stderr, "layer %s\n", tech::info(kLayer[l]).name);
+          for (int j = g_.rows - 1; j >= 0; --j) {
+            for (int i = 0; i < g_.cols; ++i) {
+              int o = base_owner_[idx(l, i, j)];
+              std::fputc(o == -2 ? '#' : o == -1 ? '.' : o == n ? '*' : 'a' + o % 26, stderr);
+            }
+            std::fputc('\n', stderr);
+          }
+        }
+        std::fprintf(stderr, "found=%d victims=%zu\n", found, victims_.size());
+        for (auto& t : terminals_[n]) std::fprintf(stderr, "terminal l%d (%d,%d)\n", t.l, t.i, t.j);
+      }
+      throw std::runtime_error("could not route net " + nets_[n]);
     }
-    // Rip up and route the net that failed first.
-    int f = order[failed];
-    order.erase(order.begin() + failed);
-    order.insert(order.begin(), f);
-    if (attempt == 59) throw std::runtime_error("could not route net " + nets_[f]);
+    for (int v : victims_) {
+      rip_up(v);
+      queue.push_back(v);
+    }
+    queue.insert(queue.begin(), n);
   }
+  add_second_cuts();
 }
 
 void GridRouter::add_second_cuts() {
   std::vector<Cut> added;
-  for (auto& c : cuts_) {
+  // What a net has drawn on each routing layer so far (second cuts add wires as they go).
+  auto net_regions = [&](int net) {
+    std::map<int, geom::Region> reg;
+    emit([&](Layer l, const Rect& r, int n) {
+      for (int k = 0; k < kLayers; ++k)
+        if (kLayer[k] == l && n == net) reg[k].add(r);
+    });
+    return reg;
+  };
+  // A new cut must keep the cut spacing to every cut already there (in-line cuts sit between
+  // nodes, so node ownership alone does not tell).
+  auto clear = [&](int l, Coord x, Coord y) {
+    Coord s = l == 0 ? r_.mcon_size.relaxed : r_.via_size.relaxed;
+    Coord sp = l == 0 ? r_.mcon_spacing.relaxed : r_.via_spacing.relaxed;
+    Rect me = Rect::centered(x, y, s, s);
+    for (auto* v : {&cuts_, &added})
+      for (auto& o : *v) {
+        if (o.l != l) continue;
+        Rect other = Rect::centered(g_.x0 + o.i * g_.pitch_x + o.ox, g_.y0 + o.j * g_.pitch_y + o.oy, s, s);
+        if (distance(me, other) < sp) return false;
+      }
+    return true;
+  };
+  // Two cuts form one connection when both layers join their nodes directly.
+  auto seg_between = [&](int l, int net, int i0, int j0, int i1, int j1) {
+    int a0 = std::min(i0, i1), b0 = std::min(j0, j1), a1 = std::max(i0, i1), b1 = std::max(j0, j1);
+    for (auto& sg : segs_)
+      if (sg.net == net && sg.l == l && sg.i0 == a0 && sg.j0 == b0 && sg.i1 == a1 && sg.j1 == b1) return true;
+    return false;
+  };
+  auto linked = [&](const Cut& a, const Cut& c) {
+    if (a.l != c.l || a.net != c.net) return false;
+    if (a.i == c.i && a.j == c.j) return a.ox != c.ox || a.oy != c.oy;
+    return std::abs(a.i - c.i) + std::abs(a.j - c.j) == 1 && seg_between(c.l, c.net, a.i, a.j, c.i, c.j) &&
+           seg_between(c.l + 1, c.net, a.i, a.j, c.i, c.j);
+  };
+  // Two passes: a wire one cut's partner adds can give another cut room in the second.
+  for (int pass = 0; pass < 2; ++pass) {
+  if (pass == 1) {
+    cuts_.insert(cuts_.end(), added.begin(), added.end());
+    added.clear();
+  }
+  for (size_t ci = 0; ci < cuts_.size(); ++ci) {
+    const Cut c = cuts_[ci];
     bool paired = false;
-    for (auto& a : added) paired |= a.l == c.l && a.net == c.net && std::abs(a.i - c.i) + std::abs(a.j - c.j) == 1;
-    for (auto& a : cuts_) paired |= &a != &c && a.l == c.l && a.net == c.net && std::abs(a.i - c.i) + std::abs(a.j - c.j) == 1;
+    for (auto& a : added) paired |= linked(a, c);
+    for (size_t ai = 0; ai < cuts_.size(); ++ai) paired |= ai != ci && linked(cuts_[ai], c);
     if (paired) continue;
+    // First choice: a second cut in line with the first, inside wires this net already has on
+    // both layers towards a neighbour (the wire continues past it, so no new pad is needed).
+    bool inline_done = false;
+    Coord cut_w = c.l == 0 ? r_.mcon_size.relaxed : r_.via_size.relaxed;
+    Coord step = cut_w + (c.l == 0 ? r_.mcon_spacing.relaxed : r_.via_spacing.relaxed);
+    const int di4[4] = {1, -1, 0, 0}, dj4[4] = {0, 0, 1, -1};
+    auto net_reg = net_regions(c.net);
+    for (int k = 0; k < 4 && !inline_done; ++k) {
+      Coord ox = di4[k] * step, oy = dj4[k] * step;
+      Coord cx = g_.x0 + c.i * g_.pitch_x + ox, cy = g_.y0 + c.j * g_.pitch_y + oy;
+      Rect cut = Rect::centered(cx, cy, cut_w, cut_w);
+      bool fits = true;
+      for (int l : {c.l, c.l + 1}) {
+        Coord all, end;
+        if (l == 0) all = end = r_.li1_enclosure_mcon.relaxed;
+        else if (l == 1 && c.l == 0) { all = r_.met1_enclosure_mcon.relaxed; end = r_.met1_enclosure_mcon_end.relaxed; }
+        else if (l == 1) { all = r_.met1_enclosure_via.relaxed; end = r_.met1_enclosure_via_end.relaxed; }
+        else { all = r_.met2_enclosure_via.relaxed; end = r_.met2_enclosure_via_end.relaxed; }
+        const geom::Region& reg = net_reg[l];
+        auto inside = [&](Coord ex, Coord ey) { geom::Region q; q.add(cut.grown(ex, ey)); return reg.contains(q); };
+        fits &= inside(all, end) || inside(end, all);
+      }
+      if (!fits || !clear(c.l, cx, cy)) continue;
+      Cut nc = c;
+      nc.ox = ox;
+      nc.oy = oy;
+      added.push_back(nc);
+      inline_done = true;
+    }
+    if (inline_done) continue;
     const int di[4] = {1, -1, 0, 0}, dj[4] = {0, 0, 1, -1};
     for (int k = 0; k < 4; ++k) {
       int i2 = c.i + di[k], j2 = c.j + dj[k];
       if (!cut_ok(c.net, c.l, i2, j2)) continue;
+      if (!clear(c.l, g_.x0 + i2 * g_.pitch_x, g_.y0 + j2 * g_.pitch_y)) continue;
       int ei = std::min(c.i, i2), ej = std::min(c.j, j2);
       bool h = dj[k] == 0;
       if (!edge_ok(c.net, c.l, ei, ej, h) || !edge_ok(c.net, c.l + 1, ei, ej, h)) continue;
@@ -278,6 +418,7 @@ void GridRouter::add_second_cuts() {
       break;
     }
   }
+  }
   cuts_.insert(cuts_.end(), added.begin(), added.end());
 }
 
@@ -285,37 +426,65 @@ int GridRouter::single_cut_vias() const {
   int n = 0;
   for (auto& c : cuts_) {
     bool paired = false;
-    for (auto& a : cuts_) paired |= &a != &c && a.l == c.l && a.net == c.net && std::abs(a.i - c.i) + std::abs(a.j - c.j) == 1;
+    for (auto& a : cuts_)
+      paired |= &a != &c && a.l == c.l && a.net == c.net &&
+                (std::abs(a.i - c.i) + std::abs(a.j - c.j) == 1 || (a.i == c.i && a.j == c.j && (a.ox || a.oy || c.ox || c.oy)));
     n += !paired;
   }
   return n;
 }
 
-void GridRouter::draw(geom::Cell& c) const {
+void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out) const {
   auto centre = [&](int i, int j) { return geom::Point{g_.x0 + i * g_.pitch_x, g_.y0 + j * g_.pitch_y}; };
   std::set<std::tuple<int, int, int>> drawn;
   auto node = [&](int l, int i, int j) {
     if (!drawn.insert({l, i, j}).second) return;
     auto p = centre(i, j);
     Coord w = wire_w(r_, l);
-    c.add_rect(kLayer[l], Rect::centered(p.x, p.y, w, w));
+    out(kLayer[l], Rect::centered(p.x, p.y, w, w), owner_[idx(l, i, j)]);
   };
   for (auto& s : segs_) {
     auto a = centre(s.i0, s.j0), b = centre(s.i1, s.j1);
     Coord h = wire_w(r_, s.l) / 2;
-    c.add_rect(kLayer[s.l], {a.x - h, a.y - h, b.x + h, b.y + h});
+    out(kLayer[s.l], {a.x - h, a.y - h, b.x + h, b.y + h}, s.net);
     node(s.l, s.i0, s.j0);
     node(s.l, s.i1, s.j1);
+  }
+  // A node that came near a fixed shape of its own net is joined to it, so no notch is left.
+  for (auto& [l, i, j] : drawn) {
+    int n = owner_[idx(l, i, j)];
+    if (n < 0) continue;
+    Rect nr = node_rect(l, i, j);
+    Coord w = wire_w(r_, l);
+    auto p = centre(i, j);
+    Rect sq = Rect::centered(p.x, p.y, w, w);
+    for (auto& f : fixed_) {
+      if (f.layer != kLayer[l] || f.net != nets_[n] || sq.overlaps(f.rect) || distance(nr, f.rect) >= spacing(r_, l)) continue;
+      // Extend the square towards the shape along the axis where they face each other.
+      Rect fill = sq;
+      if (f.rect.x1 <= sq.x0 || f.rect.x0 >= sq.x1) {
+        if (f.rect.y0 < sq.y1 && f.rect.y1 > sq.y0) { fill.x0 = std::min(sq.x0, f.rect.x1); fill.x1 = std::max(sq.x1, f.rect.x0); }
+      } else {
+        fill.y0 = std::min(sq.y0, f.rect.y1);
+        fill.y1 = std::max(sq.y1, f.rect.y0);
+      }
+      if (!(fill == sq)) out(kLayer[l], fill, n);
+    }
   }
   for (auto& cut : cuts_) {
     auto p = centre(cut.i, cut.j);
     for (int l : {cut.l, cut.l + 1}) {
+      if (cut.ox || cut.oy) break;  // an in-line second cut sits inside the wires
       Coord w = wire_w(r_, l), ph = pad_half(r_, l, cut.l);
-      c.add_rect(kLayer[l], {p.x - w / 2, p.y - ph, p.x + w / 2, p.y + ph});
+      out(kLayer[l], {p.x - w / 2, p.y - ph, p.x + w / 2, p.y + ph}, cut.net);
     }
     Coord s = cut.l == 0 ? r_.mcon_size.relaxed : r_.via_size.relaxed;
-    c.add_rect(kCut[cut.l], Rect::centered(p.x, p.y, s, s));
+    out(kCut[cut.l], Rect::centered(p.x + cut.ox, p.y + cut.oy, s, s), cut.net);
   }
+}
+
+void GridRouter::draw(geom::Cell& c) const {
+  emit([&](Layer l, const Rect& r, int) { c.add_rect(l, r); });
 }
 
 }  // namespace rudet::route

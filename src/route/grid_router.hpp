@@ -10,7 +10,9 @@
 //   cuts  at node centres; every via and mcon takes a second cut in a neighbouring node when
 //         that node is free on both layers (yield), else stays single and the audit lists it.
 #pragma once
+#include <functional>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 #include "geom/geom.hpp"
@@ -46,6 +48,8 @@ class GridRouter {
   void route(const std::vector<std::string>& skip);
   // Draws wires, pads and cuts into the cell.
   void draw(geom::Cell& c) const;
+  // Every rectangle the routing draws (conductors and cuts), with its net.
+  void emit(const std::function<void(Layer, const Rect&, int)>& out) const;
   int single_cut_vias() const;
 
  private:
@@ -63,7 +67,7 @@ class GridRouter {
   std::vector<std::vector<Node>> terminals_; // per net: terminal nodes
   struct Seg { int l, i0, j0, i1, j1, net; };
   std::vector<Seg> segs_;
-  struct Cut { int l, i, j, net; };  // cut from layer l to l+1
+  struct Cut { int l, i, j, net; Coord ox = 0, oy = 0; };  // cut from layer l to l+1, offset from the node centre
   std::vector<Cut> cuts_;
 
   int idx(int l, int i, int j) const { return (l * g_.cols + i) * g_.rows + j; }
@@ -75,6 +79,13 @@ class GridRouter {
   bool cut_ok(int net, int l, int i, int j) const;
   void prepare();
   bool route_net(int net);
+  // Negotiation: a "soft" search may pass through nodes other routed nets hold (at a cost);
+  // those nets are ripped up and routed again afterwards.
+  bool soft_ = false;
+  std::set<int> victims_;
+  std::vector<int> base_owner_, hist_;
+  bool foreign(int net, int k) const { return soft_ && owner_[k] >= 0 && owner_[k] != net && base_owner_[k] == -1; }
+  void rip_up(int net);
   void add_second_cuts();
 };
 

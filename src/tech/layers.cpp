@@ -4,14 +4,15 @@
 namespace rudet::tech {
 
 static const LayerInfo kLayers[layer_count] = {
-    {"nwell", 64, 20, 16, 5, false},  {"diff", 65, 20, 16, 6, false},
-    {"tap", 65, 44, -1, -1, false},   {"poly", 66, 20, 16, 5, false},
-    {"licon", 66, 44, -1, -1, true},  {"li1", 67, 20, 16, 5, false},
-    {"mcon", 67, 44, -1, -1, true},   {"met1", 68, 20, 16, 5, false},
-    {"via", 68, 44, -1, -1, true},    {"met2", 69, 20, 16, 5, false},
-    {"via2", 69, 44, -1, -1, true},   {"met3", 70, 20, 16, 5, false},
-    {"nsdm", 93, 44, -1, -1, false},  {"psdm", 94, 20, -1, -1, false},
-    {"npc", 95, 20, -1, -1, false},   {"prBoundary", 235, 4, -1, -1, false},
+    {"nwell", 64, 20, 16, 5, 64, false},  {"diff", 65, 20, 16, 6, 65, false},
+    {"tap", 65, 44, -1, -1, 65, false},   {"poly", 66, 20, 16, 5, 66, false},
+    {"licon", 66, 44, -1, -1, 66, true},  {"li1", 67, 20, 16, 5, 67, false},
+    {"mcon", 67, 44, -1, -1, 67, true},   {"met1", 68, 20, 16, 5, 68, false},
+    {"via", 68, 44, -1, -1, 68, true},    {"met2", 69, 20, 16, 5, 69, false},
+    {"via2", 69, 44, -1, -1, 69, true},   {"met3", 70, 20, 16, 5, 70, false},
+    {"nsdm", 93, 44, -1, -1, 93, false},  {"psdm", 94, 20, -1, -1, 94, false},
+    {"npc", 95, 20, -1, -1, 95, false},   {"prBoundary", 235, 4, -1, -1, 235, false},
+    {"pwell", 122, 16, 16, 59, 64, false},
 };
 
 const LayerInfo& info(Layer l) { return kLayers[static_cast<int>(l)]; }

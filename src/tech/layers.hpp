@@ -7,7 +7,7 @@ namespace rudet::tech {
 
 enum class Layer : int {
   nwell, diff, tap, poly, licon, li1, mcon, met1, via, met2, via2, met3, nsdm, psdm, npc,
-  prBoundary, count
+  prBoundary, pwell, count
 };
 constexpr int layer_count = static_cast<int>(Layer::count);
 
@@ -17,8 +17,10 @@ struct LayerInfo {
   int gds_datatype;      // drawing purpose
   int gds_pin_datatype;  // pin purpose (-1 if the layer carries no pins)
   int gds_text_datatype; // label purpose
+  int gds_text_layer;    // label layer (differs only for pwell: the kit's SUBTXT is 64/59)
   bool is_cut;           // licon, mcon, via, via2
 };
+// pwell exists only as a pin (the kit's 122/16 SUBPIN): the body pin VNB of a row cell.
 
 const LayerInfo& info(Layer l);
 Layer layer_by_name(const std::string& name);  // throws on unknown

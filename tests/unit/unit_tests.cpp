@@ -7,6 +7,7 @@
 #include <vector>
 #include "audit/yield_audit.hpp"
 #include "cells/registry.hpp"
+#include "cells/matrix.hpp"
 #include "cells/slice.hpp"
 #include "devices/contact.hpp"
 #include "geom/gds_writer.hpp"
@@ -120,8 +121,13 @@ static void test_every_cell_on_grid_and_audit_clean() {
   geom::Library lib;
   for (auto& e : cells::all_cells()) {
     const auto& c = cells::build_cell(lib, r, e.name);
-    CHECK(c.boundary.height() == cells::slice::pitch);
-    CHECK(c.boundary.width() % cells::slice::width_grid == 0);
+    if (e.row) {  // the kit's unithd site
+      CHECK(c.boundary.height() == cells::row::height);
+      CHECK(c.boundary.width() % cells::row::site_width == 0);
+    } else {
+      CHECK(c.boundary.height() == cells::slice::pitch);
+      CHECK(c.boundary.width() % cells::slice::width_grid == 0);
+    }
     for (auto& s : c.flat_shapes()) CHECK(s.bbox().on_grid());
     auto a = audit::run_audit(c, r);
     CHECK(a.avoidable() == 0 && a.errors() == 0);

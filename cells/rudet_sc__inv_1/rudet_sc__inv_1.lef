@@ -1,0 +1,86 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO rudet_sc__inv_1
+  CLASS CORE ;
+  FOREIGN rudet_sc__inv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.315 0.915 1.065 1.265 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 1.235 0.915 1.985 1.265 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 2.300 2.960 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.145 2.635 0.315 2.805 ;
+    END
+  END VPB
+  OBS
+    LAYER li1 ;
+      RECT 0.575 -0.115 0.805 -0.085 ;
+      RECT 1.035 -0.115 1.265 -0.085 ;
+      RECT 1.495 -0.115 1.725 -0.085 ;
+      RECT 0.000 -0.085 2.300 0.085 ;
+      RECT 0.345 0.085 0.805 0.115 ;
+      RECT 1.035 0.085 1.265 0.115 ;
+      RECT 1.495 0.085 1.725 0.115 ;
+      RECT 0.345 0.115 0.575 0.750 ;
+      RECT 1.265 0.380 1.495 0.975 ;
+      RECT 0.345 0.975 1.035 1.205 ;
+      RECT 1.265 0.975 1.955 1.205 ;
+      RECT 0.805 1.205 1.035 1.345 ;
+      RECT 1.265 1.205 1.495 2.350 ;
+      RECT 0.345 1.610 0.575 2.605 ;
+      RECT 0.345 2.605 0.805 2.635 ;
+      RECT 1.035 2.605 1.265 2.635 ;
+      RECT 1.495 2.605 1.725 2.635 ;
+      RECT 0.000 2.635 2.300 2.805 ;
+      RECT 0.575 2.805 0.805 2.835 ;
+      RECT 1.035 2.805 1.265 2.835 ;
+      RECT 1.495 2.805 1.725 2.835 ;
+  END
+END rudet_sc__inv_1
+
+END LIBRARY

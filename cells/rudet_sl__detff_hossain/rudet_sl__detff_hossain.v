@@ -1,0 +1,37 @@
+// rudet_sl__detff_hossain: behavioural model.
+// DETFF after Hossain (paper Fig. 2): two NMOS-switched latches, one per clock phase, muxed onto X by NMOS switches; Q = !X.
+// Function: a double-edge-triggered D flip-flop. Q takes the value D had just before each
+// rising AND each falling edge of CLK. Q is unknown (x) until the first clock edge.
+// Transistor-level circuit: cells/rudet_sl__detff_hossain/rudet_sl__detff_hossain.cdl.
+`timescale 1ns/1ps
+`celldefine
+module rudet_sl__detff_hossain (
+`ifdef USE_POWER_PINS
+    inout  VPWR,
+    inout  VGND,
+`endif
+    input  D,
+    input  CLK,
+    output reg Q
+);
+    always @(posedge CLK or negedge CLK)
+        Q <= D;
+
+    specify
+        // PLACEHOLDER values (ns), not measured: characterisation of the extracted cell will
+        // replace every specparam below.
+        specparam tcq_rise = 0.1;   // CLK (either edge) -> Q rising
+        specparam tcq_fall = 0.1;   // CLK (either edge) -> Q falling
+        specparam tsu_r    = 0.05;  // D setup to rising CLK
+        specparam th_r     = 0.05;  // D hold after rising CLK
+        specparam tsu_f    = 0.05;  // D setup to falling CLK
+        specparam th_f     = 0.05;  // D hold after falling CLK
+        (posedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
+        (negedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
+        $setup(D, posedge CLK, tsu_r);
+        $hold(posedge CLK, D, th_r);
+        $setup(D, negedge CLK, tsu_f);
+        $hold(negedge CLK, D, th_f);
+    endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Sign-off contexts of a row cell, built from the kit's own tap cell (read in place from the
+kit GDS, never copied into the repository): <cell>__ctx is tap | cell | tap, and <cell>__array
+three rows (the middle one mirrored, MX, sharing rails) of tap | cell | cell (MY) | cell | tap.
+usage: flow/row_context.py CELL   (reads build/gds/CELL.gds, writes build/gds/CELL__ctx.gds and
+       build/gds/CELL__array.gds).  Run with /usr/bin/python3 (klayout.db)."""
+import os, sys
+import klayout.db as kdb
+
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+ROW_H = 2720  # nm, the unithd site height
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("row_context.py: usage: row_context.py CELL")
+    cell = sys.argv[1]
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    src = os.path.join(root, "build", "gds", cell + ".gds")
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds",
+                       "sky130_fd_sc_hd.gds")
+    for f in (src, kit):
+        if not os.path.exists(f):
+            sys.exit(f"row_context.py: missing {f}")
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    ly.read(src)
+    ours = ly.cell(cell)
+    if ours is None:
+        sys.exit(f"row_context.py: no cell {cell} in {src}")
+    kly = kdb.Layout()
+    kly.read(kit)
+    ktap = kly.cell(TAP)
+    tap = ly.create_cell(TAP)
+    tap.copy_tree(ktap)
+    w = ours.bbox().width()
+    # The cell's abutment width is its prBoundary (235/4); the bbox may include the nwell overhang.
+    pb = ly.find_layer(235, 4)
+    if pb is not None:
+        b = kdb.Region(ours.begin_shapes_rec(pb)).bbox()
+        w = b.width()
+    tw = 460
+
+    def put(top, c, x, y, mx=False, my=False):
+        if mx and my:
+            t = kdb.Trans(kdb.Trans.R180, x, y)
+        elif mx:
+            t = kdb.Trans(kdb.Trans.M0, x, y)
+        elif my:
+            t = kdb.Trans(kdb.Trans.M90, x, y)
+        else:
+            t = kdb.Trans(x, y)
+        top.insert(kdb.CellInstArray(c.cell_index(), t))
+
+    ctx = ly.create_cell(cell + "__ctx")
+    put(ctx, tap, 0, 0)
+    put(ctx, ours, tw, 0)
+    put(ctx, tap, tw + w, 0)
+    arr = ly.create_cell(cell + "__array")
+    for r in range(3):
+        mx = r == 1
+        y = 2 * ROW_H if mx else r * ROW_H
+        put(arr, tap, 0 if not mx else 0, y, mx=mx)
+        put(arr, ours, tw, y, mx=mx)
+        put(arr, ours, tw + 2 * w, y, mx=mx, my=True)   # mirrored column, placed by its right edge
+        put(arr, ours, tw + 2 * w, y, mx=mx)
+        put(arr, tap, tw + 3 * w, y, mx=mx)
+    for top in (ctx, arr):
+        out = os.path.join(root, "build", "gds", top.name + ".gds")
+        tmp = out + ".tmp.gds"
+        opt = kdb.SaveLayoutOptions()
+        opt.add_cell(top.cell_index())
+        ly.write(tmp, opt)
+        os.replace(tmp, out)
+
+if __name__ == "__main__":
+    main()
