@@ -9,8 +9,8 @@ JOBS   ?= $(shell nproc)
 PY     := /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all program gen signoff sim check unit test lef clean
-all: signoff sim
+.PHONY: all program gen signoff sim datasheets check unit test lef clean
+all: signoff sim datasheets
 
 program:
 	@cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
@@ -34,6 +34,10 @@ signoff: gen
 # The inverter's extracted-RC delay at tt and ss (report committed in cells/rudet_sl__inv/).
 sim: gen
 	@bash spice/inv_report.sh rudet_sl__inv
+
+# One-page datasheets (cells/<cell>/datasheet.md) from the notes, the layout and the sign-off.
+datasheets: signoff
+	@$(PY) flow/datasheet.py $$($(RUDET) list | cut -f1)
 
 # Regenerate the committed LEF views from the layout.
 lef: gen

@@ -388,14 +388,22 @@ def main():
     res = os.path.join(outdir, "result.txt")
     info = (f"(VDD={vdd} T={temp} period={period}ns, min |V-VDD/2| at samples "
             f"{min(margin):.3f} V, spice {t_spice:.0f} s, total {time.time() - t_start:.0f} s)")
+    # The first WARMUP samples are not compared: the netlist starts from ngspice's DC operating
+    # point, where a holding latch may sit at its metastable midpoint, and the monitor's shadow
+    # latch holds its power-up state until its first window closes (ERR is specified valid from
+    # then on).  Every later sample must match.
     for k, (s, v) in enumerate(zip(spice, ver)):
+        if k < WARMUP:
+            continue
         if s != v:
             line = (f"FUNC FAIL {tag} first mismatch at sample k={k} t={samples[k]:.4f}ns "
                   f"spice={'/'.join(f'{o}={x}' for o, x in zip(outs, s))} "
                   f"verilog={'/'.join(f'{o}={x}' for o, x in zip(outs, v))} {info}")
             return report(res, line, 1)
-    return report(res, f"FUNC PASS {tag} n={len(spice)} {info}", 0)
+    return report(res, f"FUNC PASS {tag} n={len(spice) - WARMUP} {info}", 0)
 
+
+WARMUP = 2
 
 if __name__ == "__main__":
     sys.exit(main())

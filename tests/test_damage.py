@@ -119,3 +119,14 @@ def test_shadow_latch_output_cut_fails_lvs_on_that_net():
     r, mm = _lvs_cell(cell, gds, d)
     assert r.returncode == 1, r.stdout
     assert re.search(r"^NET \S+ schematic=SB ", mm, re.M), mm
+
+def test_d_and_clk_swapped_fails_the_extracted_simulation():
+    """The same swapped copy, simulated after extraction against the Verilog model: must fail."""
+    cell = "rudet_sl__detff_proposed"
+    d = tmpdir("dmg_swap_sim")
+    gds = os.path.join(d, cell + ".gds")
+    run([RUDET, "damage", cell, "swap_pins:D:CLK", gds], check=True)
+    r = run(["/usr/bin/python3", os.path.join(ROOT, "spice", "detff_func.py"), cell, "tt", "1.8", "25",
+             os.path.join(d, "sim"), "--damaged-gds", gds])
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert re.search(r"FUNC FAIL " + cell + r" tt first mismatch at sample k=\d+", r.stdout), r.stdout

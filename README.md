@@ -6,9 +6,46 @@ Every cell is generated from source: layout (GDS and Magic `.mag`), LEF, and rep
 signed off with Magic and KLayout DRC, netgen LVS against a CDL written by hand, and a yield audit.
 Only the sky130A processes under `$PDK_ROOT` are used. No kit cell is copied.
 
-Right now the library holds the foundation (geometry core, rule table, sign-off harness) and two
-slices: the slice inverter `rudet_sl__inv` and the tap slice `rudet_sl__tap`. The DETFFs,
-characterisation, tile and row cells are the open issues.
+## Cells
+
+| cell | what | transistors |
+|---|---|---|
+| `rudet_sl__tap` | tap slice: rails, n-well and substrate taps | 0 |
+| `rudet_sl__inv` | slice inverter (drawn by hand in code; the ring-oscillator stage) | 2 |
+| `rudet_sl__detff_hossain` | DETFF after Hossain: NMOS pass gates, PMOS clocked feedback | 18 |
+| `rudet_sl__detff_blair` | DETFF after Blair: transmission gates in the paths and the feedback | 24 |
+| `rudet_sl__detff_khan` | DETFF after Khan: TG master and slave, PMOS pass feedback | 22 |
+| `rudet_sl__detff_pedram` | DETFF after Pedram: data-steered clock feedback | 20 |
+| `rudet_sl__detff_proposed` | the paper's proposed DETFF: NMOS pass master, TG slave, PMOS feedback | 20 |
+| `rudet_sl__detff_monitor` | timing monitor: proposed DETFF, shadow latch sampling D at edge + Td, `ERR` | 56 |
+| `rudet_sc__inv_1` | row-cell inverter on the kit's `unithd` site | 2 |
+
+Each cell has a folder `cells/<cell>/` with these files:
+- the hand-written CDL;
+- the Verilog model with a `specify` block, for the DETFFs;
+- the generated LEF;
+- `notes.md`: circuit, transistor count, the choices the paper leaves open, and sizing reasons;
+- the generated `datasheet.md`.
+
+The DETFF row cells (`rudet_sc__detff_*`) are not in the library yet. The row form and its
+automatic placement exist in code, but the 2.72 um row does not yet have the horizontal
+routing tracks the DETFFs need (issue 6).
+
+### How a DETFF slice is drawn
+`src/cells/matrix.cpp` is a gate-matrix builder, working in four steps.
+1. Each cell is given as transistors plus the order they sit in along the n row and the p row:
+   chains that share diffusion, listed in `src/cells/detff.cpp`.
+2. Source/drain and gate columns alternate on a 0.46 um grid.
+   - A gate whose n and p halves share a net gets one poly line and a two-cut contact in the
+     middle of the channel.
+   - Split gates, such as a transmission gate's, get one contact next to each row.
+3. `src/route/grid_router.cpp` routes every net on li1, met1 and met2. Its grid pitch makes any
+   two occupied nodes DRC-clean at the relaxed rules, so the routes are correct by construction.
+   It uses negotiated rip-up, and adds a second cut to every via and mcon that has room: in line
+   inside existing wires, or by taking a free neighbouring node.
+4. Single cuts remain in only two places, and the yield audit lists them:
+   - the 0.42 um devices' diffusion contacts (one cut fits);
+   - the split-gate contacts.
 
 ## After cloning: two commands
 
@@ -94,13 +131,38 @@ to a temporary name and then renamed. Two runs give byte-identical GDS.
 | `src/geom/` | geometry core (grid, rects, polygons, orientations, cells, arrays), Boost.Polygon regions, GDS writer and reader, `.mag` writer |
 | `src/tech/` | SKY130 layer map (GDS pairs, pin purposes) and the rule-table loader |
 | `src/devices/` | cut arrays and li1-to-met2 stacks, MOS rows, tap rails |
-| `src/cells/` | slice frame and one generator per cell; registry and sign-off contexts |
+| `src/cells/` | slice frame, gate-matrix builder (`matrix.cpp`), the DETFF descriptions (`detff.cpp`), the hand-drawn inverter; registry and sign-off contexts |
+| `src/route/` | the grid router used by the gate-matrix builder |
 | `src/views/` | LEF writer |
 | `src/audit/` | yield audit and planted damage |
 | `cells/<cell>/` | hand-written CDL, committed LEF, short reports |
 | `flow/` | Magic Tcl, KLayout and netgen scripts; `signoff_cell.sh` |
 | `spice/` | ngspice benches |
 | `tests/` | `run.py` runner, tests, `cases/` (inputs we wrote), `unit/` (C++) |
+
+## Tests (`make check`)
+The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
+- **Command line:** bad input is refused (unknown cell, bad option, malformed rule tables from
+  `tests/cases/`, missing `PDK_ROOT`), and the output is deterministic.
+- **Views:**
+  - KLayout reads back exactly the shapes written;
+  - the `.mag` view extracts like the GDS;
+  - the committed LEF equals the generated one;
+  - every LEF pin lies on a drawn pin of the same net.
+- **Sign-off** of every cell.
+- **Function after extraction:** `spice/detff_func.py` runs each DETFF and the monitor on its
+  RC-extracted netlist at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) with an 80-bit pseudo-random D
+  on both clock edges. It compares every sample of Q and ERR with the Verilog model under
+  iverilog.
+- **Kit XOR** (`tests/kit_xor.py`): no cell equals any `sky130_fd_sc_hd` cell, with a control
+  case that must be caught.
+- **Planted damage:** each must be caught, and the test asserts the specific failure.
+  - a met1 or li1 spacing below the rule: both DRC decks name the rule;
+  - the only contact of the input removed: LVS names pin A;
+  - one cut of a pair removed: LVS stays clean, and the audit flags exactly that connection;
+  - D and CLK swapped: LVS names both pins;
+  - the shadow latch output cut: LVS names net SB;
+  - a LEF pin moved off its shape.
 
 The sign-off of a cell has five parts:
 1. Magic `drc(full)` and the kit KLayout deck (`sky130A_mr.drc`, feol+beol) on

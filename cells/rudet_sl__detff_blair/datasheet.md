@@ -1,0 +1,66 @@
+# rudet_sl__detff_blair
+
+**Circuit (paper Fig. 3, Blair).** Two latch paths in parallel.
+- Upper path: TG1, INV2, TG3. It samples D while CLK = 1 and drives X while CLK = 0, so it
+  captures on the falling edge.
+- Lower path: TG2, INV4, TG4 on the opposite phase.
+- Each loop has a feedback inverter and a feedback TG that conducts while holding.
+- X drives INV5, which gives Q.
+
+**Count:** 24 transistors. Per path: TG (2), INV (2), feedback INV (2), feedback TG (2),
+output TG (2) = 10, so 20 for both paths. Add INV5 (2) and the CLK inverter (2).
+
+**Where the paper is silent:** it gives no sizes, and the complement clock is made inside the
+cell.
+
+**Sizing:**
+- Input and output TGs are n 0.66 / p 0.66.
+- Data inverters are n 0.66 / p 1.0, balanced, because the TGs pass full levels.
+- Keepers (feedback inverter and feedback TG) are minimum size, 0.42.
+
+## Pins
+
+| pin | direction | layer | rectangle (um) |
+|---|---|---|---|
+| D | INPUT | met2 | (0, 1.895) - (0.605, 2.185) |
+| CLK | INPUT | met2 | (0, 0.875) - (0.605, 1.165) |
+| Q | OUTPUT | met2 | (13.195, 1.895) - (13.94, 2.185) |
+| VGND | INOUT | met1 | (0, -0.16) - (13.94, 0.16) |
+| VPWR | INOUT | met1 | (0, 3.92) - (13.94, 4.24) |
+
+## Size and devices
+
+13.94 x 4.08 um = 56.88 um^2 (sky130_fd_sc_hd__dfxtp_1: 20.02 um^2). 24 transistors in the hand CDL, all `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L = 0.15 um.
+
+| device | type | W (um) | d g s |
+|---|---|---|---|
+| XCKN | nfet_01v8 | 0.66 | CKB CLK VGND |
+| XCKP | pfet_01v8 | 1.0 | CKB CLK VPWR |
+| XT1N | nfet_01v8 | 0.66 | A1 CLK D |
+| XT1P | pfet_01v8 | 0.66 | A1 CKB D |
+| XI2N | nfet_01v8 | 0.66 | B1 A1 VGND |
+| XI2P | pfet_01v8 | 1.0 | B1 A1 VPWR |
+| XF1N | nfet_01v8 | 0.42 | C1 B1 VGND |
+| XF1P | pfet_01v8 | 0.42 | C1 B1 VPWR |
+| XTF1N | nfet_01v8 | 0.42 | A1 CKB C1 |
+| XTF1P | pfet_01v8 | 0.42 | A1 CLK C1 |
+| XT3N | nfet_01v8 | 0.66 | X CKB B1 |
+| XT3P | pfet_01v8 | 0.66 | X CLK B1 |
+| XT2N | nfet_01v8 | 0.66 | A2 CKB D |
+| XT2P | pfet_01v8 | 0.66 | A2 CLK D |
+| XI4N | nfet_01v8 | 0.66 | B2 A2 VGND |
+| XI4P | pfet_01v8 | 1.0 | B2 A2 VPWR |
+| XF2N | nfet_01v8 | 0.42 | C2 B2 VGND |
+| XF2P | pfet_01v8 | 0.42 | C2 B2 VPWR |
+| XTF2N | nfet_01v8 | 0.42 | A2 CLK C2 |
+| XTF2P | pfet_01v8 | 0.42 | A2 CKB C2 |
+| XT4N | nfet_01v8 | 0.66 | X CLK B2 |
+| XT4P | pfet_01v8 | 0.66 | X CKB B2 |
+| XI5N | nfet_01v8 | 0.66 | Q X VGND |
+| XI5P | pfet_01v8 | 1.0 | Q X VPWR |
+
+## Sign-off and yield audit
+
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 23 (avoidable 0), relaxed-rule misses 0.
+Connections 116, single cuts 23 (avoidable 0): licon on diff 8; licon on poly 12; via on met1 3;
+Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).

@@ -1,0 +1,62 @@
+# rudet_sl__detff_hossain
+
+**Circuit (paper Fig. 2, Hossain).** Two latch paths in parallel. The upper path is MN1, then
+INV2, then MN3. It samples D while CLK = 0 and drives X through MN3 while CLK = 1. The lower path
+is MN2, INV3, MN4 on the opposite phase. Each path closes its loop with a feedback inverter and
+a PMOS that conducts while the path holds. X drives INV5, which gives Q.
+
+**Count:** 18 transistors. Per path: MN_in, INV (2), feedback INV (2), PMOS, MN_out = 7, so 14
+for both paths. Add INV5 (2) and the CLK inverter (2).
+
+**Where the paper is silent:**
+- It gives no transistor count and no sizes.
+- The clock complement CKB is made inside the cell, and its energy is counted as the cell's.
+- The feedback inverter is taken as a separate inverter. The paper says "an inverter and a PMOS".
+
+**Sizing for SKY130:**
+- The pass devices MN1-MN4 are 0.66 um, two contacts each, to pass D quickly.
+- INV2, INV3 and INV5 are skewed, n 0.66 / p 0.42. They receive an NMOS-passed high of
+  VDD - Vtn and must still flip. This is the paper's known weakness and it shows at low VDD.
+- The keepers are minimum size (0.42) so that the input switch overrides them.
+- The clock inverter is n 0.66 / p 1.0.
+
+## Pins
+
+| pin | direction | layer | rectangle (um) |
+|---|---|---|---|
+| D | INPUT | met2 | (0, 1.895) - (0.605, 2.185) |
+| CLK | INPUT | met2 | (0, 0.875) - (0.605, 1.165) |
+| Q | OUTPUT | met2 | (12.275, 1.895) - (12.92, 2.185) |
+| VGND | INOUT | met1 | (0, -0.16) - (12.92, 0.16) |
+| VPWR | INOUT | met1 | (0, 3.92) - (12.92, 4.24) |
+
+## Size and devices
+
+12.92 x 4.08 um = 52.71 um^2 (sky130_fd_sc_hd__dfxtp_1: 20.02 um^2). 18 transistors in the hand CDL, all `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L = 0.15 um.
+
+| device | type | W (um) | d g s |
+|---|---|---|---|
+| XCKN | nfet_01v8 | 0.66 | CKB CLK VGND |
+| XCKP | pfet_01v8 | 1.0 | CKB CLK VPWR |
+| XMN1 | nfet_01v8 | 0.66 | A1 CKB D |
+| XI2N | nfet_01v8 | 0.66 | B1 A1 VGND |
+| XI2P | pfet_01v8 | 0.42 | B1 A1 VPWR |
+| XF1N | nfet_01v8 | 0.42 | C1 B1 VGND |
+| XF1P | pfet_01v8 | 0.42 | C1 B1 VPWR |
+| XMP1 | pfet_01v8 | 0.42 | A1 CKB C1 |
+| XMN3 | nfet_01v8 | 0.66 | X CLK B1 |
+| XMN2 | nfet_01v8 | 0.66 | A2 CLK D |
+| XI3N | nfet_01v8 | 0.66 | B2 A2 VGND |
+| XI3P | pfet_01v8 | 0.42 | B2 A2 VPWR |
+| XF2N | nfet_01v8 | 0.42 | C2 B2 VGND |
+| XF2P | pfet_01v8 | 0.42 | C2 B2 VPWR |
+| XMP2 | pfet_01v8 | 0.42 | A2 CLK C2 |
+| XMN4 | nfet_01v8 | 0.66 | X CKB B2 |
+| XI5N | nfet_01v8 | 0.66 | Q X VGND |
+| XI5P | pfet_01v8 | 0.42 | Q X VPWR |
+
+## Sign-off and yield audit
+
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 17 (avoidable 0), relaxed-rule misses 0.
+Connections 87, single cuts 17 (avoidable 0): licon on diff 11; licon on poly 6;
+Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).

@@ -1,0 +1,106 @@
+# rudet_sl__detff_monitor
+
+**Circuit.** The main flip-flop is the proposed DETFF. The timing monitor adds the following.
+- **Delay line:** six inverters from CKB give CKD, which is CLK delayed by about 6 gate delays,
+  plus its complement CKDB.
+- **Window:** P = CLK xor CKD. It is a TG multiplexer (CLK = 0 passes CKD, CLK = 1 passes CKDB),
+  buffered to PB and PP. P is high for Td after every clock edge, rising and falling.
+- **Shadow latch:** a TG latch open while PP = 1. At the end of the window it holds
+  SB = !D(edge + Td).
+- **Compare:** E = Q xor SB, a TG multiplexer using X = !Q from inside the DETFF.
+  ERR = nor(PP, E).
+
+**Behaviour:**
+- **When ERR is valid:** from the end of each window (edge + Td + the NOR delay) to the next clock
+  edge.
+- **During the window** ERR is held at 0.
+- **What ERR means:** the value captured at the edge differs from D at edge + Td, so the data
+  arrived late, inside the window.
+- **Clearing:** none is needed. ERR is re-evaluated after every edge, so it clears itself on the
+  next edge whose data is on time, and there is no clear pin. A system that must remember an
+  error latches ERR outside the cell.
+- **Hold cost:** D must stay stable for Td after every edge, or the shadow sees the next bit and
+  ERR fires falsely. Td is the hold time this cell pays.
+
+**Count:** 56 transistors: DETFF (20), delay line (12), window mux (4), buffers (4), shadow
+latch (8), compare mux (4), NOR (4).
+
+## Pins
+
+| pin | direction | layer | rectangle (um) |
+|---|---|---|---|
+| D | INPUT | met2 | (0, 1.895) - (0.605, 2.185) |
+| CLK | INPUT | met2 | (0, 0.875) - (0.605, 1.165) |
+| Q | OUTPUT | met2 | (36.195, 1.895) - (37.06, 2.185) |
+| ERR | OUTPUT | met2 | (36.195, 0.875) - (37.06, 1.165) |
+| VGND | INOUT | met1 | (0, -0.16) - (37.06, 0.16) |
+| VPWR | INOUT | met1 | (0, 3.92) - (37.06, 4.24) |
+
+## Size and devices
+
+37.06 x 4.08 um = 151.21 um^2 (sky130_fd_sc_hd__dfxtp_1: 20.02 um^2). 56 transistors in the hand CDL, all `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L = 0.15 um.
+
+| device | type | W (um) | d g s |
+|---|---|---|---|
+| XCKN | nfet_01v8 | 0.66 | CKB CLK VGND |
+| XCKP | pfet_01v8 | 1.0 | CKB CLK VPWR |
+| XMN1 | nfet_01v8 | 0.66 | A1 CKB D |
+| XI1N | nfet_01v8 | 0.66 | B1 A1 VGND |
+| XI1P | pfet_01v8 | 0.42 | B1 A1 VPWR |
+| XF1N | nfet_01v8 | 0.42 | C1 B1 VGND |
+| XF1P | pfet_01v8 | 0.42 | C1 B1 VPWR |
+| XP1 | pfet_01v8 | 0.42 | A1 CKB C1 |
+| XTG1N | nfet_01v8 | 0.66 | X CLK B1 |
+| XTG1P | pfet_01v8 | 0.66 | X CKB B1 |
+| XMN2 | nfet_01v8 | 0.66 | A2 CLK D |
+| XI3N | nfet_01v8 | 0.66 | B2 A2 VGND |
+| XI3P | pfet_01v8 | 0.42 | B2 A2 VPWR |
+| XF2N | nfet_01v8 | 0.42 | C2 B2 VGND |
+| XF2P | pfet_01v8 | 0.42 | C2 B2 VPWR |
+| XP2 | pfet_01v8 | 0.42 | A2 CLK C2 |
+| XTG2N | nfet_01v8 | 0.66 | X CKB B2 |
+| XTG2P | pfet_01v8 | 0.66 | X CLK B2 |
+| XI5N | nfet_01v8 | 0.66 | Q X VGND |
+| XI5P | pfet_01v8 | 1.0 | Q X VPWR |
+| XD1N | nfet_01v8 | 0.42 | N1 CKB VGND |
+| XD1P | pfet_01v8 | 0.42 | N1 CKB VPWR |
+| XD2N | nfet_01v8 | 0.42 | N2 N1 VGND |
+| XD2P | pfet_01v8 | 0.42 | N2 N1 VPWR |
+| XD3N | nfet_01v8 | 0.42 | N3 N2 VGND |
+| XD3P | pfet_01v8 | 0.42 | N3 N2 VPWR |
+| XD4N | nfet_01v8 | 0.42 | N4 N3 VGND |
+| XD4P | pfet_01v8 | 0.42 | N4 N3 VPWR |
+| XD5N | nfet_01v8 | 0.42 | CKD N4 VGND |
+| XD5P | pfet_01v8 | 0.42 | CKD N4 VPWR |
+| XD6N | nfet_01v8 | 0.42 | CKDB CKD VGND |
+| XD6P | pfet_01v8 | 0.42 | CKDB CKD VPWR |
+| XP0N | nfet_01v8 | 0.42 | P CKB CKD |
+| XP0P | pfet_01v8 | 0.42 | P CLK CKD |
+| XP1N | nfet_01v8 | 0.42 | P CLK CKDB |
+| XP1P | pfet_01v8 | 0.42 | P CKB CKDB |
+| XPBN | nfet_01v8 | 0.42 | PB P VGND |
+| XPBP | pfet_01v8 | 0.42 | PB P VPWR |
+| XPPN | nfet_01v8 | 0.42 | PP PB VGND |
+| XPPP | pfet_01v8 | 0.42 | PP PB VPWR |
+| XSN | nfet_01v8 | 0.66 | S1 PP D |
+| XSP | pfet_01v8 | 0.66 | S1 PB D |
+| XSIN | nfet_01v8 | 0.66 | SB S1 VGND |
+| XSIP | pfet_01v8 | 1.0 | SB S1 VPWR |
+| XSFN | nfet_01v8 | 0.42 | SF SB VGND |
+| XSFP | pfet_01v8 | 0.42 | SF SB VPWR |
+| XSTN | nfet_01v8 | 0.42 | S1 PB SF |
+| XSTP | pfet_01v8 | 0.42 | S1 PP SF |
+| XX1N | nfet_01v8 | 0.42 | E SB X |
+| XX1P | pfet_01v8 | 0.42 | E S1 X |
+| XX0N | nfet_01v8 | 0.42 | E S1 Q |
+| XX0P | pfet_01v8 | 0.42 | E SB Q |
+| XRNA | nfet_01v8 | 0.42 | ERR PP VGND |
+| XRNB | nfet_01v8 | 0.42 | ERR E VGND |
+| XRPA | pfet_01v8 | 0.42 | NM PP VPWR |
+| XRPB | pfet_01v8 | 0.42 | ERR E NM |
+
+## Sign-off and yield audit
+
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 86 (avoidable 0), relaxed-rule misses 0.
+Connections 276, single cuts 86 (avoidable 0): licon on diff 48; licon on poly 20; mcon on li1 7; via on met1 11;
+Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).

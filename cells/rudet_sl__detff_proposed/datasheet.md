@@ -1,0 +1,67 @@
+# rudet_sl__detff_proposed
+
+**Circuit (paper Fig. 6, the paper's proposal).** The same structure as Khan, except that the
+master switches are single NMOS pass transistors.
+- Upper path: MN1, INV1, TG1. It samples D while CLK = 0 and drives X while CLK = 1.
+- Lower path: MN2, INV3, TG2 on the opposite phase.
+- Each loop has a feedback inverter and a PMOS P1 / P2 that conducts while holding.
+- X drives INV5, which gives Q.
+
+**Count:** 20 transistors. Per path: NMOS, INV (2), feedback INV (2), PMOS, TG (2) = 8, so 16
+for both paths. Add INV5 (2) and the CLK inverter (2).
+
+**Where the paper is silent:** it gives no sizes, and the complement clock is made inside the
+cell.
+
+**Sizing:**
+- MN1 and MN2 are 0.66 um.
+- INV1 and INV3 are skewed, n 0.66 / p 0.42, because they receive VDD - Vtn while the latch is
+  open. The PMOS keeper restores the full level once it closes.
+- TGs are n 0.66 / p 0.66.
+- INV5 and the clock inverter are n 0.66 / p 1.0.
+- Keepers are 0.42.
+
+The tile's array uses this cell.
+
+## Pins
+
+| pin | direction | layer | rectangle (um) |
+|---|---|---|---|
+| D | INPUT | met2 | (0, 1.895) - (0.605, 2.185) |
+| CLK | INPUT | met2 | (0, 0.875) - (0.605, 1.165) |
+| Q | OUTPUT | met2 | (12.275, 1.895) - (12.92, 2.185) |
+| VGND | INOUT | met1 | (0, -0.16) - (12.92, 0.16) |
+| VPWR | INOUT | met1 | (0, 3.92) - (12.92, 4.24) |
+
+## Size and devices
+
+12.92 x 4.08 um = 52.71 um^2 (sky130_fd_sc_hd__dfxtp_1: 20.02 um^2). 20 transistors in the hand CDL, all `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L = 0.15 um.
+
+| device | type | W (um) | d g s |
+|---|---|---|---|
+| XCKN | nfet_01v8 | 0.66 | CKB CLK VGND |
+| XCKP | pfet_01v8 | 1.0 | CKB CLK VPWR |
+| XMN1 | nfet_01v8 | 0.66 | A1 CKB D |
+| XI1N | nfet_01v8 | 0.66 | B1 A1 VGND |
+| XI1P | pfet_01v8 | 0.42 | B1 A1 VPWR |
+| XF1N | nfet_01v8 | 0.42 | C1 B1 VGND |
+| XF1P | pfet_01v8 | 0.42 | C1 B1 VPWR |
+| XP1 | pfet_01v8 | 0.42 | A1 CKB C1 |
+| XTG1N | nfet_01v8 | 0.66 | X CLK B1 |
+| XTG1P | pfet_01v8 | 0.66 | X CKB B1 |
+| XMN2 | nfet_01v8 | 0.66 | A2 CLK D |
+| XI3N | nfet_01v8 | 0.66 | B2 A2 VGND |
+| XI3P | pfet_01v8 | 0.42 | B2 A2 VPWR |
+| XF2N | nfet_01v8 | 0.42 | C2 B2 VGND |
+| XF2P | pfet_01v8 | 0.42 | C2 B2 VPWR |
+| XP2 | pfet_01v8 | 0.42 | A2 CLK C2 |
+| XTG2N | nfet_01v8 | 0.66 | X CKB B2 |
+| XTG2P | pfet_01v8 | 0.66 | X CLK B2 |
+| XI5N | nfet_01v8 | 0.66 | Q X VGND |
+| XI5P | pfet_01v8 | 1.0 | Q X VPWR |
+
+## Sign-off and yield audit
+
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 17 (avoidable 0), relaxed-rule misses 0.
+Connections 95, single cuts 17 (avoidable 0): licon on diff 6; licon on poly 8; via on met1 3;
+Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
