@@ -47,3 +47,9 @@ def test_deterministic_output():
 def test_list_names_every_cell():
     out = run([RUDET, "list"], check=True).stdout
     assert "rudet_sl__inv\t" in out and "rudet_sl__tap\t" in out
+
+def test_rules_the_slice_cannot_meet_fail_with_rule_and_location():
+    """A relaxed value the slice pitch cannot hold stops the build with the rule id and where;
+    nothing is drawn at the minimum instead."""
+    _refused(["gen", "--all", "--rules", os.path.join(CASES, "rules_too_relaxed_for_pitch.csv")],
+             "difftap.9 relaxed not met at y=")

@@ -14,7 +14,7 @@ MACRO rudet_sc__inv_1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.315 0.915 1.065 1.265 ;
+        RECT 0.835 0.825 1.465 0.995 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO rudet_sc__inv_1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.235 0.915 1.985 1.265 ;
+        RECT 1.295 1.280 1.925 1.450 ;
     END
   END Y
   PIN VGND
@@ -67,12 +67,16 @@ MACRO rudet_sc__inv_1
       RECT 1.035 0.085 1.265 0.115 ;
       RECT 1.495 0.085 1.725 0.115 ;
       RECT 0.345 0.115 0.575 0.750 ;
-      RECT 1.265 0.380 1.495 0.975 ;
-      RECT 0.345 0.975 1.035 1.205 ;
-      RECT 1.265 0.975 1.955 1.205 ;
-      RECT 0.805 1.205 1.035 1.345 ;
-      RECT 1.265 1.205 1.495 2.350 ;
+      RECT 1.280 0.355 1.940 0.380 ;
+      RECT 1.265 0.380 1.940 0.555 ;
+      RECT 1.265 0.555 1.495 0.750 ;
+      RECT 1.740 0.555 1.940 0.795 ;
+      RECT 0.805 0.795 1.035 1.480 ;
+      RECT 1.725 0.795 1.955 1.705 ;
       RECT 0.345 1.610 0.575 2.605 ;
+      RECT 1.265 1.610 1.495 1.705 ;
+      RECT 1.265 1.705 1.955 1.935 ;
+      RECT 1.265 1.935 1.495 2.350 ;
       RECT 0.345 2.605 0.805 2.635 ;
       RECT 1.035 2.605 1.265 2.635 ;
       RECT 1.495 2.605 1.725 2.635 ;
@@ -80,6 +84,14 @@ MACRO rudet_sc__inv_1
       RECT 0.575 2.805 0.805 2.835 ;
       RECT 1.035 2.805 1.265 2.835 ;
       RECT 1.495 2.805 1.725 2.835 ;
+    LAYER met1 ;
+      RECT 0.755 0.775 1.085 0.825 ;
+      RECT 1.675 0.775 2.005 1.280 ;
+      RECT 0.755 0.825 0.835 0.995 ;
+      RECT 0.755 0.995 1.085 1.500 ;
+      RECT 1.925 1.280 2.005 1.450 ;
+      RECT 1.295 1.450 2.005 1.685 ;
+      RECT 1.215 1.685 2.005 1.955 ;
   END
 END rudet_sc__inv_1
 

@@ -136,156 +136,79 @@ MACRO rudet_sl__detff_blair
       RECT 0.000 3.935 13.940 4.225 ;
     LAYER met1 ;
       RECT 3.535 0.335 3.825 1.695 ;
-      RECT 4.915 0.335 5.205 0.365 ;
-      RECT 5.375 0.335 5.665 0.365 ;
+      RECT 4.915 0.335 5.665 0.685 ;
       RECT 7.215 0.335 7.505 1.695 ;
-      RECT 9.975 0.335 10.265 0.365 ;
-      RECT 10.435 0.335 10.725 0.365 ;
+      RECT 9.975 0.335 10.725 0.685 ;
       RECT 1.235 0.345 1.525 3.225 ;
-      RECT 2.155 0.345 2.445 1.385 ;
+      RECT 2.155 0.345 2.445 1.355 ;
       RECT 6.755 0.345 7.045 3.225 ;
-      RECT 4.915 0.365 5.665 0.655 ;
-      RECT 9.975 0.365 10.725 0.655 ;
-      RECT 4.915 0.655 5.205 2.915 ;
-      RECT 5.375 0.655 5.665 0.685 ;
-      RECT 9.975 0.655 10.265 1.695 ;
-      RECT 10.435 0.655 10.725 0.685 ;
+      RECT 4.915 0.685 5.205 2.885 ;
+      RECT 9.975 0.685 10.265 1.695 ;
       RECT 0.775 0.845 1.065 1.705 ;
       RECT 1.695 0.845 1.985 2.715 ;
       RECT 6.295 0.845 6.585 1.695 ;
-      RECT 7.675 0.845 7.965 0.875 ;
-      RECT 8.595 0.845 8.885 0.875 ;
-      RECT 9.055 0.845 9.345 0.875 ;
-      RECT 0.315 0.855 0.605 2.405 ;
-      RECT 2.615 0.855 2.905 0.875 ;
-      RECT 3.075 0.855 3.365 0.875 ;
-      RECT 3.995 0.855 4.285 0.875 ;
-      RECT 4.455 0.855 4.745 0.875 ;
-      RECT 5.375 0.855 5.665 0.875 ;
-      RECT 5.835 0.855 6.125 0.875 ;
-      RECT 8.135 0.855 8.425 0.875 ;
-      RECT 9.515 0.855 9.805 2.405 ;
-      RECT 10.435 0.855 10.725 0.875 ;
-      RECT 10.895 0.855 11.185 0.875 ;
-      RECT 11.355 0.855 11.645 0.875 ;
-      RECT 11.815 0.855 12.105 0.875 ;
-      RECT 12.735 0.855 13.025 0.875 ;
-      RECT 13.195 0.855 13.485 0.875 ;
-      RECT 2.615 0.875 3.365 1.165 ;
-      RECT 3.995 0.875 4.745 1.165 ;
-      RECT 5.375 0.875 6.125 1.165 ;
-      RECT 7.675 0.875 8.425 1.165 ;
-      RECT 8.595 0.875 9.345 1.165 ;
-      RECT 10.435 0.875 11.185 1.165 ;
-      RECT 11.355 0.875 12.105 1.165 ;
-      RECT 12.735 0.875 13.485 1.165 ;
-      RECT 2.615 1.165 2.905 1.185 ;
-      RECT 3.075 1.165 3.365 2.405 ;
-      RECT 3.995 1.165 4.285 2.405 ;
-      RECT 4.455 1.165 4.745 1.185 ;
-      RECT 5.375 1.165 5.665 1.185 ;
-      RECT 5.835 1.165 6.125 2.915 ;
-      RECT 7.675 1.165 7.965 2.915 ;
-      RECT 8.135 1.165 8.425 1.185 ;
-      RECT 8.595 1.165 8.885 1.195 ;
-      RECT 9.055 1.165 9.345 2.205 ;
-      RECT 10.435 1.165 10.725 1.385 ;
-      RECT 10.895 1.165 11.185 1.185 ;
-      RECT 11.355 1.165 11.645 1.895 ;
-      RECT 11.815 1.165 12.105 1.185 ;
-      RECT 12.735 1.165 13.025 1.185 ;
-      RECT 13.195 1.165 13.485 2.915 ;
-      RECT 2.615 1.355 2.905 1.385 ;
-      RECT 8.135 1.355 8.425 1.385 ;
-      RECT 10.895 1.355 11.185 1.385 ;
+      RECT 7.675 0.845 7.965 0.855 ;
+      RECT 8.595 0.845 9.345 0.855 ;
+      RECT 0.315 0.855 0.605 2.375 ;
+      RECT 2.615 0.855 3.365 1.185 ;
+      RECT 3.995 0.855 4.745 1.185 ;
+      RECT 5.375 0.855 6.125 1.185 ;
+      RECT 7.675 0.855 9.345 1.185 ;
+      RECT 9.515 0.855 9.805 2.385 ;
+      RECT 10.435 0.855 11.185 1.705 ;
+      RECT 11.355 0.855 12.105 1.185 ;
+      RECT 12.735 0.855 13.485 1.185 ;
+      RECT 3.075 1.185 3.365 2.385 ;
+      RECT 3.995 1.185 4.285 2.385 ;
+      RECT 5.835 1.185 6.125 2.895 ;
+      RECT 7.675 1.185 7.965 2.895 ;
+      RECT 8.595 1.185 9.345 1.195 ;
+      RECT 11.355 1.185 11.645 1.875 ;
+      RECT 13.195 1.185 13.485 2.895 ;
+      RECT 9.055 1.195 9.345 2.205 ;
+      RECT 2.155 1.355 2.905 1.705 ;
+      RECT 8.135 1.355 8.425 1.365 ;
       RECT 4.455 1.365 4.745 2.215 ;
-      RECT 8.595 1.365 8.885 1.385 ;
-      RECT 2.155 1.385 2.905 1.675 ;
-      RECT 8.135 1.385 8.885 1.675 ;
-      RECT 10.435 1.385 11.185 1.675 ;
-      RECT 2.155 1.675 2.445 3.225 ;
-      RECT 2.615 1.675 2.905 1.705 ;
-      RECT 8.135 1.675 8.425 1.705 ;
-      RECT 8.595 1.675 8.885 1.695 ;
-      RECT 10.435 1.675 10.725 2.405 ;
-      RECT 10.895 1.675 11.185 1.705 ;
-      RECT 12.735 1.865 13.025 1.895 ;
-      RECT 3.535 1.875 3.825 2.915 ;
+      RECT 8.135 1.365 8.885 1.695 ;
+      RECT 8.135 1.695 8.425 1.705 ;
+      RECT 2.155 1.705 2.445 3.225 ;
+      RECT 10.435 1.705 10.725 2.385 ;
+      RECT 12.735 1.865 13.025 1.875 ;
+      RECT 3.535 1.875 3.825 2.885 ;
       RECT 5.375 1.875 5.665 2.725 ;
       RECT 6.295 1.875 6.585 3.745 ;
       RECT 7.215 1.875 7.505 3.235 ;
       RECT 9.975 1.875 10.265 3.235 ;
-      RECT 10.895 1.875 11.185 1.895 ;
-      RECT 12.275 1.875 12.565 1.895 ;
-      RECT 10.895 1.895 11.645 2.185 ;
-      RECT 12.275 1.895 13.025 2.185 ;
-      RECT 10.895 2.185 11.185 2.205 ;
-      RECT 11.355 2.185 11.645 2.915 ;
-      RECT 12.275 2.185 12.565 2.205 ;
-      RECT 12.735 2.185 13.025 2.215 ;
-      RECT 0.775 2.375 1.065 2.405 ;
-      RECT 2.615 2.385 2.905 2.405 ;
-      RECT 4.455 2.385 4.745 2.405 ;
-      RECT 9.055 2.385 9.345 2.405 ;
-      RECT 10.895 2.385 11.185 2.405 ;
-      RECT 0.315 2.405 1.065 2.695 ;
-      RECT 2.615 2.405 3.365 2.695 ;
-      RECT 3.995 2.405 4.745 2.695 ;
-      RECT 9.055 2.405 9.805 2.695 ;
-      RECT 10.435 2.405 11.185 2.695 ;
-      RECT 0.315 2.695 0.605 3.225 ;
-      RECT 0.775 2.695 1.065 2.725 ;
-      RECT 2.615 2.695 2.905 2.715 ;
-      RECT 3.075 2.695 3.365 2.725 ;
-      RECT 3.995 2.695 4.285 2.715 ;
-      RECT 4.455 2.695 4.745 2.715 ;
-      RECT 9.055 2.695 9.345 2.715 ;
-      RECT 9.515 2.695 9.805 2.715 ;
-      RECT 10.435 2.695 10.725 2.715 ;
-      RECT 10.895 2.695 11.185 2.715 ;
-      RECT 3.995 2.885 4.285 2.915 ;
-      RECT 4.455 2.885 4.745 2.915 ;
-      RECT 5.375 2.895 5.665 2.915 ;
-      RECT 8.135 2.895 8.425 2.915 ;
-      RECT 11.815 2.895 12.105 2.915 ;
-      RECT 12.735 2.895 13.025 2.915 ;
-      RECT 3.535 2.915 4.285 3.205 ;
-      RECT 4.455 2.915 5.205 3.205 ;
-      RECT 5.375 2.915 6.125 3.205 ;
-      RECT 7.675 2.915 8.425 3.205 ;
-      RECT 11.355 2.915 12.105 3.205 ;
-      RECT 12.735 2.915 13.485 3.205 ;
-      RECT 3.535 3.205 3.825 3.235 ;
-      RECT 3.995 3.205 4.285 3.235 ;
-      RECT 4.455 3.205 4.745 3.235 ;
-      RECT 4.915 3.205 5.205 3.235 ;
-      RECT 5.375 3.205 5.665 3.225 ;
-      RECT 5.835 3.205 6.125 3.225 ;
-      RECT 7.675 3.205 7.965 3.225 ;
-      RECT 8.135 3.205 8.425 3.225 ;
-      RECT 11.355 3.205 11.645 3.225 ;
-      RECT 11.815 3.205 12.105 3.225 ;
-      RECT 12.735 3.205 13.025 3.225 ;
-      RECT 13.195 3.205 13.485 3.225 ;
+      RECT 10.895 1.875 11.645 2.205 ;
+      RECT 12.275 1.875 13.025 2.205 ;
+      RECT 11.355 2.205 11.645 2.895 ;
+      RECT 12.735 2.205 13.025 2.215 ;
+      RECT 0.315 2.375 1.065 2.725 ;
+      RECT 2.615 2.385 3.365 2.715 ;
+      RECT 3.995 2.385 4.745 2.715 ;
+      RECT 9.055 2.385 9.805 2.715 ;
+      RECT 10.435 2.385 11.185 2.715 ;
+      RECT 3.075 2.715 3.365 2.725 ;
+      RECT 0.315 2.725 0.605 3.225 ;
+      RECT 3.535 2.885 5.205 3.235 ;
+      RECT 5.375 2.895 6.125 3.225 ;
+      RECT 7.675 2.895 8.425 3.225 ;
+      RECT 11.355 2.895 12.105 3.225 ;
+      RECT 12.735 2.895 13.485 3.225 ;
     LAYER met2 ;
       RECT 3.535 0.335 3.825 0.875 ;
-      RECT 4.915 0.335 5.205 0.365 ;
-      RECT 5.375 0.335 5.665 0.365 ;
+      RECT 4.915 0.335 5.665 0.365 ;
       RECT 7.215 0.335 7.505 0.365 ;
-      RECT 9.975 0.335 10.265 0.365 ;
-      RECT 10.435 0.335 10.725 0.365 ;
+      RECT 9.975 0.335 10.725 0.365 ;
       RECT 4.915 0.365 10.725 0.655 ;
-      RECT 4.915 0.655 5.205 0.685 ;
-      RECT 5.375 0.655 5.665 0.685 ;
+      RECT 4.915 0.655 5.665 0.685 ;
       RECT 7.215 0.655 7.505 1.195 ;
-      RECT 9.975 0.655 10.265 0.685 ;
-      RECT 10.435 0.655 10.725 0.685 ;
+      RECT 9.975 0.655 10.725 0.685 ;
       RECT 0.775 0.845 1.065 0.875 ;
       RECT 1.695 0.845 1.985 0.875 ;
       RECT 6.295 0.845 6.585 0.875 ;
       RECT 7.675 0.845 7.965 0.875 ;
-      RECT 8.595 0.845 8.885 0.875 ;
-      RECT 9.055 0.845 9.345 0.875 ;
+      RECT 8.595 0.845 9.345 0.875 ;
       RECT 0.605 0.875 1.985 1.165 ;
       RECT 3.535 0.875 6.585 1.165 ;
       RECT 7.675 0.875 9.345 1.165 ;
@@ -294,20 +217,15 @@ MACRO rudet_sl__detff_blair
       RECT 3.535 1.165 3.825 1.195 ;
       RECT 6.295 1.165 6.585 1.195 ;
       RECT 7.675 1.165 7.965 1.195 ;
-      RECT 8.595 1.165 8.885 1.195 ;
-      RECT 9.055 1.165 9.345 1.195 ;
+      RECT 8.595 1.165 9.345 1.195 ;
       RECT 1.235 1.355 1.525 1.895 ;
-      RECT 2.155 1.355 2.445 1.385 ;
-      RECT 2.615 1.355 2.905 1.385 ;
+      RECT 2.155 1.355 2.905 1.385 ;
       RECT 8.135 1.355 8.425 1.385 ;
-      RECT 10.435 1.355 10.725 1.385 ;
-      RECT 10.895 1.355 11.185 1.385 ;
+      RECT 10.435 1.355 11.185 1.385 ;
       RECT 2.155 1.385 11.185 1.675 ;
-      RECT 2.155 1.675 2.445 1.705 ;
-      RECT 2.615 1.675 2.905 1.705 ;
+      RECT 2.155 1.675 2.905 1.705 ;
       RECT 8.135 1.675 8.425 1.705 ;
-      RECT 10.435 1.675 10.725 1.705 ;
-      RECT 10.895 1.675 11.185 1.705 ;
+      RECT 10.435 1.675 11.185 1.705 ;
       RECT 4.455 1.865 4.745 1.895 ;
       RECT 5.835 1.865 6.125 1.895 ;
       RECT 6.755 1.865 7.045 1.895 ;
@@ -322,30 +240,22 @@ MACRO rudet_sl__detff_blair
       RECT 6.755 2.185 7.045 2.725 ;
       RECT 12.735 2.185 13.025 2.215 ;
       RECT 13.195 2.185 13.485 2.725 ;
-      RECT 0.315 2.375 0.605 2.405 ;
-      RECT 0.775 2.375 1.065 2.405 ;
+      RECT 0.315 2.375 1.065 2.405 ;
       RECT 3.075 2.375 3.365 2.405 ;
       RECT 5.375 2.375 5.665 2.405 ;
       RECT 7.215 2.375 7.505 2.405 ;
       RECT 9.975 2.375 10.265 2.405 ;
       RECT 0.315 2.405 5.665 2.695 ;
       RECT 7.215 2.405 10.265 2.695 ;
-      RECT 0.315 2.695 0.605 2.725 ;
-      RECT 0.775 2.695 1.065 2.725 ;
+      RECT 0.315 2.695 1.065 2.725 ;
       RECT 3.075 2.695 3.365 2.725 ;
       RECT 5.375 2.695 5.665 2.725 ;
       RECT 7.215 2.695 7.505 3.235 ;
       RECT 9.975 2.695 10.265 3.235 ;
-      RECT 3.535 2.885 3.825 2.915 ;
-      RECT 3.995 2.885 4.285 2.915 ;
-      RECT 4.455 2.885 4.745 2.915 ;
-      RECT 4.915 2.885 5.205 2.915 ;
+      RECT 3.535 2.885 5.205 2.915 ;
       RECT 6.295 2.885 6.585 2.915 ;
       RECT 3.535 2.915 6.585 3.205 ;
-      RECT 3.535 3.205 3.825 3.235 ;
-      RECT 3.995 3.205 4.285 3.235 ;
-      RECT 4.455 3.205 4.745 3.235 ;
-      RECT 4.915 3.205 5.205 3.235 ;
+      RECT 3.535 3.205 5.205 3.235 ;
       RECT 6.295 3.205 6.585 3.745 ;
   END
 END rudet_sl__detff_blair

@@ -116,171 +116,73 @@ MACRO rudet_sl__detff_hossain
       RECT 10.465 3.175 10.695 3.485 ;
       RECT 0.000 3.935 12.920 4.225 ;
     LAYER met1 ;
-      RECT 1.695 0.335 1.985 1.385 ;
-      RECT 5.375 0.335 5.665 0.365 ;
-      RECT 5.835 0.335 6.125 0.365 ;
-      RECT 8.595 0.335 8.885 0.365 ;
-      RECT 9.055 0.335 9.345 0.365 ;
-      RECT 5.375 0.365 6.125 0.655 ;
-      RECT 8.595 0.365 9.345 0.655 ;
-      RECT 5.375 0.655 5.665 2.205 ;
-      RECT 5.835 0.655 6.125 0.685 ;
-      RECT 8.595 0.655 8.885 0.685 ;
-      RECT 9.055 0.655 9.345 2.715 ;
-      RECT 2.155 0.845 2.445 0.875 ;
-      RECT 2.615 0.845 2.905 0.875 ;
-      RECT 7.215 0.845 7.505 0.875 ;
-      RECT 7.675 0.845 7.965 0.875 ;
-      RECT 9.515 0.845 9.805 0.875 ;
-      RECT 9.975 0.845 10.265 0.875 ;
-      RECT 0.315 0.855 0.605 2.405 ;
-      RECT 1.235 0.855 1.525 1.895 ;
-      RECT 3.075 0.855 3.365 0.875 ;
-      RECT 3.535 0.855 3.825 0.875 ;
-      RECT 4.455 0.855 4.745 0.875 ;
-      RECT 4.915 0.855 5.205 0.875 ;
+      RECT 1.695 0.335 1.985 1.365 ;
+      RECT 5.375 0.335 6.125 0.685 ;
+      RECT 8.595 0.335 9.345 0.685 ;
+      RECT 5.375 0.685 5.665 2.205 ;
+      RECT 9.055 0.685 9.345 2.715 ;
+      RECT 2.155 0.845 2.905 1.195 ;
+      RECT 7.215 0.845 7.965 1.695 ;
+      RECT 9.515 0.845 10.265 1.195 ;
+      RECT 0.315 0.855 0.605 2.385 ;
+      RECT 1.235 0.855 1.525 1.865 ;
+      RECT 3.075 0.855 3.825 1.185 ;
+      RECT 4.455 0.855 5.205 1.185 ;
       RECT 5.835 0.855 6.125 2.215 ;
-      RECT 6.755 0.855 7.045 1.895 ;
-      RECT 8.135 0.855 8.425 0.875 ;
-      RECT 8.595 0.855 8.885 0.875 ;
-      RECT 10.435 0.855 10.725 0.875 ;
-      RECT 10.895 0.855 11.185 0.875 ;
-      RECT 11.815 0.855 12.105 0.875 ;
-      RECT 12.275 0.855 12.565 0.875 ;
-      RECT 2.155 0.875 2.905 1.165 ;
-      RECT 3.075 0.875 3.825 1.165 ;
-      RECT 4.455 0.875 5.205 1.165 ;
-      RECT 7.215 0.875 7.965 1.165 ;
-      RECT 8.135 0.875 8.885 1.165 ;
-      RECT 9.515 0.875 10.265 1.165 ;
-      RECT 10.435 0.875 11.185 1.165 ;
-      RECT 11.815 0.875 12.565 1.165 ;
-      RECT 2.155 1.165 2.445 1.195 ;
-      RECT 2.615 1.165 2.905 1.195 ;
-      RECT 3.075 1.165 3.365 2.405 ;
-      RECT 3.535 1.165 3.825 1.185 ;
-      RECT 4.455 1.165 4.745 1.185 ;
-      RECT 4.915 1.165 5.205 2.405 ;
-      RECT 7.215 1.165 7.505 1.385 ;
-      RECT 7.675 1.165 7.965 1.195 ;
-      RECT 8.135 1.165 8.425 1.185 ;
-      RECT 8.595 1.165 8.885 2.405 ;
-      RECT 9.515 1.165 9.805 2.405 ;
-      RECT 9.975 1.165 10.265 1.195 ;
-      RECT 10.435 1.165 10.725 2.405 ;
-      RECT 10.895 1.165 11.185 1.185 ;
-      RECT 11.815 1.165 12.105 1.185 ;
-      RECT 12.275 1.165 12.565 2.405 ;
-      RECT 3.535 1.355 3.825 1.385 ;
-      RECT 11.815 1.355 12.105 1.385 ;
-      RECT 2.155 1.365 2.445 1.385 ;
-      RECT 3.995 1.365 4.285 1.385 ;
+      RECT 6.755 0.855 7.045 1.865 ;
+      RECT 8.135 0.855 8.885 1.185 ;
+      RECT 10.435 0.855 11.185 1.185 ;
+      RECT 11.815 0.855 12.565 1.185 ;
+      RECT 3.075 1.185 3.365 2.385 ;
+      RECT 4.915 1.185 5.205 2.385 ;
+      RECT 8.595 1.185 8.885 2.385 ;
+      RECT 10.435 1.185 10.725 2.375 ;
+      RECT 12.275 1.185 12.565 2.385 ;
+      RECT 9.515 1.195 9.805 2.385 ;
+      RECT 3.535 1.355 3.825 1.365 ;
+      RECT 11.815 1.355 12.105 1.365 ;
+      RECT 1.695 1.365 2.445 1.695 ;
+      RECT 3.535 1.365 4.285 1.695 ;
       RECT 6.295 1.365 6.585 3.235 ;
-      RECT 7.675 1.365 7.965 1.385 ;
-      RECT 11.355 1.365 11.645 1.385 ;
-      RECT 1.695 1.385 2.445 1.675 ;
-      RECT 3.535 1.385 4.285 1.675 ;
-      RECT 7.215 1.385 7.965 1.675 ;
-      RECT 11.355 1.385 12.105 1.675 ;
-      RECT 1.695 1.675 1.985 1.695 ;
-      RECT 2.155 1.675 2.445 1.695 ;
-      RECT 3.535 1.675 3.825 1.705 ;
-      RECT 3.995 1.675 4.285 1.695 ;
-      RECT 7.215 1.675 7.505 1.695 ;
-      RECT 7.675 1.675 7.965 1.695 ;
-      RECT 11.355 1.675 11.645 1.695 ;
-      RECT 11.815 1.675 12.105 1.705 ;
-      RECT 0.775 1.865 1.065 1.895 ;
-      RECT 1.695 1.865 1.985 1.895 ;
-      RECT 2.155 1.865 2.445 1.895 ;
-      RECT 4.455 1.865 4.745 1.895 ;
-      RECT 7.215 1.865 7.505 1.895 ;
-      RECT 8.135 1.865 8.425 1.895 ;
+      RECT 11.355 1.365 12.105 1.695 ;
+      RECT 3.535 1.695 3.825 1.705 ;
+      RECT 11.815 1.695 12.105 1.705 ;
+      RECT 0.775 1.865 1.525 2.215 ;
+      RECT 1.695 1.865 2.445 2.715 ;
+      RECT 4.455 1.865 4.745 1.875 ;
+      RECT 6.755 1.865 7.505 1.875 ;
+      RECT 8.135 1.865 8.425 1.875 ;
       RECT 2.615 1.875 2.905 3.235 ;
-      RECT 3.995 1.875 4.285 1.895 ;
-      RECT 7.675 1.875 7.965 1.895 ;
-      RECT 0.775 1.895 1.525 2.185 ;
-      RECT 1.695 1.895 2.445 2.185 ;
-      RECT 3.995 1.895 4.745 2.185 ;
-      RECT 6.755 1.895 7.505 2.185 ;
-      RECT 7.675 1.895 8.425 2.185 ;
-      RECT 0.775 2.185 1.065 2.215 ;
-      RECT 1.235 2.185 1.525 2.215 ;
-      RECT 1.695 2.185 1.985 2.215 ;
-      RECT 2.155 2.185 2.445 2.405 ;
-      RECT 3.995 2.185 4.285 2.205 ;
-      RECT 4.455 2.185 4.745 2.215 ;
-      RECT 6.755 2.185 7.045 2.405 ;
-      RECT 7.215 2.185 7.505 2.215 ;
-      RECT 7.675 2.185 7.965 2.205 ;
-      RECT 8.135 2.185 8.425 2.215 ;
-      RECT 10.895 2.375 11.185 2.405 ;
-      RECT 0.775 2.385 1.065 2.405 ;
-      RECT 1.695 2.385 1.985 2.405 ;
-      RECT 3.535 2.385 3.825 2.405 ;
-      RECT 5.375 2.385 5.665 2.405 ;
-      RECT 7.215 2.385 7.505 2.405 ;
-      RECT 8.135 2.385 8.425 2.405 ;
-      RECT 9.975 2.385 10.265 2.405 ;
-      RECT 11.815 2.385 12.105 2.405 ;
-      RECT 0.315 2.405 1.065 2.695 ;
-      RECT 1.695 2.405 2.445 2.695 ;
-      RECT 3.075 2.405 3.825 2.695 ;
-      RECT 4.915 2.405 5.665 2.695 ;
-      RECT 6.755 2.405 7.505 2.695 ;
-      RECT 8.135 2.405 8.885 2.695 ;
-      RECT 9.515 2.405 10.265 2.695 ;
-      RECT 10.435 2.405 11.185 2.695 ;
-      RECT 11.815 2.405 12.565 2.695 ;
-      RECT 0.315 2.695 0.605 2.715 ;
-      RECT 0.775 2.695 1.065 2.715 ;
-      RECT 1.695 2.695 1.985 2.715 ;
-      RECT 2.155 2.695 2.445 2.715 ;
-      RECT 3.075 2.695 3.365 2.715 ;
-      RECT 3.535 2.695 3.825 2.715 ;
-      RECT 4.915 2.695 5.205 2.715 ;
-      RECT 5.375 2.695 5.665 2.715 ;
-      RECT 6.755 2.695 7.045 2.715 ;
-      RECT 7.215 2.695 7.505 2.715 ;
-      RECT 8.135 2.695 8.425 2.715 ;
-      RECT 8.595 2.695 8.885 2.715 ;
-      RECT 9.515 2.695 9.805 2.715 ;
-      RECT 9.975 2.695 10.265 2.715 ;
-      RECT 10.435 2.695 10.725 2.915 ;
-      RECT 10.895 2.695 11.185 2.725 ;
-      RECT 11.815 2.695 12.105 2.715 ;
-      RECT 12.275 2.695 12.565 2.725 ;
-      RECT 10.895 2.895 11.185 2.915 ;
-      RECT 10.435 2.915 11.185 3.205 ;
-      RECT 10.435 3.205 10.725 3.225 ;
-      RECT 10.895 3.205 11.185 3.225 ;
+      RECT 3.995 1.875 4.745 2.205 ;
+      RECT 6.755 1.875 8.425 2.205 ;
+      RECT 4.455 2.205 4.745 2.215 ;
+      RECT 6.755 2.205 7.505 2.715 ;
+      RECT 8.135 2.205 8.425 2.215 ;
+      RECT 10.435 2.375 11.185 3.225 ;
+      RECT 0.315 2.385 1.065 2.715 ;
+      RECT 3.075 2.385 3.825 2.715 ;
+      RECT 4.915 2.385 5.665 2.715 ;
+      RECT 8.135 2.385 8.885 2.715 ;
+      RECT 9.515 2.385 10.265 2.715 ;
+      RECT 11.815 2.385 12.565 2.715 ;
+      RECT 12.275 2.715 12.565 2.725 ;
     LAYER met2 ;
       RECT 1.695 0.335 1.985 0.365 ;
-      RECT 5.375 0.335 5.665 0.365 ;
-      RECT 5.835 0.335 6.125 0.365 ;
-      RECT 8.595 0.335 8.885 0.365 ;
-      RECT 9.055 0.335 9.345 0.365 ;
+      RECT 5.375 0.335 6.125 0.365 ;
+      RECT 8.595 0.335 9.345 0.365 ;
       RECT 1.695 0.365 9.345 0.655 ;
       RECT 1.695 0.655 1.985 0.875 ;
-      RECT 5.375 0.655 5.665 0.685 ;
-      RECT 5.835 0.655 6.125 0.685 ;
-      RECT 8.595 0.655 8.885 0.685 ;
-      RECT 9.055 0.655 9.345 0.685 ;
-      RECT 2.155 0.845 2.445 0.875 ;
-      RECT 2.615 0.845 2.905 0.875 ;
-      RECT 7.215 0.845 7.505 0.875 ;
-      RECT 7.675 0.845 7.965 0.875 ;
-      RECT 9.515 0.845 9.805 0.875 ;
-      RECT 9.975 0.845 10.265 0.875 ;
+      RECT 5.375 0.655 6.125 0.685 ;
+      RECT 8.595 0.655 9.345 0.685 ;
+      RECT 2.155 0.845 2.905 0.875 ;
+      RECT 7.215 0.845 7.965 0.875 ;
+      RECT 9.515 0.845 10.265 0.875 ;
       RECT 0.605 0.875 1.985 1.165 ;
       RECT 2.155 0.875 10.265 1.165 ;
       RECT 1.695 1.165 1.985 1.195 ;
-      RECT 2.155 1.165 2.445 1.195 ;
-      RECT 2.615 1.165 2.905 1.195 ;
-      RECT 7.215 1.165 7.505 1.195 ;
-      RECT 7.675 1.165 7.965 1.195 ;
-      RECT 9.515 1.165 9.805 1.195 ;
-      RECT 9.975 1.165 10.265 1.195 ;
+      RECT 2.155 1.165 2.905 1.195 ;
+      RECT 7.215 1.165 7.965 1.195 ;
+      RECT 9.515 1.165 10.265 1.195 ;
       RECT 3.535 1.355 3.825 1.385 ;
       RECT 4.915 1.355 5.205 1.385 ;
       RECT 5.835 1.355 6.125 1.385 ;
@@ -291,36 +193,28 @@ MACRO rudet_sl__detff_hossain
       RECT 4.915 1.675 5.205 2.215 ;
       RECT 5.835 1.675 6.125 2.215 ;
       RECT 11.815 1.675 12.105 1.705 ;
-      RECT 0.775 1.865 1.065 1.895 ;
-      RECT 1.235 1.865 1.525 1.895 ;
-      RECT 1.695 1.865 1.985 1.895 ;
-      RECT 2.155 1.865 2.445 1.895 ;
+      RECT 0.775 1.865 1.525 1.895 ;
+      RECT 1.695 1.865 2.445 1.895 ;
       RECT 4.455 1.865 4.745 1.895 ;
-      RECT 6.755 1.865 7.045 1.895 ;
-      RECT 7.215 1.865 7.505 1.895 ;
+      RECT 6.755 1.865 7.505 1.895 ;
       RECT 8.135 1.865 8.425 1.895 ;
       RECT 12.275 1.865 12.565 1.895 ;
       RECT 0.605 1.895 1.525 2.185 ;
       RECT 1.695 1.895 4.745 2.185 ;
       RECT 6.755 1.895 8.425 2.185 ;
-      RECT 0.775 2.185 1.065 2.215 ;
-      RECT 1.235 2.185 1.525 2.215 ;
-      RECT 1.695 2.185 1.985 2.215 ;
-      RECT 2.155 2.185 2.445 2.215 ;
+      RECT 0.775 2.185 1.525 2.215 ;
+      RECT 1.695 2.185 2.445 2.215 ;
       RECT 4.455 2.185 4.745 2.215 ;
-      RECT 6.755 2.185 7.045 2.215 ;
-      RECT 7.215 2.185 7.505 2.215 ;
+      RECT 6.755 2.185 7.505 2.215 ;
       RECT 8.135 2.185 8.425 2.215 ;
       RECT 12.275 2.185 12.565 2.725 ;
       RECT 2.615 2.375 2.905 2.405 ;
       RECT 6.295 2.375 6.585 2.405 ;
-      RECT 10.435 2.375 10.725 2.405 ;
-      RECT 10.895 2.375 11.185 2.405 ;
+      RECT 10.435 2.375 11.185 2.405 ;
       RECT 2.615 2.405 11.185 2.695 ;
       RECT 2.615 2.695 2.905 3.235 ;
       RECT 6.295 2.695 6.585 3.235 ;
-      RECT 10.435 2.695 10.725 2.725 ;
-      RECT 10.895 2.695 11.185 2.725 ;
+      RECT 10.435 2.695 11.185 2.725 ;
   END
 END rudet_sl__detff_hossain
 

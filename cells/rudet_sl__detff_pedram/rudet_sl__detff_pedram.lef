@@ -125,193 +125,113 @@ MACRO rudet_sl__detff_pedram
       RECT 11.385 3.175 11.615 3.485 ;
       RECT 0.000 3.935 12.240 4.225 ;
     LAYER met1 ;
-      RECT 0.775 0.335 1.065 0.365 ;
-      RECT 1.235 0.335 1.525 0.365 ;
+      RECT 0.775 0.335 1.525 0.685 ;
       RECT 2.615 0.335 2.905 1.695 ;
-      RECT 3.075 0.335 3.365 0.365 ;
-      RECT 3.535 0.335 3.825 0.365 ;
-      RECT 8.135 0.335 8.425 0.365 ;
-      RECT 8.595 0.335 8.885 2.915 ;
+      RECT 3.075 0.335 3.825 0.685 ;
+      RECT 8.135 0.335 8.885 0.345 ;
       RECT 2.155 0.345 2.445 3.225 ;
-      RECT 6.755 0.345 7.045 2.405 ;
-      RECT 7.675 0.345 7.965 0.365 ;
-      RECT 0.775 0.365 1.525 0.655 ;
-      RECT 3.075 0.365 3.825 0.655 ;
-      RECT 7.675 0.365 8.425 0.655 ;
-      RECT 0.775 0.655 1.065 3.225 ;
-      RECT 1.235 0.655 1.525 0.685 ;
-      RECT 3.075 0.655 3.365 0.685 ;
-      RECT 3.535 0.655 3.825 1.385 ;
-      RECT 7.675 0.655 7.965 0.675 ;
-      RECT 8.135 0.655 8.425 0.685 ;
+      RECT 6.755 0.345 7.045 2.375 ;
+      RECT 7.675 0.345 8.885 0.675 ;
+      RECT 8.135 0.675 8.885 0.685 ;
+      RECT 0.775 0.685 1.065 3.225 ;
+      RECT 3.535 0.685 3.825 1.365 ;
+      RECT 8.595 0.685 8.885 2.885 ;
       RECT 0.315 0.845 0.605 1.705 ;
       RECT 1.695 0.845 1.985 1.695 ;
-      RECT 3.995 0.845 4.285 0.875 ;
-      RECT 4.455 0.845 4.745 0.875 ;
+      RECT 3.995 0.845 4.745 1.195 ;
       RECT 6.295 0.845 6.585 1.705 ;
-      RECT 7.675 0.845 7.965 1.895 ;
-      RECT 9.055 0.845 9.345 0.875 ;
-      RECT 9.515 0.845 9.805 0.875 ;
+      RECT 7.675 0.845 7.965 1.875 ;
+      RECT 9.055 0.845 9.805 0.855 ;
       RECT 1.235 0.855 1.525 3.225 ;
-      RECT 3.075 0.855 3.365 1.895 ;
-      RECT 5.375 0.855 5.665 0.875 ;
-      RECT 5.835 0.855 6.125 0.875 ;
+      RECT 3.075 0.855 3.365 1.865 ;
+      RECT 5.375 0.855 6.125 1.185 ;
       RECT 7.215 0.855 7.505 1.705 ;
-      RECT 9.975 0.855 10.265 0.875 ;
-      RECT 10.895 0.855 11.185 0.875 ;
-      RECT 11.355 0.855 11.645 0.875 ;
-      RECT 3.995 0.875 4.745 1.165 ;
-      RECT 5.375 0.875 6.125 1.165 ;
-      RECT 9.055 0.875 10.265 1.165 ;
-      RECT 10.895 0.875 11.645 1.165 ;
-      RECT 3.995 1.165 4.285 1.195 ;
-      RECT 4.455 1.165 4.745 1.195 ;
-      RECT 5.375 1.165 5.665 1.185 ;
-      RECT 5.835 1.165 6.125 2.915 ;
-      RECT 9.055 1.165 9.345 1.195 ;
-      RECT 9.515 1.165 9.805 2.915 ;
-      RECT 9.975 1.165 10.265 1.185 ;
-      RECT 10.895 1.165 11.185 1.185 ;
-      RECT 11.355 1.165 11.645 2.915 ;
-      RECT 5.375 1.355 5.665 1.385 ;
-      RECT 9.975 1.355 10.265 1.385 ;
-      RECT 10.435 1.355 10.725 1.385 ;
-      RECT 3.995 1.365 4.285 1.385 ;
-      RECT 4.915 1.365 5.205 1.385 ;
-      RECT 3.535 1.385 4.285 1.675 ;
-      RECT 4.915 1.385 5.665 1.675 ;
-      RECT 9.975 1.385 10.725 1.675 ;
-      RECT 3.535 1.675 3.825 1.695 ;
-      RECT 3.995 1.675 4.285 1.695 ;
-      RECT 4.915 1.675 5.205 1.695 ;
-      RECT 5.375 1.675 5.665 1.705 ;
-      RECT 9.975 1.675 10.265 1.705 ;
-      RECT 10.435 1.675 10.725 1.705 ;
+      RECT 9.055 0.855 10.265 1.185 ;
+      RECT 10.895 0.855 11.645 1.185 ;
+      RECT 5.835 1.185 6.125 2.895 ;
+      RECT 9.055 1.185 9.805 1.195 ;
+      RECT 11.355 1.185 11.645 2.895 ;
+      RECT 9.515 1.195 9.805 2.895 ;
+      RECT 5.375 1.355 5.665 1.365 ;
+      RECT 9.975 1.355 10.725 1.705 ;
+      RECT 3.535 1.365 4.285 1.695 ;
+      RECT 4.915 1.365 5.665 1.695 ;
+      RECT 5.375 1.695 5.665 1.705 ;
       RECT 2.615 1.865 2.905 2.725 ;
-      RECT 3.535 1.865 3.825 1.895 ;
+      RECT 3.075 1.865 3.825 2.715 ;
       RECT 8.135 1.865 8.425 2.715 ;
       RECT 0.315 1.875 0.605 3.745 ;
       RECT 1.695 1.875 1.985 2.725 ;
       RECT 6.295 1.875 6.585 3.235 ;
-      RECT 7.215 1.875 7.505 1.895 ;
-      RECT 10.435 1.875 10.725 1.895 ;
-      RECT 10.895 1.875 11.185 1.895 ;
-      RECT 3.075 1.895 3.825 2.185 ;
-      RECT 7.215 1.895 7.965 2.185 ;
-      RECT 10.435 1.895 11.185 2.185 ;
-      RECT 3.075 2.185 3.365 2.405 ;
-      RECT 3.535 2.185 3.825 2.215 ;
-      RECT 7.215 2.185 7.505 2.205 ;
-      RECT 7.675 2.185 7.965 2.205 ;
-      RECT 10.435 2.185 10.725 2.205 ;
-      RECT 10.895 2.185 11.185 2.405 ;
-      RECT 3.995 2.375 4.285 2.405 ;
-      RECT 7.215 2.375 7.505 2.405 ;
-      RECT 10.435 2.375 10.725 2.405 ;
-      RECT 3.535 2.385 3.825 2.405 ;
-      RECT 4.455 2.385 4.745 2.405 ;
-      RECT 3.075 2.405 3.825 2.695 ;
-      RECT 3.995 2.405 4.745 2.695 ;
-      RECT 6.755 2.405 7.505 2.695 ;
-      RECT 10.435 2.405 11.185 2.695 ;
-      RECT 3.075 2.695 3.365 2.715 ;
-      RECT 3.535 2.695 3.825 2.715 ;
-      RECT 3.995 2.695 4.285 2.725 ;
-      RECT 4.455 2.695 4.745 2.715 ;
-      RECT 6.755 2.695 7.045 3.225 ;
-      RECT 7.215 2.695 7.505 2.725 ;
-      RECT 10.435 2.695 10.725 2.725 ;
-      RECT 10.895 2.695 11.185 2.725 ;
-      RECT 7.675 2.885 7.965 2.915 ;
-      RECT 9.055 2.885 9.345 2.915 ;
-      RECT 5.375 2.895 5.665 2.915 ;
-      RECT 8.135 2.895 8.425 2.915 ;
-      RECT 9.975 2.895 10.265 2.915 ;
-      RECT 10.895 2.895 11.185 2.915 ;
-      RECT 5.375 2.915 6.125 3.205 ;
-      RECT 7.675 2.915 8.425 3.205 ;
-      RECT 8.595 2.915 9.345 3.205 ;
-      RECT 9.515 2.915 10.265 3.205 ;
-      RECT 10.895 2.915 11.645 3.205 ;
-      RECT 5.375 3.205 5.665 3.225 ;
-      RECT 5.835 3.205 6.125 3.235 ;
-      RECT 7.675 3.205 7.965 3.235 ;
-      RECT 8.135 3.205 8.425 3.225 ;
-      RECT 8.595 3.205 8.885 3.235 ;
-      RECT 9.055 3.205 9.345 3.235 ;
-      RECT 9.515 3.205 9.805 3.225 ;
-      RECT 9.975 3.205 10.265 3.225 ;
-      RECT 10.895 3.205 11.185 3.225 ;
-      RECT 11.355 3.205 11.645 3.225 ;
+      RECT 7.215 1.875 7.965 2.205 ;
+      RECT 10.435 1.875 11.185 2.725 ;
+      RECT 3.995 2.375 4.285 2.385 ;
+      RECT 6.755 2.375 7.505 2.725 ;
+      RECT 3.995 2.385 4.745 2.715 ;
+      RECT 3.995 2.715 4.285 2.725 ;
+      RECT 6.755 2.725 7.045 3.225 ;
+      RECT 7.675 2.885 7.965 2.895 ;
+      RECT 8.595 2.885 9.345 2.895 ;
+      RECT 5.375 2.895 6.125 3.225 ;
+      RECT 7.675 2.895 9.345 3.225 ;
+      RECT 9.515 2.895 10.265 3.225 ;
+      RECT 10.895 2.895 11.645 3.225 ;
+      RECT 5.835 3.225 6.125 3.235 ;
+      RECT 7.675 3.225 7.965 3.235 ;
+      RECT 8.595 3.225 9.345 3.235 ;
     LAYER met2 ;
-      RECT 0.775 0.335 1.065 0.365 ;
-      RECT 1.235 0.335 1.525 0.365 ;
+      RECT 0.775 0.335 1.525 0.365 ;
       RECT 2.615 0.335 2.905 0.365 ;
-      RECT 3.075 0.335 3.365 0.365 ;
-      RECT 3.535 0.335 3.825 0.365 ;
-      RECT 8.135 0.335 8.425 0.365 ;
-      RECT 8.595 0.335 8.885 0.365 ;
+      RECT 3.075 0.335 3.825 0.365 ;
+      RECT 8.135 0.335 8.885 0.365 ;
       RECT 0.775 0.365 2.905 0.655 ;
       RECT 3.075 0.365 8.885 0.655 ;
-      RECT 0.775 0.655 1.065 0.685 ;
-      RECT 1.235 0.655 1.525 0.685 ;
+      RECT 0.775 0.655 1.525 0.685 ;
       RECT 2.615 0.655 2.905 0.875 ;
-      RECT 3.075 0.655 3.365 0.685 ;
-      RECT 3.535 0.655 3.825 0.685 ;
-      RECT 8.135 0.655 8.425 0.685 ;
-      RECT 8.595 0.655 8.885 0.685 ;
+      RECT 3.075 0.655 3.825 0.685 ;
+      RECT 8.135 0.655 8.885 0.685 ;
       RECT 0.315 0.845 0.605 0.875 ;
       RECT 1.695 0.845 1.985 0.875 ;
-      RECT 3.995 0.845 4.285 0.875 ;
-      RECT 4.455 0.845 4.745 0.875 ;
+      RECT 3.995 0.845 4.745 0.875 ;
       RECT 6.295 0.845 6.585 0.875 ;
       RECT 7.675 0.845 7.965 0.875 ;
-      RECT 9.055 0.845 9.345 0.875 ;
-      RECT 9.515 0.845 9.805 0.875 ;
+      RECT 9.055 0.845 9.805 0.875 ;
       RECT 0.605 0.875 1.985 1.165 ;
       RECT 2.615 0.875 9.805 1.165 ;
       RECT 0.315 1.165 0.605 1.705 ;
       RECT 1.695 1.165 1.985 1.195 ;
       RECT 2.615 1.165 2.905 1.195 ;
-      RECT 3.995 1.165 4.285 1.195 ;
-      RECT 4.455 1.165 4.745 1.195 ;
+      RECT 3.995 1.165 4.745 1.195 ;
       RECT 6.295 1.165 6.585 1.705 ;
       RECT 7.675 1.165 7.965 1.195 ;
-      RECT 9.055 1.165 9.345 1.195 ;
-      RECT 9.515 1.165 9.805 1.195 ;
+      RECT 9.055 1.165 9.805 1.195 ;
       RECT 1.235 1.355 1.525 1.385 ;
       RECT 5.375 1.355 5.665 1.385 ;
       RECT 7.215 1.355 7.505 1.385 ;
-      RECT 9.975 1.355 10.265 1.385 ;
-      RECT 10.435 1.355 10.725 1.385 ;
+      RECT 9.975 1.355 10.725 1.385 ;
       RECT 1.235 1.385 5.665 1.675 ;
       RECT 7.215 1.385 10.725 1.675 ;
       RECT 1.235 1.675 1.525 1.705 ;
       RECT 5.375 1.675 5.665 1.705 ;
       RECT 7.215 1.675 7.505 1.705 ;
-      RECT 9.975 1.675 10.265 1.705 ;
-      RECT 10.435 1.675 10.725 1.705 ;
+      RECT 9.975 1.675 10.725 1.705 ;
       RECT 2.155 1.865 2.445 1.895 ;
       RECT 2.615 1.865 2.905 2.405 ;
-      RECT 3.075 1.865 3.365 1.895 ;
-      RECT 3.535 1.865 3.825 1.895 ;
+      RECT 3.075 1.865 3.825 1.895 ;
       RECT 8.135 1.865 8.425 1.895 ;
       RECT 11.355 1.865 11.645 1.895 ;
       RECT 0.605 1.895 2.445 2.185 ;
       RECT 3.075 1.895 8.425 2.185 ;
       RECT 2.155 2.185 2.445 2.725 ;
-      RECT 3.075 2.185 3.365 2.215 ;
-      RECT 3.535 2.185 3.825 2.215 ;
+      RECT 3.075 2.185 3.825 2.215 ;
       RECT 8.135 2.185 8.425 2.215 ;
       RECT 11.355 2.185 11.645 2.725 ;
       RECT 0.775 2.375 1.065 2.405 ;
       RECT 1.695 2.375 1.985 2.405 ;
       RECT 3.995 2.375 4.285 2.405 ;
       RECT 6.295 2.375 6.585 2.405 ;
-      RECT 6.755 2.375 7.045 2.405 ;
-      RECT 7.215 2.375 7.505 2.405 ;
-      RECT 10.435 2.375 10.725 2.405 ;
-      RECT 10.895 2.375 11.185 2.405 ;
+      RECT 6.755 2.375 7.505 2.405 ;
+      RECT 10.435 2.375 11.185 2.405 ;
       RECT 0.775 2.405 1.985 2.695 ;
       RECT 2.615 2.405 6.585 2.695 ;
       RECT 6.755 2.405 11.185 2.695 ;
@@ -320,22 +240,18 @@ MACRO rudet_sl__detff_pedram
       RECT 2.615 2.695 2.905 2.725 ;
       RECT 3.995 2.695 4.285 2.725 ;
       RECT 6.295 2.695 6.585 3.235 ;
-      RECT 6.755 2.695 7.045 2.725 ;
-      RECT 7.215 2.695 7.505 2.725 ;
-      RECT 10.435 2.695 10.725 2.725 ;
-      RECT 10.895 2.695 11.185 2.725 ;
+      RECT 6.755 2.695 7.505 2.725 ;
+      RECT 10.435 2.695 11.185 2.725 ;
       RECT 0.315 2.885 0.605 2.915 ;
       RECT 5.835 2.885 6.125 2.915 ;
       RECT 7.675 2.885 7.965 2.915 ;
-      RECT 8.595 2.885 8.885 2.915 ;
-      RECT 9.055 2.885 9.345 2.915 ;
+      RECT 8.595 2.885 9.345 2.915 ;
       RECT 0.315 2.915 6.125 3.205 ;
       RECT 7.675 2.915 9.345 3.205 ;
       RECT 0.315 3.205 0.605 3.745 ;
       RECT 5.835 3.205 6.125 3.235 ;
       RECT 7.675 3.205 7.965 3.235 ;
-      RECT 8.595 3.205 8.885 3.235 ;
-      RECT 9.055 3.205 9.345 3.235 ;
+      RECT 8.595 3.205 9.345 3.235 ;
   END
 END rudet_sl__detff_pedram
 

@@ -47,7 +47,7 @@ Frame frame_of(const tech::Rules& r, Form form) {
     f.rail_met1_half = slice::met1_rail_half;
   } else {
     f.height = row::height;
-    f.grid_rows = 6;  // rows 0..5 at 0.544 um
+    f.grid_rows = 7;  // rows 0..6, 0.455 um apart with the thin-wire routing style
     f.x0 = row::site_width;
     // One poly-contact level between the rows: licon.14 above the n row, licon.9 + the psdm
     // enclosure below the p row; the p row starts where nwell encloses it (kit nwell edge 1.305).
@@ -293,7 +293,7 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form
 
   const Coord ntop = f.ntop, pbot = f.pbot;
   const Coord ext = r.licon_size.relaxed / 2 + r.diff_enclosure_licon_end.relaxed;
-  route::GridRouter router(r, {x0, 0, px, py, cols, f.grid_rows});
+  route::GridRouter router(r, {x0, 0, px, py, cols, f.grid_rows, form == Form::row});
 
   // Diffusion, one rectangle per device.
   for (auto& ch : spec.chains)
@@ -397,25 +397,42 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form
       router.add_fixed({Layer::met2, stub, pin.net});
     }
   } else {
-    // met1 pins over two columns at grid row 2 or 3 (each spans a vertical and a horizontal met1
-    // track of the kit's 0.34 um grid), inputs at the left end, outputs at the right; met2 is
-    // kept clear above them so that the block router can drop a via onto them.
-    Coord w1 = r.via_size.relaxed + 2 * r.met1_enclosure_via.relaxed;
-    Coord ph = r.via_size.relaxed / 2 + r.met1_enclosure_via_end.relaxed;
-    // Pins on one side are staggered (row 2 then row 3, two columns further in) so that no
-    // column loses both of its met1 rows to pins.
-    int k_in = 0, k_out = 0;
+    // met1 pins over two columns (each spans a vertical and a horizontal met1 track of the
+    // kit's 0.34 um grid), placed over a column where the pin's net already has a terminal,
+    // nearest the side the pin belongs to, so a pin never walls in another net's contacts; met2
+    // is kept clear above them so that the block router can drop a via onto them.
+    // A met1 wire of the thin style (a taller pin would close the rows next to it).
+    Coord ph = r.met1_width.relaxed / 2;
+    Coord w1 = r.met1_width.relaxed;
+    std::set<std::pair<int, int>> taken;  // (row, column) of pin nodes
     for (auto& pin : spec.pins) {
-      int k = pin.left ? k_in++ : k_out++;
-      int rowi = 2 + k;
-      if (rowi > 3) throw std::runtime_error(c.name + ": more than two pins on one side of a row cell");
-      int c0 = pin.left ? 2 * k : cols - 2 - 2 * k;
-      Coord y = rowi * py;
-      Rect pr{X(c0) - w1 / 2, y - ph, X(c0 + 1) + w1 / 2, y + ph};
-      c.add_rect(Layer::met1, pr);
-      c.add_pin(pin.net, Layer::met1, pr, pin.direction);
-      router.add_fixed({Layer::met1, pr, pin.net});
-      router.add_fixed({Layer::met2, pr, ""});
+      std::vector<int> mine;
+      for (int p = 0; p < 2; ++p)
+        for (auto& [col, u] : rows[p])
+          if (u.sd_net == pin.net || u.gate_net == pin.net) mine.push_back(col);
+      if (mine.empty()) throw std::runtime_error(c.name + ": pin " + pin.net + " has no device terminal");
+      std::sort(mine.begin(), mine.end());
+      if (!pin.left) std::reverse(mine.begin(), mine.end());
+      bool placed = false;
+      for (int col : mine) {
+        for (int rowi = 2; rowi <= f.grid_rows - 3 && !placed; ++rowi) {
+          int c0 = col + 1 < cols ? col : col - 1;
+          if (taken.count({rowi, c0}) || taken.count({rowi, c0 + 1}) || taken.count({rowi, c0 - 1}) ||
+              taken.count({rowi, c0 + 2}))
+            continue;
+          Coord y = rowi * py;
+          Rect pr{X(c0) - w1 / 2, y - ph, X(c0 + 1) + w1 / 2, y + ph};
+          c.add_rect(Layer::met1, pr);
+          c.add_pin(pin.net, Layer::met1, pr, pin.direction);
+          router.add_fixed({Layer::met1, pr, pin.net});
+          router.add_fixed({Layer::met2, pr, ""});
+          taken.insert({rowi, c0});
+          taken.insert({rowi, c0 + 1});
+          placed = true;
+        }
+        if (placed) break;
+      }
+      if (!placed) throw std::runtime_error(c.name + ": no room for pin " + pin.net);
     }
   }
   // Rails as the router sees them.

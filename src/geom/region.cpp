@@ -82,6 +82,18 @@ std::vector<Region> Region::components() const {
   return out;
 }
 
+Region Region::holes() const {
+  std::vector<bp::polygon_90_with_holes_data<long long>> polys;
+  p_->set.get(polys);
+  Region filled;
+  for (auto& poly : polys) {
+    bp::polygon_90_data<long long> outer;
+    outer.set(poly.begin(), poly.end());
+    filled.p_->set.insert(outer);
+  }
+  return filled - *this;
+}
+
 Rect Region::bbox() const {
   bp::rectangle_data<long long> r;
   if (!bp::extents(r, p_->set)) return {};

@@ -30,6 +30,7 @@ class Region {
   long double area() const;      // nm^2
   std::vector<Rect> rects() const;           // disjoint, maximal in x (deterministic order)
   std::vector<Region> components() const;    // connected pieces
+  Region holes() const;                      // the areas enclosed by the region but not in it
   Rect bbox() const;
 
  private:

@@ -15,25 +15,49 @@ constexpr int kLayers = 3;  // li1, met1, met2
 const Layer kLayer[kLayers] = {Layer::li1, Layer::met1, Layer::met2};
 const Layer kCut[2] = {Layer::mcon, Layer::via};
 
-Coord wire_w(const tech::Rules& r, int l) {
-  if (l == 0) return r.mcon_size.relaxed + 2 * r.li1_enclosure_mcon.relaxed;
-  if (l == 1) return std::max(r.via_size.relaxed + 2 * r.met1_enclosure_via.relaxed,
-                              r.mcon_size.relaxed + 2 * r.met1_enclosure_mcon.relaxed);
-  return r.via_size.relaxed + 2 * r.met2_enclosure_via.relaxed;
-}
 Coord spacing(const tech::Rules& r, int l) {
   return l == 0 ? r.li1_spacing.relaxed : l == 1 ? r.met1_spacing.relaxed : r.met2_spacing.relaxed;
 }
-// Half height of the pad a cut gets on layer l (end enclosure in y).
-Coord pad_half(const tech::Rules& r, int l, int cut) {
-  if (l == 0) return wire_w(r, 0) / 2;
-  if (cut == 0) return r.mcon_size.relaxed / 2 + r.met1_enclosure_mcon_end.relaxed;
-  return r.via_size.relaxed / 2 + (l == 1 ? r.met1_enclosure_via_end.relaxed : r.met2_enclosure_via_end.relaxed);
+}  // namespace
+
+// Wire widths and cut pads.  Wide style (slices): every wire is as wide as a via pad and pads
+// are elongated in y.  Thin style (row cells, more tracks): wires at the relaxed minimum width,
+// pads only where a cut is, elongated in x.
+GridRouter::Style GridRouter::style_of(const tech::Rules& r, bool thin) {
+  Style st;
+  Coord li_pad = r.mcon_size.relaxed / 2 + r.li1_enclosure_mcon.relaxed;
+  Coord via_h = r.via_size.relaxed / 2, mcon_h = r.mcon_size.relaxed / 2;
+  Coord m1v_all = via_h + r.met1_enclosure_via.relaxed, m1v_end = via_h + r.met1_enclosure_via_end.relaxed;
+  Coord m2v_all = via_h + r.met2_enclosure_via.relaxed, m2v_end = via_h + r.met2_enclosure_via_end.relaxed;
+  Coord m1c_all = mcon_h + r.met1_enclosure_mcon.relaxed, m1c_end = mcon_h + r.met1_enclosure_mcon_end.relaxed;
+  if (thin) {
+    st.wire[0] = r.li1_width.relaxed;
+    st.wire[1] = r.met1_width.relaxed;
+    st.wire[2] = r.met2_width.relaxed;
+    st.pad[1][0] = {m1c_end, m1c_all};
+    st.pad[1][1] = {m1v_end, m1v_all};
+    st.pad[2][1] = {m2v_end, m2v_all};
+  } else {
+    st.wire[0] = 2 * li_pad;
+    st.wire[1] = 2 * std::max(m1v_all, m1c_all);
+    st.wire[2] = 2 * m2v_all;
+    st.pad[1][0] = {st.wire[1] / 2, m1c_end};
+    st.pad[1][1] = {st.wire[1] / 2, m1v_end};
+    st.pad[2][1] = {st.wire[2] / 2, m2v_end};
+  }
+  st.pad[0][0] = {li_pad, li_pad};
+  st.pad[0][1] = st.pad[2][0] = {0, 0};  // no such cut on that layer
+  for (int l = 0; l < kLayers; ++l) {
+    st.foot[l] = {st.wire[l] / 2, st.wire[l] / 2};
+    for (int c = 0; c < 2; ++c) {
+      st.foot[l].hx = std::max(st.foot[l].hx, st.pad[l][c].hx);
+      st.foot[l].hy = std::max(st.foot[l].hy, st.pad[l][c].hy);
+    }
+  }
+  return st;
 }
-Coord max_pad_half(const tech::Rules& r, int l) {
-  if (l == 0) return wire_w(r, 0) / 2;
-  return std::max(pad_half(r, l, 0), pad_half(r, l, 1));
-}
+
+namespace {
 double distance(const Rect& a, const Rect& b) {
   Coord dx = std::max<Coord>({0, a.x0 - b.x1, b.x0 - a.x1});
   Coord dy = std::max<Coord>({0, a.y0 - b.y1, b.y0 - a.y1});
@@ -41,19 +65,22 @@ double distance(const Rect& a, const Rect& b) {
 }
 }  // namespace
 
-Coord min_pitch_x(const tech::Rules& r) {
-  return std::max(wire_w(r, 0) + r.li1_spacing.relaxed, std::max(wire_w(r, 1) + r.met1_spacing.relaxed,
-                                                                 wire_w(r, 2) + r.met2_spacing.relaxed));
+// A pad next to a wire, or two wires; two pads side by side are kept apart by the router itself.
+Coord min_pitch_x(const tech::Rules& r, bool thin) {
+  auto st = GridRouter::style_of(r, thin);
+  Coord m = 0;
+  for (int l = 0; l < kLayers; ++l) m = std::max(m, st.foot[l].hx + st.wire[l] / 2 + spacing(r, l));
+  return m;
 }
-// A pad next to a wire; two vertically adjacent via pads are kept apart by the router itself.
-Coord min_pitch_y(const tech::Rules& r) {
-  Coord m = wire_w(r, 0) + r.li1_spacing.relaxed;
-  for (int l = 1; l < kLayers; ++l) m = std::max(m, max_pad_half(r, l) + wire_w(r, l) / 2 + spacing(r, l));
+Coord min_pitch_y(const tech::Rules& r, bool thin) {
+  auto st = GridRouter::style_of(r, thin);
+  Coord m = 0;
+  for (int l = 0; l < kLayers; ++l) m = std::max(m, st.foot[l].hy + st.wire[l] / 2 + spacing(r, l));
   return m;
 }
 
-GridRouter::GridRouter(const tech::Rules& r, GridSpec g) : r_(r), g_(g) {
-  if (g.pitch_x < min_pitch_x(r) || g.pitch_y < min_pitch_y(r))
+GridRouter::GridRouter(const tech::Rules& r, GridSpec g) : r_(r), g_(g), st_(style_of(r, g.thin)) {
+  if (g.pitch_x < min_pitch_x(r, g.thin) || g.pitch_y < min_pitch_y(r, g.thin))
     throw std::runtime_error("routing grid pitch below the relaxed rules (" + r.met1_spacing.id + ")");
 }
 
@@ -71,13 +98,12 @@ int GridRouter::net(const std::string& n) {
 
 Rect GridRouter::node_rect(int l, int i, int j) const {
   Coord cx = g_.x0 + i * g_.pitch_x, cy = g_.y0 + j * g_.pitch_y;
-  Coord w = wire_w(r_, l);
-  return {cx - w / 2, cy - max_pad_half(r_, l), cx + w / 2, cy + max_pad_half(r_, l)};
+  return {cx - st_.foot[l].hx, cy - st_.foot[l].hy, cx + st_.foot[l].hx, cy + st_.foot[l].hy};
 }
 
 Rect GridRouter::edge_rect(int l, int i, int j, bool horizontal) const {
   Coord cx = g_.x0 + i * g_.pitch_x, cy = g_.y0 + j * g_.pitch_y;
-  Coord h = wire_w(r_, l) / 2;
+  Coord h = st_.wire[l] / 2;
   if (horizontal) return {cx, cy - h, cx + g_.pitch_x, cy + h};
   return {cx - h, cy, cx + h, cy + g_.pitch_y};
 }
@@ -149,16 +175,23 @@ bool GridRouter::edge_ok(int n, int l, int i, int j, bool horizontal) const {
 
 bool GridRouter::cut_ok(int n, int l, int i, int j) const {
   if (!node_ok(n, l, i, j) || !node_ok(n, l + 1, i, j)) return false;
-  // Via pads are elongated in y; where the row pitch cannot hold two such pads apart, no other
-  // net's via may sit directly above or below.
-  bool close = g_.pitch_y < 2 * pad_half(r_, 2, 1) + spacing(r_, 2) || g_.pitch_y < 2 * pad_half(r_, 1, 1) + spacing(r_, 1);
-  if (l == 1 && close)
-    for (int dj : {-1, 1}) {
-      int jj = j + dj;
-      if (jj < 0 || jj >= g_.rows) continue;
-      int v = via_[idx(1, i, jj)];
-      if (v >= 0 && v != n && !(soft_ && base_owner_[idx(1, i, jj)] == -1)) return false;
+  // Pads of cuts on the same metal layer in neighbouring nodes must keep their spacing.
+  for (int L : {l, l + 1}) {
+    if (L == 0) continue;  // li1 pads fit the grid
+    const PadDim& me = st_.pad[L][l];
+    for (auto [di, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) {
+      int i2 = i + di, j2 = j + dj;
+      if (i2 < 0 || j2 < 0 || i2 >= g_.cols || j2 >= g_.rows) continue;
+      for (int t = 0; t < 2; ++t) {  // cut types that have a pad on L: mcon (t=0) on met1, via (t=1)
+        if (st_.pad[L][t].hx == 0 || (t == 0 && L != 1) || (t == 1 && L < 1)) continue;
+        int v = via_[idx(t, i2, j2)];
+        if (v < 0 || v == n) continue;
+        if (soft_) continue;  // routed cuts can all be ripped up (they become victims)
+        Coord need = di ? me.hx + st_.pad[L][t].hx : me.hy + st_.pad[L][t].hy;
+        if ((di ? g_.pitch_x : g_.pitch_y) < need + spacing(r_, L)) return false;
+      }
     }
+  }
   return true;
 }
 
@@ -203,7 +236,10 @@ bool GridRouter::route_net(int n) {
       if (target[k] >= 0 && !in_tree[k]) { hit = k; break; }
       int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows), i = rem / g_.rows, j = rem % g_.rows;
       auto relax = [&](int k2, int c) {
-        if (foreign(n, k2)) c += 40 + hist_[k2];
+        // History: nodes fought over before cost more for everyone, so ripped-up nets detour
+        // instead of taking the same path back (negotiated congestion).
+        c += hist_[k2];
+        if (foreign(n, k2)) c += 40;
         if (d + c < dist[k2]) { dist[k2] = d + c; prev[k2] = k; q.push({d + c, k2}); }
       };
       const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
@@ -227,7 +263,16 @@ bool GridRouter::route_net(int n) {
       if (l + 1 < kLayers && cut_ok(n, l, i, j)) relax(idx(l + 1, i, j), via_cost(l));
       if (l > 0 && cut_ok(n, l - 1, i, j)) relax(idx(l - 1, i, j), via_cost(l - 1));
     }
-    if (hit < 0) return false;
+    if (hit < 0) {
+      if (std::getenv("RUDET_ROUTE_DEBUG") && soft_) {
+        for (int k = 0; k < N; ++k)
+          if (dist[k] < (1 << 30)) {
+            int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows);
+            std::fprintf(stderr, "reached l%d (%d,%d)\n", l, rem / g_.rows, rem % g_.rows);
+          }
+      }
+      return false;
+    }
     done[target[hit]] = 1;
     for (auto& t : groups[target[hit]]) in_tree[idx(t.l, t.i, t.j)] = 1;
     auto dec = [&](int x, int& l, int& i, int& j) {
@@ -238,12 +283,18 @@ bool GridRouter::route_net(int n) {
     };
     if (soft_) {
       for (int k = hit; k >= 0; k = prev[k]) {
-        if (foreign(n, k)) { victims_.insert(owner_[k]); hist_[k] += 10; }
+        if (foreign(n, k)) { victims_.insert(owner_[k]); hist_[k] += 4; }
         int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows), i = rem / g_.rows, j = rem % g_.rows;
-        bool close = g_.pitch_y < 2 * pad_half(r_, 2, 1) + spacing(r_, 2);
-        if (l == 1 && close)
-          for (int jj : {j - 1, j + 1})
-            if (jj >= 0 && jj < g_.rows && via_[idx(1, i, jj)] >= 0 && via_[idx(1, i, jj)] != n) victims_.insert(via_[idx(1, i, jj)]);
+        // Cuts of other nets next to this path may clash with its pads: rip them too.
+        for (auto [di, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) {
+          int i2 = i + di, j2 = j + dj;
+          if (i2 < 0 || j2 < 0 || i2 >= g_.cols || j2 >= g_.rows) continue;
+          for (int t = 0; t < 2; ++t) {
+            int v = via_[idx(t, i2, j2)];
+            if (v >= 0 && v != n) victims_.insert(v);
+          }
+        }
+        (void)l;
       }
       done[target[hit]] = 1;
       for (auto& t : groups[target[hit]]) in_tree[idx(t.l, t.i, t.j)] = 1;
@@ -440,12 +491,12 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out) c
   auto node = [&](int l, int i, int j) {
     if (!drawn.insert({l, i, j}).second) return;
     auto p = centre(i, j);
-    Coord w = wire_w(r_, l);
+    Coord w = st_.wire[l];
     out(kLayer[l], Rect::centered(p.x, p.y, w, w), owner_[idx(l, i, j)]);
   };
   for (auto& s : segs_) {
     auto a = centre(s.i0, s.j0), b = centre(s.i1, s.j1);
-    Coord h = wire_w(r_, s.l) / 2;
+    Coord h = st_.wire[s.l] / 2;
     out(kLayer[s.l], {a.x - h, a.y - h, b.x + h, b.y + h}, s.net);
     node(s.l, s.i0, s.j0);
     node(s.l, s.i1, s.j1);
@@ -455,9 +506,8 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out) c
     int n = owner_[idx(l, i, j)];
     if (n < 0) continue;
     Rect nr = node_rect(l, i, j);
-    Coord w = wire_w(r_, l);
     auto p = centre(i, j);
-    Rect sq = Rect::centered(p.x, p.y, w, w);
+    Rect sq = Rect::centered(p.x, p.y, st_.wire[l], st_.wire[l]);
     for (auto& f : fixed_) {
       if (f.layer != kLayer[l] || f.net != nets_[n] || sq.overlaps(f.rect) || distance(nr, f.rect) >= spacing(r_, l)) continue;
       // Extend the square towards the shape along the axis where they face each other.
@@ -471,20 +521,63 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out) c
       if (!(fill == sq)) out(kLayer[l], fill, n);
     }
   }
+  // Cut pads; pads of one net in neighbouring nodes are bridged at pad width (no notch).
+  std::map<std::tuple<int, int, int>, std::pair<Rect, int>> pads;  // (layer, i, j) -> pad, net
   for (auto& cut : cuts_) {
     auto p = centre(cut.i, cut.j);
-    for (int l : {cut.l, cut.l + 1}) {
-      if (cut.ox || cut.oy) break;  // an in-line second cut sits inside the wires
-      Coord w = wire_w(r_, l), ph = pad_half(r_, l, cut.l);
-      out(kLayer[l], {p.x - w / 2, p.y - ph, p.x + w / 2, p.y + ph}, cut.net);
-    }
+    if (!(cut.ox || cut.oy))  // an in-line second cut sits inside the wires
+      for (int l : {cut.l, cut.l + 1}) {
+        const PadDim& d = st_.pad[l][cut.l];
+        Rect pad{p.x - d.hx, p.y - d.hy, p.x + d.hx, p.y + d.hy};
+        auto key = std::make_tuple(l, cut.i, cut.j);
+        auto it = pads.find(key);
+        if (it != pads.end()) pad = pad.united(it->second.first);
+        pads[key] = {pad, cut.net};
+      }
     Coord s = cut.l == 0 ? r_.mcon_size.relaxed : r_.via_size.relaxed;
     out(kCut[cut.l], Rect::centered(p.x + cut.ox, p.y + cut.oy, s, s), cut.net);
+  }
+  for (auto& [key, pn] : pads) {
+    out(kLayer[std::get<0>(key)], pn.first, pn.second);
+    for (auto [di, dj] : {std::pair{1, 0}, {0, 1}}) {
+      auto it = pads.find({std::get<0>(key), std::get<1>(key) + di, std::get<2>(key) + dj});
+      if (it == pads.end() || it->second.second != pn.second) continue;
+      const Rect &a = pn.first, &b = it->second.first;
+      Rect bridge = di ? Rect{a.x0, std::max(a.y0, b.y0), b.x1, std::min(a.y1, b.y1)}
+                       : Rect{std::max(a.x0, b.x0), a.y0, std::min(a.x1, b.x1), b.y1};
+      out(kLayer[std::get<0>(key)], bridge, pn.second);
+    }
   }
 }
 
 void GridRouter::draw(geom::Cell& c) const {
-  emit([&](Layer l, const Rect& r, int) { c.add_rect(l, r); });
+  std::map<std::pair<Layer, int>, geom::Region> reg;
+  emit([&](Layer l, const Rect& r, int net) {
+    c.add_rect(l, r);
+    reg[{l, net}].add(r);
+  });
+  for (auto& f : fixed_) {  // a ring may close through a fixed shape of the net (a pin, a strap)
+    auto it = net_id_.find(f.net);
+    if (!f.net.empty() && it != net_id_.end()) reg[{f.layer, it->second}].add(f.rect);
+  }
+  // Pads, bridges and fills of one net can close a ring; its hole would be below the metal
+  // hole-area rule (m1.7, ...), so holes that hold nothing are filled.
+  for (auto& [key, region] : reg) {
+    if (key.first == Layer::mcon || key.first == Layer::via) continue;
+    for (auto& hole : region.holes().components()) {
+      bool empty = true;
+      for (auto& [k2, other] : reg)
+        if (k2.first == key.first && k2.second != key.second && !(other & hole.grown(1)).empty()) empty = false;
+      for (auto& f : fixed_)
+        if (f.layer == key.first && (f.net.empty() || !net_id_.count(f.net) || net_id_.at(f.net) != key.second)) {
+          geom::Region q;
+          q.add(f.rect);
+          if (!(q & hole).empty()) empty = false;
+        }
+      if (empty)
+        for (auto& r : hole.rects()) c.add_rect(key.first, r);
+    }
+  }
 }
 
 }  // namespace rudet::route

@@ -27,11 +27,12 @@ struct GridSpec {
   Coord x0 = 0, y0 = 0;      // centre of node (0, 0)
   Coord pitch_x = 0, pitch_y = 0;
   int cols = 0, rows = 0;
+  bool thin = false;         // thin wires, pads only at cuts (see GridRouter::style_of)
 };
 
 // The pitches the relaxed rules require (see grid_router.cpp).
-Coord min_pitch_x(const tech::Rules& r);
-Coord min_pitch_y(const tech::Rules& r);
+Coord min_pitch_x(const tech::Rules& r, bool thin = false);
+Coord min_pitch_y(const tech::Rules& r, bool thin = false);
 
 struct Fixed {
   Layer layer;
@@ -41,6 +42,13 @@ struct Fixed {
 
 class GridRouter {
  public:
+  struct PadDim { Coord hx = 0, hy = 0; };  // half sizes
+  struct Style {
+    Coord wire[3];       // li1, met1, met2 wire width
+    PadDim pad[3][2];    // pad on layer l for a cut of type c (0 mcon, 1 via); zero if none
+    PadDim foot[3];      // the largest a node can get on layer l
+  };
+  static Style style_of(const tech::Rules& r, bool thin);
   GridRouter(const tech::Rules& r, GridSpec g);
   void add_fixed(const Fixed& f);
   // Routes every net that has two or more terminals; nets named in `skip` are not routed
@@ -56,6 +64,7 @@ class GridRouter {
   struct Node { int l, i, j; };
   const tech::Rules& r_;
   GridSpec g_;
+  Style st_;
   std::vector<Fixed> fixed_;
   std::vector<std::string> nets_;
   std::map<std::string, int> net_id_;

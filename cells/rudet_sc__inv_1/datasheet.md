@@ -8,8 +8,8 @@ provide them.
 
 | pin | direction | layer | rectangle (um) |
 |---|---|---|---|
-| A | INPUT | met1 | (0.315, 0.915) - (1.065, 1.265) |
-| Y | OUTPUT | met1 | (1.235, 0.915) - (1.985, 1.265) |
+| A | INPUT | met1 | (0.835, 0.825) - (1.465, 0.995) |
+| Y | OUTPUT | met1 | (1.295, 1.28) - (1.925, 1.45) |
 | VGND | INOUT | met1 | (0, -0.24) - (2.3, 0.24) |
 | VPWR | INOUT | met1 | (0, 2.48) - (2.3, 2.96) |
 | VNB | INOUT | pwell | (0.145, -0.085) - (0.315, 0.085) |

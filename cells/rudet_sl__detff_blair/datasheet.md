@@ -62,5 +62,5 @@ cell.
 ## Sign-off and yield audit
 
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 23 (avoidable 0), relaxed-rule misses 0.
-Connections 116, single cuts 23 (avoidable 0): licon on diff 8; licon on poly 12; via on met1 3;
+Connections 114, single cuts 23 (avoidable 0): licon on diff 8; licon on poly 12; via on met1 3;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).

@@ -58,5 +58,5 @@ for both paths. Add INV5 (2) and the CLK inverter (2).
 ## Sign-off and yield audit
 
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 17 (avoidable 0), relaxed-rule misses 0.
-Connections 87, single cuts 17 (avoidable 0): licon on diff 11; licon on poly 6;
+Connections 86, single cuts 17 (avoidable 0): licon on diff 11; licon on poly 6;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).

@@ -60,6 +60,6 @@ cell.
 
 ## Sign-off and yield audit
 
-Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 25 (avoidable 0), relaxed-rule misses 0.
-Connections 107, single cuts 25 (avoidable 0): licon on diff 6; licon on poly 10; mcon on li1 3; via on met1 6;
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 22 (avoidable 0), relaxed-rule misses 0.
+Connections 106, single cuts 22 (avoidable 0): licon on diff 6; licon on poly 10; mcon on li1 2; via on met1 4;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).

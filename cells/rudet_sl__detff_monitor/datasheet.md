@@ -101,6 +101,6 @@ latch (8), compare mux (4), NOR (4).
 
 ## Sign-off and yield audit
 
-Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 86 (avoidable 0), relaxed-rule misses 0.
-Connections 276, single cuts 86 (avoidable 0): licon on diff 48; licon on poly 20; mcon on li1 7; via on met1 11;
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 80 (avoidable 0), relaxed-rule misses 0.
+Connections 257, single cuts 80 (avoidable 0): licon on diff 48; licon on poly 20; mcon on li1 5; via on met1 7;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).

@@ -64,6 +64,6 @@ The comparison session measures that contention current.
 
 ## Sign-off and yield audit
 
-Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 21 (avoidable 0), relaxed-rule misses 0.
-Connections 106, single cuts 21 (avoidable 0): licon on diff 4; licon on poly 8; mcon on li1 1; via on met1 8;
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 20 (avoidable 0), relaxed-rule misses 0.
+Connections 104, single cuts 20 (avoidable 0): licon on diff 4; licon on poly 8; mcon on li1 1; via on met1 7;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).

@@ -62,6 +62,6 @@ The tile's array uses this cell.
 
 ## Sign-off and yield audit
 
-Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 17 (avoidable 0), relaxed-rule misses 0.
-Connections 95, single cuts 17 (avoidable 0): licon on diff 6; licon on poly 8; via on met1 3;
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 21 (avoidable 0), relaxed-rule misses 0.
+Connections 94, single cuts 21 (avoidable 0): licon on diff 6; licon on poly 8; mcon on li1 2; via on met1 5;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
