@@ -3,8 +3,8 @@
 * Window: CKD = CLK delayed by six inverters, CKDB = !CKD; P = CLK xor CKD is high for Td after
 * every edge (TG mux: CLK=0 passes CKD, CLK=1 passes CKDB); PB = !P, PP = !PB (buffered window).
 * Shadow latch open while PP=1 (TGS), closed by the feedback TG while PP=0: SB = !D(edge + Td).
-* E = Q xor SB (TG mux: SB=1 passes X = !Q, SB=0 passes Q).  ERR = nor(PP, E).
-* 56 transistors.
+* EN = !(Q xor SB) from a static AOI22 (Q, S1, QB = !Q, SB); ERR = PB and EN (nand2 + inverter).
+* 64 transistors.
 .subckt rudet_sl__detff_monitor D CLK Q ERR VPWR VGND
 * --- main DETFF (proposed) ---
 XCKN CKB CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
@@ -58,14 +58,22 @@ XSFN SF SB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSFP SF SB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSTN S1 PB SF VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSTP S1 PP SF VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* --- compare E = Q xor SB ---
-XX1N E SB X VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XX1P E S1 X VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XX0N E S1 Q VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XX0P E SB Q VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* --- ERR = nor(P, E) ---
-XRNA ERR PP VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XRNB ERR E VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XRPA NM PP VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XRPB ERR E NM VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* --- compare with static gates: QB = !Q; EN = aoi22(Q, S1, QB, SB) = !(Q xor SB) ---
+XQBN QB Q VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XQBP QB Q VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XA1N EN Q M1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XA2N M1 S1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XA3N M2 SB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XA4N EN QB M2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XA1P M3 Q VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XA2P M3 S1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XA3P EN SB M3 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XA4P EN QB M3 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* --- ERR = PB and EN: nand2 then inverter ---
+XNAN ERRB PB M4 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNBN M4 EN VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNAP ERRB PB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNBP ERRB EN VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XEIN ERR ERRB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XEIP ERR ERRB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends

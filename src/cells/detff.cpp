@@ -170,7 +170,8 @@ MatrixSpec detff_pedram_spec() {
 //          CKDB); P drives one inverter only (PB), then PP = !PB drives the latch and the NOR,
 //          so the mux charges a small load and P swings fully within the window
 //   shadow latch open while PP = 1: S1 follows D, SB = !S1 is held from the end of the window
-//   E    = Q xor SB (TG mux: SB ? X : Q, X being !Q inside the DETFF); ERR = nor(PP, E)
+//   EN   = !(Q xor SB) by a static AOI22 on Q, QB = !Q, S1, SB (gate inputs only: a pass-gate
+//          compare would tie Q to its complement whenever S1 sits mid-rail); ERR = PB and EN
 // So ERR = 1 when the value captured at the edge differs from D at edge + Td: data arrived late.
 MatrixSpec detff_monitor_spec() {
   MatrixSpec s = detff_proposed_spec();
@@ -189,13 +190,22 @@ MatrixSpec detff_monitor_spec() {
   inv(v, "sinv", "S1", "SB", kN, kP);
   inv(v, "sfb", "SB", "SF", kMin, kMin);
   tg(v, "tgsf", "SF", "S1", "PB", "PP", kMin, kMin);
-  tg(v, "tgx1", "X", "E", "SB", "S1", kMin, kMin);    // SB = 1: E = X = !Q
-  tg(v, "tgx0", "Q", "E", "S1", "SB", kMin, kMin);    // SB = 0: E = Q
-  // ERR = nor(PP, E): two series pmos, two parallel nmos.
-  v.push_back({"nor_na", false, kMin, "ERR", "PP", "VGND"});
-  v.push_back({"nor_nb", false, kMin, "ERR", "E", "VGND"});
-  v.push_back({"nor_pa", true, kMin, "NM", "PP", "VPWR"});
-  v.push_back({"nor_pb", true, kMin, "ERR", "E", "NM"});
+  // Compare with static gates only, so nothing outside the flip-flop ever drives Q:
+  // EN = aoi22(Q, S1, QB, SB) = !(Q xor SB), ERR = and(PB, EN) = inv(nand(PB, EN)).
+  inv(v, "qbinv", "Q", "QB", kMin, kMin);
+  v.push_back({"aoi_n1", false, kMin, "EN", "Q", "M1"});
+  v.push_back({"aoi_n2", false, kMin, "M1", "S1", "VGND"});
+  v.push_back({"aoi_n3", false, kMin, "M2", "SB", "VGND"});
+  v.push_back({"aoi_n4", false, kMin, "EN", "QB", "M2"});
+  v.push_back({"aoi_p1", true, kMin, "M3", "Q", "VPWR"});
+  v.push_back({"aoi_p2", true, kMin, "M3", "S1", "VPWR"});
+  v.push_back({"aoi_p3", true, kMin, "EN", "SB", "M3"});
+  v.push_back({"aoi_p4", true, kMin, "EN", "QB", "M3"});
+  v.push_back({"nand_na", false, kMin, "ERRB", "PB", "M4"});
+  v.push_back({"nand_nb", false, kMin, "M4", "EN", "VGND"});
+  v.push_back({"nand_pa", true, kMin, "ERRB", "PB", "VPWR"});
+  v.push_back({"nand_pb", true, kMin, "ERRB", "EN", "VPWR"});
+  inv(v, "errinv", "ERRB", "ERR", kMin, kMin);
   int c = 28;
   for (const char* pair : {"dl1 dl2", "dl3 dl4", "dl5 dl6", "pinv pbuf"}) {
     std::string a = pair, b = a.substr(a.find(' ') + 1);
@@ -210,11 +220,14 @@ MatrixSpec detff_monitor_spec() {
   s.chains.push_back({false, c, {"tgs_n", "tgsf_n", "sfb_n", "sinv_n"}});
   s.chains.push_back({true, c, {"tgs_p", "tgsf_p", "sfb_p", "sinv_p"}});
   c += 10;
-  s.chains.push_back({false, c, {"tgx1_n", "tgx0_n"}});
-  s.chains.push_back({true, c, {"tgx1_p", "tgx0_p"}});
+  s.chains.push_back({false, c, {"aoi_n1", "aoi_n2", "aoi_n3", "aoi_n4"}});
+  s.chains.push_back({true, c, {"aoi_p1", "aoi_p2", "aoi_p3", "aoi_p4"}});
+  c += 10;
+  s.chains.push_back({false, c, {"nand_na", "nand_nb"}});
+  s.chains.push_back({true, c, {"nand_pa", "nand_pb"}});
   c += 6;
-  s.chains.push_back({false, c, {"nor_na", "nor_nb"}});
-  s.chains.push_back({true, c, {"nor_pa", "nor_pb"}});
+  s.chains.push_back({false, c, {"qbinv_n", "errinv_n"}});
+  s.chains.push_back({true, c, {"qbinv_p", "errinv_p"}});
   s.pins.push_back(pin("ERR", false, 2, "OUTPUT"));
   return s;
 }

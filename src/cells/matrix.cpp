@@ -228,27 +228,28 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form
   int max_col = 0;
   for (auto& ch : spec.chains) {
     auto& row = rows[ch.pmos ? 1 : 0];
+    // Orientation of the first device: the one for which every next device shares a net.
     std::string left;
+    for (auto& dn : ch.devices)
+      if (!dev.count(dn)) throw std::runtime_error(c.name + ": chain names unknown device " + dn);
+    for (const std::string& first_left : {dev.at(ch.devices[0])->s, dev.at(ch.devices[0])->d}) {
+      std::string l = first_left;
+      bool ok = true;
+      for (size_t k = 0; k < ch.devices.size() && ok; ++k) {
+        const Mos& m = *dev.at(ch.devices[k]);
+        if (!has(m, l)) { ok = false; break; }
+        l = other(m, l);
+      }
+      if (ok) { left = first_left; break; }
+    }
+    if (left.empty()) throw std::runtime_error(c.name + ": chain starting with " + ch.devices[0] + " shares no diffusion");
     for (size_t k = 0; k < ch.devices.size(); ++k) {
       auto it = dev.find(ch.devices[k]);
       if (it == dev.end()) throw std::runtime_error(c.name + ": chain names unknown device " + ch.devices[k]);
       const Mos& m = *it->second;
       if (m.pmos != ch.pmos) throw std::runtime_error(c.name + ": device " + m.name + " is in the wrong row");
       if (++used[m.name] > 1) throw std::runtime_error(c.name + ": device " + m.name + " placed twice");
-      std::string right;
-      if (k + 1 < ch.devices.size()) {
-        const Mos& n = *dev.at(ch.devices[k + 1]);
-        if (k == 0) {
-          right = has(n, m.d) ? m.d : m.s;
-          left = other(m, right);
-        } else {
-          right = other(m, left);
-        }
-        if (!has(n, right)) throw std::runtime_error(c.name + ": " + m.name + " and " + n.name + " share no diffusion net");
-      } else {
-        if (k == 0) left = m.s;
-        right = other(m, left);
-      }
+      std::string right = other(m, left);
       if (!has(m, left) || !has(m, right)) throw std::runtime_error(c.name + ": chain order breaks at " + m.name);
       int cs = ch.col + 2 * static_cast<int>(k);
       for (int col : {cs, cs + 2}) {

@@ -7,8 +7,10 @@
   buffered to PB and PP. P is high for Td after every clock edge, rising and falling.
 - **Shadow latch:** a TG latch open while PP = 1. At the end of the window it holds
   SB = !D(edge + Td).
-- **Compare:** E = Q xor SB, a TG multiplexer using X = !Q from inside the DETFF.
-  ERR = nor(PP, E).
+- **Compare:** EN = !(Q xor SB) from a static AOI22 on Q, QB = !Q, S1 and SB, then
+  ERR = PB and EN (NAND2 and an inverter). Only gate inputs touch Q. A first version used a
+  pass-gate compare on Q and X, and it failed at ss: while S1 sat mid-rail, both of its gates
+  conducted and tied Q to its complement.
 
 **Behaviour:**
 - **When ERR is valid:** from the end of each window (edge + Td + the NOR delay) to the next clock
@@ -22,8 +24,8 @@
 - **Hold cost:** D must stay stable for Td after every edge, or the shadow sees the next bit and
   ERR fires falsely. Td is the hold time this cell pays.
 
-**Count:** 56 transistors: DETFF (20), delay line (12), window mux (4), buffers (4), shadow
-latch (8), compare mux (4), NOR (4).
+**Count:** 64 transistors: DETFF (20), delay line (12), window mux (4), buffers (4), shadow
+latch (8), QB inverter (2), AOI22 (8), NAND2 (4), output inverter (2).
 
 ## Pins
 
@@ -31,14 +33,14 @@ latch (8), compare mux (4), NOR (4).
 |---|---|---|---|
 | D | INPUT | met2 | (0, 1.895) - (0.605, 2.185) |
 | CLK | INPUT | met2 | (0, 0.875) - (0.605, 1.165) |
-| Q | OUTPUT | met2 | (36.195, 1.895) - (37.06, 2.185) |
-| ERR | OUTPUT | met2 | (36.195, 0.875) - (37.06, 1.165) |
-| VGND | INOUT | met1 | (0, -0.16) - (37.06, 0.16) |
-| VPWR | INOUT | met1 | (0, 3.92) - (37.06, 4.24) |
+| Q | OUTPUT | met2 | (40.795, 1.895) - (41.48, 2.185) |
+| ERR | OUTPUT | met2 | (40.795, 0.875) - (41.48, 1.165) |
+| VGND | INOUT | met1 | (0, -0.16) - (41.48, 0.16) |
+| VPWR | INOUT | met1 | (0, 3.92) - (41.48, 4.24) |
 
 ## Size and devices
 
-37.06 x 4.08 um = 151.21 um^2 (sky130_fd_sc_hd__dfxtp_1: 20.02 um^2). 56 transistors in the hand CDL, all `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L = 0.15 um.
+41.48 x 4.08 um = 169.24 um^2 (sky130_fd_sc_hd__dfxtp_1: 20.02 um^2). 64 transistors in the hand CDL, all `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L = 0.15 um.
 
 | device | type | W (um) | d g s |
 |---|---|---|---|
@@ -90,17 +92,25 @@ latch (8), compare mux (4), NOR (4).
 | XSFP | pfet_01v8 | 0.42 | SF SB VPWR |
 | XSTN | nfet_01v8 | 0.42 | S1 PB SF |
 | XSTP | pfet_01v8 | 0.42 | S1 PP SF |
-| XX1N | nfet_01v8 | 0.42 | E SB X |
-| XX1P | pfet_01v8 | 0.42 | E S1 X |
-| XX0N | nfet_01v8 | 0.42 | E S1 Q |
-| XX0P | pfet_01v8 | 0.42 | E SB Q |
-| XRNA | nfet_01v8 | 0.42 | ERR PP VGND |
-| XRNB | nfet_01v8 | 0.42 | ERR E VGND |
-| XRPA | pfet_01v8 | 0.42 | NM PP VPWR |
-| XRPB | pfet_01v8 | 0.42 | ERR E NM |
+| XQBN | nfet_01v8 | 0.42 | QB Q VGND |
+| XQBP | pfet_01v8 | 0.42 | QB Q VPWR |
+| XA1N | nfet_01v8 | 0.42 | EN Q M1 |
+| XA2N | nfet_01v8 | 0.42 | M1 S1 VGND |
+| XA3N | nfet_01v8 | 0.42 | M2 SB VGND |
+| XA4N | nfet_01v8 | 0.42 | EN QB M2 |
+| XA1P | pfet_01v8 | 0.42 | M3 Q VPWR |
+| XA2P | pfet_01v8 | 0.42 | M3 S1 VPWR |
+| XA3P | pfet_01v8 | 0.42 | EN SB M3 |
+| XA4P | pfet_01v8 | 0.42 | EN QB M3 |
+| XNAN | nfet_01v8 | 0.42 | ERRB PB M4 |
+| XNBN | nfet_01v8 | 0.42 | M4 EN VGND |
+| XNAP | pfet_01v8 | 0.42 | ERRB PB VPWR |
+| XNBP | pfet_01v8 | 0.42 | ERRB EN VPWR |
+| XEIN | nfet_01v8 | 0.42 | ERR ERRB VGND |
+| XEIP | pfet_01v8 | 0.42 | ERR ERRB VPWR |
 
 ## Sign-off and yield audit
 
-Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 80 (avoidable 0), relaxed-rule misses 0.
-Connections 257, single cuts 80 (avoidable 0): licon on diff 48; licon on poly 20; mcon on li1 5; via on met1 7;
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 76 (avoidable 0), relaxed-rule misses 0.
+Connections 281, single cuts 76 (avoidable 0): licon on diff 56; licon on poly 16; mcon on li1 1; via on met1 3;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).

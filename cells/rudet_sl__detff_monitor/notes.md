@@ -5,8 +5,10 @@
   buffered to PB and PP. P is high for Td after every clock edge, rising and falling.
 - **Shadow latch:** a TG latch open while PP = 1. At the end of the window it holds
   SB = !D(edge + Td).
-- **Compare:** E = Q xor SB, a TG multiplexer using X = !Q from inside the DETFF.
-  ERR = nor(PP, E).
+- **Compare:** EN = !(Q xor SB) from a static AOI22 on Q, QB = !Q, S1 and SB, then
+  ERR = PB and EN (NAND2 and an inverter). Only gate inputs touch Q. A first version used a
+  pass-gate compare on Q and X, and it failed at ss: while S1 sat mid-rail, both of its gates
+  conducted and tied Q to its complement.
 
 **Behaviour:**
 - **When ERR is valid:** from the end of each window (edge + Td + the NOR delay) to the next clock
@@ -20,5 +22,5 @@
 - **Hold cost:** D must stay stable for Td after every edge, or the shadow sees the next bit and
   ERR fires falsely. Td is the hold time this cell pays.
 
-**Count:** 56 transistors: DETFF (20), delay line (12), window mux (4), buffers (4), shadow
-latch (8), compare mux (4), NOR (4).
+**Count:** 64 transistors: DETFF (20), delay line (12), window mux (4), buffers (4), shadow
+latch (8), QB inverter (2), AOI22 (8), NAND2 (4), output inverter (2).

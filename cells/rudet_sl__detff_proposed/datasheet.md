@@ -65,3 +65,29 @@ The tile's array uses this cell.
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 21 (avoidable 0), relaxed-rule misses 0.
 Connections 94, single cuts 21 (avoidable 0): licon on diff 6; licon on poly 8; mcon on li1 2; via on met1 5;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sl__detff_proposed: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity incl. pin drivers |
+|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 180.7 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 240.5 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 211.5 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 230.3 | ps |
+| tt_025C_1v80 | setup_worst | 375 | ps |
+| tt_025C_1v80 | hold_worst | 64.84 | ps |
+| tt_025C_1v80 | mpw_high | 177.3 | ps |
+| tt_025C_1v80 | mpw_low | 210.3 | ps |
+| tt_025C_1v80 | energy_per_bit | 73.71 | fJ |
+| tt_025C_1v80 | leakage_mean | 0.7977 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 356.6 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 369.9 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 413.8 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 344.8 | ps |
+| ss_100C_1v60 | setup_worst | 996.1 | ps |
+| ss_100C_1v60 | hold_worst | 71.88 | ps |
+| ss_100C_1v60 | mpw_high | 432.6 | ps |
+| ss_100C_1v60 | mpw_low | 398.9 | ps |
+| ss_100C_1v60 | energy_per_bit | FAIL | fJ |
+| ss_100C_1v60 | leakage_mean | 4.057 | nW |
