@@ -411,6 +411,8 @@ void GridRouter::add_second_cuts() {
     return std::abs(a.i - c.i) + std::abs(a.j - c.j) == 1 && seg_between(c.l, c.net, a.i, a.j, c.i, c.j) &&
            seg_between(c.l + 1, c.net, a.i, a.j, c.i, c.j);
   };
+  std::map<int, std::map<int, geom::Region>> reg_cache;
+  bool cache_ready = false;
   // Two passes: a wire one cut's partner adds can give another cut room in the second.
   for (int pass = 0; pass < 2; ++pass) {
   if (pass == 1) {
@@ -429,7 +431,16 @@ void GridRouter::add_second_cuts() {
     Coord cut_w = c.l == 0 ? r_.mcon_size.relaxed : r_.via_size.relaxed;
     Coord step = cut_w + (c.l == 0 ? r_.mcon_spacing.relaxed : r_.via_spacing.relaxed);
     const int di4[4] = {1, -1, 0, 0}, dj4[4] = {0, 0, 1, -1};
-    auto net_reg = net_regions(c.net);
+    // Regions per net, built for all nets in one pass, rebuilt for a net when a claim adds wires.
+    if (!cache_ready) {
+      emit([&](Layer l, const Rect& r, int n) {
+        for (int k = 0; k < kLayers; ++k)
+          if (kLayer[k] == l && n >= 0) reg_cache[n][k].add(r);
+      });
+      cache_ready = true;
+    }
+    if (!reg_cache.count(c.net)) reg_cache[c.net] = net_regions(c.net);
+    auto& net_reg = reg_cache[c.net];
     for (int k = 0; k < 4 && !inline_done; ++k) {
       Coord ox = di4[k] * step, oy = dj4[k] * step;
       Coord cx = g_.x0 + c.i * g_.pitch_x + ox, cy = g_.y0 + c.j * g_.pitch_y + oy;
@@ -465,6 +476,7 @@ void GridRouter::add_second_cuts() {
       via_[idx(c.l, i2, j2)] = c.net;
       segs_.push_back({c.l, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
       segs_.push_back({c.l + 1, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
+      reg_cache.erase(c.net);
       added.push_back({c.l, i2, j2, c.net});
       break;
     }

@@ -1,0 +1,23 @@
+# CI wall times (`.ci/run` on a fresh clone)
+
+Measured on 2026-12-16. The budget is 60 minutes with 2 cores.
+
+| run | `make` (build, draw, sign off, inverter sim, datasheets) | `make check` (all tests) | total |
+|---|---|---|---|
+| all 8 cores | 37 s | 259 s | 296 s (4.9 min) |
+| 2 cores (`taskset -c 0,1 bash .ci/run`) | 53 s | 569 s | 623 s (10.4 min) |
+
+Slowest tests on 2 cores:
+
+| test | time |
+|---|---|
+| `test_func` (12 extracted-netlist simulations with iverilog comparisons) | 554 s |
+| sign-off of every cell | 134 s |
+| `.mag` against GDS extraction | 100 s |
+| swapped-input simulation | 45 s |
+
+The tests run side by side (`tests/run.py -j nproc`). On 2 cores the function test alone sets the
+total; most of it is the monitor's two runs (about 170 s each).
+
+Library generation runs `benchmarks/generate.sh` against the 1 s goal. Every cell, its sign-off
+contexts, GDS, `.mag` and LEF take about 0.03 s.
