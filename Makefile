@@ -36,8 +36,10 @@ sim: gen
 	@bash spice/inv_report.sh rudet_sl__inv
 
 # One-page datasheets (cells/<cell>/datasheet.md) from the notes, the layout and the sign-off.
+# Also renders each layout to build/pictures/<cell>.png (not committed).
 datasheets: signoff
 	@$(PY) flow/datasheet.py $$($(RUDET) list | cut -f1)
+	@QT_QPA_PLATFORM=offscreen $(PY) flow/render_layout.py $$($(RUDET) list | cut -f1) >/dev/null 2>&1 || { echo "layout pictures failed"; exit 1; }
 
 # Regenerate the committed LEF views from the layout.
 lef: gen
