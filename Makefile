@@ -9,7 +9,7 @@ JOBS   ?= $(shell nproc)
 PY     := /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all program gen signoff sim datasheets check unit test lef clean
+.PHONY: all program gen signoff sim datasheets compare check unit test lef clean
 all: signoff sim datasheets
 
 program:
@@ -40,6 +40,11 @@ sim: gen
 datasheets: signoff
 	@$(PY) flow/datasheet.py $$($(RUDET) list | cut -f1)
 	@QT_QPA_PLATFORM=offscreen $(PY) flow/render_layout.py $$($(RUDET) list | cut -f1) >/dev/null 2>&1 || { echo "layout pictures failed"; exit 1; }
+
+# The client's comparison session: every DETFF beside sky130_fd_sc_hd__dfxtp_1 at twice its clock
+# rate, on extracted netlists (reports/compare.md, reports/compare.csv).  About 5 minutes on 8 cores.
+compare: gen
+	@$(PY) spice/compare.py -j $(JOBS)
 
 # Regenerate the committed LEF views from the layout.
 lef: gen
