@@ -68,6 +68,25 @@ Tools come from Debian (`cmake g++ libboost-dev magic netgen-lvs ngspice klayout
 library plus `klayout.db`. There is no pytest on this machine, so `tests/run.py` is a small
 runner of our own.
 
+## The comparison session (`make compare`)
+`spice/compare.py` extracts every DETFF and the kit's `sky130_fd_sc_hd__dfxtp_1` with R and C. It
+reads the kit's GDS in place, at run time. It then simulates:
+- each DETFF at 100, 200, 250 and 400 MHz, beside dfxtp_1 at twice that clock;
+- supplies from 1.2 to 2.0 V;
+- the paper's Table 2 data patterns.
+
+D and CLK are driven through inverters whose energy is counted. The session reports energy per
+bit (total and cell-only), clock-to-Q per edge, set-up and hold for the four edge cases, and
+Pedram's input contention. Every failure is listed.
+
+Results go to `reports/compare.md` and `.csv`; wall times are in `benchmarks/compare-times.md`.
+Main findings so far (tt, 1.8 V):
+- **Cell-only energy:** the DETFFs draw less from VPWR than dfxtp_1 at the same data rate
+  (proposed 42.6 fJ/bit against 55.8).
+- **Total energy:** only Hossain is below dfxtp_1 (62 against 70 fJ/bit). The others lose the
+  advantage in their unbuffered D and CLK pins, which measure 5-21 fF against about 1.9 fF. The
+  next sizing step is to buffer the inputs and shrink the clocked devices.
+
 ## The slice and its pitch
 
 A *slice* is a full-custom, pitch-matched horizontal strip. No row template is used.
