@@ -9,7 +9,7 @@ JOBS   ?= $(shell nproc)
 PY     := /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all program gen signoff sim datasheets compare check unit test lef clean
+.PHONY: all program gen signoff sim datasheets compare characterise liberty check unit test lef clean
 all: signoff sim datasheets
 
 program:
@@ -45,6 +45,18 @@ datasheets: signoff
 # rate, on extracted netlists (reports/compare.md, reports/compare.csv).  About 5 minutes on 8 cores.
 compare: gen
 	@$(PY) spice/compare.py -j $(JOBS)
+
+# Liberty from our own ngspice runs: characterise every DETFF at tt_025C_1v80 and ss_100C_1v60
+# (cells/<cell>/char_<corner>.csv, committed), then regenerate the .lib files and the Verilog
+# specify values from those CSVs.  About 15 minutes on 8 cores.
+DETFFS = $(shell $(RUDET) list 2>/dev/null | cut -f1 | grep '^rudet_sl__detff_')
+characterise: gen
+	@$(PY) spice/charlib.py -j $(JOBS) $(DETFFS)
+	@$(MAKE) -s liberty
+
+liberty: program
+	@$(PY) flow/liberty.py $(DETFFS)
+	@$(PY) flow/specify.py $(DETFFS)
 
 # Regenerate the committed LEF views from the layout.
 lef: gen

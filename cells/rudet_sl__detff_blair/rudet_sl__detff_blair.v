@@ -18,14 +18,14 @@ module rudet_sl__detff_blair (
         Q <= D;
 
     specify
-        // PLACEHOLDER values (ns), not measured: characterisation of the extracted cell will
-        // replace every specparam below.
-        specparam tcq_rise = 0.1;   // CLK (either edge) -> Q rising
-        specparam tcq_fall = 0.1;   // CLK (either edge) -> Q falling
-        specparam tsu_r    = 0.05;  // D setup to rising CLK
-        specparam th_r     = 0.05;  // D hold after rising CLK
-        specparam tsu_f    = 0.05;  // D setup to falling CLK
-        specparam th_f     = 0.05;  // D hold after falling CLK
+        // Values (ns) written by flow/specify.py from char_tt_025C_1v80.csv: tt, 1.8 V, 25 C,
+        // CLK slew 53.1 ps, Q load 3.43 fF (tables: the .lib files).
+        specparam tcq_rise = 0.2119;   // CLK (either edge) -> Q rising
+        specparam tcq_fall = 0.1895;   // CLK (either edge) -> Q falling
+        specparam tsu_r    = 0.1304;   // D setup to rising CLK
+        specparam th_r     = 0.0203;   // D hold after rising CLK
+        specparam tsu_f    = 0.1093;   // D setup to falling CLK
+        specparam th_f     = 0.0012;   // D hold after falling CLK
         (posedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         (negedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         $setup(D, posedge CLK, tsu_r);

@@ -18,14 +18,14 @@ module rudet_sl__detff_hossain (
         Q <= D;
 
     specify
-        // PLACEHOLDER values (ns), not measured: characterisation of the extracted cell will
-        // replace every specparam below.
-        specparam tcq_rise = 0.1;   // CLK (either edge) -> Q rising
-        specparam tcq_fall = 0.1;   // CLK (either edge) -> Q falling
-        specparam tsu_r    = 0.05;  // D setup to rising CLK
-        specparam th_r     = 0.05;  // D hold after rising CLK
-        specparam tsu_f    = 0.05;  // D setup to falling CLK
-        specparam th_f     = 0.05;  // D hold after falling CLK
+        // Values (ns) written by flow/specify.py from char_tt_025C_1v80.csv: tt, 1.8 V, 25 C,
+        // CLK slew 53.1 ps, Q load 3.43 fF (tables: the .lib files).
+        specparam tcq_rise = 0.2087;   // CLK (either edge) -> Q rising
+        specparam tcq_fall = 0.3707;   // CLK (either edge) -> Q falling
+        specparam tsu_r    = 0.3844;   // D setup to rising CLK
+        specparam th_r     = 0.0379;   // D hold after rising CLK
+        specparam tsu_f    = 0.2982;   // D setup to falling CLK
+        specparam th_f     = 0.0000;   // D hold after falling CLK (measured -0.0527; no negative limit in $setup/$hold)
         (posedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         (negedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         $setup(D, posedge CLK, tsu_r);

@@ -39,15 +39,15 @@ module rudet_sl__detff_monitor #(
     assign ERR = (p === 1'b0) ? (Q !== shadow) : 1'b0;
 
     specify
-        // PLACEHOLDER values (ns), not measured: characterisation of the extracted cell will
-        // replace every specparam below.
-        specparam tcq_rise = 0.1;   // CLK (either edge) -> Q rising
-        specparam tcq_fall = 0.1;   // CLK (either edge) -> Q falling
-        specparam tsu_r    = 0.05;  // D setup to rising CLK (main flop)
-        specparam th_r     = 0.05;  // D hold after rising CLK (main flop)
-        specparam tsu_f    = 0.05;  // D setup to falling CLK
-        specparam th_f     = 0.05;  // D hold after falling CLK
-        specparam tce      = 0.25;  // CLK -> ERR (window close to ERR valid), placeholder
+        // Values (ns) written by flow/specify.py from char_tt_025C_1v80.csv: tt, 1.8 V, 25 C,
+        // CLK slew 53.1 ps, Q load 3.43 fF (tables: the .lib files).
+        specparam tcq_rise = 0.3360;   // CLK (either edge) -> Q rising
+        specparam tcq_fall = 0.3463;   // CLK (either edge) -> Q falling
+        specparam tsu_r    = 0.5681;   // D setup to rising CLK
+        specparam th_r     = 0.7597;   // D hold after rising CLK (the shadow window: later D raises ERR)
+        specparam tsu_f    = 0.3176;   // D setup to falling CLK
+        specparam th_f     = 0.6683;   // D hold after falling CLK (the shadow window: later D raises ERR)
+        specparam tce      = 1.0336;   // CLK -> ERR rising (late data flagged after the window)
         (posedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         (negedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         (CLK => ERR) = (tce, tce);

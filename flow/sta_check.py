@@ -1,0 +1,156 @@
+#!/usr/bin/python3
+"""OpenSTA check of a DETFF Liberty view: it must read without a warning and time both edges.
+
+usage: flow/sta_check.py [--lib L] [--out DIR] CELL CORNER
+  CELL     e.g. rudet_sl__detff_proposed; CORNER tt_025C_1v80 or ss_100C_1v60
+  --lib L  Liberty file to check (default cells/CELL/CELL__CORNER.lib)
+  --out D  run folder (default build/sta/CELL/CORNER)
+
+Netlist: kit dfxtp_1 (launch) -> CELL -> kit dfxtp_1 (capture), all on clock clk (4 ns) from a
+port; the kit Liberty of the same corner is read in place from $PDK_ROOT.  Reports:
+  1. paths launched by a rising CLK edge at the cell (report_checks -rise_from CELL/CLK)
+  2. paths launched by a falling CLK edge at the cell (-fall_from)
+  3. setup check at the cell's D (report_checks -to CELL/D): the capture must be the half-cycle
+     (fall) edge after the dfxtp_1's rising launch
+  4. hold check at the cell's D (-path_delay min)
+  5. (cells with ERR) paths through ERR launched by each edge
+Reports 1 and 2 go -through the cell's Q.
+Prints 'STA PASS CELL CORNER rise_launch_arrival=.. fall_launch_arrival=.. capture=..' and exits
+0, or 'STA FAIL CELL CORNER: reason' and exits 1.  Any line of sta output with 'Warning' or
+'Error' is a failure.
+"""
+import argparse, os, re, subprocess, sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_LIB = os.path.join(PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
+                       "sky130_fd_sc_hd__{corner}.lib")
+MARK = "=== RUDET REPORT "
+
+
+def netlist(cell, has_err):
+    err = ",\n    .ERR(err)" if has_err else ""
+    return f"""module top (clk, din, dout{', err' if has_err else ''});
+  input clk, din;
+  output dout;{chr(10) + '  output err;' if has_err else ''}
+  wire a, b;
+  sky130_fd_sc_hd__dfxtp_1 u_launch (.CLK(clk), .D(din), .Q(a));
+  {cell} u_det (.CLK(clk), .D(a), .Q(b){err});
+  sky130_fd_sc_hd__dfxtp_1 u_capture (.CLK(clk), .D(b), .Q(dout));
+endmodule
+"""
+
+
+SDC = """create_clock -name clk -period 4 [get_ports clk]
+set_input_delay 0.5 -clock clk [get_ports din]
+set_output_delay 0.5 -clock clk [all_outputs]
+set_input_transition 0.05 [all_inputs]
+set_load 0.003 [all_outputs]
+"""
+
+
+def script(kit, lib, has_err):
+    reports = [("rise_launch", "report_checks -rise_from [get_pins u_det/CLK] -through [get_pins u_det/Q] -digits 4"),
+               ("fall_launch", "report_checks -fall_from [get_pins u_det/CLK] -through [get_pins u_det/Q] -digits 4"),
+               ("setup_at_D", "report_checks -to [get_pins u_det/D] -path_delay max -digits 4"),
+               ("hold_at_D", "report_checks -to [get_pins u_det/D] -path_delay min -digits 4")]
+    if has_err:
+        reports += [("rise_err", "report_checks -rise_from [get_pins u_det/CLK] -through [get_pins u_det/ERR] -digits 4"),
+                    ("fall_err", "report_checks -fall_from [get_pins u_det/CLK] -through [get_pins u_det/ERR] -digits 4")]
+    s = f"read_liberty {kit}\nread_liberty {lib}\nread_verilog top.v\nlink_design top\nread_sdc top.sdc\n"
+    for tag, cmd in reports:
+        s += f'puts "{MARK}{tag}"\n{cmd}\n'
+    s += f'puts "{MARK}end"\n'
+    return s
+
+
+def sections(out):
+    sec, cur = {}, None
+    for line in out.splitlines():
+        if line.startswith(MARK):
+            cur = line[len(MARK):].strip()
+            sec[cur] = []
+        elif cur:
+            sec[cur].append(line)
+    return {k: "\n".join(v) for k, v in sec.items()}
+
+
+def check(cell, corner, lib=None, out=None):
+    """(ok, message, full sta output)."""
+    lib = os.path.abspath(lib or os.path.join(ROOT, "cells", cell, f"{cell}__{corner}.lib"))
+    kit = KIT_LIB.format(corner=corner)
+    for p in (lib, kit):
+        if not os.path.isfile(p):
+            return False, f"missing {p}", ""
+    out = out or os.path.join(ROOT, "build", "sta", cell, corner)
+    os.makedirs(out, exist_ok=True)
+    has_err = re.search(r'pin \("ERR"\)', open(lib).read()) is not None
+    with open(os.path.join(out, "top.v"), "w") as f:
+        f.write(netlist(cell, has_err))
+    with open(os.path.join(out, "top.sdc"), "w") as f:
+        f.write(SDC)
+    with open(os.path.join(out, "run.tcl"), "w") as f:
+        f.write(script(kit, lib, has_err))
+    try:
+        r = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=out, capture_output=True,
+                           text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        return False, f"sta did not run: {e}", ""
+    text = r.stdout + r.stderr
+    with open(os.path.join(out, "sta.log"), "w") as f:
+        f.write(text)
+    bad = [l for l in text.splitlines() if re.search(r"\b(warning|error)\b", l, re.I)]
+    if r.returncode != 0 or bad:
+        return False, f"sta exit {r.returncode}; {'; '.join(bad[:3]) or 'no message'}", text
+    sec = sections(text)
+    if "end" not in sec:
+        return False, "sta stopped before the last report", text
+    info = {}
+    launches = [("rise_launch", "rising", "Q"), ("fall_launch", "falling", "Q")]
+    if has_err:
+        launches += [("rise_err", "rising", "ERR"), ("fall_err", "falling", "ERR")]
+    for tag, edge, pin in launches:
+        t = sec.get(tag, "")
+        if not re.search(rf"Startpoint: u_det \({edge} edge-triggered flip-flop", t):
+            return False, f"no path launched by the {edge} CLK edge of u_det through {pin}", text
+        m = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", t, re.M)
+        if not m:
+            return False, f"{tag}: no data arrival time", text
+        info[tag] = float(m.group(1))
+        if not re.search(r"u_det/" + pin + r" \(" + re.escape(cell) + r"\)", t):
+            return False, f"{tag}: path does not leave through u_det/{pin}", text
+    t = sec.get("setup_at_D", "")
+    # clock lines: the launch clock first, then the capture clock
+    caps = re.findall(r"^\s*([\d.]+)\s+[\d.]+\s+clock clk \((rise|fall) edge\)", t, re.M)
+    if len(caps) < 2 or "library setup time" not in t:
+        return False, "setup report at u_det/D has no capture clock or no library setup time", text
+    info["capture"] = caps[1][1]
+    if caps[1][1] != "fall" or float(caps[1][0]) != 2.0:
+        return False, (f"setup at u_det/D captured at clk {caps[1][1]} edge {caps[1][0]} ns, "
+                       "not the half-cycle fall edge"), text
+    t = sec.get("hold_at_D", "")
+    if "slack" not in t:
+        return False, "no hold check at u_det/D", text
+    if "library hold time" not in t:
+        return False, "hold report at u_det/D has no library hold time", text
+    msg = (f"rise_launch_arrival={info['rise_launch']} fall_launch_arrival={info['fall_launch']} "
+           f"capture={info['capture']}@2ns")
+    if has_err:
+        msg += f" rise_err_arrival={info['rise_err']} fall_err_arrival={info['fall_err']}"
+    return True, msg, text
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cell")
+    ap.add_argument("corner")
+    ap.add_argument("--lib")
+    ap.add_argument("--out")
+    a = ap.parse_args()
+    ok, msg, _ = check(a.cell, a.corner, a.lib, a.out)
+    print(f"STA {'PASS' if ok else 'FAIL'} {a.cell} {a.corner}{' ' if ok else ': '}{msg}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

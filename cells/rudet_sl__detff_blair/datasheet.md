@@ -64,3 +64,29 @@ cell.
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 23 (avoidable 0), relaxed-rule misses 0.
 Connections 114, single cuts 23 (avoidable 0): licon on diff 8; licon on poly 12; via on met1 3;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sl__detff_blair: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 124.8 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 189.5 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 211.9 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 182.1 | ps |
+| tt_025C_1v80 | setup_worst | 130.4 | ps |
+| tt_025C_1v80 | hold_worst | 20.31 | ps |
+| tt_025C_1v80 | mpw_high | 108.1 | ps |
+| tt_025C_1v80 | mpw_low | 159 | ps |
+| tt_025C_1v80 | energy_per_bit | 87 | fJ |
+| tt_025C_1v80 | leakage_mean | 1.309 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 179.1 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 286.2 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 289.9 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 262.3 | ps |
+| ss_100C_1v60 | setup_worst | 196.3 | ps |
+| ss_100C_1v60 | hold_worst | 7.422 | ps |
+| ss_100C_1v60 | mpw_high | 144.2 | ps |
+| ss_100C_1v60 | mpw_low | 215.8 | ps |
+| ss_100C_1v60 | energy_per_bit | 70.07 | fJ |
+| ss_100C_1v60 | leakage_mean | 7.439 | nW |

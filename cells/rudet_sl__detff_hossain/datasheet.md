@@ -60,3 +60,29 @@ for both paths. Add INV5 (2) and the CLK inverter (2).
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 17 (avoidable 0), relaxed-rule misses 0.
 Connections 86, single cuts 17 (avoidable 0): licon on diff 11; licon on poly 6;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sl__detff_hossain: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 167.2 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 293.6 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 208.7 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 370.7 | ps |
+| tt_025C_1v80 | setup_worst | 384.4 | ps |
+| tt_025C_1v80 | hold_worst | 37.89 | ps |
+| tt_025C_1v80 | mpw_high | 279.5 | ps |
+| tt_025C_1v80 | mpw_low | 179 | ps |
+| tt_025C_1v80 | energy_per_bit | 64.48 | fJ |
+| tt_025C_1v80 | leakage_mean | 10.57 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 283.7 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 798 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 295 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 898.4 | ps |
+| ss_100C_1v60 | setup_worst | 1139 | ps |
+| ss_100C_1v60 | hold_worst | 18.75 | ps |
+| ss_100C_1v60 | mpw_high | 711 | ps |
+| ss_100C_1v60 | mpw_low | 347.6 | ps |
+| ss_100C_1v60 | energy_per_bit | 52.68 | fJ |
+| ss_100C_1v60 | leakage_mean | 16.01 | nW |

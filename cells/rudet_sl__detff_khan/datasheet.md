@@ -63,3 +63,29 @@ cell.
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 22 (avoidable 0), relaxed-rule misses 0.
 Connections 106, single cuts 22 (avoidable 0): licon on diff 6; licon on poly 10; mcon on li1 2; via on met1 4;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sl__detff_khan: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 124.5 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 191.6 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 215.6 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 182.5 | ps |
+| tt_025C_1v80 | setup_worst | 115.4 | ps |
+| tt_025C_1v80 | hold_worst | 50.78 | ps |
+| tt_025C_1v80 | mpw_high | 112.9 | ps |
+| tt_025C_1v80 | mpw_low | 160.8 | ps |
+| tt_025C_1v80 | energy_per_bit | 86.72 | fJ |
+| tt_025C_1v80 | leakage_mean | 1.835 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 179.3 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 289.8 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 295.7 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 262.8 | ps |
+| ss_100C_1v60 | setup_worst | 166.4 | ps |
+| ss_100C_1v60 | hold_worst | 51.95 | ps |
+| ss_100C_1v60 | mpw_high | 145.6 | ps |
+| ss_100C_1v60 | mpw_low | 218.2 | ps |
+| ss_100C_1v60 | energy_per_bit | 69.85 | fJ |
+| ss_100C_1v60 | leakage_mean | 9.782 | nW |

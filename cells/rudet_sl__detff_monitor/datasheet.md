@@ -114,3 +114,37 @@ latch (8), QB inverter (2), AOI22 (8), NAND2 (4), output inverter (2).
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 76 (avoidable 0), relaxed-rule misses 0.
 Connections 281, single cuts 76 (avoidable 0): licon on diff 56; licon on poly 16; mcon on li1 1; via on met1 3;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sl__detff_monitor: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 260 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 346.3 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 336 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 311.2 | ps |
+| tt_025C_1v80 | clkerr_riseedge_errrise | 1034 | ps |
+| tt_025C_1v80 | clkerr_riseedge_errfall | 497.7 | ps |
+| tt_025C_1v80 | clkerr_falledge_errrise | 1019 | ps |
+| tt_025C_1v80 | clkerr_falledge_errfall | 463.9 | ps |
+| tt_025C_1v80 | setup_worst | 568.1 | ps |
+| tt_025C_1v80 | hold_worst | 759.7 | ps |
+| tt_025C_1v80 | mpw_high | 210.6 | ps |
+| tt_025C_1v80 | mpw_low | 292.3 | ps |
+| tt_025C_1v80 | energy_per_bit | 238.8 | fJ |
+| tt_025C_1v80 | leakage_mean | 1.444 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 439.6 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 522.7 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 463.1 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 460.6 | ps |
+| ss_100C_1v60 | clkerr_riseedge_errrise | 1610 | ps |
+| ss_100C_1v60 | clkerr_riseedge_errfall | 787.1 | ps |
+| ss_100C_1v60 | clkerr_falledge_errrise | 1576 | ps |
+| ss_100C_1v60 | clkerr_falledge_errfall | 723.9 | ps |
+| ss_100C_1v60 | setup_worst | 1248 | ps |
+| ss_100C_1v60 | hold_worst | 1197 | ps |
+| ss_100C_1v60 | mpw_high | 438.6 | ps |
+| ss_100C_1v60 | mpw_low | 442.2 | ps |
+| ss_100C_1v60 | energy_per_bit | 191.3 | fJ |
+| ss_100C_1v60 | leakage_mean | 8.053 | nW |

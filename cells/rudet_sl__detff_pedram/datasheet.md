@@ -67,3 +67,29 @@ The comparison session measures that contention current.
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 20 (avoidable 0), relaxed-rule misses 0.
 Connections 104, single cuts 20 (avoidable 0): licon on diff 4; licon on poly 8; mcon on li1 1; via on met1 7;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sl__detff_pedram: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 130.9 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 183.8 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 210.4 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 187.6 | ps |
+| tt_025C_1v80 | setup_worst | 107.5 | ps |
+| tt_025C_1v80 | hold_worst | 77.34 | ps |
+| tt_025C_1v80 | mpw_high | 105.3 | ps |
+| tt_025C_1v80 | mpw_low | 163.5 | ps |
+| tt_025C_1v80 | energy_per_bit | 532.7 | fJ |
+| tt_025C_1v80 | leakage_mean | 1.336e+05 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 188.4 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 280.8 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 295.1 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 268.6 | ps |
+| ss_100C_1v60 | setup_worst | 158.5 | ps |
+| ss_100C_1v60 | hold_worst | 89.06 | ps |
+| ss_100C_1v60 | mpw_high | 150.1 | ps |
+| ss_100C_1v60 | mpw_low | 221 | ps |
+| ss_100C_1v60 | energy_per_bit | 286.8 | fJ |
+| ss_100C_1v60 | leakage_mean | 6.762e+04 | nW |

@@ -68,26 +68,26 @@ Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fi
 
 ## Characterisation (ngspice, RC-extracted)
 
-| # rudet_sl__detff_proposed: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity incl. pin drivers |
-|---|---|
+| # rudet_sl__detff_proposed: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
 | corner | metric | value | unit |
-| tt_025C_1v80 | clkq_riseedge_qrise | 180.7 | ps |
+| tt_025C_1v80 | clkq_riseedge_qrise | 170.7 | ps |
 | tt_025C_1v80 | clkq_riseedge_qfall | 240.5 | ps |
-| tt_025C_1v80 | clkq_falledge_qrise | 211.5 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 209.7 | ps |
 | tt_025C_1v80 | clkq_falledge_qfall | 230.3 | ps |
-| tt_025C_1v80 | setup_worst | 375 | ps |
+| tt_025C_1v80 | setup_worst | 613.8 | ps |
 | tt_025C_1v80 | hold_worst | 64.84 | ps |
-| tt_025C_1v80 | mpw_high | 177.3 | ps |
-| tt_025C_1v80 | mpw_low | 210.3 | ps |
-| tt_025C_1v80 | energy_per_bit | 73.71 | fJ |
-| tt_025C_1v80 | leakage_mean | 0.7977 | nW |
-| ss_100C_1v60 | clkq_riseedge_qrise | 356.6 | ps |
+| tt_025C_1v80 | mpw_high | 175.6 | ps |
+| tt_025C_1v80 | mpw_low | 210 | ps |
+| tt_025C_1v80 | energy_per_bit | 74.25 | fJ |
+| tt_025C_1v80 | leakage_mean | 0.801 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 299.3 | ps |
 | ss_100C_1v60 | clkq_riseedge_qfall | 369.9 | ps |
-| ss_100C_1v60 | clkq_falledge_qrise | 413.8 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 303.3 | ps |
 | ss_100C_1v60 | clkq_falledge_qfall | 344.8 | ps |
-| ss_100C_1v60 | setup_worst | 996.1 | ps |
+| ss_100C_1v60 | setup_worst | 1303 | ps |
 | ss_100C_1v60 | hold_worst | 71.88 | ps |
-| ss_100C_1v60 | mpw_high | 432.6 | ps |
-| ss_100C_1v60 | mpw_low | 398.9 | ps |
-| ss_100C_1v60 | energy_per_bit | FAIL | fJ |
-| ss_100C_1v60 | leakage_mean | 4.057 | nW |
+| ss_100C_1v60 | mpw_high | 421.9 | ps |
+| ss_100C_1v60 | mpw_low | 368.6 | ps |
+| ss_100C_1v60 | energy_per_bit | 60.2 | fJ |
+| ss_100C_1v60 | leakage_mean | 4.062 | nW |
