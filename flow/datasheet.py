@@ -72,6 +72,21 @@ def main():
             lines.append("|" + "---|" * len(rows[0]))
             for r in rows[1:]:
                 lines.append("| " + " | ".join(r) + " |")
+        cmp = os.path.join(ROOT, "reports", "compare.csv")
+        if os.path.exists(cmp) and cell.startswith("rudet_sl__detff_"):
+            with open(cmp) as f:
+                rows = [r for r in csv.DictReader(f) if r["test"] == "pattern" and r["vdd"] in ("1.8", "1.80")
+                        and r["clk_mhz"] == "400" and r["pattern"] == "1111010110010000"]
+            mine = [r for r in rows if r["cell"] == cell]
+            ref = [r for r in rows if "dfxtp_1" in r["cell"]]
+            if mine and ref:
+                m, d = mine[0], ref[0]
+                lines += ["", "## Beside sky130_fd_sc_hd__dfxtp_1 (reports/compare.md)", "",
+                          "tt, 1.8 V, this cell at 400 MHz and dfxtp_1 at 800 MHz (the same data rate), "
+                          "pattern 1111010110010000, D and CLK through counted drivers:", "",
+                          "| | energy/bit total (fJ) | energy/bit cell (fJ) | status |", "|---|---|---|---|",
+                          f"| {cell} | {m['ebit_total_fj']} | {m['ebit_cell_fj']} | {m['status']} |",
+                          f"| dfxtp_1 | {d['ebit_total_fj']} | {d['ebit_cell_fj']} | {d['status']} |"]
         out = os.path.join(ROOT, "cells", cell, "datasheet.md")
         tmp = out + ".tmp"
         with open(tmp, "w") as f:

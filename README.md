@@ -87,6 +87,18 @@ Main findings so far (tt, 1.8 V):
   advantage in their unbuffered D and CLK pins, which measure 5-21 fF against about 1.9 fF. The
   next sizing step is to buffer the inputs and shrink the clocked devices.
 
+## Liberty (`make characterise`, `make liberty`)
+`spice/charlib.py` characterises every DETFF on its RC-extracted netlist at `tt_025C_1v80` and
+`ss_100C_1v60`. It covers:
+- clock-to-Q and output transition for 5 x 5 slew and load points, on both CLK edges;
+- set-up and hold for rising and falling CLK and D;
+- minimum pulse widths, pin capacitances, energy and leakage.
+
+The raw results are committed as `cells/<cell>/char_<corner>.csv`. From them, `flow/liberty.py`
+writes `cells/<cell>/<cell>__<corner>.lib`, and `flow/specify.py` writes the Verilog `specify`
+values. Double-edge cells are `dont_use` (yosys would otherwise map ordinary flops onto them),
+and they carry `rising_edge` and `falling_edge` arcs so that STA times both edges.
+
 ## The slice and its pitch
 
 A *slice* is a full-custom, pitch-matched horizontal strip. No row template is used.
@@ -173,6 +185,12 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   RC-extracted netlist at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) with an 80-bit pseudo-random D
   on both clock edges. It compares every sample of Q and ERR with the Verilog model under
   iverilog.
+- **Liberty:**
+  - the committed `.lib` files equal the ones regenerated from the committed characterisation
+    CSVs;
+  - OpenSTA reads them all without warnings and times both CLK edges;
+  - one arc per cell is re-simulated and must agree within 10%;
+  - a copy with one delay halved must fail on exactly that arc.
 - **Kit XOR** (`tests/kit_xor.py`): no cell equals any `sky130_fd_sc_hd` cell, with a control
   case that must be caught.
 - **Planted damage:** each must be caught, and the test asserts the specific failure.
