@@ -36,10 +36,12 @@ sim: gen
 	@bash spice/inv_report.sh rudet_sl__inv
 
 # One-page datasheets (cells/<cell>/datasheet.md) from the notes, the layout and the sign-off.
-# Also renders each layout to build/pictures/<cell>.png (not committed).
+# Also renders each layout to build/pictures/<cell>.png and plots each DETFF's clock-to-Q
+# tables to build/pictures/<cell>_char.svg (not committed).
 datasheets: signoff
 	@$(PY) flow/datasheet.py $$($(RUDET) list | cut -f1)
 	@QT_QPA_PLATFORM=offscreen $(PY) flow/render_layout.py $$($(RUDET) list | cut -f1) >/dev/null 2>&1 || { echo "layout pictures failed"; exit 1; }
+	@$(PY) flow/plot_char.py $$($(RUDET) list | cut -f1 | grep '^rudet_sl__detff_') >/dev/null
 
 # The client's comparison session: every DETFF beside sky130_fd_sc_hd__dfxtp_1 at twice its clock
 # rate, on extracted netlists (reports/compare.md, reports/compare.csv).  About 5 minutes on 8 cores.
