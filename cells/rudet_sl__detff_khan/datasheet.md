@@ -89,3 +89,12 @@ Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fi
 | ss_100C_1v60 | mpw_low | 218.2 | ps |
 | ss_100C_1v60 | energy_per_bit | 69.85 | fJ |
 | ss_100C_1v60 | leakage_mean | 9.782 | nW |
+
+## Beside sky130_fd_sc_hd__dfxtp_1 (reports/compare.md)
+
+tt, 1.8 V, this cell at 400 MHz and dfxtp_1 at 800 MHz (the same data rate), pattern 1111010110010000, D and CLK through counted drivers:
+
+| | energy/bit total (fJ) | energy/bit cell (fJ) | status |
+|---|---|---|---|
+| rudet_sl__detff_khan | 87.0 | 42.2 | ok |
+| dfxtp_1 | 69.9 | 55.8 | ok |
