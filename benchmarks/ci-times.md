@@ -4,8 +4,9 @@ Measured on 2026-12-16. The budget is 60 minutes with 2 cores.
 
 | run | `make` (build, draw, sign off, inverter sim, datasheets) | `make check` (all tests) | total |
 |---|---|---|---|
-| all 8 cores | 37 s | 259 s | 296 s (4.9 min) |
-| 2 cores (`taskset -c 0,1 bash .ci/run`) | 53 s | 569 s | 623 s (10.4 min) |
+| all 8 cores, final main (31 tests, with the Liberty tests) | 42 s | 302 s | 344 s (5.7 min) |
+| all 8 cores, before the Liberty tests | 37 s | 259 s | 296 s (4.9 min) |
+| 2 cores (`taskset -c 0,1 bash .ci/run`), before the Liberty tests (27 tests) | 53 s | 569 s | 623 s (10.4 min) |
 
 Slowest tests on 2 cores:
 
@@ -15,6 +16,9 @@ Slowest tests on 2 cores:
 | sign-off of every cell | 134 s |
 | `.mag` against GDS extraction | 100 s |
 | swapped-input simulation | 45 s |
+
+The Liberty tests add one re-simulated arc per cell, about 25 s on 8 cores; on 2 cores this
+leaves the run well inside 60 minutes.
 
 The tests run side by side (`tests/run.py -j nproc`). On 2 cores the function test alone sets the
 total; most of it is the monitor's two runs (about 170 s each).
