@@ -9,7 +9,7 @@ JOBS   ?= $(shell nproc)
 PY     := /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all program gen signoff sim datasheets compare characterise liberty check unit test lef clean
+.PHONY: all program gen signoff sim datasheets compare characterise liberty montecarlo check unit test lef clean
 all: signoff sim datasheets
 
 program:
@@ -47,6 +47,16 @@ datasheets: signoff
 # rate, on extracted netlists (reports/compare.md, reports/compare.csv).  About 5 minutes on 8 cores.
 compare: gen
 	@$(PY) spice/compare.py -j $(JOBS)
+
+# Statistical yield: every DETFF, the monitor and dfxtp_1 under the kit's process and mismatch
+# statistics at tt, ss and the lowest working supply (reports/montecarlo.md, .csv).  500 samples
+# per cell and corner; MC_MINUTES=N stops starting new sessions after N minutes (the report says
+# how many samples ran).  See benchmarks/montecarlo-times.md for the wall time.
+MC_SAMPLES ?= 500
+MC_MINUTES ?=
+montecarlo: gen
+	@$(PY) spice/montecarlo.py -j $(JOBS) --samples $(MC_SAMPLES) $(if $(MC_MINUTES),--stop-after $(MC_MINUTES))
+	@$(PY) flow/datasheet.py $(DETFFS)
 
 # Liberty from our own ngspice runs: characterise every DETFF at tt_025C_1v80 and ss_100C_1v60
 # (cells/<cell>/char_<corner>.csv, committed), then regenerate the .lib files and the Verilog

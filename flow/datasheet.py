@@ -87,6 +87,26 @@ def main():
                           "| | energy/bit total (fJ) | energy/bit cell (fJ) | status |", "|---|---|---|---|",
                           f"| {cell} | {m['ebit_total_fj']} | {m['ebit_cell_fj']} | {m['status']} |",
                           f"| dfxtp_1 | {d['ebit_total_fj']} | {d['ebit_cell_fj']} | {d['status']} |"]
+        mc = os.path.join(ROOT, "reports", "montecarlo.csv")
+        if os.path.exists(mc) and cell.startswith("rudet_sl__detff_"):
+            with open(mc) as f:
+                rows = list(csv.DictReader(f))
+            mine = [r for r in rows if r["cell"] == cell]
+            if mine:
+                lines += ["", "## Monte Carlo yield (reports/montecarlo.md)", "",
+                          "Kit process and mismatch statistics on the RC-extracted netlist; pass = the "
+                          "16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same "
+                          "statistics beside it.", "",
+                          "| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |",
+                          "|---|---|---|---|---|---|---|---|---|"]
+                ref = {r["corner"]: r for r in rows if "dfxtp_1" in r["cell"]}
+                for r in mine:
+                    for x, name in ((r, cell.replace("rudet_sl__detff_", "")), (ref.get(r["corner"]), "dfxtp_1")):
+                        if x:
+                            lines.append(f"| {name} | {x['corner']} | {x['vdd']} | {x['samples']} | {x['pass']} | "
+                                         f"{x['fail']} | {x['nonconv']} | {100*float(x['yield']):.1f}% "
+                                         f"({100*float(x['ci95_lo']):.1f}-{100*float(x['ci95_hi']):.1f}%) | "
+                                         f"{x['clkq_mean_ps']} / {x['clkq_sigma_ps']} |")
         out = os.path.join(ROOT, "cells", cell, "datasheet.md")
         tmp = out + ".tmp"
         with open(tmp, "w") as f:
