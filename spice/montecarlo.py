@@ -3,7 +3,7 @@
 
 usage: /usr/bin/python3 spice/montecarlo.py [-j N] [--samples N] [--batch K] [--cells a,b]
                                             [--corners tt,ss,low] [--out DIR] [--stats on|off]
-                                            [--cases all|none] [--no-ref]
+                                            [--cases all|none] [--setup-samples N] [--stop-after MIN]
 
 Statistics (read from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, in place):
   the kit switches its statistics with two parameters.  MC_PR_SWITCH=1 (section `mc`) turns on
@@ -298,7 +298,7 @@ def case_list(dut):
 
 
 def run_session(job, duts, rundir, stats, cases_on, deadline=None):
-    cell, corner, vdd, b, k, seed = job
+    cell, corner, vdd, b, k, seed, cases_on = job[:6] + (job[6] and cases_on,)
     if deadline and time.time() > deadline:
         return None, 0.0, None                 # not started: no samples exist
     dut = duts[cell]
@@ -345,7 +345,7 @@ def summarise(rows, cells, corners, vdds):
             s = dict(cell=cell, corner=corner, vdd=vdds[(cell, corner)], temp=CORNERS[corner][3],
                      n=n, pass_=npass, fail=nfail, nonconv=nnc, yield_=npass / n, ci_lo=lo, ci_hi=hi)
             # clk-Q: per sample, the slowest of its (edge, Q direction) means
-            worst = [max(r[c] for c in CQ if c in r) if any(c in r for c in CQ) else None for r in rs]
+            worst = [max((r[c] for c in CQ if r.get(c) is not None), default=None) for r in rs]
             s["cq_mean"], s["cq_sigma"], s["cq_worst"], _ = mstat(worst)
             lib = liberty_setup(cell, corner)
             for key in SU:
@@ -417,7 +417,10 @@ def write_md(path, summ, a, wall, vdds):
          "(counted, not a pass). Yield = pass / samples, 95% interval by Wilson.",
          "- clk-Q: 50-50 from CLK to Q, mean over the pattern's transitions per (edge, Q direction); "
          "per sample the slowest of these is taken (mean, sigma and worst are over samples).",
-         "- Set-up per (CLK edge, D direction): bisection on each copy, criterion 10% clk-Q push-out "
+         f"- Set-up per (CLK edge, D direction), on "
+         + (f"the first {a.setup_samples} samples of each cell and corner (the others get the pattern "
+            "bench only: the bisection costs about two thirds of a sample's time)"
+            if a.setup_samples else "every sample") + ": bisection on each copy, criterion 10% clk-Q push-out "
          "over the copy's own relaxed reference and Q ending right (as the Liberty characterisation). "
          + "; ".join(f"{c}: window {lo*1e12:.0f}..{hi*1e12:.0f} ps, {st} steps = "
                      f"{(hi-lo)/2**st*1e12:.1f} ps resolution" for c, (lo, hi, st, _) in SETUP.items()) + ".",
@@ -432,8 +435,13 @@ def write_md(path, summ, a, wall, vdds):
     L += ["", "## Set-up (ps): mean / sigma / worst, and Liberty against the Monte Carlo mean + 3 sigma", "",
           "Liberty: `cells/<cell>/char_<corner>.csv` at the mid CLK slew (53 ps), nominal models. "
           "Difference = Liberty - (mean + 3 sigma); negative means the Liberty value is optimistic "
-          "for a 3-sigma die. *flag* counts samples whose set-up is only bounded (outside the window "
-          "or no reference).", "",
+          "for a 3-sigma die. A sample's set-up is the smallest passing point of its bisection, so it "
+          "lies up to one resolution step above the true value, and a sigma below the step is not "
+          "resolved (0.0 means every sample landed in the same step). *flag* counts samples whose "
+          "set-up is only bounded: at the window's top (they enter the statistics at the window's "
+          "top, so mean and sigma are then lower bounds) or without a reference (with D at the window's "
+          "top the copy still does not capture in time; left out of the statistics, and counted in "
+          "the flag column; some of these samples also fail the pattern).", "",
           "| cell | corner | case (CLK/D) | n | mean | sigma | worst | mean+3s | Liberty | difference | flag |",
           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for s in summ:
@@ -458,10 +466,8 @@ def report_from_samples(a, corners):
         for k in CQ + SU + ["vdd"]:
             r[k] = float(r[k]) if r.get(k) not in (None, "") else None
         rows.append(r)
-    cells = []
-    for r in rows:
-        if r["cell"] not in cells:
-            cells.append(r["cell"])
+    order = [C.cellname(c) for c in C.DETFFS] + [C.REF]
+    cells = sorted({r["cell"] for r in rows}, key=lambda c: order.index(c) if c in order else len(order))
     vdds = {(r["cell"], r["corner"]): r["vdd"] for r in rows}
     a.skipped = a.skipped
     os.makedirs(a.out, exist_ok=True)
@@ -484,6 +490,9 @@ def main():
     ap.add_argument("--out", default=os.path.join(ROOT, "reports"))
     ap.add_argument("--stats", choices=("on", "off"), default="on")
     ap.add_argument("--cases", choices=("all", "none"), default="all")
+    ap.add_argument("--setup-samples", type=int, default=None,
+                    help="run the set-up bisections on the first N samples of each cell and corner "
+                         "only (whole sessions); the rest get the pattern bench (default: all)")
     ap.add_argument("--seed", type=int, default=1000)
     ap.add_argument("--from-samples", metavar="CSV",
                     help="rewrite the reports from a samples.csv of an earlier run (no simulation)")
@@ -519,7 +528,9 @@ def main():
             left, b = a.samples, 0
             while left > 0:
                 k = min(a.batch, left)
-                jobs.append((cell, corner, vdds[(cell, corner)], b, k, a.seed + 100000 * co + 1000 * ci + b))
+                with_setup = a.setup_samples is None or a.samples - left < a.setup_samples
+                jobs.append((cell, corner, vdds[(cell, corner)], b, k, a.seed + 100000 * co + 1000 * ci + b,
+                             with_setup))
                 left -= k; b += 1
     jobs.sort(key=lambda j: j[3])      # batch 0 of every cell and corner first
     deadline = t_start + 60 * a.stop_after if a.stop_after else None

@@ -87,6 +87,25 @@ Main findings so far (tt, 1.8 V):
   advantage in their unbuffered D and CLK pins, which measure 5-21 fF against about 1.9 fF. The
   next sizing step is to buffer the inputs and shrink the clocked devices.
 
+## Statistical yield (`make montecarlo`)
+`spice/montecarlo.py` runs every DETFF, the monitor and the kit's `dfxtp_1` (extracted from the
+kit's layout at run time) under the kit's statistics, on the RC-extracted netlists:
+- **tt** (1.8 V, 25 C) and **low** (tt, 25 C, the lowest supply at which the cell passes at
+  200 Mbit/s in `reports/compare.csv`): kit section `tt_mm` (mismatch, `MC_MM_SWITCH=1`) with
+  `.param MC_PR_SWITCH=1` (process draws). The kit's `mc` section has the same process switch
+  but does not define `special_nfet_01v8`, which dfxtp_1 uses.
+- **ss** (1.6 V, 100 C): kit section `ss_mm` (the ss corner with mismatch).
+
+Each ngspice session holds 5 copies of the cell, each with its own D source and its own draws,
+and has its own seed (`.option seed`). Per sample: the 16-bit pattern on both clock edges
+(functional pass = bit exact), clock-to-Q, and set-up for the four edge cases by a bisection run
+on all copies at once (resolution 25-37 ps, stated in the report). A sample whose transient
+stops early is counted as *nonconv*, never as a pass. Results: `reports/montecarlo.md` and
+`.csv` (yield with a Wilson 95% interval, mean, sigma and worst clock-to-Q and set-up, Liberty
+set-up against the Monte Carlo mean + 3 sigma); the datasheets quote the yield.
+`MC_SAMPLES=N` and `MC_MINUTES=M` bound the run; `make check` has a 20-sample smoke run that
+fails when the statistics are off.
+
 ## Liberty (`make characterise`, `make liberty`)
 `spice/charlib.py` characterises every DETFF on its RC-extracted netlist at `tt_025C_1v80` and
 `ss_100C_1v60`. It covers:
@@ -191,6 +210,8 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - OpenSTA reads them all without warnings and times both CLK edges;
   - one arc per cell is re-simulated and must agree within 10%;
   - a copy with one delay halved must fail on exactly that arc.
+- **Monte Carlo smoke run:** 20 samples of the proposed DETFF at tt must differ and capture
+  the pattern; the same run with the statistics off must be refused ("STATISTICS OFF").
 - **Kit XOR** (`tests/kit_xor.py`): no cell equals any `sky130_fd_sc_hd` cell, with a control
   case that must be caught.
 - **Planted damage:** each must be caught, and the test asserts the specific failure.

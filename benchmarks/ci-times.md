@@ -25,3 +25,7 @@ total; most of it is the monitor's two runs (about 170 s each).
 
 Library generation runs `benchmarks/generate.sh` against the 1 s goal. Every cell, its sign-off
 contexts, GDS, `.mag` and LEF take about 0.03 s.
+
+`tests/test_montecarlo.py` (Monte Carlo smoke run, 20 samples with statistics on, then 20 with
+them off, which must be refused) took 110 s with 2 ngspice processes on the shared, loaded
+machine: about 2 minutes more on 2 cores, run side by side with the other tests.

@@ -98,3 +98,16 @@ tt, 1.8 V, this cell at 400 MHz and dfxtp_1 at 800 MHz (the same data rate), pat
 |---|---|---|---|
 | rudet_sl__detff_khan | 87.0 | 42.2 | ok |
 | dfxtp_1 | 69.9 | 55.8 | ok |
+
+## Monte Carlo yield (reports/montecarlo.md)
+
+Kit process and mismatch statistics on the RC-extracted netlist; pass = the 16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same statistics beside it.
+
+| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| khan | tt | 1.8 | 25 | 25 | 0 | 0 | 100.0% (86.7-100.0%) | 215.1 / 3.8 |
+| dfxtp_1 | tt | 1.8 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 321.3 / 7.7 |
+| khan | ss | 1.6 | 25 | 25 | 0 | 0 | 100.0% (86.7-100.0%) | 297.1 / 4.6 |
+| dfxtp_1 | ss | 1.6 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 518.3 / 15.6 |
+| khan | low | 1.2 | 25 | 25 | 0 | 0 | 100.0% (86.7-100.0%) | 576.2 / 19.4 |
+| dfxtp_1 | low | 1.2 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 1026.5 / 51.3 |

@@ -157,3 +157,16 @@ tt, 1.8 V, this cell at 400 MHz and dfxtp_1 at 800 MHz (the same data rate), pat
 |---|---|---|---|
 | rudet_sl__detff_monitor | 254.4 | 194.9 | ok |
 | dfxtp_1 | 69.9 | 55.8 | ok |
+
+## Monte Carlo yield (reports/montecarlo.md)
+
+Kit process and mismatch statistics on the RC-extracted netlist; pass = the 16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same statistics beside it.
+
+| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| monitor | tt | 1.8 | 25 | 25 | 0 | 0 | 100.0% (86.7-100.0%) | 346.9 / 9.6 |
+| dfxtp_1 | tt | 1.8 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 321.3 / 7.7 |
+| monitor | ss | 1.6 | 25 | 20 | 5 | 0 | 80.0% (60.9-91.1%) | 538.5 / 39.6 |
+| dfxtp_1 | ss | 1.6 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 518.3 / 15.6 |
+| monitor | low | 1.6 | 25 | 25 | 0 | 0 | 100.0% (86.7-100.0%) | 452.1 / 37.0 |
+| dfxtp_1 | low | 1.2 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 1026.5 / 51.3 |
