@@ -51,11 +51,12 @@ compare: gen
 # Statistical yield: every DETFF, the monitor and dfxtp_1 under the kit's process and mismatch
 # statistics at tt, ss and the lowest working supply (reports/montecarlo.md, .csv).  500 samples
 # per cell and corner; MC_MINUTES=N stops starting new sessions after N minutes (the report says
-# how many samples ran).  See benchmarks/montecarlo-times.md for the wall time.
+# how many samples ran); MC_SETUP=N runs the set-up bisections on the first N samples only.  See benchmarks/montecarlo-times.md for the wall time.
 MC_SAMPLES ?= 500
 MC_MINUTES ?=
+MC_SETUP ?=
 montecarlo: gen
-	@$(PY) spice/montecarlo.py -j $(JOBS) --samples $(MC_SAMPLES) $(if $(MC_MINUTES),--stop-after $(MC_MINUTES))
+	@$(PY) spice/montecarlo.py -j $(JOBS) --samples $(MC_SAMPLES) $(if $(MC_MINUTES),--stop-after $(MC_MINUTES)) $(if $(MC_SETUP),--setup-samples $(MC_SETUP))
 	@$(PY) flow/datasheet.py $(DETFFS)
 
 # Liberty from our own ngspice runs: characterise every DETFF at tt_025C_1v80 and ss_100C_1v60

@@ -407,7 +407,9 @@ def write_md(path, summ, a, wall, vdds):
          "`.param MC_PR_SWITCH=1` (process draws). ss: kit section `ss_mm` (the ss corner, mismatch on). "
          "Each session has its own `.option seed`. ngspice draws the kit's process terms per device "
          "instance too (checked: with mismatch off and process on, three identical transistors in one "
-         "netlist differ), so every copy in a session is an independent sample.",
+         "netlist differ), so every copy in a session is an independent sample. A session rerun with its seed "
+         "gives the same numbers (checked on one session: every result line equal); the run counts the "
+         "distinct samples per cell and corner and exits 3 if they are all identical.",
          "- low: the lowest supply at which the cell passes at tt at this data rate (200 Mbit/s) in "
          "`reports/compare.csv` (supplies 1.2, 1.3, 1.4, 1.6 V tried there).",
          "- Per sample: 2 warm-up bits then the 16-bit pattern 1111010110010000, one bit per capturing "

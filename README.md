@@ -103,8 +103,20 @@ on all copies at once (resolution 25-37 ps, stated in the report). A sample whos
 stops early is counted as *nonconv*, never as a pass. Results: `reports/montecarlo.md` and
 `.csv` (yield with a Wilson 95% interval, mean, sigma and worst clock-to-Q and set-up, Liberty
 set-up against the Monte Carlo mean + 3 sigma); the datasheets quote the yield.
-`MC_SAMPLES=N` and `MC_MINUTES=M` bound the run; `make check` has a 20-sample smoke run that
+`MC_SAMPLES=N`, `MC_SETUP=N` (set-up on the first N samples) and `MC_MINUTES=M` bound the run
+(the committed report: 25 samples per cell and corner, 20 for dfxtp_1, set-up on 15, in 58 min on
+3 cores; the full 500 would take about 36 h on 2 cores, `benchmarks/montecarlo-times.md`); `make check` has a 20-sample smoke run that
 fails when the statistics are off.
+
+Findings so far (25 samples per cell and corner, so the 95% intervals are wide): at ss, 1.6 V,
+100 C, Hossain passes 20/25, the proposed cell 19/25 and the monitor 20/25 (failing samples
+lose captures: Q stays low where the pattern has ones, seen on the proposed cell), while Blair, Khan, Pedram
+and dfxtp_1 pass every sample. At tt, 1.8 V and at each cell's lowest working supply every
+sample passes. The Liberty set-up values (nominal models) lie mostly 10-350 ps below the Monte
+Carlo mean + 3 sigma (optimistic for a 3-sigma die); for the D-rise cases of the proposed cell
+and the monitor at tt they lie 100-150 ps above it. At ss many samples of Hossain, the proposed
+cell and the monitor reach the top of the set-up window (1 ns) in the D-rise cases; there the
+Monte Carlo values are lower bounds (the report's flag column).
 
 ## Liberty (`make characterise`, `make liberty`)
 `spice/charlib.py` characterises every DETFF on its RC-extracted netlist at `tt_025C_1v80` and
