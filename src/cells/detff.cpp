@@ -232,6 +232,111 @@ MatrixSpec detff_monitor_spec() {
   return s;
 }
 
+// The 16 nm paper's DETFFs (C-element and NAND), each with and without path balancing.
+// Common to all four: two static, ratio-free latches on D.  Latch A is open while CLK = 0, latch B
+// while CLK = 1; each is an input TG to the storage node (A1 / B1 = D), two minimum inverters and a
+// clocked feedback TG.  The output stage reads the storage nodes:
+//   C-element: N = !C(A1, B1) (series stacks), Q = !N, and a conditional keeper gated by Q whose
+//              pull-down is cut off by A1 = B1 = 0 and pull-up by A1 = B1 = 1, so the stacks never
+//              fight it (a plain weak inverter keeper wins against two series 1.0 um PMOS at
+//              L 0.15: cells/rudet_sl__detff_celement/notes.md).  30 transistors.
+//   NAND:      X = !(A1 & CLK), Y = !(B1 & CKB), Q = !(X & Y): A1 while CLK = 1, B1 while CLK = 0.
+//              30 transistors.
+// Balanced: the true clock phase reaches the clocked gates through an always-on TG (CKD) whose
+// delay matches the inverter making CKB, so both phases arrive together at every clocked gate
+// (the paper's path balancing, eq. 1), plus the tie pair that holds its gates on.  34 transistors.
+namespace {
+struct Cols {  // places n and p chains side by side, left to right
+  MatrixSpec& s;
+  int col = 0;
+  void add(std::vector<std::string> n, std::vector<std::string> p) {
+    if (!n.empty()) s.chains.push_back({false, col, n});
+    if (!p.empty()) s.chains.push_back({true, col, p});
+    col += 2 * static_cast<int>(std::max(n.size(), p.size())) + 2;
+  }
+};
+// Storage node st (= D); open while gn is high (gp its complement).
+void latch16(MatrixSpec& s, Cols& c, const std::string& L, const std::string& st, const std::string& gn,
+             const std::string& gp) {
+  auto& v = s.devices;
+  tg(v, "tgi" + L, "D", st, gn, gp, kN, kPmid);
+  inv(v, "i1" + L, st, L + "B", kMin, kMin);
+  inv(v, "i2" + L, L + "B", L + "F", kMin, kMin);
+  tg(v, "tgf" + L, L + "F", st, gp, gn, kMin, kMin);
+  c.add({"tgf" + L + "_n", "i2" + L + "_n", "i1" + L + "_n"}, {"tgf" + L + "_p", "i2" + L + "_p", "i1" + L + "_p"});
+}
+// Clock phases: CKB = !CLK, and the true phase CK used by the clocked gates (CLK itself, or CKD
+// through the always-on balancing TG).
+std::string clocks16(MatrixSpec& s, Cols& c, bool balanced) {
+  inv(s.devices, "ckinv", "CLK", "CKB", kN, kP);
+  if (!balanced) {
+    c.add({"ckinv_n"}, {"ckinv_p"});
+    return "CLK";
+  }
+  // Its gates come from a tie pair (TH high, TL low: each device's gate is the other's output),
+  // never straight from the rails.
+  s.devices.push_back({"tie_lo", false, kMin, "TL", "TH", "VGND"});
+  s.devices.push_back({"tie_hi", true, kMin, "TH", "TL", "VPWR"});
+  tg(s.devices, "tgd", "CLK", "CKD", "TH", "TL", kN, kP);
+  c.add({"ckinv_n", "tie_lo"}, {"ckinv_p", "tie_hi"});
+  c.add({"tgd_n"}, {"tgd_p"});
+  return "CKD";
+}
+void detff16_front(Cols& c, bool balanced, std::string& ck) {
+  ck = clocks16(c.s, c, balanced);
+  const int inputs = c.col;  // the two input TGs share D
+  c.col += 6;
+  latch16(c.s, c, "A", "A1", "CKB", ck);
+  latch16(c.s, c, "B", "B1", ck, "CKB");
+  c.s.chains.push_back({false, inputs, {"tgiA_n", "tgiB_n"}});
+  c.s.chains.push_back({true, inputs, {"tgiA_p", "tgiB_p"}});
+}
+}  // namespace
+
+MatrixSpec detff_celement16_spec(bool balanced) {
+  MatrixSpec s;
+  Cols c{s};
+  std::string ck;
+  detff16_front(c, balanced, ck);
+  auto& v = s.devices;
+  v.push_back({"cna", false, kN, "N", "A1", "MN"});
+  v.push_back({"cnb", false, kN, "MN", "B1", "VGND"});
+  v.push_back({"cpa", true, kP, "N", "A1", "MP"});
+  v.push_back({"cpb", true, kP, "MP", "B1", "VPWR"});
+  // Conditional keeper: pull-down Q & (A1 | B1), pull-up !Q & (!A1 | !B1).
+  v.push_back({"kna", false, kMin, "VGND", "A1", "KN"});
+  v.push_back({"knb", false, kMin, "KN", "B1", "VGND"});
+  v.push_back({"knq", false, kMin, "KN", "Q", "N"});
+  v.push_back({"kpa", true, kMin, "VPWR", "A1", "KP"});
+  v.push_back({"kpb", true, kMin, "KP", "B1", "VPWR"});
+  v.push_back({"kpq", true, kMin, "KP", "Q", "N"});
+  inv(v, "oinv", "N", "Q", kN, kP);
+  c.add({"cna", "cnb", "kna", "knq"}, {"cpa", "cpb", "kpa", "kpq"});
+  c.add({"knb", "oinv_n"}, {"kpb", "oinv_p"});
+  s.pins = ff_pins();
+  return s;
+}
+
+MatrixSpec detff_nand16_spec(bool balanced) {
+  MatrixSpec s;
+  Cols c{s};
+  std::string ck;
+  detff16_front(c, balanced, ck);
+  auto& v = s.devices;
+  auto nand2 = [&](const std::string& nm, const std::string& out, const std::string& a, const std::string& b, Coord wp) {
+    v.push_back({nm + "_na", false, kN, out, a, nm + "M"});
+    v.push_back({nm + "_nb", false, kN, nm + "M", b, "VGND"});
+    v.push_back({nm + "_pa", true, wp, out, a, "VPWR"});
+    v.push_back({nm + "_pb", true, wp, "VPWR", b, out});
+    c.add({nm + "_na", nm + "_nb"}, {nm + "_pa", nm + "_pb"});
+  };
+  nand2("nx", "X", "A1", ck, kPmid);
+  nand2("ny", "Y", "B1", "CKB", kPmid);
+  nand2("nq", "Q", "X", "Y", kP);
+  s.pins = ff_pins();
+  return s;
+}
+
 MatrixSpec inv_spec() {
   MatrixSpec s;
   inv(s.devices, "inv", "A", "Y", kN, kP);

@@ -21,6 +21,18 @@ static std::vector<CellEntry> base_cells() {
        [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_proposed_spec()); }, detff_proposed_spec},
       {"rudet_sl__detff_monitor", "timing-monitor DETFF: shadow latch after each edge, ERR flag",
        [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_monitor_spec()); }, detff_monitor_spec},
+      {"rudet_sl__detff_celement", "DETFF (16 nm paper): two latches and a C-element",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_celement16_spec(false)); },
+       [] { return detff_celement16_spec(false); }},
+      {"rudet_sl__detff_nand", "DETFF (16 nm paper, proposed I): two latches and a NAND multiplexer",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_nand16_spec(false)); },
+       [] { return detff_nand16_spec(false); }},
+      {"rudet_sl__detff_nand_balanced", "DETFF (16 nm paper, proposed II): NAND multiplexer, path-balanced clock",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_nand16_spec(true)); },
+       [] { return detff_nand16_spec(true); }},
+      {"rudet_sl__detff_celement_balanced", "DETFF: C-element output, path-balanced clock",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_celement16_spec(true)); },
+       [] { return detff_celement16_spec(true); }},
   };
   return cells;
 }

@@ -1,0 +1,36 @@
+// rudet_sl__detff_celement: behavioural model.
+// the 16 nm paper's C-element DETFF: two static latches on D, C-element with conditional keeper, Q = !N.
+// Function: a double-edge-triggered D flip-flop. Q takes the value D had just before each
+// rising AND each falling edge of CLK. Q is unknown (x) until the first clock edge.
+// Transistor-level circuit: cells/rudet_sl__detff_celement/rudet_sl__detff_celement.cdl.
+`timescale 1ns/1ps
+`celldefine
+module rudet_sl__detff_celement (
+`ifdef USE_POWER_PINS
+    inout  VPWR,
+    inout  VGND,
+`endif
+    input  D,
+    input  CLK,
+    output reg Q
+);
+    always @(posedge CLK or negedge CLK)
+        Q <= D;
+
+    specify
+        // Not characterised yet: rudet_sl__detff_proposed's values until flow/specify.py runs.
+        specparam tcq_rise = 0.2097;   // CLK (either edge) -> Q rising
+        specparam tcq_fall = 0.2405;   // CLK (either edge) -> Q falling
+        specparam tsu_r    = 0.6138;   // D setup to rising CLK
+        specparam th_r     = 0.0648;   // D hold after rising CLK
+        specparam tsu_f    = 0.3598;   // D setup to falling CLK
+        specparam th_f     = 0.0000;   // D hold after falling CLK (measured -0.0137; no negative limit in $setup/$hold)
+        (posedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
+        (negedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
+        $setup(D, posedge CLK, tsu_r);
+        $hold(posedge CLK, D, th_r);
+        $setup(D, negedge CLK, tsu_f);
+        $hold(negedge CLK, D, th_f);
+    endspecify
+endmodule
+`endcelldefine

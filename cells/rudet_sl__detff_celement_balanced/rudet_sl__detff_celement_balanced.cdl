@@ -1,0 +1,46 @@
+* rudet_sl__detff_celement_balanced: written by hand from the circuit (src/cells/detff.cpp comment, notes.md).
+* As detff_celement, with the clocked gates on CKD (balancing TG) instead of CLK.  34 transistors.
+.subckt rudet_sl__detff_celement_balanced D CLK Q VPWR VGND
+* clock inverter
+XCKN CKB CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XCKP CKB CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* tie pair: TH high, TL low (each gate is the other's output)
+XTIELO TL TH VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTIEHI TH TL VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* balancing TG, always on: CKD = CLK delayed by about one inverter, in step with CKB
+XTGDN CKD TH CLK VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XTGDP CKD TL CLK VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* latch A: open while CLK = 0 (input TG n=CKB), holds while CLK = 1 (feedback TG n=CKD)
+XTGIAN A1 CKB D VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XTGIAP A1 CKD D VPWR sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
+XI1AN AB A1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI1AP AB A1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XI2AN AF AB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI2AP AF AB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XTGFAN A1 CKD AF VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTGFAP A1 CKB AF VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* latch B: open while CLK = 1, holds while CLK = 0
+XTGIBN B1 CKD D VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XTGIBP B1 CKB D VPWR sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
+XI1BN BB B1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI1BP BB B1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XI2BN BF BB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI2BP BF BB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XTGFBN B1 CKB BF VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTGFBP B1 CKD BF VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* C-element: N = !C(A1, B1)
+XCNA N A1 MN VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XCNB MN B1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XCPA N A1 MP VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XCPB MP B1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* conditional keeper: N pulled low by Q & (A1 | B1), high by !Q & (!A1 | !B1)
+XKNQ N Q KN VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKNA KN A1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKNB KN B1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKPQ N Q KP VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XKPA KP A1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XKPB KP B1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* output inverter
+XON Q N VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XOP Q N VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends

@@ -1,0 +1,40 @@
+* rudet_sl__detff_nand: written by hand from the circuit (src/cells/detff.cpp comment, notes.md).
+* Two static latches and a NAND multiplexer Q = !(!(A1&CLK) & !(B1&CKB)).  30 transistors.
+.subckt rudet_sl__detff_nand D CLK Q VPWR VGND
+* clock inverter
+XCKN CKB CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XCKP CKB CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* latch A: open while CLK = 0 (input TG n=CKB), holds while CLK = 1 (feedback TG n=CLK)
+XTGIAN A1 CKB D VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XTGIAP A1 CLK D VPWR sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
+XI1AN AB A1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI1AP AB A1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XI2AN AF AB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI2AP AF AB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XTGFAN A1 CLK AF VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTGFAP A1 CKB AF VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* latch B: open while CLK = 1, holds while CLK = 0
+XTGIBN B1 CLK D VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XTGIBP B1 CKB D VPWR sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
+XI1BN BB B1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI1BP BB B1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XI2BN BF BB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI2BP BF BB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XTGFBN B1 CKB BF VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTGFBP B1 CLK BF VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* X = !(A1 & CLK): latch A while CLK = 1
+XNXNA X A1 NXM VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XNXNB NXM CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XNXPA X A1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
+XNXPB X CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
+* Y = !(B1 & CKB): latch B while CLK = 0
+XNYNA Y B1 NYM VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XNYNB NYM CKB VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XNYPA Y B1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
+XNYPB Y CKB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
+* Q = !(X & Y)
+XNQNA Q X NQM VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XNQNB NQM Y VGND VGND sky130_fd_pr__nfet_01v8 w=0.66 l=0.15
+XNQPA Q X VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XNQPB Q Y VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends

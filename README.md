@@ -17,6 +17,10 @@ Only the sky130A processes under `$PDK_ROOT` are used. No kit cell is copied.
 | `rudet_sl__detff_khan` | DETFF after Khan: TG master and slave, PMOS pass feedback | 22 |
 | `rudet_sl__detff_pedram` | DETFF after Pedram: data-steered clock feedback | 20 |
 | `rudet_sl__detff_proposed` | the paper's proposed DETFF: NMOS pass master, TG slave, PMOS feedback | 20 |
+| `rudet_sl__detff_celement` | 16 nm paper's existing DETFF: two static latches, C-element output | 30 |
+| `rudet_sl__detff_nand` | 16 nm paper's circuit I: two static latches, NAND multiplexer output | 30 |
+| `rudet_sl__detff_nand_balanced` | 16 nm paper's circuit II: the NAND DETFF with path-balanced clock phases | 34 |
+| `rudet_sl__detff_celement_balanced` | the C-element DETFF with the same path balancing | 34 |
 | `rudet_sl__detff_monitor` | timing monitor: proposed DETFF, shadow latch sampling D at edge + Td, `ERR` | 56 |
 | `rudet_sc__inv_1` | row-cell inverter on the kit's `unithd` site | 2 |
 
