@@ -273,6 +273,7 @@ def pattern_deck(dut, pattern, tbit, vdds, corner="tt", temp=25, load=3.43e-15, 
             ctl.append(f"alter {src} dc = {fmt(v)}")
         ctl += [f"alter Ed gain = {fmt(v)}", f"alter Ec gain = {fmt(v)}",
                 f"tran 1p {fmt(tstop)} 0 {TMAX}",
+                f"wrdata {QWAVE.format(iv)} v(q)",   # for the glitch count (glitches())
                 "let aid = abs(i(vid))", "let aic = abs(i(vic))"]
         m = Meas()
         m.let("tend", "time[length(time)-1]")
@@ -299,17 +300,92 @@ def pattern_deck(dut, pattern, tbit, vdds, corner="tt", temp=25, load=3.43e-15, 
         ctl.append("destroy all")
     ctl += ["quit", ".endc", ".end"]
     deck += "\n".join(ctl) + "\n"
-    meta = dict(vdds=vdds, tbit=tbit, tstop=tstop, n=n, nb=nb, samples=samples,
+    meta = dict(vdds=vdds, tbit=tbit, tstop=tstop, n=n, nb=nb, samples=samples, edges=edges, load=load,
                 transitions=transitions, window=(w0, w1), pattern=pattern, outputs=dut.outputs,
                 double_edge=dut.double_edge)
     return deck, meta
+
+
+QWAVE = "q_v{}.txt"          # Q waveform of supply index i, written in the run folder
+GLITCH_HYST = 0.1            # a swing of Q counts once it has moved this fraction of VDD
+
+
+def swings(t, q, hyst):
+    """Hysteresis peak detection: the list of monotonic swings (t0, v0, t1, v1) of q whose size
+    is at least hyst; noise and ringing smaller than hyst do not split a swing."""
+    out = []
+    if not q:
+        return out
+    t0 = v0 = te = ve = None
+    hi, lo = (t[0], q[0]), (t[0], q[0])
+    d = 0                        # +1 rising, -1 falling, 0 not yet known
+    for i, (ti, vi) in enumerate(zip(t, q)):
+        if d == 0:               # the first swing: from the extreme opposite the one that wins
+            hi = max(hi, (ti, vi), key=lambda p: p[1])
+            lo = min(lo, (ti, vi), key=lambda p: p[1])
+            if hi[1] - lo[1] >= hyst:
+                d = 1 if hi[0] > lo[0] else -1
+                (t0, v0), (te, ve) = (lo, hi) if d > 0 else (hi, lo)
+            continue
+        if d * (vi - ve) > 0:
+            te, ve = ti, vi
+        elif d * (ve - vi) >= hyst:          # turned back by hyst: the extreme is confirmed
+            out.append((t0, v0, te, ve))
+            t0, v0, d = te, ve, -d
+            te, ve = ti, vi
+    if d != 0:
+        out.append((t0, v0, te, ve))
+    return out
+
+
+def glitches(path, meta, vdd, load):
+    """Glitches at Q over the energy window, from the wrdata file: every swing of Q (hysteresis
+    GLITCH_HYST * VDD) that is not the one transition a capturing edge asks for.  Each required
+    transition takes the first swing in its direction that crosses VDD/2 after its edge; all
+    other swings are glitch swings (a dip and its recovery are two).  Returns dict(glitches =
+    glitch swings / 2, rounded up, glitch_max_v = largest glitch swing, glitch_e = energy the
+    supply spends recharging the load in the glitches' rising swings, C_load * VDD * sum of
+    their amplitudes: a lower bound that leaves out the cell's own Q-node capacitance), or None
+    when the file is missing."""
+    if not os.path.isfile(path):
+        return None
+    t, q = [], []
+    w0, w1 = meta["window"]
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if len(w) < 2:
+                continue
+            try:
+                x, y = float(w[0]), float(w[1])
+            except ValueError:
+                continue
+            if w0 <= x <= w1:
+                t.append(x); q.append(y)
+    if len(t) < 10:
+        return None
+    sw = swings(t, q, GLITCH_HYST * vdd)
+    used = set()
+    for k, kind, qd in meta["transitions"]:
+        te = meta["edges"][k][0]
+        for i, (a0, b0, a1, b1) in enumerate(sw):
+            if i in used or a1 < te:
+                continue
+            up = b1 > b0
+            if up == (qd == "rise") and min(b0, b1) < vdd / 2 < max(b0, b1):
+                used.add(i)
+                break
+    extra = [s for i, s in enumerate(sw) if i not in used]
+    return dict(glitches=(len(extra) + 1) // 2,
+                glitch_max_v=max((abs(b1 - b0) for _, b0, _, b1 in extra), default=0.0),
+                glitch_e=load * vdd * sum(b1 - b0 for _, b0, _, b1 in extra if b1 > b0))
 
 
 def _mean(xs):
     return sum(xs) / len(xs) if xs else None
 
 
-def parse_pattern(log, rc, meta):
+def parse_pattern(log, rc, meta, run_dir=None):
     """One dict per supply: status ('ok', 'FAIL' = Q does not follow, 'ERROR' = run aborted or
     measurement missing), energies (J over the window), power (W), E per bit, clk-Q per
     (edge, Q dir) in s, pin currents (A)."""
@@ -371,6 +447,12 @@ def parse_pattern(log, rc, meta):
         if "ERR" in meta["outputs"]:
             errs = [r.get(f"e{k}") for k, _, _ in meta["samples"] if k >= meta["nb"] - n]
             row["err_high"] = (sum(1 for x in errs if x > v / 2) if None not in errs else None)
+        if run_dir is not None:
+            g = glitches(os.path.join(run_dir, QWAVE.format(iv)), meta, v, meta["load"])
+            if g is None:
+                err.append("missing Q waveform for the glitch count")
+            else:
+                row.update(g)
         if err:
             row["status"], row["why"] = "ERROR", "; ".join(err[:3])
         out.append(row)

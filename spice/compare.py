@@ -24,7 +24,8 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import benches as B  # noqa: E402
 
-DETFFS = ["hossain", "blair", "khan", "pedram", "proposed", "monitor"]
+DETFFS = ["hossain", "blair", "khan", "pedram", "proposed", "monitor",
+          "celement", "celement_balanced", "nand", "nand_balanced"]
 REF = "sky130_fd_sc_hd__dfxtp_1"
 KIT_GDS = os.path.join(B.PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds",
                        "sky130_fd_sc_hd.gds")
@@ -75,7 +76,7 @@ def run_job(job, duts, rundir):
     deck, meta = B.pattern_deck(dut, prm["pattern"], tbit, prm["vdds"], corner=CORNER, temp=TEMP,
                                 load=LOAD)
     rc, log, t = B.run_ngspice(os.path.join(rundir, name), deck)
-    return B.parse_pattern(log, rc, meta), t
+    return B.parse_pattern(log, rc, meta, os.path.join(rundir, name)), t
 
 
 def ps(x):
@@ -191,7 +192,8 @@ def write_csv(path, pat, t2, sh):
     cols = ["test", "cell", "clk_mhz", "data_mbps", "vdd", "pattern", "status", "p_cell_uw",
             "p_total_uw", "ebit_cell_fj", "ebit_drv_d_fj", "ebit_drv_clk_fj", "ebit_total_fj"] \
         + [c + "_ps" for c in CQ] + ["id_peak_ua", "id_avg_ua", "id_settled_ua", "iclk_peak_ua",
-                                     "iclk_avg_ua", "err_high_samples", "sh_kind", "sh_clk", "sh_d",
+                                     "iclk_avg_ua", "err_high_samples", "glitches", "glitch_max_mv",
+                                     "glitch_e_fj", "sh_kind", "sh_clk", "sh_d",
                                      "sh_value_ps", "sh_clkq_ref_ps", "why"]
     tmp = path + ".tmp"
     with open(tmp, "w", newline="") as f:
@@ -208,10 +210,12 @@ def write_csv(path, pat, t2, sh):
                            + [ps(g(c)) for c in CQ]
                            + [ua(g("idpk")), ua(g("idav")), ua(g("id_settled")), ua(g("icpk")),
                               ua(g("icav")), "" if g("err_high") is None else g("err_high"),
-                              "", "", "", "", "", r.get("why", "")])
+                              "" if g("glitches") is None else g("glitches"),
+                              "" if g("glitch_max_v") is None else "%.0f" % (g("glitch_max_v") * 1e3),
+                              fj(g("glitch_e")), "", "", "", "", "", r.get("why", "")])
         for r in sh:
             w.writerow(["setup_hold", r["cell"], "", "", 1.8, "", r["status"]] + [""] * 6
-                       + [""] * 4 + [""] * 6 + [r.get("kind", ""), r.get("clk", ""), r.get("d", ""),
+                       + [""] * 4 + [""] * 9 + [r.get("kind", ""), r.get("clk", ""), r.get("d", ""),
                                                ps(r.get("value")), ps(r.get("clkq_ref")), r.get("why", "")])
     os.replace(tmp, path)
 
@@ -362,6 +366,47 @@ def write_md(path, cells, freqs, vdds, pat, t2, sh, wall, a):
                  f"{ua(r.get('icpk'))} | {ua(r.get('icav'))} | "
                  f"{fj(r['e_drv_d'] / 16 if r.get('e_drv_d') is not None else None)} | "
                  f"{fj(r['e_drv_clk'] / 16 if r.get('e_drv_clk') is not None else None)} |")
+
+    L.append("\n## Glitches at Q\n")
+    L.append("Counted on the Q waveform over the measured repetition (spice/benches.py `glitches`): "
+             f"every swing of Q larger than {B.GLITCH_HYST:g} VDD that is not the transition a "
+             "capturing edge asks for is a glitch swing; a dip and its recovery are one glitch. "
+             "Energy = C_load x VDD x the glitches' rising swings (the supply's recharge of the "
+             f"{LOAD*1e15:g} fF load; a lower bound that leaves out the Q node's own capacitance). "
+             "Cells: count / energy (fJ) / largest swing (mV).\n")
+    def gl(r):
+        if r is None or r["status"] == "ERROR" or r.get("glitches") is None:
+            return cell_val(r, "", str) if r is None or r["status"] == "ERROR" else "n/a"
+        return f"{r['glitches']} / {fj(r['glitch_e'])} / {r['glitch_max_v']*1e3:.0f}"
+    L.append(f"Pattern {PATTERN} (16 bits), 1.8 V:\n")
+    L.append("| DETFF clock (MHz) | " + " | ".join(short(c) for c in cells) + " |")
+    L.append("|---" * (len(cells) + 1) + "|")
+    for f in freqs:
+        L.append(f"| {f/1e6:g} | " + " | ".join(gl(find(pat, c, f, 1.8)) for c in cells) + " |")
+    L.append(f"\nSupply sweep at {f4/1e6:g} MHz:\n")
+    L.append("| VDD | " + " | ".join(short(c) for c in cells) + " |")
+    L.append("|---" * (len(cells) + 1) + "|")
+    for v in vdds:
+        L.append(f"| {v:g} | " + " | ".join(gl(find(pat, c, f4, v)) for c in cells) + " |")
+    L.append(f"\nTable 2 patterns, {T2_V} V, {T2_F/1e6:g} MHz:\n")
+    L.append("| pattern | " + " | ".join(short(c) for c in cells) + " |")
+    L.append("|---" * (len(cells) + 1) + "|")
+    for p in TABLE2:
+        L.append(f"| {p} | " + " | ".join(
+            gl(next((x for x in t2 if x["cell"] == c and x["pattern"] == p), None)) for c in cells) + " |")
+    pairs = [(cellname(a), cellname(a + "_balanced")) for a in ("nand", "celement")]
+    pairs = [(a, b) for a, b in pairs if a in cells and b in cells]
+    if pairs:
+        L.append("\nPath balancing, over every pattern point and Table 2 point above "
+                 "(glitches / glitch energy, fJ):\n")
+        for a, b in pairs:
+            tot = {}
+            for c in (a, b):
+                rs = [r for r in pat + t2 if r["cell"] == c and r["status"] != "ERROR"
+                      and r.get("glitches") is not None]
+                tot[c] = (sum(r["glitches"] for r in rs), sum(r["glitch_e"] for r in rs), len(rs))
+            L.append(f"- {short(a)}: {tot[a][0]} / {fj(tot[a][1])} over {tot[a][2]} runs; "
+                     f"{short(b)}: {tot[b][0]} / {fj(tot[b][1])} over {tot[b][2]} runs.")
 
     # automatic flags: DETFF worse than dfxtp_1 at the same data rate
     L.append("\n## Flags (DETFF against dfxtp_1 at the same data rate, 1.8 V)\n")
