@@ -31,6 +31,22 @@ Each cell has a folder `cells/<cell>/` with these files:
 - `notes.md`: circuit, transistor count, the choices the paper leaves open, and sizing reasons;
 - the generated `datasheet.md`.
 
+### The 16 nm paper's DETFFs (issue 8)
+`../shared/reference/detff-nand-c-element-16nm.txt` compares a C-element DETFF with two NAND-based
+ones (circuit I, and circuit II with path balancing). All four of our cells share the same two
+static, ratio-free latches, so only the output stage and the clock paths differ:
+- `detff_celement`: a C-element on the latches' storage nodes. The paper's *weak* keeper cannot
+  be overpowered at L = 0.15 um in a 1.0 um p row, so the keeper is conditional (the static
+  C-element). 30 transistors; the paper has 28.
+- `detff_nand`: a NAND multiplexer, Q = A1 while CLK = 1 and B1 while CLK = 0. 30 transistors;
+  the paper has 22, a saving that must come from latches it does not draw.
+- `*_balanced`: the true clock phase passes an always-on TG whose gates come from a tie pair.
+  It then reaches every clocked gate together with CKB. That is 4 more transistors, as in the
+  paper.
+
+Each cell's `notes.md` gives the counts and every open choice. The glitches at Q are counted in
+the comparison session (`reports/16nm/compare.md`).
+
 The DETFF row cells (`rudet_sc__detff_*`) are not in the library yet. The row form and its
 automatic placement exist in code, but the 2.72 um row does not yet have the horizontal
 routing tracks the DETFFs need (issue 6).
@@ -195,6 +211,9 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - OpenSTA reads them all without warnings and times both CLK edges;
   - one arc per cell is re-simulated and must agree within 10%;
   - a copy with one delay halved must fail on exactly that arc.
+- **Glitch count** (`test_glitch`): on written Q waveforms, clean transitions give no glitch,
+  a dip gives one with its energy, ripple below the hysteresis gives none, and a missing
+  transition is not matched to a bump.
 - **Kit XOR** (`tests/kit_xor.py`): no cell equals any `sky130_fd_sc_hd` cell, with a control
   case that must be caught.
 - **Planted damage:** each must be caught, and the test asserts the specific failure.

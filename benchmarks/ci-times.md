@@ -25,3 +25,13 @@ total; most of it is the monitor's two runs (about 170 s each).
 
 Library generation runs `benchmarks/generate.sh` against the 1 s goal. Every cell, its sign-off
 contexts, GDS, `.mag` and LEF take about 0.03 s.
+
+## Issue 8 (the 16 nm paper's four DETFFs), branch c8
+
+Not re-timed on 2 cores (no time left on the branch). Added to CI, estimated from the runs on 3
+busy cores:
+- `test_func`: 8 more extracted-netlist runs (4 cells x tt, ss), about 110-130 s each. That is
+  roughly +8 min on 2 cores, so the whole CI is about 20 min, inside the 60 min budget.
+- sign-off of 4 more cells: about 4 x 10 s.
+- Liberty tests: one re-simulated arc per new cell, a few seconds each.
+- `test_glitch`: under 0.1 s.
