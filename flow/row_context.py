@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Sign-off contexts of a row cell, built from the kit's own tap cell (read in place from the
 kit GDS, never copied into the repository): <cell>__ctx is tap | cell | tap, and <cell>__array
-three rows (the middle one mirrored, MX, sharing rails) of tap | cell | cell (MY) | cell | tap.
+three rows (the middle one mirrored, MX, sharing rails) of tap | cell | cell (MY) | cell | tap;
+for cells wider than LONE_MAX, five rows of two cells with staggered taps (see below).
 usage: flow/row_context.py CELL   (reads build/gds/CELL.gds, writes build/gds/CELL__ctx.gds and
        build/gds/CELL__array.gds).  Run with /usr/bin/python3 (klayout.db)."""
 import os, sys
@@ -9,6 +10,7 @@ import klayout.db as kdb
 
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 ROW_H = 2720  # nm, the unithd site height
+LONE_MAX = 7000  # nm: up to this width three cells in a row keep every diffusion within 15 um of a tap
 
 def main():
     if len(sys.argv) != 2:
@@ -56,14 +58,34 @@ def main():
     put(ctx, ours, tw, 0)
     put(ctx, tap, tw + w, 0)
     arr = ly.create_cell(cell + "__array")
-    for r in range(3):
-        mx = r == 1
-        y = 2 * ROW_H if mx else r * ROW_H
-        put(arr, tap, 0 if not mx else 0, y, mx=mx)
-        put(arr, ours, tw, y, mx=mx)
-        put(arr, ours, tw + 2 * w, y, mx=mx, my=True)   # mirrored column, placed by its right edge
-        put(arr, ours, tw + 2 * w, y, mx=mx)
-        put(arr, tap, tw + 3 * w, y, mx=mx)
+    def row_of(y, mx, items):
+        """items: 'tap', 'cell' or 'cell_my', placed left to right from x = 0."""
+        x = 0
+        for it in items:
+            if it == "tap":
+                put(arr, tap, x, y, mx=mx)
+                x += tw
+            elif it == "cell":
+                put(arr, ours, x, y, mx=mx)
+                x += w
+            else:
+                put(arr, ours, x + w, y, mx=mx, my=True)
+                x += w
+
+    if w <= LONE_MAX:
+        for r in range(3):
+            row_of(2 * ROW_H if r == 1 else r * ROW_H, r == 1, ["tap", "cell", "cell_my", "cell", "tap"])
+    else:
+        # Wide cells: the kit's latch-up reach (LU.2/LU.3, 15 um, not across a well edge) does
+        # not cover the joint of two abutting cells from the row-end taps.  Five rows: tapped rows
+        # (tap between the cells) alternate with mirrored rows where two cells abut (right edges
+        # in row 1, left edges in row 3); each joint then shares its n-well and its substrate
+        # strip with a tapped row that has a tap right beside it, as with OpenROAD's staggered taps.
+        row_of(0, False, ["tap", "cell", "tap", "cell_my", "tap"])
+        row_of(2 * ROW_H, True, ["tap", "cell", "cell_my", "tap", "tap"])
+        row_of(2 * ROW_H, False, ["tap", "cell_my", "tap", "cell", "tap"])
+        row_of(4 * ROW_H, True, ["tap", "cell_my", "cell", "tap", "tap"])
+        row_of(4 * ROW_H, False, ["tap", "cell", "tap", "cell_my", "tap"])
     for top in (ctx, arr):
         out = os.path.join(root, "build", "gds", top.name + ".gds")
         tmp = out + ".tmp.gds"

@@ -85,13 +85,13 @@ MACRO rudet_sc__inv_1
       RECT 1.035 2.805 1.265 2.835 ;
       RECT 1.495 2.805 1.725 2.835 ;
     LAYER met1 ;
-      RECT 0.755 0.775 1.085 0.825 ;
-      RECT 1.675 0.775 2.005 1.280 ;
-      RECT 0.755 0.825 0.835 0.995 ;
-      RECT 0.755 0.995 1.085 1.500 ;
-      RECT 1.925 1.280 2.005 1.450 ;
-      RECT 1.295 1.450 2.005 1.685 ;
-      RECT 1.215 1.685 2.005 1.955 ;
+      RECT 0.785 0.745 1.055 0.825 ;
+      RECT 1.705 0.745 1.975 1.280 ;
+      RECT 0.785 0.825 0.835 0.995 ;
+      RECT 0.785 0.995 1.055 1.530 ;
+      RECT 1.925 1.280 1.975 1.450 ;
+      RECT 1.295 1.450 1.975 1.655 ;
+      RECT 1.245 1.655 1.975 1.985 ;
   END
 END rudet_sc__inv_1
 

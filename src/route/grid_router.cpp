@@ -22,7 +22,8 @@ Coord spacing(const tech::Rules& r, int l) {
 
 // Wire widths and cut pads.  Wide style (slices): every wire is as wide as a via pad and pads
 // are elongated in y.  Thin style (row cells, more tracks): wires at the relaxed minimum width,
-// pads only where a cut is, elongated in x.
+// pads only where a cut is, elongated in y (so that cuts fit in neighbouring columns of one
+// row, as over the kit's contact columns).
 GridRouter::Style GridRouter::style_of(const tech::Rules& r, bool thin) {
   Style st;
   Coord li_pad = r.mcon_size.relaxed / 2 + r.li1_enclosure_mcon.relaxed;
@@ -34,9 +35,9 @@ GridRouter::Style GridRouter::style_of(const tech::Rules& r, bool thin) {
     st.wire[0] = r.li1_width.relaxed;
     st.wire[1] = r.met1_width.relaxed;
     st.wire[2] = r.met2_width.relaxed;
-    st.pad[1][0] = {m1c_end, m1c_all};
-    st.pad[1][1] = {m1v_end, m1v_all};
-    st.pad[2][1] = {m2v_end, m2v_all};
+    st.pad[1][0] = {m1c_all, m1c_end};
+    st.pad[1][1] = {m1v_all, m1v_end};
+    st.pad[2][1] = {m2v_all, m2v_end};
   } else {
     st.wire[0] = 2 * li_pad;
     st.wire[1] = 2 * std::max(m1v_all, m1c_all);
@@ -524,11 +525,25 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out) c
       if (f.layer != kLayer[l] || f.net != nets_[n] || sq.overlaps(f.rect) || distance(nr, f.rect) >= spacing(r_, l)) continue;
       // Extend the square towards the shape along the axis where they face each other.
       Rect fill = sq;
+      // Thin style: the fill is as wide as the shape and the node's footprint allow, so a cut
+      // pad on the node and the shape leave no notch beside a narrower fill.
+      const PadDim& ft = st_.foot[l];
       if (f.rect.x1 <= sq.x0 || f.rect.x0 >= sq.x1) {
-        if (f.rect.y0 < sq.y1 && f.rect.y1 > sq.y0) { fill.x0 = std::min(sq.x0, f.rect.x1); fill.x1 = std::max(sq.x1, f.rect.x0); }
+        if (f.rect.y0 < sq.y1 && f.rect.y1 > sq.y0) {
+          fill.x0 = std::min(sq.x0, f.rect.x1);
+          fill.x1 = std::max(sq.x1, f.rect.x0);
+          if (g_.thin) {
+            fill.y0 = std::min(sq.y0, std::max(f.rect.y0, p.y - ft.hy));
+            fill.y1 = std::max(sq.y1, std::min(f.rect.y1, p.y + ft.hy));
+          }
+        }
       } else {
         fill.y0 = std::min(sq.y0, f.rect.y1);
         fill.y1 = std::max(sq.y1, f.rect.y0);
+        if (g_.thin) {
+          fill.x0 = std::min(sq.x0, std::max(f.rect.x0, p.x - ft.hx));
+          fill.x1 = std::max(sq.x1, std::min(f.rect.x1, p.x + ft.hx));
+        }
       }
       if (!(fill == sq)) out(kLayer[l], fill, n);
     }
