@@ -295,18 +295,18 @@ MACRO rudet_sc__detff_proposed_1
       RECT 16.215 2.805 16.445 2.835 ;
       RECT 16.675 2.805 16.905 2.835 ;
     LAYER met1 ;
-      RECT 1.695 0.735 1.985 1.085 ;
+      RECT 1.695 0.735 1.985 1.530 ;
       RECT 4.915 0.735 5.205 0.825 ;
-      RECT 8.135 0.735 8.425 1.085 ;
+      RECT 8.135 0.735 8.425 1.530 ;
       RECT 9.055 0.735 9.345 1.085 ;
       RECT 9.975 0.735 10.265 1.085 ;
       RECT 10.435 0.735 10.725 1.085 ;
-      RECT 11.355 0.735 11.645 1.085 ;
-      RECT 11.815 0.735 12.105 1.540 ;
+      RECT 11.355 0.735 11.645 1.530 ;
+      RECT 11.815 0.735 12.105 1.985 ;
       RECT 12.275 0.735 13.025 1.085 ;
       RECT 14.115 0.735 14.405 1.085 ;
-      RECT 0.785 0.745 1.055 0.825 ;
-      RECT 2.625 0.745 2.895 1.190 ;
+      RECT 0.775 0.745 1.065 0.825 ;
+      RECT 2.615 0.745 2.905 1.995 ;
       RECT 3.085 0.745 3.815 1.075 ;
       RECT 4.005 0.745 4.275 0.825 ;
       RECT 5.385 0.745 5.655 0.825 ;
@@ -314,16 +314,16 @@ MACRO rudet_sc__detff_proposed_1
       RECT 7.685 0.745 7.955 1.075 ;
       RECT 8.605 0.745 8.875 1.280 ;
       RECT 10.905 0.745 11.175 1.280 ;
-      RECT 13.205 0.745 13.475 1.190 ;
-      RECT 14.585 0.745 14.855 1.190 ;
+      RECT 13.195 0.745 13.485 1.190 ;
+      RECT 14.575 0.745 14.865 1.995 ;
       RECT 15.045 0.745 15.775 1.075 ;
       RECT 16.885 0.745 17.155 0.825 ;
-      RECT 0.785 0.825 0.835 0.995 ;
+      RECT 0.775 0.825 0.835 0.995 ;
       RECT 4.005 0.825 4.055 0.995 ;
       RECT 4.685 0.825 5.205 0.995 ;
       RECT 5.385 0.825 6.575 0.995 ;
       RECT 17.105 0.825 17.155 0.995 ;
-      RECT 0.785 0.995 1.465 1.190 ;
+      RECT 0.775 0.995 1.465 1.190 ;
       RECT 4.005 0.995 4.275 1.075 ;
       RECT 4.915 0.995 5.205 1.540 ;
       RECT 5.385 0.995 5.655 1.530 ;
@@ -332,19 +332,14 @@ MACRO rudet_sc__detff_proposed_1
       RECT 3.135 1.075 3.305 1.655 ;
       RECT 7.735 1.075 7.905 1.735 ;
       RECT 15.095 1.075 15.265 1.645 ;
-      RECT 1.705 1.085 1.975 1.530 ;
-      RECT 8.145 1.085 8.415 1.530 ;
       RECT 10.035 1.085 10.205 1.280 ;
-      RECT 11.365 1.085 11.635 1.985 ;
-      RECT 12.745 1.085 13.015 1.530 ;
+      RECT 12.735 1.085 13.025 1.530 ;
       RECT 14.175 1.085 14.345 1.645 ;
       RECT 0.775 1.190 1.525 1.540 ;
-      RECT 2.615 1.190 2.905 1.995 ;
       RECT 4.455 1.190 4.745 1.540 ;
       RECT 5.835 1.190 6.125 1.280 ;
       RECT 9.515 1.190 9.805 1.280 ;
-      RECT 13.195 1.190 13.945 1.540 ;
-      RECT 14.575 1.190 14.865 1.995 ;
+      RECT 13.195 1.190 13.945 1.985 ;
       RECT 15.955 1.190 16.705 1.540 ;
       RECT 5.835 1.280 6.985 1.450 ;
       RECT 8.605 1.280 9.805 1.450 ;
@@ -354,8 +349,7 @@ MACRO rudet_sc__detff_proposed_1
       RECT 8.605 1.450 8.875 1.530 ;
       RECT 9.515 1.450 9.805 1.995 ;
       RECT 10.905 1.450 11.175 1.530 ;
-      RECT 11.825 1.540 12.095 1.985 ;
-      RECT 13.205 1.540 13.935 1.985 ;
+      RECT 11.365 1.530 11.635 1.985 ;
       RECT 6.295 1.645 6.585 1.995 ;
       RECT 6.755 1.645 7.505 1.995 ;
       RECT 9.975 1.645 10.265 1.995 ;

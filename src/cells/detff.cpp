@@ -240,6 +240,21 @@ MatrixSpec inv_spec() {
   return s;
 }
 
+MatrixSpec drive2_spec(MatrixSpec s) {
+  bool found = false;
+  std::vector<Mos> extra;
+  for (auto& m : s.devices)
+    if (m.name == "inv5_n" || m.name == "inv5_p") {
+      Mos b = m;
+      b.name = m.name.substr(0, 4) + "b" + m.name.substr(4);  // inv5b_n, inv5b_p
+      extra.push_back(b);
+      found = true;
+    }
+  if (!found) throw std::logic_error("drive2_spec: no output inverter inv5");
+  s.devices.insert(s.devices.end(), extra.begin(), extra.end());
+  return s;
+}
+
 MatrixSpec row_spec(MatrixSpec s) {
   for (auto& m : s.devices) m.w = std::min(m.w, m.pmos ? row::p_max_w : row::n_max_w);
   s.chains.clear();  // the row form places its devices itself

@@ -11,4 +11,6 @@ MatrixSpec detff_monitor_spec();
 MatrixSpec inv_spec();
 // The same circuit for the row form: device widths limited to the row heights (n 0.56, p 0.91).
 MatrixSpec row_spec(MatrixSpec s);
+// Drive 2: a second output-inverter finger (inv5b) in parallel with inv5 (X -> Q).
+MatrixSpec drive2_spec(MatrixSpec s);
 }

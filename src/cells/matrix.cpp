@@ -13,6 +13,7 @@ namespace rudet::cells {
 
 namespace {
 constexpr Coord kGateLength = um(0.15);
+constexpr int kRowPlaceAttempts = 8;
 
 struct ColumnUse {
   std::string sd_net;        // source/drain net, or "" if none
@@ -95,7 +96,7 @@ void draw_row_frame(Cell& c, const tech::Rules& r, const Frame& f, Coord width) 
 }
 }  // namespace
 
-std::vector<Chain> auto_place(const MatrixSpec& spec) {
+std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
   struct Unit { const Mos* n = nullptr; const Mos* p = nullptr; };
   std::vector<Unit> units;
   std::map<std::string, std::vector<const Mos*>> ng, pg;
@@ -172,7 +173,6 @@ std::vector<Chain> auto_place(const MatrixSpec& spec) {
   for (size_t k = 0; k < units.size(); ++k) order[k] = static_cast<int>(k);
   std::vector<int> best_order = order;
   int cur = cost(lay(order)), best_cost = cur;
-  unsigned seed = 12345u;
   auto rnd = [&]() { seed = seed * 1103515245u + 12345u; return (seed >> 8) & 0xffffff; };
   const int iters = 20000;
   for (int it = 0; it < iters && units.size() > 1; ++it) {
@@ -211,9 +211,8 @@ std::vector<Chain> auto_place(const MatrixSpec& spec) {
   return chains;
 }
 
-void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form form) {
-  MatrixSpec spec = spec_in;
-  if (form == Form::row) spec.chains = auto_place(spec);
+namespace {
+void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form form) {
   const Frame f = frame_of(r, form);
   const Coord H = f.height;
   const Coord px = route::min_pitch_x(r), py = f.pitch_y;
@@ -455,6 +454,29 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form
   router.draw(c);
   if (form == Form::slice) draw_slice_frame(c, r, width);
   else draw_row_frame(c, r, f, width);
+}
+}  // namespace
+
+void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form form) {
+  if (form == Form::slice) return build_placed(c, r, spec_in, form);
+  // Row form: the placement search is seeded; when the router cannot close a placement, the
+  // next seed gives another order of the same density class (the first that routes is kept).
+  MatrixSpec spec = spec_in;
+  std::string first_error;
+  for (int attempt = 0; attempt < kRowPlaceAttempts; ++attempt) {
+    spec.chains = auto_place(spec, 12345u + 7919u * static_cast<unsigned>(attempt));
+    Cell tmp = c;
+    try {
+      build_placed(tmp, r, spec, form);
+    } catch (const std::runtime_error& e) {
+      if (std::string(e.what()).find("could not route") == std::string::npos) throw;
+      if (first_error.empty()) first_error = e.what();
+      continue;
+    }
+    c = std::move(tmp);
+    return;
+  }
+  throw std::runtime_error(first_error + " (" + std::to_string(kRowPlaceAttempts) + " placements tried)");
 }
 
 }  // namespace rudet::cells

@@ -59,6 +59,7 @@ constexpr Coord p_max_w = um(0.91);
 void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form form = Form::slice);
 // Orders the devices into chains for the row form (joint n/p gate columns where the gates
 // share a net, shared diffusion wherever the nets allow, a gap column otherwise).
-std::vector<Chain> auto_place(const MatrixSpec& spec);
+// The search is seeded (deterministic for a seed).
+std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed = 12345u);
 
 }  // namespace rudet::cells

@@ -572,6 +572,10 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out) c
       const Rect &a = pn.first, &b = it->second.first;
       Rect bridge = di ? Rect{a.x0, std::max(a.y0, b.y0), b.x1, std::min(a.y1, b.y1)}
                        : Rect{std::max(a.x0, b.x0), a.y0, std::min(a.x1, b.x1), b.y1};
+      // Thin style: pads of different cut types differ in size; bridge at the wider one so the
+      // step between them leaves no notch (both lie inside the nodes' footprints).
+      if (g_.thin) bridge = di ? Rect{a.x0, std::min(a.y0, b.y0), b.x1, std::max(a.y1, b.y1)}
+                               : Rect{std::min(a.x0, b.x0), a.y0, std::max(a.x1, b.x1), b.y1};
       out(kLayer[std::get<0>(key)], bridge, pn.second);
     }
   }
