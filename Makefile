@@ -9,7 +9,7 @@ JOBS   ?= $(shell nproc)
 PY     := /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all program gen signoff sim datasheets compare characterise liberty check unit test lef clean
+.PHONY: all program gen signoff sim datasheets compare characterise liberty check unit test lef block clean
 all: signoff sim datasheets
 
 program:
@@ -51,18 +51,27 @@ compare: gen
 # Liberty from our own ngspice runs: characterise every DETFF at tt_025C_1v80 and ss_100C_1v60
 # (cells/<cell>/char_<corner>.csv, committed), then regenerate the .lib files and the Verilog
 # specify values from those CSVs.  About 15 minutes on 8 cores.
-DETFFS = $(shell $(RUDET) list 2>/dev/null | cut -f1 | grep '^rudet_sl__detff_')
+DETFFS = $(shell $(RUDET) list 2>/dev/null | cut -f1 | grep '^rudet_s[lc]__detff_')
 characterise: gen
 	@$(PY) spice/charlib.py -j $(JOBS) $(DETFFS)
+	@$(PY) spice/charinv.py -j $(JOBS) rudet_sc__inv_1
 	@$(MAKE) -s liberty
 
 liberty: program
 	@$(PY) flow/liberty.py $(DETFFS)
 	@$(PY) flow/specify.py $(DETFFS)
+	@$(PY) spice/charinv.py --lib-only rudet_sc__inv_1
 
 # Regenerate the committed LEF views from the layout.
 lef: gen
 	@for c in $$($(RUDET) list | cut -f1); do mkdir -p cells/$$c; cp $(BUILD)/lef/$$c.lef cells/$$c/; done
+
+# The block: every row cell with kit logic through OpenROAD-flow-scripts (synthesis to route),
+# then route DRC, OpenSTA on both clock edges, Magic DRC and netgen LVS of the merged GDS
+# (flow/block/run.sh; summary in build/block/block.md, copied to reports/block.md).  ~2-3 min.
+block: gen
+	@bash flow/block/run.sh $(BUILD)/block
+	@cp $(BUILD)/block/block.md reports/block.md
 
 unit: program
 	@cd $(BUILD) && ctest --output-on-failure | tail -3

@@ -167,6 +167,45 @@ def pin_head(name, direction, ind, extra=()):
     return s
 
 
+def pg_pins(cell, i2, i3):
+    """Supply pins; a row cell (rudet_sc__*) also has the kit's body pins VPB (n-well) and VNB."""
+    pins = [("VPWR", "primary_power", "VPWR"), ("VGND", "primary_ground", "VGND")]
+    if cell.startswith("rudet_sc__"):
+        pins += [("VPB", "nwell", "VPWR"), ("VNB", "pwell", "VGND")]
+    return "".join(f"{i2}pg_pin (\"{n}\") {{\n{i3}pg_type : \"{t}\";\n{i3}voltage_name : \"{v}\";\n{i2}}}\n"
+                   for n, t, v in pins)
+
+
+def library_head(corner, vdd, temp, slews, loads):
+    """Library attributes shared by every view the project writes (units, thresholds, the
+    operating corner, the delay table template); used by spice/charinv.py too."""
+    I1, I2 = "    ", "        "
+    s = (f"{I1}technology (\"cmos\");\n{I1}delay_model : \"table_lookup\";\n"
+          f"{I1}time_unit : \"1ns\";\n{I1}voltage_unit : \"1V\";\n{I1}current_unit : \"1mA\";\n"
+          f"{I1}pulling_resistance_unit : \"1kohm\";\n{I1}leakage_power_unit : \"1nW\";\n"
+          f"{I1}capacitive_load_unit (1, \"pf\");\n")
+    for k in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall"):
+        s += f"{I1}{k} : 50;\n"
+    for k in ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"):
+        s += f"{I1}{k} : 20;\n"
+    for k in ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+        s += f"{I1}{k} : 80;\n"
+    s += (f"{I1}slew_derate_from_library : 1;\n{I1}nom_process : 1;\n{I1}nom_voltage : {g(vdd)};\n"
+          f"{I1}nom_temperature : {g(temp)};\n{I1}default_max_transition : {g(max(slews))};\n"
+          f"{I1}default_cell_leakage_power : 0;\n{I1}default_fanout_load : 1;\n"
+          f"{I1}default_inout_pin_cap : 0;\n{I1}default_input_pin_cap : 0;\n"
+          f"{I1}default_output_pin_cap : 0;\n{I1}default_leakage_power_density : 0;\n"
+          f"{I1}operating_conditions (\"{corner}\") {{\n{I2}process : 1;\n{I2}voltage : {g(vdd)};\n"
+          f"{I2}temperature : {g(temp)};\n{I2}tree_type : \"balanced_tree\";\n{I1}}}\n"
+          f"{I1}default_operating_conditions : \"{corner}\";\n"
+          f"{I1}voltage_map (\"VPWR\", {g(vdd)});\n{I1}voltage_map (\"VGND\", 0);\n"
+          f"{I1}lu_table_template (\"rudet_delay\") {{\n{I2}variable_1 : \"input_net_transition\";\n"
+          f"{I2}variable_2 : \"total_output_net_capacitance\";\n{I2}index_1({idx(slews)});\n"
+          f"{I2}index_2({idx(loads)});\n{I1}}}\n")
+    return s
+
+
 def liberty(cell, corner, rows):
     proc, vdd, temp = CORNERS[corner]
     failed = [r for r in rows if r["value"] is None]
@@ -198,29 +237,8 @@ def liberty(cell, corner, rows):
            "   dont_use keeps synthesis from mapping single-edge flops onto this cell. */",
            f"library (\"{cell}__{corner}\") {{"]
     s = "\n".join(out) + "\n"
-    s += (f"{I1}technology (\"cmos\");\n{I1}delay_model : \"table_lookup\";\n"
-          f"{I1}time_unit : \"1ns\";\n{I1}voltage_unit : \"1V\";\n{I1}current_unit : \"1mA\";\n"
-          f"{I1}pulling_resistance_unit : \"1kohm\";\n{I1}leakage_power_unit : \"1nW\";\n"
-          f"{I1}capacitive_load_unit (1, \"pf\");\n")
-    for k in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
-              "output_threshold_pct_fall"):
-        s += f"{I1}{k} : 50;\n"
-    for k in ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"):
-        s += f"{I1}{k} : 20;\n"
-    for k in ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
-        s += f"{I1}{k} : 80;\n"
-    s += (f"{I1}slew_derate_from_library : 1;\n{I1}nom_process : 1;\n{I1}nom_voltage : {g(vdd)};\n"
-          f"{I1}nom_temperature : {g(temp)};\n{I1}default_max_transition : {g(max(slews))};\n"
-          f"{I1}default_cell_leakage_power : 0;\n{I1}default_fanout_load : 1;\n"
-          f"{I1}default_inout_pin_cap : 0;\n{I1}default_input_pin_cap : 0;\n"
-          f"{I1}default_output_pin_cap : 0;\n{I1}default_leakage_power_density : 0;\n"
-          f"{I1}operating_conditions (\"{corner}\") {{\n{I2}process : 1;\n{I2}voltage : {g(vdd)};\n"
-          f"{I2}temperature : {g(temp)};\n{I2}tree_type : \"balanced_tree\";\n{I1}}}\n"
-          f"{I1}default_operating_conditions : \"{corner}\";\n"
-          f"{I1}voltage_map (\"VPWR\", {g(vdd)});\n{I1}voltage_map (\"VGND\", 0);\n"
-          f"{I1}lu_table_template (\"rudet_delay\") {{\n{I2}variable_1 : \"input_net_transition\";\n"
-          f"{I2}variable_2 : \"total_output_net_capacitance\";\n{I2}index_1({idx(slews)});\n"
-          f"{I2}index_2({idx(loads)});\n{I1}}}\n"
+    s += library_head(corner, vdd, temp, slews, loads)
+    s += (
           f"{I1}lu_table_template (\"rudet_constraint\") {{\n{I2}variable_1 : \"related_pin_transition\";\n"
           f"{I2}index_1({idx(cslews)});\n{I1}}}\n")
     s += f"{I1}cell (\"{cell}\") {{\n"
@@ -228,8 +246,7 @@ def liberty(cell, corner, rows):
     s += f"{I2}cell_leakage_power : {g(sum(r['value'] for r in lk) / 8)};\n"
     for r in sorted(lk, key=lambda r: r["edge"]):
         s += f"{I2}leakage_power () {{\n{I3}when : \"{r['edge']}\";\n{I3}value : {g(r['value'])};\n{I2}}}\n"
-    s += (f"{I2}pg_pin (\"VPWR\") {{\n{I3}pg_type : \"primary_power\";\n{I3}voltage_name : \"VPWR\";\n{I2}}}\n"
-          f"{I2}pg_pin (\"VGND\") {{\n{I3}pg_type : \"primary_ground\";\n{I3}voltage_name : \"VGND\";\n{I2}}}\n")
+    s += pg_pins(cell, I2, I3)
     s += f"{I2}ff (\"IQ\", \"IQ_N\") {{\n{I3}clocked_on : \"CLK\";\n{I3}next_state : \"D\";\n{I2}}}\n"
     # CLK
     c, cr, cf = caps(rows, "CLK")

@@ -25,7 +25,7 @@ WORKERS = 4
 
 
 def detffs():
-    d = [c for c in cells() if c.startswith("rudet_sl__detff_")]
+    d = [c for c in cells() if c.startswith(("rudet_sl__detff_", "rudet_sc__detff_"))]
     assert len(d) >= 6, d
     return d
 
@@ -245,3 +245,19 @@ def halve(txt, tv):
     s = liberty.g(tv)
     assert seg.count(s) == 1, (s, seg)
     return txt[:k] + seg.replace(s, liberty.g(tv / 2)) + txt[end:]
+
+
+# ------------------------------------------------------------------ 5. the row-cell inverter
+def test_inverter_liberty_equals_regenerated_from_csv():
+    import charinv
+    cell = "rudet_sc__inv_1"
+    out = tmpdir("lib_regen_inv")
+    bad = []
+    for p in charinv.write_libs(cell, out):
+        committed = os.path.join(ROOT, "cells", cell, os.path.basename(p))
+        if not os.path.exists(committed) or open(committed).read() != open(p).read():
+            bad.append(committed)
+        txt = open(p).read()
+        assert 'function : "!A";' in txt and "dont_use : true;" in txt and 'pg_pin ("VPB")' in txt, p
+        assert txt.count("values (") == 4, p   # cell_rise, rise_transition, cell_fall, fall_transition
+    assert not bad, f"committed Liberty differs from the CSV: {bad}"

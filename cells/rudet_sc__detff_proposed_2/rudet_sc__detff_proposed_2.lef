@@ -14,7 +14,13 @@ MACRO rudet_sc__detff_proposed_2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4.055 0.825 4.685 0.995 ;
+        RECT 3.995 0.745 4.285 0.825 ;
+      LAYER met1 ;
+        RECT 3.995 0.825 4.685 0.995 ;
+      LAYER met1 ;
+        RECT 3.995 0.995 4.285 1.190 ;
+      LAYER met1 ;
+        RECT 3.535 1.190 4.285 1.540 ;
     END
   END D
   PIN CLK
@@ -22,7 +28,11 @@ MACRO rudet_sc__detff_proposed_2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.835 0.825 1.465 0.995 ;
+        RECT 0.775 0.745 1.065 0.825 ;
+      LAYER met1 ;
+        RECT 0.775 0.825 1.465 1.190 ;
+      LAYER met1 ;
+        RECT 0.775 1.190 1.525 1.540 ;
     END
   END CLK
   PIN Q
@@ -30,7 +40,15 @@ MACRO rudet_sc__detff_proposed_2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 16.935 0.825 17.565 0.995 ;
+        RECT 16.885 0.745 17.155 0.825 ;
+      LAYER met1 ;
+        RECT 16.885 0.825 17.565 0.995 ;
+      LAYER met1 ;
+        RECT 16.885 0.995 17.155 1.075 ;
+      LAYER met1 ;
+        RECT 16.935 1.075 17.105 1.655 ;
+      LAYER met1 ;
+        RECT 16.425 1.655 17.155 1.985 ;
     END
   END Q
   PIN VGND
@@ -67,85 +85,14 @@ MACRO rudet_sc__detff_proposed_2
   END VPB
   OBS
     LAYER li1 ;
-      RECT 0.575 -0.115 0.805 -0.085 ;
-      RECT 1.035 -0.115 1.265 -0.085 ;
-      RECT 1.495 -0.115 1.725 -0.085 ;
-      RECT 1.955 -0.115 2.185 -0.085 ;
-      RECT 2.415 -0.115 2.645 -0.085 ;
-      RECT 2.875 -0.115 3.105 -0.085 ;
-      RECT 3.335 -0.115 3.565 -0.085 ;
-      RECT 3.795 -0.115 4.025 -0.085 ;
-      RECT 4.255 -0.115 4.485 -0.085 ;
-      RECT 4.715 -0.115 4.945 -0.085 ;
-      RECT 5.175 -0.115 5.405 -0.085 ;
-      RECT 5.635 -0.115 5.865 -0.085 ;
-      RECT 6.095 -0.115 6.325 -0.085 ;
-      RECT 6.555 -0.115 6.785 -0.085 ;
-      RECT 7.015 -0.115 7.245 -0.085 ;
-      RECT 7.475 -0.115 7.705 -0.085 ;
-      RECT 7.935 -0.115 8.165 -0.085 ;
-      RECT 8.395 -0.115 8.625 -0.085 ;
-      RECT 8.855 -0.115 9.085 -0.085 ;
-      RECT 9.315 -0.115 9.545 -0.085 ;
-      RECT 9.775 -0.115 10.005 -0.085 ;
-      RECT 10.235 -0.115 10.465 -0.085 ;
-      RECT 10.695 -0.115 10.925 -0.085 ;
-      RECT 11.155 -0.115 11.385 -0.085 ;
-      RECT 11.615 -0.115 11.845 -0.085 ;
-      RECT 12.075 -0.115 12.305 -0.085 ;
-      RECT 12.535 -0.115 12.765 -0.085 ;
-      RECT 12.995 -0.115 13.225 -0.085 ;
-      RECT 13.455 -0.115 13.685 -0.085 ;
-      RECT 13.915 -0.115 14.145 -0.085 ;
-      RECT 14.375 -0.115 14.605 -0.085 ;
-      RECT 14.835 -0.115 15.065 -0.085 ;
-      RECT 15.295 -0.115 15.525 -0.085 ;
-      RECT 15.755 -0.115 15.985 -0.085 ;
-      RECT 16.215 -0.115 16.445 -0.085 ;
-      RECT 16.675 -0.115 16.905 -0.085 ;
-      RECT 17.135 -0.115 17.365 -0.085 ;
-      RECT 17.595 -0.115 17.825 -0.085 ;
       RECT 0.000 -0.085 18.400 0.085 ;
-      RECT 0.345 0.085 0.805 0.115 ;
-      RECT 1.035 0.085 1.265 0.115 ;
-      RECT 1.495 0.085 1.725 0.115 ;
-      RECT 1.955 0.085 2.645 0.115 ;
-      RECT 2.875 0.085 3.105 0.115 ;
-      RECT 3.335 0.085 3.565 0.115 ;
-      RECT 3.795 0.085 4.025 0.115 ;
-      RECT 4.255 0.085 4.485 0.115 ;
-      RECT 4.715 0.085 4.945 0.115 ;
-      RECT 5.175 0.085 5.405 0.115 ;
-      RECT 5.635 0.085 6.325 0.115 ;
-      RECT 6.555 0.085 6.785 0.115 ;
-      RECT 7.015 0.085 7.245 0.115 ;
-      RECT 7.475 0.085 7.705 0.115 ;
-      RECT 7.935 0.085 8.165 0.115 ;
-      RECT 8.395 0.085 8.625 0.115 ;
-      RECT 8.855 0.085 9.085 0.115 ;
-      RECT 9.315 0.085 9.545 0.115 ;
-      RECT 9.775 0.085 10.005 0.115 ;
-      RECT 10.235 0.085 10.465 0.115 ;
-      RECT 10.695 0.085 10.925 0.115 ;
-      RECT 11.155 0.085 11.385 0.115 ;
-      RECT 11.615 0.085 11.845 0.115 ;
-      RECT 12.075 0.085 12.765 0.115 ;
-      RECT 12.995 0.085 13.225 0.115 ;
-      RECT 13.455 0.085 13.685 0.115 ;
-      RECT 13.915 0.085 14.605 0.115 ;
-      RECT 14.835 0.085 15.065 0.115 ;
-      RECT 15.295 0.085 15.525 0.115 ;
-      RECT 15.755 0.085 16.445 0.115 ;
-      RECT 16.675 0.085 16.905 0.115 ;
-      RECT 17.135 0.085 17.365 0.115 ;
-      RECT 17.595 0.085 18.055 0.115 ;
-      RECT 0.345 0.115 0.575 0.750 ;
-      RECT 2.185 0.115 2.415 0.820 ;
-      RECT 5.865 0.115 6.095 0.750 ;
-      RECT 12.305 0.115 12.535 0.750 ;
-      RECT 14.145 0.115 14.375 0.820 ;
-      RECT 15.985 0.115 16.215 0.750 ;
-      RECT 17.825 0.115 18.055 0.750 ;
+      RECT 0.345 0.085 0.575 0.750 ;
+      RECT 2.185 0.085 2.415 0.820 ;
+      RECT 5.865 0.085 6.095 0.750 ;
+      RECT 12.305 0.085 12.535 0.750 ;
+      RECT 14.145 0.085 14.375 0.820 ;
+      RECT 15.985 0.085 16.215 0.750 ;
+      RECT 17.825 0.085 18.055 0.750 ;
       RECT 1.280 0.355 1.940 0.380 ;
       RECT 4.040 0.355 4.240 0.380 ;
       RECT 4.960 0.355 5.160 0.380 ;
@@ -198,20 +145,20 @@ MACRO rudet_sc__detff_proposed_2
       RECT 10.005 1.250 10.235 1.935 ;
       RECT 7.705 1.485 7.935 1.720 ;
       RECT 9.545 1.485 9.775 1.705 ;
-      RECT 2.185 1.550 2.415 2.605 ;
+      RECT 2.185 1.550 2.415 2.635 ;
       RECT 3.105 1.550 3.335 1.720 ;
       RECT 4.025 1.550 4.255 1.720 ;
-      RECT 5.865 1.550 6.095 2.605 ;
+      RECT 5.865 1.550 6.095 2.635 ;
       RECT 10.465 1.550 10.695 1.720 ;
-      RECT 12.305 1.550 12.535 2.605 ;
+      RECT 12.305 1.550 12.535 2.635 ;
       RECT 13.225 1.550 13.455 1.705 ;
-      RECT 14.145 1.550 14.375 2.605 ;
+      RECT 14.145 1.550 14.375 2.635 ;
       RECT 15.065 1.550 15.295 1.705 ;
-      RECT 0.345 1.610 0.575 2.605 ;
+      RECT 0.345 1.610 0.575 2.635 ;
       RECT 1.265 1.610 1.495 1.720 ;
-      RECT 15.985 1.610 16.215 2.605 ;
+      RECT 15.985 1.610 16.215 2.635 ;
       RECT 16.905 1.610 17.135 1.705 ;
-      RECT 17.825 1.610 18.055 2.605 ;
+      RECT 17.825 1.610 18.055 2.635 ;
       RECT 9.085 1.705 9.775 1.935 ;
       RECT 10.925 1.705 11.155 1.720 ;
       RECT 11.845 1.705 12.075 1.935 ;
@@ -234,78 +181,7 @@ MACRO rudet_sc__detff_proposed_2
       RECT 2.660 2.175 5.620 2.375 ;
       RECT 9.545 2.175 12.060 2.225 ;
       RECT 9.560 2.225 12.060 2.375 ;
-      RECT 0.345 2.605 0.805 2.635 ;
-      RECT 1.035 2.605 1.265 2.635 ;
-      RECT 1.495 2.605 1.725 2.635 ;
-      RECT 1.955 2.605 2.645 2.635 ;
-      RECT 2.875 2.605 3.105 2.635 ;
-      RECT 3.335 2.605 3.565 2.635 ;
-      RECT 3.795 2.605 4.025 2.635 ;
-      RECT 4.255 2.605 4.485 2.635 ;
-      RECT 4.715 2.605 4.945 2.635 ;
-      RECT 5.175 2.605 5.405 2.635 ;
-      RECT 5.635 2.605 6.325 2.635 ;
-      RECT 6.555 2.605 6.785 2.635 ;
-      RECT 7.015 2.605 7.245 2.635 ;
-      RECT 7.475 2.605 7.705 2.635 ;
-      RECT 7.935 2.605 8.165 2.635 ;
-      RECT 8.395 2.605 8.625 2.635 ;
-      RECT 8.855 2.605 9.085 2.635 ;
-      RECT 9.315 2.605 9.545 2.635 ;
-      RECT 9.775 2.605 10.005 2.635 ;
-      RECT 10.235 2.605 10.465 2.635 ;
-      RECT 10.695 2.605 10.925 2.635 ;
-      RECT 11.155 2.605 11.385 2.635 ;
-      RECT 11.615 2.605 11.845 2.635 ;
-      RECT 12.075 2.605 12.765 2.635 ;
-      RECT 12.995 2.605 13.225 2.635 ;
-      RECT 13.455 2.605 13.685 2.635 ;
-      RECT 13.915 2.605 14.605 2.635 ;
-      RECT 14.835 2.605 15.065 2.635 ;
-      RECT 15.295 2.605 15.525 2.635 ;
-      RECT 15.755 2.605 16.445 2.635 ;
-      RECT 16.675 2.605 16.905 2.635 ;
-      RECT 17.135 2.605 17.365 2.635 ;
-      RECT 17.595 2.605 18.055 2.635 ;
       RECT 0.000 2.635 18.400 2.805 ;
-      RECT 0.575 2.805 0.805 2.835 ;
-      RECT 1.035 2.805 1.265 2.835 ;
-      RECT 1.495 2.805 1.725 2.835 ;
-      RECT 1.955 2.805 2.185 2.835 ;
-      RECT 2.415 2.805 2.645 2.835 ;
-      RECT 2.875 2.805 3.105 2.835 ;
-      RECT 3.335 2.805 3.565 2.835 ;
-      RECT 3.795 2.805 4.025 2.835 ;
-      RECT 4.255 2.805 4.485 2.835 ;
-      RECT 4.715 2.805 4.945 2.835 ;
-      RECT 5.175 2.805 5.405 2.835 ;
-      RECT 5.635 2.805 5.865 2.835 ;
-      RECT 6.095 2.805 6.325 2.835 ;
-      RECT 6.555 2.805 6.785 2.835 ;
-      RECT 7.015 2.805 7.245 2.835 ;
-      RECT 7.475 2.805 7.705 2.835 ;
-      RECT 7.935 2.805 8.165 2.835 ;
-      RECT 8.395 2.805 8.625 2.835 ;
-      RECT 8.855 2.805 9.085 2.835 ;
-      RECT 9.315 2.805 9.545 2.835 ;
-      RECT 9.775 2.805 10.005 2.835 ;
-      RECT 10.235 2.805 10.465 2.835 ;
-      RECT 10.695 2.805 10.925 2.835 ;
-      RECT 11.155 2.805 11.385 2.835 ;
-      RECT 11.615 2.805 11.845 2.835 ;
-      RECT 12.075 2.805 12.305 2.835 ;
-      RECT 12.535 2.805 12.765 2.835 ;
-      RECT 12.995 2.805 13.225 2.835 ;
-      RECT 13.455 2.805 13.685 2.835 ;
-      RECT 13.915 2.805 14.145 2.835 ;
-      RECT 14.375 2.805 14.605 2.835 ;
-      RECT 14.835 2.805 15.065 2.835 ;
-      RECT 15.295 2.805 15.525 2.835 ;
-      RECT 15.755 2.805 15.985 2.835 ;
-      RECT 16.215 2.805 16.445 2.835 ;
-      RECT 16.675 2.805 16.905 2.835 ;
-      RECT 17.135 2.805 17.365 2.835 ;
-      RECT 17.595 2.805 17.825 2.835 ;
     LAYER met1 ;
       RECT 4.915 0.735 5.205 1.530 ;
       RECT 6.295 0.735 6.585 1.540 ;
@@ -314,9 +190,7 @@ MACRO rudet_sc__detff_proposed_2
       RECT 9.055 0.735 9.805 1.085 ;
       RECT 10.895 0.735 11.185 1.085 ;
       RECT 15.955 0.735 16.705 1.085 ;
-      RECT 0.775 0.745 1.065 0.825 ;
       RECT 2.625 0.745 2.895 1.985 ;
-      RECT 3.995 0.745 4.285 0.825 ;
       RECT 5.385 0.745 5.655 0.825 ;
       RECT 7.685 0.745 7.955 1.075 ;
       RECT 10.445 0.745 10.715 1.075 ;
@@ -325,25 +199,15 @@ MACRO rudet_sc__detff_proposed_2
       RECT 13.195 0.745 13.485 1.190 ;
       RECT 14.575 0.745 14.865 1.190 ;
       RECT 15.045 0.745 15.775 1.075 ;
-      RECT 16.885 0.745 17.155 0.825 ;
-      RECT 0.775 0.825 0.835 0.995 ;
-      RECT 3.995 0.825 4.055 0.995 ;
       RECT 5.385 0.825 6.065 0.995 ;
       RECT 12.335 0.825 13.015 0.995 ;
-      RECT 16.885 0.825 16.935 0.995 ;
-      RECT 0.775 0.995 1.465 1.190 ;
-      RECT 3.995 0.995 4.285 1.190 ;
       RECT 5.385 0.995 5.655 1.075 ;
       RECT 5.895 0.995 6.065 1.735 ;
       RECT 12.335 0.995 12.505 1.280 ;
       RECT 12.745 0.995 13.015 1.075 ;
-      RECT 16.885 0.995 17.155 1.075 ;
       RECT 7.735 1.075 7.905 1.735 ;
       RECT 10.495 1.075 10.665 1.645 ;
       RECT 15.095 1.075 15.265 1.645 ;
-      RECT 16.935 1.075 17.105 1.655 ;
-      RECT 0.775 1.190 1.525 1.540 ;
-      RECT 3.535 1.190 4.285 1.540 ;
       RECT 13.195 1.190 14.865 1.540 ;
       RECT 17.335 1.190 18.085 1.540 ;
       RECT 1.695 1.200 1.985 1.645 ;
@@ -361,7 +225,6 @@ MACRO rudet_sc__detff_proposed_2
       RECT 9.065 1.655 9.795 1.735 ;
       RECT 11.825 1.655 12.095 1.735 ;
       RECT 12.745 1.655 13.945 1.735 ;
-      RECT 16.425 1.655 17.155 1.985 ;
       RECT 4.455 1.735 5.665 1.905 ;
       RECT 5.895 1.735 7.505 1.905 ;
       RECT 7.735 1.735 9.795 1.905 ;

@@ -14,7 +14,11 @@ MACRO rudet_sc__inv_1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.835 0.825 1.465 0.995 ;
+        RECT 0.785 0.745 1.055 0.825 ;
+      LAYER met1 ;
+        RECT 0.785 0.825 1.465 0.995 ;
+      LAYER met1 ;
+        RECT 0.785 0.995 1.055 1.530 ;
     END
   END A
   PIN Y
@@ -22,7 +26,11 @@ MACRO rudet_sc__inv_1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.295 1.280 1.925 1.450 ;
+        RECT 1.705 0.745 1.975 1.280 ;
+      LAYER met1 ;
+        RECT 1.295 1.280 1.975 1.655 ;
+      LAYER met1 ;
+        RECT 1.245 1.655 1.975 1.985 ;
     END
   END Y
   PIN VGND
@@ -59,39 +67,19 @@ MACRO rudet_sc__inv_1
   END VPB
   OBS
     LAYER li1 ;
-      RECT 0.575 -0.115 0.805 -0.085 ;
-      RECT 1.035 -0.115 1.265 -0.085 ;
-      RECT 1.495 -0.115 1.725 -0.085 ;
       RECT 0.000 -0.085 2.300 0.085 ;
-      RECT 0.345 0.085 0.805 0.115 ;
-      RECT 1.035 0.085 1.265 0.115 ;
-      RECT 1.495 0.085 1.725 0.115 ;
-      RECT 0.345 0.115 0.575 0.750 ;
+      RECT 0.345 0.085 0.575 0.750 ;
       RECT 1.280 0.355 1.940 0.380 ;
       RECT 1.265 0.380 1.940 0.555 ;
       RECT 1.265 0.555 1.495 0.750 ;
       RECT 1.740 0.555 1.940 0.795 ;
       RECT 0.805 0.795 1.035 1.480 ;
       RECT 1.725 0.795 1.955 1.705 ;
-      RECT 0.345 1.610 0.575 2.605 ;
+      RECT 0.345 1.610 0.575 2.635 ;
       RECT 1.265 1.610 1.495 1.705 ;
       RECT 1.265 1.705 1.955 1.935 ;
       RECT 1.265 1.935 1.495 2.350 ;
-      RECT 0.345 2.605 0.805 2.635 ;
-      RECT 1.035 2.605 1.265 2.635 ;
-      RECT 1.495 2.605 1.725 2.635 ;
       RECT 0.000 2.635 2.300 2.805 ;
-      RECT 0.575 2.805 0.805 2.835 ;
-      RECT 1.035 2.805 1.265 2.835 ;
-      RECT 1.495 2.805 1.725 2.835 ;
-    LAYER met1 ;
-      RECT 0.785 0.745 1.055 0.825 ;
-      RECT 1.705 0.745 1.975 1.280 ;
-      RECT 0.785 0.825 0.835 0.995 ;
-      RECT 0.785 0.995 1.055 1.530 ;
-      RECT 1.925 1.280 1.975 1.450 ;
-      RECT 1.295 1.450 1.975 1.655 ;
-      RECT 1.245 1.655 1.975 1.985 ;
   END
 END rudet_sc__inv_1
 

@@ -7,6 +7,7 @@
 #include <set>
 #include <stdexcept>
 #include "devices/contact.hpp"
+#include "geom/region.hpp"
 #include "route/grid_router.hpp"
 
 namespace rudet::cells {
@@ -70,18 +71,21 @@ Frame frame_of(const tech::Rules& r, Form form) {
 void draw_row_frame(Cell& c, const tech::Rules& r, const Frame& f, Coord width) {
   const Coord H = f.height;
   // Rails: the kit's li1 (0.17 um) and met1 (0.48 um) rails, so abutment with kit cells leaves
-  // no notch; each rail mcon gets its own li1 pad for the relaxed enclosure, one per inner site
-  // (pads 0.46 um apart keep the relaxed li1 spacing between them and from the cell edges).
+  // no notch.  The rail mcons, one per inner site, sit in the 0.17 um li1 band with no li1 beyond
+  // it: kit cells in the next row draw li1 at the li1 spacing from that band, so an enclosure pad
+  // would come too close to them.
   const Coord kit_li_half = um(0.085);
   for (Coord y : {Coord(0), H}) {
-    c.add_rect(Layer::li1, {0, y - kit_li_half, width, y + kit_li_half});
-    c.minimum_reasons.push_back({r.li1_width.id, {0, y - kit_li_half, width, y + kit_li_half},
+    Rect band{0, y - kit_li_half, width, y + kit_li_half};
+    c.add_rect(Layer::li1, band);
+    c.minimum_reasons.push_back({r.li1_width.id, band,
                                  "the kit's 0.17 um li1 rail, so the rail abuts sky130_fd_sc_hd cells without a notch"});
+    c.minimum_reasons.push_back({r.li1_enclosure_mcon.id, band,
+                                 "rail mcons inside the kit's 0.17 um li1 rail band (kit cells in the next row keep "
+                                 "their li1 at the spacing from that band)"});
     c.add_rect(Layer::met1, {0, y - f.rail_met1_half, width, y + f.rail_met1_half});
-    for (Coord x = row::site_width + row::site_width / 2; x + row::site_width < width; x += row::site_width) {
+    for (Coord x = row::site_width + row::site_width / 2; x + row::site_width < width; x += row::site_width)
       c.add_rect(Layer::mcon, Rect::centered(x, y, r.mcon_size.relaxed, r.mcon_size.relaxed));
-      c.add_rect(Layer::li1, Rect::centered(x, y, 2 * f.rail_li_half, 2 * f.rail_li_half));
-    }
   }
   // Wells and implants where the kit's cells have theirs, so that abutment joins them.
   const Coord kit_over = um(0.19);
@@ -452,8 +456,30 @@ void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form fo
     throw std::runtime_error(c.name + ": " + e.what());
   }
   router.draw(c);
-  if (form == Form::slice) draw_slice_frame(c, r, width);
-  else draw_row_frame(c, r, f, width);
+  if (form == Form::slice) {
+    draw_slice_frame(c, r, width);
+    return;
+  }
+  draw_row_frame(c, r, f, width);
+  // A row pin is the whole met1 piece of its net that the pin stub lies in (its wires and cut
+  // pads), so that the block router may drop a via anywhere on it and no same-net met1 is left
+  // in the LEF as an obstruction next to the pin.
+  geom::Region m1 = geom::Region::of(c.shapes, Layer::met1);
+  auto pieces = m1.components();
+  std::vector<geom::Pin> pins;
+  for (auto& p : c.pins) {
+    if (p.use != "SIGNAL" || p.layer != Layer::met1) { pins.push_back(p); continue; }
+    geom::Region stub;
+    stub.add(p.rect);
+    bool found = false;
+    for (auto& piece : pieces)
+      if (!(piece & stub).empty()) {
+        for (auto& rr : piece.rects()) pins.push_back(geom::Pin{p.net, p.layer, rr, p.port_order, p.use, p.direction});
+        found = true;
+      }
+    if (!found) throw std::logic_error(c.name + ": pin " + p.net + " lies on no met1");
+  }
+  c.pins = pins;
 }
 }  // namespace
 

@@ -1,0 +1,6 @@
+# One clock; the double-edge cells capture on both of its edges (half-cycle paths).
+create_clock -name clk -period 10.0 [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+set_input_delay  1.0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay 1.0 -clock clk [all_outputs]
+set_load 0.005 [all_outputs]

@@ -1,0 +1,19 @@
+# ORFS design config for the block (run by flow/block/run.sh; see ../shared/recipes.md).
+export DESIGN_NAME     = blk
+export DESIGN_NICKNAME = blk
+export PLATFORM        = sky130hd
+BLOCK_HERE := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+BLOCK_REPO := $(abspath $(BLOCK_HERE)/../..)
+# Every row cell of the library (cells/rudet_sc__*): committed LEF and tt Liberty, generated GDS.
+BLOCK_CELLS := $(sort $(notdir $(wildcard $(BLOCK_REPO)/cells/rudet_sc__*)))
+export VERILOG_FILES   = $(BLOCK_HERE)/blk.v
+export SDC_FILE        = $(BLOCK_HERE)/blk.sdc
+export ADDITIONAL_LEFS = $(foreach c,$(BLOCK_CELLS),$(BLOCK_REPO)/cells/$(c)/$(c).lef)
+export ADDITIONAL_LIBS = $(foreach c,$(BLOCK_CELLS),$(BLOCK_REPO)/cells/$(c)/$(c)__tt_025C_1v80.lib)
+export ADDITIONAL_GDS  = $(foreach c,$(BLOCK_CELLS),$(BLOCK_REPO)/build/gds/$(c).gds)
+# Synthesis must never map onto an own cell (yosys would put a double-edge cell in place of a
+# posedge flop): every one is dont_use; the block instantiates them by name.
+export DONT_USE_CELLS += $(BLOCK_CELLS)
+export DIE_AREA        = 0 0 70 50
+export CORE_AREA       = 5 5 65 45
+export PLACE_DENSITY   = 0.50

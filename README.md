@@ -19,6 +19,9 @@ Only the sky130A processes under `$PDK_ROOT` are used. No kit cell is copied.
 | `rudet_sl__detff_proposed` | the paper's proposed DETFF: NMOS pass master, TG slave, PMOS feedback | 20 |
 | `rudet_sl__detff_monitor` | timing monitor: proposed DETFF, shadow latch sampling D at edge + Td, `ERR` | 56 |
 | `rudet_sc__inv_1` | row-cell inverter on the kit's `unithd` site | 2 |
+| `rudet_sc__detff_proposed_1` | the proposed DETFF as a row cell (`unithd`) | 20 |
+| `rudet_sc__detff_proposed_2` | the same with a second output-inverter finger (drive 2) | 22 |
+| `rudet_sc__detff_hossain_1` | Hossain's DETFF as a row cell | 18 |
 
 Each cell has a folder `cells/<cell>/` with these files:
 - the hand-written CDL;
@@ -27,9 +30,29 @@ Each cell has a folder `cells/<cell>/` with these files:
 - `notes.md`: circuit, transistor count, the choices the paper leaves open, and sizing reasons;
 - the generated `datasheet.md`.
 
-The DETFF row cells (`rudet_sc__detff_*`) are not in the library yet. The row form and its
-automatic placement exist in code, but the 2.72 um row does not yet have the horizontal
-routing tracks the DETFFs need (issue 6).
+### Row cells and the block (issue 6)
+Row cells (`rudet_sc__*`) sit on the kit's `unithd` site beside `sky130_fd_sc_hd` cells: 2.72 um
+high, width a multiple of 0.46 um, the kit's rails, wells and implants, `VPWR`/`VGND`/`VPB`/`VNB`
+as the kit has them, signal pins on met1 (met2 inside the cell is OBS in the LEF). They are drawn
+by the same gate-matrix builder in its row form: the devices are placed automatically (an
+ordering search for the fewest nets crossing a column; seeds are retried until one routes) and
+routed on li1, met1 and met2 with thin wires. Cut pads are elongated in y, so cuts of different
+nets sit in neighbouring columns of one routing row, as over the kit's contact columns; that is
+what lets the DETFFs route in the 2.72 um row.
+- Sign-off of each: both DRC decks between the kit's tap cells (`<cell>__ctx`) and in an
+  abutment array (`<cell>__array`; a cell wider than 7 um gets five rows with staggered kit taps,
+  so that two cells abut right edge to right edge and left to left), LVS against a hand CDL,
+  yield audit. `flow/row_context.py` builds the contexts from the kit's tap cell, read in place.
+- Liberty at tt and ss: the DETFFs with `spice/charlib.py` like the slices; the inverter with
+  `spice/charinv.py`. Verilog models as the slices.
+- Not yet row cells: Blair, Khan, Pedram and the monitor. Their transmission gates split each
+  clocked gate column into an n-only and a p-only column (the row has one poly-contact level),
+  and the router does not close them in the row's tracks.
+- `make block` (`flow/block/`): a small double-data-rate datapath with every row cell and kit
+  logic through OpenROAD-flow-scripts (synthesis, placement, CTS, routing), then route DRC,
+  OpenSTA with our Liberty and the kit's (both clock edges), Magic full DRC and netgen LVS of the
+  merged GDS against the CDL OpenROAD writes. Summary in `reports/block.md`; nothing routed is
+  committed. `reports/area.md` (`flow/area_report.py`) sets each row cell beside dfxtp_1.
 
 ### How a DETFF slice is drawn
 `src/cells/matrix.cpp` is a gate-matrix builder, working in four steps.

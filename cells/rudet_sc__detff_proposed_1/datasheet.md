@@ -1,0 +1,94 @@
+# rudet_sc__detff_proposed_1
+
+**Row cell of the proposed DETFF** (the circuit of `rudet_sl__detff_proposed`, paper Fig. 6) on
+the kit's unithd site, 2.72 um high. Rails, wells and implants abut sky130_fd_sc_hd cells on
+both sides and when flipped; VPB/VNB body pins, no taps (the kit's tap cells provide them).
+
+**Count:** 20 transistors, as the slice.
+
+**Sizing:** the slice's sizes limited to the unithd rows: n devices at most 0.56 um (MN1/MN2,
+INV1/INV3 n, TG n, INV5 n and the clock inverter n are 0.56), p devices at most 0.91 um (INV5 p
+and the clock inverter p); TG p 0.66, keepers and the skewed inverters' p 0.42, as the slice.
+
+**Layout:** devices placed automatically (gate columns shared by the n and p halves of a gate,
+shared diffusion, an ordering search for the fewest nets crossing a column) and routed inside
+the cell on li1, met1 and met2 (met2 is OBS in the LEF; pins D, CLK, Q on met1).
+
+## Pins
+
+| pin | direction | layer | rectangle (um) |
+|---|---|---|---|
+| D | INPUT | met1 | (4.915, 0.735) - (5.205, 0.825) |
+| D | INPUT | met1 | (4.005, 0.745) - (4.275, 0.825) |
+| D | INPUT | met1 | (4.005, 0.825) - (5.205, 0.995) |
+| D | INPUT | met1 | (4.005, 0.995) - (4.275, 1.075) |
+| D | INPUT | met1 | (4.915, 0.995) - (5.205, 1.54) |
+| CLK | INPUT | met1 | (0.775, 0.745) - (1.065, 0.825) |
+| CLK | INPUT | met1 | (0.775, 0.825) - (1.465, 1.19) |
+| CLK | INPUT | met1 | (0.775, 1.19) - (1.525, 1.54) |
+| Q | OUTPUT | met1 | (16.885, 0.745) - (17.155, 0.825) |
+| Q | OUTPUT | met1 | (16.475, 0.825) - (17.155, 0.995) |
+| Q | OUTPUT | met1 | (16.885, 0.995) - (17.155, 1.985) |
+| VGND | INOUT | met1 | (0, -0.24) - (17.48, 0.24) |
+| VPWR | INOUT | met1 | (0, 2.48) - (17.48, 2.96) |
+| VNB | INOUT | pwell | (0.145, -0.085) - (0.315, 0.085) |
+| VPB | INOUT | nwell | (0.145, 2.635) - (0.315, 2.805) |
+
+## Size and devices
+
+17.48 x 2.72 um = 47.55 um^2 (sky130_fd_sc_hd__dfxtp_1: 20.02 um^2). 20 transistors in the hand CDL, all `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L = 0.15 um.
+
+| device | type | W (um) | d g s |
+|---|---|---|---|
+| XCKN | nfet_01v8 | 0.56 | CKB CLK VGND |
+| XCKP | pfet_01v8 | 0.91 | CKB CLK VPWR |
+| XMN1 | nfet_01v8 | 0.56 | A1 CKB D |
+| XI1N | nfet_01v8 | 0.56 | B1 A1 VGND |
+| XI1P | pfet_01v8 | 0.42 | B1 A1 VPWR |
+| XF1N | nfet_01v8 | 0.42 | C1 B1 VGND |
+| XF1P | pfet_01v8 | 0.42 | C1 B1 VPWR |
+| XP1 | pfet_01v8 | 0.42 | A1 CKB C1 |
+| XTG1N | nfet_01v8 | 0.56 | X CLK B1 |
+| XTG1P | pfet_01v8 | 0.66 | X CKB B1 |
+| XMN2 | nfet_01v8 | 0.56 | A2 CLK D |
+| XI3N | nfet_01v8 | 0.56 | B2 A2 VGND |
+| XI3P | pfet_01v8 | 0.42 | B2 A2 VPWR |
+| XF2N | nfet_01v8 | 0.42 | C2 B2 VGND |
+| XF2P | pfet_01v8 | 0.42 | C2 B2 VPWR |
+| XP2 | pfet_01v8 | 0.42 | A2 CLK C2 |
+| XTG2N | nfet_01v8 | 0.56 | X CKB B2 |
+| XTG2P | pfet_01v8 | 0.66 | X CLK B2 |
+| XI5N | nfet_01v8 | 0.56 | Q X VGND |
+| XI5P | pfet_01v8 | 0.91 | Q X VPWR |
+
+## Sign-off and yield audit
+
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 65 (avoidable 0), relaxed-rule misses 86.
+Connections 103, single cuts 65 (avoidable 0): licon on diff 31; licon on poly 10; mcon on li1 12; via on met1 12;
+Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sc__detff_proposed_1: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 179.2 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 239.4 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 207.4 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 234.1 | ps |
+| tt_025C_1v80 | setup_worst | 548.7 | ps |
+| tt_025C_1v80 | hold_worst | 50 | ps |
+| tt_025C_1v80 | mpw_high | 221 | ps |
+| tt_025C_1v80 | mpw_low | 220.3 | ps |
+| tt_025C_1v80 | energy_per_bit | 68.06 | fJ |
+| tt_025C_1v80 | leakage_mean | 0.7243 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 299.4 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 369.2 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 298.2 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 346.1 | ps |
+| ss_100C_1v60 | setup_worst | 1625 | ps |
+| ss_100C_1v60 | hold_worst | 60.16 | ps |
+| ss_100C_1v60 | mpw_high | 666.2 | ps |
+| ss_100C_1v60 | mpw_low | 499.4 | ps |
+| ss_100C_1v60 | energy_per_bit | 54.82 | fJ |
+| ss_100C_1v60 | leakage_mean | 3.698 | nW |
