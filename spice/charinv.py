@@ -33,13 +33,21 @@ def inst(cell, pex):
     return f"Xdut {' '.join(NODES[p] for p in ports)} {cell}\n"
 
 
+T1, T2, TEND = 1.0 * cl.NS, 3.0 * cl.NS, 5.0 * cl.NS   # A rises at T1, falls at T2
+
+
+def pulse_deck(cell, pex, corner, title, slew, load, saves):
+    """Deck head: A rises at T1 and falls at T2 with the given slew, Y loaded by Cl."""
+    vdd = cl.CORNERS[corner][1]
+    a = cl.steps([(T1, vdd), (T2, 0.0)], 0.0, slew * cl.NS / 0.6, TEND)
+    return (cl.header(f"{cell} {title}", corner, pex) + f"Va a 0 {cl.pwl(a)}\n" + inst(cell, pex)
+            + f"Cl y 0 {cl.f6(load * cl.PF)}\n.control\nsave {saves}\n")
+
+
 def delay_deck(cell, pex, corner, slew):
     vdd = cl.CORNERS[corner][1]
-    ramp = slew * cl.NS / 0.6
-    t1, t2, tend = 1.0 * cl.NS, 3.0 * cl.NS, 5.0 * cl.NS
-    a = cl.steps([(t1, vdd), (t2, 0.0)], 0.0, ramp, tend)
-    deck = cl.header(f"{cell} delay, A slew {slew} ns", corner, pex) + f"Va a 0 {cl.pwl(a)}\n" + inst(cell, pex)
-    deck += f"Cl y 0 {cl.f6(cl.LOADS[0] * cl.PF)}\n.control\nsave v(a) v(y)\n"
+    t2, tend = T2, TEND
+    deck = pulse_deck(cell, pex, corner, f"delay, A slew {slew} ns", slew, cl.LOADS[0], "v(a) v(y)")
     h = vdd / 2
     for il, load in enumerate(cl.LOADS):
         deck += f"alter Cl = {cl.f6(load * cl.PF)}\ntran 1p {cl.f6(tend)} 0 {cl.TMAX}\n"
@@ -76,10 +84,8 @@ def pin_deck(cell, pex, corner):
     """A pin capacitance (charge of one rising and one falling A step, mid slew) and leakage."""
     vdd = cl.CORNERS[corner][1]
     ramp = cl.MID_SLEW * cl.NS / 0.6
-    t1, t2, tend = 1.0 * cl.NS, 3.0 * cl.NS, 5.0 * cl.NS
-    a = cl.steps([(t1, vdd), (t2, 0.0)], 0.0, ramp, tend)
-    deck = cl.header(f"{cell} pin charge and leakage", corner, pex) + f"Va a 0 {cl.pwl(a)}\n" + inst(cell, pex)
-    deck += f"Cl y 0 {cl.f6(cl.MID_LOAD * cl.PF)}\n.control\nsave v(a) v(y) i(va) i(vdd)\n"
+    t1, t2, tend = T1, T2, TEND
+    deck = pulse_deck(cell, pex, corner, "pin charge and leakage", cl.MID_SLEW, cl.MID_LOAD, "v(a) v(y) i(va) i(vdd)")
     deck += f"tran 1p {cl.f6(tend)} 0 {cl.TMAX}\n"
     m = cl.Meas()
     m.let("tend", "time[length(time)-1]")
