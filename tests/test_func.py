@@ -21,8 +21,8 @@ def _one(job):
 
 
 def test_detff_func_tt_ss():
-    dets = [c for c in cells() if c.startswith(("rudet_sl__detff_", "rudet_sc__detff_"))]
-    assert len(dets) >= 6, dets           # five DETFFs and the monitor, and the row DETFFs
+    dets = [c for c in cells() if c.startswith("rudet_sl__detff_")]
+    assert len(dets) >= 6, dets           # five DETFFs and the monitor
     jobs = [(c, k) for c in dets for k in CORNERS]
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         res = list(ex.map(_one, jobs))

@@ -45,6 +45,10 @@ what lets the DETFFs route in the 2.72 um row.
   yield audit. `flow/row_context.py` builds the contexts from the kit's tap cell, read in place.
 - Liberty at tt and ss: the DETFFs with `spice/charlib.py` like the slices; the inverter with
   `spice/charinv.py`. Verilog models as the slices.
+- Found: the proposed row cells' set-up time at ss is about 1.6 ns (n devices limited to
+  0.56 um in the row), so the slices' 250 MHz double-edge function bench fails on them at ss
+  (it passes at tt); the row cells are not in `test_func` yet (Hossain's row cell, set-up 1.57 ns
+  at ss, passed it).
 - Not yet row cells: Blair, Khan, Pedram and the monitor. Their transmission gates split each
   clocked gate column into an n-only and a p-only column (the row has one poly-contact level),
   and the router does not close them in the row's tracks.
@@ -204,7 +208,7 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - the committed LEF equals the generated one;
   - every LEF pin lies on a drawn pin of the same net.
 - **Sign-off** of every cell.
-- **Function after extraction:** `spice/detff_func.py` runs each DETFF and the monitor on its
+- **Function after extraction:** `spice/detff_func.py` runs each DETFF slice and the monitor on its
   RC-extracted netlist at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) with an 80-bit pseudo-random D
   on both clock edges. It compares every sample of Q and ERR with the Verilog model under
   iverilog.
@@ -213,7 +217,11 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
     CSVs;
   - OpenSTA reads them all without warnings and times both CLK edges;
   - one arc per cell is re-simulated and must agree within 10%;
-  - a copy with one delay halved must fail on exactly that arc.
+  - a copy with one delay halved must fail on exactly that arc;
+  - the row-cell inverter's `.lib` equals the one regenerated from its CSVs.
+- **Block** (`tests/test_block.py`, about 2 minutes): `flow/block/run.sh` must route with DRC 0,
+  meet the clock at tt with paths from both edges of every DETFF, and pass Magic DRC and netgen
+  LVS of the merged GDS.
 - **Kit XOR** (`tests/kit_xor.py`): no cell equals any `sky130_fd_sc_hd` cell, with a control
   case that must be caught.
 - **Planted damage:** each must be caught, and the test asserts the specific failure.

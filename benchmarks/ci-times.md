@@ -25,3 +25,13 @@ total; most of it is the monitor's two runs (about 170 s each).
 
 Library generation runs `benchmarks/generate.sh` against the 1 s goal. Every cell, its sign-off
 contexts, GDS, `.mag` and LEF take about 0.03 s.
+
+## Issue 6 (row cells and the block), branch `row`
+Measured with `make check JOBS=3` on the shared 8-core machine (other sessions running):
+- `test_block` (ORFS synth to route with NUM_CORES=3, STA, Magic DRC and netgen LVS of the
+  merged GDS): 97 s alone, 260 s inside the loaded test run. On 2 cores expect about 3-4 min.
+- four more row cells in the sign-off, view, kit-XOR and Liberty tests (three more re-simulated
+  arcs): about +1 min on 2 cores.
+- `make characterise` gains the three row DETFFs (charlib, 108 sessions, 24 min at -j 3) and the
+  inverter (`spice/charinv.py`, 12 sessions, 46 s); not part of CI.
+The whole CI stays well inside 60 minutes on 2 cores (about 16 min expected).

@@ -14,6 +14,12 @@ and the clock inverter p); TG p 0.66, keepers and the skewed inverters' p 0.42, 
 shared diffusion, an ordering search for the fewest nets crossing a column) and routed inside
 the cell on li1, met1 and met2 (met2 is OBS in the LEF; pins D, CLK, Q on met1).
 
+**Known limit (ss):** at ss (1.6 V, 100 C) the worst set-up time is about 1.6 ns (the NMOS pass
+master with the row's 0.56 um n devices). The slices' 80-bit function bench at 250 MHz (one bit
+per 2 ns half period) fails on this cell at ss (first wrong sample at 13.9 ns); it passes at
+tt. The row cells are therefore not in `test_func`; the next step is a wider master switch (two
+fingers) or a faster skewed inverter after it.
+
 ## Pins
 
 | pin | direction | layer | rectangle (um) |
