@@ -9,7 +9,7 @@ from common import ROOT, run, tmpdir, cells
 
 SCRIPT = os.path.join(ROOT, "spice", "detff_func.py")
 CORNERS = [("tt", "1.8", "25"), ("ss", "1.6", "100")]
-WORKERS = 4
+WORKERS = int(os.environ.get("RUDET_TEST_WORKERS", "4"))  # parallel ngspice runs
 
 
 def _one(job):
@@ -21,8 +21,8 @@ def _one(job):
 
 
 def test_detff_func_tt_ss():
-    dets = [c for c in cells() if c.startswith("rudet_sl__detff_")]
-    assert len(dets) >= 6, dets           # five DETFFs and the monitor
+    dets = [c for c in cells() if c.startswith(("rudet_sl__detff_", "rudet_sc__detff_"))]
+    assert len(dets) >= 9, dets           # five DETFFs and the monitor, and the row DETFFs
     jobs = [(c, k) for c in dets for k in CORNERS]
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         res = list(ex.map(_one, jobs))

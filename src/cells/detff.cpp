@@ -240,20 +240,26 @@ MatrixSpec inv_spec() {
   return s;
 }
 
-MatrixSpec drive2_spec(MatrixSpec s) {
-  bool found = false;
+MatrixSpec fingers_spec(MatrixSpec s, const std::vector<std::string>& names) {
   std::vector<Mos> extra;
-  for (auto& m : s.devices)
-    if (m.name == "inv5_n" || m.name == "inv5_p") {
-      Mos b = m;
-      b.name = m.name.substr(0, 4) + "b" + m.name.substr(4);  // inv5b_n, inv5b_p
-      extra.push_back(b);
-      found = true;
-    }
-  if (!found) throw std::logic_error("drive2_spec: no output inverter inv5");
+  for (const auto& want : names) {
+    bool found = false;
+    for (const auto& m : s.devices)
+      if (m.name == want) {
+        Mos b = m;  // a second finger in parallel: mn1 -> mn1b, inv5_n -> inv5b_n
+        const size_t k = m.name.size();
+        bool suffixed = k > 2 && m.name[k - 2] == '_' && (m.name[k - 1] == 'n' || m.name[k - 1] == 'p');
+        b.name = suffixed ? m.name.substr(0, k - 2) + "b" + m.name.substr(k - 2) : m.name + "b";
+        extra.push_back(b);
+        found = true;
+      }
+    if (!found) throw std::logic_error("fingers_spec: no device " + want);
+  }
   s.devices.insert(s.devices.end(), extra.begin(), extra.end());
   return s;
 }
+
+MatrixSpec drive2_spec(MatrixSpec s) { return fingers_spec(std::move(s), {"inv5_n", "inv5_p"}); }
 
 MatrixSpec row_spec(MatrixSpec s) {
   for (auto& m : s.devices) m.w = std::min(m.w, m.pmos ? row::p_max_w : row::n_max_w);

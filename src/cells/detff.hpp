@@ -13,4 +13,6 @@ MatrixSpec inv_spec();
 MatrixSpec row_spec(MatrixSpec s);
 // Drive 2: a second output-inverter finger (inv5b) in parallel with inv5 (X -> Q).
 MatrixSpec drive2_spec(MatrixSpec s);
+// A second finger in parallel with each named device (mn1 -> mn1b, inv5_n -> inv5b_n).
+MatrixSpec fingers_spec(MatrixSpec s, const std::vector<std::string>& names);
 }

@@ -33,10 +33,10 @@ std::vector<CellEntry> with_row_cells() {
                  true});
   };
   row("rudet_sc__inv_1", "row-cell inverter", [] { return row_spec(inv_spec()); });
-  row("rudet_sc__detff_proposed_1", "row-cell DETFF (proposed)", [] { return row_spec(detff_proposed_spec()); });
+  row("rudet_sc__detff_proposed_1", "row-cell DETFF (proposed)", [] { return row_spec(fingers_spec(detff_proposed_spec(), {"inv1_n", "inv3_n"})); });
   row("rudet_sc__detff_hossain_1", "row-cell DETFF (Hossain)", [] { return row_spec(detff_hossain_spec()); });
   row("rudet_sc__detff_proposed_2", "row-cell DETFF (proposed), drive 2",
-      [] { return row_spec(drive2_spec(detff_proposed_spec())); });
+      [] { return row_spec(fingers_spec(drive2_spec(detff_proposed_spec()), {"inv1_n", "inv3_n"})); });
   // Blair, Khan, Pedram and the monitor do not route yet on the 2.72 um row (issue 6): their
   // transmission gates split every clocked gate column into an n-only and a p-only column (the
   // row has one poly-contact level), and the extra columns and nets exceed the row's tracks.
