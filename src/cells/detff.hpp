@@ -14,4 +14,8 @@ MatrixSpec detff_nand16_spec(bool balanced);
 MatrixSpec inv_spec();
 // The same circuit for the row form: device widths limited to the row heights (n 0.56, p 0.91).
 MatrixSpec row_spec(MatrixSpec s);
+// Drive 2: a second output-inverter finger (inv5b) in parallel with inv5 (X -> Q).
+MatrixSpec drive2_spec(MatrixSpec s);
+// A second finger in parallel with each named device (mn1 -> mn1b, inv5_n -> inv5b_n).
+MatrixSpec fingers_spec(MatrixSpec s, const std::vector<std::string>& names);
 }

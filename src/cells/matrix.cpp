@@ -7,12 +7,14 @@
 #include <set>
 #include <stdexcept>
 #include "devices/contact.hpp"
+#include "geom/region.hpp"
 #include "route/grid_router.hpp"
 
 namespace rudet::cells {
 
 namespace {
 constexpr Coord kGateLength = um(0.15);
+constexpr int kRowPlaceAttempts = 8;
 
 struct ColumnUse {
   std::string sd_net;        // source/drain net, or "" if none
@@ -69,18 +71,21 @@ Frame frame_of(const tech::Rules& r, Form form) {
 void draw_row_frame(Cell& c, const tech::Rules& r, const Frame& f, Coord width) {
   const Coord H = f.height;
   // Rails: the kit's li1 (0.17 um) and met1 (0.48 um) rails, so abutment with kit cells leaves
-  // no notch; each rail mcon gets its own li1 pad for the relaxed enclosure, one per inner site
-  // (pads 0.46 um apart keep the relaxed li1 spacing between them and from the cell edges).
+  // no notch.  The rail mcons, one per inner site, sit in the 0.17 um li1 band with no li1 beyond
+  // it: kit cells in the next row draw li1 at the li1 spacing from that band, so an enclosure pad
+  // would come too close to them.
   const Coord kit_li_half = um(0.085);
   for (Coord y : {Coord(0), H}) {
-    c.add_rect(Layer::li1, {0, y - kit_li_half, width, y + kit_li_half});
-    c.minimum_reasons.push_back({r.li1_width.id, {0, y - kit_li_half, width, y + kit_li_half},
+    Rect band{0, y - kit_li_half, width, y + kit_li_half};
+    c.add_rect(Layer::li1, band);
+    c.minimum_reasons.push_back({r.li1_width.id, band,
                                  "the kit's 0.17 um li1 rail, so the rail abuts sky130_fd_sc_hd cells without a notch"});
+    c.minimum_reasons.push_back({r.li1_enclosure_mcon.id, band,
+                                 "rail mcons inside the kit's 0.17 um li1 rail band (kit cells in the next row keep "
+                                 "their li1 at the spacing from that band)"});
     c.add_rect(Layer::met1, {0, y - f.rail_met1_half, width, y + f.rail_met1_half});
-    for (Coord x = row::site_width + row::site_width / 2; x + row::site_width < width; x += row::site_width) {
+    for (Coord x = row::site_width + row::site_width / 2; x + row::site_width < width; x += row::site_width)
       c.add_rect(Layer::mcon, Rect::centered(x, y, r.mcon_size.relaxed, r.mcon_size.relaxed));
-      c.add_rect(Layer::li1, Rect::centered(x, y, 2 * f.rail_li_half, 2 * f.rail_li_half));
-    }
   }
   // Wells and implants where the kit's cells have theirs, so that abutment joins them.
   const Coord kit_over = um(0.19);
@@ -95,7 +100,7 @@ void draw_row_frame(Cell& c, const tech::Rules& r, const Frame& f, Coord width) 
 }
 }  // namespace
 
-std::vector<Chain> auto_place(const MatrixSpec& spec) {
+std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
   struct Unit { const Mos* n = nullptr; const Mos* p = nullptr; };
   std::vector<Unit> units;
   std::map<std::string, std::vector<const Mos*>> ng, pg;
@@ -172,7 +177,6 @@ std::vector<Chain> auto_place(const MatrixSpec& spec) {
   for (size_t k = 0; k < units.size(); ++k) order[k] = static_cast<int>(k);
   std::vector<int> best_order = order;
   int cur = cost(lay(order)), best_cost = cur;
-  unsigned seed = 12345u;
   auto rnd = [&]() { seed = seed * 1103515245u + 12345u; return (seed >> 8) & 0xffffff; };
   const int iters = 20000;
   for (int it = 0; it < iters && units.size() > 1; ++it) {
@@ -211,9 +215,8 @@ std::vector<Chain> auto_place(const MatrixSpec& spec) {
   return chains;
 }
 
-void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form form) {
-  MatrixSpec spec = spec_in;
-  if (form == Form::row) spec.chains = auto_place(spec);
+namespace {
+void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form form) {
   const Frame f = frame_of(r, form);
   const Coord H = f.height;
   const Coord px = route::min_pitch_x(r), py = f.pitch_y;
@@ -453,8 +456,53 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form
     throw std::runtime_error(c.name + ": " + e.what());
   }
   router.draw(c);
-  if (form == Form::slice) draw_slice_frame(c, r, width);
-  else draw_row_frame(c, r, f, width);
+  if (form == Form::slice) {
+    draw_slice_frame(c, r, width);
+    return;
+  }
+  draw_row_frame(c, r, f, width);
+  // A row pin is the whole met1 piece of its net that the pin stub lies in (its wires and cut
+  // pads), so that the block router may drop a via anywhere on it and no same-net met1 is left
+  // in the LEF as an obstruction next to the pin.
+  geom::Region m1 = geom::Region::of(c.shapes, Layer::met1);
+  auto pieces = m1.components();
+  std::vector<geom::Pin> pins;
+  for (auto& p : c.pins) {
+    if (p.use != "SIGNAL" || p.layer != Layer::met1) { pins.push_back(p); continue; }
+    geom::Region stub;
+    stub.add(p.rect);
+    bool found = false;
+    for (auto& piece : pieces)
+      if (!(piece & stub).empty()) {
+        for (auto& rr : piece.rects()) pins.push_back(geom::Pin{p.net, p.layer, rr, p.port_order, p.use, p.direction});
+        found = true;
+      }
+    if (!found) throw std::logic_error(c.name + ": pin " + p.net + " lies on no met1");
+  }
+  c.pins = pins;
+}
+}  // namespace
+
+void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form form) {
+  if (form == Form::slice) return build_placed(c, r, spec_in, form);
+  // Row form: the placement search is seeded; when the router cannot close a placement, the
+  // next seed gives another order of the same density class (the first that routes is kept).
+  MatrixSpec spec = spec_in;
+  std::string first_error;
+  for (int attempt = 0; attempt < kRowPlaceAttempts; ++attempt) {
+    spec.chains = auto_place(spec, 12345u + 7919u * static_cast<unsigned>(attempt));
+    Cell tmp = c;
+    try {
+      build_placed(tmp, r, spec, form);
+    } catch (const std::runtime_error& e) {
+      if (std::string(e.what()).find("could not route") == std::string::npos) throw;
+      if (first_error.empty()) first_error = e.what();
+      continue;
+    }
+    c = std::move(tmp);
+    return;
+  }
+  throw std::runtime_error(first_error + " (" + std::to_string(kRowPlaceAttempts) + " placements tried)");
 }
 
 }  // namespace rudet::cells
