@@ -9,7 +9,7 @@ JOBS   ?= $(shell nproc)
 PY     := /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all program gen signoff sim datasheets compare characterise liberty check unit test lef clean
+.PHONY: all program gen signoff sim tile datasheets compare characterise liberty check unit test lef clean
 all: signoff sim datasheets
 
 program:
@@ -18,6 +18,7 @@ program:
 
 gen: program
 	@$(RUDET) gen --all --out $(BUILD)
+	@$(RUDET) tile --all --out $(BUILD) >/dev/null
 	@for c in $$($(RUDET) list | cut -f1 | grep '^rudet_sc__'); do $(PY) flow/row_context.py $$c || exit 1; done
 
 # One line per cell as it is signed off, then the summary table.
@@ -30,6 +31,12 @@ signoff: gen
 	  } > $(BUILD)/reports/signoff.csv; \
 	  echo; column -s, -t $(BUILD)/reports/signoff.csv; \
 	  exit $$status
+
+# The test tile (issue 5): sign off every part (flow/signoff_part.sh), then the ring against
+# the stage delay on extracted netlists (reports/tile_ring.md).
+tile: gen
+	@$(RUDET) parts | cut -f1 | xargs -P $(JOBS) -I{} bash flow/signoff_part.sh {}
+	@$(PY) spice/ring.py --report reports/tile_ring.md
 
 # The inverter's extracted-RC delay at tt and ss (report committed in cells/rudet_sl__inv/).
 sim: gen

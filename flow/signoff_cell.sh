@@ -33,20 +33,5 @@ for t in ${cell}__ctx ${cell}__array; do
 done
 
 "$here/extract.sh" lvs build/gds/$cell.gds "$cell" "$out/$cell.lvs.spice"
-# lvs.sh: 0 pass, 1 fail, anything else is a tool/input error.
-set +e; "$here/lvs.sh" "$out/$cell.lvs.spice" cells/$cell/$cell.cdl "$cell" "$out/$cell.lvs.rpt" >/dev/null; rc=$?; set -e
-case $rc in 0) lvs=match;; 1) lvs=mismatch
-    /usr/bin/python3 "$here/lvs_mismatch.py" "$out/$cell.lvs.rpt" >"$out/$cell.lvs_mismatch.txt" || true;;
-    *) die "LVS did not run for $cell";; esac
-
-# Yield audit of the signed-off GDS (single cuts, relaxed-rule misses); CSV in $out/reports/.
-set +e; build/rudet audit --gds "build/gds/$cell.gds" "$cell" --out "$out" >"$out/audit.txt"; arc=$?; set -e
-[ $arc -le 1 ] || die "yield audit did not run for $cell"
-aline=$(grep "^AUDIT $cell " "$out/audit.txt")
-field() { echo "$aline" | tr ' ' '\n' | sed -n "s/^$1=//p"; }
-single=$(field single_cuts); avoid=$(field avoidable); misses=$(field relaxed_misses); below=$(field below_minimum)
-
-row="$cell,$magic,$klay,$lvs,$single,$avoid,$misses"
-echo "$row" >"$out/row.csv.tmp" && mv "$out/row.csv.tmp" "$out/row.csv"
-echo "signed off $cell: magic_drc=$magic klayout_drc=$klay lvs=$lvs single_cuts=$single avoidable=$avoid relaxed_misses=$misses"
-[ "$magic" -eq 0 ] && [ "$klay" -eq 0 ] && [ $lvs = match ] && [ "$avoid" -eq 0 ] && [ "$below" -eq 0 ]
+. "$here/signoff_lib.sh"
+lvs_audit_row "$cell" "$out/$cell.lvs.spice" cells/$cell/$cell.cdl "build/gds/$cell.gds"

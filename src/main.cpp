@@ -5,6 +5,8 @@
 //   rudet audit --gds FILE.gds CELL                          the same audit on a GDS file (e.g. a damaged copy)
 //   rudet damage CELL KIND OUT.gds [--rules F]               a damaged flat copy for the damage tests
 //   rudet dump CELL                                          flat shapes, one per line (readback tests)
+//   rudet parts                                              the test tile's parts
+//   rudet tile  [--rules F] [--out DIR] (--all | PART...)    GDS and .mag of tile parts
 //   rudet info CELL                                          size, pins, devices, audit summary (datasheets)
 #include <cstdlib>
 #include <filesystem>
@@ -19,6 +21,7 @@
 #include "geom/gds_writer.hpp"
 #include "geom/mag_writer.hpp"
 #include "geom/output.hpp"
+#include "tile/tile.hpp"
 #include "views/lef.hpp"
 
 namespace {
@@ -56,16 +59,24 @@ Args parse(int argc, char** argv) {
   return a;
 }
 
-std::vector<std::string> selected(const Args& a) {
+// The names given, or every name known (--all); kind is "cell" or "part", list the command
+// that lists them.
+template <class Entries, class Known>
+std::vector<std::string> selected(const Args& a, const Entries& all, Known known, const std::string& kind,
+                                  const std::string& list) {
   std::vector<std::string> names = a.names;
   if (a.all) {
-    if (!names.empty()) usage_error("give --all or cell names, not both");
-    for (auto& e : rudet::cells::all_cells()) names.push_back(e.name);
+    if (!names.empty()) usage_error("give --all or " + kind + " names, not both");
+    for (auto& e : all) names.push_back(e.name);
   }
-  if (names.empty()) usage_error("no cell given");
+  if (names.empty()) usage_error("no " + kind + " given");
   for (auto& n : names)
-    if (!rudet::cells::find_cell(n)) throw std::runtime_error("unknown cell '" + n + "' (see 'rudet list')");
+    if (!known(n)) throw std::runtime_error("unknown " + kind + " '" + n + "' (see 'rudet " + list + "')");
   return names;
+}
+std::vector<std::string> selected(const Args& a) {
+  return selected(a, rudet::cells::all_cells(), [](const std::string& n) { return rudet::cells::find_cell(n) != nullptr; },
+                  "cell", "list");
 }
 
 void require_pdk() {
@@ -186,6 +197,23 @@ int cmd_info(const Args& a) {
   return 0;
 }
 
+// The test tile's parts: drawn like the cells, GDS and .mag only (their sign-off is flow/signoff_part.sh).
+int cmd_tile(const Args& a) {
+  require_pdk();
+  auto names = selected(a, rudet::tile::all_parts(), rudet::tile::is_part, "part", "parts");
+  auto rules = rudet::tech::load_rules(a.rules);
+  rudet::geom::Library lib;
+  std::vector<const rudet::geom::Cell*> parts;
+  for (auto& n : names) parts.push_back(&rudet::tile::build_part(lib, rules, n));
+  for (auto* c : parts) {
+    rudet::geom::write_gds(*c, a.out + "/gds/" + c->name + ".gds");
+    rudet::geom::write_mag_hierarchy(*c, a.out + "/mag");
+    std::cout << "generated " << c->name << " " << c->boundary.width() / 1000.0 << " x " << c->boundary.height() / 1000.0
+              << " um\n";
+  }
+  return 0;
+}
+
 int cmd_dump(const Args& a) {
   if (a.names.size() != 1) usage_error("dump takes one cell");
   auto rules = rudet::tech::load_rules(a.rules);
@@ -209,7 +237,12 @@ int main(int argc, char** argv) {
       for (auto& e : rudet::cells::all_cells()) std::cout << e.name << "\t" << e.description << "\n";
       return 0;
     }
+    if (a.cmd == "parts") {
+      for (auto& p : rudet::tile::all_parts()) std::cout << p.name << "\t" << p.description << "\n";
+      return 0;
+    }
     if (a.cmd == "gen") return cmd_gen(a);
+    if (a.cmd == "tile") return cmd_tile(a);
     if (a.cmd == "audit") return cmd_audit(a);
     if (a.cmd == "damage") return cmd_damage(a);
     if (a.cmd == "dump") return cmd_dump(a);

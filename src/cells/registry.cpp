@@ -2,6 +2,7 @@
 #include <stdexcept>
 #include "cells/detff.hpp"
 #include "cells/inv.hpp"
+#include "cells/logic.hpp"
 
 namespace rudet::cells {
 
@@ -21,6 +22,8 @@ static std::vector<CellEntry> base_cells() {
        [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_proposed_spec()); }, detff_proposed_spec},
       {"rudet_sl__detff_monitor", "timing-monitor DETFF: shadow latch after each edge, ERR flag",
        [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_monitor_spec()); }, detff_monitor_spec},
+      {"rudet_sl__nand2", "slice nand2 Y = !(A & B): the ring oscillator's enable stage",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, nand2_spec()); }, nand2_spec},
   };
   return cells;
 }

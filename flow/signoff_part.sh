@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# Sign off one part of the test tile (build/gds/<part>.gds from `rudet tile`): Magic full DRC
+# and the kit KLayout deck on the part itself, Magic extraction and netgen against the
+# hand-written structural netlist tile/<part>.cdl (the cells it instantiates get their own
+# hand CDL from cells/<cell>/ prepended), and the yield audit.
+# usage: flow/signoff_part.sh PART [GDS]     (GDS: a damaged copy to sign off instead)
+# Outputs in ${SIGNOFF_DIR:-build/signoff}/<part>/; row.csv: part,magic_drc,klayout_drc,lvs,
+# single_cuts,avoidable_single_cuts,relaxed_misses.  Exit 0 clean, 1 on any finding, 2 on error.
+set -euo pipefail
+die() { echo "signoff_part.sh: $*" >&2; exit 2; }
+[ $# -ge 1 ] && [ $# -le 2 ] || die "usage: signoff_part.sh PART [GDS]"
+part=$1
+here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here"); cd "$root"
+gds=${2:-build/gds/$part.gds}
+for f in "$gds" tile/$part.cdl; do [ -f "$f" ] || die "missing input $f"; done
+out=${SIGNOFF_DIR:-build/signoff}/$part; mkdir -p "$out"
+rm -f "$out/row.csv" "$out/$part.lvs_mismatch.txt"
+
+"$here/drc_magic.sh" "$gds" "$part" "$out/$part.magic_drc.txt" >/dev/null & p1=$!
+"$here/drc_klayout.sh" "$gds" "$part" "$out" >/dev/null & p2=$!
+wait $p1 || die "Magic DRC failed for $part"; wait $p2 || die "KLayout DRC failed for $part"
+magic=$(sed -n 's/^MAGIC_DRC_COUNT //p' "$out/$part.magic_drc.txt")
+klay=$(sed -n 's/^KLAYOUT_DRC_COUNT //p' "$out/$part.klayout_drc.txt")
+
+# Schematic: the cells' hand CDL, then the part's structural netlist.
+sch=$out/$part.schematic.cdl
+{ for c in $(awk 'toupper(substr($1,1,1))=="X" {print $NF}' tile/$part.cdl | sort -u); do
+    [ -f cells/$c/$c.cdl ] || die "no hand CDL for $c (used in tile/$part.cdl)"; cat cells/$c/$c.cdl; done
+  cat tile/$part.cdl; } >"$sch.tmp" && mv "$sch.tmp" "$sch"
+"$here/extract.sh" lvs "$gds" "$part" "$out/$part.lvs.spice"
+. "$here/signoff_lib.sh"
+lvs_audit_row "$part" "$out/$part.lvs.spice" "$sch" "$gds"

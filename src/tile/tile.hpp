@@ -1,0 +1,28 @@
+// The shuttle test tile: its parts are generated from slices by abutment (no hand edits).
+// Slices sit in rows of the slice pitch; odd rows are turned (R180) so that the rails are
+// shared and the signal flows back right to left.  Between slices only met2 is added: short
+// straps from a pin stub to a vertical met2 line in a tap-slice column, and the power straps.
+#pragma once
+#include <string>
+#include <vector>
+#include "geom/geom.hpp"
+#include "tech/rules.hpp"
+
+namespace rudet::tile {
+
+struct PartEntry {
+  std::string name;
+  std::string description;
+};
+const std::vector<PartEntry>& all_parts();
+bool is_part(const std::string& name);
+
+// Builds the named part (and the slices under it) into lib.  Throws for an unknown name.
+const geom::Cell& build_part(geom::Library& lib, const tech::Rules& r, const std::string& name);
+
+// Ring oscillator: one nand2 (enable) and this many slice inverters after it.
+constexpr int ring_inverters = 40;  // 41 stages: the nand2 and the turns add under 10%
+constexpr int chain_inverters = 12;  // the delay chain the stage delay is measured on
+constexpr int ring_tap_buffers = 4;   // inverters between the ring and OUT
+
+}  // namespace rudet::tile

@@ -1,0 +1,61 @@
+"""The test tile's parts (issue 5): each signs off (both DRC decks 0, netgen LVS against the
+hand-written structural netlist in tile/, no avoidable single cut); the ring oscillator's period
+on its RC-extracted netlist agrees within 10% with 2 x stages x the stage delay of the extracted
+delay chain at tt and ss; and a ring with its feedback wire cut fails LVS."""
+import os
+from common import BUILD, ROOT, RUDET, run, tmpdir
+
+def parts():
+    out = run([RUDET, "parts"], check=True).stdout
+    return [l.split("\t")[0] for l in out.splitlines() if l.strip()]
+
+def _signoff(part, gds=None):
+    d = tmpdir("part")
+    r = run(["bash", os.path.join(ROOT, "flow", "signoff_part.sh"), part] + ([gds] if gds else []),
+            env={"SIGNOFF_DIR": d})
+    with open(os.path.join(d, part, "row.csv")) as f:
+        return r, f.read().strip().split(","), os.path.join(d, part)
+
+def test_tile_parts_sign_off():
+    ps = parts()
+    assert "rudet_tile__ring" in ps and "rudet_tile__chain" in ps, ps
+    bad = []
+    for p in ps:
+        r, row, _ = _signoff(p)
+        if row[1:4] != ["0", "0", "match"] or row[5] != "0" or r.returncode != 0:
+            bad.append((row, r.stdout[-500:], r.stderr[-500:]))
+    assert not bad, bad
+
+def test_tile_ring_period_tt_ss():
+    d = tmpdir("ring")
+    rep = os.path.join(d, "tile_ring.md")
+    r = run(["/usr/bin/python3", os.path.join(ROOT, "spice", "ring.py"), "--report", rep, "--out", d])
+    lines = [l for l in r.stdout.splitlines() if l.startswith("RING ")]
+    assert [l.split()[1] for l in lines] == ["tt", "ss"], r.stdout + r.stderr
+    for l in lines:
+        kv = dict(x.split("=") for x in l.split()[2:-1])
+        assert abs(float(kv["dev"])) <= 0.10 and l.endswith(" ok"), l
+        assert 100 < float(kv["period_ps"]) < 100000 and 5 < float(kv["stage_ps"]) < 500, l
+    assert r.returncode == 0, r.stdout + r.stderr
+
+def test_tile_ring_feedback_cut_fails_lvs():
+    """A copy of the ring with the met2 turn through column S removed (the feedback to the
+    nand2 and the tap to the buffers): DRC stays clean, LVS must fail."""
+    import klayout.db as kdb
+    d = tmpdir("ringcut")
+    ly = kdb.Layout()
+    ly.read(os.path.join(BUILD, "gds", "rudet_tile__ring.gds"))
+    top = ly.cell("rudet_tile__ring")
+    met2 = ly.layer(69, 20)
+    # the vertical of column S: the tallest top-level met2 shape that is not a power strap
+    shapes = sorted((s for s in top.shapes(met2).each() if s.bbox().height() > s.bbox().width()),
+                    key=lambda s: s.bbox().left)
+    col_s = [s for s in shapes if s.bbox().bottom > 0]  # the power straps and EN start at the bottom edge
+    assert col_s, "no turn vertical found"
+    top.shapes(met2).erase(col_s[0])
+    gds = os.path.join(d, "rudet_tile__ring.gds")
+    ly.write(gds)
+    r, row, out = _signoff("rudet_tile__ring", gds)
+    assert row[1:3] == ["0", "0"], row
+    assert row[3] == "mismatch", row
+    assert r.returncode == 1, r.stdout + r.stderr

@@ -1,0 +1,8 @@
+# Ring oscillator against the stage delay (RC-extracted, Magic)
+
+Bench: spice/ring.py. Ring `rudet_tile__ring` (41 stages: nand2 enable + 40 slice inverters, buffered tap to OUT, 5 fF on OUT); stage delay from the extracted 12-inverter chain `rudet_tile__chain` (slice-sized driver and load), (d_rise + d_fall) / 24. Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`; max step 5 ps.
+
+| corner | vdd (V) | temp (C) | stage delay (ps) | 2 x stages x stage (ps) | ring period (ps) | ring frequency (MHz) | deviation | status |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 25 | 49.04 | 4021.4 | 4272.9 | 234.0 | +6.3% | ok |
+| ss | 1.6 | 100 | 70.23 | 5759.1 | 6129.5 | 163.1 | +6.4% | ok |
