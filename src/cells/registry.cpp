@@ -24,6 +24,10 @@ static std::vector<CellEntry> base_cells() {
        [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, detff_monitor_spec()); }, detff_monitor_spec},
       {"rudet_sl__nand2", "slice nand2 Y = !(A & B): the ring oscillator's enable stage",
        [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, nand2_spec()); }, nand2_spec},
+      {"rudet_sl__or2", "slice or2 X = A | B: collects the monitor row's ERR flags",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, or2_spec()); }, or2_spec},
+      {"rudet_sl__tapsel", "tapped delay-line stage: inverter A -> Y, tap select CO_B = CI_B & !(S & A)",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, tapsel_spec()); }, tapsel_spec},
   };
   return cells;
 }

@@ -1,5 +1,6 @@
 #include "tile/tile.hpp"
 #include <stdexcept>
+#include <tuple>
 #include "cells/registry.hpp"
 #include "cells/slice.hpp"
 #include "devices/contact.hpp"
@@ -79,33 +80,75 @@ class Part {
   Rect power_strap(Coord x, const std::vector<Coord>& rails) {
     Coord top = 0;
     for (Coord y : rails) {
-      Rect room = Rect::centered(x, y, 2 * r_.via_size.relaxed + r_.via_spacing.relaxed, r_.via_size.relaxed);
-      Rect cuts = devices::bbox(devices::draw_cuts(c_, Layer::via, room, r_.via_size, r_.via_spacing));
-      c_.add_rect(Layer::met2, cuts.grown(r_.met2_enclosure_via_end.relaxed, r_.met2_enclosure_via.relaxed));
+      rail_vias(x, y);
       top = std::max(top, y);
     }
     Coord stub = slice::met1_rail_half + wire();  // the pin: the line's piece at the bottom edge
-    Rect line{x - wire() / 2, 0, x + wire() / 2, std::max(top, stub)};
+    Rect line{x - wire() / 2, bottom_, x + wire() / 2, std::max(top, stub)};
     c_.add_rect(Layer::met2, line);
-    return {line.x0, 0, line.x1, stub};
+    return {line.x0, bottom_, line.x1, stub};
+  }
+  // A met2 line at x from y to the met1 rail at yr, joined to it by two vias (a tie).
+  void power_strap_at(Coord x, Coord y, Coord yr) {
+    rail_vias(x, yr);
+    vertical(x, y, yr);
+  }
+  void rail_vias(Coord x, Coord y) {
+    Rect room = Rect::centered(x, y, 2 * r_.via_size.relaxed + r_.via_spacing.relaxed, r_.via_size.relaxed);
+    Rect cuts = devices::bbox(devices::draw_cuts(c_, Layer::via, room, r_.via_size, r_.via_spacing));
+    c_.add_rect(Layer::met2, cuts.grown(r_.met2_enclosure_via_end.relaxed, r_.met2_enclosure_via.relaxed));
   }
   Coord wire() const { return wire_; }
   void set_wire(Coord w) { wire_ = w; }
   Coord right() const { return right_; }
   Coord top() const { return top_; }
-  void finish(Coord w) { c_.boundary = {0, 0, w, top_}; }
+  void finish(Coord w) { c_.boundary = {0, bottom_, w, top_}; }
+
+  // A routing channel below row 0: horizontal met1 buses on tracks 0, 1, ... (track 0 nearest
+  // the row), reached by met2 lines dropped from the row's tap columns through two vias.
+  // Sets the part's bottom edge below the last track.
+  Coord channel_track(int k) const {
+    Coord h = via_pad().height();
+    Coord y0 = -slice::met1_rail_half - r_.met1_spacing.relaxed - h / 2;
+    return y0 - k * (h + r_.met1_spacing.relaxed);
+  }
+  void channel(int tracks) { bottom_ = channel_track(tracks - 1) - via_pad().height() / 2 - r_.met1_spacing.relaxed; }
+  // met1 bus on track k from x0 to x1 (the drop points at its ends), with the via pads' ends.
+  void bus(int k, Coord x0, Coord x1) {
+    Coord y = channel_track(k), hw = via_pad().width() / 2, hh = via_pad().height() / 2;
+    c_.add_rect(Layer::met1, {std::min(x0, x1) - hw, y - hh, std::max(x0, x1) + hw, y + hh});
+  }
+  // met2 from y down to the bus on track k, two vias onto it.
+  void drop(Coord x, Coord y, int k) {
+    Coord yb = channel_track(k);
+    Rect room = Rect::centered(x, yb, 2 * r_.via_size.relaxed + r_.via_spacing.relaxed, r_.via_size.relaxed);
+    Rect cuts = devices::bbox(devices::draw_cuts(c_, Layer::via, room, r_.via_size, r_.via_spacing));
+    c_.add_rect(Layer::met2, cuts.grown(r_.met2_enclosure_via_end.relaxed, r_.met2_enclosure_via.relaxed));
+    vertical(x, y, yb);
+  }
+  // The pad a pair of side-by-side vias needs on met1 (the larger enclosures of met1 and met2).
+  Rect via_pad() const {
+    Coord cw = 2 * r_.via_size.relaxed + r_.via_spacing.relaxed, ch = r_.via_size.relaxed;
+    Coord ex = std::max(r_.met1_enclosure_via_end.relaxed, r_.met2_enclosure_via_end.relaxed);
+    Coord ey = std::max(r_.met1_enclosure_via.relaxed, r_.met2_enclosure_via.relaxed);
+    return {0, 0, cw + 2 * ex, ch + 2 * ey};
+  }
+  Coord bottom() const { return bottom_; }
 
  private:
   geom::Library& lib_;
   const tech::Rules& r_;
   Cell& c_;
   int count_ = 0;
-  Coord wire_ = 0, right_ = 0, top_ = 0;
+  Coord wire_ = 0, right_ = 0, top_ = 0, bottom_ = 0;
 };
 
 const char* kTap = "rudet_sl__tap";
 const char* kInv = "rudet_sl__inv";
 const char* kNand = "rudet_sl__nand2";
+const char* kTapsel = "rudet_sl__tapsel";
+const char* kMonitor = "rudet_sl__detff_monitor";
+const char* kOr2 = "rudet_sl__or2";
 
 std::vector<std::string> repeat(const std::string& n, int k) { return std::vector<std::string>(k, n); }
 std::vector<std::string> operator+(std::vector<std::string> a, const std::vector<std::string>& b) {
@@ -116,12 +159,12 @@ std::vector<std::string> operator+(std::vector<std::string> a, const std::vector
 // The power column: two tap slices at the left of every row, VGND strap in the first and VPWR
 // in the second, both met2 from the bottom edge (the tile's power pins).
 constexpr int kPowerSlices = 2;
-void power_column(Part& p, int rows) {
+void power_column(Part& p, int rows, Coord x0 = 0) {
   const Coord H = slice::pitch, tw = p.width(kTap);
   std::vector<Coord> gnd, pwr;
   for (int k = 0; k <= rows; ++k) (k % 2 == 0 ? gnd : pwr).push_back(k * H);
-  p.cell().add_pin("VGND", Layer::met2, p.power_strap(tw / 2, gnd), "INOUT", "GROUND");
-  p.cell().add_pin("VPWR", Layer::met2, p.power_strap(tw + tw / 2, pwr), "INOUT", "POWER");
+  p.cell().add_pin("VGND", Layer::met2, p.power_strap(x0 + tw / 2, gnd), "INOUT", "GROUND");
+  p.cell().add_pin("VPWR", Layer::met2, p.power_strap(x0 + tw + tw / 2, pwr), "INOUT", "POWER");
 }
 
 // Ring oscillator.  Rows that share a rail must be alike column by column (see fill_like), so
@@ -192,12 +235,131 @@ void build_chain(Part& p) {
   p.finish(p.right());
 }
 
+// Tapped delay line: tap_stages tapsel stages, a tap slice before each one (column k).
+//   IN (left edge, data track) -> stage 0 A; stage k Y -> stage k+1 A across column k+1
+//   S<k>: column k, met2 from the bottom edge up to stage k's S (row 2: below the data track)
+//   CI_B of stage 0: column 0, met2 up to the VPWR rail (two vias): the chain starts high
+//   TAP: the last CO_B, across a last tap column and up to the top edge
+// Power column at the right end (IN takes the left edge).
+void build_taps(Part& p) {
+  using names = std::vector<std::string>;
+  names row;
+  for (int k = 0; k < tap_stages; ++k) row = row + names{kTap, kTapsel};
+  row = row + names{kTap};
+  auto r0 = p.row(0, 0, row);
+  auto stage = [&](int k) -> const Slot& { return r0[2 * k + 1]; };
+  auto column = [](const Slot& s) { return (s.xf.apply(s.cell->boundary).x0 + s.xf.apply(s.cell->boundary).x1) / 2; };
+  Rect a0 = pin_of(stage(0), "A");
+  p.set_wire(a0.height());
+  Rect in{0, a0.y0, a0.x1, a0.y1};
+  p.cell().add_rect(Layer::met2, in);
+  p.cell().add_pin("IN", Layer::met2, in, "INPUT");
+  for (int k = 0; k < tap_stages; ++k) {
+    Coord x = column(r0[2 * k]);
+    Rect sp = pin_of(stage(k), "S");
+    p.strap_to(sp, x);
+    Rect s{x - p.wire() / 2, 0, x + p.wire() / 2, sp.y1};
+    p.cell().add_rect(Layer::met2, s);
+    p.cell().add_pin("S" + std::to_string(k), Layer::met2, s, "INPUT");
+    if (k == 0) continue;
+    for (auto [out, in] : {std::pair{"Y", "A"}, std::pair{"CO_B", "CI_B"}}) {
+      p.strap_to(pin_of(stage(k - 1), out), x);
+      p.strap_to(pin_of(stage(k), in), x);
+    }
+  }
+  // Stage 0's CI_B to VPWR.
+  Coord x0 = column(r0[0]);
+  Rect ci = pin_of(stage(0), "CI_B");
+  p.strap_to(ci, x0);
+  p.power_strap_at(x0, (ci.y0 + ci.y1) / 2, slice::pitch);
+  // TAP up the last column to the top edge.
+  Coord xl = column(r0.back());
+  Rect co = pin_of(stage(tap_stages - 1), "CO_B");
+  p.strap_to(co, xl);
+  Rect tap{xl - p.wire() / 2, co.y0, xl + p.wire() / 2, slice::pitch};
+  p.cell().add_rect(Layer::met2, tap);
+  p.cell().add_pin("TAP", Layer::met2, tap, "OUTPUT");
+  Coord w = p.right();
+  p.row(0, w, repeat(kTap, kPowerSlices));
+  power_column(p, 1, w);
+  p.finish(p.right());
+}
+
+// Monitor row: monitor_count monitors in one row, D and CLK shared, ERR flags ORed to ERR.
+//   power | cD cC mon0 cE | cD cC mon1 cE | ... | cB cA or2 | c
+// A channel below the row carries D, CLK and each ERR on met1 buses.  Columns feed a pin from
+// below: cD (met2 up to the data track) left of cC (up to row 2), so the D strap passes over
+// cC's shorter line.  cE drops a monitor's ERR (row 2) to its bus and takes its Q (data track)
+// up to the top edge (Q<m>, the flip-flop under test's output).  The or2
+// takes ERR0 on B (data track, column cB) and ERR1 on A (row 2, column cA).  D and CLK are
+// met2 at the bottom edge (the first cD and cC lines run on down); ERR leaves at the right edge.
+void build_monrow(Part& p) {
+  using names = std::vector<std::string>;
+  static_assert(monitor_count == 2, "the OR of the ERR flags is one or2");
+  names row = repeat(kTap, kPowerSlices);
+  for (int m = 0; m < monitor_count; ++m) row = row + names{kTap, kTap, kMonitor, kTap};
+  row = row + names{kTap, kTap, kOr2, kTap};
+  auto r0 = p.row(0, 0, row);
+  auto column = [](const Slot& s) { return (s.xf.apply(s.cell->boundary).x0 + s.xf.apply(s.cell->boundary).x1) / 2; };
+  auto centre = [](const Rect& q) { return (q.y0 + q.y1) / 2; };
+  const int kD = 0, kC = 1, kE0 = 2;  // channel tracks: D, CLK, ERR<m>
+  p.channel(kE0 + monitor_count);
+  const Slot& mon0 = r0[kPowerSlices + 2];
+  p.set_wire(pin_of(mon0, "D").height());
+  Coord xd_first = 0, xc_first = 0, xd_last = 0, xc_last = 0;
+  std::vector<Coord> xe;
+  for (int m = 0; m < monitor_count; ++m) {
+    size_t i = kPowerSlices + 4 * m;
+    const Slot& mon = r0[i + 2];
+    Coord xd = column(r0[i]), xc = column(r0[i + 1]), x_e = column(r0[i + 3]);
+    Rect d = pin_of(mon, "D"), ck = pin_of(mon, "CLK"), e = pin_of(mon, "ERR");
+    p.strap_to(d, xd);
+    p.strap_to(ck, xc);
+    p.strap_to(e, x_e);
+    p.drop(xd, centre(d), kD);
+    p.drop(xc, centre(ck), kC);
+    p.drop(x_e, centre(e), kE0 + m);
+    Rect q = pin_of(mon, "Q"), qp{x_e - p.wire() / 2, q.y0, x_e + p.wire() / 2, slice::pitch};
+    p.strap_to(q, x_e);
+    p.cell().add_rect(Layer::met2, qp);
+    p.cell().add_pin("Q" + std::to_string(m), Layer::met2, qp, "OUTPUT");
+    if (m == 0) xd_first = xd, xc_first = xc;
+    xd_last = xd, xc_last = xc;
+    xe.push_back(x_e);
+  }
+  p.bus(kD, xd_first, xd_last);
+  p.bus(kC, xc_first, xc_last);
+  size_t i = kPowerSlices + 4 * monitor_count;
+  const Slot& orc = r0[i + 2];
+  Coord xb = column(r0[i]), xa = column(r0[i + 1]);
+  Rect b = pin_of(orc, "B"), a = pin_of(orc, "A");
+  p.strap_to(b, xb);
+  p.strap_to(a, xa);
+  p.drop(xb, centre(b), kE0);
+  p.drop(xa, centre(a), kE0 + 1);
+  p.bus(kE0, xe[0], xb);
+  p.bus(kE0 + 1, xe[1], xa);
+  for (auto [x, net, k] : {std::tuple{xd_first, "D", kD}, std::tuple{xc_first, "CLK", kC}}) {
+    Rect pin{x - p.wire() / 2, p.bottom(), x + p.wire() / 2, p.channel_track(k)};
+    p.cell().add_rect(Layer::met2, pin);
+    p.cell().add_pin(net, Layer::met2, pin, "INPUT");
+  }
+  Rect x = pin_of(orc, "X");
+  Rect err{x.x0, x.y0, p.right(), x.y1};
+  p.cell().add_rect(Layer::met2, err);
+  p.cell().add_pin("ERR", Layer::met2, err, "OUTPUT");
+  power_column(p, 1);
+  p.finish(p.right());
+}
+
 }  // namespace
 
 const std::vector<PartEntry>& all_parts() {
   static const std::vector<PartEntry> parts = {
       {"rudet_tile__ring", "ring oscillator: nand2 enable + 40 slice inverters (41 stages), buffered tap"},
       {"rudet_tile__chain", "delay chain of 12 slice inverters (the ring's stage delay)"},
+      {"rudet_tile__monrow", "monitor row: 2 detff_monitor cells on shared D and CLK, ERR flags ORed to ERR"},
+      {"rudet_tile__taps", "tapped delay line: 16 tapsel stages, one-hot tap select S0..S15, output TAP"},
   };
   return parts;
 }
@@ -214,6 +376,8 @@ const geom::Cell& build_part(geom::Library& lib, const tech::Rules& r, const std
   Part p(lib, r, name);
   if (name == "rudet_tile__ring") build_ring(p);
   else if (name == "rudet_tile__chain") build_chain(p);
+  else if (name == "rudet_tile__taps") build_taps(p);
+  else if (name == "rudet_tile__monrow") build_monrow(p);
   return p.cell();
 }
 

@@ -24,5 +24,7 @@ const geom::Cell& build_part(geom::Library& lib, const tech::Rules& r, const std
 constexpr int ring_inverters = 40;  // 41 stages: the nand2 and the turns add under 10%
 constexpr int chain_inverters = 12;  // the delay chain the stage delay is measured on
 constexpr int ring_tap_buffers = 4;   // inverters between the ring and OUT
+constexpr int monitor_count = 2;      // detff_monitor cells in the monitor row
+constexpr int tap_stages = 16;        // taps of the tapped delay line (data and clock paths)
 
 }  // namespace rudet::tile
