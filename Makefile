@@ -9,7 +9,7 @@ JOBS   ?= $(shell nproc)
 PY     := /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all program gen signoff sim tile datasheets compare characterise liberty check unit test lef clean
+.PHONY: all program gen signoff sim tile tile-sweep datasheets compare characterise liberty check unit test lef clean
 all: signoff sim datasheets
 
 program:
@@ -37,6 +37,11 @@ signoff: gen
 tile: gen
 	@$(RUDET) parts | cut -f1 | xargs -P $(JOBS) -I{} bash flow/signoff_part.sh {}
 	@$(PY) spice/ring.py --report reports/tile_ring.md
+
+# The monitor row's ERR sweep through the two tapped delay lines (diagnostic, about 4 minutes
+# per corner on 2 cores; see reports/tile.md).
+tile-sweep: gen
+	@$(PY) spice/err_sweep.py --corner tt --corner ss -j $(JOBS) --report reports/tile_err_sweep.md
 
 # The inverter's extracted-RC delay at tt and ss (report committed in cells/rudet_sl__inv/).
 sim: gen

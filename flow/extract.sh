@@ -1,14 +1,14 @@
 #!/usr/bin/env bash
-# Magic extraction wrapper. usage: flow/extract.sh lvs|pex GDS TOP OUT
-# lvs: plain netlist for netgen; pex: R+C netlist for ngspice.
+# Magic extraction wrapper. usage: flow/extract.sh lvs|pex|cap GDS TOP OUT
+# lvs: plain netlist for netgen; pex: R+C netlist for ngspice; cap: C only (larger blocks).
 # Runs in build/ext/<TOP>/ (repo root) so .ext files do not litter; OUT is
 # written under a temp name and renamed, and must hold a .subckt TOP line.
 set -euo pipefail
 die() { echo "extract.sh: $*" >&2; exit 2; }
-[ $# -eq 4 ] || die "usage: extract.sh lvs|pex GDS TOP OUT"
+[ $# -eq 4 ] || die "usage: extract.sh lvs|pex|cap GDS TOP OUT"
 # (for lvs, GDS may be a .mag file: the Magic view is extracted instead)
 mode=$1; top=$3
-case $mode in lvs|pex) ;; *) die "mode must be lvs or pex, not '$mode'";; esac
+case $mode in lvs|pex|cap) ;; *) die "mode must be lvs, pex or cap, not '$mode'";; esac
 gds=$(realpath "$2" 2>/dev/null) && [ -f "$gds" ] || die "no such GDS: $2"
 mkdir -p "$(dirname "$4")"; out=$(realpath "$(dirname "$4")")/$(basename "$4")
 here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")

@@ -75,11 +75,20 @@ class Dut:
 
 
 def read_ports(pex, top):
+    """Port order of .subckt top, continuation lines (+) included."""
+    ports = None
     with open(pex, errors="replace") as f:
         for line in f:
             w = line.split()
+            if ports is not None:
+                if w and w[0] == "+":
+                    ports += w[1:]
+                    continue
+                return ports
             if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == top:
-                return w[2:]
+                ports = w[2:]
+    if ports is not None:
+        return ports
     raise BenchError(f"no '.subckt {top}' line in {pex}")
 
 
@@ -200,9 +209,9 @@ def run_ngspice(run_dir, deck, timeout=3600):
     return rc, log, time.time() - t
 
 
-def extract(root, gds, top, out):
-    """RC extraction with the project's wrapper (flow/extract.sh pex)."""
-    p = subprocess.run(["bash", os.path.join(root, "flow", "extract.sh"), "pex", gds, top, out],
+def extract(root, gds, top, out, mode="pex"):
+    """RC extraction with the project's wrapper (flow/extract.sh pex; mode "cap": C only)."""
+    p = subprocess.run(["bash", os.path.join(root, "flow", "extract.sh"), mode, gds, top, out],
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     if p.returncode != 0:
         raise BenchError(f"extraction of {top} failed: {p.stdout.decode(errors='replace').strip()}")

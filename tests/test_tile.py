@@ -1,7 +1,8 @@
 """The test tile's parts (issue 5): each signs off (both DRC decks 0, netgen LVS against the
 hand-written structural netlist in tile/, no avoidable single cut); the ring oscillator's period
 on its RC-extracted netlist agrees within 10% with 2 x stages x the stage delay of the extracted
-delay chain at tt and ss; and a ring with its feedback wire cut fails LVS."""
+delay chain at tt and ss; a ring with its feedback wire cut and a monitor row with its shadow
+latch output cut fail LVS."""
 import os
 from common import BUILD, ROOT, RUDET, run, tmpdir
 
@@ -59,3 +60,32 @@ def test_tile_ring_feedback_cut_fails_lvs():
     assert row[1:3] == ["0", "0"], row
     assert row[3] == "mismatch", row
     assert r.returncode == 1, r.stdout + r.stderr
+
+def _damaged_monrow(d):
+    """A copy of the monitor row whose monitors have the shadow latch output (SB) cut: the
+    monitor cell drawn by `rudet damage ... cut_net:SB`, put in place of the monitor cell."""
+    import klayout.db as kdb
+    dmg = os.path.join(d, "monitor_sb_cut.gds")
+    run([RUDET, "damage", "rudet_sl__detff_monitor", "cut_net:SB", dmg], check=True)
+    ly = kdb.Layout()
+    ly.read(os.path.join(BUILD, "gds", "rudet_tile__monrow.gds"))
+    src = kdb.Layout()
+    src.read(dmg)
+    mon, cut = ly.cell("rudet_sl__detff_monitor"), src.cell("rudet_sl__detff_monitor")
+    assert mon is not None and cut is not None
+    mon.clear_shapes()
+    for li in src.layer_indexes():
+        mon.shapes(ly.layer(src.get_info(li))).insert(cut.shapes(li))
+    out = os.path.join(d, "rudet_tile__monrow.gds")
+    ly.write(out)
+    return out
+
+def test_tile_monrow_shadow_cut_fails_lvs():
+    """Issue 7, fault 2 on the tile part: the shadow latch output cut in a copy of the monitor
+    row: LVS of the part fails on net SB; DRC stays clean."""
+    d = tmpdir("monrow_cut")
+    r, row, out = _signoff("rudet_tile__monrow", _damaged_monrow(d))
+    assert row[1:3] == ["0", "0"], row
+    assert row[3] == "mismatch", row
+    mm = open(os.path.join(out, "rudet_tile__monrow.lvs_mismatch.txt")).read()
+    assert "SB" in mm, mm

@@ -218,20 +218,20 @@ void build_ring(Part& p) {
   p.finish(w);
 }
 
-// Delay chain for the stage delay: power | S | inv x chain_inverters | T, IN and OUT on the
-// data track at the left and right edges (over the tap slices).
+// Delay chain for the stage delay: S | inv x chain_inverters | T | power, IN and OUT on the
+// data track at the left and right ends (over the tap slices S and T); IN touches the left edge.
 void build_chain(Part& p) {
-  auto r0 = p.row(0, 0, repeat(kTap, kPowerSlices) + std::vector<std::string>{kTap} + repeat(kInv, chain_inverters) +
-                            std::vector<std::string>{kTap});
-  Rect a = pin_of(r0[kPowerSlices + 1], "A"), y = pin_of(r0[r0.size() - 2], "Y");
+  auto r0 = p.row(0, 0, std::vector<std::string>{kTap} + repeat(kInv, chain_inverters) + std::vector<std::string>{kTap});
+  Rect a = pin_of(r0[1], "A"), y = pin_of(r0[r0.size() - 2], "Y");
   p.set_wire(a.height());
-  Coord x0 = kPowerSlices * p.width(kTap);
-  Rect in{x0, a.y0, a.x1, a.y1}, out{y.x0, y.y0, p.right(), y.y1};
+  Rect in{0, a.y0, a.x1, a.y1}, out{y.x0, y.y0, p.right(), y.y1};
   p.cell().add_rect(Layer::met2, in);
   p.cell().add_rect(Layer::met2, out);
   p.cell().add_pin("IN", Layer::met2, in, "INPUT");
   p.cell().add_pin("OUT", Layer::met2, out, "OUTPUT");
-  power_column(p, 1);
+  Coord w = p.right();
+  p.row(0, w, repeat(kTap, kPowerSlices));
+  power_column(p, 1, w);
   p.finish(p.right());
 }
 

@@ -18,6 +18,9 @@ Only the sky130A processes under `$PDK_ROOT` are used. No kit cell is copied.
 | `rudet_sl__detff_pedram` | DETFF after Pedram: data-steered clock feedback | 20 |
 | `rudet_sl__detff_proposed` | the paper's proposed DETFF: NMOS pass master, TG slave, PMOS feedback | 20 |
 | `rudet_sl__detff_monitor` | timing monitor: proposed DETFF, shadow latch sampling D at edge + Td, `ERR` | 56 |
+| `rudet_sl__nand2` | slice nand2 (the ring oscillator's enable stage) | 4 |
+| `rudet_sl__or2` | slice or2 (collects the monitor row's ERR flags) | 6 |
+| `rudet_sl__tapsel` | tapped delay-line stage: inverter plus tap select on an OR chain | 12 |
 | `rudet_sc__inv_1` | row-cell inverter on the kit's `unithd` site | 2 |
 
 Each cell has a folder `cells/<cell>/` with these files:
@@ -123,6 +126,26 @@ A *slice* is a full-custom, pitch-matched horizontal strip. No row template is u
   edge and outputs touch the right edge, so an output abuts the next slice's input.
 - All of these numbers are written once, in `src/cells/slice.hpp`.
 
+## The test tile (`make tile`, issue 5)
+
+The shuttle tile's parts are generated from the slices by abutment (`build/rudet tile --all`,
+`src/tile/`); only met2 straps, met2 lines in tap-slice columns, power straps and a met1
+channel are added between slices. Parts, pins and how they are built: `docs/tile.md`.
+Results: `reports/tile.md`.
+
+- `rudet_tile__ring`: 41-stage ring oscillator (nand2 enable + 40 slice inverters), buffered
+  tap to `OUT`.
+- `rudet_tile__chain`: 12 slice inverters, the stage delay the ring is checked against.
+- `rudet_tile__taps`: tapped delay line, 16 one-hot taps (used twice: data and clock path).
+- `rudet_tile__monrow`: two timing monitors on a shared D and CLK, ERR flags ORed to `ERR`.
+
+`make tile` signs off every part (`flow/signoff_part.sh`: both DRC decks, netgen LVS against
+`tile/<part>.cdl`, the yield audit) and runs `spice/ring.py`: the ring's period on its
+RC-extracted netlist must agree within 10% with 2 x stages x the stage delay of the extracted
+chain, at tt and ss. `make tile-sweep` runs the monitor row's ERR sweep (`spice/err_sweep.py`)
+on C-extracted netlists; see `reports/tile.md` for why it is not yet a passing check.
+The 8 x 8 array and the top tile are not built yet.
+
 ## Yield first: the rule table
 
 `tech/sky130_rules.csv` is the single source of every dimension the generator draws. Each row
@@ -148,6 +171,8 @@ build/rudet gen   [--rules F] [--out DIR] (--all | CELL...)   # GDS, .mag, LEF +
 build/rudet audit [--rules F] [--out DIR] (--all | CELL... | --gds FILE CELL)
 build/rudet damage CELL KIND OUT.gds                          # planted damage for the tests
 build/rudet dump CELL                                         # flat shapes (readback test)
+build/rudet parts                                             # the test tile's parts
+build/rudet tile  [--rules F] [--out DIR] (--all | PART...)   # GDS and .mag of tile parts
 ```
 
 Bad input exits non-zero with one line on stderr and writes nothing. Bad input means an unknown
@@ -164,6 +189,8 @@ to a temporary name and then renamed. Two runs give byte-identical GDS.
 | `src/devices/` | cut arrays and li1-to-met2 stacks, MOS rows, tap rails |
 | `src/cells/` | slice frame, gate-matrix builder (`matrix.cpp`), the DETFF descriptions (`detff.cpp`), the hand-drawn inverter; registry and sign-off contexts |
 | `src/route/` | the grid router used by the gate-matrix builder |
+| `src/tile/` | the test tile's parts, generated from slices by abutment |
+| `tile/` | hand-written structural netlists of the tile's parts |
 | `src/views/` | LEF writer |
 | `src/audit/` | yield audit and planted damage |
 | `cells/<cell>/` | hand-written CDL, committed LEF, short reports |
@@ -199,7 +226,10 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - one cut of a pair removed: LVS stays clean, and the audit flags exactly that connection;
   - D and CLK swapped: LVS names both pins;
   - the shadow latch output cut: LVS names net SB;
-  - a LEF pin moved off its shape.
+  - a LEF pin moved off its shape;
+  - the ring oscillator with its feedback turn cut: LVS of the part fails, DRC stays clean.
+- **Test tile** (`tests/test_tile.py`): every part signs off; the ring period against the
+  stage delay at tt and ss.
 
 The sign-off of a cell has five parts:
 1. Magic `drc(full)` and the kit KLayout deck (`sky130A_mr.drc`, feol+beol) on

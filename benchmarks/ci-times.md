@@ -25,3 +25,17 @@ total; most of it is the monitor's two runs (about 170 s each).
 
 Library generation runs `benchmarks/generate.sh` against the 1 s goal. Every cell, its sign-off
 contexts, GDS, `.mag` and LEF take about 0.03 s.
+
+## Test tile (issue 5, `tests/test_tile.py`), added on branch `tile`
+
+Measured with one test worker on a loaded 8-core machine (other jobs running):
+
+| test | time |
+|---|---|
+| `test_tile_ring_period_tt_ss` (two RC extractions, two ngspice sessions side by side, 42 ns of a 41-stage ring) | 121 s |
+| `test_tile_parts_sign_off` (4 parts: both DRC decks, LVS, audit) | 78 s |
+| `test_tile_monrow_shadow_cut_fails_lvs` | 30 s |
+| `test_tile_ring_feedback_cut_fails_lvs` | 14 s |
+
+About 4 minutes on one worker, under 3 minutes on 2 cores. The ERR sweep (`make tile-sweep`,
+about 4 minutes per corner with 2 ngspice processes) is not in `make check`.
