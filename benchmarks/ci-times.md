@@ -48,3 +48,17 @@ Measured with `make check JOBS=3` on the shared 8-core machine (other sessions r
 - `make characterise` gains the three row DETFFs (charlib, 108 sessions, 24 min at -j 3) and the
   inverter (`spice/charinv.py`, 12 sessions, 46 s); not part of CI.
 The whole CI stays well inside 60 minutes on 2 cores (about 16 min expected).
+
+## Test tile (issue 5, `tests/test_tile.py`), added on branch `tile`
+
+Measured with one test worker on a loaded 8-core machine (other jobs running):
+
+| test | time |
+|---|---|
+| `test_tile_ring_period_tt_ss` (two RC extractions, two ngspice sessions side by side, 42 ns of a 41-stage ring) | 121 s |
+| `test_tile_parts_sign_off` (4 parts: both DRC decks, LVS, audit) | 78 s |
+| `test_tile_monrow_shadow_cut_fails_lvs` | 30 s |
+| `test_tile_ring_feedback_cut_fails_lvs` | 14 s |
+
+About 4 minutes on one worker, under 3 minutes on 2 cores. The ERR sweep (`make tile-sweep`,
+about 4 minutes per corner with 2 ngspice processes) is not in `make check`.
