@@ -18,13 +18,14 @@ module rudet_sl__detff_nand (
         Q <= D;
 
     specify
-        // Not characterised yet: rudet_sl__detff_proposed's values until flow/specify.py runs.
-        specparam tcq_rise = 0.2097;   // CLK (either edge) -> Q rising
-        specparam tcq_fall = 0.2405;   // CLK (either edge) -> Q falling
-        specparam tsu_r    = 0.6138;   // D setup to rising CLK
-        specparam th_r     = 0.0648;   // D hold after rising CLK
-        specparam tsu_f    = 0.3598;   // D setup to falling CLK
-        specparam th_f     = 0.0000;   // D hold after falling CLK (measured -0.0137; no negative limit in $setup/$hold)
+        // Values (ns) written by flow/specify.py from char_tt_025C_1v80.csv: tt, 1.8 V, 25 C,
+        // CLK slew 53.1 ps, Q load 3.43 fF (tables: the .lib files).
+        specparam tcq_rise = 0.2539;   // CLK (either edge) -> Q rising
+        specparam tcq_fall = 0.1804;   // CLK (either edge) -> Q falling
+        specparam tsu_r    = 0.1629;   // D setup to rising CLK
+        specparam th_r     = 0.1059;   // D hold after rising CLK
+        specparam tsu_f    = 0.0794;   // D setup to falling CLK
+        specparam th_f     = 0.0000;   // D hold after falling CLK (measured -0.0363; no negative limit in $setup/$hold)
         (posedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         (negedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         $setup(D, posedge CLK, tsu_r);
