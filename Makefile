@@ -38,8 +38,8 @@ tile: gen
 	@$(RUDET) parts | cut -f1 | xargs -P $(JOBS) -I{} bash flow/signoff_part.sh {}
 	@$(PY) spice/ring.py --report reports/tile_ring.md
 
-# The monitor row's ERR sweep through the two tapped delay lines (diagnostic, about 4 minutes
-# per corner on 2 cores; see reports/tile.md).
+# The monitor row's ERR sweep through the two tapped delay lines at tt and ss, 13 runs per
+# corner (make check runs tt; reports/tile_err_sweep.md).
 tile-sweep: gen
 	@$(PY) spice/err_sweep.py --corner tt --corner ss -j $(JOBS) --report reports/tile_err_sweep.md
 

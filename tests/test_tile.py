@@ -3,7 +3,7 @@ hand-written structural netlist in tile/, no avoidable single cut); the ring osc
 on its RC-extracted netlist agrees within 10% with 2 x stages x the stage delay of the extracted
 delay chain at tt and ss; a ring with its feedback wire cut and a monitor row with its shadow
 latch output cut fail LVS."""
-import os
+import os, re
 from common import BUILD, ROOT, RUDET, run, tmpdir
 
 def parts():
@@ -89,3 +89,44 @@ def test_tile_monrow_shadow_cut_fails_lvs():
     assert row[3] == "mismatch", row
     mm = open(os.path.join(out, "rudet_tile__monrow.lvs_mismatch.txt")).read()
     assert "SB" in mm, mm
+
+_CASES = ["fall/fall", "fall/rise", "rise/fall", "rise/rise"]
+
+def _sweep(d, *extra):
+    rep = os.path.join(d, "tile_err_sweep.md")
+    r = run(["/usr/bin/python3", os.path.join(ROOT, "spice", "err_sweep.py"), "--corner", "tt", "-j", "2",
+             "--out", d, "--report", rep, *extra])
+    lines = [l for l in r.stdout.splitlines() if l.startswith("ERRSWEEP tt ")]
+    assert len(lines) == 1, r.stdout + r.stderr
+    return r, lines[0], open(rep).read()
+
+def test_tile_err_sweep_tt():
+    """Issue 5, the monitor: the data arrival swept with the two tap lines across the window on
+    the extracted tile parts (tt, 15 runs); the window's start from Q, its end from the shadow
+    latch node, ERR = 1 inside and 0 outside beyond a one-tap guard, >= 5 arrivals each side."""
+    r, line, rep = _sweep(tmpdir("errsweep"))
+    assert line.split()[2] == "pass" and r.returncode == 0, r.stdout + r.stderr
+    kv = dict(w.split("=", 1) for w in line.split()[3:])
+    assert 20 < float(kv["step_ps"]) < 80, line
+    for c in _CASES:
+        w = [x for x in line.split() if x.startswith(c + ":")]
+        assert len(w) == 1, (c, line)
+        parts = dict(x.split("=") for x in w[0][len(c) + 1:].split(","))
+        l_lo, l_hi = (float(x) for x in parts["L"].split(".."))
+        u_lo, u_hi = (float(x) for x in parts["U"].split(".."))
+        below, inside, above = (int(x) for x in parts["n"].split("/"))
+        assert l_hi < u_lo and u_lo - l_hi > 100, (c, line)
+        assert min(below, inside, above) >= 5, (c, line)
+    assert "## tt (1.8 V, 25 C): pass" in rep
+
+def test_tile_monrow_shadow_cut_fails_err_sweep():
+    """Issue 7, fault 2: the monitor row with its monitors' shadow latch output (SB) cut: the ERR
+    sweep (3 runs) must fail for that reason: the shadow node no longer holds what it took (its
+    closing is not bracketed in some case) and ERR fires on edges with no D transition (the
+    compare reads a floating SB).  ERR does fire inside the window in some runs, so "ERR never
+    fires inside the window" is not what this cut gives; the test asserts what it gives."""
+    d = tmpdir("errsweep_cut")
+    r, line, rep = _sweep(d, "--monrow", _damaged_monrow(d), "--u=-3,1,5")
+    assert line.split()[2] == "FAIL" and r.returncode == 1, r.stdout + r.stderr
+    assert re.search(r"ERR 1 on CLK (rise|fall) edge \d+, which has no D transition", r.stdout), r.stdout
+    assert "the shadow latch's closing (S1) is not bracketed" in r.stdout, r.stdout
