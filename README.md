@@ -220,8 +220,13 @@ Results: `reports/tile.md`.
 `make tile` signs off every part (`flow/signoff_part.sh`: both DRC decks, netgen LVS against
 `tile/<part>.cdl`, the yield audit) and runs `spice/ring.py`: the ring's period on its
 RC-extracted netlist must agree within 10% with 2 x stages x the stage delay of the extracted
-chain, at tt and ss. `make tile-sweep` runs the monitor row's ERR sweep (`spice/err_sweep.py`)
-on C-extracted netlists; see `reports/tile.md` for why it is not yet a passing check.
+chain, at tt and ss. The monitor row's ERR sweep (`spice/err_sweep.py`, C-extracted) sweeps
+D's arrival with the two tap lines: the window starts where Q stops taking the new bit and ends
+where the shadow latch node stops taking it, and ERR must fire for every arrival inside and
+stay quiet outside (one-tap guard, at least 5 arrivals each side); tt is in `make check`,
+`make tile-sweep` adds ss (`reports/tile_err_sweep.md`). Found: a rising D at the monitors
+closes the window 450-550 ps before the shadow clock falls, because one slice inverter drives
+both monitors' D; the top tile should buffer each tap line.
 The 8 x 8 array and the top tile are not built yet.
 
 ## Yield first: the rule table
@@ -312,11 +317,12 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - the only contact of the input removed: LVS names pin A;
   - one cut of a pair removed: LVS stays clean, and the audit flags exactly that connection;
   - D and CLK swapped: LVS names both pins;
-  - the shadow latch output cut: LVS names net SB;
+  - the shadow latch output cut: LVS names net SB, and the monitor row's ERR sweep fails
+    (ERR fires on edges with no D transition; the shadow node no longer holds);
   - a LEF pin moved off its shape;
   - the ring oscillator with its feedback turn cut: LVS of the part fails, DRC stays clean.
 - **Test tile** (`tests/test_tile.py`): every part signs off; the ring period against the
-  stage delay at tt and ss.
+  stage delay at tt and ss; the monitor row's ERR sweep at tt.
 
 The sign-off of a cell has five parts:
 1. Magic `drc(full)` and the kit KLayout deck (`sky130A_mr.drc`, feol+beol) on

@@ -47,6 +47,27 @@ the cells' hand CDL), and the yield audit.
   with its shadow latch: the flip-flops under test) on a shared D and CLK, their Q read out,
   ERR0 | ERR1 by a `rudet_sl__or2` to `ERR`.
 
+## The monitor's ERR sweep (`spice/err_sweep.py`)
+The bench joins the C-extracted parts as the tile will: one `rudet_tile__taps` on the data
+path and one on the clock path, their `TAP` outputs on the monitor row's `D` and `CLK`. The
+sources are slice-sized inverters; one run per (data tap, clock tap), u = clock tap - data tap
+from -7 to 7 (a later tap is earlier, about 43 ps per tap at tt). `TAP` is the line input
+inverted k + 1 times, so a run with an odd tap drives that line's source inverted. D carries
+twelve bits on both clock edges; each (CLK edge, D direction) case is launched twice per run,
+once near the window's start and once near its end (offsets per case in the bench).
+- Window start: where Q of the monitors stops taking the new bit. Window end: where the shadow
+  latch node S1 stops taking it (a marginal S1 as the shadow clock falls widens that band).
+  Both are measured in the same runs, independently of ERR.
+- Pass: ERR = 1 for every arrival inside, 0 outside, beyond a one-tap guard around each band,
+  with at least 5 judged arrivals below, inside and above per case; ERR = 0 on edges with no D
+  transition. An edge whose next D change comes less than 0.5 ns after its shadow clock fell is
+  hold-limited and reported, not judged.
+- `make check` runs tt (15 runs, two ngspice sessions) and the shadow-cut damage copy (3 runs);
+  `make tile-sweep` runs tt and ss and writes `reports/tile_err_sweep.md`.
+- The tile should buffer each tap line's `TAP` before the monitor row: one slice inverter drives
+  both monitors' D and CLK, and the slow D edge shortens the window for a rising D (see
+  `reports/tile.md`).
+
 ## Not built yet
 - The addressable 8 x 8 DETFF array with scan readout (issue 5, part 3).
 - The top tile placing the parts with the wiring between them (tap lines to the monitor row),
