@@ -209,6 +209,14 @@ def run_ngspice(run_dir, deck, timeout=3600):
     return rc, log, time.time() - t
 
 
+def write_report(path, lines):
+    """Writes the lines (Markdown) to path through a temporary file: no half-written report."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    with open(path + ".tmp", "w") as f:
+        f.write("\n".join(lines) + "\n")
+    os.replace(path + ".tmp", path)
+
+
 def extract(root, gds, top, out, mode="pex"):
     """RC extraction with the project's wrapper (flow/extract.sh pex; mode "cap": C only)."""
     p = subprocess.run(["bash", os.path.join(root, "flow", "extract.sh"), mode, gds, top, out],

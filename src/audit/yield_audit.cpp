@@ -1,4 +1,5 @@
 #include "audit/yield_audit.hpp"
+#include <algorithm>
 #include <cstdio>
 #include <map>
 #include <sstream>
@@ -40,30 +41,96 @@ struct Piece {
   Layer layer;
   Region region;
   Rect bbox;
+  std::vector<Rect> rects;
 };
+
+bool touches(const Rect& a, const Rect& b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; }
+
+// The rects of a layout-wide region, bucketed along x, so that a question about a small window
+// is answered from the few rects near it and not by a boolean operation on the whole layout
+// (those made the audit quadratic in the number of cuts on a tile part).
+class RectIndex {
+ public:
+  RectIndex() = default;
+  void add(const Rect& r, int id) {
+    rects_.push_back(r);
+    ids_.push_back(id);
+  }
+  void build() {
+    buckets_.clear();
+    if (rects_.empty()) return;
+    x0_ = rects_[0].x0;
+    Coord x1 = rects_[0].x1;
+    for (auto& r : rects_) x0_ = std::min(x0_, r.x0), x1 = std::max(x1, r.x1);
+    buckets_.resize(static_cast<size_t>((x1 - x0_) / kBucket + 1));
+    for (size_t i = 0; i < rects_.size(); ++i)
+      for (size_t b = bucket(rects_[i].x0); b <= bucket(rects_[i].x1); ++b) buckets_[b].push_back(static_cast<int>(i));
+  }
+  // Indices of the rects touching w (closed), each once, in ascending order.
+  std::vector<int> near(const Rect& w) const {
+    std::vector<int> out;
+    if (buckets_.empty()) return out;
+    Coord lo = std::max(w.x0, x0_), hi = std::min(w.x1, x0_ + static_cast<Coord>(buckets_.size()) * kBucket - 1);
+    if (lo > hi) return out;
+    for (size_t b = bucket(lo); b <= bucket(hi); ++b)
+      for (int i : buckets_[b])
+        if (touches(rects_[i], w)) out.push_back(i);
+    std::sort(out.begin(), out.end());
+    out.erase(std::unique(out.begin(), out.end()), out.end());
+    return out;
+  }
+  // The part of the region near w: every rect touching w (exact inside w).
+  Region local(const Rect& w) const {
+    Region q;
+    for (int i : near(w)) q.add(rects_[i]);
+    return q;
+  }
+  const Rect& rect(int i) const { return rects_[i]; }
+  int id(int i) const { return ids_[i]; }
+
+ private:
+  static constexpr Coord kBucket = 5000;  // nm
+  size_t bucket(Coord x) const { return static_cast<size_t>((x - x0_) / kBucket); }
+  std::vector<Rect> rects_;
+  std::vector<int> ids_;
+  Coord x0_ = 0;
+  std::vector<std::vector<int>> buckets_;
+};
+
+RectIndex index_of(const Region& reg) {
+  RectIndex ix;
+  for (auto& r : reg.rects()) ix.add(r, 0);
+  ix.build();
+  return ix;
+}
 
 struct Flat {
   std::map<Layer, Region> layers;
   std::map<Layer, std::vector<Piece>> pieces;
+  std::map<Layer, RectIndex> piece_rects;
   std::vector<geom::Pin> pins;
   const Region& at(Layer l) { return layers[l]; }
   const std::vector<Piece>& comps(Layer l) {
     auto it = pieces.find(l);
     if (it != pieces.end()) return it->second;
     auto& v = pieces[l];
-    for (auto& c : layers[l].components()) v.push_back({l, c, c.bbox()});
+    auto& ix = piece_rects[l];
+    for (auto& c : layers[l].components()) {
+      v.push_back({l, c, c.bbox(), c.rects()});
+      for (auto& r : v.back().rects) ix.add(r, static_cast<int>(v.size()) - 1);
+    }
+    ix.build();
     return v;
   }
-  // Index of the piece of layer l that overlaps r, or -1.
+  // Index of the piece of layer l that overlaps r (with some area), or -1; the lowest index
+  // when several do.
   int piece_of(Layer l, const Rect& r) {
-    auto& v = comps(l);
-    for (size_t i = 0; i < v.size(); ++i) {
-      if (!v[i].bbox.overlaps(r)) continue;
-      Region q;
-      q.add(r);
-      if (!(v[i].region & q).empty()) return static_cast<int>(i);
-    }
-    return -1;
+    comps(l);
+    const RectIndex& ix = piece_rects[l];
+    int best = -1;
+    for (int i : ix.near(r))
+      if (ix.rect(i).overlaps(r) && (best < 0 || ix.id(i) < best)) best = ix.id(i);
+    return best;
   }
   std::string describe(Layer l, int i) {
     auto& p = comps(l)[i];
@@ -88,6 +155,9 @@ void single_cuts(const geom::Cell& c, const tech::Rules& r, Flat& f, AuditResult
   std::vector<CutRules> cuts = {{Layer::licon, &r.licon_size, &r.licon_spacing},
                                 {Layer::mcon, &r.mcon_size, &r.mcon_spacing},
                                 {Layer::via, &r.via_size, &r.via_spacing}};
+  // Keep-outs of the licon rooms, the same for every cut: computed once (whole-layout regions).
+  RectIndex poly_keepout, diff_keepout;
+  bool keepouts_done = false;
   for (auto& cr : cuts) {
     // Group cuts by (conductor below, conductor above).
     std::map<std::tuple<int, int, int>, std::vector<Rect>> groups;
@@ -116,17 +186,22 @@ void single_cuts(const geom::Cell& c, const tech::Rules& r, Flat& f, AuditResult
         // all-round value on every side and the end value on one pair of opposite sides (for
         // each conductor on its own), and (for licon) off gates / off diffusion.
         Coord all_b = 0, end_b = 0, all_a = 0, end_a = 0;
-        Region keepout;
+        const RectIndex* keepout = nullptr;
         switch (cr.cut) {
           case Layer::licon:
+            if (!keepouts_done) {
+              poly_keepout = index_of((f.at(Layer::diff) | f.at(Layer::tap)).grown(r.polylicon_spacing_diff.relaxed));
+              diff_keepout = index_of((f.at(Layer::poly) & f.at(Layer::diff)).grown(r.licon_spacing_gate.relaxed));
+              keepouts_done = true;
+            }
             if (below == Layer::poly) {
               all_b = r.poly_enclosure_licon.relaxed;
               end_b = r.poly_enclosure_licon_end.relaxed;
-              keepout = (f.at(Layer::diff) | f.at(Layer::tap)).grown(r.polylicon_spacing_diff.relaxed);
+              keepout = &poly_keepout;
             } else {
               all_b = r.diff_enclosure_licon.relaxed;
               end_b = below == Layer::tap ? r.tap_enclosure_licon_end.relaxed : r.diff_enclosure_licon_end.relaxed;
-              keepout = (f.at(Layer::poly) & f.at(Layer::diff)).grown(r.licon_spacing_gate.relaxed);
+              keepout = &diff_keepout;
             }
             end_a = r.li1_enclosure_licon_end.relaxed;
             break;
@@ -150,7 +225,7 @@ void single_cuts(const geom::Cell& c, const tech::Rules& r, Flat& f, AuditResult
             Region a = xa ? pa.shrunk(end_a, all_a) : pa.shrunk(all_a, end_a);
             room = room | (b & a);
           }
-        room = room - keepout;
+        if (keepout && !room.empty()) room = room - keepout->local(room.bbox());
         // Centres a cut may take (shrunk 1 nm less than half a cut, so a room exactly one cut
         // wide keeps a 2 nm sliver); two cuts fit when those centres span one cut pitch.
         Region centres = room.shrunk(cr.size->relaxed / 2 - 1);
@@ -186,8 +261,17 @@ void check_spacing(const geom::Cell& c, Flat& f, Layer l, const tech::Rule& rule
     for (size_t j = i + 1; j < comps.size(); ++j) {
       auto gap = [&](Coord s) {
         Coord d = s / 2;
-        if (!comps[i].bbox.grown(d).overlaps(comps[j].bbox.grown(d))) return Region();
-        return comps[i].region.grown(d) & comps[j].region.grown(d);
+        Rect bi = comps[i].bbox.grown(d), bj = comps[j].bbox.grown(d);
+        if (!bi.overlaps(bj)) return Region();
+        // Only the rects within d of the overlap of the grown boxes can meet there.
+        Rect w = Rect{std::max(bi.x0, bj.x0), std::max(bi.y0, bj.y0), std::min(bi.x1, bj.x1), std::min(bi.y1, bj.y1)}.grown(d + 1);
+        auto near = [&](const Piece& p) {
+          Region q;
+          for (auto& r : p.rects)
+            if (touches(r, w)) q.add(r);
+          return q;
+        };
+        return near(comps[i]).grown(d) & near(comps[j]).grown(d);
       };
       Region rel = gap(rule.relaxed);
       if (rel.empty()) continue;
@@ -199,11 +283,14 @@ void check_spacing(const geom::Cell& c, Flat& f, Layer l, const tech::Rule& rule
 // Cut enclosure: all-round rule `all`, and `end` on at least one pair of opposite sides.
 void check_enclosure(const geom::Cell& c, Flat& f, Layer cut, std::vector<Layer> outers, const tech::Rule& all,
                      const tech::Rule* end, AuditResult& out) {
-  Region outer;
-  for (Layer l : outers) outer = outer | f.at(l);
+  Region all_outer;
+  for (Layer l : outers) all_outer = all_outer | f.at(l);
+  RectIndex ix = index_of(all_outer);
+  const Coord reach = std::max({all.minimum, all.relaxed, end ? end->minimum : 0, end ? end->relaxed : 0}) + 2;
   for (auto& cr : f.at(cut).rects()) {
     Region q;
     q.add(cr);
+    Region outer = ix.local(cr.grown(reach));  // exact within reach of the cut
     if (!(q - outer).empty()) continue;  // belongs to another conductor
     auto ok = [&](Coord a, Coord e) {
       if (!outer.shrunk(a).contains(q)) return false;

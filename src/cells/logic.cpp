@@ -48,4 +48,45 @@ MatrixSpec tapsel_spec() {
   return s;
 }
 
+// mux2: N1 = !(SI & SE), N2 = !(DATA & SEB), Y = !(N1 & N2), SEB = !SE.  Two chains per row,
+// gate columns aligned (SE SE SI | DATA SEB N2 N1), so every gate is one poly line.
+MatrixSpec mux2_spec() {
+  const Coord wn = um(0.66), wp = um(1.00);
+  MatrixSpec s;
+  s.devices = {// SE inverter and the SI nand
+               {"i_n", false, wn, "SEB", "SE", "VGND"}, {"i_p", true, wp, "SEB", "SE", "VPWR"},
+               {"na_se", false, wn, "MA", "SE", "VGND"}, {"na_si", false, wn, "N1", "SI", "MA"},
+               {"pa_se", true, wp, "N1", "SE", "VPWR"},  {"pa_si", true, wp, "N1", "SI", "VPWR"},
+               // the DATA nand and the output nand
+               {"nb_d", false, wn, "N2", "DATA", "MB"},  {"nb_seb", false, wn, "MB", "SEB", "VGND"},
+               {"nc_n2", false, wn, "MC", "N2", "VGND"}, {"nc_n1", false, wn, "Y", "N1", "MC"},
+               {"pb_d", true, wp, "N2", "DATA", "VPWR"}, {"pb_seb", true, wp, "N2", "SEB", "VPWR"},
+               {"pc_n2", true, wp, "Y", "N2", "VPWR"},   {"pc_n1", true, wp, "Y", "N1", "VPWR"}};
+  s.chains = {{false, 0, {"i_n", "na_se", "na_si"}}, {true, 0, {"i_p", "pa_se", "pa_si"}},
+              {false, 8, {"nb_d", "nb_seb", "nc_n2", "nc_n1"}}, {true, 8, {"pb_d", "pb_seb", "pc_n2", "pc_n1"}}};
+  s.pins = {{"SI", true, 4, "INPUT"}, {"DATA", true, 6, "INPUT"}, {"SE", true, 2, "INPUT"}, {"Y", false, 4, "OUTPUT"}};
+  return s;
+}
+
+// clkgate: NB = !(EN & CLK), GCLK = !NB by four inverter fingers (drive 4: a row of eight DETFF
+// clock pins and the channel bus).  One chain per row: EN CLK NB NB NB NB.
+MatrixSpec clkgate_spec() {
+  const Coord wn = um(0.66), wp = um(1.00);
+  MatrixSpec s;
+  s.devices = {{"ne", false, wn, "NB", "EN", "M"}, {"nc", false, wn, "M", "CLK", "VGND"},
+               {"pe", true, wp, "NB", "EN", "VPWR"}, {"pc", true, wp, "VPWR", "CLK", "NB"}};
+  std::vector<std::string> n = {"ne", "nc"}, p = {"pe", "pc"};
+  for (int k = 0; k < 4; ++k) {
+    bool even = k % 2 == 0;  // fingers alternate their source side: VGND/VPWR, GCLK, VGND/VPWR, ...
+    std::string nn = "gn" + std::to_string(k), pn = "gp" + std::to_string(k);
+    s.devices.push_back({nn, false, wn, even ? "GCLK" : "VGND", "NB", even ? "VGND" : "GCLK"});
+    s.devices.push_back({pn, true, wp, even ? "GCLK" : "VPWR", "NB", even ? "VPWR" : "GCLK"});
+    n.push_back(nn);
+    p.push_back(pn);
+  }
+  s.chains = {{false, 0, n}, {true, 0, p}};
+  s.pins = {{"EN", true, 4, "INPUT"}, {"CLK", true, 2, "INPUT"}, {"GCLK", false, 4, "OUTPUT"}};
+  return s;
+}
+
 }  // namespace rudet::cells

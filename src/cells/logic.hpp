@@ -13,4 +13,10 @@ MatrixSpec or2_spec();
 //           stage's CO_B is the selected tap (inverted when that tap's A is low: see tile notes)
 // S enters on row 2.  A chain of stages abuts through A/Y and CI_B/CO_B.
 MatrixSpec tapsel_spec();
+// rudet_sl__mux2: Y = SE ? SI : DATA (nand-nand, SE inverted inside).  SI on the data track
+// (left, the scan chain), DATA on row 6, SE on row 2, Y on the data track (right).
+MatrixSpec mux2_spec();
+// rudet_sl__clkgate: GCLK = EN & CLK, output inverter with four fingers.  EN on the data track,
+// CLK on row 2 (left), GCLK on the data track (right).  EN may change only while CLK is low.
+MatrixSpec clkgate_spec();
 }

@@ -40,6 +40,10 @@ static std::vector<CellEntry> base_cells() {
        [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, or2_spec()); }, or2_spec},
       {"rudet_sl__tapsel", "tapped delay-line stage: inverter A -> Y, tap select CO_B = CI_B & !(S & A)",
        [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, tapsel_spec()); }, tapsel_spec},
+      {"rudet_sl__mux2", "slice 2:1 mux Y = SE ? SI : DATA: the scan mux in front of each array DETFF",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, mux2_spec()); }, mux2_spec},
+      {"rudet_sl__clkgate", "slice clock gate GCLK = EN & CLK (drive 4): the array's per-row write clock",
+       [](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, clkgate_spec()); }, clkgate_spec},
   };
   return cells;
 }

@@ -66,6 +66,39 @@ class Part {
     return out;
   }
 
+  // Places the named slices upright (R0) left to right from x, bottom edge at y.
+  std::vector<Slot> row_at(Coord y, Coord x, const std::vector<std::string>& names) {
+    std::vector<Slot> out;
+    for (auto& n : names) {
+      const Cell& s = slice(n);
+      Transform xf{Orient::R0, {x, y}};
+      c_.place(s, "x" + std::to_string(count_++), xf.orient, xf.offset);
+      out.push_back({&s, xf});
+      x += s.boundary.width();
+      right_ = std::max(right_, x);
+      top_ = std::max(top_, y + slice::pitch);
+    }
+    return out;
+  }
+  // A filler slice (rails and taps only) this many tracks wide.
+  std::string filler(int tracks) {
+    std::string name = "rudet_tile__fill_" + std::to_string(tracks) + "t";
+    if (!lib_.find(name)) cells::draw_slice_frame(lib_.add(name), r_, tracks * slice::track);
+    return name;
+  }
+  // A met2 signal crossing met2 verticals at height y: two vias (cuts above each other) at x0
+  // and at x1, a met1 bridge between them under the verticals.  The caller straps to x0, x1.
+  void hop(Coord x0, Coord x1, Coord y) {
+    Coord v = r_.via_size.relaxed;
+    for (Coord x : {x0, x1}) {
+      Rect room = Rect::centered(x, y, v, 2 * v + r_.via_spacing.relaxed);
+      Rect cuts = devices::bbox(devices::draw_cuts(c_, Layer::via, room, r_.via_size, r_.via_spacing));
+      c_.add_rect(Layer::met2, cuts.grown(r_.met2_enclosure_via.relaxed, r_.met2_enclosure_via_end.relaxed));
+      c_.add_rect(Layer::met1, cuts.grown(r_.met1_enclosure_via.relaxed, r_.met1_enclosure_via_end.relaxed));
+    }
+    Coord h2 = wire() / 2;
+    c_.add_rect(Layer::met1, {std::min(x0, x1), y - h2, std::max(x0, x1), y + h2});
+  }
   // met2 wire of the pin-stub width from the pin rect p horizontally to x.
   void strap_to(const Rect& p, Coord x) {
     Coord h2 = wire() / 2;
@@ -107,20 +140,21 @@ class Part {
   // A routing channel below row 0: horizontal met1 buses on tracks 0, 1, ... (track 0 nearest
   // the row), reached by met2 lines dropped from the row's tap columns through two vias.
   // Sets the part's bottom edge below the last track.
-  Coord channel_track(int k) const {
+  // base: the y of the row the channel sits below (0 for row 0).
+  Coord channel_track(int k, Coord base = 0) const {
     Coord h = via_pad().height();
-    Coord y0 = -slice::met1_rail_half - r_.met1_spacing.relaxed - h / 2;
+    Coord y0 = base - slice::met1_rail_half - r_.met1_spacing.relaxed - h / 2;
     return y0 - k * (h + r_.met1_spacing.relaxed);
   }
   void channel(int tracks) { bottom_ = channel_track(tracks - 1) - via_pad().height() / 2 - r_.met1_spacing.relaxed; }
   // met1 bus on track k from x0 to x1 (the drop points at its ends), with the via pads' ends.
-  void bus(int k, Coord x0, Coord x1) {
-    Coord y = channel_track(k), hw = via_pad().width() / 2, hh = via_pad().height() / 2;
+  void bus(int k, Coord x0, Coord x1, Coord base = 0) {
+    Coord y = channel_track(k, base), hw = via_pad().width() / 2, hh = via_pad().height() / 2;
     c_.add_rect(Layer::met1, {std::min(x0, x1) - hw, y - hh, std::max(x0, x1) + hw, y + hh});
   }
   // met2 from y down to the bus on track k, two vias onto it.
-  void drop(Coord x, Coord y, int k) {
-    Coord yb = channel_track(k);
+  void drop(Coord x, Coord y, int k, Coord base = 0) {
+    Coord yb = channel_track(k, base);
     Rect room = Rect::centered(x, yb, 2 * r_.via_size.relaxed + r_.via_spacing.relaxed, r_.via_size.relaxed);
     Rect cuts = devices::bbox(devices::draw_cuts(c_, Layer::via, room, r_.via_size, r_.via_spacing));
     c_.add_rect(Layer::met2, cuts.grown(r_.met2_enclosure_via_end.relaxed, r_.met2_enclosure_via.relaxed));
@@ -149,6 +183,9 @@ const char* kNand = "rudet_sl__nand2";
 const char* kTapsel = "rudet_sl__tapsel";
 const char* kMonitor = "rudet_sl__detff_monitor";
 const char* kOr2 = "rudet_sl__or2";
+const char* kMux = "rudet_sl__mux2";
+const char* kClkgate = "rudet_sl__clkgate";
+const char* kArrayFF = "rudet_sl__detff_proposed";  // the array's flip-flop (docs/tile.md)
 
 std::vector<std::string> repeat(const std::string& n, int k) { return std::vector<std::string>(k, n); }
 std::vector<std::string> operator+(std::vector<std::string> a, const std::vector<std::string>& b) {
@@ -352,6 +389,122 @@ void build_monrow(Part& p) {
   p.finish(p.right());
 }
 
+// Addressable DETFF array with a scan chain (rows x cols bits; see docs/tile.md for the protocol).
+// Every row is upright and has a routing channel below it (met1 buses, tracks below).  A row:
+//   tN clkgate tG tL | tA mux tB detff | ... (cols bits) ... | tE tC tS | power power
+//   tN   CLK bus -> clkgate CLK (row 2);  WE<r> enters at the left edge on the data track (EN)
+//   tG   clkgate GCLK (data track) -> the row's GCLK bus
+//   tL   the chain's entry: SI from the bottom edge (row 0), else the LINK bus of this row's
+//        channel (the previous row's last Q), up to the data track
+//   tA   (6 tracks) DATA<c>: a met2 vertical through the whole array, strapped to the mux's DATA
+//        (row 6); the chain (previous Q, data track) crosses it in a met1 hop to the mux's SI;
+//        the mux's SE (row 2) drops to the SE bus
+//   tB   mux Y -> detff D straight along the data track; the detff's CLK (row 2) drops to GCLK
+//   tE   the row's last Q: up to the next row's channel (LINK), or to the top edge (SO)
+//   tC, tS  met2 verticals joining the CLK and SE buses of every channel to the bottom edge
+// Channel tracks (0 nearest the row above): GCLK, SE, CLK, LINK.  Drops from the row above end
+// on tracks 0-2; the LINK riser comes up from the row below to track 3.
+constexpr int kTrGclk = 0, kTrSe = 1, kTrClk = 2, kTrLink = 3, kArrayTracks = 4;
+constexpr int kHopTracks = 6;  // the tA column: hop pad, DATA vertical, hop pad, SE drop
+void build_array(Part& p, int rows, int cols) {
+  using names = std::vector<std::string>;
+  const Coord H = slice::pitch, T = slice::track;
+  std::string hopcol = p.filler(kHopTracks);
+  names row = {kTap, kClkgate, kTap, kTap};
+  for (int c = 0; c < cols; ++c) row = row + names{hopcol, kMux, kTap, kArrayFF};
+  row = row + names{kTap, kTap, kTap} + repeat(kTap, kPowerSlices);
+  p.channel(kArrayTracks);
+  const Coord row_pitch = H + slice::met1_rail_half - p.bottom();
+  auto centre = [](const Rect& q) { return (q.y0 + q.y1) / 2; };
+  auto column = [](const Slot& s) { return (s.xf.apply(s.cell->boundary).x0 + s.xf.apply(s.cell->boundary).x1) / 2; };
+  auto left = [](const Slot& s) { return s.xf.apply(s.cell->boundary).x0; };
+  const size_t e = 4 + 4 * cols;  // tE
+  std::vector<Coord> xd(cols), gnd, pwr;
+  Coord xc = 0, xs = 0, top_data = 0;
+  for (int r = 0; r < rows; ++r) {
+    const Coord yb = r * row_pitch;
+    auto s = p.row_at(yb, 0, row);
+    p.set_wire(pin_of(s[1], "EN").height());
+    const Coord w = p.wire(), yd = yb + slice::data_pin_y;
+    const Coord xn = column(s[0]), xg = column(s[2]), xl = column(s[3]), xe = column(s[e]);
+    xc = column(s[e + 1]), xs = column(s[e + 2]);
+    gnd.push_back(yb), pwr.push_back(yb + H);
+    // Row clock: WE<r> from the left edge, CLK from the channel, GCLK to the channel.
+    Rect en = pin_of(s[1], "EN"), we{0, en.y0, en.x1, en.y1};
+    p.cell().add_rect(Layer::met2, we);
+    p.cell().add_pin("WE" + std::to_string(r), Layer::met2, we, "INPUT");
+    Rect ck = pin_of(s[1], "CLK"), gk = pin_of(s[1], "GCLK");
+    p.strap_to(ck, xn);
+    p.drop(xn, centre(ck), kTrClk, yb);
+    p.strap_to(gk, xg);
+    p.drop(xg, centre(gk), kTrGclk, yb);
+    // The chain's entry.
+    if (r == 0) {
+      Rect si{xl - w / 2, p.bottom(), xl + w / 2, yd + w / 2};
+      p.cell().add_rect(Layer::met2, si);
+      p.cell().add_pin("SI", Layer::met2, {si.x0, si.y0, si.x1, p.channel_track(kArrayTracks - 1)}, "INPUT");
+    } else {
+      p.drop(xl, yd, kTrLink, yb);
+    }
+    Rect chain{xl - w / 2, yd - w / 2, xl + w / 2, yd + w / 2};  // the previous bit's output
+    Coord x_se0 = 0, x_bl = 0;
+    for (int c = 0; c < cols; ++c) {
+      const Slot &a = s[4 + 4 * c], &mux = s[5 + 4 * c], &b = s[6 + 4 * c], &ff = s[7 + 4 * c];
+      const Coord xa = left(a), x0 = xa + T, x1 = xa + 4 * T, xse = xa + 5 * T;
+      xd[c] = xa + 5 * T / 2;
+      p.strap_to(chain, x0);
+      p.hop(x0, x1, yd);
+      p.strap_to(pin_of(mux, "SI"), x1);
+      Rect dp = pin_of(mux, "DATA");
+      p.strap_to(dp, xd[c]);
+      top_data = centre(dp);
+      Rect se = pin_of(mux, "SE");
+      p.strap_to(se, xse);
+      p.drop(xse, centre(se), kTrSe, yb);
+      Rect y = pin_of(mux, "Y"), d = pin_of(ff, "D");
+      p.cell().add_rect(Layer::met2, {y.x0, y.y0, d.x1, d.y1});
+      Rect fc = pin_of(ff, "CLK");
+      p.strap_to(fc, column(b));
+      p.drop(column(b), centre(fc), kTrGclk, yb);
+      chain = pin_of(ff, "Q");
+      if (c == 0) x_se0 = xse;
+      x_bl = column(b);
+    }
+    // The row's last Q: to the next row's LINK track, or SO at the top edge.
+    p.strap_to(chain, xe);
+    if (r + 1 < rows) {
+      p.drop(xe, centre(chain), kTrLink, yb + row_pitch);
+      p.bus(kTrLink, xl, xe, yb + row_pitch);
+    } else {
+      Rect so{xe - w / 2, centre(chain), xe + w / 2, yb + H};
+      p.cell().add_rect(Layer::met2, so);
+      p.cell().add_pin("SO", Layer::met2, {so.x0, yd + w, so.x1, so.y1}, "OUTPUT");
+    }
+    // This row's channel: buses, and the CLK and SE verticals' vias.
+    p.bus(kTrGclk, xg, x_bl, yb);
+    p.bus(kTrSe, x_se0, xs, yb);
+    p.bus(kTrClk, xn, xc, yb);
+    p.drop(xc, p.channel_track(kTrClk, yb), kTrClk, yb);
+    p.drop(xs, p.channel_track(kTrSe, yb), kTrSe, yb);
+  }
+  const Coord w = p.wire(), ylast = (rows - 1) * row_pitch;
+  for (auto [x, net, k] : {std::tuple{xc, "CLK", kTrClk}, std::tuple{xs, "SE", kTrSe}}) {
+    p.vertical(x, p.bottom() + w / 2, p.channel_track(k, ylast));
+    p.cell().add_pin(net, Layer::met2, {x - w / 2, p.bottom(), x + w / 2, p.channel_track(kArrayTracks - 1)}, "INPUT");
+  }
+  for (int c = 0; c < cols; ++c) {
+    Rect line{xd[c] - w / 2, p.bottom(), xd[c] + w / 2, top_data + w / 2};
+    p.cell().add_rect(Layer::met2, line);
+    p.cell().add_pin("DATA" + std::to_string(c), Layer::met2,
+                     {line.x0, line.y0, line.x1, p.channel_track(kArrayTracks - 1)}, "INPUT");
+  }
+  // Power: a VGND and a VPWR strap at the right end, two vias onto every rail.
+  const Coord tw = p.width(kTap), x0 = p.right() - kPowerSlices * tw;
+  p.cell().add_pin("VGND", Layer::met2, p.power_strap(x0 + tw / 2, gnd), "INOUT", "GROUND");
+  p.cell().add_pin("VPWR", Layer::met2, p.power_strap(x0 + tw + tw / 2, pwr), "INOUT", "POWER");
+  p.finish(p.right());
+}
+
 }  // namespace
 
 const std::vector<PartEntry>& all_parts() {
@@ -360,6 +513,9 @@ const std::vector<PartEntry>& all_parts() {
       {"rudet_tile__chain", "delay chain of 12 slice inverters (the ring's stage delay)"},
       {"rudet_tile__monrow", "monitor row: 2 detff_monitor cells on shared D and CLK, ERR flags ORed to ERR"},
       {"rudet_tile__taps", "tapped delay line: 16 tapsel stages, one-hot tap select S0..S15, output TAP"},
+      {"rudet_tile__array", "addressable 8x8 array of proposed DETFFs: per-row write clock, column data, scan chain SI -> SO"},
+      {"rudet_tile__array_row", "one row of the array generator (1 x 8): the extracted-netlist write/scan check"},
+      {"rudet_tile__array_col", "one column of the array generator (8 x 1): the extracted-netlist write/scan check"},
   };
   return parts;
 }
@@ -378,6 +534,9 @@ const geom::Cell& build_part(geom::Library& lib, const tech::Rules& r, const std
   else if (name == "rudet_tile__chain") build_chain(p);
   else if (name == "rudet_tile__taps") build_taps(p);
   else if (name == "rudet_tile__monrow") build_monrow(p);
+  else if (name == "rudet_tile__array") build_array(p, array_rows, array_cols);
+  else if (name == "rudet_tile__array_row") build_array(p, 1, array_cols);
+  else if (name == "rudet_tile__array_col") build_array(p, array_rows, 1);
   return p.cell();
 }
 

@@ -26,5 +26,7 @@ constexpr int chain_inverters = 12;  // the delay chain the stage delay is measu
 constexpr int ring_tap_buffers = 4;   // inverters between the ring and OUT
 constexpr int monitor_count = 2;      // detff_monitor cells in the monitor row
 constexpr int tap_stages = 16;        // taps of the tapped delay line (data and clock paths)
+constexpr int array_rows = 8;         // the addressable DETFF array (rows x columns)
+constexpr int array_cols = 8;
 
 }  // namespace rudet::tile
