@@ -22,11 +22,22 @@ wait $p1 || die "Magic DRC failed for $part"; wait $p2 || die "KLayout DRC faile
 magic=$(sed -n 's/^MAGIC_DRC_COUNT //p' "$out/$part.magic_drc.txt")
 klay=$(sed -n 's/^KLAYOUT_DRC_COUNT //p' "$out/$part.klayout_drc.txt")
 
-# Schematic: the cells' hand CDL, then the part's structural netlist.
+# Schematic: the cells' hand CDL, the netlists of the parts it places (the top tile), then the
+# part's structural netlist; every subcircuit once, each before its first use.
 sch=$out/$part.schematic.cdl
-{ for c in $(awk 'toupper(substr($1,1,1))=="X" {print $NF}' tile/$part.cdl | sort -u); do
-    [ -f cells/$c/$c.cdl ] || die "no hand CDL for $c (used in tile/$part.cdl)"; cat cells/$c/$c.cdl; done
-  cat tile/$part.cdl; } >"$sch.tmp" && mv "$sch.tmp" "$sch"
+declare -A seen=()
+schematic() {  # NETLIST: the subcircuits it instantiates, then itself
+    local c
+    for c in $(awk 'toupper(substr($1,1,1))=="X" {print $NF}' "$1" | sort -u); do
+        [ -z "${seen[$c]:-}" ] || continue; seen[$c]=1
+        if [ -f cells/$c/$c.cdl ]; then cat cells/$c/$c.cdl
+        elif [ -f tile/$c.cdl ]; then schematic tile/$c.cdl
+        else die "no hand CDL for $c (used in $1)"; fi
+    done
+    cat "$1"
+}
+schematic tile/$part.cdl >"$sch.tmp" || exit 2
+mv "$sch.tmp" "$sch"
 "$here/extract.sh" lvs "$gds" "$part" "$out/$part.lvs.spice"
 . "$here/signoff_lib.sh"
 lvs_audit_row "$part" "$out/$part.lvs.spice" "$sch" "$gds"

@@ -131,6 +131,16 @@ class Part {
     Rect cuts = devices::bbox(devices::draw_cuts(c_, Layer::via, room, r_.via_size, r_.via_spacing));
     c_.add_rect(Layer::met2, cuts.grown(r_.met2_enclosure_via_end.relaxed, r_.met2_enclosure_via.relaxed));
   }
+  // Places another part (built on demand) with its boundary's lower left corner at (x, y).
+  Slot place_part(const std::string& n, Coord x, Coord y) {
+    const Cell& c = build_part(lib_, r_, n);
+    Transform xf{Orient::R0, {x - c.boundary.x0, y - c.boundary.y0}};
+    c_.place(c, "x" + std::to_string(count_++), xf.orient, xf.offset);
+    right_ = std::max(right_, x + c.boundary.width());
+    top_ = std::max(top_, y + c.boundary.height());
+    return {&c, xf};
+  }
+  void set_top(Coord y) { top_ = y; }
   Coord wire() const { return wire_; }
   void set_wire(Coord w) { wire_ = w; }
   Coord right() const { return right_; }
@@ -255,13 +265,16 @@ void build_ring(Part& p) {
   p.finish(w);
 }
 
-// Delay chain for the stage delay: S | inv x chain_inverters | T | power, IN and OUT on the
-// data track at the left and right ends (over the tap slices S and T); IN touches the left edge.
+// Delay chain for the stage delay: S | inv x chain_inverters | T | power.  IN on the data track
+// from the left edge (over S); OUT from the last Y across to column T and up it to the top edge.
 void build_chain(Part& p) {
   auto r0 = p.row(0, 0, std::vector<std::string>{kTap} + repeat(kInv, chain_inverters) + std::vector<std::string>{kTap});
   Rect a = pin_of(r0[1], "A"), y = pin_of(r0[r0.size() - 2], "Y");
   p.set_wire(a.height());
-  Rect in{0, a.y0, a.x1, a.y1}, out{y.x0, y.y0, p.right(), y.y1};
+  const Slot& t = r0.back();
+  Coord xt = (t.xf.apply(t.cell->boundary).x0 + t.xf.apply(t.cell->boundary).x1) / 2;
+  Rect in{0, a.y0, a.x1, a.y1}, out{xt - p.wire() / 2, y.y0, xt + p.wire() / 2, slice::pitch};
+  p.strap_to(y, xt);
   p.cell().add_rect(Layer::met2, in);
   p.cell().add_rect(Layer::met2, out);
   p.cell().add_pin("IN", Layer::met2, in, "INPUT");
@@ -505,6 +518,122 @@ void build_array(Part& p, int rows, int cols) {
   p.finish(p.right());
 }
 
+// The top tile: every part side by side on a routing channel, gaps between them.
+//   g0 ring g1 chain g2 taps(data) g3 taps(clock) g4 monrow g5 array g6
+// Channel tracks (0 nearest the parts): VGND, VPWR, TAPD, TAPC.  Each part's VGND and VPWR drop to
+// their bus (two vias); the tile's VGND and VPWR pins rise from the bottom edge in g0.  Every
+// other pin on a part's bottom edge runs on down to the tile's bottom edge, over the buses.
+// The tap lines' TAP (top edge, right end) goes up, right into the next gap and down to the
+// TAPD / TAPC bus, which the monitor row's D / CLK drop to.  Pins on a part's left or right edge
+// run in the gap beside it to the tile's top edge (the gap's verticals are ordered so that no
+// strap crosses one); pins on a part's top edge run straight up.  Tile pins: the part's prefix
+// and pin name (docs/tile.md).
+constexpr int kTrGnd = 0, kTrPwr = 1, kTrTapD = 2, kTrTapC = 3, kTopTracks = 4;
+void build_top(Part& p) {
+  const Coord T = slice::track, H = slice::pitch;
+  const Coord gap = 18 * T, gap_we = 30 * T, margin = 3 * T, top_margin = 6 * T;
+  p.channel(kTopTracks);
+  struct Placed {
+    std::string prefix;
+    Slot slot;
+  };
+  std::vector<Placed> parts;
+  Coord x = gap;
+  auto put = [&](const std::string& part, const std::string& prefix, Coord g) {
+    parts.push_back({prefix, p.place_part(part, x, 0)});
+    x += parts.back().slot.cell->boundary.width() + g;
+  };
+  put("rudet_tile__ring", "RING_", gap);
+  put("rudet_tile__chain", "CHAIN_", gap);
+  put("rudet_tile__taps", "DTAP_", gap);
+  put("rudet_tile__taps", "CTAP_", gap);
+  put("rudet_tile__monrow", "MON_", gap_we);
+  put("rudet_tile__array", "ARR_", gap);
+  const Coord width = x;
+  const Slot &ring = parts[0].slot, &chain = parts[1].slot, &dtap = parts[2].slot, &ctap = parts[3].slot,
+             &mon = parts[4].slot, &arr = parts[5].slot;
+  p.set_wire(pin_of(arr, "WE0").height());  // the matrix slices' pin stub (0.29 um)
+  const Coord w = p.wire();
+  Coord ytop = 0;
+  for (auto& pp : parts) ytop = std::max(ytop, pp.slot.xf.apply(pp.slot.cell->boundary).y1);
+  ytop += top_margin;
+  p.set_top(ytop);
+  auto centre_x = [](const Rect& q) { return (q.x0 + q.x1) / 2; };
+  auto centre_y = [](const Rect& q) { return (q.y0 + q.y1) / 2; };
+  auto edge_pin = [&](const std::string& net, const Rect& r, const char* dir) { p.cell().add_pin(net, Layer::met2, r, dir); };
+  auto up_to_top = [&](Coord xv, Coord y, const std::string& net, const char* dir) {
+    Rect line{xv - w / 2, y - w / 2, xv + w / 2, ytop};
+    p.cell().add_rect(Layer::met2, line);
+    edge_pin(net, {line.x0, ytop - 2 * w, line.x1, ytop}, dir);
+  };
+  // Power: every part's straps onto the buses.
+  Coord xmin = width, xmax = 0;
+  for (auto& pp : parts) {
+    for (auto [net, k] : {std::pair{"VGND", kTrGnd}, std::pair{"VPWR", kTrPwr}}) {
+      Rect q = pin_of(pp.slot, net);
+      p.drop(centre_x(q), centre_y(q), k);
+      xmax = std::max(xmax, centre_x(q));
+    }
+  }
+  const Coord xg = margin, xpw = margin + 2 * T;
+  xmin = xg;
+  for (auto [xv, net, k] : {std::tuple{xg, "VGND", kTrGnd}, std::tuple{xpw, "VPWR", kTrPwr}}) {
+    p.drop(xv, p.bottom() + w / 2, k);
+    edge_pin(net, {xv - w / 2, p.bottom(), xv + w / 2, p.bottom() + 2 * w}, "INOUT");
+    p.bus(k, xmin, xmax);
+  }
+  // Bottom-edge pins down to the tile's bottom edge (not the monitor row's D and CLK).
+  for (auto& pp : parts) {
+    const Coord y0 = pp.slot.xf.apply(pp.slot.cell->boundary).y0;
+    for (auto& pin : pp.slot.cell->pins) {
+      Rect q = pp.slot.xf.apply(pin.rect);
+      if (q.y0 != y0 || pin.net == "VGND" || pin.net == "VPWR") continue;
+      if (&pp.slot == &mon && (pin.net == "D" || pin.net == "CLK")) continue;
+      Rect line{q.x0, p.bottom(), q.x1, q.y1};
+      p.cell().add_rect(Layer::met2, line);
+      edge_pin(pp.prefix + pin.net, {q.x0, p.bottom(), q.x1, p.bottom() + 2 * w}, "INPUT");
+    }
+  }
+  auto left = [](const Slot& s) { return s.xf.apply(s.cell->boundary).x0; };
+  auto right = [](const Slot& s) { return s.xf.apply(s.cell->boundary).x1; };
+  // The tap lines' TAP to the monitor row's D and CLK, through the gap right of each line.
+  for (auto [tap, net, k] : {std::tuple{&dtap, "D", kTrTapD}, std::tuple{&ctap, "CLK", kTrTapC}}) {
+    Rect t = pin_of(*tap, "TAP");
+    Coord yj = t.y1 + 3 * T, xj = right(*tap) + margin;
+    p.vertical(centre_x(t), t.y1 - w / 2, yj);
+    p.strap_to({centre_x(t) - w / 2, yj - w / 2, centre_x(t) + w / 2, yj + w / 2}, xj);
+    p.drop(xj, yj, k);
+    Rect d = pin_of(mon, net);
+    p.drop(centre_x(d), d.y1 - w / 2, k);
+    p.bus(k, xj, centre_x(d));
+  }
+  // Side pins: in the gap beside the part, up to the top edge.
+  auto side = [&](const Slot& s, const std::string& net, Coord xv, const std::string& tile_net, const char* dir) {
+    Rect q = pin_of(s, net);
+    p.strap_to(q, xv);
+    up_to_top(xv, centre_y(q), tile_net, dir);
+  };
+  side(ring, "OUT", right(ring) + margin, "RING_OUT", "OUTPUT");
+  side(chain, "IN", left(chain) - margin, "CHAIN_IN", "INPUT");
+  side(dtap, "IN", left(dtap) - margin, "DTAP_IN", "INPUT");
+  side(ctap, "IN", left(ctap) - margin, "CTAP_IN", "INPUT");
+  side(mon, "ERR", right(mon) + margin, "MON_ERR", "OUTPUT");
+  for (int r = 0; r < array_rows; ++r)  // the highest row's line nearest the array: no strap crosses a line
+    side(arr, "WE" + std::to_string(r), left(arr) - margin - (array_rows - 1 - r) * 2 * T, "ARR_WE" + std::to_string(r),
+         "INPUT");
+  // Top-edge pins straight up.
+  for (auto& pp : parts) {
+    const Coord y1 = pp.slot.xf.apply(pp.slot.cell->boundary).y1;
+    for (auto& pin : pp.slot.cell->pins) {
+      Rect q = pp.slot.xf.apply(pin.rect);
+      if (q.y1 != y1 || q.y0 == pp.slot.xf.apply(pp.slot.cell->boundary).y0) continue;
+      if (&pp.slot == &dtap || &pp.slot == &ctap) continue;  // TAP: routed to the monitor row
+      up_to_top(centre_x(q), q.y1 - w / 2, pp.prefix + pin.net, pin.direction.c_str());
+    }
+  }
+  p.finish(width);
+}
+
 }  // namespace
 
 const std::vector<PartEntry>& all_parts() {
@@ -516,6 +645,7 @@ const std::vector<PartEntry>& all_parts() {
       {"rudet_tile__array", "addressable 8x8 array of proposed DETFFs: per-row write clock, column data, scan chain SI -> SO"},
       {"rudet_tile__array_row", "one row of the array generator (1 x 8): the extracted-netlist write/scan check"},
       {"rudet_tile__array_col", "one column of the array generator (8 x 1): the extracted-netlist write/scan check"},
+      {"rudet_tile__top", "the top tile: ring, chain, two tap lines (data, clock) driving the monitor row, array; met2 pins at the edges"},
   };
   return parts;
 }
@@ -537,6 +667,7 @@ const geom::Cell& build_part(geom::Library& lib, const tech::Rules& r, const std
   else if (name == "rudet_tile__array") build_array(p, array_rows, array_cols);
   else if (name == "rudet_tile__array_row") build_array(p, 1, array_cols);
   else if (name == "rudet_tile__array_col") build_array(p, array_rows, 1);
+  else if (name == "rudet_tile__top") build_top(p);
   return p.cell();
 }
 

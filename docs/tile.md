@@ -29,6 +29,8 @@ the cells' hand CDL), and the yield audit.
 | `rudet_tile__chain` | 21.76 x 4.08 | `IN` left edge, data track (y = 2.04); `OUT` data track at the chain's end, left of the power column; `VGND`, `VPWR` bottom edge, power column at the right |
 | `rudet_tile__taps` | 145.52 x 4.08 | `IN` left edge, data track; `S0`..`S15` bottom edge, one per tap column (S0 leftmost); `TAP` top edge over the last tap column; `VGND`, `VPWR` bottom edge, power column at the right |
 | `rudet_tile__monrow` | 102.68 x 6.25 (row 4.08 + channel 2.17) | `D`, `CLK` bottom edge (first two feed columns); `Q0`, `Q1` top edge; `ERR` right edge, data track; `VGND`, `VPWR` bottom edge, power column at the left |
+| `rudet_tile__array` | 215.90 x 51.12 (8 rows of 4.08 + a 2.17 channel below each) | `DATA0`..`DATA7` bottom edge (one per column); `SI`, `CLK`, `SE` bottom edge; `WE0`..`WE7` left edge, data track of row r; `SO` top edge; `VGND`, `VPWR` bottom edge, power column at the right |
+| `rudet_tile__array_row`, `rudet_tile__array_col` | 215.90 x 6.25, 42.16 x 51.12 | the same generator for 1 x 8 and 8 x 1 (the extracted-netlist check); pins as the array (`WE0`, `DATA0`) |
 
 ## The parts
 - **Ring oscillator** (`rudet_tile__ring`): a `rudet_sl__nand2` (A = EN, B = the ring's last
@@ -47,8 +49,55 @@ the cells' hand CDL), and the yield audit.
   with its shadow latch: the flip-flops under test) on a shared D and CLK, their Q read out,
   ERR0 | ERR1 by a `rudet_sl__or2` to `ERR`.
 
+## The DETFF array (`rudet_tile__array`)
+**Flip-flop:** the proposed DETFF slice `rudet_sl__detff_proposed`, as the issue asks. Each bit
+is a `rudet_sl__mux2` (Y = SE ? SI : DATA) in front of the DETFF's D; each row has a
+`rudet_sl__clkgate` (GCLK = WE & CLK, drive 4) whose output clocks the row's eight DETFFs.
+
+**Protocol** (CLK idles low; WE, DATA, SE and SI change only while CLK is low):
+- *Write row r:* SE = 0, WE<r> = 1 and every other WE = 0, DATA0..DATA7 = the row's bits, then
+  one CLK period (rise and fall). Both edges capture the same DATA (DETFFs capture on both
+  edges), so the row holds DATA<c> in column c. Rows with WE = 0 see no clock edge and keep
+  their bits. Any set of rows can be written at once by raising several WE.
+- *Read (scan):* SE = 1 and every WE = 1. The 64 bits form one chain, SI -> bit (0,0) ->
+  (0,1) -> ... -> (0,7) -> (1,0) -> ... -> (7,7) = SO (row-major; bit (r,c) is chain bit
+  8r + c). SO shows chain bit 63 at once; **every CLK edge, rising or falling, shifts the chain by
+  one**, so before edge k SO shows chain bit 63 - k: 64 samples over 63 edges read every bit
+  (a 64th edge brings CLK back low). SI enters at bit (0,0) meanwhile, so the chain also writes:
+  64 edges with SI = the bits in order load the whole array.
+- The hold margin of the chain is the DETFF's clock-to-Q plus the mux (two gate delays): all
+  bits of a row share one GCLK; from row to row the GCLKs come from identical clock gates on the
+  same CLK.
+
+**How it is built** (`build_array` in `src/tile/tile.cpp`): every row is upright and has a
+routing channel below it (4 met1 tracks: GCLK, SE, CLK, LINK). A row is
+`tap | clkgate | tap | tap | (6-track filler | mux2 | tap | detff) x 8 | tap tap tap | power`.
+- The filler column of bit c carries DATA<c>, a met2 line through the whole array, strapped to
+  the mux's DATA (routing row 6). The chain (the previous Q, data track) crosses that line in a
+  *hop*: two vias (cuts above each other) on each side and a met1 bridge under the line.
+- The mux's SE (row 2) and the DETFF's CLK (row 2) drop to their channel's SE and GCLK buses;
+  mux Y abuts the DETFF's D across a tap column on the data track.
+- The clock gate's CLK drops to the channel's CLK bus; its GCLK drops to the GCLK bus. WE<r>
+  enters on the data track at the left edge.
+- The last Q of a row rises to the next row's channel (LINK bus) and enters the next row's first
+  hop from the tap column after the clock gate. Row 7's last Q goes up to `SO`.
+- CLK and SE: met2 lines in two tap columns at the right end, two vias onto the bus in every
+  channel. Power: a VGND and a VPWR strap at the right end, two vias onto every rail.
+
+**Checks** (`tests/test_array.py`, `make tile`): a checkerboard and its inverse are written
+through WE/DATA, followed by a hold period (every WE low, DATA inverted: nothing may change), and
+read back through the scan chain, bit exact:
+- `spice/array_scan.py`: ngspice on the C-extracted netlists (Magic) of one full row
+  (`rudet_tile__array_row`, 1 x 8) and one full column (`rudet_tile__array_col`, 8 x 1), drawn by
+  the same generator; tt, 1.8 V, clock period 4 ns; SO sampled 0.3 ns before each edge. Result:
+  `reports/tile_array.md`.
+- `flow/array_gatesim.py`: the whole 8 x 8 at gate level in iverilog, on a model written from
+  the hand netlist `tile/rudet_tile__array.cdl` (`flow/cdl_to_verilog.py`) over the cells'
+  Verilog models.
+- Damage: the hop into column 4 removed from a copy of the row's layout reads back bits 4..7 and
+  fails on bit 3; mux (3,4)'s SI cut in a copy of the netlist fails exactly on chain bits 0..27.
+
 ## Not built yet
-- The addressable 8 x 8 DETFF array with scan readout (issue 5, part 3).
 - The top tile placing the parts with the wiring between them (tap lines to the monitor row),
   its sign-off, and its pin list (part 4). The tap selects are one-hot pins (16 per line);
   a 4-bit decoder per line would bring that to 8 pads.
