@@ -39,7 +39,7 @@ signoff: gen
 tile: gen
 	@$(RUDET) parts | cut -f1 | xargs -P $(JOBS) -I{} bash flow/signoff_part.sh {}
 	@$(PY) spice/ring.py --report reports/tile_ring.md
-	@$(PY) spice/array_scan.py --report reports/tile_array.md
+	@$(PY) spice/array_scan.py --corner tt --corner ss --report reports/tile_array.md
 	@$(PY) flow/tile_report.py --out reports/tile.md
 
 # The monitor row's ERR sweep through the two tapped delay lines (diagnostic, about 4 minutes

@@ -1,12 +1,14 @@
-"""Write and scan read-back of the test tile's DETFF array on RC-extracted netlists (issue 5).
+"""Write and scan read-back of the test tile's DETFF array on extracted netlists (issue 5).
 
-  /usr/bin/python3 spice/array_scan.py [--part PART ...] [--gds FILE ...] [--corner tt|ss]
+  /usr/bin/python3 spice/array_scan.py [--part PART ...] [--gds FILE ...] [--corner tt|ss ...]
                                        [--out DIR] [--report FILE]
 
 Each part (default: rudet_tile__array_row, one full row, and rudet_tile__array_col, one full
-column, both drawn by the array generator) is extracted with R and C (flow/extract.sh pex) and
-run in one ngspice session (parts in parallel).  The protocol (docs/tile.md) is driven from
-ideal sources (100 ps ramps, clock period 8 ns), for a checkerboard and then its inverse:
+column, both drawn by the array generator) is extracted with C (flow/extract.sh cap: device
+parasitics and wire capacitance, no wire R) and run in one ngspice session per corner (up to 3
+side by side).  The protocol (docs/tile.md) is driven from ideal sources (100 ps ramps; clock
+period 4 ns at tt, 8 ns at ss; inputs change a quarter period before a clock edge), for a
+checkerboard and then its inverse:
   write:   SE = 0; for each row r: WE<r> = 1 (the others 0), DATA<c> = bit (r, c), one CLK
            period (a rising and a falling edge, both capture the same data); WE<r> changes
            only while CLK is low
@@ -26,10 +28,12 @@ import benches as B
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARTS = ["rudet_tile__array_row", "rudet_tile__array_col"]
-CORNERS = {"tt": (1.8, 25), "ss": (1.6, 100)}
-PERIOD = 4e-9
+# Corner: supply, temperature and clock period.  Inputs change a quarter period before a clock
+# edge, and in the scan each half period holds clock-to-Q + mux + set-up: the proposed DETFF's
+# set-up for D rising before a rising edge is 0.61 ns at tt and 1.30 ns at ss (its Liberty), so
+# ss runs at twice the period.
+CORNERS = {"tt": (1.8, 25, 4e-9), "ss": (1.6, 100, 8e-9)}
 RAMP = 100e-12
-LEAD = 1e-9        # inputs change this long before the next clock edge (CLK low)
 SAMPLE = 0.3e-9    # SO is read this long before a clock edge
 SO_LOAD = "5f"
 TMAX = "50p"       # max step: a logic check at 8 ns per clock period (edges of 100 ps and more)
@@ -52,9 +56,10 @@ def checkerboard(rows, cols, inverse):
     return [[((r + c) % 2) ^ inverse for c in range(cols)] for r in range(rows)]
 
 
-def schedule(rows, cols, patterns):
+def schedule(rows, cols, patterns, period):
     """Input levels over time and the SO sample times.  Returns (signals, samples, tend):
     signals {pin: [(t, level)]} with 50% points; samples [(pattern index, k, t)]."""
+    PERIOD, LEAD = period, period / 4   # LEAD: inputs change this long before the next clock edge
     sig = {p: [] for p in ["SE", "CLK", "SI"] + [f"WE{r}" for r in range(rows)] + [f"DATA{c}" for c in range(cols)]}
     t = 1e-9
     edges = []
@@ -102,10 +107,10 @@ def schedule(rows, cols, patterns):
     return sig, samples, t + 1e-9
 
 
-def deck(pex, top, corner, vdd, temp, patterns):
+def deck(pex, top, corner, vdd, temp, period, patterns):
     ports = B.read_ports(pex, top)
     rows, cols = shape(ports)
-    sig, samples, tend = schedule(rows, cols, patterns)
+    sig, samples, tend = schedule(rows, cols, patterns, period)
     nodes = {p: p.lower() for p in ports}
     nodes.update({"VPWR": "vpwr", "VGND": "vgnd"})
     src = []
@@ -127,9 +132,9 @@ def deck(pex, top, corner, vdd, temp, patterns):
 
 
 def run_part(pex, top, out, corner):
-    vdd, temp = CORNERS[corner]
+    vdd, temp, period = CORNERS[corner]
     patterns = [checkerboard(*shape(B.read_ports(pex, top)), inv) for inv in (0, 1)]
-    text, rows, cols, samples = deck(pex, top, corner, vdd, temp, patterns)
+    text, rows, cols, samples = deck(pex, top, corner, vdd, temp, period, patterns)
     rc, log, secs = B.run_ngspice(os.path.join(out, f"{top}_{corner}"), text)
     res = B.parse_res(log).get("array", {})
     n = rows * cols
@@ -166,11 +171,12 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--part", action="append", help="part name (repeatable)")
     ap.add_argument("--gds", action="append", help="GDS of the part, in --part order (default build/gds/PART.gds)")
-    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    ap.add_argument("--corner", action="append", choices=sorted(CORNERS), help="repeatable; default tt")
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "sim", "array_scan"))
     ap.add_argument("--report", default=os.path.join(ROOT, "build", "reports", "tile_array.md"))
     a = ap.parse_args()
     parts = a.part or PARTS
+    corners = a.corner or ["tt"]
     gdss = a.gds or [os.path.join(ROOT, "build", "gds", p + ".gds") for p in parts]
     if len(gdss) != len(parts):
         print("array_scan.py: give one --gds per --part", file=sys.stderr)
@@ -182,28 +188,30 @@ def main():
             if not os.path.isfile(g):
                 raise B.BenchError(f"no GDS {g} (run 'make gen')")
             pexes.append(B.extract(ROOT, g, p, os.path.join(a.out, p + ".cap.spice"), EXTRACTION))
-        with cf.ThreadPoolExecutor(len(parts)) as ex:
-            runs = list(ex.map(lambda pp: run_part(pp[0], pp[1], a.out, a.corner), zip(pexes, parts)))
+        jobs = [(x, p, c) for c in corners for x, p in zip(pexes, parts)]
+        with cf.ThreadPoolExecutor(min(len(jobs), 3)) as ex:
+            runs = list(ex.map(lambda j: run_part(j[0], j[1], a.out, j[2]), jobs))
     except B.BenchError as e:
         print(f"array_scan.py: {e}", file=sys.stderr)
         return 2
     bad = 0
-    vdd, temp = CORNERS[a.corner]
-    lines = ["# DETFF array: write through the addressing, read through the scan chain (RC-extracted, Magic)", "",
-             "Bench: `spice/array_scan.py` (protocol in `docs/tile.md`). Ideal sources with 100 ps ramps, CLK "
-             f"period {PERIOD * 1e9:.0f} ns (one bit per edge while scanning), SO loaded with {SO_LOAD}F; "
-             f"corner {a.corner}, {vdd} V, {temp} C; models "
-             "`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`; max step 5 ps. Bits are in chain "
-             "order, last bit first (the order SO gives them).", "",
-             "| part | rows x cols | pattern | expected (SO order) | read | wrong chain bits | ngspice (s) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["# DETFF array: write through the addressing, read through the scan chain (C-extracted, Magic)", "",
+             "Bench: `spice/array_scan.py` (protocol in `docs/tile.md`). Ideal sources with 100 ps ramps; inputs "
+             "change a quarter period before a clock edge; one bit per edge while scanning; SO loaded with "
+             f"{SO_LOAD}F and read 0.3 ns before each edge. Corners: "
+             + "; ".join(f"{c} {CORNERS[c][0]} V {CORNERS[c][1]} C, CLK period {CORNERS[c][2] * 1e9:.0f} ns" for c in corners)
+             + ". Models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`; max step "
+             f"{TMAX}s. Bits are in chain order, last bit first (the order SO gives them).", "",
+             "| part | rows x cols | corner | CLK period (ns) | pattern | expected (SO order) | read | wrong chain bits | ngspice (s) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for r in runs:
         for p in r["patterns"]:
             bad += bool(p["wrong"])
             status = "ok" if not p["wrong"] else "FAIL"
             print(f"ARRAY {r['part']} {r['corner']} {p['pattern']} expect={bits_text(p['expect'])} "
                   f"read={bits_text(p['read'])} wrong={','.join(map(str, p['wrong'])) or '-'} {status}")
-            lines.append(f"| `{r['part']}` | {r['rows']} x {r['cols']} | {p['pattern']} | `{bits_text(p['expect'])}` | "
+            lines.append(f"| `{r['part']}` | {r['rows']} x {r['cols']} | {r['corner']} | {CORNERS[r['corner']][2] * 1e9:.0f} | "
+                         f"{p['pattern']} | `{bits_text(p['expect'])}` | "
                          f"`{bits_text(p['read'])}` | {', '.join(map(str, p['wrong'])) or 'none'} | {r['secs']:.0f} |")
     B.write_report(a.report, lines)
     return 1 if bad else 0

@@ -68,15 +68,18 @@ MatrixSpec mux2_spec() {
   return s;
 }
 
-// clkgate: NB = !(EN & CLK), GCLK = !NB by four inverter fingers (drive 4: a row of eight DETFF
-// clock pins and the channel bus).  One chain per row: EN CLK NB NB NB NB.
+// clkgate: NB = !(EN & CLK) in two fingers, GCLK = !NB in eight fingers (drive 8: a row of
+// eight DETFF clock pins and the channel bus need sharp edges, or the scan chain's hold fails at
+// ss).  Chain 1 (both rows): EN CLK CLK EN; chain 2 after a gap column: NB x 8.
 MatrixSpec clkgate_spec() {
   const Coord wn = um(0.66), wp = um(1.00);
   MatrixSpec s;
-  s.devices = {{"ne", false, wn, "NB", "EN", "M"}, {"nc", false, wn, "M", "CLK", "VGND"},
-               {"pe", true, wp, "NB", "EN", "VPWR"}, {"pc", true, wp, "VPWR", "CLK", "NB"}};
-  std::vector<std::string> n = {"ne", "nc"}, p = {"pe", "pc"};
-  for (int k = 0; k < 4; ++k) {
+  s.devices = {{"ne0", false, wn, "NB", "EN", "M0"}, {"nc0", false, wn, "M0", "CLK", "VGND"},
+               {"nc1", false, wn, "VGND", "CLK", "M1"}, {"ne1", false, wn, "M1", "EN", "NB"},
+               {"pe0", true, wp, "VPWR", "EN", "NB"}, {"pc0", true, wp, "NB", "CLK", "VPWR"},
+               {"pc1", true, wp, "VPWR", "CLK", "NB"}, {"pe1", true, wp, "NB", "EN", "VPWR"}};
+  std::vector<std::string> n, p;
+  for (int k = 0; k < 8; ++k) {
     bool even = k % 2 == 0;  // fingers alternate their source side: VGND/VPWR, GCLK, VGND/VPWR, ...
     std::string nn = "gn" + std::to_string(k), pn = "gp" + std::to_string(k);
     s.devices.push_back({nn, false, wn, even ? "GCLK" : "VGND", "NB", even ? "VGND" : "GCLK"});
@@ -84,7 +87,8 @@ MatrixSpec clkgate_spec() {
     n.push_back(nn);
     p.push_back(pn);
   }
-  s.chains = {{false, 0, n}, {true, 0, p}};
+  s.chains = {{false, 0, {"ne0", "nc0", "nc1", "ne1"}}, {true, 0, {"pe0", "pc0", "pc1", "pe1"}},
+              {false, 10, n}, {true, 10, p}};
   s.pins = {{"EN", true, 4, "INPUT"}, {"CLK", true, 2, "INPUT"}, {"GCLK", false, 4, "OUTPUT"}};
   return s;
 }

@@ -26,11 +26,11 @@ the cells' hand CDL), and the yield audit.
 | part | size (um) | pins |
 |---|---|---|
 | `rudet_tile__ring` | 35.70 x 12.24 | `EN` bottom edge (column S, left of the nand2); `OUT` right edge, data track of row 2 (y = 10.20); `VGND`, `VPWR` bottom edge, power column at the left |
-| `rudet_tile__chain` | 21.76 x 4.08 | `IN` left edge, data track (y = 2.04); `OUT` data track at the chain's end, left of the power column; `VGND`, `VPWR` bottom edge, power column at the right |
+| `rudet_tile__chain` | 21.76 x 4.08 | `IN` left edge, data track (y = 2.04); `OUT` top edge, over the tap column at the chain's end; `VGND`, `VPWR` bottom edge, power column at the right |
 | `rudet_tile__taps` | 145.52 x 4.08 | `IN` left edge, data track; `S0`..`S15` bottom edge, one per tap column (S0 leftmost); `TAP` top edge over the last tap column; `VGND`, `VPWR` bottom edge, power column at the right |
 | `rudet_tile__monrow` | 102.68 x 6.25 (row 4.08 + channel 2.17) | `D`, `CLK` bottom edge (first two feed columns); `Q0`, `Q1` top edge; `ERR` right edge, data track; `VGND`, `VPWR` bottom edge, power column at the left |
-| `rudet_tile__array` | 215.90 x 51.12 (8 rows of 4.08 + a 2.17 channel below each) | `DATA0`..`DATA7` bottom edge (one per column); `SI`, `CLK`, `SE` bottom edge; `WE0`..`WE7` left edge, data track of row r; `SO` top edge; `VGND`, `VPWR` bottom edge, power column at the right |
-| `rudet_tile__array_row`, `rudet_tile__array_col` | 215.90 x 6.25, 42.16 x 51.12 | the same generator for 1 x 8 and 8 x 1 (the extracted-netlist check); pins as the array (`WE0`, `DATA0`) |
+| `rudet_tile__array` | 222.36 x 51.12 (8 rows of 4.08 + a 2.17 channel below each) | `DATA0`..`DATA7` bottom edge (one per column); `SI`, `CLK`, `SE` bottom edge; `WE0`..`WE7` left edge, data track of row r; `SO` top edge; `VGND`, `VPWR` bottom edge, power column at the right |
+| `rudet_tile__array_row`, `rudet_tile__array_col` | 222.36 x 6.25, 48.62 x 51.12 | the same generator for 1 x 8 and 8 x 1 (the extracted-netlist check); pins as the array (`WE0`, `DATA0`) |
 
 ## The parts
 - **Ring oscillator** (`rudet_tile__ring`): a `rudet_sl__nand2` (A = EN, B = the ring's last
@@ -52,7 +52,7 @@ the cells' hand CDL), and the yield audit.
 ## The DETFF array (`rudet_tile__array`)
 **Flip-flop:** the proposed DETFF slice `rudet_sl__detff_proposed`, as the issue asks. Each bit
 is a `rudet_sl__mux2` (Y = SE ? SI : DATA) in front of the DETFF's D; each row has a
-`rudet_sl__clkgate` (GCLK = WE & CLK, drive 4) whose output clocks the row's eight DETFFs.
+`rudet_sl__clkgate` (GCLK = WE & CLK, drive 8) whose output clocks the row's eight DETFFs.
 
 **Protocol** (CLK idles low; WE, DATA, SE and SI change only while CLK is low):
 - *Write row r:* SE = 0, WE<r> = 1 and every other WE = 0, DATA0..DATA7 = the row's bits, then
@@ -89,8 +89,11 @@ through WE/DATA, followed by a hold period (every WE low, DATA inverted: nothing
 read back through the scan chain, bit exact:
 - `spice/array_scan.py`: ngspice on the C-extracted netlists (Magic) of one full row
   (`rudet_tile__array_row`, 1 x 8) and one full column (`rudet_tile__array_col`, 8 x 1), drawn by
-  the same generator; tt, 1.8 V, clock period 4 ns; SO sampled 0.3 ns before each edge. Result:
-  `reports/tile_array.md`.
+  the same generator; tt (1.8 V, 25 C) with a 4 ns clock period and, in `make tile`, ss (1.6 V,
+  100 C) with 8 ns; inputs change a quarter period before an edge; SO sampled 0.3 ns before each
+  edge. Result: `reports/tile_array.md`. At ss with the 4 ns period the scan loses ones: the
+  proposed DETFF's set-up for D rising before a rising edge is 1.30 ns there (its Liberty), more
+  than the half period leaves after clock-to-Q and the mux.
 - `flow/array_gatesim.py`: the whole 8 x 8 at gate level in iverilog, on a model written from
   the hand netlist `tile/rudet_tile__array.cdl` (`flow/cdl_to_verilog.py`) over the cells'
   Verilog models.
