@@ -89,3 +89,46 @@ def test_tile_monrow_shadow_cut_fails_lvs():
     assert row[3] == "mismatch", row
     mm = open(os.path.join(out, "rudet_tile__monrow.lvs_mismatch.txt")).read()
     assert "SB" in mm, mm
+
+def test_tile_top_pins_at_edges_match_netlist():
+    """Every pin of the top tile is a met2 shape touching the tile's bottom or top edge, and the
+    pin names are exactly the ports of the hand netlist tile/rudet_tile__top.cdl; a copy of the
+    tile with one pin moved inside must be caught."""
+    import klayout.db as kdb
+    ports = []
+    for line in open(os.path.join(ROOT, "tile", "rudet_tile__top.cdl")):
+        if line.startswith(".subckt") or (ports and line.startswith("+")):
+            ports += line.split()[2 if line.startswith(".subckt") else 1:]
+        elif ports:
+            break
+
+    def pins(layout):
+        top = layout.cell("rudet_tile__top")
+        box = kdb.Box()
+        for s in top.shapes(layout.layer(235, 4)).each():
+            box += s.bbox()
+        shapes = [s.bbox() for s in top.shapes(layout.layer(69, 16)).each() if not s.is_text()]
+        found, off_edge = set(), []
+        for t in top.shapes(layout.layer(69, 5)).each():
+            if not t.is_text():
+                continue
+            at = [b for b in shapes if b.contains(kdb.Point(t.text.x, t.text.y))]
+            if not at or not any(b.bottom == box.bottom or b.top == box.top for b in at):
+                off_edge.append(t.text.string)
+            found.add(t.text.string)
+        return found, off_edge
+
+    ly = kdb.Layout()
+    ly.read(os.path.join(BUILD, "gds", "rudet_tile__top.gds"))
+    found, off_edge = pins(ly)
+    assert found == set(ports) and len(ports) == 63, (sorted(found ^ set(ports)), len(ports))
+    assert not off_edge, off_edge
+    # damage: the RING_EN pin shape and label moved 5 um up into the tile
+    top = ly.cell("rudet_tile__top")
+    label = [t for t in top.shapes(ly.layer(69, 5)).each() if t.is_text() and t.text.string == "RING_EN"][0]
+    p = kdb.Point(label.text.x, label.text.y)
+    shape = [s for s in top.shapes(ly.layer(69, 16)).each() if not s.is_text() and s.bbox().contains(p)][0]
+    top.shapes(ly.layer(69, 16)).replace(shape, shape.bbox().moved(0, 5000))
+    top.shapes(ly.layer(69, 5)).replace(label, kdb.Text("RING_EN", kdb.Trans(p.x, p.y + 5000)))
+    found, off_edge = pins(ly)
+    assert off_edge == ["RING_EN"], off_edge

@@ -25,6 +25,8 @@ Only the sky130A processes under `$PDK_ROOT` are used. No kit cell is copied.
 | `rudet_sl__nand2` | slice nand2 (the ring oscillator's enable stage) | 4 |
 | `rudet_sl__or2` | slice or2 (collects the monitor row's ERR flags) | 6 |
 | `rudet_sl__tapsel` | tapped delay-line stage: inverter plus tap select on an OR chain | 12 |
+| `rudet_sl__mux2` | slice 2:1 mux, Y = SE ? SI : DATA (the array's scan mux) | 14 |
+| `rudet_sl__clkgate` | slice clock gate, GCLK = EN & CLK, drive 8 (the array's row clock) | 24 |
 | `rudet_sc__inv_1` | row-cell inverter on the kit's `unithd` site | 2 |
 | `rudet_sc__detff_proposed_1` | the proposed DETFF as a row cell (`unithd`) | 20 |
 | `rudet_sc__detff_proposed_2` | the same with a second output-inverter finger (drive 2) | 22 |
@@ -216,13 +218,25 @@ Results: `reports/tile.md`.
 - `rudet_tile__chain`: 12 slice inverters, the stage delay the ring is checked against.
 - `rudet_tile__taps`: tapped delay line, 16 one-hot taps (used twice: data and clock path).
 - `rudet_tile__monrow`: two timing monitors on a shared D and CLK, ERR flags ORed to `ERR`.
+- `rudet_tile__array`: 8 x 8 proposed DETFFs, each behind a scan mux (`rudet_sl__mux2`); a
+  row is written through its clock gate (`rudet_sl__clkgate`, WE<r> & CLK) with column data
+  `DATA<c>`; with SE = 1 the 64 bits shift out at `SO`, one per clock edge (both edges).
+  222.36 x 51.12 um. `rudet_tile__array_row` (1 x 8) and `rudet_tile__array_col` (8 x 1) are the
+  same generator's row and column for the extracted-netlist check.
+- `rudet_tile__top`: the tile, 720.46 x 55.33 um: every part on a channel with the power buses;
+  the two tap lines drive the monitor row's D and CLK; 61 signal pins and VGND/VPWR on met2 at
+  the bottom and top edges (pin list in `docs/tile.md`).
 
 `make tile` signs off every part (`flow/signoff_part.sh`: both DRC decks, netgen LVS against
 `tile/<part>.cdl`, the yield audit) and runs `spice/ring.py`: the ring's period on its
 RC-extracted netlist must agree within 10% with 2 x stages x the stage delay of the extracted
 chain, at tt and ss. `make tile-sweep` runs the monitor row's ERR sweep (`spice/err_sweep.py`)
 on C-extracted netlists; see `reports/tile.md` for why it is not yet a passing check.
-The 8 x 8 array and the top tile are not built yet.
+The array check (`spice/array_scan.py`, `flow/array_gatesim.py`, `tests/test_array.py`): a
+checkerboard and its inverse, written through WE/DATA and read back through the scan chain, bit
+exact on the C-extracted row and column (tt at 4 ns, ss at 8 ns per clock period) and on the
+whole 8 x 8 at gate level from the hand netlist and the cells' Verilog. `make tile` writes
+`reports/tile.md` (areas, sign-off, ring, array) with `flow/tile_report.py`.
 
 ## Yield first: the rule table
 
@@ -315,8 +329,14 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - the shadow latch output cut: LVS names net SB;
   - a LEF pin moved off its shape;
   - the ring oscillator with its feedback turn cut: LVS of the part fails, DRC stays clean.
-- **Test tile** (`tests/test_tile.py`): every part signs off; the ring period against the
-  stage delay at tt and ss.
+- **Test tile** (`tests/test_tile.py`): every part signs off, the top tile included; the ring
+  period against the stage delay at tt and ss; the top tile's pins lie on its edges and match
+  its hand netlist (a pin moved inside is caught).
+- **Array** (`tests/test_array.py`, about 1.5 minutes on 2 cores): write and scan read-back, bit
+  exact, on the extracted row and column at tt and on the 8 x 8 at gate level; a scan link cut
+  in a copy of the row's layout fails on chain bit 3 only (bits 4..7 still read back), and a
+  link cut in a copy of the netlist fails on exactly chain bits 0..27; a netlist naming an
+  unknown cell is refused.
 
 The sign-off of a cell has five parts:
 1. Magic `drc(full)` and the kit KLayout deck (`sky130A_mr.drc`, feol+beol) on

@@ -100,7 +100,39 @@ read back through the scan chain, bit exact:
 - Damage: the hop into column 4 removed from a copy of the row's layout reads back bits 4..7 and
   fails on bit 3; mux (3,4)'s SI cut in a copy of the netlist fails exactly on chain bits 0..27.
 
+## The top tile (`rudet_tile__top`)
+720.46 x 55.33 um (39 863 um^2). Built by `build_top` in `src/tile/tile.cpp`: the parts stand
+side by side on a routing channel along the bottom edge, 6.12 um gaps between them (10.20 um
+before the array, for its WE lines):
+
+`gap | ring | gap | chain | gap | taps (data) | gap | taps (clock) | gap | monrow | gap | array | gap`
+
+- The channel holds four met1 buses: VGND, VPWR (every part's power straps drop to them through
+  two vias; the tile's `VGND` and `VPWR` pins rise from the bottom edge in the first gap), TAPD
+  and TAPC. Every other pin on a part's bottom edge runs on down to the tile's bottom edge on
+  met2, over the buses.
+- Each tap line's `TAP` (top edge, right end) goes up 1.02 um, right into the gap after the line
+  and down to its bus; the monitor row's `D` drops to TAPD and its `CLK` to TAPC. So the data
+  tap line drives the monitors' D and the clock tap line their CLK.
+- Pins on a part's left or right edge run in the gap beside it, on met2, up to the tile's top
+  edge; a part's top-edge pins run straight up. The array's WE lines sit in its left gap, the
+  highest row's nearest the array, so no strap crosses a line.
+- Hand netlist: `tile/rudet_tile__top.cdl` (the parts' netlists and the cells' CDL below it).
+  Sign-off as the parts: both DRC decks 0, netgen LVS unique match, no avoidable single cut
+  (`reports/tile.md`).
+
+**Pins** (all met2; the name is the part's prefix and its pin, see the part table above):
+
+| edge | pins |
+|---|---|
+| bottom | `VGND`, `VPWR` (first gap); `RING_EN`; `DTAP_S0`..`DTAP_S15` (data tap select, one-hot); `CTAP_S0`..`CTAP_S15` (clock tap select, one-hot); `ARR_DATA0`..`ARR_DATA7`, `ARR_SI`, `ARR_CLK`, `ARR_SE` |
+| top | `RING_OUT`, `CHAIN_IN`, `CHAIN_OUT`, `DTAP_IN` (the data path's input), `CTAP_IN` (the clock path's input), `MON_Q0`, `MON_Q1`, `MON_ERR`, `ARR_WE0`..`ARR_WE7`, `ARR_SO` |
+
+61 signal pins (44 at the bottom, 17 at the top) and 2 power pins. Inside the tile: TAPD (data tap line `TAP` -> monitor row
+`D`) and TAPC (clock tap line `TAP` -> monitor row `CLK`).
+
 ## Not built yet
-- The top tile placing the parts with the wiring between them (tap lines to the monitor row),
-  its sign-off, and its pin list (part 4). The tap selects are one-hot pins (16 per line);
-  a 4-bit decoder per line would bring that to 8 pads.
+- The tap selects are one-hot pins (16 per line); a 4-bit decoder per line would bring that to
+  8 pads. The array's WE lines likewise (a 3-bit row decoder).
+- A damage test on the top tile's own wiring (e.g. TAPD cut must fail LVS): its sign-off takes
+  about 75 s, so only the clean sign-off runs in `make check`.
