@@ -32,18 +32,20 @@ def boundary(gds, top):
 
 
 def table_rows(path):
-    """The Markdown table body lines of a report (after the |---| line)."""
+    """The first Markdown table of a report: (header and |---| lines, body lines), or None."""
     if not os.path.isfile(path):
         return None
-    rows, inside = [], False
+    head, rows, inside, prev = [], [], False, None
     for line in open(path):
-        if line.startswith("|---"):
-            inside = True
+        line = line.rstrip("\n")
+        if line.startswith("|---") and not inside:
+            inside, head = True, [prev, line]
         elif inside and line.startswith("|"):
-            rows.append(line.rstrip("\n"))
+            rows.append(line)
         elif inside:
             break
-    return rows
+        prev = line
+    return (head, rows) if inside else None
 
 
 def main():
@@ -80,20 +82,24 @@ def main():
     lines += ["", "## Ring oscillator against the stage delay", ""]
     ring = table_rows(os.path.join(ROOT, "reports", "tile_ring.md"))
     if ring:
-        lines += ["From `reports/tile_ring.md` (`spice/ring.py`):", "",
-                  "| corner | vdd (V) | temp (C) | stage delay (ps) | 2 x stages x stage (ps) | ring period (ps) | ring frequency (MHz) | deviation | status |",
-                  "|---|---|---|---|---|---|---|---|---|"] + ring
+        lines += ["From `reports/tile_ring.md` (`spice/ring.py`):", ""] + ring[0] + ring[1]
+        bad += sum(not r.rstrip(" |").endswith("ok") for r in ring[1])
     else:
         bad += 1
         lines.append("No `reports/tile_ring.md`.")
     lines += ["", "## The array: write through the addressing, read through the scan chain", ""]
+    agds = os.path.join(BUILD, "gds", "rudet_tile__array.gds")
+    asize = boundary(agds, "rudet_tile__array") if os.path.isfile(agds) else None
+    if asize:
+        lines += [f"`rudet_tile__array`: 8 x 8 proposed DETFFs with scan muxes and one clock gate per row, "
+                  f"{asize[0]:.2f} x {asize[1]:.2f} um = {asize[0] * asize[1]:.0f} um^2, "
+                  f"{asize[0] * asize[1] / 64:.0f} um^2 per bit (routing channels and tap columns included).", ""]
     arr = table_rows(os.path.join(ROOT, "reports", "tile_array.md"))
     if arr:
         lines += ["From `reports/tile_array.md` (`spice/array_scan.py`, C-extracted netlists of one full row "
-                  "and one full column drawn by the array generator; bits in the order SO gives them):", "",
-                  "| part | rows x cols | pattern | expected (SO order) | read | wrong chain bits | ngspice (s) |",
-                  "|---|---|---|---|---|---|---|"] + arr
-        bad += sum("| none |" not in r for r in arr)
+                  "and one full column drawn by the array generator; bits in the order SO gives them):", ""]
+        lines += arr[0] + arr[1]
+        bad += sum("| none |" not in r for r in arr[1])
     else:
         bad += 1
         lines.append("No `reports/tile_array.md`.")
