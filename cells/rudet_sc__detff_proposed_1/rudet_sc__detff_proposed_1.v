@@ -23,12 +23,12 @@ module rudet_sc__detff_proposed_1 (
     specify
         // Values (ns) written by flow/specify.py from char_tt_025C_1v80.csv: tt, 1.8 V, 25 C,
         // CLK slew 53.1 ps, Q load 3.43 fF (tables: the .lib files).
-        specparam tcq_rise = 0.2074;   // CLK (either edge) -> Q rising
-        specparam tcq_fall = 0.2394;   // CLK (either edge) -> Q falling
-        specparam tsu_r    = 0.5487;   // D setup to rising CLK
-        specparam th_r     = 0.0500;   // D hold after rising CLK
-        specparam tsu_f    = 0.4591;   // D setup to falling CLK
-        specparam th_f     = 0.0000;   // D hold after falling CLK (measured -0.0270; no negative limit in $setup/$hold)
+        specparam tcq_rise = 0.1834;   // CLK (either edge) -> Q rising
+        specparam tcq_fall = 0.2269;   // CLK (either edge) -> Q falling
+        specparam tsu_r    = 0.4767;   // D setup to rising CLK
+        specparam th_r     = 0.0449;   // D hold after rising CLK
+        specparam tsu_f    = 0.3352;   // D setup to falling CLK
+        specparam th_f     = 0.0000;   // D hold after falling CLK (measured -0.0391; no negative limit in $setup/$hold)
         (posedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         (negedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         $setup(D, posedge CLK, tsu_r);

@@ -23,12 +23,12 @@ module rudet_sc__detff_proposed_2 (
     specify
         // Values (ns) written by flow/specify.py from char_tt_025C_1v80.csv: tt, 1.8 V, 25 C,
         // CLK slew 53.1 ps, Q load 3.43 fF (tables: the .lib files).
-        specparam tcq_rise = 0.2002;   // CLK (either edge) -> Q rising
-        specparam tcq_fall = 0.2455;   // CLK (either edge) -> Q falling
-        specparam tsu_r    = 0.6375;   // D setup to rising CLK
-        specparam th_r     = 0.0516;   // D hold after rising CLK
-        specparam tsu_f    = 0.4169;   // D setup to falling CLK
-        specparam th_f     = 0.0000;   // D hold after falling CLK (measured -0.0207; no negative limit in $setup/$hold)
+        specparam tcq_rise = 0.1816;   // CLK (either edge) -> Q rising
+        specparam tcq_fall = 0.2295;   // CLK (either edge) -> Q falling
+        specparam tsu_r    = 0.6498;   // D setup to rising CLK
+        specparam th_r     = 0.0527;   // D hold after rising CLK
+        specparam tsu_f    = 0.3483;   // D setup to falling CLK
+        specparam th_f     = 0.0000;   // D hold after falling CLK (measured -0.0375; no negative limit in $setup/$hold)
         (posedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         (negedge CLK => (Q +: D)) = (tcq_rise, tcq_fall);
         $setup(D, posedge CLK, tsu_r);

@@ -4,7 +4,7 @@
 the kit's unithd site, 2.72 um high. Rails, wells and implants abut sky130_fd_sc_hd cells on
 both sides and when flipped; VPB/VNB body pins, no taps (the kit's tap cells provide them).
 
-**Count:** 20 transistors, as the slice.
+**Count:** 22 transistors: the slice's 20 and a second n finger (0.56 um) on I1 and on I3, so that the degraded high the NMOS pass gate leaves on A1 / A2 still flips them at ss.
 
 **Sizing:** the slice's sizes limited to the unithd rows: n devices at most 0.56 um (MN1/MN2,
 INV1/INV3 n, TG n, INV5 n and the clock inverter n are 0.56), p devices at most 0.91 um (INV5 p
@@ -14,24 +14,23 @@ and the clock inverter p); TG p 0.66, keepers and the skewed inverters' p 0.42, 
 shared diffusion, an ordering search for the fewest nets crossing a column) and routed inside
 the cell on li1, met1 and met2 (met2 is OBS in the LEF; pins D, CLK, Q on met1).
 
-**Known limit (ss):** at ss (1.6 V, 100 C) the worst set-up time is about 1.6 ns (the NMOS pass
-master with the row's 0.56 um n devices). The slices' 80-bit function bench at 250 MHz (one bit
-per 2 ns half period) fails on this cell at ss (first wrong sample at 13.9 ns); it passes at
-tt. The row cells are therefore not in `test_func`; the next step is a wider master switch (two
-fingers) or a faster skewed inverter after it.
+**Set-up at ss:** the worst set-up time at ss (1.6 V, 100 C) is 1.51 ns (char_summary.csv): the
+NMOS pass master with the row's 0.56 um n devices leaves A1 / A2 a slow, degraded high. With one n
+finger on I1 and I3 the 80-bit function bench at 250 MHz failed at ss; with the second finger
+(this layout, recharacterised) it passes at tt and ss, and the cell is in `test_func`.
 
 ## Pins
 
 | pin | direction | layer | rectangle (um) |
 |---|---|---|---|
-| D | INPUT | met1 | (4.915, 0.735) - (5.205, 0.825) |
-| D | INPUT | met1 | (4.005, 0.745) - (4.275, 0.825) |
-| D | INPUT | met1 | (4.005, 0.825) - (5.205, 0.995) |
-| D | INPUT | met1 | (4.005, 0.995) - (4.275, 1.075) |
-| D | INPUT | met1 | (4.915, 0.995) - (5.205, 1.54) |
-| CLK | INPUT | met1 | (0.775, 0.745) - (1.065, 0.825) |
-| CLK | INPUT | met1 | (0.775, 0.825) - (1.465, 1.19) |
-| CLK | INPUT | met1 | (0.775, 1.19) - (1.525, 1.54) |
+| D | INPUT | met1 | (2.155, 0.745) - (2.445, 0.825) |
+| D | INPUT | met1 | (2.155, 0.825) - (2.845, 0.995) |
+| D | INPUT | met1 | (2.155, 0.995) - (2.445, 1.995) |
+| CLK | INPUT | met1 | (3.075, 0.735) - (3.365, 1.085) |
+| CLK | INPUT | met1 | (3.135, 1.085) - (3.305, 1.28) |
+| CLK | INPUT | met1 | (2.625, 1.2) - (2.895, 1.28) |
+| CLK | INPUT | met1 | (2.625, 1.28) - (3.305, 1.45) |
+| CLK | INPUT | met1 | (2.625, 1.45) - (2.895, 1.53) |
 | Q | OUTPUT | met1 | (16.885, 0.745) - (17.155, 0.825) |
 | Q | OUTPUT | met1 | (16.475, 0.825) - (17.155, 0.995) |
 | Q | OUTPUT | met1 | (16.885, 0.995) - (17.155, 1.985) |
@@ -42,7 +41,7 @@ fingers) or a faster skewed inverter after it.
 
 ## Size and devices
 
-17.48 x 2.72 um = 47.55 um^2 (sky130_fd_sc_hd__dfxtp_1: 20.02 um^2). 20 transistors in the hand CDL, all `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L = 0.15 um.
+17.48 x 2.72 um = 47.55 um^2 (sky130_fd_sc_hd__dfxtp_1: 20.02 um^2). 22 transistors in the hand CDL, all `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L = 0.15 um.
 
 | device | type | W (um) | d g s |
 |---|---|---|---|
@@ -50,6 +49,7 @@ fingers) or a faster skewed inverter after it.
 | XCKP | pfet_01v8 | 0.91 | CKB CLK VPWR |
 | XMN1 | nfet_01v8 | 0.56 | A1 CKB D |
 | XI1N | nfet_01v8 | 0.56 | B1 A1 VGND |
+| XI1NB | nfet_01v8 | 0.56 | B1 A1 VGND |
 | XI1P | pfet_01v8 | 0.42 | B1 A1 VPWR |
 | XF1N | nfet_01v8 | 0.42 | C1 B1 VGND |
 | XF1P | pfet_01v8 | 0.42 | C1 B1 VPWR |
@@ -58,6 +58,7 @@ fingers) or a faster skewed inverter after it.
 | XTG1P | pfet_01v8 | 0.66 | X CKB B1 |
 | XMN2 | nfet_01v8 | 0.56 | A2 CLK D |
 | XI3N | nfet_01v8 | 0.56 | B2 A2 VGND |
+| XI3NB | nfet_01v8 | 0.56 | B2 A2 VGND |
 | XI3P | pfet_01v8 | 0.42 | B2 A2 VPWR |
 | XF2N | nfet_01v8 | 0.42 | C2 B2 VGND |
 | XF2P | pfet_01v8 | 0.42 | C2 B2 VPWR |
@@ -69,8 +70,8 @@ fingers) or a faster skewed inverter after it.
 
 ## Sign-off and yield audit
 
-Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 65 (avoidable 0), relaxed-rule misses 86.
-Connections 103, single cuts 65 (avoidable 0): licon on diff 31; licon on poly 10; mcon on li1 12; via on met1 12;
+Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 60 (avoidable 0), relaxed-rule misses 86.
+Connections 105, single cuts 60 (avoidable 0): licon on diff 27; licon on poly 12; mcon on li1 12; via on met1 9;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
 
 ## Characterisation (ngspice, RC-extracted)
@@ -78,23 +79,23 @@ Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fi
 | # rudet_sc__detff_proposed_1: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
 |---|---|---|---|---|
 | corner | metric | value | unit |
-| tt_025C_1v80 | clkq_riseedge_qrise | 179.2 | ps |
-| tt_025C_1v80 | clkq_riseedge_qfall | 239.4 | ps |
-| tt_025C_1v80 | clkq_falledge_qrise | 207.4 | ps |
-| tt_025C_1v80 | clkq_falledge_qfall | 234.1 | ps |
-| tt_025C_1v80 | setup_worst | 548.7 | ps |
-| tt_025C_1v80 | hold_worst | 50 | ps |
-| tt_025C_1v80 | mpw_high | 221 | ps |
-| tt_025C_1v80 | mpw_low | 220.3 | ps |
-| tt_025C_1v80 | energy_per_bit | 68.06 | fJ |
-| tt_025C_1v80 | leakage_mean | 0.7243 | nW |
-| ss_100C_1v60 | clkq_riseedge_qrise | 299.4 | ps |
-| ss_100C_1v60 | clkq_riseedge_qfall | 369.2 | ps |
-| ss_100C_1v60 | clkq_falledge_qrise | 298.2 | ps |
-| ss_100C_1v60 | clkq_falledge_qfall | 346.1 | ps |
-| ss_100C_1v60 | setup_worst | 1625 | ps |
-| ss_100C_1v60 | hold_worst | 60.16 | ps |
-| ss_100C_1v60 | mpw_high | 666.2 | ps |
-| ss_100C_1v60 | mpw_low | 499.4 | ps |
-| ss_100C_1v60 | energy_per_bit | 54.82 | fJ |
-| ss_100C_1v60 | leakage_mean | 3.698 | nW |
+| tt_025C_1v80 | clkq_riseedge_qrise | 140.5 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 226.9 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 183.4 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 213.1 | ps |
+| tt_025C_1v80 | setup_worst | 476.7 | ps |
+| tt_025C_1v80 | hold_worst | 44.92 | ps |
+| tt_025C_1v80 | mpw_high | 181.4 | ps |
+| tt_025C_1v80 | mpw_low | 203.1 | ps |
+| tt_025C_1v80 | energy_per_bit | 68.89 | fJ |
+| tt_025C_1v80 | leakage_mean | 0.7486 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 234.4 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 347.9 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 258.5 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 316.3 | ps |
+| ss_100C_1v60 | setup_worst | 1514 | ps |
+| ss_100C_1v60 | hold_worst | 55.08 | ps |
+| ss_100C_1v60 | mpw_high | 512.4 | ps |
+| ss_100C_1v60 | mpw_low | 478.4 | ps |
+| ss_100C_1v60 | energy_per_bit | 55.92 | fJ |
+| ss_100C_1v60 | leakage_mean | 3.728 | nW |
