@@ -1,7 +1,8 @@
 // A small double-data-rate datapath that uses every row cell of the library beside ordinary
 // kit logic (synthesised by yosys onto sky130_fd_sc_hd cells).
-//  - three double-edge stages (proposed_1 -> inverter -> Hossain -> proposed_2) move one bit
-//    per clock edge; the input is scrambled with the last stage under `mix`;
+//  - eight double-edge stages (proposed_1 -> inverter -> Hossain -> proposed_2 -> Blair -> Khan
+//    -> Pedram -> C-element -> NAND) move one bit per clock edge; the input is scrambled with the
+//    last stage under `mix`;
 //  - a kit posedge register pipeline counts the cycles where the first and last stage differ.
 // The own cells are instantiated by name (DONT_USE_CELLS keeps synthesis from using them
 // anywhere else).
@@ -13,18 +14,21 @@ module blk (
     output wire       dout,
     output reg  [3:0] diffs
 );
-    wire s0, s0b, s1, s2;
-    wire d0 = din ^ (mix & s2);
+    wire s0, s0b, s1, s2, s3, s4, s5;
+    wire d0 = din ^ (mix & s5);
     rudet_sc__detff_proposed_1 u_s0  (.D(d0),  .CLK(clk), .Q(s0));
     rudet_sc__inv_1            u_inv (.A(s0),  .Y(s0b));
     rudet_sc__detff_hossain_1  u_s1  (.D(s0b), .CLK(clk), .Q(s1));
     rudet_sc__detff_proposed_2 u_s2  (.D(s1 ^ din), .CLK(clk), .Q(s2));
-    assign dout = s2;
+    rudet_sc__detff_blair_1    u_s3  (.D(s2),  .CLK(clk), .Q(s3));
+    rudet_sc__detff_khan_1     u_s4  (.D(s3 ^ mix), .CLK(clk), .Q(s4));
+    rudet_sc__detff_pedram_1   u_s5  (.D(s4),  .CLK(clk), .Q(s5));
+    assign dout = s5;
 
     reg a, b;
     always @(posedge clk) begin
         a <= s0;
-        b <= s2;
+        b <= s5;
         if (rst) diffs <= 4'd0;
         else if (a != b) diffs <= diffs + 4'd1;
     end

@@ -14,7 +14,6 @@ namespace rudet::cells {
 
 namespace {
 constexpr Coord kGateLength = um(0.15);
-constexpr int kRowPlaceAttempts = 8;
 
 struct ColumnUse {
   std::string sd_net;        // source/drain net, or "" if none
@@ -163,7 +162,8 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
       touch(p.nl, p.gate_col - 1); touch(p.pl, p.gate_col - 1);
       touch(p.nr, p.gate_col + 1); touch(p.pr, p.gate_col + 1);
     }
-    for (auto& pin : spec.pins) touch(pin.net, pin.left ? 0 : pl.back().gate_col + 1);
+    if (!spec.row_search.pins_anywhere)
+      for (auto& pin : spec.pins) touch(pin.net, pin.left ? 0 : pl.back().gate_col + 1);
     int width = pl.back().gate_col + 2, dens = 0, total = 0;
     for (int c = 0; c < width; ++c) {
       int d = 0;
@@ -176,22 +176,30 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
   std::vector<int> order(units.size());
   for (size_t k = 0; k < units.size(); ++k) order[k] = static_cast<int>(k);
   std::vector<int> best_order = order;
+  std::vector<Unit> best_units = units;
   int cur = cost(lay(order)), best_cost = cur;
   auto rnd = [&]() { seed = seed * 1103515245u + 12345u; return (seed >> 8) & 0xffffff; };
   const int iters = 20000;
   for (int it = 0; it < iters && units.size() > 1; ++it) {
     std::vector<int> cand = order;
+    std::vector<Unit> saved;
     size_t a = rnd() % cand.size(), b = rnd() % cand.size();
-    if (rnd() % 2) std::swap(cand[a], cand[b]);
+    if (spec.row_search.repair && rnd() % 3 == 0) {  // swap the p devices of two units of one gate net
+      Unit &ua = units[a], &ub = units[b];
+      if (a == b || !ua.n || !ua.p || !ub.n || !ub.p || ua.p->g != ub.p->g) continue;
+      saved = units;
+      std::swap(ua.p, ub.p);
+    } else if (rnd() % 2) std::swap(cand[a], cand[b]);
     else { int x = cand[a]; cand.erase(cand.begin() + a); cand.insert(cand.begin() + b, x); }
     int cc = cost(lay(cand));
     double temp = 200.0 * (1.0 - double(it) / iters) + 1.0;
     if (cc <= cur || (rnd() % 100000) / 100000.0 < std::exp((cur - cc) / temp)) {
       order = cand;
       cur = cc;
-      if (cc < best_cost) { best_cost = cc; best_order = cand; }
-    }
+      if (cc < best_cost) { best_cost = cc; best_order = cand; best_units = units; }
+    } else if (!saved.empty()) units = saved;
   }
+  units = best_units;
   std::vector<Placed> placed = lay(best_order);
   if (std::getenv("RUDET_ROUTE_DEBUG")) std::fprintf(stderr, "auto_place: cost %d (density x1000 + ...)\n", best_cost);
   // Chains per row: runs of devices whose gate columns are two apart.
@@ -297,7 +305,7 @@ void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form fo
 
   const Coord ntop = f.ntop, pbot = f.pbot;
   const Coord ext = r.licon_size.relaxed / 2 + r.diff_enclosure_licon_end.relaxed;
-  route::GridRouter router(r, {x0, 0, px, py, cols, f.grid_rows, form == Form::row});
+  route::GridRouter router(r, {x0, 0, px, py, cols, f.grid_rows, form == Form::row, spec.row_search.route_budget});
 
   // Diffusion, one rectangle per device.
   for (auto& ch : spec.chains)
@@ -489,7 +497,8 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form
   // next seed gives another order of the same density class (the first that routes is kept).
   MatrixSpec spec = spec_in;
   std::string first_error;
-  for (int attempt = 0; attempt < kRowPlaceAttempts; ++attempt) {
+  const RowSearch& rs = spec_in.row_search;
+  for (int attempt = rs.first_attempt; attempt < rs.first_attempt + rs.attempts; ++attempt) {
     spec.chains = auto_place(spec, 12345u + 7919u * static_cast<unsigned>(attempt));
     Cell tmp = c;
     try {
@@ -497,12 +506,14 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form
     } catch (const std::runtime_error& e) {
       if (std::string(e.what()).find("could not route") == std::string::npos) throw;
       if (first_error.empty()) first_error = e.what();
+      if (std::getenv("RUDET_ROUTE_DEBUG")) std::fprintf(stderr, "placement %d: %s\n", attempt, e.what());
       continue;
     }
+    if (std::getenv("RUDET_ROUTE_DEBUG")) std::fprintf(stderr, "%s: placement %d routes\n", c.name.c_str(), attempt);
     c = std::move(tmp);
     return;
   }
-  throw std::runtime_error(first_error + " (" + std::to_string(kRowPlaceAttempts) + " placements tried)");
+  throw std::runtime_error(first_error + " (" + std::to_string(rs.attempts) + " placements tried)");
 }
 
 }  // namespace rudet::cells

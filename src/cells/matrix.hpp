@@ -35,11 +35,24 @@ struct PinSpec {
   std::string direction = "INPUT";
 };
 
+// How the row form searches for a placement that routes.  The defaults are the search the first
+// row cells were drawn with (their layouts, and so their Liberty, depend on it); the cells with
+// transmission gates need the wider search (issue 6).
+struct RowSearch {
+  int first_attempt = 0;       // first placement seed tried (a later one is where the cell routes)
+  int attempts = 8;            // placement seeds tried from first_attempt on
+  int route_budget = 600;      // rip-up rounds the router may spend on one placement
+  bool pins_anywhere = false;  // the order search does not pull pin nets to the cell edges (row
+                               // pins are met1 over any terminal of their net)
+  bool repair = false;         // the order search may also re-pair n and p devices of a gate net
+};
+
 struct MatrixSpec {
   std::vector<Mos> devices;
   std::vector<Chain> chains;
   std::vector<PinSpec> pins;
   std::vector<std::string> unrouted;  // nets left open on purpose (damage tests only)
+  RowSearch row_search;
 };
 
 // Two forms of the same circuit:

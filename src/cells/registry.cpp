@@ -56,9 +56,23 @@ std::vector<CellEntry> with_row_cells() {
   row("rudet_sc__detff_hossain_1", "row-cell DETFF (Hossain)", [] { return row_spec(detff_hossain_spec()); });
   row("rudet_sc__detff_proposed_2", "row-cell DETFF (proposed), drive 2",
       [] { return row_spec(fingers_spec(drive2_spec(detff_proposed_spec()), {"inv1_n", "inv3_n"})); });
-  // Blair, Khan, Pedram and the monitor do not route yet on the 2.72 um row (issue 6): their
-  // transmission gates split every clocked gate column into an n-only and a p-only column (the
-  // row has one poly-contact level), and the extra columns and nets exceed the row's tracks.
+  // The transmission-gate DETFFs.  Their TGs have the n and p gates on opposite clock phases;
+  // the placement pairs the n half of one TG with the p half of another on the same phase, so
+  // every gate column stays joint (the row has one poly-contact level).  What they need beyond
+  // the first row cells is a longer rip-up budget (the router gave up at 600 rounds); Khan's
+  // also the order search that re-pairs n and p halves and leaves the pins free of the edges.
+  // Each starts at the placement seed that routes (found by trying seeds from 0), so generation
+  // stays quick; the later seeds remain as a fallback.
+  auto searched = [](MatrixSpec s, RowSearch rs) {
+    s.row_search = rs;
+    return s;
+  };
+  row("rudet_sc__detff_blair_1", "row-cell DETFF (Blair)",
+      [=] { return searched(row_spec(detff_blair_spec()), {3, 24, 4000}); });
+  row("rudet_sc__detff_pedram_1", "row-cell DETFF (Pedram)",
+      [=] { return searched(row_spec(detff_pedram_spec()), {2, 24, 4000}); });
+  row("rudet_sc__detff_khan_1", "row-cell DETFF (Khan)",
+      [=] { return searched(row_spec(detff_khan_spec()), {5, 24, 3000, true, true}); });
   return v;
 }
 }  // namespace

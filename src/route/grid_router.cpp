@@ -339,7 +339,7 @@ void GridRouter::route(const std::vector<std::string>& skip) {
     if (std::find(skip.begin(), skip.end(), nets_[n]) == skip.end()) queue.push_back(static_cast<int>(n));
   // Route each net; when one cannot find a free path, find the cheapest path through other
   // nets' wires, rip those nets up, take the path, and queue them again (negotiated rip-up).
-  int budget = 600;
+  int budget = g_.budget;
   while (!queue.empty()) {
     int n = queue.front();
     queue.erase(queue.begin());

@@ -28,6 +28,7 @@ struct GridSpec {
   Coord pitch_x = 0, pitch_y = 0;
   int cols = 0, rows = 0;
   bool thin = false;         // thin wires, pads only at cuts (see GridRouter::style_of)
+  int budget = 600;          // rip-up rounds before a net is given up
 };
 
 // The pitches the relaxed rules require (see grid_router.cpp).

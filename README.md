@@ -26,9 +26,12 @@ Only the sky130A processes under `$PDK_ROOT` are used. No kit cell is copied.
 | `rudet_sl__or2` | slice or2 (collects the monitor row's ERR flags) | 6 |
 | `rudet_sl__tapsel` | tapped delay-line stage: inverter plus tap select on an OR chain | 12 |
 | `rudet_sc__inv_1` | row-cell inverter on the kit's `unithd` site | 2 |
-| `rudet_sc__detff_proposed_1` | the proposed DETFF as a row cell (`unithd`) | 20 |
-| `rudet_sc__detff_proposed_2` | the same with a second output-inverter finger (drive 2) | 22 |
+| `rudet_sc__detff_proposed_1` | the proposed DETFF as a row cell (`unithd`); second n finger on I1, I3 | 22 |
+| `rudet_sc__detff_proposed_2` | the same with a second output-inverter finger (drive 2) | 24 |
 | `rudet_sc__detff_hossain_1` | Hossain's DETFF as a row cell | 18 |
+| `rudet_sc__detff_blair_1` | Blair's DETFF as a row cell | 24 |
+| `rudet_sc__detff_khan_1` | Khan's DETFF as a row cell | 22 |
+| `rudet_sc__detff_pedram_1` | Pedram's DETFF as a row cell | 20 |
 
 Each cell has a folder `cells/<cell>/` with these files:
 - the hand-written CDL;
@@ -68,13 +71,29 @@ what lets the DETFFs route in the 2.72 um row.
   yield audit. `flow/row_context.py` builds the contexts from the kit's tap cell, read in place.
 - Liberty at tt and ss: the DETFFs with `spice/charlib.py` like the slices; the inverter with
   `spice/charinv.py`. Verilog models as the slices.
-- Found: the proposed row cells' set-up time at ss is about 1.6 ns (n devices limited to
-  0.56 um in the row), so the slices' 250 MHz double-edge function bench fails on them at ss
-  (it passes at tt); the row cells are not in `test_func` yet (Hossain's row cell, set-up 1.57 ns
-  at ss, passed it).
-- Not yet row cells: Blair, Khan, Pedram and the monitor. Their transmission gates split each
-  clocked gate column into an n-only and a p-only column (the row has one poly-contact level),
-  and the router does not close them in the row's tracks.
+- The proposed row cells have a second n finger on I1 and I3 (the inverters after the NMOS pass
+  master), so the degraded high on A1 / A2 still flips them at ss. Their worst set-up time at ss
+  is 1.51 ns (drive 1) and 1.71 ns (drive 2); all row DETFFs pass the 250 MHz double-edge
+  function bench (`test_func`) at tt and ss.
+- Transmission-gate cells (Blair, Khan, Pedram): a TG has its n and p gates on opposite clock
+  phases, and the row's single poly-contact level cannot split a column's gate. The placement
+  pairs the n half of one TG with the p half of another TG on the same phase, so every column
+  stays joint. What these cells lacked was router effort: the negotiated rip-up gave up after 600
+  rounds. Each cell has a `RowSearch` (`src/cells/matrix.hpp`, set in `src/cells/registry.cpp`):
+  a budget of 3000-4000 rounds, and the placement seed that routes, so generation stays quick.
+  Khan's order search may also re-pair the n and p halves of one phase, and it does not pull
+  the pin nets to the cell edges. The defaults are the search the first row cells were drawn
+  with, so their layouts (and their Liberty) are unchanged.
+- Not a row cell yet: the timing monitor (66 transistors with the two fingers). It routes only
+  with an extra empty column pair between the units (72.7 um wide; seed 0, budget 3000, pins
+  free of the edges). Three things still fail:
+  - the cell has no taps of its own, so most of its diffusion is over 15 um from the kit taps
+    at its ends (LU.2 / LU.3);
+  - a few met1.2 spacings;
+  - ORFS puts a tap every 28 um in each row (`tapcell -distance 14`), so no row cell wider than
+    about 27.5 um can be placed in the block.
+  The next step is a form with taps inside the cell that is at most 27.5 um wide, or a
+  double-height form.
 - `make block` (`flow/block/`): a small double-data-rate datapath with every row cell and kit
   logic through OpenROAD-flow-scripts (synthesis, placement, CTS, routing), then route DRC,
   OpenSTA with our Liberty and the kit's (both clock edges), Magic full DRC and netgen LVS of the
