@@ -67,7 +67,12 @@ def main():
         if os.path.exists(char):
             lines += ["", "## Characterisation (ngspice, RC-extracted)", ""]
             with open(char) as f:
-                rows = list(csv.reader(f))
+                text = f.read().splitlines()
+            # The summary opens with '# ...' comment lines (how the numbers were taken): quote
+            # them as prose, not as a table header.
+            notes = [l.lstrip("# ").strip() for l in text if l.startswith("#")]
+            rows = list(csv.reader([l for l in text if l and not l.startswith("#")]))
+            lines += [n for n in notes] + ([""] if notes else [])
             lines.append("| " + " | ".join(rows[0]) + " |")
             lines.append("|" + "---|" * len(rows[0]))
             for r in rows[1:]:
