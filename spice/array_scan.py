@@ -1,6 +1,7 @@
 """Write and scan read-back of the test tile's DETFF array on extracted netlists (issue 5).
 
   /usr/bin/python3 spice/array_scan.py [--part PART ...] [--gds FILE ...] [--corner tt|ss ...]
+                                       [--pattern checkerboard|inverse ...]
                                        [--out DIR] [--report FILE]
 
 Each part (default: rudet_tile__array_row, one full row, and rudet_tile__array_col, one full
@@ -131,9 +132,12 @@ def deck(pex, top, corner, vdd, temp, period, patterns):
             + ".endc\n.end\n"), rows, cols, samples
 
 
-def run_part(pex, top, out, corner):
+PATTERNS = ["checkerboard", "inverse"]
+
+
+def run_part(pex, top, out, corner, names=tuple(PATTERNS)):
     vdd, temp, period = CORNERS[corner]
-    patterns = [checkerboard(*shape(B.read_ports(pex, top)), inv) for inv in (0, 1)]
+    patterns = [checkerboard(*shape(B.read_ports(pex, top)), PATTERNS.index(n)) for n in names]
     text, rows, cols, samples = deck(pex, top, corner, vdd, temp, period, patterns)
     rc, log, secs = B.run_ngspice(os.path.join(out, f"{top}_{corner}"), text)
     res = B.parse_res(log).get("array", {})
@@ -157,7 +161,7 @@ def run_part(pex, top, out, corner):
                 read.append("x")
             if read[-1] != chain[bit]:
                 wrong.append(bit) if bit not in wrong else None
-        results.append({"pattern": ["checkerboard", "inverse"][pi], "read": read, "expect": expect,
+        results.append({"pattern": names[pi], "read": read, "expect": expect,
                         "wrong": sorted(set(wrong))})
     return {"part": top, "rows": rows, "cols": cols, "corner": corner, "rc": rc, "secs": secs,
             "patterns": results}
@@ -171,6 +175,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--part", action="append", help="part name (repeatable)")
     ap.add_argument("--gds", action="append", help="GDS of the part, in --part order (default build/gds/PART.gds)")
+    ap.add_argument("--pattern", action="append", choices=PATTERNS, help="repeatable; default both")
     ap.add_argument("--corner", action="append", choices=sorted(CORNERS), help="repeatable; default tt")
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "sim", "array_scan"))
     ap.add_argument("--report", default=os.path.join(ROOT, "build", "reports", "tile_array.md"))
@@ -190,7 +195,7 @@ def main():
             pexes.append(B.extract(ROOT, g, p, os.path.join(a.out, p + ".cap.spice"), EXTRACTION))
         jobs = [(x, p, c) for c in corners for x, p in zip(pexes, parts)]
         with cf.ThreadPoolExecutor(min(len(jobs), 3)) as ex:
-            runs = list(ex.map(lambda j: run_part(j[0], j[1], a.out, j[2]), jobs))
+            runs = list(ex.map(lambda j: run_part(j[0], j[1], a.out, j[2], tuple(a.pattern or PATTERNS)), jobs))
     except B.BenchError as e:
         print(f"array_scan.py: {e}", file=sys.stderr)
         return 2

@@ -55,20 +55,17 @@ def _cut_hop(gds_in, gds_out, top, column):
 
 def test_array_scan_extracted_broken_link_fails_on_its_bits():
     """A copy of the row with the hop into column 4 removed: mux 4's SI floats (held at 0 V),
-    so chain bits 4..7 still read back and bit 3 (the first that must cross the cut) does not."""
+    so chain bits 4..7 still read back and bit 3 (the first that must cross the cut, a one in
+    the checkerboard) does not.  The checkerboard alone (half the simulated time)."""
     d = tmpdir("array_cut")
     top = "rudet_tile__array_row"
     gds = os.path.join(d, top + ".gds")
     _cut_hop(os.path.join(BUILD, "gds", top + ".gds"), gds, top, 4)
     r = run([PY, os.path.join(ROOT, "spice", "array_scan.py"), "--part", top, "--gds", gds, "--out", d,
-             "--report", os.path.join(d, "r.md")])
+             "--pattern", "checkerboard", "--report", os.path.join(d, "r.md")])
     rows = _lines(r.stdout, "ARRAY")
-    assert len(rows) == 2, r.stdout + r.stderr
-    wrong = set()
-    for x in rows:
-        assert all(b < 4 for b in x["wrong"]), x
-        wrong |= set(x["wrong"])
-    assert 3 in wrong, rows
+    assert len(rows) == 1 and rows[0]["words"][3] == "checkerboard", r.stdout + r.stderr
+    assert 3 in rows[0]["wrong"] and all(b < 4 for b in rows[0]["wrong"]), rows
     assert r.returncode == 1, r.stdout + r.stderr
 
 
