@@ -35,12 +35,12 @@ signoff: gen
 # The test tile (issue 5): sign off every part (flow/signoff_part.sh), then the ring against
 # the stage delay on extracted netlists (reports/tile_ring.md), the array's write and scan
 # read-back on the extracted row and column (reports/tile_array.md) and at gate level (8 x 8),
-# and the summary of areas and sign-off (reports/tile.md).
+# and the summary of areas and sign-off (reports/tile_parts.md).
 tile: gen
 	@$(RUDET) parts | cut -f1 | xargs -P $(JOBS) -I{} bash flow/signoff_part.sh {}
 	@$(PY) spice/ring.py --report reports/tile_ring.md
 	@$(PY) spice/array_scan.py --corner tt --corner ss --report reports/tile_array.md
-	@$(PY) flow/tile_report.py --out reports/tile.md
+	@$(PY) flow/tile_report.py --out reports/tile_parts.md
 
 # The monitor row's ERR sweep through the two tapped delay lines (diagnostic, about 4 minutes
 # per corner on 2 cores; see reports/tile.md).

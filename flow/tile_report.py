@@ -1,4 +1,4 @@
-"""reports/tile.md: the test tile's parts with their sizes and sign-off, and the results of the
+"""reports/tile_parts.md: the test tile's parts with their sizes and sign-off, and the results of the
 checks that `make tile` ran (issue 5).
 
   /usr/bin/python3 flow/tile_report.py [--out FILE]
@@ -50,7 +50,7 @@ def table_rows(path):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default=os.path.join(ROOT, "reports", "tile.md"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "reports", "tile_parts.md"))
     a = ap.parse_args()
     p = subprocess.run([os.path.join(BUILD, "rudet"), "parts"], stdout=subprocess.PIPE, text=True)
     if p.returncode != 0:

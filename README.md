@@ -236,7 +236,8 @@ The array check (`spice/array_scan.py`, `flow/array_gatesim.py`, `tests/test_arr
 checkerboard and its inverse, written through WE/DATA and read back through the scan chain, bit
 exact on the C-extracted row and column (tt at 4 ns, ss at 8 ns per clock period) and on the
 whole 8 x 8 at gate level from the hand netlist and the cells' Verilog. `make tile` writes
-`reports/tile.md` (areas, sign-off, ring, array) with `flow/tile_report.py`.
+`reports/tile_parts.md` (every part's area and sign-off, ring, array) with `flow/tile_report.py`;
+`reports/tile.md` has the array's and the top tile's results.
 
 ## Yield first: the rule table
 

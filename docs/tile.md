@@ -119,7 +119,7 @@ before the array, for its WE lines):
   highest row's nearest the array, so no strap crosses a line.
 - Hand netlist: `tile/rudet_tile__top.cdl` (the parts' netlists and the cells' CDL below it).
   Sign-off as the parts: both DRC decks 0, netgen LVS unique match, no avoidable single cut
-  (`reports/tile.md`).
+  (`reports/tile_parts.md`).
 
 **Pins** (all met2; the name is the part's prefix and its pin, see the part table above):
 
