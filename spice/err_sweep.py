@@ -29,7 +29,8 @@ Judged with a guard g = GUARD_STEPS tap steps around each band: ERR = 0 below L 
 between L + g and U - g, ERR = 0 above U + g; at least MIN_POINTS judged arrivals below, inside
 and above, per case; ERR = 0 on every edge with no D transition near it.  An edge whose next D
 change comes less than HOLD_MARGIN after its shadow clock fell is hold-limited (the monitor's
-hold cost, notes.md): reported, not judged.  A monitor whose ERR never fires inside the window
+hold cost, notes.md), and one whose previous D change came less than PREV_CLEAR before it may
+not start from the old bit: both reported, not judged.  A monitor whose ERR never fires inside the window
 fails with "ERR never fires inside the window" (the shadow latch output cut, issue 7 fault 2).
 
 D carries the bits of BITS (one per clock edge, both edges): every (CLK edge, D direction) case
@@ -71,8 +72,8 @@ U_RUNS = list(range(-7, 8))             # 15 runs per corner
 LAUNCH = {
     "tt": {("fall", "fall"): (-0.142e-9, 0.783e-9), ("fall", "rise"): (-0.805e-9, 0.371e-9),
            ("rise", "fall"): (0.484e-9, 1.414e-9), ("rise", "rise"): (-0.154e-9, 0.970e-9)},
-    "ss": {("fall", "fall"): (-0.280e-9, 1.094e-9), ("fall", "rise"): (-1.611e-9, 0.585e-9),
-           ("rise", "fall"): (0.708e-9, 2.070e-9), ("rise", "rise"): (-0.382e-9, 1.858e-9)},
+    "ss": {("fall", "fall"): (-0.217e-9, 1.344e-9), ("fall", "rise"): (-1.611e-9, 0.585e-9),
+           ("rise", "fall"): (0.708e-9, 2.140e-9), ("rise", "rise"): (-0.730e-9, 1.310e-9)},
 }
 GUARD_STEPS = 1
 T0 = 1.0e-9
@@ -80,6 +81,11 @@ TMAX = "20p"                            # max step: the arrivals move in ~40 ps 
                                         # each crossing within a few ps (50 ps moved them by 30)
 HOLD_MARGIN = 0.5e-9                   # an edge whose next D crossing comes less than this after the
                                         # shadow clock's fall is hold-limited: reported, not judged
+# An edge whose previous D change came later than this before it is not judged either: that
+# change may still be inside this edge's own capture band (a late bit of the previous edge), so
+# Q would not start from the old bit.  More than the earliest capture band start (tt -357 ps,
+# ss -910 ps) plus a guard; judge() checks it against the measured bands.
+PREV_CLEAR = {"tt": 0.6e-9, "ss": 1.0e-9}
 MON = "rudet_sl__detff_monitor"
 
 
@@ -255,7 +261,7 @@ def at(t, v, x):
     return None
 
 
-def analyse_run(path, vdd, nmon, tend):
+def analyse_run(path, vdd, nmon, tend, prev_clear):
     """Every clock edge after the first of one run: dict with the CLK edge, the D direction (None
     on an edge with no transition), the arrival s, per monitor whether Q and S1 hold the new bit
     just before the next edge, ERR then, the PP close after the edge (monitor 0), the sweep."""
@@ -292,8 +298,11 @@ def analyse_run(path, vdd, nmon, tend):
                                    f"expected CLK {moves[k][0][0]} D {moves[k][0][1]} (tap polarity)")
             new = dr == "rise"
             later = [x for x, _ in de if x > td]
-            hold = p["pp"] is None or (later and later[0] - tc < p["pp"] + HOLD_MARGIN)
-            p.update(dir=dr, s=td - tc, sweep=moves[k][1], hold=bool(hold),
+            earlier = [(x, r) for x, r in de if x < td]
+            prev = (earlier[-1][0] - tc, earlier[-1][1]) if earlier else None
+            hold = ("hold-limited" if p["pp"] is None or (later and later[0] - tc < p["pp"] + HOLD_MARGIN)
+                    else "previous bit late" if prev and prev[0] > -prev_clear else "")
+            p.update(dir=dr, s=td - tc, sweep=moves[k][1], hold=hold, prevd=prev,
                      qnew=[(at(t, q, sample) > h) == new for q, _, _ in mons],
                      snew=[shadow_state(t, s1, pp, tc, nxt, sample, vdd, new) for _, s1, pp in mons])
         out.append(p)
@@ -400,6 +409,12 @@ def judge(points, step):
             if len(n[k]) < MIN_POINTS:
                 problems.append(f"{name}: only {len(n[k])} judged arrivals {k} (need {MIN_POINTS})")
         bounds[case] = (L, U, {k: len(v) for k, v in n.items()})
+    for p in points:
+        if p["dir"] and not p["hold"] and p["prevd"] and (p["edge"], p["prevd"][1]) in bounds:
+            L = bounds[(p["edge"], p["prevd"][1])][0]
+            if p["prevd"][0] > L[0] - g:
+                problems.append(f"run u={p['u']} edge {p['k']}: the previous D change ({ps(p['prevd'][0])} ps) lies in "
+                                f"this edge's capture band (PREV_CLEAR too small)")
     quiet = [p for p in points if not p["dir"] and not p["near"]]
     for p in quiet:
         if p["err"]:
@@ -425,7 +440,7 @@ def sweep_session(taps, monrow, probes, out, corner, us, tag):
         raise B.BenchError(f"{corner}: {log.count('DONE')} of {len(plan)} runs finished (ngspice rc {rc}, see {run_dir})")
     points = []
     for n, u in enumerate(us):
-        for p in analyse_run(os.path.join(run_dir, f"run{n}.dat"), vdd, len(probes), tend):
+        for p in analyse_run(os.path.join(run_dir, f"run{n}.dat"), vdd, len(probes), tend, PREV_CLEAR[corner]):
             # a transition nearer the previous clock edge than its own belongs to that edge's
             # window, not this one's: reported, not judged
             if p["s"] is not None and p["s"] < -p["prev"] / 2:
@@ -488,7 +503,7 @@ def main():
            "(the shadow's closing as D sees it), both independent of ERR; each is a band between the latest arrival "
            "still taken and the earliest one missed. The shadow clock's fall (PP, edge + Td) and the monitor's "
            f"characterised hold (`cells/{MON}/char_<corner>.csv`, mid slew) are shown beside U. Guard g = "
-           f"{GUARD_STEPS} tap steps around each band; at least {MIN_POINTS} judged arrivals below, inside and above. "
+           f"{GUARD_STEPS} tap step{'s' if GUARD_STEPS != 1 else ''} around each band; at least {MIN_POINTS} judged arrivals below, inside and above. "
            "Netlists extracted with C only (no wire R) to keep CI short. "
            f"Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`; max step {TMAX}.", ""]
     for corner, (points, secs) in zip(corners, res):
@@ -512,22 +527,23 @@ def main():
                 f"{arr[-1] * 1e12:.0f} ps; delay step per tap (measured) {abs(step) * 1e12:.1f} ps; guard "
                 f"{GUARD_STEPS * abs(step) * 1e12:.0f} ps. Shadow clock PP falls {f_(ppm['rise'])} ps after a rising and "
                 f"{f_(ppm['fall'])} ps after a falling CLK edge (mean over the runs).", "",
-                "| CLK edge | D | window start L (ps, from Q) | window end U (ps, from S1) | PP close (ps) | shadow set-up, PP close - U (ps) | char. hold (ps) | judged below / inside / above (in a guard; hold-limited) |",
+                "| CLK edge | D | window start L (ps, from Q) | window end U (ps, from S1) | PP close (ps) | shadow set-up, PP close - U (ps) | char. hold (ps) | judged below / inside / above (in a guard; not judged) |",
                 "|---|---|---|---|---|---|---|---|"]
         for case, (L, U, n) in sorted(bounds.items()):
             pc = ppm[case[0]]
             rep.append(f"| {case[0]} | {case[1]} | {f_(L[0])} .. {f_(L[1])} | {f_(U[0])} .. {f_(U[1])} | {f_(pc)} | "
                        f"{f_(None if pc is None else pc - (U[0] + U[1]) / 2)} | {f_(hold[case])} | "
                        f"{n['below']} / {n['inside']} / {n['above']} ({n['guard']}; {n['hold']}) |")
-        rep += ["", "Every edge (a hold-limited one: D's next change came less than "
-                f"{HOLD_MARGIN * 1e12:.0f} ps after the shadow clock's fall; not judged):", "",
+        rep += ["", "Every edge. Not judged: hold-limited (D's next change came less than "
+                f"{HOLD_MARGIN * 1e12:.0f} ps after the shadow clock's fall) and previous bit late (the previous D "
+                f"change came less than {PREV_CLEAR[corner] * 1e12:.0f} ps before the edge).", "",
                 "| u | sweep | CLK edge | D | arrival (ps) | Q new (M0 M1) | S1 new (M0 M1) | ERR | note |",
                 "|---|---|---|---|---|---|---|---|---|"]
         for p in sorted(points, key=lambda p: (p["edge"], p["dir"] or "", p["s"] or 0, p["u"])):
             fl = lambda v: " ".join("?" if x is None else str(int(x)) for x in v)
             rep.append(f"| {p['u']} | {p['sweep'] or '-'} | {p['edge']} | {p['dir'] or '-'} | {f_(p['s'])} | "
                        f"{fl(p['qnew']) if p['dir'] else '-'} | {fl(p['snew']) if p['dir'] else '-'} | {int(p['err'])} | "
-                       f"{'hold-limited' if p.get('hold') else 'D moves near it' if not p['dir'] and p['near'] else ''} |")
+                       f"{p['hold'] if p['dir'] else 'D moves near it' if p['near'] else ''} |")
         rep += [""] + [f"- {l}" for l in problems] + [""]
         print(f"ERRSWEEP {corner} {'pass' if ok else 'FAIL'} points={len(points)} step_ps={abs(step) * 1e12:.1f} " + " ".join(
             f"{c[0]}/{c[1]}:L={f_(b_[0][0])}..{f_(b_[0][1])},U={f_(b_[1][0])}..{f_(b_[1][1])},n={b_[2]['below']}/{b_[2]['inside']}/{b_[2]['above']},hold={b_[2]['hold']}"

@@ -224,9 +224,9 @@ chain, at tt and ss. The monitor row's ERR sweep (`spice/err_sweep.py`, C-extrac
 D's arrival with the two tap lines: the window starts where Q stops taking the new bit and ends
 where the shadow latch node stops taking it, and ERR must fire for every arrival inside and
 stay quiet outside (one-tap guard, at least 5 arrivals each side); tt is in `make check`,
-`make tile-sweep` adds ss (`reports/tile_err_sweep.md`). Found: a rising D at the monitors
-closes the window 450-550 ps before the shadow clock falls, because one slice inverter drives
-both monitors' D; the top tile should buffer each tap line.
+`make tile-sweep` adds ss (`reports/tile_err_sweep.md`). Found: for a rising D the shadow's
+capture is marginal over about 0.5 ns before the window's end, because one slice inverter drives
+both monitors' D (a slow rising edge); the top tile should buffer each tap line.
 The 8 x 8 array and the top tile are not built yet.
 
 ## Yield first: the rule table
