@@ -64,14 +64,14 @@ About 4 minutes on one worker, under 3 minutes on 2 cores.
 
 The monitor's ERR sweep (issue 5; issue 7 fault 2), added on branch `tile`, measured with
 `tests/run.py -j 1 -k err_sweep` on the shared 8-core machine (load average 15-20 from other
-sessions, one more ngspice process of mine running):
+sessions):
 
 | test | ngspice | CPU time | wall time |
 |---|---|---|---|
-| `test_tile_err_sweep_tt` (C extraction of two parts, 15 runs of 33.8 ns in two sessions) | 2 processes | about 8 min | 375 s |
-| `test_tile_monrow_shadow_cut_fails_err_sweep` (damaged copy, 3 runs) | 2 processes | about 1.5 min | 97 s |
+| `test_tile_err_sweep_tt` (C extraction of two parts, 15 runs of 33.8 ns in two sessions) | 2 processes | about 8 min | 339 s |
+| `test_tile_monrow_shadow_cut_fails_err_sweep` (damaged copy, 3 runs) | 2 processes | about 1.5 min | 62 s |
 
 About 30 s of CPU per run here; on 2 free cores the sweep should take 3.5-4 minutes, a little
 over the 3-minute aim for one test: its margins are tight (5 judged arrivals on several sides
-with 15 runs), so it was not cut further. `make tile-sweep` (tt and ss, 30 runs) is not in
-`make check`.
+with 15 runs), so it was not cut further. `make tile-sweep` (tt and ss, 30 runs, ss runs of
+46 ns) is not in `make check`: 12.5 min with 3 ngspice processes (21 min of CPU).
