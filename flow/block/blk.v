@@ -14,8 +14,8 @@ module blk (
     output wire       dout,
     output reg  [3:0] diffs
 );
-    wire s0, s0b, s1, s2, s3, s4, s5;
-    wire d0 = din ^ (mix & s5);
+    wire s0, s0b, s1, s2, s3, s4, s5, s6, s7;
+    wire d0 = din ^ (mix & s8);
     rudet_sc__detff_proposed_1 u_s0  (.D(d0),  .CLK(clk), .Q(s0));
     rudet_sc__inv_1            u_inv (.A(s0),  .Y(s0b));
     rudet_sc__detff_hossain_1  u_s1  (.D(s0b), .CLK(clk), .Q(s1));
@@ -23,12 +23,16 @@ module blk (
     rudet_sc__detff_blair_1    u_s3  (.D(s2),  .CLK(clk), .Q(s3));
     rudet_sc__detff_khan_1     u_s4  (.D(s3 ^ mix), .CLK(clk), .Q(s4));
     rudet_sc__detff_pedram_1   u_s5  (.D(s4),  .CLK(clk), .Q(s5));
-    assign dout = s5;
+    rudet_sc__detff_celement_1 u_s6  (.D(s5),  .CLK(clk), .Q(s6));
+    rudet_sc__detff_nand_1     u_s7  (.D(s6 ^ din), .CLK(clk), .Q(s7));
+    wire s8;
+    rudet_sc__detff_nand_balanced_1 u_s8 (.D(s7), .CLK(clk), .Q(s8));
+    assign dout = s8;
 
     reg a, b;
     always @(posedge clk) begin
         a <= s0;
-        b <= s5;
+        b <= s8;
         if (rst) diffs <= 4'd0;
         else if (a != b) diffs <= diffs + 4'd1;
     end

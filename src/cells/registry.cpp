@@ -73,6 +73,14 @@ std::vector<CellEntry> with_row_cells() {
       [=] { return searched(row_spec(detff_pedram_spec()), {2, 24, 4000}); });
   row("rudet_sc__detff_khan_1", "row-cell DETFF (Khan)",
       [=] { return searched(row_spec(detff_khan_spec()), {5, 24, 3000, true, true}); });
+  // The 16 nm paper's DETFFs (issue 8) as row cells: two static TG latches and a C-element or a
+  // NAND multiplexer output.
+  row("rudet_sc__detff_celement_1", "row-cell DETFF (16 nm paper, C-element)",
+      [=] { return searched(row_spec(detff_celement16_spec(false)), {0, 24, 3000}); });
+  row("rudet_sc__detff_nand_1", "row-cell DETFF (16 nm paper, NAND multiplexer)",
+      [=] { return searched(row_spec(detff_nand16_spec(false)), {0, 24, 3000, true, true}); });
+  row("rudet_sc__detff_nand_balanced_1", "row-cell DETFF (16 nm paper, NAND multiplexer, path-balanced clock)",
+      [=] { return searched(row_spec(detff_nand16_spec(true)), {5, 24, 3000, true, true}); });
   return v;
 }
 }  // namespace

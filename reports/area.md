@@ -8,14 +8,17 @@ both clock edges, so at the same data rate it runs at half the clock of dfxtp_1.
 |---|---|---|---|---|
 | `sky130_fd_sc_hd__dfxtp_1` (kit) | 7.36 x 2.72 | 20.02 | 1.00 | 24 |
 | `rudet_sc__detff_blair_1` | 20.24 x 2.72 | 55.05 | 2.75 | 24 |
+| `rudet_sc__detff_celement_1` | 21.16 x 2.72 | 57.56 | 2.88 | 30 |
 | `rudet_sc__detff_hossain_1` | 16.56 x 2.72 | 45.04 | 2.25 | 18 |
 | `rudet_sc__detff_khan_1` | 20.24 x 2.72 | 55.05 | 2.75 | 22 |
+| `rudet_sc__detff_nand_1` | 23.00 x 2.72 | 62.56 | 3.12 | 30 |
+| `rudet_sc__detff_nand_balanced_1` | 27.60 x 2.72 | 75.07 | 3.75 | 34 |
 | `rudet_sc__detff_pedram_1` | 17.48 x 2.72 | 47.55 | 2.38 | 20 |
 | `rudet_sc__detff_proposed_1` | 17.48 x 2.72 | 47.55 | 2.38 | 22 |
 | `rudet_sc__detff_proposed_2` | 18.40 x 2.72 | 50.05 | 2.50 | 24 |
 | `rudet_sc__inv_1` | 2.30 x 2.72 | 6.26 | 0.31 | 2 |
 
-The DETFF row cells are 2.25-2.75x the area of dfxtp_1: the relaxed rule column (wider
+The DETFF row cells are 2.25-3.75x the area of dfxtp_1: the relaxed rule column (wider
 wires, spacings and enclosures than the kit's minimum), two-cut contacts where there is
 room, one poly-contact level in the 2.72 um row, and all routing inside the cell on a
 0.46 x 0.455 um grid. The kit cell draws at the minimum rules with hand-placed li1.
