@@ -1,8 +1,8 @@
 // A small double-data-rate datapath that uses every row cell of the library beside ordinary
 // kit logic (synthesised by yosys onto sky130_fd_sc_hd cells).
-//  - eight double-edge stages (proposed_1 -> inverter -> Hossain -> proposed_2 -> Blair -> Khan
-//    -> Pedram -> C-element -> NAND) move one bit per clock edge; the input is scrambled with the
-//    last stage under `mix`;
+//  - ten double-edge stages (proposed_1 -> inverter -> Hossain -> proposed_2 -> Blair -> Khan
+//    -> Pedram -> C-element -> NAND -> balanced NAND -> balanced C-element) move one bit per
+//    clock edge; the input is scrambled with the last stage under `mix`;
 //  - a kit posedge register pipeline counts the cycles where the first and last stage differ.
 // The own cells are instantiated by name (DONT_USE_CELLS keeps synthesis from using them
 // anywhere else).
@@ -14,8 +14,8 @@ module blk (
     output wire       dout,
     output reg  [3:0] diffs
 );
-    wire s0, s0b, s1, s2, s3, s4, s5, s6, s7;
-    wire d0 = din ^ (mix & s8);
+    wire s0, s0b, s1, s2, s3, s4, s5, s6, s7, s8, s9;
+    wire d0 = din ^ (mix & s9);
     rudet_sc__detff_proposed_1 u_s0  (.D(d0),  .CLK(clk), .Q(s0));
     rudet_sc__inv_1            u_inv (.A(s0),  .Y(s0b));
     rudet_sc__detff_hossain_1  u_s1  (.D(s0b), .CLK(clk), .Q(s1));
@@ -25,14 +25,14 @@ module blk (
     rudet_sc__detff_pedram_1   u_s5  (.D(s4),  .CLK(clk), .Q(s5));
     rudet_sc__detff_celement_1 u_s6  (.D(s5),  .CLK(clk), .Q(s6));
     rudet_sc__detff_nand_1     u_s7  (.D(s6 ^ din), .CLK(clk), .Q(s7));
-    wire s8;
-    rudet_sc__detff_nand_balanced_1 u_s8 (.D(s7), .CLK(clk), .Q(s8));
-    assign dout = s8;
+    rudet_sc__detff_nand_balanced_1     u_s8 (.D(s7), .CLK(clk), .Q(s8));
+    rudet_sc__detff_celement_balanced_1 u_s9 (.D(s8 ^ mix), .CLK(clk), .Q(s9));
+    assign dout = s9;
 
     reg a, b;
     always @(posedge clk) begin
         a <= s0;
-        b <= s8;
+        b <= s9;
         if (rst) diffs <= 4'd0;
         else if (a != b) diffs <= diffs + 4'd1;
     end

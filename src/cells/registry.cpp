@@ -81,6 +81,8 @@ std::vector<CellEntry> with_row_cells() {
       [=] { return searched(row_spec(detff_nand16_spec(false)), {0, 24, 3000, true, true}); });
   row("rudet_sc__detff_nand_balanced_1", "row-cell DETFF (16 nm paper, NAND multiplexer, path-balanced clock)",
       [=] { return searched(row_spec(detff_nand16_spec(true)), {5, 24, 3000, true, true}); });
+  row("rudet_sc__detff_celement_balanced_1", "row-cell DETFF (16 nm paper, C-element, path-balanced clock)",
+      [=] { return searched(row_spec(detff_celement16_spec(true)), {0, 24, 3000}); });
   return v;
 }
 }  // namespace

@@ -32,6 +32,10 @@ Only the sky130A processes under `$PDK_ROOT` are used. No kit cell is copied.
 | `rudet_sc__detff_blair_1` | Blair's DETFF as a row cell | 24 |
 | `rudet_sc__detff_khan_1` | Khan's DETFF as a row cell | 22 |
 | `rudet_sc__detff_pedram_1` | Pedram's DETFF as a row cell | 20 |
+| `rudet_sc__detff_celement_1` | the 16 nm paper's C-element DETFF as a row cell | 30 |
+| `rudet_sc__detff_nand_1` | the 16 nm paper's NAND DETFF (circuit I) as a row cell | 30 |
+| `rudet_sc__detff_nand_balanced_1` | the NAND DETFF with path balancing (circuit II) as a row cell | 34 |
+| `rudet_sc__detff_celement_balanced_1` | the C-element DETFF with path balancing as a row cell | 34 |
 
 Each cell has a folder `cells/<cell>/` with these files:
 - the hand-written CDL;
@@ -81,19 +85,24 @@ what lets the DETFFs route in the 2.72 um row.
   stays joint. What these cells lacked was router effort: the negotiated rip-up gave up after 600
   rounds. Each cell has a `RowSearch` (`src/cells/matrix.hpp`, set in `src/cells/registry.cpp`):
   a budget of 3000-4000 rounds, and the placement seed that routes, so generation stays quick.
-  Khan's order search may also re-pair the n and p halves of one phase, and it does not pull
-  the pin nets to the cell edges. The defaults are the search the first row cells were drawn
+  The order search for Khan's cell and the NAND cells may also re-pair the n and p halves of
+  one phase, and it does not pull the pin nets to the cell edges. The defaults are the search the first row cells were drawn
   with, so their layouts (and their Liberty) are unchanged.
-- Not a row cell yet: the timing monitor (66 transistors with the two fingers). It routes only
-  with an extra empty column pair between the units (72.7 um wide; seed 0, budget 3000, pins
-  free of the edges). Three things still fail:
+- The 16 nm paper's four DETFFs (two static TG latches, then a C-element or a NAND multiplexer)
+  route the same way: 21.2-27.6 um wide. The block puts a kit tap every 27.6 um in each inner
+  row (ORFS `tapcell -distance 14`, checkerboard), so a row cell must fit in the 27.1 um between
+  two taps, or in the 27.6 um from the core edge to the first tap. The balanced C-element cell
+  uses the placement search without re-pairing (25.8 um); with re-pairing it is 28.5 um wide.
+- Not a row cell yet: the timing monitor (66 transistors with the two fingers). No seed routed
+  with the searches above. In an experiment (not kept in the code), an extra empty column pair
+  between units that share no diffusion made it route (72.7 um wide, LVS match). Three things
+  still fail:
   - the cell has no taps of its own, so most of its diffusion is over 15 um from the kit taps
     at its ends (LU.2 / LU.3);
   - a few met1.2 spacings;
-  - ORFS puts a tap every 28 um in each row (`tapcell -distance 14`), so no row cell wider than
-    about 27.5 um can be placed in the block.
-  The next step is a form with taps inside the cell that is at most 27.5 um wide, or a
-  double-height form.
+  - the block's tap cells leave at most 27.6 um free in a row (see above), and 66 transistors
+    need at least 33 gate columns, each with a diffusion column (about 30 um), in one row.
+  The next step is a double-height form with taps inside the cell.
 - `make block` (`flow/block/`): a small double-data-rate datapath with every row cell and kit
   logic through OpenROAD-flow-scripts (synthesis, placement, CTS, routing), then route DRC,
   OpenSTA with our Liberty and the kit's (both clock edges), Magic full DRC and netgen LVS of the
@@ -305,8 +314,8 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - the committed LEF equals the generated one;
   - every LEF pin lies on a drawn pin of the same net.
 - **Sign-off** of every cell.
-- **Function after extraction:** `spice/detff_func.py` runs each DETFF slice and the monitor on its
-  RC-extracted netlist at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) with an 80-bit pseudo-random D
+- **Function after extraction:** `spice/detff_func.py` runs each DETFF slice, the monitor and
+  each row DETFF on its RC-extracted netlist at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) with an 80-bit pseudo-random D
   on both clock edges. It compares every sample of Q and ERR with the Verilog model under
   iverilog.
 - **Liberty:**
@@ -316,9 +325,9 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - one arc per cell is re-simulated and must agree within 10%;
   - a copy with one delay halved must fail on exactly that arc;
   - the row-cell inverter's `.lib` equals the one regenerated from its CSVs.
-- **Block** (`tests/test_block.py`, about 2 minutes): `flow/block/run.sh` must route with DRC 0,
-  meet the clock at tt with paths from both edges of every DETFF, and pass Magic DRC and netgen
-  LVS of the merged GDS.
+- **Block** (`tests/test_block.py`, about 2 minutes): `flow/block/run.sh` must route every row
+  cell with DRC 0, meet the clock at tt with paths from both edges of every DETFF, and pass Magic
+  DRC and netgen LVS of the merged GDS.
 - **Monte Carlo smoke run:** 20 samples of the proposed DETFF at tt must differ and capture
   the pattern; the same run with the statistics off must be refused ("STATISTICS OFF").
 - **Glitch count** (`test_glitch`): on written Q waveforms, clean transitions give no glitch,

@@ -9,6 +9,7 @@ both clock edges, so at the same data rate it runs at half the clock of dfxtp_1.
 | `sky130_fd_sc_hd__dfxtp_1` (kit) | 7.36 x 2.72 | 20.02 | 1.00 | 24 |
 | `rudet_sc__detff_blair_1` | 20.24 x 2.72 | 55.05 | 2.75 | 24 |
 | `rudet_sc__detff_celement_1` | 21.16 x 2.72 | 57.56 | 2.88 | 30 |
+| `rudet_sc__detff_celement_balanced_1` | 25.76 x 2.72 | 70.07 | 3.50 | 34 |
 | `rudet_sc__detff_hossain_1` | 16.56 x 2.72 | 45.04 | 2.25 | 18 |
 | `rudet_sc__detff_khan_1` | 20.24 x 2.72 | 55.05 | 2.75 | 22 |
 | `rudet_sc__detff_nand_1` | 23.00 x 2.72 | 62.56 | 3.12 | 30 |
