@@ -96,3 +96,29 @@ series with (!A1 | !B1). It is off whenever a stack drives, so no ratio is neede
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 30 (avoidable 0), relaxed-rule misses 0.
 Connections 138, single cuts 30 (avoidable 0): licon on diff 22; licon on poly 8;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sl__detff_celement: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 307.1 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 309.4 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 335.4 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 362.6 | ps |
+| tt_025C_1v80 | setup_worst | 134.8 | ps |
+| tt_025C_1v80 | hold_worst | 298.4 | ps |
+| tt_025C_1v80 | mpw_high | 125.3 | ps |
+| tt_025C_1v80 | mpw_low | 201.4 | ps |
+| tt_025C_1v80 | energy_per_bit | 86.57 | fJ |
+| tt_025C_1v80 | leakage_mean | 0.8128 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 463 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 441.6 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 480.2 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 509.5 | ps |
+| ss_100C_1v60 | setup_worst | 196.3 | ps |
+| ss_100C_1v60 | hold_worst | 403.1 | ps |
+| ss_100C_1v60 | mpw_high | 199.6 | ps |
+| ss_100C_1v60 | mpw_low | 282.2 | ps |
+| ss_100C_1v60 | energy_per_bit | 69.38 | fJ |
+| ss_100C_1v60 | leakage_mean | 4.742 | nW |

@@ -90,3 +90,29 @@ is 0.42.
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 42 (avoidable 0), relaxed-rule misses 0.
 Connections 161, single cuts 42 (avoidable 0): licon on diff 24; licon on poly 12; mcon on li1 1; via on met1 5;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sl__detff_celement_balanced: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 343.6 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 363.8 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 371.8 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 377.7 | ps |
+| tt_025C_1v80 | setup_worst | 102.2 | ps |
+| tt_025C_1v80 | hold_worst | 312.9 | ps |
+| tt_025C_1v80 | mpw_high | 145.6 | ps |
+| tt_025C_1v80 | mpw_low | 216.2 | ps |
+| tt_025C_1v80 | energy_per_bit | 102.5 | fJ |
+| tt_025C_1v80 | leakage_mean | 0.8194 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 511 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 523.7 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 538.4 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 532.4 | ps |
+| ss_100C_1v60 | setup_worst | 159.4 | ps |
+| ss_100C_1v60 | hold_worst | 427.7 | ps |
+| ss_100C_1v60 | mpw_high | 227.8 | ps |
+| ss_100C_1v60 | mpw_low | 303.9 | ps |
+| ss_100C_1v60 | energy_per_bit | 83.16 | fJ |
+| ss_100C_1v60 | leakage_mean | 4.754 | nW |

@@ -89,3 +89,29 @@ so is A1 = B1 = 0. reports/compare.md counts these glitches.
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 25 (avoidable 0), relaxed-rule misses 0.
 Connections 134, single cuts 25 (avoidable 0): licon on diff 16; licon on poly 8; via on met1 1;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sl__detff_nand: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 140.7 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 180.3 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 253.9 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 180.4 | ps |
+| tt_025C_1v80 | setup_worst | 162.9 | ps |
+| tt_025C_1v80 | hold_worst | 105.9 | ps |
+| tt_025C_1v80 | mpw_high | 145.9 | ps |
+| tt_025C_1v80 | mpw_low | 167.6 | ps |
+| tt_025C_1v80 | energy_per_bit | 99.99 | fJ |
+| tt_025C_1v80 | leakage_mean | 1.186 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 203.5 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 268.1 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 351.6 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 255.7 | ps |
+| ss_100C_1v60 | setup_worst | 229.7 | ps |
+| ss_100C_1v60 | hold_worst | 137.9 | ps |
+| ss_100C_1v60 | mpw_high | 220.3 | ps |
+| ss_100C_1v60 | mpw_low | 227.5 | ps |
+| ss_100C_1v60 | energy_per_bit | 80.22 | fJ |
+| ss_100C_1v60 | leakage_mean | 6.976 | nW |

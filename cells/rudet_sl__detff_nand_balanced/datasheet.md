@@ -90,3 +90,29 @@ on before X has settled, so it pulls the storage node the wrong way. It was not 
 Magic DRC 0, KLayout DRC 0 (cell between taps and 3 x 3 abutment array), LVS match; single cuts 37 (avoidable 0), relaxed-rule misses 0.
 Connections 158, single cuts 37 (avoidable 0): licon on diff 18; licon on poly 12; mcon on li1 1; via on met1 6;
 Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fits) and the split gate contacts (one contact level each side of the channel).
+
+## Characterisation (ngspice, RC-extracted)
+
+| # rudet_sl__detff_nand_balanced: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
+|---|---|---|---|---|
+| corner | metric | value | unit |
+| tt_025C_1v80 | clkq_riseedge_qrise | 203.8 | ps |
+| tt_025C_1v80 | clkq_riseedge_qfall | 228 | ps |
+| tt_025C_1v80 | clkq_falledge_qrise | 267.2 | ps |
+| tt_025C_1v80 | clkq_falledge_qfall | 227.6 | ps |
+| tt_025C_1v80 | setup_worst | 104.9 | ps |
+| tt_025C_1v80 | hold_worst | 116.4 | ps |
+| tt_025C_1v80 | mpw_high | 145.6 | ps |
+| tt_025C_1v80 | mpw_low | 189.3 | ps |
+| tt_025C_1v80 | energy_per_bit | 117.3 | fJ |
+| tt_025C_1v80 | leakage_mean | 1.193 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 300.5 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 338.5 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 371.1 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 328.9 | ps |
+| ss_100C_1v60 | setup_worst | 155 | ps |
+| ss_100C_1v60 | hold_worst | 129.3 | ps |
+| ss_100C_1v60 | mpw_high | 219.6 | ps |
+| ss_100C_1v60 | mpw_low | 263 | ps |
+| ss_100C_1v60 | energy_per_bit | 94.41 | fJ |
+| ss_100C_1v60 | leakage_mean | 6.988 | nW |
