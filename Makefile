@@ -9,7 +9,7 @@ JOBS   ?= $(shell nproc)
 PY     := /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all program gen signoff sim tile tile-sweep datasheets compare characterise liberty montecarlo check unit test lef block clean
+.PHONY: all program gen signoff sim tile tile-sweep datasheets compare characterise liberty corners montecarlo check unit test lef block clean
 all: signoff sim datasheets
 
 program:
@@ -79,6 +79,16 @@ characterise: gen
 	@$(PY) spice/charlib.py -j $(JOBS) $(DETFFS)
 	@$(PY) spice/charinv.py -j $(JOBS) rudet_sc__inv_1
 	@$(MAKE) -s liberty
+
+# Every DETFF's Liberty at ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95, sf_025C_1v80 and fs_025C_1v80
+# (tt and ss_100C are `make characterise`), and the comparison table at each corner
+# (flow/corners.py: corner by corner, charlib and compare JOBS-wide, progress per session;
+# reports/corners.md, reports/corners/).  Hours, not part of CI: see benchmarks/ci-times.md.
+# CORNER_LIST and CORNER_CELLS (comma-separated) restrict the run.
+CORNER_LIST ?=
+CORNER_CELLS ?=
+corners: gen
+	@$(PY) flow/corners.py -j $(JOBS) $(foreach c,$(CORNER_LIST),--corner $(c)) $(if $(CORNER_CELLS),--cells $(CORNER_CELLS))
 
 liberty: program
 	@$(PY) flow/liberty.py $(DETFFS)

@@ -2,7 +2,8 @@
 """Liberty views of the DETFF cells, generated only from the characterisation CSVs.
 
 usage: flow/liberty.py [--out DIR] CELL...
-  reads  cells/CELL/char_<corner>.csv (spice/charlib.py) for every corner that has one
+  reads  cells/CELL/char_<corner>.csv (spice/charlib.py) for every corner that has one (tt and ss
+         from `make characterise`, the others from `make corners`)
   writes DIR/CELL__<corner>.lib (default DIR = cells/CELL)
 
 The text depends on nothing but the CSV (no dates, no paths), so a committed .lib can be
@@ -32,7 +33,7 @@ import argparse, os, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "spice"))
-from charlib import CORNERS, read_csv, pick, CharError  # noqa: E402
+from charlib import ALL_CORNERS, read_csv, pick, CharError  # noqa: E402
 
 
 EDGE = {"rise": "rising", "fall": "falling"}
@@ -207,7 +208,7 @@ def library_head(corner, vdd, temp, slews, loads):
 
 
 def liberty(cell, corner, rows):
-    proc, vdd, temp = CORNERS[corner]
+    proc, vdd, temp = ALL_CORNERS[corner]
     failed = [r for r in rows if r["value"] is None]
     if failed:
         r = failed[0]
@@ -288,7 +289,7 @@ def generate(cell, outdir=None):
     """Write every corner's .lib for cell; returns the paths.  Raises LibError/CharError."""
     outdir = outdir or os.path.join(ROOT, "cells", cell)
     paths = []
-    for corner in CORNERS:
+    for corner in ALL_CORNERS:
         csv = os.path.join(ROOT, "cells", cell, f"char_{corner}.csv")
         if not os.path.exists(csv):
             continue

@@ -2,7 +2,7 @@
 """OpenSTA check of a DETFF Liberty view: it must read without a warning and time both edges.
 
 usage: flow/sta_check.py [--lib L] [--out DIR] CELL CORNER
-  CELL     e.g. rudet_sl__detff_proposed; CORNER tt_025C_1v80 or ss_100C_1v60
+  CELL     e.g. rudet_sl__detff_proposed; CORNER e.g. tt_025C_1v80 (spice/charlib.py ALL_CORNERS)
   --lib L  Liberty file to check (default cells/CELL/CELL__CORNER.lib)
   --out D  run folder (default build/sta/CELL/CORNER)
 
@@ -26,6 +26,9 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_LIB = os.path.join(PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
                        "sky130_fd_sc_hd__{corner}.lib")
 MARK = "=== RUDET REPORT "
+# The kit ships no skewed-process (sf, fs) Liberty; the dfxtp_1 neighbours there are read from
+# the tt view at the same supply and temperature (only our cell is at the skewed corner).
+KIT_STAND_IN = {"sf_025C_1v80": "tt_025C_1v80", "fs_025C_1v80": "tt_025C_1v80"}
 
 
 def netlist(cell, has_err):
@@ -78,7 +81,7 @@ def sections(out):
 def check(cell, corner, lib=None, out=None):
     """(ok, message, full sta output)."""
     lib = os.path.abspath(lib or os.path.join(ROOT, "cells", cell, f"{cell}__{corner}.lib"))
-    kit = KIT_LIB.format(corner=corner)
+    kit = KIT_LIB.format(corner=KIT_STAND_IN.get(corner, corner))
     for p in (lib, kit):
         if not os.path.isfile(p):
             return False, f"missing {p}", ""

@@ -3,7 +3,9 @@
 
 usage: spice/charlib.py [-j N] [--corner C]... [--only PREFIX] [--summary] CELL...
   CELL      e.g. rudet_sl__detff_proposed; build/gds/CELL.gds must exist (make gen)
-  --corner  tt_025C_1v80 (tt, 1.8 V, 25 C) and/or ss_100C_1v60 (ss, 1.6 V, 100 C); default both
+  --corner  tt_025C_1v80 (tt, 1.8 V, 25 C), ss_100C_1v60 (ss, 1.6 V, 100 C), or one of
+            EXTRA_CORNERS (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95, sf_025C_1v80,
+            fs_025C_1v80); repeatable; default tt and ss
   -j N      ngspice sessions run side by side (default: number of cores); one thread each
   --only P  run only the sessions whose name starts with P, print the rows, write nothing
   --summary only rewrite char_summary.csv from the existing char_<corner>.csv files
@@ -53,7 +55,15 @@ COMBINED = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined")
 MODEL_LIB = os.path.join(COMBINED, "sky130.lib.spice")
 SPINIT = os.path.join(COMBINED, "spinit")
 
+# Corner name -> (section of combined/sky130.lib.spice, VDD, temperature); names as the kit's
+# sky130_fd_sc_hd Liberty files.  CORNERS are the two every DETFF carries (`make characterise`,
+# CI); EXTRA_CORNERS are the rest of the corner set (`make corners`, flow/corners.py).  The kit
+# sections sf and fs are slow-N/fast-P and fast-N/slow-P.
 CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25.0), "ss_100C_1v60": ("ss", 1.6, 100.0)}
+EXTRA_CORNERS = {"ff_n40C_1v95": ("ff", 1.95, -40.0), "ss_n40C_1v60": ("ss", 1.6, -40.0),
+                 "ff_100C_1v95": ("ff", 1.95, 100.0), "sf_025C_1v80": ("sf", 1.8, 25.0),
+                 "fs_025C_1v80": ("fs", 1.8, 25.0)}
+ALL_CORNERS = {**CORNERS, **EXTRA_CORNERS}
 # Table indices (ns, pF): the kit's own slew points and loads up to ~24 fF (a slice cell's Q
 # drives a few gates).  The middle point (53.1 ps, 3.43 fF) is the kit-Liberty point the
 # recipes compare dfxtp_1 at.
@@ -112,7 +122,7 @@ def instance(cell, ports):
 
 
 def header(title, corner, pex, extra_opts=""):
-    proc, vdd, temp = CORNERS[corner]
+    proc, vdd, temp = ALL_CORNERS[corner]
     return (f"* {title}\n* models {MODEL_LIB} section {proc}, {vdd} V, {temp} C\n"
             f".lib {MODEL_LIB} {proc}\n.include {pex}\n.temp {temp}\n"
             f".options klu{extra_opts}\nVdd vpwr 0 {vdd}\nVss vgnd 0 0\n")
@@ -204,7 +214,7 @@ def edge_kind(k):
 
 def delay_session(c, slew, loads):
     """One CLK slew, every load; Q arcs."""
-    vdd = CORNERS[c.corner][1]
+    vdd = ALL_CORNERS[c.corner][1]
     ramp = slew * NS / 0.6
     dr = D_SLEW * NS / 0.6
     T = SPACING + ramp
@@ -269,7 +279,7 @@ def err_delta(slew):
 
 
 def err_session(c, slew, loads):
-    vdd = CORNERS[c.corner][1]
+    vdd = ALL_CORNERS[c.corner][1]
     ramp = slew * NS / 0.6
     dr = D_SLEW * NS / 0.6
     T = ERR_SPACING + ramp          # ERR is valid only after the window (about 1 ns at tt)
@@ -410,7 +420,7 @@ ERR_MPW_HI = 3.0 * NS        # pulse-width search bound for a cell with ERR
 def cons_session(c, kind, edge, ddir, cslews):
     """setup: D old->new (ddir) at t2 - x, Q must go to new.  hold: D = new until tmid, old from
     tmid to t2 + x, new again after (late transition ddir): Q must go to old; x = hold value."""
-    vdd = CORNERS[c.corner][1]
+    vdd = ALL_CORNERS[c.corner][1]
     h = vdd / 2
     dr = D_SLEW * NS / 0.6
     new = vdd if ddir == "rise" else 0.0
@@ -475,7 +485,7 @@ def cons_session(c, kind, edge, ddir, cslews):
 def mpw_session(c, cslews, pols=("high", "low")):
     """Pulse high: CLK 0, prep edges R, F capture !v, D -> v, pulse R at t2, F at t2 + w.
     Pass: Q goes to v with <= 10% push-out, never crosses back, ends at v."""
-    vdd = CORNERS[c.corner][1]
+    vdd = ALL_CORNERS[c.corner][1]
     h = vdd / 2
     dr = D_SLEW * NS / 0.6
     maxramp = max(CSLEWS) * NS / 0.6
@@ -560,7 +570,7 @@ def power_bits():
 
 
 def power_session(c):
-    proc, vdd, temp = CORNERS[c.corner]
+    proc, vdd, temp = ALL_CORNERS[c.corner]
     ramp = MID_SLEW * NS / 0.6
     T = SPACING
     bits = power_bits()
@@ -649,7 +659,7 @@ def leak_session(c):
     power from VPWR (row leak) and from the D and CLK sources (row leak_pins).  The transient's
     end values are not used directly: a node passed by an NMOS pass gate creeps for
     microseconds, and a transient value would depend on when it is read."""
-    proc, vdd, temp = CORNERS[c.corner]
+    proc, vdd, temp = ALL_CORNERS[c.corner]
     ramp = MID_SLEW * NS / 0.6
     tend = 30 * NS
     inst = c.inst.split()[1:-1]       # node names in port order
@@ -864,7 +874,7 @@ ORDER = {"delay": 0, "trans": 1, "setup": 2, "hold": 3, "mpw": 4, "cap": 5, "e_e
 
 
 def write_csv(c, rows, path):
-    proc, vdd, temp = CORNERS[c.corner]
+    proc, vdd, temp = ALL_CORNERS[c.corner]
     rows = sorted(rows, key=lambda r: (ORDER.get(r["q"], 99), r["pin"], r["edge"], r["dir"],
                                        r["slew"] or 0, r["load"] or 0))
     head = [f"# {c.cell} {c.corner}: ngspice on the Magic RC extraction; models "
@@ -933,7 +943,7 @@ def energy_per_bit(rows, vdd):
 
 def summary_rows(cell):
     out = []
-    for corner, (proc, vdd, temp) in CORNERS.items():
+    for corner, (proc, vdd, temp) in ALL_CORNERS.items():
         path = os.path.join(ROOT, "cells", cell, f"char_{corner}.csv")
         if not os.path.exists(path):
             continue
@@ -981,7 +991,7 @@ def write_summary(cell):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="+")
-    ap.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    ap.add_argument("--corner", action="append", choices=sorted(ALL_CORNERS))
     ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
     ap.add_argument("--summary", action="store_true",
                     help="only rewrite cells/CELL/char_summary.csv from the existing CSVs")

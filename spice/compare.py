@@ -1,12 +1,16 @@
 #!/usr/bin/python3
 """Compare the DETFF cells with the kit's sky130_fd_sc_hd__dfxtp_1 at the same data rate.
 
-usage: /usr/bin/python3 spice/compare.py [-j N] [--out DIR] [--cells a,b,...] [--quick]
+usage: /usr/bin/python3 spice/compare.py [-j N] [--out DIR] [--cells a,b,...] [--quick] [--corner C]
 
   -j N       ngspice sessions side by side (default: nproc); extractions run N-wide too
   --out DIR  report folder (default reports/): compare.csv and compare.md
   --cells    subset of DETFF cells (names without the rudet_sl__detff_ prefix)
   --quick    one frequency (400 MHz) and two supplies (1.2, 1.8 V): a smoke run
+  --corner C a corner of spice/charlib.py ALL_CORNERS (default tt_025C_1v80): the kit model
+             section and temperature of C, every table at C's supply (the supply sweep is the
+             one point).  Any corner but tt writes compare_C.csv and compare_C.md (default
+             folder reports/corners/) instead of compare.csv and compare.md.
 
 Every cell (build/gds/<cell>.gds, `make gen`) and dfxtp_1 (read in place from the kit GDS) is
 extracted with R and C into build/compare/ext/.  Sessions run in build/compare/run/<job>/
@@ -23,6 +27,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import benches as B  # noqa: E402
+from charlib import ALL_CORNERS  # noqa: E402
 
 DETFFS = ["hossain", "blair", "khan", "pedram", "proposed", "monitor",
           "celement", "celement_balanced", "nand", "nand_balanced"]
@@ -36,6 +41,15 @@ TABLE2 = ["1111111111111111", "0000000000000000", "1111010110010000", "110011001
           "1010101010101010", "0100000000000000"]
 T2_F, T2_V = 400e6, 1.8
 CORNER, TEMP, LOAD = "tt", 25, 3.43e-15
+VNOM = 1.8                                    # the supply of every table but the sweep
+DEFAULT_CORNER = "tt_025C_1v80"
+
+
+def set_corner(name):
+    """Models, temperature and supply of the corner name (charlib's ALL_CORNERS)."""
+    global CORNER, TEMP, VNOM, T2_V
+    CORNER, VNOM, TEMP = ALL_CORNERS[name]
+    T2_V = VNOM
 SH_SLEW = 50e-12
 
 
@@ -68,7 +82,7 @@ def run_job(job, duts, rundir):
     name, kind, cell, prm, _ = job
     dut = duts[cell]
     if kind == "sh":
-        deck, meta = B.setup_hold_deck(dut, vdd=1.8, slew=SH_SLEW, load=LOAD, corner=CORNER, temp=TEMP)
+        deck, meta = B.setup_hold_deck(dut, vdd=VNOM, slew=SH_SLEW, load=LOAD, corner=CORNER, temp=TEMP)
         rc, log, t = B.run_ngspice(os.path.join(rundir, name), deck)
         return B.parse_setup_hold(log, rc, meta), t
     f = prm["f"]
@@ -129,7 +143,8 @@ def extract_cells(shorts, jobs, extdir):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
-    ap.add_argument("--out", default=os.path.join(ROOT, "reports"))
+    ap.add_argument("--out")
+    ap.add_argument("--corner", default=DEFAULT_CORNER)
     ap.add_argument("--cells", default=",".join(DETFFS))
     ap.add_argument("--quick", action="store_true")
     a = ap.parse_args()
@@ -140,9 +155,18 @@ def main():
     for c in shorts:
         if c not in DETFFS:
             die(f"unknown cell '{c}' (one of {', '.join(DETFFS)})")
+    if a.corner not in ALL_CORNERS:
+        die(f"unknown corner '{a.corner}' (one of {', '.join(ALL_CORNERS)})")
+    set_corner(a.corner)
     freqs, vdds = ([400e6], [1.2, 1.8]) if a.quick else (FREQS, VDDS)
-    a.fingerprints, duts = extract_cells(shorts, a.j, os.path.join(ROOT, "build", "compare", "ext"))
-    rundir = os.path.join(ROOT, "build", "compare", "run")
+    stem = "compare"
+    if a.corner != DEFAULT_CORNER:
+        # a corner fixes the supply: every table at it, no sweep
+        vdds, stem = [VNOM], f"compare_{a.corner}"
+    a.out = a.out or os.path.join(ROOT, "reports", "corners" if a.corner != DEFAULT_CORNER else "")
+    work = os.path.join(ROOT, "build", "compare", *([] if a.corner == DEFAULT_CORNER else [a.corner]))
+    a.fingerprints, duts = extract_cells(shorts, a.j, os.path.join(work, "ext"))
+    rundir = os.path.join(work, "run")
     cells = [cellname(c) for c in shorts] + [REF]
 
     # 2. simulations; dfxtp_1 gets the same jobs at the same data rate (2x clock)
@@ -177,11 +201,11 @@ def main():
                 (t2 if prm.get("t2") else pat).append(x)
     wall = time.time() - t_start
     os.makedirs(a.out, exist_ok=True)
-    write_csv(os.path.join(a.out, "compare.csv"), pat, t2, sh)
-    write_md(os.path.join(a.out, "compare.md"), cells, freqs, vdds, pat, t2, sh, wall, a)
+    write_csv(os.path.join(a.out, stem + ".csv"), pat, t2, sh)
+    write_md(os.path.join(a.out, stem + ".md"), cells, freqs, vdds, pat, t2, sh, wall, a)
     errors = [r for r in pat + t2 + sh if r["status"] == "ERROR"]
     fails = [r for r in pat + t2 if r["status"] == "FAIL"]
-    print(f"wrote {os.path.join(a.out, 'compare.csv')} and compare.md; "
+    print(f"wrote {os.path.join(a.out, stem + '.csv')} and {stem}.md; "
           f"{len(fails)} FAIL points, {len(errors)} ERROR")
     for r in errors:
         print(f"ERROR {r['cell']} {r.get('clk_mhz', '')} {r.get('vdd', '')} {r.get('kind', '')} "
@@ -219,7 +243,7 @@ def write_csv(path, pat, t2, sh):
                               "" if g("glitch_max_v") is None else "%.0f" % (g("glitch_max_v") * 1e3),
                               fj(g("glitch_e")), "", "", "", "", "", r.get("why", "")])
         for r in sh:
-            w.writerow(["setup_hold", r["cell"], "", "", 1.8, "", r["status"]] + [""] * 6
+            w.writerow(["setup_hold", r["cell"], "", "", VNOM, "", r["status"]] + [""] * 6
                        + [""] * 4 + [""] * 9 + [r.get("kind", ""), r.get("clk", ""), r.get("d", ""),
                                                ps(r.get("value")), ps(r.get("clkq_ref")), r.get("why", "")])
     os.replace(tmp, path)
@@ -269,18 +293,18 @@ def write_md(path, cells, freqs, vdds, pat, t2, sh, wall, a):
              "(after the first two edges) or a clock-to-Q is missing; ERROR when the run stopped "
              "early or a measurement is missing. Clock-to-Q is 50%-50% from the CLK pin to Q.\n")
 
-    L.append("## Energy per bit, total (fJ), 1.8 V\n")
+    L.append(f"## Energy per bit, total (fJ), {VNOM:g} V\n")
     L.append("| DETFF clock (MHz) | data (Mb/s) | " + " | ".join(short(c) for c in cells) + " |")
     L.append("|---" * (len(cells) + 2) + "|")
     for f in freqs:
         L.append(f"| {f/1e6:g} | {2*f/1e6:g} | " + " | ".join(
-            cell_val(find(pat, c, f, 1.8), "ebit_total", fj) for c in cells) + " |")
-    L.append("\n## Energy per bit drawn by the cell alone (VPWR, fJ), 1.8 V\n")
+            cell_val(find(pat, c, f, VNOM), "ebit_total", fj) for c in cells) + " |")
+    L.append(f"\n## Energy per bit drawn by the cell alone (VPWR, fJ), {VNOM:g} V\n")
     L.append("| DETFF clock (MHz) | " + " | ".join(short(c) for c in cells) + " |")
     L.append("|---" * (len(cells) + 1) + "|")
     for f in freqs:
         L.append(f"| {f/1e6:g} | " + " | ".join(
-            cell_val(find(pat, c, f, 1.8), "ebit_cell", fj) for c in cells) + " |")
+            cell_val(find(pat, c, f, VNOM), "ebit_cell", fj) for c in cells) + " |")
 
     f4 = 400e6 if 400e6 in freqs else freqs[-1]
     L.append(f"\n## Supply sweep at {f4/1e6:g} MHz DETFF clock ({2*f4/1e6:g} MHz dfxtp_1): "
@@ -297,12 +321,12 @@ def write_md(path, cells, freqs, vdds, pat, t2, sh, wall, a):
                 cells_txt.append(f"{fj(r.get('ebit_total'))} / {ps(worst_cq(r))}")
         L.append(f"| {v:g} | " + " | ".join(cells_txt) + " |")
 
-    L.append("\n## Clock-to-Q per launching edge (ps), 1.8 V, "
+    L.append(f"\n## Clock-to-Q per launching edge (ps), {VNOM:g} V, "
              f"{f4/1e6:g} MHz (dfxtp_1 {2*f4/1e6:g} MHz), through the drivers\n")
     L.append("| cell | CLK rise, Q rise | CLK rise, Q fall | CLK fall, Q rise | CLK fall, Q fall |")
     L.append("|---|---|---|---|---|")
     for c in cells:
-        r = find(pat, c, f4, 1.8)
+        r = find(pat, c, f4, VNOM)
         L.append(f"| {short(c)} | " + " | ".join(cell_val(r, k, ps) or "n/a" for k in CQ) + " |")
 
     L.append("\n## Functional status over the whole grid (pattern " + PATTERN + ")\n")
@@ -328,7 +352,7 @@ def write_md(path, cells, freqs, vdds, pat, t2, sh, wall, a):
                        else f"{uw(r.get('p_total'))} ({uw(r.get('p_cell'))})")
         L.append(f"| {p} | " + " | ".join(row) + " |")
 
-    L.append(f"\n## Setup and hold (ps), 1.8 V, ideal ramps {SH_SLEW*1e12:g} ps (20-80%), "
+    L.append(f"\n## Setup and hold (ps), {VNOM:g} V, ideal ramps {SH_SLEW*1e12:g} ps (20-80%), "
              f"{LOAD*1e15:g} fF\n")
     L.append("Bisection in one ngspice session per cell; criterion: clock-to-Q at most 10% above "
              "its relaxed value, and Q ending right. Hold 'D rise' is the late D rise that must not "
@@ -355,7 +379,7 @@ def write_md(path, cells, freqs, vdds, pat, t2, sh, wall, a):
     for r in errs:
         L.append(f"\nERROR {short(r['cell'])} {r['kind']} CLK {r['clk']} D {r['d']}: {r['why']}")
 
-    L.append(f"\n## Input contention, 1.8 V, {f4/1e6:g} MHz, pattern {PATTERN}\n")
+    L.append(f"\n## Input contention, {VNOM:g} V, {f4/1e6:g} MHz, pattern {PATTERN}\n")
     L.append("Current through the D and CLK pins (driver side). 'Settled' = mean |I(D)| in the "
              "quiet parts of each phase (edges and D changes excluded): a static fight between "
              "the driver and an open latch's feedback.\n")
@@ -363,7 +387,7 @@ def write_md(path, cells, freqs, vdds, pat, t2, sh, wall, a):
              "I(CLK) mean (uA) | D-driver E/bit (fJ) | CLK-driver E/bit (fJ) |")
     L.append("|---|---|---|---|---|---|---|---|")
     for c in cells:
-        r = find(pat, c, f4, 1.8)
+        r = find(pat, c, f4, VNOM)
         if r is None or r["status"] == "ERROR":
             L.append(f"| {short(c)} | " + " | ".join(["ERROR" if r else "—"] * 7) + " |")
             continue
@@ -383,11 +407,11 @@ def write_md(path, cells, freqs, vdds, pat, t2, sh, wall, a):
         if r is None or r["status"] == "ERROR" or r.get("glitches") is None:
             return cell_val(r, "", str) if r is None or r["status"] == "ERROR" else "n/a"
         return f"{r['glitches']} / {fj(r['glitch_e'])} / {r['glitch_max_v']*1e3:.0f}"
-    L.append(f"Pattern {PATTERN} (16 bits), 1.8 V:\n")
+    L.append(f"Pattern {PATTERN} (16 bits), {VNOM:g} V:\n")
     L.append("| DETFF clock (MHz) | " + " | ".join(short(c) for c in cells) + " |")
     L.append("|---" * (len(cells) + 1) + "|")
     for f in freqs:
-        L.append(f"| {f/1e6:g} | " + " | ".join(gl(find(pat, c, f, 1.8)) for c in cells) + " |")
+        L.append(f"| {f/1e6:g} | " + " | ".join(gl(find(pat, c, f, VNOM)) for c in cells) + " |")
     L.append(f"\nSupply sweep at {f4/1e6:g} MHz:\n")
     L.append("| VDD | " + " | ".join(short(c) for c in cells) + " |")
     L.append("|---" * (len(cells) + 1) + "|")
@@ -414,14 +438,14 @@ def write_md(path, cells, freqs, vdds, pat, t2, sh, wall, a):
                      f"{short(b)}: {tot[b][0]} / {fj(tot[b][1])} over {tot[b][2]} runs.")
 
     # automatic flags: DETFF worse than dfxtp_1 at the same data rate
-    L.append("\n## Flags (DETFF against dfxtp_1 at the same data rate, 1.8 V)\n")
+    L.append(f"\n## Flags (DETFF against dfxtp_1 at the same data rate, {VNOM:g} V)\n")
     flags = []
     for f in freqs:
-        ref = find(pat, REF, f, 1.8)
+        ref = find(pat, REF, f, VNOM)
         if ref is None or ref["status"] != "ok":
             continue
         for c in cells[:-1]:
-            r = find(pat, c, f, 1.8)
+            r = find(pat, c, f, VNOM)
             if r is None or r["status"] != "ok":
                 continue
             if r["ebit_total"] > ref["ebit_total"]:

@@ -98,7 +98,13 @@ def test_liberty_equals_regenerated_from_csv():
     for cell in detffs():
         paths = liberty.generate(cell, out)
         names = sorted(os.path.basename(p) for p in paths)
-        assert names == sorted(f"{cell}__{c}.lib" for c in CORNERS), names
+        # tt and ss always; the other corners (`make corners`) where a CSV is committed; no
+        # committed .lib without its CSV
+        for c in CORNERS:
+            assert f"{cell}__{c}.lib" in names, (cell, c, names)
+        on_disk = sorted(f for f in os.listdir(os.path.join(ROOT, "cells", cell))
+                         if f.startswith(f"{cell}__") and f.endswith(".lib"))
+        assert on_disk == names, f"{cell}: committed {on_disk}, from the CSVs {names}"
         for p in paths:
             committed = os.path.join(ROOT, "cells", cell, os.path.basename(p))
             if not os.path.exists(committed) or open(committed).read() != open(p).read():
@@ -114,19 +120,23 @@ def test_liberty_equals_regenerated_from_csv():
 
 
 # ------------------------------------------------------------------ 2. OpenSTA
-def test_opensta_reads_all_and_times_both_edges():
-    jobs = [(c, k) for c in detffs() for k in CORNERS]
-    base = tmpdir("sta")
+def sta_all(jobs, tag, workers=WORKERS):
+    """sta_check every (cell, corner) of jobs; asserts each passes with the half-cycle capture."""
+    base = tmpdir(tag)
 
     def one(job):
         cell, corner = job
         return job, sta_check.check(cell, corner, out=os.path.join(base, f"{cell}_{corner}"))
-    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+    with ThreadPoolExecutor(max_workers=workers) as ex:
         res = list(ex.map(one, jobs))
     bad = [f"{c} {k}: {msg}" for (c, k), (ok, msg, _) in res if not ok]
     assert not bad, "\n".join(bad)
     for (c, k), (ok, msg, _) in res:
         assert "capture=fall@2ns" in msg, msg
+
+
+def test_opensta_reads_all_and_times_both_edges():
+    sta_all([(c, k) for c in detffs() for k in CORNERS], "sta")
 
 
 def test_opensta_check_fails_on_a_missing_falling_arc():
@@ -147,17 +157,17 @@ EDGES = [("rise", 0), ("fall", 0), ("rise", 1), ("fall", 0), ("rise", 1), ("fall
          ("rise", 0), ("fall", 1), ("rise", 0)]          # (CLK edge, D captured); first two set Q
 
 
-def resim(cell, outdir, T=None, lead=None):
+def resim(cell, outdir, T=None, lead=None, corner="tt_025C_1v80", pex=None):
     """Own bench (not charlib's delay bench): ideal CLK at the middle slew, Q loaded with the
-    middle load, tt, a different edge sequence and D ramp.  The edge spacing T and the D lead
+    middle load, at corner (default tt; pex: an extraction to reuse), a different edge sequence
+    and D ramp.  The edge spacing T and the D lead
     before each edge default to the characterisation's conditions (charlib SPACING + CLK ramp,
     (1 - D_AFTER) T).  Each arc is taken at its first occurrence, where the state history matches
     the characterisation's: Hossain's rising-edge Q rise is 9% faster when the other latch held
     a 1 before (a later occurrence in this sequence), which a Liberty table cannot express.
     Returns {(edge, qdir): delay ns}."""
-    corner = "tt_025C_1v80"
-    vdd = charlib.CORNERS[corner][1]
-    pex = charlib.extract(cell, outdir)
+    vdd = charlib.ALL_CORNERS[corner][1]
+    pex = pex or charlib.extract(cell, outdir)
     c = charlib.CellCorner(cell, corner, pex, charlib.read_ports(pex, cell))
     ramp = charlib.MID_SLEW * 1e-9 / 0.6
     T = T or charlib.SPACING + ramp
@@ -166,7 +176,7 @@ def resim(cell, outdir, T=None, lead=None):
     tend = charlib.rt(te[-1] + 2e-9)
     clk = charlib.steps([(t, vdd if e == "rise" else 0.0) for t, (e, _) in zip(te, EDGES)], 0.0, ramp, tend)
     dd = charlib.steps([(t - lead, b * vdd) for t, (_, b) in zip(te, EDGES)], 0.0, 60e-12, tend)
-    deck = charlib.header(f"{cell} re-simulation for tests/test_liberty.py", corner, pex)
+    deck = charlib.header(f"{cell} re-simulation for tests/test_liberty.py, {corner}", corner, pex)
     deck += f"Vclk clk 0 {charlib.pwl(clk)}\nVd d 0 {charlib.pwl(dd)}\n" + c.inst
     deck += f"Clq q 0 {charlib.f6(charlib.MID_LOAD * 1e-12)}\n"
     if c.has_err:
@@ -187,7 +197,7 @@ def resim(cell, outdir, T=None, lead=None):
     assert sorted(arcs) == sorted((e, q) for e in ("rise", "fall") for q in ("rise", "fall")), arcs
     deck += "\n".join([".control", "save v(clk) v(q)", f"tran 1p {charlib.f6(tend)} 0 5p"]
                       + m.text("r") + ["quit", ".endc", ".end"]) + "\n"
-    rc, log = charlib.run_ngspice(os.path.join(outdir, "sim"), deck)
+    rc, log = charlib.run_ngspice(os.path.join(outdir, f"sim_{corner}"), deck)
     r = charlib.parse_res(log).get("r", {})
     assert rc == 0 and not charlib.check_end(r, tend), f"{cell}: ngspice rc={rc} {charlib.check_end(r, tend)}"
     out = {}

@@ -1,0 +1,265 @@
+#!/usr/bin/python3
+"""`make corners`: Liberty for every DETFF at the extra corners, and the comparison at each.
+
+usage: flow/corners.py [-j N] [--corner C]... [--cells CELL,...] [--no-char] [--no-compare]
+                       [--report-only]
+  --corner C   one of spice/charlib.py EXTRA_CORNERS (repeatable; default all five:
+               ff_n40C_1v95 ss_n40C_1v60 ff_100C_1v95 sf_025C_1v80 fs_025C_1v80)
+  --cells      DETFFs to characterise (default every rudet_sl__detff_* and rudet_sc__detff_* in
+               `build/rudet list`); the comparison takes the slices among them
+  -j N         ngspice sessions side by side (charlib and compare; default nproc)
+  --no-char / --no-compare   skip a stage; --report-only only rewrites reports/corners.md
+
+The corners run one after another; inside each, spice/charlib.py runs every cell's sessions
+N-wide (a '[corner k/n]' line, then charlib's '[i/N]' line per session), then flow/liberty.py
+writes cells/CELL/CELL__C.lib, then spice/compare.py --corner C writes
+reports/corners/compare_C.md and .csv.  A corner's CSVs are written when its charlib run ends,
+so a run stopped between corners keeps the finished ones.
+
+A cell that fails any characterisation measurement at a corner gets no Liberty there: its CSV
+is moved to build/corners/C/failed/ (never committed) and reports/corners.md names the first
+failure.  Wall times go to reports/corners_times.csv (one row per corner and stage).
+reports/corners.md is rebuilt from the committed files after every corner.
+Exit 1 if any stage failed, 2 for bad input.
+"""
+import argparse, csv, os, shutil, subprocess, sys, time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "spice"))
+import charlib  # noqa: E402
+
+PY = "/usr/bin/python3"
+RUDET = os.path.join(ROOT, "build", "rudet")
+REPORT = os.path.join(ROOT, "reports", "corners.md")
+TIMES = os.path.join(ROOT, "reports", "corners_times.csv")
+CMP_DIR = os.path.join(ROOT, "reports", "corners")
+ALL = list(charlib.CORNERS) + list(charlib.EXTRA_CORNERS)
+
+
+def die(msg):
+    print(f"corners.py: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def detffs():
+    try:
+        out = subprocess.run([RUDET, "list"], capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as e:
+        die(f"cannot run {RUDET} list ({e}); run `make gen` first")
+    return [l.split("\t")[0] for l in out.splitlines()
+            if l.startswith(("rudet_sl__detff_", "rudet_sc__detff_"))]
+
+
+def stream(cmd, prefix):
+    """Run cmd, echo each output line with prefix; return the exit code."""
+    p = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for line in p.stdout:
+        print(f"{prefix} {line.rstrip()}", flush=True)
+    return p.wait()
+
+
+def record_time(corner, stage, ncells, jobs, secs):
+    rows = []
+    if os.path.exists(TIMES):
+        with open(TIMES) as f:
+            rows = [r for r in csv.DictReader(f) if not (r["corner"] == corner and r["stage"] == stage)]
+    rows.append(dict(corner=corner, stage=stage, cells=ncells, jobs=jobs, seconds="%.0f" % secs))
+    rows.sort(key=lambda r: (ALL.index(r["corner"]), r["stage"]))
+    with open(TIMES + ".tmp", "w", newline="") as f:
+        w = csv.DictWriter(f, ["corner", "stage", "cells", "jobs", "seconds"])
+        w.writeheader()
+        w.writerows(rows)
+    os.replace(TIMES + ".tmp", TIMES)
+
+
+def csv_path(cell, corner):
+    return os.path.join(ROOT, "cells", cell, f"char_{corner}.csv")
+
+
+def failures(cell, corner):
+    """The FAIL rows of a cell's CSV at a corner (None if there is no CSV)."""
+    p = csv_path(cell, corner)
+    if not os.path.exists(p):
+        return None
+    return [r for r in charlib.read_csv(p) if r["value"] is None]
+
+
+def quarantine(cell, corner, bad):
+    d = os.path.join(ROOT, "build", "corners", corner, "failed")
+    os.makedirs(d, exist_ok=True)
+    shutil.move(csv_path(cell, corner), os.path.join(d, f"{cell}.csv"))
+    r = bad[0]
+    with open(os.path.join(d, f"{cell}.why"), "w") as f:
+        f.write(f"{len(bad)} FAIL rows, first: {r['q']} {r['pin']} {r['edge']} {r['dir']} "
+                f"slew {r['slew']}: {r['note']}\n")
+    lib = os.path.join(ROOT, "cells", cell, f"{cell}__{corner}.lib")
+    if os.path.exists(lib):
+        os.remove(lib)
+
+
+def run_corner(corner, cells, a, k, n):
+    ok = True
+    proc, vdd, temp = charlib.ALL_CORNERS[corner]
+    print(f"[corner {k}/{n}] {corner}: kit section {proc}, {vdd} V, {temp:g} C, "
+          f"{len(cells)} cells", flush=True)
+    if not a.no_char:
+        t = time.time()
+        rc = stream([PY, "spice/charlib.py", "-j", str(a.j), "--corner", corner, *cells], f"[{corner}]")
+        record_time(corner, "charlib", len(cells), a.j, time.time() - t)
+        good = []
+        for cell in cells:
+            bad = failures(cell, corner)
+            if bad is None:
+                print(f"[{corner}] {cell}: no CSV written", flush=True)
+                ok = False
+            elif bad:
+                quarantine(cell, corner, bad)
+                print(f"[{corner}] {cell}: {len(bad)} failed measurement(s), no Liberty "
+                      f"(build/corners/{corner}/failed/{cell}.why)", flush=True)
+            else:
+                good.append(cell)
+        subprocess.run([PY, "spice/charlib.py", "--summary", *cells], cwd=ROOT, capture_output=True)
+        if rc not in (0, 1):
+            ok = False
+        if good:
+            ok &= stream([PY, "flow/liberty.py", *good], f"[{corner}]") == 0
+    if not a.no_compare:
+        slices = [c.replace("rudet_sl__detff_", "") for c in cells if c.startswith("rudet_sl__detff_")]
+        if slices:
+            t = time.time()
+            ok &= stream([PY, "spice/compare.py", "-j", str(a.j), "--corner", corner,
+                          "--cells", ",".join(slices)], f"[{corner} compare]") == 0
+            record_time(corner, "compare", len(slices), a.j, time.time() - t)
+    write_report()
+    return ok
+
+
+# ------------------------------------------------------------------ report
+METRICS = [("clkq_worst", "worst clk-Q (ps)"), ("setup_worst", "setup (ps)"),
+           ("hold_worst", "hold (ps)"), ("mpw_high", "min pulse high (ps)"),
+           ("energy_per_bit", "E/bit (fJ)"), ("leakage_mean", "leakage (nW)")]
+
+
+def headline(cell, corner):
+    """{metric: text} from the cell's CSV at corner, or None."""
+    p = csv_path(cell, corner)
+    if not os.path.exists(p):
+        return None
+    out, cq = {}, []
+    for line in charlib.summary_rows(cell):
+        c, m, v, _ = line.split(",")
+        if c != corner:
+            continue
+        if m.startswith("clkq_"):
+            cq.append(v)
+        else:
+            out[m] = v
+    out["clkq_worst"] = "FAIL" if "FAIL" in cq or not cq else "%.4g" % max(float(x) for x in cq)
+    return out
+
+
+def compare_summary(corner):
+    p = os.path.join(CMP_DIR, f"compare_{corner}.csv")
+    if not os.path.exists(p):
+        return None
+    with open(p) as f:
+        rows = list(csv.DictReader(f))
+    pat = [r for r in rows if r["test"] in ("pattern", "table2")]
+    bad = sorted({r["cell"].replace("rudet_sl__detff_", "") + f" ({r['clk_mhz']} MHz {r['pattern'] if r['test'] == 'table2' else ''})".replace(" )", ")")
+                  for r in pat if r["status"] != "ok"})
+    e400 = {r["cell"].replace("rudet_sl__detff_", "").replace("sky130_fd_sc_hd__", ""): r["ebit_total_fj"]
+            for r in rows if r["test"] == "pattern" and r["clk_mhz"] in ("400", "800") and r["status"] == "ok"}
+    return len(pat), bad, e400
+
+
+def write_report():
+    cells = detffs()
+    times = {}
+    if os.path.exists(TIMES):
+        with open(TIMES) as f:
+            for r in csv.DictReader(f):
+                times[(r["corner"], r["stage"])] = r
+    L = ["# DETFF Liberty and comparison at every corner (`make corners`)", "",
+         "Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and "
+         "`reports/corners/compare_<corner>.csv`. Corners are named as the kit's sky130_fd_sc_hd "
+         "Liberty files; the models are sections of `combined/sky130.lib.spice` (sf = slow N / fast P, "
+         "fs = fast N / slow P). tt and ss_100C come from `make characterise`; the comparison at tt "
+         "is `reports/compare.md`. Headline numbers: clk-Q worst of the four arcs, set-up and hold "
+         "worst of both edges and D directions, at 53.1 ps CLK slew and 3.43 fF; energy per bit at "
+         "50% activity incl. pin drivers. `—` = not characterised at that corner (yet).", ""]
+    L += ["| corner | section, VDD, T | cells with Liberty | charlib wall time | compare wall time |",
+          "|---|---|---|---|---|"]
+    for c in ALL:
+        proc, vdd, temp = charlib.ALL_CORNERS[c]
+        have = [x for x in cells if os.path.exists(os.path.join(ROOT, "cells", x, f"{x}__{c}.lib"))]
+        tm = lambda s: (f"{int(times[(c, s)]['seconds']) / 60:.0f} min ({times[(c, s)]['cells']} cells, -j {times[(c, s)]['jobs']})"
+                        if (c, s) in times else "")
+        L.append(f"| {c} | {proc}, {vdd:g} V, {temp:g} C | {len(have)} of {len(cells)} | {tm('charlib')} | {tm('compare')} |")
+    for m, title in METRICS:
+        L += ["", f"## {title}", "", "| cell | " + " | ".join(ALL) + " |", "|---" * (len(ALL) + 1) + "|"]
+        for x in cells:
+            vals = []
+            for c in ALL:
+                h = headline(x, c)
+                vals.append("—" if h is None else h.get(m, "—"))
+            L.append(f"| {x.replace('rudet_', '')} | " + " | ".join(vals) + " |")
+    failed = []
+    for c in ALL:
+        d = os.path.join(ROOT, "build", "corners", c, "failed")
+        if os.path.isdir(d):
+            for f in sorted(os.listdir(d)):
+                if f.endswith(".why") and not os.path.exists(csv_path(f[:-4], c)):
+                    failed.append(f"- {f[:-4]} at {c}: {open(os.path.join(d, f)).read().strip()}")
+    L += ["", "## Characterisation failures (no Liberty at that corner)", ""]
+    L += failed or ["None recorded in this build."]
+    L += ["", "## Comparison at each corner (`reports/corners/compare_<corner>.md`)", "",
+          "Every table at the corner's own supply; E/bit total (fJ) at 400 MHz DETFF clock "
+          "(800 MHz dfxtp_1), pattern 1111010110010000.", ""]
+    for c in ALL[2:]:
+        s = compare_summary(c)
+        if s is None:
+            L.append(f"- {c}: not run.")
+            continue
+        n, bad, e400 = s
+        L.append(f"- {c}: {n} pattern points, {len(bad)} FAIL"
+                 + (f" ({'; '.join(bad)})" if bad else "") + ". E/bit: "
+                 + ", ".join(f"{k} {v}" for k, v in e400.items()) + ".")
+    os.makedirs(os.path.dirname(REPORT), exist_ok=True)
+    with open(REPORT + ".tmp", "w") as f:
+        f.write("\n".join(L) + "\n")
+    os.replace(REPORT + ".tmp", REPORT)
+    print(f"corners: wrote {os.path.relpath(REPORT, ROOT)}", flush=True)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--corner", action="append")
+    ap.add_argument("--cells")
+    ap.add_argument("--no-char", action="store_true")
+    ap.add_argument("--no-compare", action="store_true")
+    ap.add_argument("--report-only", action="store_true")
+    a = ap.parse_args()
+    if a.j < 1:
+        die("-j must be at least 1")
+    corners = a.corner or list(charlib.EXTRA_CORNERS)
+    for c in corners:
+        if c not in charlib.EXTRA_CORNERS:
+            die(f"unknown corner '{c}' (one of {', '.join(charlib.EXTRA_CORNERS)})")
+    known = detffs()
+    cells = a.cells.split(",") if a.cells else known
+    for c in cells:
+        if c not in known:
+            die(f"unknown DETFF '{c}' (one of {', '.join(known)})")
+    if a.report_only:
+        write_report()
+        return 0
+    t0, ok = time.time(), True
+    for k, c in enumerate(corners, 1):
+        ok &= run_corner(c, cells, a, k, len(corners))
+        print(f"[corner {k}/{len(corners)}] {c} done, elapsed {(time.time() - t0) / 60:.1f} min", flush=True)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -51,7 +51,9 @@ static, ratio-free latches, so only the output stage and the clock paths differ:
   paper.
 
 Each cell's `notes.md` gives the counts and every open choice. The glitches at Q are counted in
-the comparison session (`reports/16nm/compare.md`).
+the comparison session (`make compare`, which includes the four cells). The committed
+`reports/compare.md` predates them: it must be re-run (about 25 min on 3 cores). There is no
+`reports/16nm/` folder.
 
 ### Row cells and the block (issue 6)
 Row cells (`rudet_sc__*`) sit on the kit's `unithd` site beside `sky130_fd_sc_hd` cells: 2.72 um
@@ -179,6 +181,47 @@ The raw results are committed as `cells/<cell>/char_<corner>.csv`. From them, `f
 writes `cells/<cell>/<cell>__<corner>.lib`, and `flow/specify.py` writes the Verilog `specify`
 values. Double-edge cells are `dont_use` (yosys would otherwise map ordinary flops onto them),
 and they carry `rising_edge` and `falling_edge` arcs so that STA times both edges.
+Every DETFF, the four 16 nm paper cells included, has both views. About 12 minutes per slice
+and corner on 3 loaded cores (the four 16 nm cells at tt and ss: 144 sessions, 93 min at
+`-j 3`).
+
+### Corners (`make corners`, issue 8)
+`flow/corners.py` characterises every DETFF (slices and `rudet_sc__detff_*`) with the same
+`spice/charlib.py` benches at five more corners, named as the kit's `sky130_fd_sc_hd` Liberty
+files. The models are sections of the kit's `combined/sky130.lib.spice`:
+
+| corner | kit section | VDD | T |
+|---|---|---|---|
+| `ff_n40C_1v95` | `ff` | 1.95 V | -40 C |
+| `ss_n40C_1v60` | `ss` | 1.60 V | -40 C |
+| `ff_100C_1v95` | `ff` | 1.95 V | 100 C |
+| `sf_025C_1v80` | `sf` (slow N, fast P) | 1.80 V | 25 C |
+| `fs_025C_1v80` | `fs` (fast N, slow P) | 1.80 V | 25 C |
+
+It runs corner by corner. For each corner, charlib runs every session `JOBS` wide and prints a
+line per session. `flow/liberty.py` then writes `cells/<cell>/<cell>__<corner>.lib`, and
+`spice/compare.py --corner C` writes `reports/corners/compare_<corner>.md` and `.csv` (every table
+at the corner's own supply, no supply sweep). A corner's CSVs are written when its run ends, so
+an interrupted run keeps the finished corners.
+- A cell with any failed measurement at a corner gets no Liberty there. Its CSV goes to
+  `build/corners/`, and the report names the failure.
+- `reports/corners.md` gathers the headline numbers of every cell at every corner and the wall
+  times (`reports/corners_times.csv`).
+- `CORNER_LIST="ff_n40C_1v95 ..."` and `CORNER_CELLS=a,b` restrict the run.
+- The sf and fs views are checked in OpenSTA beside the kit's tt Liberty, because the kit ships
+  no skewed-process Liberty.
+- Not part of CI: the full run is estimated at 12-13 h on 3 cores (`benchmarks/ci-times.md`).
+  `tests/test_corners.py` is its quick check (see Tests).
+
+Status (issue 8, `reports/corners.md`): only part of the run is done.
+- The proposed slice has Liberty at ff_n40C, ff_100C, sf and fs.
+- At `ss_n40C_1v60` the proposed slice **fails**: it does not capture a 1 on the falling edge
+  (Q stays low in the delay benches). Its NMOS pass gates hand the latch a high of VDD - Vth,
+  and at -40 C, 1.6 V that high is too weak to flip it; the ss Monte Carlo samples fail the same way.
+  So it has no Liberty at that corner.
+- Blair's slice is characterised at `ss_n40C_1v60` and works there.
+- The other cells, and the comparison tables at the corners, are still to run.
+- The row cells (`rudet_sc__detff_*`) must be run after the row branch's Liberty changes land.
 
 ## The slice and its pitch
 
@@ -297,6 +340,12 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - one arc per cell is re-simulated and must agree within 10%;
   - a copy with one delay halved must fail on exactly that arc;
   - the row-cell inverter's `.lib` equals the one regenerated from its CSVs.
+- **Corners** (`tests/test_corners.py`):
+  - the proposed slice is re-simulated at `ss_100C_1v60` and at each `make corners` corner, and its
+    four CLK->Q delays must agree within 10% with that corner's `.lib`;
+  - a copy with the `ff_n40C_1v95` falling-edge Q-rise delay halved must fail on exactly that arc
+    and corner;
+  - OpenSTA reads every committed corner view.
 - **Block** (`tests/test_block.py`, about 2 minutes): `flow/block/run.sh` must route with DRC 0,
   meet the clock at tt with paths from both edges of every DETFF, and pass Magic DRC and netgen
   LVS of the merged GDS.

@@ -62,3 +62,17 @@ Measured with one test worker on a loaded 8-core machine (other jobs running):
 
 About 4 minutes on one worker, under 3 minutes on 2 cores. The ERR sweep (`make tile-sweep`,
 about 4 minutes per corner with 2 ngspice processes) is not in `make check`.
+
+## Issue 8, branch c8: Liberty of the 16 nm cells and the corners
+Measured on the shared 8-core machine (load 10-26 from other sessions), `-j 3`:
+- `spice/charlib.py` on the four 16 nm slices at tt and ss (144 sessions, all ok): 5554 s (93 min).
+  The minimum-pulse-width and constraint bisections dominate (90-300 s per session).
+- `make corners`, proposed slice only (18 sessions per corner): 429 s (ff_n40C), 400 s (ss_n40C,
+  where it fails), 460 s (ff_100C), 549 s (sf), 324 s (fs). So 5-9 min per cell and corner for a
+  20-transistor slice, about 12 min for a 30-34-transistor one, and several times that for the
+  monitor (its ERR sessions are split 6x finer).
+- A full `make corners` (13 DETFFs x 5 corners, then `compare.py --corner` at each) is estimated
+  at 12-13 h on 3 cores (about 5 h on 8 quiet cores). It is not part of CI.
+- Added to `make check`: `test_corners` (6 extracted re-simulations with 3 ngspice workers, plus
+  OpenSTA on every corner view): 50 s here, about 1.5 min on 2 cores. The 4 new cells in `test_liberty` add 4 re-simulated arcs
+  and 8 OpenSTA runs (tens of seconds). The whole CI stays well inside 60 min on 2 cores.

@@ -90,6 +90,16 @@ Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fi
 | ss_100C_1v60 | mpw_low | 215.8 | ps |
 | ss_100C_1v60 | energy_per_bit | 70.07 | fJ |
 | ss_100C_1v60 | leakage_mean | 7.439 | nW |
+| ss_n40C_1v60 | clkq_riseedge_qrise | 183.1 | ps |
+| ss_n40C_1v60 | clkq_riseedge_qfall | 313.1 | ps |
+| ss_n40C_1v60 | clkq_falledge_qrise | 344.5 | ps |
+| ss_n40C_1v60 | clkq_falledge_qfall | 320.7 | ps |
+| ss_n40C_1v60 | setup_worst | 230.6 | ps |
+| ss_n40C_1v60 | hold_worst | 46.48 | ps |
+| ss_n40C_1v60 | mpw_high | 138.4 | ps |
+| ss_n40C_1v60 | mpw_low | 283.6 | ps |
+| ss_n40C_1v60 | energy_per_bit | 68.22 | fJ |
+| ss_n40C_1v60 | leakage_mean | 0.04942 | nW |
 
 ## Beside sky130_fd_sc_hd__dfxtp_1 (reports/compare.md)
 

@@ -91,6 +91,46 @@ Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fi
 | ss_100C_1v60 | mpw_low | 368.6 | ps |
 | ss_100C_1v60 | energy_per_bit | 60.2 | fJ |
 | ss_100C_1v60 | leakage_mean | 4.062 | nW |
+| ff_n40C_1v95 | clkq_riseedge_qrise | 115.2 | ps |
+| ff_n40C_1v95 | clkq_riseedge_qfall | 162.3 | ps |
+| ff_n40C_1v95 | clkq_falledge_qrise | 165.7 | ps |
+| ff_n40C_1v95 | clkq_falledge_qfall | 163.5 | ps |
+| ff_n40C_1v95 | setup_worst | 223.5 | ps |
+| ff_n40C_1v95 | hold_worst | 58.2 | ps |
+| ff_n40C_1v95 | mpw_high | 125.3 | ps |
+| ff_n40C_1v95 | mpw_low | 157 | ps |
+| ff_n40C_1v95 | energy_per_bit | 85.14 | fJ |
+| ff_n40C_1v95 | leakage_mean | 5.67 | nW |
+| ff_100C_1v95 | clkq_riseedge_qrise | 110.8 | ps |
+| ff_100C_1v95 | clkq_riseedge_qfall | 168.3 | ps |
+| ff_100C_1v95 | clkq_falledge_qrise | 153.5 | ps |
+| ff_100C_1v95 | clkq_falledge_qfall | 157.9 | ps |
+| ff_100C_1v95 | setup_worst | 233.2 | ps |
+| ff_100C_1v95 | hold_worst | 53.52 | ps |
+| ff_100C_1v95 | mpw_high | 114.6 | ps |
+| ff_100C_1v95 | mpw_low | 142.2 | ps |
+| ff_100C_1v95 | energy_per_bit | 100.4 | fJ |
+| ff_100C_1v95 | leakage_mean | 221.9 | nW |
+| sf_025C_1v80 | clkq_riseedge_qrise | 150.6 | ps |
+| sf_025C_1v80 | clkq_riseedge_qfall | 227.6 | ps |
+| sf_025C_1v80 | clkq_falledge_qrise | 220.5 | ps |
+| sf_025C_1v80 | clkq_falledge_qfall | 243.5 | ps |
+| sf_025C_1v80 | setup_worst | 342.2 | ps |
+| sf_025C_1v80 | hold_worst | 68.36 | ps |
+| sf_025C_1v80 | mpw_high | 181.4 | ps |
+| sf_025C_1v80 | mpw_low | 215.5 | ps |
+| sf_025C_1v80 | energy_per_bit | 70.3 | fJ |
+| sf_025C_1v80 | leakage_mean | 8.027 | nW |
+| fs_025C_1v80 | clkq_riseedge_qrise | 211.4 | ps |
+| fs_025C_1v80 | clkq_riseedge_qfall | 253.3 | ps |
+| fs_025C_1v80 | clkq_falledge_qrise | 208.2 | ps |
+| fs_025C_1v80 | clkq_falledge_qfall | 224.7 | ps |
+| fs_025C_1v80 | setup_worst | 1200 | ps |
+| fs_025C_1v80 | hold_worst | 59.38 | ps |
+| fs_025C_1v80 | mpw_high | 427.4 | ps |
+| fs_025C_1v80 | mpw_low | 267.8 | ps |
+| fs_025C_1v80 | energy_per_bit | 86.55 | fJ |
+| fs_025C_1v80 | leakage_mean | 4.888 | nW |
 
 ## Beside sky130_fd_sc_hd__dfxtp_1 (reports/compare.md)
 
