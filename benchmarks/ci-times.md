@@ -62,3 +62,23 @@ Measured with one test worker on a loaded 8-core machine (other jobs running):
 
 About 4 minutes on one worker, under 3 minutes on 2 cores. The ERR sweep (`make tile-sweep`,
 about 4 minutes per corner with 2 ngspice processes) is not in `make check`.
+
+## Issue 6, second part (branch `row`): eleven row cells in the block
+Measured on 2026-12-16 on the shared 8-core machine (load average 12-18 from other sessions),
+with `tests/run.py -j 3` and `RUDET_TEST_WORKERS=2`:
+- `test_block` with all 11 row cells: 115 s of ORFS and 2 min in all when run alone
+  (`make block`); 323 s inside the loaded test run. Most of ORFS is detailed routing: one
+  stubborn violation takes a few iterations before it clears. The same run took 463 s of ORFS
+  when the machine was at its most loaded. On 2 cores, expect about 3-5 min.
+- `test_func` gains 7 row DETFFs x 2 corners (14 extracted-netlist runs, 80-135 s each when run
+  in pairs). That is about +12 min on 2 cores.
+- `test_liberty`: 7 more re-simulated arcs, +2-3 min on 2 cores (366 s for that test, loaded).
+- `test_cli::test_deterministic_output` generates the library twice: `rudet gen --all` now takes
+  26 s (15 s CPU), most of it the row cells' rip-up routing; 58 s for the test.
+- `make characterise` gains the 7 row DETFFs: charlib took 29 min for 3 cells and 42 min for 3
+  cells at -j 3 on the loaded machine (15 min for one cell); not part of CI.
+Estimate for `.ci/run` on 2 cores: about 35-40 min (no 2-core run was possible here), inside
+the 60 min budget. `test_func` is now the larger part of it. On this loaded machine the whole
+`tests/run.py -j 3` did not finish within 35 min: after 33 min, `test_func` had started 12 of its
+42 runs, and the slice monitor's runs took more than 8 min each. Each new row cell's function
+runs were timed on their own (80-285 s each, in pairs).
