@@ -220,6 +220,16 @@ Status (issue 8, `reports/corners.md`): only part of the run is done.
   and at -40 C, 1.6 V that high is too weak to flip it; the ss Monte Carlo samples fail the same way.
   So it has no Liberty at that corner.
 - Blair's slice is characterised at `ss_n40C_1v60` and works there.
+- The NAND slice (circuit I) has no Liberty at `ff_n40C_1v95`. In 2 of its 3 minimum-pulse-width
+  sessions the reference pulse fails: Q reaches its level, but crosses back after the first edge.
+  That is a glitch at the NAND multiplexer output, which the pulse-width criterion forbids. Its
+  other sessions pass.
+- A first `compare.py --corner ss_n40C_1v60` run was stopped after its set-up/hold bisections
+  (8 of 121 sessions, 14 min at `-j 2`):
+  - Hossain, the proposed cell and the monitor had missing (ERROR) set-up/hold points there;
+  - Blair, Khan, Pedram and the two C-element cells had all eight.
+- `compare.py --corner ff_n40C_1v95 --quick` (proposed, nand, dfxtp_1) ran in 292 s at `-j 3` with
+  no failure. It was a check of the code and is not committed.
 - The other cells, and the comparison tables at the corners, are still to run.
 - The row cells (`rudet_sc__detff_*`) must be run after the row branch's Liberty changes land.
 

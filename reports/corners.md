@@ -6,7 +6,7 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 |---|---|---|---|---|
 | tt_025C_1v80 | tt, 1.8 V, 25 C | 13 of 13 |  |  |
 | ss_100C_1v60 | ss, 1.6 V, 100 C | 13 of 13 |  |  |
-| ff_n40C_1v95 | ff, 1.95 V, -40 C | 1 of 13 | 7 min (1 cells, -j 3) |  |
+| ff_n40C_1v95 | ff, 1.95 V, -40 C | 1 of 13 | 16 min (1 cells, -j 3) |  |
 | ss_n40C_1v60 | ss, 1.6 V, -40 C | 1 of 13 | 7 min (1 cells, -j 3) |  |
 | ff_100C_1v95 | ff, 1.95 V, 100 C | 1 of 13 | 8 min (1 cells, -j 3) |  |
 | sf_025C_1v80 | sf, 1.8 V, 25 C | 1 of 13 | 9 min (1 cells, -j 3) |  |
@@ -122,6 +122,7 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 
 ## Characterisation failures (no Liberty at that corner)
 
+- rudet_sl__detff_nand at ff_n40C_1v95: 2 FAIL rows, first: mpw CLK high  slew 0.01: D=1: reference fails (dq=9.64038E-11 q_end=1.9499)
 - rudet_sl__detff_proposed at ss_n40C_1v60: 219 FAIL rows, first: delay Q fall fall slew 0.01: Q wrong after edge 5 (load 0.0005 pF): -4.55517e-05
 
 ## Comparison at each corner (`reports/corners/compare_<corner>.md`)
