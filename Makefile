@@ -9,8 +9,8 @@ JOBS   ?= $(shell nproc)
 PY     := /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all program gen signoff sim tile tile-sweep datasheets compare characterise liberty corners montecarlo check unit test lef block clean
-all: signoff sim datasheets
+.PHONY: all program gen signoff sim tile tile-signoff tile-sweep datasheets compare characterise liberty corners montecarlo check unit test lef block clean
+all: signoff sim datasheets tile-signoff
 
 program:
 	@cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
@@ -36,8 +36,19 @@ signoff: gen
 # the stage delay on extracted netlists (reports/tile_ring.md), the array's write and scan
 # read-back on the extracted row and column (reports/tile_array.md) and at gate level (8 x 8),
 # and the summary of areas and sign-off (reports/tile_parts.md).
-tile: gen
-	@$(RUDET) parts | cut -f1 | xargs -P $(JOBS) -I{} bash flow/signoff_part.sh {}
+# `make` signs off every part of the tile and the top tile (both DRC decks, LVS against the hand
+# structural netlist, the yield audit): one line per part, then build/reports/tile_signoff.csv.
+tile-signoff: gen
+	@mkdir -p $(BUILD)/reports
+	@$(RUDET) parts | cut -f1 | xargs -P $(JOBS) -I{} bash flow/signoff_part.sh {} ; \
+	  status=$$?; \
+	  { echo "part,magic_drc,klayout_drc,lvs,single_cuts,avoidable_single_cuts,relaxed_misses"; \
+	    for c in $$($(RUDET) parts | cut -f1); do cat $(BUILD)/signoff/$$c/row.csv 2>/dev/null || echo "$$c,error,error,error,error,error,error"; done; \
+	  } > $(BUILD)/reports/tile_signoff.csv; \
+	  echo; column -s, -t $(BUILD)/reports/tile_signoff.csv; \
+	  exit $$status
+
+tile: tile-signoff
 	@$(PY) spice/ring.py --report reports/tile_ring.md
 	@$(PY) spice/array_scan.py --corner tt --corner ss --report reports/tile_array.md
 	@$(PY) flow/tile_report.py --out reports/tile_parts.md

@@ -10,12 +10,16 @@ from common import ROOT, run, tmpdir, cells
 SCRIPT = os.path.join(ROOT, "spice", "detff_func.py")
 CORNERS = [("tt", "1.8", "25"), ("ss", "1.6", "100")]
 WORKERS = int(os.environ.get("RUDET_TEST_WORKERS", "4"))  # parallel ngspice runs
+# 48 D bits (24 clock periods) per run keep 42 runs inside the CI budget on 2 cores; the fixed
+# LFSR sequence still gives every (clock edge, old bit, new bit) case at least 3 times, which
+# test_stimulus_covers_every_edge_case checks.
+BITS = 48
 
 
 def _one(job):
     cell, (corner, vdd, temp) = job
     out = tmpdir(f"func_{cell}_{corner}")
-    r = run(["/usr/bin/python3", SCRIPT, cell, corner, vdd, temp, out])
+    r = run(["/usr/bin/python3", SCRIPT, cell, corner, vdd, temp, out, "--bits", str(BITS)])
     lines = [l for l in r.stdout.splitlines() if l.startswith("FUNC ")]
     return cell, corner, r.returncode, lines, r.stderr.strip(), out
 
@@ -32,7 +36,19 @@ def test_detff_func_tt_ss():
               and lines[0].startswith(f"FUNC PASS {cell} {corner} n="))
         if ok:
             n = int(lines[0].split("n=")[1].split()[0])
-            ok = n >= 70
+            ok = n >= BITS - 2
         if not ok:
             bad.append(f"{cell} {corner}: rc={rc} {' '.join(lines) or err} (run folder {out})")
     assert not bad, "\n".join(bad)
+
+
+def test_stimulus_covers_every_edge_case():
+    """The BITS-long stimulus holds each of the 8 (edge, old D, new D) cases at least 3 times."""
+    sys.path.insert(0, os.path.join(ROOT, "spice"))
+    from detff_func import lfsr_bits
+    bits, prev, seen = lfsr_bits(BITS), 0, {}
+    for k, b in enumerate(bits):
+        key = ("rise" if k % 2 == 0 else "fall", prev, b)
+        seen[key] = seen.get(key, 0) + 1
+        prev = b
+    assert len(seen) == 8 and min(seen.values()) >= 3, seen

@@ -132,11 +132,11 @@ what lets the DETFFs route in the 2.72 um row.
 ## After cloning: two commands
 
 ```
-make          # build the program, draw every cell, sign each off (one line per cell, then a table)
+make          # build the program, draw every cell and the test tile, sign each off (one line each, then tables)
 make check    # every test: C++ unit tests (ctest) and the sign-off, view and damage tests
 ```
 
-`make` writes `build/reports/signoff.csv` with these columns: Magic DRC, KLayout DRC, LVS, single
+`make` signs off every tile part and the top tile too (`build/reports/tile_signoff.csv`, same columns). It writes `build/reports/signoff.csv` with these columns: Magic DRC, KLayout DRC, LVS, single
 cuts, avoidable single cuts, relaxed-rule misses. It also writes the inverter's delay report,
 `cells/rudet_sl__inv/inv_delay.md`. CI (`.ci/run`) runs both commands on a clean clone and ends
 with `N passed, N failed`.
@@ -388,7 +388,7 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - every LEF pin lies on a drawn pin of the same net.
 - **Sign-off** of every cell.
 - **Function after extraction:** `spice/detff_func.py` runs each DETFF slice, the monitor and
-  each row DETFF on its RC-extracted netlist at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) with an 80-bit pseudo-random D
+  each row DETFF on its RC-extracted netlist at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) with a 48-bit pseudo-random D (every edge and D-transition case at least 3 times, checked by `test_stimulus_covers_every_edge_case`; the bench defaults to 80 bits)
   on both clock edges. It compares every sample of Q and ERR with the Verilog model under
   iverilog.
 - **Liberty:**
