@@ -93,7 +93,7 @@ def main():
                           f"| {cell} | {m['ebit_total_fj']} | {m['ebit_cell_fj']} | {m['status']} |",
                           f"| dfxtp_1 | {d['ebit_total_fj']} | {d['ebit_cell_fj']} | {d['status']} |"]
         mc = os.path.join(ROOT, "reports", "montecarlo.csv")
-        if os.path.exists(mc) and cell.startswith("rudet_sl__detff_"):
+        if os.path.exists(mc) and cell.startswith(("rudet_sl__detff_", "rudet_sc__detff_")):
             with open(mc) as f:
                 rows = list(csv.DictReader(f))
             mine = [r for r in rows if r["cell"] == cell]
@@ -106,7 +106,8 @@ def main():
                           "|---|---|---|---|---|---|---|---|---|"]
                 ref = {r["corner"]: r for r in rows if "dfxtp_1" in r["cell"]}
                 for r in mine:
-                    for x, name in ((r, cell.replace("rudet_sl__detff_", "")), (ref.get(r["corner"]), "dfxtp_1")):
+                    me = cell.replace("rudet_sl__detff_", "").replace("rudet_sc__detff_", "")
+                    for x, name in ((r, me), (ref.get(r["corner"]), "dfxtp_1")):
                         if x:
                             lines.append(f"| {name} | {x['corner']} | {x['vdd']} | {x['samples']} | {x['pass']} | "
                                          f"{x['fail']} | {x['nonconv']} | {100*float(x['yield']):.1f}% "

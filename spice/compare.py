@@ -45,7 +45,8 @@ def die(msg, code=2):
 
 
 def cellname(short):
-    return f"rudet_sl__detff_{short}"
+    """Slice name from its short name; a full cell name (a row form) is kept as it is."""
+    return short if short.startswith("rudet_") else f"rudet_sl__detff_{short}"
 
 
 def job_list(cells, freqs, vdds):

@@ -1,9 +1,10 @@
 #!/usr/bin/python3
 """Monte Carlo functional yield and timing spread of every DETFF, the monitor and dfxtp_1.
 
-usage: /usr/bin/python3 spice/montecarlo.py [-j N] [--samples N] [--batch K] [--cells a,b]
+usage: /usr/bin/python3 spice/montecarlo.py [-j N] [--samples N] [--batch K] [--cells a,b|all]
                                             [--corners tt,ss,low] [--out DIR] [--stats on|off]
-                                            [--cases all|none] [--setup-samples N] [--stop-after MIN]
+                                            [--cases all|none] [--setup-samples N] [--hold-samples N]
+                                            [--stop-after MIN] [--merge]
 
 Statistics (read from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, in place):
   the kit switches its statistics with two parameters.  MC_PR_SWITCH=1 (section `mc`) turns on
@@ -32,8 +33,16 @@ Per sample, in one session (models loaded once for K samples):
             copy has its own D source), criterion as spice/benches.py setup_hold_deck: clk-Q no
             more than 10% above the copy's own relaxed reference, and Q ending right.  Search
             window and step count per corner are in SETUP; resolution = window / 2^steps.
+  hold      for each CLK edge and D direction, as the Liberty characterisation: D holds the value
+            captured at the edge before, takes the other value well before the test edge and
+            changes back at x after it; same criterion on Q going to the other value.  Windows in
+            HOLD.
   A transient that stops before its end time marks every sample of its session NONCONV (its own
   category: never a pass, never dropped); so does a session that dies.
+
+Cells: every DETFF of `build/rudet list` (slices rudet_sl__detff_*, row forms rudet_sc__detff_*)
+and dfxtp_1; a row form's lowest working supply is its slice's.  --merge keeps the rows of the
+existing reports for the cells and corners not run now.
 
 Output: reports/montecarlo.csv and .md (per cell and corner), build/montecarlo/samples.csv (every
 sample), sessions in build/montecarlo/run/.  Exit 0 when done; 3 when the samples of a cell and
@@ -62,6 +71,9 @@ CORNERS = {
 # set-up search window (s), bisection steps, time from the test edge to the end of the run
 SETUP = {"tt": (-0.2e-9, 0.6e-9, 5, 1.2e-9), "ss": (-0.2e-9, 1.0e-9, 5, 1.5e-9),
          "low": (-0.2e-9, 1.8e-9, 6, 2.0e-9)}
+# hold search window (s) and bisection steps per corner (the Liberty hold values at the mid slew
+# span -0.16..0.45 ns at tt and ss, the monitor's up to 1.2 ns at ss)
+HOLD = {"tt": (-0.4e-9, 0.8e-9, 6), "ss": (-0.4e-9, 1.6e-9, 6), "low": (-0.4e-9, 2.0e-9, 6)}
 # max time step: 20 ps (the pattern's clk-Q moves by < 2 ps against 5 ps; checked on proposed)
 TMAX = "20p"
 
@@ -73,13 +85,16 @@ def die(msg, code=2):
 
 def lowest_working_vdd(cell, tbit, path=os.path.join(ROOT, "reports", "compare.csv")):
     """Lowest supply at which the cell passes the pattern at tt at the data rate 1/tbit in
-    reports/compare.csv (`make compare`), and at every higher supply too."""
+    reports/compare.csv (`make compare`), and at every higher supply too.  A row form takes its
+    slice's supply (same circuit).  None when the cell is not in that report."""
     if not os.path.isfile(path):
         die(f"missing {path} (run `make compare`): it gives the lowest working supply")
+    if cell.startswith("rudet_sc__detff_"):
+        cell = "rudet_sl__detff_" + cell[len("rudet_sc__detff_"):].rsplit("_", 1)[0]
     rows = [r for r in csv.DictReader(open(path)) if r["test"] == "pattern" and r["cell"] == cell
             and abs(float(r["data_mbps"]) - 1e-6 / tbit) < 1e-6]
     if not rows:
-        die(f"{cell} not in {path}")
+        return None
     vdds = sorted({float(r["vdd"]) for r in rows})
     ok = [v for v in vdds if all(r["status"] == "ok" for r in rows if float(r["vdd"]) == v)]
     low = None
@@ -153,38 +168,61 @@ def mc_deck(dut, k_copies, corner, vdd, seed, stats, cases):
                             f"targ v(q{i}) val={B.fmt(h)} {qd}=1 td={B.fmt(te - 0.3 * tbit)}")
         ctl.append(m.text(f"p{i}"))
     ctl.append("destroy all")
-    # set-up bisections, every copy at once
-    lo0, hi0, steps, after = SETUP[corner]
+    # set-up and hold bisections, every copy at once
+    slo, shi, ssteps, after = SETUP[corner]
+    hlo, hhi, hsteps = HOLD[corner]
     t1 = 0.8e-9
-    t2 = t1 + hi0 + 0.7e-9
-    tend = t2 + after
-    far = tend + 1e-9
     r2 = ramp / 2
-    for ic, (edge, ddir) in enumerate(cases):
+    win = {}
+    tends = [0.0]
+    for ic, (kind, edge, ddir) in enumerate(cases):
         new = vdd if ddir == "rise" else 0.0
         old = vdd - new
-        qgood = "gt" if ddir == "rise" else "lt"
+        if kind == "setup":     # D old -> new at t2 - x; Q -> new
+            lo0, hi0, steps = slo, shi, ssteps
+            t2 = t1 + shi + 0.7e-9
+            tend = t2 + after
+            qdir = ddir
+        else:                   # D new (captured at t1), old at tmid, new again at t2 + x; Q -> old
+            lo0, hi0, steps = hlo, hhi, hsteps
+            tmid = t1 + hhi
+            t2 = tmid + shi + 0.1e-9
+            tend = t2 + max(after, hhi + 0.3e-9)
+            qdir = "fall" if ddir == "rise" else "rise"
+        win[ic] = (lo0, hi0, steps)
+        tends.append(tend)
+        far = tend + 1e-9
+        qgood = "gt" if qdir == "rise" else "lt"
         cp = B._clock_case_pwl(dut.double_edge, edge, t1, t2, vdd, ramp, far + ramp)
-        ctl.append(f"* ==== set-up case {ic}: clk {edge}, d {ddir}")
+        ctl.append(f"* ==== {kind} case {ic}: clk {edge}, d {ddir}")
         ctl.append("alter @vclk[pwl] = [ " + " ".join(f"{B.fmt(t)} {B.fmt(v)}" for t, v in cp) + " ]")
         for i in range(k_copies):
             ctl += [f"set lo{i} = {B.fmt(lo0)}", f"set hi{i} = {B.fmt(hi0)}", f"set x{i} = {B.fmt(hi0)}",
                     f"set lim{i} = 1", f"set nf{i} = 0"]
 
+        def d_alter(i):
+            if kind == "setup":
+                return [f"let pa = {B.fmt(t2 - r2)} - $x{i}", f"let pb = {B.fmt(t2 + r2)} - $x{i}",
+                        "set sa = \"$&pa\"", "set sb = \"$&pb\"",
+                        f"alter @vd{i}[pwl] = [ 0 {B.fmt(old)} $sa {B.fmt(old)} $sb {B.fmt(new)} "
+                        f"{B.fmt(far)} {B.fmt(new)} ]"]
+            return [f"let pa = {B.fmt(t2 - r2)} + $x{i}", f"let pb = {B.fmt(t2 + r2)} + $x{i}",
+                    "set sa = \"$&pa\"", "set sb = \"$&pb\"",
+                    f"alter @vd{i}[pwl] = [ 0 {B.fmt(new)} {B.fmt(tmid - r2)} {B.fmt(new)} "
+                    f"{B.fmt(tmid + r2)} {B.fmt(old)} $sa {B.fmt(old)} $sb {B.fmt(new)} "
+                    f"{B.fmt(far)} {B.fmt(new)} ]"]
+
         def run(tag, final):
             L = []
             for i in range(k_copies):
-                L += [f"let pa = {B.fmt(t2 - r2)} - $x{i}", f"let pb = {B.fmt(t2 + r2)} - $x{i}",
-                      "set sa = \"$&pa\"", "set sb = \"$&pb\"",
-                      f"alter @vd{i}[pwl] = [ 0 {B.fmt(old)} $sa {B.fmt(old)} $sb {B.fmt(new)} "
-                      f"{B.fmt(far)} {B.fmt(new)} ]"]
+                L += d_alter(i)
             L += [f"tran 1p {B.fmt(tend)} 0 {TMAX}", "let tend = time[length(time)-1]",
                   f"let ab = tend lt {B.fmt(tend * (1 - 1e-6))}",
                   f"echo \"RES {tag} tend=$&tend ab=$&ab END\""]
             for i in range(k_copies):
                 L += [f"let dq = {B.MISSING}", f"let qe = {B.MISSING}",
                       f"meas tran dq trig v(clk) val={B.fmt(h)} {edge}=1 td={B.fmt(t2 - 0.3e-9)} "
-                      f"targ v(q{i}) val={B.fmt(h)} {ddir}=1 td={B.fmt(t2 - 0.3e-9)}",
+                      f"targ v(q{i}) val={B.fmt(h)} {qdir}=1 td={B.fmt(t2 - 0.3e-9)}",
                       f"meas tran qe find v(q{i}) at={B.fmt(tend - 20e-12)}",
                       f"let ok = (dq gt 0) * (dq le $lim{i}) * (qe {qgood} {B.fmt(h)}) * (1 - ab)"]
                 L += final(i)
@@ -208,9 +246,8 @@ def mc_deck(dut, k_copies, corner, vdd, seed, stats, cases):
             ctl.append(f"echo \"RES c{ic}f{i} x=$hi{i} nf=$nf{i} END\"")
     ctl += ["quit", ".endc", ".end"]
     deck += "\n".join(ctl) + "\n"
-    meta = dict(k=k_copies, tstop=tstop, tend=tend, samples=samples, trans=trans, tbit=tbit,
-                cases=cases, steps=steps, res=(hi0 - lo0) / 2 ** steps, lo0=lo0, hi0=hi0,
-                outputs=dut.outputs, vdd=vdd)
+    meta = dict(k=k_copies, tstop=tstop, tend=max(tends), samples=samples, trans=trans, tbit=tbit,
+                cases=cases, win=win, outputs=dut.outputs, vdd=vdd)
     return deck, meta
 
 
@@ -223,7 +260,7 @@ def parse_mc(log, rc, meta):
     pat_ok = pat_tend is not None and pat_tend >= meta["tstop"] * (1 - 1e-6)
     case_ok = {}
     for ic in range(len(meta["cases"])):
-        runs = [f"c{ic}ref"] + [f"c{ic}s{s}" for s in range(meta["steps"])]
+        runs = [f"c{ic}ref"] + [f"c{ic}s{s}" for s in range(meta["win"][ic][2])]
         bad = [r for r in runs if res.get(r, {}).get("ab") != 0.0]
         case_ok[ic] = not bad
     out = []
@@ -253,13 +290,14 @@ def parse_mc(log, rc, meta):
                 groups.setdefault(f"cq_{kind}_{qd}", []).append(d)
         for key, ds in groups.items():
             row[key] = sum(ds) / len(ds)
-        for ic, (edge, ddir) in enumerate(meta["cases"]):
-            key = f"su_{edge}_{ddir}"
+        for ic, (kind, edge, ddir) in enumerate(meta["cases"]):
+            key = f"{'su' if kind == 'setup' else 'ho'}_{edge}_{ddir}"
+            lo0, hi0, steps = meta["win"][ic]
             rr, ff = res.get(f"c{ic}r{i}", {}), res.get(f"c{ic}f{i}", {})
             if not case_ok[ic]:
                 row[key], row[key + "_flag"] = None, "nonconv"
                 if row["status"] == "pass":
-                    row.update(status="NONCONV", why=f"set-up case {edge}/{ddir} transient aborted")
+                    row.update(status="NONCONV", why=f"{kind} case {edge}/{ddir} transient aborted")
             elif rr.get("ok") != 1.0 or ff.get("x") is None:
                 row[key], row[key + "_flag"] = None, "noref"   # fails even with D early
             else:
@@ -267,7 +305,7 @@ def parse_mc(log, rc, meta):
                 flag = "ok"
                 if ff.get("nf") == 0:
                     flag = "le_low"            # passed at every step: set-up <= window start
-                elif x >= meta["hi0"] - meta["res"] / 2:
+                elif x >= hi0 - (hi0 - lo0) / 2 ** steps / 2:
                     flag = "ge_high"
                 row[key], row[key + "_flag"] = x, flag
         out.append(row)
@@ -293,18 +331,20 @@ def mstat(xs):
     return m, s, max(xs), len(xs)
 
 
-def case_list(dut):
-    return [(e, d) for e in (("rise", "fall") if dut.double_edge else ("rise",)) for d in ("rise", "fall")]
+def case_list(dut, kinds):
+    return [(k, e, d) for k in kinds for e in (("rise", "fall") if dut.double_edge else ("rise",))
+            for d in ("rise", "fall")]
 
 
 def run_session(job, duts, rundir, stats, cases_on, deadline=None):
-    cell, corner, vdd, b, k, seed, cases_on = job[:6] + (job[6] and cases_on,)
+    cell, corner, vdd, b, k, seed, with_setup, with_hold = job
     if deadline and time.time() > deadline:
         return None, 0.0, None                 # not started: no samples exist
     dut = duts[cell]
-    cases = case_list(dut) if cases_on else []
+    kinds = [kd for kd, on in (("setup", with_setup), ("hold", with_hold)) if on and cases_on]
+    cases = case_list(dut, kinds)
     deck, meta = mc_deck(dut, k, corner, vdd, seed, stats, cases)
-    name = f"{cell.replace('rudet_sl__detff_', '').replace('sky130_fd_sc_hd__', '')}_{corner}_b{b}"
+    name = f"{short(cell)}_{corner}_b{b}"
     rc, log, t = B.run_ngspice(os.path.join(rundir, name), deck, timeout=7200)
     rows = parse_mc(log, rc, meta)
     for i, r in enumerate(rows):
@@ -312,8 +352,9 @@ def run_session(job, duts, rundir, stats, cases_on, deadline=None):
     return rows, t, meta
 
 
-def liberty_setup(cell, corner):
-    """Liberty set-up (s) per (clk edge, d dir) at the mid CLK slew, from cells/<cell>/char_*.csv."""
+def liberty_constraints(cell, corner):
+    """Liberty set-up and hold (s) per (kind, clk edge, d dir) at the mid CLK slew, from
+    cells/<cell>/char_*.csv."""
     name = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}.get(corner)
     path = os.path.join(ROOT, "cells", cell, f"char_{name}.csv") if name else None
     if not path or not os.path.isfile(path):
@@ -321,13 +362,15 @@ def liberty_setup(cell, corner):
     out = {}
     for line in open(path):
         w = line.strip().split(",")
-        if len(w) >= 7 and w[0] == "setup" and abs(float(w[4]) - 0.0531329) < 1e-6 and w[6]:
-            out[(w[2], w[3])] = float(w[6]) * 1e-9
+        if len(w) >= 7 and w[0] in ("setup", "hold") and abs(float(w[4]) - 0.0531329) < 1e-6 and w[6]:
+            out[(w[0], w[2], w[3])] = float(w[6]) * 1e-9
     return out
 
 
 CQ = ["cq_rise_rise", "cq_rise_fall", "cq_fall_rise", "cq_fall_fall"]
 SU = ["su_rise_rise", "su_rise_fall", "su_fall_rise", "su_fall_fall"]
+HO = ["ho_rise_rise", "ho_rise_fall", "ho_fall_rise", "ho_fall_fall"]
+KIND = {"su": "setup", "ho": "hold"}
 
 
 def summarise(rows, cells, corners, vdds):
@@ -347,13 +390,13 @@ def summarise(rows, cells, corners, vdds):
             # clk-Q: per sample, the slowest of its (edge, Q direction) means
             worst = [max((r[c] for c in CQ if r.get(c) is not None), default=None) for r in rs]
             s["cq_mean"], s["cq_sigma"], s["cq_worst"], _ = mstat(worst)
-            lib = liberty_setup(cell, corner)
-            for key in SU:
+            lib = liberty_constraints(cell, corner)
+            for key in SU + HO:
                 vals = [r.get(key) for r in rs]
                 m, sg, w, cnt = mstat(vals)
                 s[key] = (m, sg, w, cnt, sum(1 for r in rs if r.get(key + "_flag") in ("noref", "ge_high", "le_low")))
-                e, d = key.split("_")[1:]
-                s[key + "_lib"] = lib.get((e, d))
+                kd, e, d = key.split("_")
+                s[key + "_lib"] = lib.get((KIND[kd], e, d))
             # distinct samples: the statistics check
             # (clk-Q to 0.01 ps; samples without any clk-Q cannot tell, so they are left out)
             sig = {tuple(round((r.get(c) or 0) * 1e14) for c in CQ) for r in rs
@@ -365,7 +408,43 @@ def summarise(rows, cells, corners, vdds):
 
 
 def short(cell):
-    return cell.replace("rudet_sl__detff_", "").replace("sky130_fd_sc_hd__", "")
+    """Report name: the slice's circuit name, the row form's with its drive (proposed_1)."""
+    for pre in ("rudet_sl__detff_", "rudet_sc__detff_", "sky130_fd_sc_hd__"):
+        if cell.startswith(pre):
+            return cell[len(pre):]
+    return cell
+
+
+def library_detffs():
+    """Every DETFF the program draws (`build/rudet list`): slices, then row forms."""
+    rudet = os.path.join(ROOT, "build", "rudet")
+    if not os.access(rudet, os.X_OK):
+        die(f"missing {rudet} (run `make gen`)")
+    import subprocess
+    out = subprocess.run([rudet, "list"], capture_output=True, text=True, check=True).stdout
+    names = [l.split("\t")[0] for l in out.splitlines() if l.startswith(("rudet_sl__detff_", "rudet_sc__detff_"))]
+    return sorted(names, key=lambda c: (c.startswith("rudet_sc__"), seed_index(c), c))
+
+
+def seed_index(cell):
+    """A fixed index per cell for the session seeds (independent of the --cells order)."""
+    if cell == C.REF:
+        return 99
+    if cell.startswith("rudet_sl__detff_") and cell[16:] in C.DETFFS:
+        return C.DETFFS.index(cell[16:])
+    return 20 + sum(map(ord, cell)) % 70
+
+
+def full_name(name):
+    """Cell name from a --cells entry: a slice's short name (proposed), a row form's
+    (proposed_1, i.e. rudet_sc__detff_proposed_1), dfxtp_1, or a full cell name."""
+    if name == "dfxtp_1":
+        return C.REF
+    if name.startswith(("rudet_sl__", "rudet_sc__", "sky130_")):
+        return name
+    if name in C.DETFFS:
+        return C.cellname(name)
+    return "rudet_sc__detff_" + name
 
 
 def ps(x):
@@ -377,6 +456,11 @@ def write_csv(path, summ):
             "ci95_hi", "clkq_mean_ps", "clkq_sigma_ps", "clkq_worst_ps"]
     for key in SU:
         cols += [f"{key}_mean_ps", f"{key}_sigma_ps", f"{key}_worst_ps", f"{key}_lib_ps"]
+    for key in SU:
+        cols += [f"{key}_n", f"{key}_flag"]
+    for key in HO:
+        cols += [f"{key}_mean_ps", f"{key}_sigma_ps", f"{key}_worst_ps", f"{key}_lib_ps", f"{key}_n",
+                 f"{key}_flag"]
     tmp = path + ".tmp"
     with open(tmp, "w", newline="") as f:
         w = csv.writer(f)
@@ -388,8 +472,50 @@ def write_csv(path, summ):
             for key in SU:
                 m, sg, wst, _, _ = s.get(key, (None,) * 5)
                 row += [ps(m), ps(sg), ps(wst), ps(s.get(key + "_lib"))]
+            for key in SU:
+                _, _, _, cnt, fl = s.get(key, (None,) * 5)
+                row += ["" if cnt is None else cnt, "" if cnt is None else fl]
+            for key in HO:
+                m, sg, wst, cnt, fl = s.get(key, (None,) * 5)
+                row += [ps(m), ps(sg), ps(wst), ps(s.get(key + "_lib")), "" if cnt is None else cnt,
+                        "" if cnt is None else fl]
             w.writerow(row)
     os.replace(tmp, path)
+
+
+def constraint_table(summ, keys):
+    L = ["| cell | corner | case (CLK/D) | n | mean | sigma | worst | mean+3s | Liberty | difference | flag |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for s in summ:
+        for key in keys:
+            if key not in s or s[key][3] is None:
+                continue
+            if s.get(key + "_md"):
+                L.append(s[key + "_md"])
+                continue
+            m, sg, w, cnt, fl = s[key]
+            lib = s.get(key + "_lib")
+            t3 = m + 3 * sg
+            diff = "" if lib is None else ps(lib - t3)
+            L.append(f"| {short(s['cell'])} | {s['corner']} | {key[3:].replace('_', '/')} | {cnt} | "
+                     f"{ps(m)} | {ps(sg)} | {ps(w)} | {ps(t3)} | {ps(lib) or '-'} | {diff or '-'} | {fl} |")
+    if len(L) == 2:
+        L.append("| (none run) | | | | | | | | | | |")
+    return L
+
+
+def merged_lines(summ, a):
+    L = []
+    if getattr(a, "prev_run", None):
+        this = set(getattr(a, "this_run", []))
+        earlier = [c for c in dict.fromkeys(s["cell"] for s in summ) if c not in this]
+        L.append("- The line above is the run of " + ", ".join(short(c) for c in a.this_run) + "; the rows of "
+                 + ", ".join(short(c) for c in earlier) + " are kept from the earlier run (`--merge`): "
+                 + a.prev_run)
+    if getattr(a, "no_low", None):
+        L.append("- No `low` row for " + ", ".join(short(c) for c in a.no_low) + ": not in "
+                 "`reports/compare.csv`, so no lowest working supply is known (run `make compare`).")
+    return L
 
 
 def write_md(path, summ, a, wall, vdds):
@@ -401,8 +527,10 @@ def write_md(path, summ, a, wall, vdds):
          + (f" (sessions not started after the {a.stop_after:g}-minute limit: {a.skipped})" if a.stop_after else "")
          + "; "
          f"statistics {'on' if a.stats else 'OFF'}; wall time {wall/60:.1f} min at -j {a.j}.",
+         ] + merged_lines(summ, a) + [
          "- Netlists: Magic RC extraction of our GDS and of the kit's `sky130_fd_sc_hd__dfxtp_1` layout "
-         "(read in place at run time).",
+         "(read in place at run time). Names: `proposed` is the slice `rudet_sl__detff_proposed`, "
+         "`proposed_1` its row form `rudet_sc__detff_proposed_1` (`_2`: second drive).",
          "- tt and low: kit section `tt_mm` (per-transistor mismatch, `MC_MM_SWITCH=1`) plus "
          "`.param MC_PR_SWITCH=1` (process draws). ss: kit section `ss_mm` (the ss corner, mismatch on). "
          "Each session has its own `.option seed`. ngspice draws the kit's process terms per device "
@@ -419,6 +547,11 @@ def write_md(path, summ, a, wall, vdds):
          "(counted, not a pass). Yield = pass / samples, 95% interval by Wilson.",
          "- clk-Q: 50-50 from CLK to Q, mean over the pattern's transitions per (edge, Q direction); "
          "per sample the slowest of these is taken (mean, sigma and worst are over samples).",
+         f"- Hold per (CLK edge, D direction), on " + (f"the first {a.hold_samples} samples"
+                                                         if a.hold_samples is not None else "every sample")
+         + " of each cell and corner run now: bisection as for set-up (below); "
+         + "; ".join(f"{c}: window {lo*1e12:.0f}..{hi*1e12:.0f} ps, {st} steps = "
+                     f"{(hi-lo)/2**st*1e12:.1f} ps resolution" for c, (lo, hi, st) in HOLD.items()) + ".",
          f"- Set-up per (CLK edge, D direction), on "
          + (f"the first {a.setup_samples} samples of each cell and corner (the others get the pattern "
             "bench only: the bisection costs about two thirds of a sample's time)"
@@ -443,37 +576,94 @@ def write_md(path, summ, a, wall, vdds):
           "set-up is only bounded: at the window's top (they enter the statistics at the window's "
           "top, so mean and sigma are then lower bounds) or without a reference (with D at the window's "
           "top the copy still does not capture in time; left out of the statistics, and counted in "
-          "the flag column; some of these samples also fail the pattern).", "",
-          "| cell | corner | case (CLK/D) | n | mean | sigma | worst | mean+3s | Liberty | difference | flag |",
-          "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for s in summ:
-        for key in SU:
-            if key not in s or s[key][3] is None:
-                continue
-            m, sg, w, cnt, fl = s[key]
-            lib = s.get(key + "_lib")
-            t3 = m + 3 * sg
-            diff = "" if lib is None else ps(lib - t3)
-            L.append(f"| {short(s['cell'])} | {s['corner']} | {key[3:].replace('_', '/')} | {cnt} | "
-                     f"{ps(m)} | {ps(sg)} | {ps(w)} | {ps(t3)} | {ps(lib) or '-'} | {diff or '-'} | {fl} |")
+          "the flag column; some of these samples also fail the pattern).", ""]
+    L += constraint_table(summ, SU)
+    L += ["", "## Hold (ps): mean / sigma / worst, and Liberty against the Monte Carlo mean + 3 sigma", "",
+          "Hold per (CLK edge, D direction) as the Liberty characterisation defines it: D holds the "
+          "value captured at the edge before, changes to the other value well before the test edge "
+          "(the window's top plus the set-up window's top), and changes back at x after the test "
+          "edge; the copy passes when Q goes to the value set before the edge within 10% of its own "
+          "relaxed clk-Q (x at the window's top) and ends there. Hold = the smallest passing x of the "
+          "bisection (up to one step above the true value). Difference and flag as for set-up "
+          "(*flag* also counts samples that pass at the window's bottom: hold at most the bottom). "
+          "Rows only for the cells and corners run with the hold bench (see above); `-` = no "
+          "Liberty value (low supply, dfxtp_1).", ""]
+    L += constraint_table(summ, HO)
     tmp = path + ".tmp"
     with open(tmp, "w") as f:
         f.write("\n".join(L) + "\n")
     os.replace(tmp, path)
 
 
+def load_previous(out):
+    """The summary rows of an earlier report (out/montecarlo.csv, and the set-up n / flag columns
+    from out/montecarlo.md when the CSV predates them) and that report's first 'What was run' line."""
+    path, md = os.path.join(out, "montecarlo.csv"), os.path.join(out, "montecarlo.md")
+    if not os.path.isfile(path) or not os.path.isfile(md):
+        die(f"--merge: no earlier report in {out}")
+    mdrows, first, setup_line, mdlines = {}, None, None, {}
+    for line in open(md):
+        if first is None and line.startswith("- Samples per cell and corner:"):
+            first = line[2:].strip()
+        if setup_line is None and line.startswith("- Set-up per"):
+            setup_line = line[2:].strip()
+        w = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(w) == 11 and "/" in w[2] and w[3].isdigit():
+            mdrows[(w[0], w[1], w[2])] = (int(w[3]), int(w[10]))
+            mdlines.setdefault((w[0], w[1], w[2]), []).append(line.rstrip("\n"))
+    f = lambda x: float(x) * 1e-12 if x not in (None, "") else None
+    summ = []
+    for r in csv.DictReader(open(path)):
+        s = dict(cell=r["cell"], corner=r["corner"], vdd=float(r["vdd"]), temp=int(r["temp"]),
+                 n=int(r["samples"]), pass_=int(r["pass"]), fail=int(r["fail"]), nonconv=int(r["nonconv"]),
+                 yield_=float(r["yield"]), ci_lo=float(r["ci95_lo"]), ci_hi=float(r["ci95_hi"]),
+                 cq_mean=f(r["clkq_mean_ps"]), cq_sigma=f(r["clkq_sigma_ps"]), cq_worst=f(r["clkq_worst_ps"]))
+        for key in SU + HO:
+            if r.get(f"{key}_mean_ps") in (None, ""):
+                continue
+            if r.get(f"{key}_n") not in (None, ""):
+                cnt, fl = int(r[f"{key}_n"]), int(r[f"{key}_flag"])
+            else:
+                cnt, fl = mdrows[(short(r["cell"]), r["corner"], key[3:].replace("_", "/"))]
+            s[key] = (f(r[f"{key}_mean_ps"]), f(r[f"{key}_sigma_ps"]), f(r[f"{key}_worst_ps"]), cnt, fl)
+            s[key + "_lib"] = f(r[f"{key}_lib_ps"])
+            # the earlier report's table line as it was (mean + 3 sigma from the unrounded values)
+            got = mdlines.get((short(r["cell"]), r["corner"], key[3:].replace("_", "/")), [])
+            if got:
+                s[key + "_md"] = got.pop(0)
+        summ.append(s)
+    return summ, first + ((" " + setup_line) if setup_line else "")
+
+
+def merge(prev, summ):
+    """prev's rows for the cells and corners not in summ, then summ's; cells in first-seen order."""
+    new = {(s["cell"], s["corner"]) for s in summ}
+    rows = [s for s in prev if (s["cell"], s["corner"]) not in new] + summ
+    order = []
+    for s in prev + summ:
+        if s["cell"] not in order:
+            order.append(s["cell"])
+    if C.REF in order:                 # the kit's cell last
+        order.remove(C.REF); order.append(C.REF)
+    return sorted(rows, key=lambda s: (order.index(s["cell"]), list(CORNERS).index(s["corner"])))
+
+
 def report_from_samples(a, corners):
     rows = []
     for r in csv.DictReader(open(a.from_samples)):
-        for k in CQ + SU + ["vdd"]:
+        for k in CQ + SU + HO + ["vdd"]:
             r[k] = float(r[k]) if r.get(k) not in (None, "") else None
         rows.append(r)
-    order = [C.cellname(c) for c in C.DETFFS] + [C.REF]
+    order = library_detffs() + [C.REF]
     cells = sorted({r["cell"] for r in rows}, key=lambda c: order.index(c) if c in order else len(order))
     vdds = {(r["cell"], r["corner"]): r["vdd"] for r in rows}
     a.skipped = a.skipped
     os.makedirs(a.out, exist_ok=True)
     summ = summarise(rows, cells, [c for c in corners if any(r["corner"] == c for r in rows)], vdds)
+    if a.merge:
+        prev, a.prev_run = load_previous(a.out)
+        a.this_run = sorted({s["cell"] for s in summ}, key=[s["cell"] for s in summ].index)
+        summ = merge(prev, summ)
     write_csv(os.path.join(a.out, "montecarlo.csv"), summ)
     write_md(os.path.join(a.out, "montecarlo.md"), summ, a, a.wall, vdds)
     print(f"wrote {a.out}/montecarlo.csv and montecarlo.md from {a.from_samples}")
@@ -487,7 +677,9 @@ def main():
     ap.add_argument("--batch", type=int, default=5)
     ap.add_argument("--stop-after", type=float, default=None,
                     help="minutes: no session starts later; the report counts the samples run")
-    ap.add_argument("--cells", default=",".join(C.DETFFS + ["dfxtp_1"]))
+    ap.add_argument("--cells", default="all",
+                    help="comma list: slice short names (proposed), row forms (proposed_1), dfxtp_1; "
+                         "all = every DETFF of `build/rudet list` (slices and row forms) and dfxtp_1")
     ap.add_argument("--corners", default="tt,ss,low")
     ap.add_argument("--out", default=os.path.join(ROOT, "reports"))
     ap.add_argument("--stats", choices=("on", "off"), default="on")
@@ -495,6 +687,10 @@ def main():
     ap.add_argument("--setup-samples", type=int, default=None,
                     help="run the set-up bisections on the first N samples of each cell and corner "
                          "only (whole sessions); the rest get the pattern bench (default: all)")
+    ap.add_argument("--hold-samples", type=int, default=None,
+                    help="the same for the hold bisections (default: all)")
+    ap.add_argument("--merge", action="store_true",
+                    help="keep the rows of the existing reports for the cells and corners not run now")
     ap.add_argument("--seed", type=int, default=1000)
     ap.add_argument("--from-samples", metavar="CSV",
                     help="rewrite the reports from a samples.csv of an earlier run (no simulation)")
@@ -509,30 +705,41 @@ def main():
     for c in corners:
         if c not in CORNERS:
             die(f"unknown corner '{c}' (one of {', '.join(CORNERS)})")
-    shorts = [c for c in a.cells.split(",") if c]
-    for c in shorts:
-        if c not in C.DETFFS + ["dfxtp_1"]:
-            die(f"unknown cell '{c}' (one of {', '.join(C.DETFFS)}, dfxtp_1)")
+    known = library_detffs()
+    names = known + [C.REF] if a.cells == "all" else [full_name(c) for c in a.cells.split(",") if c]
+    for c in names:
+        if c not in known + [C.REF]:
+            die(f"unknown cell '{c}' (one of {', '.join(short(k) for k in known)}, dfxtp_1)")
     t_start = time.time()
     build = a.work
     if a.from_samples:
         return report_from_samples(a, corners)
-    _, duts = C.extract_cells([c for c in shorts if c != "dfxtp_1"], a.j, os.path.join(build, "ext"))
-    cells = [C.cellname(c) for c in shorts if c != "dfxtp_1"] + ([C.REF] if "dfxtp_1" in shorts else [])
-    vdds = {}
+    _, duts = C.extract_cells([c for c in names if c != C.REF], a.j, os.path.join(build, "ext"))
+    cells = [c for c in names if c != C.REF] + ([C.REF] if C.REF in names else [])
+    vdds, a.no_low = {}, []
     for cell in cells:
         for corner in corners:
             v = CORNERS[corner][2]
-            vdds[(cell, corner)] = v if v is not None else lowest_working_vdd(cell, CORNERS[corner][4])
+            if v is None:
+                v = lowest_working_vdd(cell, CORNERS[corner][4])
+                if v is None:
+                    a.no_low.append(cell)
+                    continue
+            vdds[(cell, corner)] = v
     jobs = []
-    for ci, cell in enumerate(cells):
+    for cell in cells:
+        ci = seed_index(cell)
         for co, corner in enumerate(corners):
+            if (cell, corner) not in vdds:
+                continue
+            co = list(CORNERS).index(corner)
             left, b = a.samples, 0
             while left > 0:
                 k = min(a.batch, left)
                 with_setup = a.setup_samples is None or a.samples - left < a.setup_samples
+                with_hold = a.hold_samples is None or a.samples - left < a.hold_samples
                 jobs.append((cell, corner, vdds[(cell, corner)], b, k, a.seed + 100000 * co + 1000 * ci + b,
-                             with_setup))
+                             with_setup, with_hold))
                 left -= k; b += 1
     jobs.sort(key=lambda j: j[3])      # batch 0 of every cell and corner first
     deadline = t_start + 60 * a.stop_after if a.stop_after else None
@@ -564,7 +771,7 @@ def main():
                   f"(elapsed {el/60:.1f} min, left ~{el/done*(len(jobs)-done)/60:.1f} min)", flush=True)
     os.makedirs(build, exist_ok=True)
     keys = ["cell", "corner", "vdd", "batch", "copy", "seed", "status", "why"] + CQ + \
-        [x for k in SU for x in (k, k + "_flag")]
+        [x for k in SU + HO for x in (k, k + "_flag")]
     with open(os.path.join(build, "samples.csv"), "w", newline="") as f:
         w = csv.DictWriter(f, keys, extrasaction="ignore")
         w.writeheader()
@@ -574,8 +781,13 @@ def main():
     summ = summarise(rows, cells, corners, vdds)
     wall = time.time() - t_start
     os.makedirs(a.out, exist_ok=True)
-    write_csv(os.path.join(a.out, "montecarlo.csv"), summ)
-    write_md(os.path.join(a.out, "montecarlo.md"), summ, a, wall, vdds)
+    all_summ = summ
+    if a.merge:
+        prev, a.prev_run = load_previous(a.out)
+        a.this_run = sorted({s["cell"] for s in summ}, key=[s["cell"] for s in summ].index)
+        all_summ = merge(prev, summ)
+    write_csv(os.path.join(a.out, "montecarlo.csv"), all_summ)
+    write_md(os.path.join(a.out, "montecarlo.md"), all_summ, a, wall, vdds)
     rc = 0
     for s in summ:
         print(f"YIELD {s['cell']} {s['corner']} {s['vdd']} V: {s['pass_']}/{s['n']} pass, {s['fail']} fail, "
