@@ -563,6 +563,9 @@ def write_md(path, summ, a, wall, vdds):
          "| cell | corner | VDD | T (C) | samples | pass | fail | nonconv | yield | 95% CI | "
          "clk-Q mean (ps) | sigma | worst |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for s in summ:
+        if s.get("md"):                # a kept row of an earlier report, as it was
+            L.append(s["md"])
+            continue
         L.append(f"| {short(s['cell'])} | {s['corner']} | {s['vdd']} | {s['temp']} | {s['n']} | "
                  f"{s['pass_']} | {s['fail']} | {s['nonconv']} | {100*s['yield_']:.1f}% | "
                  f"{100*s['ci_lo']:.1f}-{100*s['ci_hi']:.1f}% | {ps(s['cq_mean'])} | {ps(s['cq_sigma'])} | "
@@ -608,6 +611,8 @@ def load_previous(out):
         if setup_line is None and line.startswith("- Set-up per"):
             setup_line = line[2:].strip()
         w = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(w) == 13 and w[4].isdigit():
+            mdlines[(w[0], w[1])] = line.rstrip("\n")
         if len(w) == 11 and "/" in w[2] and w[3].isdigit():
             mdrows[(w[0], w[1], w[2])] = (int(w[3]), int(w[10]))
             mdlines.setdefault((w[0], w[1], w[2]), []).append(line.rstrip("\n"))
@@ -617,7 +622,8 @@ def load_previous(out):
         s = dict(cell=r["cell"], corner=r["corner"], vdd=float(r["vdd"]), temp=int(r["temp"]),
                  n=int(r["samples"]), pass_=int(r["pass"]), fail=int(r["fail"]), nonconv=int(r["nonconv"]),
                  yield_=float(r["yield"]), ci_lo=float(r["ci95_lo"]), ci_hi=float(r["ci95_hi"]),
-                 cq_mean=f(r["clkq_mean_ps"]), cq_sigma=f(r["clkq_sigma_ps"]), cq_worst=f(r["clkq_worst_ps"]))
+                 cq_mean=f(r["clkq_mean_ps"]), cq_sigma=f(r["clkq_sigma_ps"]), cq_worst=f(r["clkq_worst_ps"]),
+                 md=mdlines.get((short(r["cell"]), r["corner"])))
         for key in SU + HO:
             if r.get(f"{key}_mean_ps") in (None, ""):
                 continue
@@ -657,7 +663,8 @@ def report_from_samples(a, corners):
     order = library_detffs() + [C.REF]
     cells = sorted({r["cell"] for r in rows}, key=lambda c: order.index(c) if c in order else len(order))
     vdds = {(r["cell"], r["corner"]): r["vdd"] for r in rows}
-    a.skipped = a.skipped
+    a.no_low = [c for c in cells if "low" in corners and c != C.REF
+                and lowest_working_vdd(c, CORNERS["low"][4]) is None]
     os.makedirs(a.out, exist_ok=True)
     summ = summarise(rows, cells, [c for c in corners if any(r["corner"] == c for r in rows)], vdds)
     if a.merge:

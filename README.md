@@ -159,25 +159,37 @@ Main findings so far (tt, 1.8 V):
   next sizing step is to buffer the inputs and shrink the clocked devices.
 
 ## Statistical yield (`make montecarlo`)
-`spice/montecarlo.py` runs every DETFF, the monitor and the kit's `dfxtp_1` (extracted from the
-kit's layout at run time) under the kit's statistics, on the RC-extracted netlists:
+`spice/montecarlo.py` runs every DETFF of `build/rudet list` (the slices, the 16 nm slices and the
+row forms `rudet_sc__detff_*`), the monitor and the kit's `dfxtp_1` (extracted from the kit's
+layout at run time) under the kit's statistics, on the RC-extracted netlists:
 - **tt** (1.8 V, 25 C) and **low** (tt, 25 C, the lowest supply at which the cell passes at
-  200 Mbit/s in `reports/compare.csv`): kit section `tt_mm` (mismatch, `MC_MM_SWITCH=1`) with
-  `.param MC_PR_SWITCH=1` (process draws). The kit's `mc` section has the same process switch
-  but does not define `special_nfet_01v8`, which dfxtp_1 uses.
+  200 Mbit/s in `reports/compare.csv`; a row form takes its slice's): kit section `tt_mm`
+  (mismatch, `MC_MM_SWITCH=1`) with `.param MC_PR_SWITCH=1` (process draws). The kit's `mc`
+  section has the same process switch but does not define `special_nfet_01v8`, which dfxtp_1 uses.
 - **ss** (1.6 V, 100 C): kit section `ss_mm` (the ss corner with mismatch).
 
 Each ngspice session holds 5 copies of the cell, each with its own D source and its own draws,
 and has its own seed (`.option seed`). Per sample: the 16-bit pattern on both clock edges
-(functional pass = bit exact), clock-to-Q, and set-up for the four edge cases by a bisection run
-on all copies at once (resolution 25-37 ps, stated in the report). A sample whose transient
-stops early is counted as *nonconv*, never as a pass. Results: `reports/montecarlo.md` and
-`.csv` (yield with a Wilson 95% interval, mean, sigma and worst clock-to-Q and set-up, Liberty
-set-up against the Monte Carlo mean + 3 sigma); the datasheets quote the yield.
-`MC_SAMPLES=N`, `MC_SETUP=N` (set-up on the first N samples) and `MC_MINUTES=M` bound the run
-(the committed report: 25 samples per cell and corner, 20 for dfxtp_1, set-up on 15, in 58 min on
-3 cores; the full 500 would take about 36 h on 2 cores, `benchmarks/montecarlo-times.md`); `make check` has a 20-sample smoke run that
-fails when the statistics are off.
+(functional pass = bit exact), clock-to-Q, and set-up and hold for the four edge cases by
+bisections run on all copies at once (resolution 19-38 ps, stated in the report). A sample whose
+transient stops early is counted as *nonconv*, never as a pass. Results: `reports/montecarlo.md`
+and `.csv` (yield with a Wilson 95% interval, mean, sigma and worst clock-to-Q, set-up and hold,
+the Liberty set-up and hold against the Monte Carlo mean + 3 sigma); the datasheets quote the yield.
+`MC_SAMPLES=N`, `MC_SETUP=N` / `MC_HOLD=N` (set-up / hold on the first N samples) and
+`MC_MINUTES=M` bound the run; `MC_CELLS=a,b` with `MC_MERGE=1` runs some cells and keeps the
+committed rows of the others. The committed report: the first seven cells from a 58-min run on 3
+cores (25 samples per cell and corner, 20 for dfxtp_1, set-up on 15, no hold), the 16 nm slices
+and the row forms merged in from a second run (10 samples per cell and corner with set-up and hold on all of
+them, 53 min on 2 cores; the 16 nm slices have no `low` row, they are not in `reports/compare.csv`); the full 500 would take
+about 36 h on 2 cores (`benchmarks/montecarlo-times.md`). `make check` has a 20-sample smoke run
+that fails when the statistics are off, and a merge test without simulation.
+
+Findings of the second run (10 samples, intervals wider still): the 16 nm slices (celement,
+nand and their balanced forms) and the row forms of Blair, Khan and Pedram pass every sample at
+tt and ss; at ss the row forms proposed_1 (8/10), proposed_2 (7/10) and hossain_1 (7/10) lose
+samples as their slices do. The Liberty hold values lie 0-70 ps below the Monte Carlo mean + 3
+sigma in most cases (a resolution step of 19-31 ps is part of that); at ss the cases with failing
+samples spread much wider (hossain_1 up to 560 ps, proposed_1 up to 385 ps).
 
 Findings so far (25 samples per cell and corner, so the 95% intervals are wide): at ss, 1.6 V,
 100 C, Hossain passes 20/25, the proposed cell 19/25 and the monitor 20/25 (failing samples

@@ -100,3 +100,16 @@ rudet_sc__detff_blair_1: headline numbers from char_<corner>.csv (spice/charlib.
 | ss_100C_1v60 | mpw_low | 207.9 | ps |
 | ss_100C_1v60 | energy_per_bit | 68.27 | fJ |
 | ss_100C_1v60 | leakage_mean | 6.702 | nW |
+
+## Monte Carlo yield (reports/montecarlo.md)
+
+Kit process and mismatch statistics on the RC-extracted netlist; pass = the 16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same statistics beside it.
+
+| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| blair_1 | tt | 1.8 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 215.1 / 3.5 |
+| dfxtp_1 | tt | 1.8 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 321.3 / 7.7 |
+| blair_1 | ss | 1.6 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 311.6 / 8.3 |
+| dfxtp_1 | ss | 1.6 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 518.3 / 15.6 |
+| blair_1 | low | 1.2 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 601.5 / 35.1 |
+| dfxtp_1 | low | 1.2 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 1026.5 / 51.3 |

@@ -91,3 +91,16 @@ rudet_sc__detff_hossain_1: headline numbers from char_<corner>.csv (spice/charli
 | ss_100C_1v60 | mpw_low | 574.4 | ps |
 | ss_100C_1v60 | energy_per_bit | 49.79 | fJ |
 | ss_100C_1v60 | leakage_mean | 17.27 | nW |
+
+## Monte Carlo yield (reports/montecarlo.md)
+
+Kit process and mismatch statistics on the RC-extracted netlist; pass = the 16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same statistics beside it.
+
+| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| hossain_1 | tt | 1.8 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 373.6 / 50.4 |
+| dfxtp_1 | tt | 1.8 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 321.3 / 7.7 |
+| hossain_1 | ss | 1.6 | 10 | 7 | 3 | 0 | 70.0% (39.7-89.2%) | 1168.1 / 331.6 |
+| dfxtp_1 | ss | 1.6 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 518.3 / 15.6 |
+| hossain_1 | low | 1.6 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 1040.3 / 391.1 |
+| dfxtp_1 | low | 1.2 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 1026.5 / 51.3 |

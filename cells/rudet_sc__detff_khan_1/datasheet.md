@@ -108,3 +108,16 @@ rudet_sc__detff_khan_1: headline numbers from char_<corner>.csv (spice/charlib.p
 | ss_100C_1v60 | mpw_low | 236.4 | ps |
 | ss_100C_1v60 | energy_per_bit | 58.93 | fJ |
 | ss_100C_1v60 | leakage_mean | 8.697 | nW |
+
+## Monte Carlo yield (reports/montecarlo.md)
+
+Kit process and mismatch statistics on the RC-extracted netlist; pass = the 16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same statistics beside it.
+
+| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| khan_1 | tt | 1.8 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 214.9 / 4.4 |
+| dfxtp_1 | tt | 1.8 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 321.3 / 7.7 |
+| khan_1 | ss | 1.6 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 314.0 / 9.5 |
+| dfxtp_1 | ss | 1.6 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 518.3 / 15.6 |
+| khan_1 | low | 1.2 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 591.4 / 26.4 |
+| dfxtp_1 | low | 1.2 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 1026.5 / 51.3 |

@@ -98,3 +98,16 @@ rudet_sc__detff_pedram_1: headline numbers from char_<corner>.csv (spice/charlib
 | ss_100C_1v60 | mpw_low | 195.8 | ps |
 | ss_100C_1v60 | energy_per_bit | 258.9 | fJ |
 | ss_100C_1v60 | leakage_mean | 6.019e+04 | nW |
+
+## Monte Carlo yield (reports/montecarlo.md)
+
+Kit process and mismatch statistics on the RC-extracted netlist; pass = the 16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same statistics beside it.
+
+| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| pedram_1 | tt | 1.8 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 200.1 / 4.8 |
+| dfxtp_1 | tt | 1.8 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 321.3 / 7.7 |
+| pedram_1 | ss | 1.6 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 282.3 / 7.5 |
+| dfxtp_1 | ss | 1.6 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 518.3 / 15.6 |
+| pedram_1 | low | 1.2 | 5 | 5 | 0 | 0 | 100.0% (56.5-100.0%) | 586.4 / 42.9 |
+| dfxtp_1 | low | 1.2 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 1026.5 / 51.3 |

@@ -100,3 +100,16 @@ rudet_sc__detff_proposed_1: headline numbers from char_<corner>.csv (spice/charl
 | ss_100C_1v60 | mpw_low | 478.4 | ps |
 | ss_100C_1v60 | energy_per_bit | 55.92 | fJ |
 | ss_100C_1v60 | leakage_mean | 3.728 | nW |
+
+## Monte Carlo yield (reports/montecarlo.md)
+
+Kit process and mismatch statistics on the RC-extracted netlist; pass = the 16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same statistics beside it.
+
+| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| proposed_1 | tt | 1.8 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 218.8 / 11.5 |
+| dfxtp_1 | tt | 1.8 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 321.3 / 7.7 |
+| proposed_1 | ss | 1.6 | 10 | 8 | 2 | 0 | 80.0% (49.0-94.3%) | 357.2 / 29.2 |
+| dfxtp_1 | ss | 1.6 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 518.3 / 15.6 |
+| proposed_1 | low | 1.6 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 289.7 / 14.4 |
+| dfxtp_1 | low | 1.2 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 1026.5 / 51.3 |

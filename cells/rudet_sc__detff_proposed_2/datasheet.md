@@ -102,3 +102,16 @@ rudet_sc__detff_proposed_2: headline numbers from char_<corner>.csv (spice/charl
 | ss_100C_1v60 | mpw_low | 438.4 | ps |
 | ss_100C_1v60 | energy_per_bit | 59.93 | fJ |
 | ss_100C_1v60 | leakage_mean | 4.956 | nW |
+
+## Monte Carlo yield (reports/montecarlo.md)
+
+Kit process and mismatch statistics on the RC-extracted netlist; pass = the 16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same statistics beside it.
+
+| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| proposed_2 | tt | 1.8 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 223.6 / 7.6 |
+| dfxtp_1 | tt | 1.8 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 321.3 / 7.7 |
+| proposed_2 | ss | 1.6 | 10 | 7 | 3 | 0 | 70.0% (39.7-89.2%) | 365.4 / 25.1 |
+| dfxtp_1 | ss | 1.6 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 518.3 / 15.6 |
+| proposed_2 | low | 1.6 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 299.7 / 15.0 |
+| dfxtp_1 | low | 1.2 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 1026.5 / 51.3 |

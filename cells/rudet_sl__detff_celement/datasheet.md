@@ -123,3 +123,14 @@ rudet_sl__detff_celement: headline numbers from char_<corner>.csv (spice/charlib
 | ss_100C_1v60 | mpw_low | 282.2 | ps |
 | ss_100C_1v60 | energy_per_bit | 69.38 | fJ |
 | ss_100C_1v60 | leakage_mean | 4.742 | nW |
+
+## Monte Carlo yield (reports/montecarlo.md)
+
+Kit process and mismatch statistics on the RC-extracted netlist; pass = the 16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same statistics beside it.
+
+| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| celement | tt | 1.8 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 357.1 / 9.3 |
+| dfxtp_1 | tt | 1.8 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 321.3 / 7.7 |
+| celement | ss | 1.6 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 505.7 / 11.6 |
+| dfxtp_1 | ss | 1.6 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 518.3 / 15.6 |

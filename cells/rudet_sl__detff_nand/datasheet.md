@@ -116,3 +116,14 @@ rudet_sl__detff_nand: headline numbers from char_<corner>.csv (spice/charlib.py)
 | ss_100C_1v60 | mpw_low | 227.5 | ps |
 | ss_100C_1v60 | energy_per_bit | 80.22 | fJ |
 | ss_100C_1v60 | leakage_mean | 6.976 | nW |
+
+## Monte Carlo yield (reports/montecarlo.md)
+
+Kit process and mismatch statistics on the RC-extracted netlist; pass = the 16-bit pattern captured bit exact on both clock edges. dfxtp_1 under the same statistics beside it.
+
+| cell | corner | VDD | samples | pass | fail | nonconv | yield (95% CI) | clk-Q mean / sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| nand | tt | 1.8 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 252.7 / 5.4 |
+| dfxtp_1 | tt | 1.8 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 321.3 / 7.7 |
+| nand | ss | 1.6 | 10 | 10 | 0 | 0 | 100.0% (72.2-100.0%) | 350.3 / 6.6 |
+| dfxtp_1 | ss | 1.6 | 20 | 20 | 0 | 0 | 100.0% (83.9-100.0%) | 518.3 / 15.6 |
