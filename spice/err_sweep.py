@@ -52,7 +52,7 @@ TAPS = 16                               # src/tile/tile.hpp tap_stages
 # corner: (model section, supply, temperature, Liberty corner, half clock period, the longest
 # tap-line delay plus margin: the simulation runs until the last clock edge has reached the monitors)
 CORNERS = {"tt": ("tt", 1.8, 25, "tt_025C_1v80", 2.5e-9, 2.8e-9),
-           "ss": ("ss", 1.6, 100, "ss_100C_1v60", 3.5e-9, 4.0e-9)}
+           "ss": ("ss", 1.6, 100, "ss_100C_1v60", 4.0e-9, 4.0e-9)}
 # D at the sources after each clock edge (edge 0 rises; the monitors see D inverted, see
 # monitor_case).  At the monitors: edge 1 fall/D rise, 2 rise/D fall, 4 rise/D rise, 5 fall/D fall
 # (sweep A), then the same four again (sweep B); edges 3, 6, 9 have no transition (ERR must stay
@@ -70,10 +70,10 @@ U_RUNS = list(range(-7, 8))             # 15 runs per corner
 # u = 0 with launch 0, both from an earlier run of this bench.  Wrong values do not make a pass:
 # the check then lacks judged arrivals on one side and fails.
 LAUNCH = {
-    "tt": {("fall", "fall"): (-0.142e-9, 0.783e-9), ("fall", "rise"): (-0.805e-9, 0.371e-9),
-           ("rise", "fall"): (0.484e-9, 1.414e-9), ("rise", "rise"): (-0.154e-9, 0.970e-9)},
-    "ss": {("fall", "fall"): (-0.217e-9, 1.344e-9), ("fall", "rise"): (-1.611e-9, 0.585e-9),
-           ("rise", "fall"): (0.708e-9, 2.140e-9), ("rise", "rise"): (-0.730e-9, 1.310e-9)},
+    "tt": {("fall", "fall"): (-0.099e-9, 0.736e-9), ("fall", "rise"): (-0.785e-9, 0.224e-9),
+           ("rise", "fall"): (0.395e-9, 1.251e-9), ("rise", "rise"): (-0.233e-9, 0.753e-9)},
+    "ss": {("fall", "fall"): (-0.092e-9, 1.125e-9), ("fall", "rise"): (-1.941e-9, 0.585e-9),
+           ("rise", "fall"): (0.708e-9, 2.140e-9), ("rise", "rise"): (-0.830e-9, 1.310e-9)},
 }
 GUARD_STEPS = 1
 T0 = 1.0e-9
@@ -83,9 +83,10 @@ HOLD_MARGIN = 0.5e-9                   # an edge whose next D crossing comes les
                                         # shadow clock's fall is hold-limited: reported, not judged
 # An edge whose previous D change came later than this before it is not judged either: that
 # change may still be inside this edge's own capture band (a late bit of the previous edge), so
-# Q would not start from the old bit.  More than the earliest capture band start (tt -357 ps,
-# ss -910 ps) plus a guard; judge() checks it against the measured bands.
-PREV_CLEAR = {"tt": 0.6e-9, "ss": 1.0e-9}
+# Q would not start from the old bit.  More than the earliest capture band start (tt -349 ps,
+# ss -1187 ps: a rising D before a falling edge) plus a guard; judge() checks it against the
+# measured bands.
+PREV_CLEAR = {"tt": 0.6e-9, "ss": 1.4e-9}
 MON = "rudet_sl__detff_monitor"
 
 
@@ -138,7 +139,8 @@ def monitor_probes(monrow):
     """Top-level net names (as the monitor row passes them to each monitor) of each monitor's
     Q pin, shadow latch node S1 and shadow clock PP, found from the circuit: S1 is the node that
     D reaches through both an nfet and a pfet (the shadow's input transmission gate; the main
-    flip-flop's inputs are nfets only), PP the gate of that nfet.  [(q, s1, pp)] per monitor."""
+    flip-flop's inputs are nfets only), PP the gate of that nfet.  Returns ([(q, s1, pp)] per
+    monitor, (d, clk)): the nets at the monitors' D and CLK pins, behind the row's input buffers."""
     devs = _devices(monrow, MON)
     if not devs:
         raise B.BenchError(f"no transistors of .subckt {MON} in {monrow}")
@@ -162,14 +164,17 @@ def monitor_probes(monrow):
             inst.append(w[1:-1])
     if len(inst) != 2:
         raise B.BenchError(f"{monrow}: expected two {MON} instances in rudet_tile__monrow, found {len(inst)}")
-    out = []
+    out, inputs = [], set()
     for nets in inst:
         m = dict(zip(mon_ports, nets))
-        for want in ("Q", s1, pp):
+        for want in ("Q", s1, pp, "D", "CLK"):
             if want not in m:
                 raise B.BenchError(f"{monrow}: node {want} of {MON} is not passed to the row: cannot probe it")
         out.append((m["Q"], m[s1], m[pp]))
-    return out
+        inputs.add((m["D"], m["CLK"]))
+    if len(inputs) != 1:
+        raise B.BenchError(f"{monrow}: the two monitors do not share D and CLK: {sorted(inputs)}")
+    return out, inputs.pop()
 
 
 def sim_end(corner):
@@ -183,7 +188,7 @@ def polarity(u):
     return (u % 2 == 1 and u > 0, u % 2 == 1 and u < 0)
 
 
-def deck(taps, monrow, probes, corner, vdd, temp, half, launch, plan, out_dir, tend, inv=(False, False)):
+def deck(taps, monrow, probes, pins, corner, vdd, temp, half, launch, plan, out_dir, tend, inv=(False, False)):
     """One session: D leaves launch[case][sweep] after its clock edge at the sources; one run
     per (i, j); inv = (clock, data) sources inverted (odd taps)."""
     tp, mp = B.read_ports(taps, "rudet_tile__taps"), B.read_ports(monrow, "rudet_tile__monrow")
@@ -216,7 +221,7 @@ def deck(taps, monrow, probes, corner, vdd, temp, half, launch, plan, out_dir, t
     for k in range(TAPS):
         s += f"Vsd{k} sd{k} 0 0\nVsc{k} sc{k} 0 0\n"
     top = lambda n: f"v({mn[n]})" if n in mn else f"v(xmon.{n})"   # a row pin, or a net inside the row
-    vecs = ["v(ctap)", "v(dtap)", "v(err)"] + [top(n) for q, s1, pp in probes for n in (q, s1, pp)]
+    vecs = [top(pins[1]), top(pins[0]), "v(err)"] + [top(n) for q, s1, pp in probes for n in (q, s1, pp)]
     ctl = [".control", "set noaskquit", "save " + " ".join(vecs)]
     prev = None
     for n, (i, j) in enumerate(plan):
@@ -239,6 +244,15 @@ def crossings(t, v, level):
         if (a < 0) != (b < 0):
             out.append((t[k - 1] + (t[k] - t[k - 1]) * a / (a - b), "rise" if b >= 0 else "fall"))
     return out
+
+
+def edge_time(t, v, tc, direction, vdd):
+    """10-90% transition time of the edge of v that crosses 50% at tc: from the last crossing of
+    the start level before tc to the first crossing of the end level after it."""
+    lo, hi = (0.1 * vdd, 0.9 * vdd) if direction == "rise" else (0.9 * vdd, 0.1 * vdd)
+    before = [x for x, _ in crossings(t, v, lo) if x <= tc]
+    after = [x for x, _ in crossings(t, v, hi) if x >= tc]
+    return after[0] - before[-1] if before and after else None
 
 
 def read_dat(path, ncols):
@@ -289,7 +303,7 @@ def analyse_run(path, vdd, nmon, tend, prev_clear):
         # an edge with no transition of its own still has D moving near it when the previous
         # edge's transition arrives late: such an edge is reported, not judged as quiet
         near = any(abs(td - tc) < (nxt - tc) / 2 for td, _ in de)
-        p = {"k": k, "edge": edge, "err": e, "prev": tc - ce[k - 1][0], "pp": ppf[0] - tc if ppf else None,
+        p = {"k": k, "edge": edge, "err": e, "ck_tr": edge_time(t, ck, tc, edge, vdd), "prev": tc - ce[k - 1][0], "pp": ppf[0] - tc if ppf else None,
              "dir": None, "s": None, "sweep": None, "near": near}
         if k in moves:
             td, dr = de[order.index(k)]
@@ -302,7 +316,7 @@ def analyse_run(path, vdd, nmon, tend, prev_clear):
             prev = (earlier[-1][0] - tc, earlier[-1][1]) if earlier else None
             hold = ("hold-limited" if p["pp"] is None or (later and later[0] - tc < p["pp"] + HOLD_MARGIN)
                     else "previous bit late" if prev and prev[0] > -prev_clear else "")
-            p.update(dir=dr, s=td - tc, sweep=moves[k][1], hold=hold, prevd=prev,
+            p.update(dir=dr, s=td - tc, d_tr=edge_time(t, d, td, dr, vdd), sweep=moves[k][1], hold=hold, prevd=prev,
                      qnew=[(at(t, q, sample) > h) == new for q, _, _ in mons],
                      snew=[shadow_state(t, s1, pp, tc, nxt, sample, vdd, new) for _, s1, pp in mons])
         out.append(p)
@@ -422,7 +436,7 @@ def judge(points, step):
     return problems, bounds, len(quiet)
 
 
-def sweep_session(taps, monrow, probes, out, corner, us, tag):
+def sweep_session(taps, monrow, probes, pins, out, corner, us, tag):
     """One ngspice session: the runs of us, which share one polarity class."""
     mcorner, vdd, temp, cname, half, _ = CORNERS[corner]
     run_dir = os.path.join(out, f"{corner}_{tag}")
@@ -435,7 +449,7 @@ def sweep_session(taps, monrow, probes, out, corner, us, tag):
     inv = polarity(us[0])
     if any(polarity(u) != inv for u in us):
         raise B.BenchError("a session mixes polarity classes")
-    rc, log, secs = B.run_ngspice(run_dir, deck(taps, monrow, probes, mcorner, vdd, temp, half, LAUNCH[corner], plan, run_dir, tend, inv))
+    rc, log, secs = B.run_ngspice(run_dir, deck(taps, monrow, probes, pins, mcorner, vdd, temp, half, LAUNCH[corner], plan, run_dir, tend, inv))
     if log.count("DONE") != len(plan):
         raise B.BenchError(f"{corner}: {log.count('DONE')} of {len(plan)} runs finished (ngspice rc {rc}, see {run_dir})")
     points = []
@@ -480,12 +494,12 @@ def main():
         taps = B.extract(ROOT, os.path.join(ROOT, "build", "gds", "rudet_tile__taps.gds"), "rudet_tile__taps",
                          os.path.join(a.out, "rudet_tile__taps.c.spice"), mode="cap")
         monrow = B.extract(ROOT, a.monrow, "rudet_tile__monrow", os.path.join(a.out, "rudet_tile__monrow.c.spice"), mode="cap")
-        probes = monitor_probes(monrow)
+        probes, pins = monitor_probes(monrow)
         # one session per polarity class (even u; odd u > 0; odd u < 0), the largest first
         classes = sorted({polarity(u) for u in us_all}, key=lambda c: -sum(polarity(u) == c for u in us_all))
         jobs = [(c, [u for u in us_all if polarity(u) == pc], f"s{k}") for c in corners for k, pc in enumerate(classes)]
         with cf.ThreadPoolExecutor(min(a.jobs, len(jobs))) as ex:
-            done = list(ex.map(lambda j: sweep_session(taps, monrow, probes, a.out, *j), jobs))
+            done = list(ex.map(lambda j: sweep_session(taps, monrow, probes, pins, a.out, *j), jobs))
         res = []
         for c in corners:
             pts = [p for (cc, _, _), (ps_, _) in zip(jobs, done) if cc == c for p in ps_]
@@ -520,13 +534,19 @@ def main():
         pp = {e: [p["pp"] for p in points if p["edge"] == e and p["pp"] is not None] for e in ("rise", "fall")}
         ppm = {e: (sum(v) / len(v) if v else None) for e, v in pp.items()}
         f_ = lambda x: "-" if x is None else f"{x * 1e12:.0f}"
+        def spread(vals):
+            v = sorted(x for x in vals if x is not None)
+            return (v[0], v[len(v) // 2], v[-1]) if v else (None, None, None)
+        tr = {("D", r): spread(p["d_tr"] for p in points if p["dir"] == r) for r in ("rise", "fall")}
+        tr.update({("CLK", r): spread(p["ck_tr"] for p in points if p["edge"] == r) for r in ("rise", "fall")})
+        tr_txt = "; ".join(f"{n} {r}s in {f_(a)}-{f_(c)} ps (median {f_(b)})" for (n, r), (a, b, c) in tr.items())
         rep += [f"## {corner} ({CORNERS[corner][1]} V, {CORNERS[corner][2]} C): {'pass' if ok else 'FAIL'}", "",
                 f"{sum(1 for p in points if p['dir'])} judged arrivals and {quiet} edges with no D transition in "
                 f"{len(set(p['u'] for p in points))} runs ({secs:.0f} s of ngspice); u = clock tap - data tap "
                 f"{', '.join(map(str, us_all))}; arrivals from {arr[0] * 1e12:.0f} to "
                 f"{arr[-1] * 1e12:.0f} ps; delay step per tap (measured) {abs(step) * 1e12:.1f} ps; guard "
                 f"{GUARD_STEPS * abs(step) * 1e12:.0f} ps. Shadow clock PP falls {f_(ppm['rise'])} ps after a rising and "
-                f"{f_(ppm['fall'])} ps after a falling CLK edge (mean over the runs).", "",
+                f"{f_(ppm['fall'])} ps after a falling CLK edge (mean over the runs). Edges at the monitors' pins (10-90%, every run): {tr_txt}.", "",
                 "| CLK edge | D | window start L (ps, from Q) | window end U (ps, from S1) | PP close (ps) | shadow set-up, PP close - U (ps) | char. hold (ps) | judged below / inside / above (in a guard; not judged) |",
                 "|---|---|---|---|---|---|---|---|"]
         for case, (L, U, n) in sorted(bounds.items()):
@@ -547,7 +567,8 @@ def main():
         rep += [""] + [f"- {l}" for l in problems] + [""]
         print(f"ERRSWEEP {corner} {'pass' if ok else 'FAIL'} points={len(points)} step_ps={abs(step) * 1e12:.1f} " + " ".join(
             f"{c[0]}/{c[1]}:L={f_(b_[0][0])}..{f_(b_[0][1])},U={f_(b_[1][0])}..{f_(b_[1][1])},n={b_[2]['below']}/{b_[2]['inside']}/{b_[2]['above']},hold={b_[2]['hold']}"
-            for c, b_ in sorted(bounds.items())) + f" pp_rise={f_(ppm['rise'])} pp_fall={f_(ppm['fall'])}")
+            for c, b_ in sorted(bounds.items())) + f" pp_rise={f_(ppm['rise'])} pp_fall={f_(ppm['fall'])} "
+            + " ".join(f"{n.lower()}_{r}_10_90_ps={f_(a)}..{f_(b)}..{f_(c)}" for (n, r), (a, b, c) in tr.items()))
         for l in problems:
             print(f"  {l}")
     os.makedirs(os.path.dirname(os.path.abspath(a.report)), exist_ok=True)

@@ -90,6 +90,30 @@ def test_tile_monrow_shadow_cut_fails_lvs():
     mm = open(os.path.join(out, "rudet_tile__monrow.lvs_mismatch.txt")).read()
     assert "SB" in mm, mm
 
+def test_tile_top_tapd_cut_fails_lvs():
+    """The top tile's own wiring: a copy with the TAPD bus (data tap line TAP -> monitor row D,
+    the channel's third met1 track) removed must fail LVS, and the mismatch must name TAPD.
+    LVS only (LVS_ONLY=1 in flow/signoff_part.sh): the clean tile's DRC runs in the sign-off test."""
+    import klayout.db as kdb
+    d = tmpdir("top_tapd_cut")
+    ly = kdb.Layout()
+    ly.read(os.path.join(BUILD, "gds", "rudet_tile__top.gds"))
+    top = ly.cell("rudet_tile__top")
+    met1 = ly.layer(68, 20)
+    # the channel's buses: the long horizontal met1 shapes of the top cell, nearest the parts
+    # first (docs/tile.md: VGND, VPWR, TAPD, TAPC)
+    buses = sorted((s for s in top.shapes(met1).each() if s.bbox().width() > 20 * s.bbox().height()),
+                   key=lambda s: -s.bbox().top)
+    assert len(buses) == 4, [str(s.bbox()) for s in buses]
+    top.shapes(met1).erase(buses[2])
+    gds = os.path.join(d, "rudet_tile__top.gds")
+    ly.write(gds)
+    r = run(["bash", os.path.join(ROOT, "flow", "signoff_part.sh"), "rudet_tile__top", gds],
+            env={"SIGNOFF_DIR": d, "LVS_ONLY": "1"})
+    assert r.returncode == 1 and "lvs=mismatch" in r.stdout, r.stdout + r.stderr
+    mm = open(os.path.join(d, "rudet_tile__top", "rudet_tile__top.lvs_mismatch.txt")).read()
+    assert re.search(r"\bTAPD\b", mm), mm
+
 _CASES = ["fall/fall", "fall/rise", "rise/fall", "rise/rise"]
 
 def _sweep(d, *extra):

@@ -336,17 +336,24 @@ void build_taps(Part& p) {
 }
 
 // Monitor row: monitor_count monitors in one row, D and CLK shared, ERR flags ORed to ERR.
-//   power | cD cC mon0 cE | cD cC mon1 cE | ... | cB cA or2 | c
-// A channel below the row carries D, CLK and each ERR on met1 buses.  Columns feed a pin from
-// below: cD (met2 up to the data track) left of cC (up to row 2), so the D strap passes over
-// cC's shorter line.  cE drops a monitor's ERR (row 2) to its bus and takes its Q (data track)
-// up to the top edge (Q<m>, the flip-flop under test's output).  The or2
+//   power | tI tE bufD tO | tI tE bufC tO | cD cC mon0 cE | cD cC mon1 cE | ... | cB cA or2 | c
+// D and CLK enter through input buffers: a clock-gate slice with EN tied to VPWR (GCLK = CLK:
+// two inversions, the output inverter in eight fingers), so each tap line drives one gate
+// input and the buffer drives the monitors' D (or CLK) and the channel bus with sharp edges.
+// tI: the row's input pin, met2 from the bottom edge up to the buffer's CLK (row 2); tE: EN up
+// to the VPWR rail (two vias); tO: the buffer's GCLK (data track) down to its bus.
+// A channel below the row carries the buffered D and CLK and each ERR on met1 buses.  Columns
+// feed a pin from below: cD (met2 up to the data track) left of cC (up to row 2), so the D strap
+// passes over cC's shorter line.  cE drops a monitor's ERR (row 2) to its bus and takes its Q
+// (data track) up to the top edge (Q<m>, the flip-flop under test's output).  The or2
 // takes ERR0 on B (data track, column cB) and ERR1 on A (row 2, column cA).  D and CLK are
-// met2 at the bottom edge (the first cD and cC lines run on down); ERR leaves at the right edge.
+// met2 at the bottom edge (the tI lines run on down); ERR leaves at the right edge.
 void build_monrow(Part& p) {
   using names = std::vector<std::string>;
   static_assert(monitor_count == 2, "the OR of the ERR flags is one or2");
   names row = repeat(kTap, kPowerSlices);
+  const int kBufSlices = 4;  // tI tE buffer tO, per input
+  for (int b = 0; b < 2; ++b) row = row + names{kTap, kTap, kClkgate, kTap};
   for (int m = 0; m < monitor_count; ++m) row = row + names{kTap, kTap, kMonitor, kTap};
   row = row + names{kTap, kTap, kOr2, kTap};
   auto r0 = p.row(0, 0, row);
@@ -354,12 +361,13 @@ void build_monrow(Part& p) {
   auto centre = [](const Rect& q) { return (q.y0 + q.y1) / 2; };
   const int kD = 0, kC = 1, kE0 = 2;  // channel tracks: D, CLK, ERR<m>
   p.channel(kE0 + monitor_count);
-  const Slot& mon0 = r0[kPowerSlices + 2];
+  const size_t first = kPowerSlices + 2 * kBufSlices;  // the first monitor's cD
+  const Slot& mon0 = r0[first + 2];
   p.set_wire(pin_of(mon0, "D").height());
-  Coord xd_first = 0, xc_first = 0, xd_last = 0, xc_last = 0;
+  Coord xd_first = 0, xc_first = 0, xd_last = 0, xc_last = 0, xd_in = 0, xc_in = 0;
   std::vector<Coord> xe;
   for (int m = 0; m < monitor_count; ++m) {
-    size_t i = kPowerSlices + 4 * m;
+    size_t i = first + 4 * m;
     const Slot& mon = r0[i + 2];
     Coord xd = column(r0[i]), xc = column(r0[i + 1]), x_e = column(r0[i + 3]);
     Rect d = pin_of(mon, "D"), ck = pin_of(mon, "CLK"), e = pin_of(mon, "ERR");
@@ -373,13 +381,27 @@ void build_monrow(Part& p) {
     p.strap_to(q, x_e);
     p.cell().add_rect(Layer::met2, qp);
     p.cell().add_pin("Q" + std::to_string(m), Layer::met2, qp, "OUTPUT");
-    if (m == 0) xd_first = xd, xc_first = xc;
     xd_last = xd, xc_last = xc;
     xe.push_back(x_e);
   }
+  // The input buffers: pin (tI) -> CLK, EN (tE) -> VPWR, GCLK (tO) -> the bus.
+  for (int b = 0; b < 2; ++b) {
+    size_t i = kPowerSlices + kBufSlices * b;
+    const Slot& buf = r0[i + 2];
+    Coord xi = column(r0[i]), xen = column(r0[i + 1]), xo = column(r0[i + 3]);
+    Rect in = pin_of(buf, "CLK"), en = pin_of(buf, "EN"), out = pin_of(buf, "GCLK");
+    p.strap_to(in, xi);
+    p.vertical(xi, p.bottom() + p.wire() / 2, centre(in));
+    p.strap_to(en, xen);
+    p.power_strap_at(xen, centre(en), slice::pitch);
+    p.strap_to(out, xo);
+    p.drop(xo, centre(out), b == 0 ? kD : kC);
+    (b == 0 ? xd_first : xc_first) = xo;
+    (b == 0 ? xd_in : xc_in) = xi;
+  }
   p.bus(kD, xd_first, xd_last);
   p.bus(kC, xc_first, xc_last);
-  size_t i = kPowerSlices + 4 * monitor_count;
+  size_t i = first + 4 * monitor_count;
   const Slot& orc = r0[i + 2];
   Coord xb = column(r0[i]), xa = column(r0[i + 1]);
   Rect b = pin_of(orc, "B"), a = pin_of(orc, "A");
@@ -389,7 +411,7 @@ void build_monrow(Part& p) {
   p.drop(xa, centre(a), kE0 + 1);
   p.bus(kE0, xe[0], xb);
   p.bus(kE0 + 1, xe[1], xa);
-  for (auto [x, net, k] : {std::tuple{xd_first, "D", kD}, std::tuple{xc_first, "CLK", kC}}) {
+  for (auto [x, net, k] : {std::tuple{xd_in, "D", kD}, std::tuple{xc_in, "CLK", kC}}) {
     Rect pin{x - p.wire() / 2, p.bottom(), x + p.wire() / 2, p.channel_track(k)};
     p.cell().add_rect(Layer::met2, pin);
     p.cell().add_pin(net, Layer::met2, pin, "INPUT");
@@ -640,7 +662,7 @@ const std::vector<PartEntry>& all_parts() {
   static const std::vector<PartEntry> parts = {
       {"rudet_tile__ring", "ring oscillator: nand2 enable + 40 slice inverters (41 stages), buffered tap"},
       {"rudet_tile__chain", "delay chain of 12 slice inverters (the ring's stage delay)"},
-      {"rudet_tile__monrow", "monitor row: 2 detff_monitor cells on shared D and CLK, ERR flags ORed to ERR"},
+      {"rudet_tile__monrow", "monitor row: 2 detff_monitor cells on shared D and CLK (each through an input buffer), ERR flags ORed to ERR"},
       {"rudet_tile__taps", "tapped delay line: 16 tapsel stages, one-hot tap select S0..S15, output TAP"},
       {"rudet_tile__array", "addressable 8x8 array of proposed DETFFs: per-row write clock, column data, scan chain SI -> SO"},
       {"rudet_tile__array_row", "one row of the array generator (1 x 8): the extracted-netlist write/scan check"},

@@ -242,8 +242,8 @@ Results: `reports/tile.md`.
   `DATA<c>`; with SE = 1 the 64 bits shift out at `SO`, one per clock edge (both edges).
   222.36 x 51.12 um. `rudet_tile__array_row` (1 x 8) and `rudet_tile__array_col` (8 x 1) are the
   same generator's row and column for the extracted-netlist check.
-- `rudet_tile__top`: the tile, 720.46 x 55.33 um: every part on a channel with the power buses;
-  the two tap lines drive the monitor row's D and CLK; 61 signal pins and VGND/VPWR on met2 at
+- `rudet_tile__top`: the tile, 754.46 x 55.33 um: every part on a channel with the power buses;
+  the two tap lines drive the monitor row's D and CLK (through its input buffers); 61 signal pins and VGND/VPWR on met2 at
   the bottom and top edges (pin list in `docs/tile.md`).
 
 `make tile` signs off every part (`flow/signoff_part.sh`: both DRC decks, netgen LVS against
@@ -254,8 +254,9 @@ D's arrival with the two tap lines: the window starts where Q stops taking the n
 where the shadow latch node stops taking it, and ERR must fire for every arrival inside and
 stay quiet outside (one-tap guard, at least 5 arrivals each side); tt is in `make check`,
 `make tile-sweep` adds ss (`reports/tile_err_sweep.md`). Found: for a rising D the shadow's
-capture is marginal over about 0.5 ns before the window's end, because one slice inverter drives
-both monitors' D (a slow rising edge); the top tile should buffer each tap line.
+capture was marginal over about 0.5 ns before the window's end, because one slice inverter drove
+both monitors' D (a slow rising edge); the monitor row now buffers D and CLK (a clock-gate slice
+with EN high on each), which shrank that band to about 0.2 ns at tt (`reports/tile.md`).
 The array check (`spice/array_scan.py`, `flow/array_gatesim.py`, `tests/test_array.py`): a
 checkerboard and its inverse, written through WE/DATA and read back through the scan chain, bit
 exact on the C-extracted row and column (tt at 4 ns, ss at 8 ns per clock period) and on the

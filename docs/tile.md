@@ -28,7 +28,7 @@ the cells' hand CDL), and the yield audit.
 | `rudet_tile__ring` | 35.70 x 12.24 | `EN` bottom edge (column S, left of the nand2); `OUT` right edge, data track of row 2 (y = 10.20); `VGND`, `VPWR` bottom edge, power column at the left |
 | `rudet_tile__chain` | 21.76 x 4.08 | `IN` left edge, data track (y = 2.04); `OUT` top edge, over the tap column at the chain's end; `VGND`, `VPWR` bottom edge, power column at the right |
 | `rudet_tile__taps` | 145.52 x 4.08 | `IN` left edge, data track; `S0`..`S15` bottom edge, one per tap column (S0 leftmost); `TAP` top edge over the last tap column; `VGND`, `VPWR` bottom edge, power column at the right |
-| `rudet_tile__monrow` | 102.68 x 6.25 (row 4.08 + channel 2.17) | `D`, `CLK` bottom edge (first two feed columns); `Q0`, `Q1` top edge; `ERR` right edge, data track; `VGND`, `VPWR` bottom edge, power column at the left |
+| `rudet_tile__monrow` | 136.68 x 6.25 (row 4.08 + channel 2.17) | `D`, `CLK` bottom edge (the input buffers' first columns); `Q0`, `Q1` top edge; `ERR` right edge, data track; `VGND`, `VPWR` bottom edge, power column at the left |
 | `rudet_tile__array` | 222.36 x 51.12 (8 rows of 4.08 + a 2.17 channel below each) | `DATA0`..`DATA7` bottom edge (one per column); `SI`, `CLK`, `SE` bottom edge; `WE0`..`WE7` left edge, data track of row r; `SO` top edge; `VGND`, `VPWR` bottom edge, power column at the right |
 | `rudet_tile__array_row`, `rudet_tile__array_col` | 222.36 x 6.25, 48.62 x 51.12 | the same generator for 1 x 8 and 8 x 1 (the extracted-netlist check); pins as the array (`WE0`, `DATA0`) |
 
@@ -47,11 +47,20 @@ the cells' hand CDL), and the yield audit.
   path, so that both signs of skew are reachable.
 - **Monitor row** (`rudet_tile__monrow`): two `rudet_sl__detff_monitor` (the proposed DETFF
   with its shadow latch: the flip-flops under test) on a shared D and CLK, their Q read out,
-  ERR0 | ERR1 by a `rudet_sl__or2` to `ERR`.
+  ERR0 | ERR1 by a `rudet_sl__or2` to `ERR`. `D` and `CLK` each enter through an input buffer:
+  a `rudet_sl__clkgate` with EN tied to VPWR, so GCLK = CLK (two inversions, no change of
+  polarity; output inverter in eight fingers). The tap line then drives one gate input, and the
+  buffer drives both monitors' pins and the row's channel bus: at tt D and CLK reach the monitors
+  in about 0.1 ns (10-90%) instead of 0.19-0.93 ns unbuffered. Row:
+  `power | tI tE buffer(D) tO | tI tE buffer(CLK) tO | cD cC monitor cE | ... | cB cA or2 | c`;
+  tI takes the pin from the bottom edge up to the buffer's input, tE ties EN to the VPWR rail
+  (two vias), tO drops the buffer's output to the D or CLK bus.
 
 ## The monitor's ERR sweep (`spice/err_sweep.py`)
-The bench joins the C-extracted parts as the tile will: one `rudet_tile__taps` on the data
-path and one on the clock path, their `TAP` outputs on the monitor row's `D` and `CLK`. The
+The bench joins the C-extracted parts as the tile does: one `rudet_tile__taps` on the data
+path and one on the clock path, their `TAP` outputs on the monitor row's `D` and `CLK` (so
+through the row's input buffers, as in the tile). Arrivals and edges are measured at the
+monitors' own D and CLK pins, behind the buffers (the nets found from the extracted row). The
 sources are slice-sized inverters; one run per (data tap, clock tap), u = clock tap - data tap
 from -7 to 7 (a later tap is earlier, about 43 ps per tap at tt). `TAP` is the line input
 inverted k + 1 times, so a run with an odd tap drives that line's source inverted. D carries
@@ -66,9 +75,9 @@ once near the window's start and once near its end (offsets per case in the benc
   hold-limited and reported, not judged.
 - `make check` runs tt (15 runs, two ngspice sessions) and the shadow-cut damage copy (3 runs);
   `make tile-sweep` runs tt and ss and writes `reports/tile_err_sweep.md`.
-- The tile should buffer each tap line's `TAP` before the monitor row: one slice inverter drives
-  both monitors' D and CLK, and the slow D edge shortens the window for a rising D (see
-  `reports/tile.md`).
+- The report gives the 10-90% edges of D and CLK at the monitors (every run), so a slow edge
+  shows in the numbers (before the row's input buffers, a rising D took 0.43-0.93 ns and made
+  the window's end fuzzy for a rising D; see `reports/tile.md`).
 
 ## The DETFF array (`rudet_tile__array`)
 **Flip-flop:** the proposed DETFF slice `rudet_sl__detff_proposed`, as the issue asks. Each bit
@@ -122,7 +131,7 @@ read back through the scan chain, bit exact:
   fails on bit 3; mux (3,4)'s SI cut in a copy of the netlist fails exactly on chain bits 0..27.
 
 ## The top tile (`rudet_tile__top`)
-720.46 x 55.33 um (39 863 um^2). Built by `build_top` in `src/tile/tile.cpp`: the parts stand
+754.46 x 55.33 um (41 745 um^2). Built by `build_top` in `src/tile/tile.cpp`: the parts stand
 side by side on a routing channel along the bottom edge, 6.12 um gaps between them (10.20 um
 before the array, for its WE lines):
 
@@ -139,6 +148,9 @@ before the array, for its WE lines):
   edge; a part's top-edge pins run straight up. The array's WE lines sit in its left gap, the
   highest row's nearest the array, so no strap crosses a line.
 - Hand netlist: `tile/rudet_tile__top.cdl` (the parts' netlists and the cells' CDL below it).
+- Damage on the tile's own wiring: a copy with the TAPD bus removed must fail LVS naming TAPD
+  (`tests/test_tile.py::test_tile_top_tapd_cut_fails_lvs`; LVS only, `LVS_ONLY=1` in
+  `flow/signoff_part.sh`, about 70 s).
   Sign-off as the parts: both DRC decks 0, netgen LVS unique match, no avoidable single cut
   (`reports/tile_parts.md`).
 
@@ -155,5 +167,3 @@ before the array, for its WE lines):
 ## Not built yet
 - The tap selects are one-hot pins (16 per line); a 4-bit decoder per line would bring that to
   8 pads. The array's WE lines likewise (a 3-bit row decoder).
-- A damage test on the top tile's own wiring (e.g. TAPD cut must fail LVS): its sign-off takes
-  about 75 s, so only the clean sign-off runs in `make check`.

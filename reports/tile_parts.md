@@ -6,12 +6,12 @@ Written by `flow/tile_report.py` (`make tile`). Parts and pins: `docs/tile.md`. 
 |---|---|---|---|---|---|---|---|---|
 | `rudet_tile__ring` | ring oscillator: nand2 enable + 40 slice inverters (41 stages), buffered tap | 35.70 x 12.24 | 437 | 0 | 0 | match | 0 | 0 |
 | `rudet_tile__chain` | delay chain of 12 slice inverters (the ring's stage delay) | 21.76 x 4.08 | 89 | 0 | 0 | match | 0 | 0 |
-| `rudet_tile__monrow` | monitor row: 2 detff_monitor cells on shared D and CLK, ERR flags ORed to ERR | 102.68 x 6.25 | 642 | 0 | 0 | match | 153 | 0 |
+| `rudet_tile__monrow` | monitor row: 2 detff_monitor cells on shared D and CLK (each through an input buffer), ERR flags ORed to ERR | 136.68 x 6.25 | 854 | 0 | 0 | match | 153 | 0 |
 | `rudet_tile__taps` | tapped delay line: 16 tapsel stages, one-hot tap select S0..S15, output TAP | 145.52 x 4.08 | 594 | 0 | 0 | match | 16 | 0 |
 | `rudet_tile__array` | addressable 8x8 array of proposed DETFFs: per-row write clock, column data, scan chain SI -> SO | 222.36 x 51.12 | 11367 | 0 | 0 | match | 1408 | 0 |
 | `rudet_tile__array_row` | one row of the array generator (1 x 8): the extracted-netlist write/scan check | 222.36 x 6.25 | 1390 | 0 | 0 | match | 176 | 0 |
 | `rudet_tile__array_col` | one column of the array generator (8 x 1): the extracted-netlist write/scan check | 48.62 x 51.12 | 2485 | 0 | 0 | match | 176 | 0 |
-| `rudet_tile__top` | the top tile: ring, chain, two tap lines (data, clock) driving the monitor row, array; met2 pins at the edges | 720.46 x 55.33 | 39863 | 0 | 0 | match | 1593 | 0 |
+| `rudet_tile__top` | the top tile: ring, chain, two tap lines (data, clock) driving the monitor row, array; met2 pins at the edges | 754.46 x 55.33 | 41745 | 0 | 0 | match | 1593 | 0 |
 
 ## Ring oscillator against the stage delay
 

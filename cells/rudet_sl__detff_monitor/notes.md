@@ -19,6 +19,29 @@
 - **Clearing:** none is needed. ERR is re-evaluated after every edge, so it clears itself on the
   next edge whose data is on time, and there is no clear pin. A system that must remember an
   error latches ERR outside the cell.
+- **Measured window** (the tile's ERR sweep, `reports/tile_err_sweep.md`: two monitors in the
+  monitor row behind its input buffers, C-extracted, D and CLK edges 0.07-0.19 ns at the pins).
+  Arrival of D relative to the CLK edge at the monitor's pins; ERR = 1 for arrivals between the
+  start (the flip-flop no longer takes the new bit) and the end (the shadow no longer takes it);
+  each boundary is a band between the last arrival taken and the first missed:
+
+  | corner | CLK edge | D | window start (ps) | window end (ps) | PP falls (edge + Td, ps) |
+  |---|---|---|---|---|---|
+  | tt | fall | fall | -96 .. -52 | 679 .. 735 | 813 |
+  | tt | fall | rise | -349 .. -309 | 436 .. 665 | 813 |
+  | tt | rise | fall | 13 .. 80 | 785 .. 870 | 936 |
+  | tt | rise | rise | -226 .. -179 | 607 .. 813 | 936 |
+  | ss | fall | fall | -80 .. -28 | 1070 .. 1181 | 1302 |
+  | ss | fall | rise | -1239 .. -1157 | 736 .. 1108 | 1302 |
+  | ss | rise | fall | 21 .. 125 | 1281 .. 1371 | 1512 |
+  | ss | rise | rise | -904 .. -821 | 962 .. 1247 | 1512 |
+
+  So the window does not end at edge + Td: it ends 80-150 ps before PP falls for a falling D
+  (the shadow's own set-up) and 150-400 ps before for a rising D, whose end band is wider (the
+  shadow passes a rising D through its NMOS half at the end). For a rising D at ss it also
+  starts long before the edge (the proposed DETFF's NMOS-pass input is slow to pass a high).
+  A slow D edge widens the end band a lot (0.5-0.9 ns D edges gave a 0.6-0.8 ns band at tt):
+  drive D and CLK with sharp edges.
 - **Hold cost:** D must stay stable for Td after every edge, or the shadow sees the next bit and
   ERR fires falsely. Td is the hold time this cell pays.
 
