@@ -75,3 +75,11 @@ About 30 s of CPU per run here; on 2 free cores the sweep should take 3.5-4 minu
 over the 3-minute aim for one test: its margins are tight (5 judged arrivals on several sides
 with 15 runs), so it was not cut further. `make tile-sweep` (tt and ss, 30 runs, ss runs of
 46 ns) is not in `make check`: 12.5 min with 3 ngspice processes (21 min of CPU).
+
+With the monitor row's input buffers (two clock-gate slices more in the extracted row) the tt
+sweep's ngspice time is unchanged: 803 s of ngspice over its sessions, against 820 s before
+(the sharper edges at the monitors take fewer time steps); `test_tile_err_sweep_tt` took 422 s
+inside a `-j 3 -k test_tile` run on the shared machine. The ss runs are now 52 ns (half period
+4 ns): `make tile-sweep` ss alone about 9 min at -j 2-3.
+`test_tile_top_tapd_cut_fails_lvs` (TAPD cut in a copy of the top tile, extraction and LVS
+only): 71 s alone (39 s of CPU), 41 s inside the `-k test_tile` run.
