@@ -76,6 +76,14 @@ over the 3-minute aim for one test: its margins are tight (5 judged arrivals on 
 with 15 runs), so it was not cut further. `make tile-sweep` (tt and ss, 30 runs, ss runs of
 46 ns) is not in `make check`: 12.5 min with 3 ngspice processes (21 min of CPU).
 
+With the monitor row's input buffers (two clock-gate slices more in the extracted row) the tt
+sweep's ngspice time is unchanged: 803 s of ngspice over its sessions, against 820 s before
+(the sharper edges at the monitors take fewer time steps); `test_tile_err_sweep_tt` took 422 s
+inside a `-j 3 -k test_tile` run on the shared machine. The ss runs are now 52 ns (half period
+4 ns): `make tile-sweep` ss alone about 9 min at -j 2-3.
+`test_tile_top_tapd_cut_fails_lvs` (TAPD cut in a copy of the top tile, extraction and LVS
+only): 71 s alone (39 s of CPU), 41 s inside the `-k test_tile` run.
+
 ## Issue 8, branch c8: Liberty of the 16 nm cells and the corners
 Measured on the shared 8-core machine (load 10-26 from other sessions), `-j 3`:
 - `spice/charlib.py` on the four 16 nm slices at tt and ss (144 sessions, all ok): 5554 s (93 min).
