@@ -23,8 +23,14 @@ leaves the run well inside 60 minutes.
 The tests run side by side (`tests/run.py -j nproc`). On 2 cores the function test alone sets the
 total; most of it is the monitor's two runs (about 170 s each).
 
-Library generation runs `benchmarks/generate.sh` against the 1 s goal. Every cell, its sign-off
-contexts, GDS, `.mag` and LEF take about 0.03 s.
+Library generation runs `benchmarks/generate.sh` against the 1 s goal. With the slices only, every
+cell, its sign-off contexts, GDS, `.mag` and LEF took about 0.03 s. **With the eleven row cells the
+goal is missed:** `rudet gen --all` takes 11.6 s on one quiet core (2026-12-16, `taskset -c 4`),
+ratio goal/actual about 0.09x. The row DETFFs take 0.25-2.1 s each (Pedram 2.1, Blair 1.4,
+C-element balanced 1.5), every slice under 0.25 s. `perf` on `rudet_sc__detff_pedram_1`: 48% in
+`GridRouter::route_net` (the maze expansion) and 35% in `GridRouter::cut_ok` (neighbour-pad
+spacing, asked for every via candidate of every expansion). Next step: precompute per-node cut
+legality once per rip-up round instead of per expansion, then route cells in parallel.
 
 `tests/test_montecarlo.py` (Monte Carlo smoke run, 20 samples with statistics on, then 20 with
 them off, which must be refused) took 110 s with 2 ngspice processes on the shared, loaded
