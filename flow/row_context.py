@@ -90,6 +90,7 @@ def main():
         out = os.path.join(root, "build", "gds", top.name + ".gds")
         tmp = out + ".tmp.gds"
         opt = kdb.SaveLayoutOptions()
+        opt.gds2_write_timestamps = False  # same layout, same bytes: the sign-off's input hash holds
         opt.add_cell(top.cell_index())
         ly.write(tmp, opt)
         os.replace(tmp, out)

@@ -16,7 +16,12 @@ for f in build/gds/$cell.gds build/gds/${cell}__ctx.gds build/gds/${cell}__array
     [ -f "$f" ] || die "missing input $f"
 done
 out=${SIGNOFF_DIR:-build/signoff}/$cell; mkdir -p "$out"   # SIGNOFF_DIR: tests sign off into their own folder
-rm -f "$out/row.csv" "$out/$cell.lvs_mismatch.txt"   # nothing stale survives a failed run
+rm -f "$out/row.csv" "$out/$cell.lvs_mismatch.txt" "$out/inputs.sha256"   # nothing stale survives a failed run
+# The exact inputs of this sign-off (layouts, hand CDL, the flow's scripts): a test may take
+# row.csv as the sign-off of the current build only while every one of these hashes still holds.
+sha256sum build/gds/$cell.gds build/gds/${cell}__ctx.gds build/gds/${cell}__array.gds cells/$cell/$cell.cdl \
+    flow/signoff_cell.sh flow/signoff_lib.sh flow/drc_magic.sh flow/drc_klayout.sh flow/extract.sh \
+    flow/magic_drc.tcl flow/extract_lvs.tcl flow/lvs.sh build/rudet > "$out/inputs.sha256"
 
 # The four DRC runs are independent: run them side by side, check each status.
 pids=()

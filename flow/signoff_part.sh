@@ -17,7 +17,15 @@ here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here"); cd "$root"
 gds=${2:-build/gds/$part.gds}
 for f in "$gds" tile/$part.cdl; do [ -f "$f" ] || die "missing input $f"; done
 out=${SIGNOFF_DIR:-build/signoff}/$part; mkdir -p "$out"
-rm -f "$out/row.csv" "$out/$part.lvs_mismatch.txt"
+rm -f "$out/row.csv" "$out/$part.lvs_mismatch.txt" "$out/inputs.sha256"
+# The exact inputs of a sign-off of the built part (its layout, every hand netlist, the flow's
+# scripts, the program): a test may take row.csv as the sign-off of the current build only while
+# all of these hashes still hold.  Not written for a damaged copy (GDS given) or LVS_ONLY runs.
+if [ $# -eq 1 ] && [ -z "${LVS_ONLY:-}" ]; then
+    sha256sum "$gds" tile/*.cdl cells/*/*.cdl flow/signoff_part.sh flow/signoff_lib.sh flow/drc_magic.sh \
+        flow/drc_klayout.sh flow/extract.sh flow/magic_drc.tcl flow/extract_lvs.tcl flow/lvs.sh build/rudet \
+        > "$out/inputs.sha256"
+fi
 
 if [ "${LVS_ONLY:-0}" != 1 ]; then
     "$here/drc_magic.sh" "$gds" "$part" "$out/$part.magic_drc.txt" >/dev/null & p1=$!

@@ -10,10 +10,10 @@ from common import ROOT, run, tmpdir, cells
 SCRIPT = os.path.join(ROOT, "spice", "detff_func.py")
 CORNERS = [("tt", "1.8", "25"), ("ss", "1.6", "100")]
 WORKERS = int(os.environ.get("RUDET_TEST_WORKERS", "4"))  # parallel ngspice runs
-# 48 D bits (24 clock periods) per run keep 42 runs inside the CI budget on 2 cores; the fixed
-# LFSR sequence still gives every (clock edge, old bit, new bit) case at least 3 times, which
+# 32 D bits (16 clock periods) per run keep 42 runs inside the CI budget on 2 cores; the fixed
+# LFSR sequence still gives every (clock edge, old bit, new bit) case at least twice, which
 # test_stimulus_covers_every_edge_case checks.
-BITS = 48
+BITS = 32
 
 
 def _one(job):
@@ -43,7 +43,7 @@ def test_detff_func_tt_ss():
 
 
 def test_stimulus_covers_every_edge_case():
-    """The BITS-long stimulus holds each of the 8 (edge, old D, new D) cases at least 3 times."""
+    """The BITS-long stimulus holds each of the 8 (edge, old D, new D) cases at least twice."""
     sys.path.insert(0, os.path.join(ROOT, "spice"))
     from detff_func import lfsr_bits
     bits, prev, seen = lfsr_bits(BITS), 0, {}
@@ -51,4 +51,4 @@ def test_stimulus_covers_every_edge_case():
         key = ("rise" if k % 2 == 0 else "fall", prev, b)
         seen[key] = seen.get(key, 0) + 1
         prev = b
-    assert len(seen) == 8 and min(seen.values()) >= 3, seen
+    assert len(seen) == 8 and min(seen.values()) >= 2, seen

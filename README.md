@@ -399,9 +399,9 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - the `.mag` view extracts like the GDS;
   - the committed LEF equals the generated one;
   - every LEF pin lies on a drawn pin of the same net.
-- **Sign-off** of every cell.
+- **Sign-off** of every cell (and, in `test_tile`, every tile part). Where `make` signed a cell or part off in the same build and every input it hashed (`build/signoff/<name>/inputs.sha256`: layouts, hand netlists, flow scripts, the program) is unchanged, the test judges that row instead of signing the same bytes off twice; any change means a fresh sign-off (`test_made_row_is_refused_when_an_input_changed`).
 - **Function after extraction:** `spice/detff_func.py` runs each DETFF slice, the monitor and
-  each row DETFF on its RC-extracted netlist at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) with a 48-bit pseudo-random D (every edge and D-transition case at least 3 times, checked by `test_stimulus_covers_every_edge_case`; the bench defaults to 80 bits)
+  each row DETFF on its RC-extracted netlist at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) with a 32-bit pseudo-random D (every edge and D-transition case at least twice, checked by `test_stimulus_covers_every_edge_case`; the bench defaults to 80 bits)
   on both clock edges. It compares every sample of Q and ERR with the Verilog model under
   iverilog.
 - **Liberty:**
