@@ -1,5 +1,21 @@
 # CI wall times (`.ci/run` on a fresh clone)
 
+## Session 3 (2026-12-16): every branch merged, clean clone of main
+
+`bash .ci/run` on a clean clone, all 8 cores, machine otherwise quiet: `make` 287 s, `make check`
+751 s, **total 1038 s (17.3 min), 54 passed, 0 failed**. Slowest tests: `test_func` 698 s (42
+extracted runs, now 32 bits each), `test_tile_err_sweep_tt` 503 s, Monte Carlo smoke 288 s,
+`test_block` 269 s, Liberty re-simulation 268 s, shadow-cut ERR sweep 239 s, D/CLK-swap simulation
+227 s, ring 181 s.
+
+**2 cores: not yet measured on the final tree.** A `taskset -c 0,1` run of the tree before the two
+savings below had spent 56 min (8 min of `make`, then `make check` still in `test_func`) when it
+was stopped, so that tree missed the budget. The savings since: `test_func` runs 32 D bits
+instead of 80 (each run is about 40% as long), and the sign-off tests judge `make`'s rows when every
+hashed input is unchanged instead of signing every cell and tile part off a second time. The
+estimate for the final tree on 2 cores is 40-55 min, too close to the budget to call without a
+measured run; that run is the first thing to do next.
+
 Measured on 2026-12-16. The budget is 60 minutes with 2 cores.
 
 | run | `make` (build, draw, sign off, inverter sim, datasheets) | `make check` (all tests) | total |
