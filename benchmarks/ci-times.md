@@ -11,7 +11,7 @@ extracted runs, now 32 bits each), `test_tile_err_sweep_tt` 503 s, Monte Carlo s
 **2 cores: not yet measured on the final tree.** A `taskset -c 0,1` run of the tree before the two
 savings below had spent 56 min (8 min of `make`, then `make check` still in `test_func`) when it
 was stopped, so that tree missed the budget. The savings since: `test_func` runs 32 D bits
-instead of 80 (each run is about 40% as long), and the sign-off tests judge `make`'s rows when every
+instead of that run's 48 (each run about two thirds as long), and the sign-off tests judge `make`'s rows when every
 hashed input is unchanged instead of signing every cell and tile part off a second time. The
 estimate for the final tree on 2 cores is 40-55 min, too close to the budget to call without a
 measured run; that run is the first thing to do next.
