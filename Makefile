@@ -21,16 +21,23 @@ gen: program
 	@$(RUDET) tile --all --out $(BUILD) >/dev/null
 	@for c in $$($(RUDET) list | cut -f1 | grep '^rudet_sc__'); do $(PY) flow/row_context.py $$c || exit 1; done
 
+# Sign off every name that `rudet $(1)` lists with the script $(2), one line each as it ends,
+# then gather their rows into build/reports/$(3).csv (first column titled $(4)) and show it.
+define signoff_all
+	@mkdir -p $(BUILD)/reports
+	@$(RUDET) $(1) | cut -f1 | xargs -P $(JOBS) -I{} bash $(2) {} ; \
+	  status=$$?; \
+	  { echo "$(4),magic_drc,klayout_drc,lvs,single_cuts,avoidable_single_cuts,relaxed_misses"; \
+	    for c in $$($(RUDET) $(1) | cut -f1); do cat $(BUILD)/signoff/$$c/row.csv 2>/dev/null || echo "$$c,error,error,error,error,error,error"; done; \
+	  } > $(BUILD)/reports/$(3).csv; \
+	  echo; column -s, -t $(BUILD)/reports/$(3).csv; \
+	  exit $$status
+endef
+
 # One line per cell as it is signed off, then the summary table.
 signoff: gen
-	@rm -rf $(BUILD)/signoff; mkdir -p $(BUILD)/reports
-	@$(RUDET) list | cut -f1 | xargs -P $(JOBS) -I{} bash flow/signoff_cell.sh {} ; \
-	  status=$$?; \
-	  { echo "cell,magic_drc,klayout_drc,lvs,single_cuts,avoidable_single_cuts,relaxed_misses"; \
-	    for c in $$($(RUDET) list | cut -f1); do cat $(BUILD)/signoff/$$c/row.csv 2>/dev/null || echo "$$c,error,error,error,error,error,error"; done; \
-	  } > $(BUILD)/reports/signoff.csv; \
-	  echo; column -s, -t $(BUILD)/reports/signoff.csv; \
-	  exit $$status
+	@rm -rf $(BUILD)/signoff
+	$(call signoff_all,list,flow/signoff_cell.sh,signoff,cell)
 
 # The test tile (issue 5): sign off every part (flow/signoff_part.sh), then the ring against
 # the stage delay on extracted netlists (reports/tile_ring.md), the array's write and scan
@@ -39,14 +46,7 @@ signoff: gen
 # `make` signs off every part of the tile and the top tile (both DRC decks, LVS against the hand
 # structural netlist, the yield audit): one line per part, then build/reports/tile_signoff.csv.
 tile-signoff: gen
-	@mkdir -p $(BUILD)/reports
-	@$(RUDET) parts | cut -f1 | xargs -P $(JOBS) -I{} bash flow/signoff_part.sh {} ; \
-	  status=$$?; \
-	  { echo "part,magic_drc,klayout_drc,lvs,single_cuts,avoidable_single_cuts,relaxed_misses"; \
-	    for c in $$($(RUDET) parts | cut -f1); do cat $(BUILD)/signoff/$$c/row.csv 2>/dev/null || echo "$$c,error,error,error,error,error,error"; done; \
-	  } > $(BUILD)/reports/tile_signoff.csv; \
-	  echo; column -s, -t $(BUILD)/reports/tile_signoff.csv; \
-	  exit $$status
+	$(call signoff_all,parts,flow/signoff_part.sh,tile_signoff,part)
 
 tile: tile-signoff
 	@$(PY) spice/ring.py --report reports/tile_ring.md

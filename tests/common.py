@@ -31,3 +31,17 @@ def count(path, key):
             if line.startswith(key + " "):
                 return int(line.split()[1])
     raise AssertionError(f"no {key} in {path}")
+
+
+def made_signoff_row(name, root=ROOT):
+    """`make`'s sign-off row for a cell or tile part (build/signoff/<name>/row.csv) if every input
+    hash that run recorded (inputs.sha256: layouts, hand netlists, flow scripts, the program)
+    still holds, else None: then the caller signs off afresh."""
+    d = os.path.join(root, "build", "signoff", name)
+    row, sha = os.path.join(d, "row.csv"), os.path.join(d, "inputs.sha256")
+    if not (os.path.exists(row) and os.path.exists(sha)):
+        return None
+    if run(["sha256sum", "--check", "--status", sha], cwd=root).returncode != 0:
+        return None
+    with open(row) as f:
+        return f.read().strip().split(",")

@@ -9,22 +9,10 @@ the same bytes off again: CI runs `make` then `make check`, and the sign-off is 
 part of both.  Any changed input, a missing row or hash file, means a fresh sign-off here."""
 import os
 import subprocess
-from common import ROOT, cells, tmpdir
-
-def _made_row(cell, root=ROOT):
-    """make's sign-off row for cell if its recorded input hashes all hold, else None."""
-    d = os.path.join(root, "build", "signoff", cell)
-    row, sha = os.path.join(d, "row.csv"), os.path.join(d, "inputs.sha256")
-    if not (os.path.exists(row) and os.path.exists(sha)):
-        return None
-    r = subprocess.run(["sha256sum", "--check", "--status", sha], cwd=root)
-    if r.returncode != 0:
-        return None
-    with open(row) as f:
-        return f.read().strip().split(",")
+from common import ROOT, cells, made_signoff_row, tmpdir
 
 def _signoff(cell):
-    made = _made_row(cell)
+    made = made_signoff_row(cell)
     if made is not None:
         name, magic, klay, lvs, single, avoid, misses = made
         assert name == cell and (magic, klay, lvs, avoid) == ("0", "0", "match", "0"), f"{cell}: {made}"
@@ -61,9 +49,9 @@ def test_made_row_is_refused_when_an_input_changed():
     with open(os.path.join(d, "row.csv"), "w") as f:
         f.write("c,0,0,match,3,0,0\n")
     subprocess.run(f"sha256sum build/c.gds > build/signoff/c/inputs.sha256", shell=True, cwd=root, check=True)
-    assert _made_row("c", root) == ["c", "0", "0", "match", "3", "0", "0"]
+    assert made_signoff_row("c", root) == ["c", "0", "0", "match", "3", "0", "0"]
     with open(lay, "w") as f:
         f.write("layout two")
-    assert _made_row("c", root) is None
+    assert made_signoff_row("c", root) is None
     os.remove(os.path.join(d, "inputs.sha256"))
-    assert _made_row("c", root) is None
+    assert made_signoff_row("c", root) is None

@@ -4,7 +4,7 @@ on its RC-extracted netlist agrees within 10% with 2 x stages x the stage delay 
 delay chain at tt and ss; a ring with its feedback wire cut and a monitor row with its shadow
 latch output cut fail LVS."""
 import os, re
-from common import BUILD, ROOT, RUDET, run, tmpdir
+from common import BUILD, ROOT, RUDET, made_signoff_row, run, tmpdir
 
 def parts():
     out = run([RUDET, "parts"], check=True).stdout
@@ -17,18 +17,6 @@ def _signoff(part, gds=None):
     with open(os.path.join(d, part, "row.csv")) as f:
         return r, f.read().strip().split(","), os.path.join(d, part)
 
-def _made_row(part):
-    """make's sign-off row for the part (`make tile-signoff`) if every input hash it recorded
-    still holds (same layout, netlists, scripts and program), else None: then sign off here."""
-    d = os.path.join(BUILD, "signoff", part)
-    row, sha = os.path.join(d, "row.csv"), os.path.join(d, "inputs.sha256")
-    if not (os.path.exists(row) and os.path.exists(sha)):
-        return None
-    if run(["sha256sum", "--check", "--status", sha], cwd=ROOT).returncode != 0:
-        return None
-    with open(row) as f:
-        return f.read().strip().split(",")
-
 def test_tile_parts_sign_off():
     """Every part and the top tile sign off.  A part that `make` signed off in this build with
     unchanged inputs is judged on that row (CI runs `make` then `make check`)."""
@@ -36,7 +24,7 @@ def test_tile_parts_sign_off():
     assert "rudet_tile__ring" in ps and "rudet_tile__chain" in ps, ps
     bad = []
     for p in ps:
-        made = _made_row(p)
+        made = made_signoff_row(p)
         if made is not None:
             if made[0] != p or made[1:4] != ["0", "0", "match"] or made[5] != "0":
                 bad.append((made, "from make's sign-off"))
