@@ -13,6 +13,9 @@ it are kept.  Values (ns) at tt (1.8 V, 25 C), CLK slew and Q load at the CSV's 
   tsu_f, th_f          the same for falling CLK
   tce                  (cells with ERR) CLK->ERR rise, the larger of the two edges: late data is
                        flagged this long after the edge
+Cells with ERR also get the default of their `parameter real TD` (the model's window length):
+the larger of th_r and th_f, i.e. the characterised shadow window, so that the model flags the
+same late D the circuit does (the circuit's window differs a little between the two edges).
 $setup and $hold take no negative limit: a negative measured value is written as 0 and the
 measured value is named in the comment.  Running it twice gives the same file.
 """
@@ -67,7 +70,16 @@ def rewrite(text, cell, vals):
             v = 0.0
         num = f"{v:.4f}"
         new.append(f"{ind}specparam {n.ljust(w)} = {num};".ljust(len(ind) + 30) + f" // {what}{note}")
-    return "\n".join(lines[:i0 + 1] + new + lines[i1 + 1:])
+    out = lines[:i0 + 1] + new + lines[i1 + 1:]
+    td = [v for n, v, _ in vals if n in ("th_r", "th_f")]
+    if any(n == "tce" for n, _, _ in vals):
+        k = [i for i, l in enumerate(out) if re.match(r"\s*parameter\s+real\s+TD\s*=", l)]
+        if len(k) != 1:
+            raise CharError(f"{cell}.v has ERR but not exactly one 'parameter real TD' line")
+        ind_td = re.match(r"(\s*)", out[k[0]]).group(1)
+        out[k[0]] = (f"{ind_td}parameter real TD = {max(td):.4f}".ljust(len(ind_td) + 35) +
+                     "// window length (ns): max(th_r, th_f) at tt, flow/specify.py")
+    return "\n".join(out)
 
 
 def main():
