@@ -233,7 +233,7 @@ def write_report():
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)) or 1)
     ap.add_argument("--corner", action="append")
     ap.add_argument("--cells")
     ap.add_argument("--no-char", action="store_true")

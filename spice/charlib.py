@@ -992,7 +992,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--corner", action="append", choices=sorted(ALL_CORNERS))
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)) or 1)
     ap.add_argument("--summary", action="store_true",
                     help="only rewrite cells/CELL/char_summary.csv from the existing CSVs")
     ap.add_argument("--only", help="run only sessions whose name starts with this; print rows, "

@@ -143,7 +143,7 @@ def extract_cells(shorts, jobs, extdir):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)) or 1)
     ap.add_argument("--out")
     ap.add_argument("--corner", default=DEFAULT_CORNER)
     ap.add_argument("--cells", default=",".join(DETFFS))

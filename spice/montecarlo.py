@@ -679,7 +679,7 @@ def report_from_samples(a, corners):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)) or 1)
     ap.add_argument("--samples", type=int, default=500)
     ap.add_argument("--batch", type=int, default=5)
     ap.add_argument("--stop-after", type=float, default=None,

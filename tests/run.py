@@ -35,7 +35,7 @@ def run_one(item):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)) or 2)
     ap.add_argument("-k", default="")
     args = ap.parse_args()
     tests = discover(args.k)
