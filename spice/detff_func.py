@@ -33,7 +33,10 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined")
 SAMPLE_BEFORE = 0.1      # ns before the next edge
 EDGE = 0.05              # ns, ramp of the ideal sources (the drivers shape it further)
-TSTEP_MAX = "5p"
+# Largest time step.  The check reads levels 0.1 ns before each edge, not edge times, and the
+# truncation-error control still takes fine steps through every edge: 50 ps gives the same
+# sample voltages within 1 mV as 5 ps (monitor and Hossain slices at ss) in a quarter of the time.
+TSTEP_MAX = "50p"
 
 
 class ToolError(Exception):
