@@ -5,9 +5,9 @@ copies, the pattern bench only) on its RC-extracted netlist with the kit's proce
 statistics.  The samples must differ (a clk-Q spread of at least 1 ps) and the 16-bit pattern
 must be captured by most of them.
 
-Damage: the same run with the statistics switched off (plain `tt` section, --stats off) gives 20
-identical samples, and the script must refuse it: exit 3 and the line 'STATISTICS OFF: all 20
-samples of rudet_sl__detff_proposed tt are identical'.  This is the check that fails if the
+Damage: the same run with the statistics switched off (plain `tt` section, --stats off; 4
+samples in one session) gives identical samples, and the script must refuse it: exit 3 and the
+line 'STATISTICS OFF: all 4 samples of rudet_sl__detff_proposed tt are identical'.  This is the check that fails if the
 statistics are ever switched off by mistake."""
 import csv, math, os
 from common import ROOT, run, tmpdir
@@ -16,9 +16,9 @@ SCRIPT = os.path.join(ROOT, "spice", "montecarlo.py")
 CELL = "rudet_sl__detff_proposed"
 
 
-def _smoke(stats):
+def _smoke(stats, samples=20, batch=10):
     out = tmpdir(f"mc_{stats}")
-    r = run(["/usr/bin/python3", SCRIPT, "-j", "2", "--samples", "20", "--batch", "10",
+    r = run(["/usr/bin/python3", SCRIPT, "-j", "2", "--samples", str(samples), "--batch", str(batch),
              "--cells", "proposed", "--corners", "tt", "--cases", "none", "--stats", stats,
              "--out", out, "--work", os.path.join(out, "work")])
     rows = []
@@ -41,9 +41,10 @@ def test_montecarlo_smoke_statistics_on_and_off():
     summary = list(csv.DictReader(open(os.path.join(out, "montecarlo.csv"))))
     assert [(s["cell"], s["corner"], s["samples"]) for s in summary] == [(CELL, "tt", "20")], summary
 
-    # damage: statistics off -> identical samples -> the script must fail, saying why
-    r, rows, out = _smoke("off")
-    want = f"STATISTICS OFF: all 20 samples of {CELL} tt are identical"
+    # damage: statistics off -> identical samples -> the script must fail, saying why.  Four
+    # samples in one session are enough to show they are identical (and save CI time).
+    r, rows, out = _smoke("off", samples=4, batch=4)
+    want = f"STATISTICS OFF: all 4 samples of {CELL} tt are identical"
     assert r.returncode == 3 and want in r.stderr, \
         f"statistics-off run not refused: rc={r.returncode} {r.stderr[-800:]} ({out})"
-    assert len(rows) == 20 and len({x["cq_rise_rise"] for x in rows}) == 1, (out, rows[:2])
+    assert len(rows) == 4 and len({x["cq_rise_rise"] for x in rows}) == 1, (out, rows[:2])
