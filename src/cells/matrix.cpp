@@ -119,25 +119,52 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
   // chosen to make that so); otherwise a gap column separates them.  The order is searched
   // (deterministic annealing) for the fewest nets crossing any column, then the width: the row
   // form has few horizontal tracks, so the densest column decides whether it routes.
-  struct Placed { Unit u; std::string nl, nr, pl, pr; int gate_col; };
-  auto lay = [&](const std::vector<int>& order) {
-    std::vector<Placed> out;
+  // Nets as small integers for the search (-1: none; power nets are never counted).
+  std::map<std::string, int> net_ids;
+  auto id_of = [&](const std::string& n) {
+    if (n.empty()) return -1;
+    auto it = net_ids.find(n);
+    if (it != net_ids.end()) return it->second;
+    int id = static_cast<int>(net_ids.size());
+    net_ids[n] = id;
+    return id;
+  };
+  struct Ends { int d, s, g; };
+  std::map<const Mos*, Ends> ends;
+  for (auto& m : spec.devices) ends[&m] = {id_of(m.d), id_of(m.s), id_of(m.g)};
+  std::vector<int> pin_net;
+  for (auto& pin : spec.pins) pin_net.push_back(id_of(pin.net));
+  std::vector<char> counted(net_ids.size(), 1);
+  for (auto& [name, id] : net_ids) counted[id] = !(name == "VGND" || name == "VPWR");
+  struct UnitEnds { Ends n{-1, -1, -1}, p{-1, -1, -1}; };
+  auto unit_ends = [&](const std::vector<Unit>& us) {
+    std::vector<UnitEnds> v;
+    for (auto& u : us) v.push_back({u.n ? ends.at(u.n) : Ends{-1, -1, -1}, u.p ? ends.at(u.p) : Ends{-1, -1, -1}});
+    return v;
+  };
+  std::vector<UnitEnds> uends = unit_ends(units);
+  struct Placed { int unit; int nl, nr, pl, pr; int gate_col; };
+  std::vector<Placed> laid;
+  auto lay = [&](const std::vector<int>& order) -> const std::vector<Placed>& {
+    std::vector<Placed>& out = laid;
+    out.clear();
     int col = 1;
     for (int k : order) {
       const Unit& u = units[k];
+      const UnitEnds& e = uends[k];
       int best = -1;
-      Placed bp;
+      Placed bp{};
       for (int fn = 0; fn < 2; ++fn)
         for (int fp = 0; fp < 2; ++fp) {
-          Placed p{u, "", "", "", "", 0};
-          if (u.n) { p.nl = fn ? u.n->d : u.n->s; p.nr = other(*u.n, p.nl); }
-          if (u.p) { p.pl = fp ? u.p->d : u.p->s; p.pr = other(*u.p, p.pl); }
+          Placed p{k, -1, -1, -1, -1, 0};
+          if (u.n) { p.nl = fn ? e.n.d : e.n.s; p.nr = e.n.d == p.nl ? e.n.s : e.n.d; }
+          if (u.p) { p.pl = fp ? e.p.d : e.p.s; p.pr = e.p.d == p.pl ? e.p.s : e.p.d; }
           int score = 0;
           bool ok = !out.empty();
           if (!out.empty()) {
             const Placed& last = out.back();
-            if (u.n && last.u.n) { ok &= p.nl == last.nr; ++score; }
-            if (u.p && last.u.p) { ok &= p.pl == last.pr; ++score; }
+            if (u.n && units[last.unit].n) { ok &= p.nl == last.nr; ++score; }
+            if (u.p && units[last.unit].p) { ok &= p.pl == last.pr; ++score; }
           }
           score = ok ? score + 1 : 0;
           if (score > best) { best = score; bp = p; }
@@ -148,26 +175,34 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
     }
     return out;
   };
+  std::vector<std::pair<int, int>> span;  // per net: first and last column it touches
+  std::vector<int> crossing;
   auto cost = [&](const std::vector<Placed>& pl) {
-    std::map<std::string, std::pair<int, int>> span;
-    auto touch = [&](const std::string& n, int c) {
-      if (n.empty() || n == "VGND" || n == "VPWR") return;
-      auto it = span.find(n);
-      if (it == span.end()) span[n] = {c, c};
-      else { it->second.first = std::min(it->second.first, c); it->second.second = std::max(it->second.second, c); }
+    span.assign(net_ids.size(), {1 << 30, -(1 << 30)});
+    auto touch = [&](int n, int c) {
+      if (n < 0 || !counted[n]) return;
+      span[n].first = std::min(span[n].first, c);
+      span[n].second = std::max(span[n].second, c);
     };
     for (auto& p : pl) {
-      for (const Mos* m : {p.u.n, p.u.p})
-        if (m) touch(m->g, p.gate_col);
+      const UnitEnds& e = uends[p.unit];
+      if (units[p.unit].n) touch(e.n.g, p.gate_col);
+      if (units[p.unit].p) touch(e.p.g, p.gate_col);
       touch(p.nl, p.gate_col - 1); touch(p.pl, p.gate_col - 1);
       touch(p.nr, p.gate_col + 1); touch(p.pr, p.gate_col + 1);
     }
     if (!spec.row_search.pins_anywhere)
-      for (auto& pin : spec.pins) touch(pin.net, pin.left ? 0 : pl.back().gate_col + 1);
+      for (size_t k = 0; k < spec.pins.size(); ++k) touch(pin_net[k], spec.pins[k].left ? 0 : pl.back().gate_col + 1);
+    // Nets crossing column c: those with first < c <= last.
     int width = pl.back().gate_col + 2, dens = 0, total = 0;
-    for (int c = 0; c < width; ++c) {
-      int d = 0;
-      for (auto& [n, sp] : span) d += sp.first < c && c <= sp.second;
+    crossing.assign(width + 1, 0);
+    for (auto& [a, b] : span)
+      if (a <= b && a + 1 < width) {
+        crossing[std::max(a + 1, 0)]++;
+        crossing[std::min(b + 1, width)]--;
+      }
+    for (int c = 0, d = 0; c < width; ++c) {
+      d += crossing[c];
       dens = std::max(dens, d);
       total += d;
     }
@@ -189,6 +224,7 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
       if (a == b || !ua.n || !ua.p || !ub.n || !ub.p || ua.p->g != ub.p->g) continue;
       saved = units;
       std::swap(ua.p, ub.p);
+      std::swap(uends[a].p, uends[b].p);
     } else if (rnd() % 2) std::swap(cand[a], cand[b]);
     else { int x = cand[a]; cand.erase(cand.begin() + a); cand.insert(cand.begin() + b, x); }
     int cc = cost(lay(cand));
@@ -197,10 +233,14 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
       order = cand;
       cur = cc;
       if (cc < best_cost) { best_cost = cc; best_order = cand; best_units = units; }
-    } else if (!saved.empty()) units = saved;
+    } else if (!saved.empty()) {
+      units = saved;
+      uends = unit_ends(units);
+    }
   }
   units = best_units;
-  std::vector<Placed> placed = lay(best_order);
+  uends = unit_ends(units);
+  const std::vector<Placed> placed = lay(best_order);
   if (std::getenv("RUDET_ROUTE_DEBUG")) std::fprintf(stderr, "auto_place: cost %d (density x1000 + ...)\n", best_cost);
   // Chains per row: runs of devices whose gate columns are two apart.
   std::vector<Chain> chains;
@@ -208,7 +248,7 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
     Chain cur;
     int last_gate = -100;
     for (auto& pl : placed) {
-      const Mos* m = p ? pl.u.p : pl.u.n;
+      const Mos* m = p ? units[pl.unit].p : units[pl.unit].n;
       if (!m) continue;
       if (!cur.devices.empty() && pl.gate_col == last_gate + 2) {
         cur.devices.push_back(m->name);

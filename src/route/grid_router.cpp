@@ -4,7 +4,8 @@
 #include <cstdio>
 #include <cstdlib>
 #include <cmath>
-#include <queue>
+#include <cstdint>
+#include <functional>
 #include <set>
 #include <stdexcept>
 
@@ -83,6 +84,7 @@ Coord min_pitch_y(const tech::Rules& r, bool thin) {
 GridRouter::GridRouter(const tech::Rules& r, GridSpec g) : r_(r), g_(g), st_(style_of(r, g.thin)) {
   if (g.pitch_x < min_pitch_x(r, g.thin) || g.pitch_y < min_pitch_y(r, g.thin))
     throw std::runtime_error("routing grid pitch below the relaxed rules (" + r.met1_spacing.id + ")");
+  find_pad_clashes();
 }
 
 void GridRouter::add_fixed(const Fixed& f) { fixed_.push_back(f); }
@@ -114,7 +116,9 @@ void GridRouter::prepare() {
   owner_.assign(n, -1);
   via_.assign(n, -1);
   node_near_.assign(n, {});
-  edge_near_.assign(2 * n, {});
+  edge_net_.assign(2 * n, -1);
+  // What the shapes near an edge leave of it: -1 open, a net id (only that net), -2 closed.
+  auto edge_near = [&](int e, int x) { edge_net_[e] = edge_net_[e] == -1 ? x : edge_net_[e] == x ? x : -2; };
   for (auto& f : fixed_) {
     int l = -1;
     for (int k = 0; k < kLayers; ++k)
@@ -137,9 +141,9 @@ void GridRouter::prepare() {
           if ((h == 0 && i + 1 >= g_.cols) || (h == 1 && j + 1 >= g_.rows)) continue;
           Rect er = edge_rect(l, i, j, h == 0);
           if (distance(er, f.rect) < spacing(r_, l) && !(er.overlaps(f.rect) && id >= 0))
-            edge_near_[2 * idx(l, i, j) + h].push_back(-2);
+            edge_near(2 * idx(l, i, j) + h, -2);
           else if (er.overlaps(f.rect))
-            edge_near_[2 * idx(l, i, j) + h].push_back(id);
+            edge_near(2 * idx(l, i, j) + h, id);
         }
       }
   }
@@ -169,79 +173,139 @@ bool GridRouter::node_ok(int n, int l, int i, int j) const {
 bool GridRouter::edge_ok(int n, int l, int i, int j, bool horizontal) const {
   // Normalise to the lower-left node of the edge.
   if (i < 0 || j < 0) return false;
-  for (int x : edge_near_[2 * idx(l, i, j) + (horizontal ? 0 : 1)])
-    if (x != n) return false;
-  return true;
+  int e = edge_net_[2 * idx(l, i, j) + (horizontal ? 0 : 1)];
+  return e == -1 || e == n;
+}
+
+// Pads of cuts on the same metal layer in neighbouring nodes must keep their spacing.  Whether
+// a cut of type t (0 mcon, 1 via) in the neighbour in direction d is too close to a cut of type
+// l here depends only on the style and the pitches, so it is worked out once: bit t of
+// pad_clash_[l][d].
+void GridRouter::find_pad_clashes() {
+  const int di4[4] = {1, -1, 0, 0};
+  for (int l = 0; l < 2; ++l)
+    for (int d = 0; d < 4; ++d) {
+      int di = di4[d];
+      unsigned mask = 0;
+      for (int L : {l, l + 1}) {
+        if (L == 0) continue;  // li1 pads fit the grid
+        const PadDim& me = st_.pad[L][l];
+        for (int t = 0; t < 2; ++t) {  // cut types that have a pad on L: mcon (t=0) on met1, via (t=1)
+          if (st_.pad[L][t].hx == 0 || (t == 0 && L != 1) || (t == 1 && L < 1)) continue;
+          Coord need = di ? me.hx + st_.pad[L][t].hx : me.hy + st_.pad[L][t].hy;
+          if ((di ? g_.pitch_x : g_.pitch_y) < need + spacing(r_, L)) mask |= 1u << t;
+        }
+      }
+      pad_clash_[l][d] = mask;
+    }
 }
 
 bool GridRouter::cut_ok(int n, int l, int i, int j) const {
   if (!node_ok(n, l, i, j) || !node_ok(n, l + 1, i, j)) return false;
-  // Pads of cuts on the same metal layer in neighbouring nodes must keep their spacing.
-  for (int L : {l, l + 1}) {
-    if (L == 0) continue;  // li1 pads fit the grid
-    const PadDim& me = st_.pad[L][l];
-    for (auto [di, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) {
-      int i2 = i + di, j2 = j + dj;
-      if (i2 < 0 || j2 < 0 || i2 >= g_.cols || j2 >= g_.rows) continue;
-      for (int t = 0; t < 2; ++t) {  // cut types that have a pad on L: mcon (t=0) on met1, via (t=1)
-        if (st_.pad[L][t].hx == 0 || (t == 0 && L != 1) || (t == 1 && L < 1)) continue;
-        int v = via_[idx(t, i2, j2)];
-        if (v < 0 || v == n) continue;
-        if (soft_) continue;  // routed cuts can all be ripped up (they become victims)
-        Coord need = di ? me.hx + st_.pad[L][t].hx : me.hy + st_.pad[L][t].hy;
-        if ((di ? g_.pitch_x : g_.pitch_y) < need + spacing(r_, L)) return false;
-      }
+  if (soft_) return true;  // routed cuts can all be ripped up (they become victims)
+  const int di4[4] = {1, -1, 0, 0}, dj4[4] = {0, 0, 1, -1};
+  for (int d = 0; d < 4; ++d) {
+    unsigned mask = pad_clash_[l][d];
+    if (!mask) continue;
+    int i2 = i + di4[d], j2 = j + dj4[d];
+    if (i2 < 0 || j2 < 0 || i2 >= g_.cols || j2 >= g_.rows) continue;
+    for (int t = 0; t < 2; ++t) {
+      if (!(mask >> t & 1)) continue;
+      int v = via_[idx(t, i2, j2)];
+      if (v >= 0 && v != n) return false;
     }
   }
   return true;
 }
 
-bool GridRouter::route_net(int n) {
-  auto& terms = terminals_[n];
-  if (terms.empty()) return true;
-  // Group terminal nodes: nodes of one fixed shape form one terminal.
-  std::vector<std::vector<Node>> groups;
+// Terminal groups of a net: the grid nodes of each of its fixed shapes (one group per shape),
+// worked out once (fixed shapes and terminals do not change while routing).
+const std::vector<std::vector<int>>& GridRouter::groups_of(int n) {
+  if (groups_.size() < nets_.size()) groups_.resize(nets_.size());
+  auto& gs = groups_[n];
+  if (gs.ready) return gs.nodes;
   for (auto& f : fixed_) {
     if (f.net != nets_[n]) continue;
     int l = -1;
     for (int k = 0; k < kLayers; ++k)
       if (kLayer[k] == f.layer) l = k;
     if (l < 0) continue;
-    std::vector<Node> g;
-    for (auto& t : terms)
-      if (t.l == l && node_rect(l, t.i, t.j).overlaps(f.rect)) g.push_back(t);
+    std::vector<int> g;
+    for (auto& t : terminals_[n])
+      if (t.l == l && node_rect(l, t.i, t.j).overlaps(f.rect)) g.push_back(idx(t.l, t.i, t.j));
     if (g.empty()) throw std::runtime_error("net " + nets_[n] + ": a terminal reaches no routing grid node");
-    groups.push_back(g);
+    gs.nodes.push_back(g);
   }
+  gs.ready = true;
+  return gs.nodes;
+}
+
+bool GridRouter::route_net(int n) {
+  if (terminals_[n].empty()) return true;
+  const auto& groups = groups_of(n);
   if (groups.size() < 2) return true;
-  int N = kLayers * g_.cols * g_.rows;
-  std::vector<char> in_tree(N, 0);
-  for (auto& t : groups[0]) in_tree[idx(t.l, t.i, t.j)] = 1;
+  const int N = kLayers * g_.cols * g_.rows;
+  const int plane = g_.cols * g_.rows;
+  std::vector<char>& in_tree = in_tree_;
+  in_tree.assign(N, 0);
+  for (int t : groups[0]) in_tree[t] = 1;
   std::vector<char> done(groups.size(), 0);
   done[0] = 1;
+  std::vector<int>& target = target_;
+  std::vector<int>& dist = dist_;
+  std::vector<int>& prev = prev_;
   for (size_t left = groups.size() - 1; left > 0; --left) {
-    std::vector<int> target(N, -1);
+    target.assign(N, -1);
     for (size_t gi = 0; gi < groups.size(); ++gi)
       if (!done[gi])
-        for (auto& t : groups[gi]) target[idx(t.l, t.i, t.j)] = static_cast<int>(gi);
-    std::vector<int> dist(N, 1 << 30), prev(N, -1);
-    using QI = std::pair<int, int>;
-    std::priority_queue<QI, std::vector<QI>, std::greater<QI>> q;
+        for (int t : groups[gi]) target[t] = static_cast<int>(gi);
+    dist.assign(N, 1 << 30);
+    prev.assign(N, -1);
+    // Cut legality does not change during one search (nothing is claimed until it ends), so
+    // each node's answer is worked out once: -1 not yet asked, else 0/1.
+    cut_memo_.assign(2 * plane, -1);
+    auto cut_here = [&](int lc, int i, int j) {
+      if (i < 0 || j < 0 || i >= g_.cols || j >= g_.rows) return false;
+      signed char& m = cut_memo_[lc * plane + i * g_.rows + j];
+      if (m < 0) m = cut_ok(n, lc, i, j) ? 1 : 0;
+      return m == 1;
+    };
+    // The frontier, ordered by (distance, node index): a node's index breaks ties, so the
+    // order nodes leave it in is fixed by the grid alone.  Packed into one integer each.
+    auto key = [](int d, int k) { return std::uint64_t(std::uint32_t(d)) << 32 | std::uint32_t(k); };
+    std::vector<std::uint64_t>& q = heap_;
+    q.clear();
+    auto push = [&](int d, int k) {
+      q.push_back(key(d, k));
+      std::push_heap(q.begin(), q.end(), std::greater<std::uint64_t>());
+    };
     for (int k = 0; k < N; ++k)
-      if (in_tree[k]) { dist[k] = 0; q.push({0, k}); }
+      if (in_tree[k]) { dist[k] = 0; push(0, k); }
     int hit = -1;
+    const int rows = g_.rows, cols = g_.cols;
     while (!q.empty()) {
-      auto [d, k] = q.top();
-      q.pop();
+      std::pop_heap(q.begin(), q.end(), std::greater<std::uint64_t>());
+      const std::uint64_t top = q.back();
+      q.pop_back();
+      const int d = int(top >> 32), k = int(top & 0xffffffffu);
       if (d != dist[k]) continue;
       if (target[k] >= 0 && !in_tree[k]) { hit = k; break; }
-      int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows), i = rem / g_.rows, j = rem % g_.rows;
+      const int l = k / plane, rem = k - l * plane, i = rem / rows, j = rem - i * rows;
+      // A neighbour node open to this net (free, its own, or another net's in a soft search).
+      auto open = [&](int k2) {
+        int o = owner_[k2];
+        return o == -1 || o == n || (soft_ && o >= 0 && base_owner_[k2] == -1);
+      };
+      auto edge = [&](int e) {
+        int x = edge_net_[e];
+        return x == -1 || x == n;
+      };
       auto relax = [&](int k2, int c) {
         // History: nodes fought over before cost more for everyone, so ripped-up nets detour
         // instead of taking the same path back (negotiated congestion).
         c += hist_[k2];
         if (foreign(n, k2)) c += 40;
-        if (d + c < dist[k2]) { dist[k2] = d + c; prev[k2] = k; q.push({d + c, k2}); }
+        if (d + c < dist[k2]) { dist[k2] = d + c; prev[k2] = k; push(d + c, k2); }
       };
       const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
       // Long met2 runs go where met1 below is closed (no via could land there anyway), so the
@@ -251,18 +315,19 @@ bool GridRouter::route_net(int n) {
         bool access = base_owner_[idx(1, ii, j)] == -1 && base_owner_[idx(1, i, j)] == -1;
         return access ? 3 : 1;
       };
-      if (node_ok(n, l, i + 1, j) && edge_ok(n, l, i, j, true)) relax(idx(l, i + 1, j), h(i + 1));
-      if (node_ok(n, l, i - 1, j) && edge_ok(n, l, i - 1, j, true)) relax(idx(l, i - 1, j), h(i - 1));
-      if (node_ok(n, l, i, j + 1) && edge_ok(n, l, i, j, false)) relax(idx(l, i, j + 1), vcost[l]);
-      if (node_ok(n, l, i, j - 1) && edge_ok(n, l, i, j - 1, false)) relax(idx(l, i, j - 1), vcost[l]);
+      // Node k +- rows is the x neighbour, k +- 1 the y neighbour; edge 2k (+x) and 2k + 1 (+y).
+      if (i + 1 < cols && open(k + rows) && edge(2 * k)) relax(k + rows, h(i + 1));
+      if (i > 0 && open(k - rows) && edge(2 * (k - rows))) relax(k - rows, h(i - 1));
+      if (j + 1 < rows && open(k + 1) && edge(2 * k + 1)) relax(k + 1, vcost[l]);
+      if (j > 0 && open(k - 1) && edge(2 * (k - 1) + 1)) relax(k - 1, vcost[l]);
       // A via costs more where no neighbour could take its second cut (yield).
       auto via_cost = [&](int lc) {
         for (auto [di, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}})
-          if (cut_ok(n, lc, i + di, j + dj)) return 3;
+          if (cut_here(lc, i + di, j + dj)) return 3;
         return 8;
       };
-      if (l + 1 < kLayers && cut_ok(n, l, i, j)) relax(idx(l + 1, i, j), via_cost(l));
-      if (l > 0 && cut_ok(n, l - 1, i, j)) relax(idx(l - 1, i, j), via_cost(l - 1));
+      if (l + 1 < kLayers && cut_here(l, i, j)) relax(idx(l + 1, i, j), via_cost(l));
+      if (l > 0 && cut_here(l - 1, i, j)) relax(idx(l - 1, i, j), via_cost(l - 1));
     }
     if (hit < 0) {
       if (std::getenv("RUDET_ROUTE_DEBUG") && soft_) {
@@ -275,7 +340,7 @@ bool GridRouter::route_net(int n) {
       return false;
     }
     done[target[hit]] = 1;
-    for (auto& t : groups[target[hit]]) in_tree[idx(t.l, t.i, t.j)] = 1;
+    for (int t : groups[target[hit]]) in_tree[t] = 1;
     auto dec = [&](int x, int& l, int& i, int& j) {
       l = x / (g_.cols * g_.rows);
       int rem = x % (g_.cols * g_.rows);
@@ -298,7 +363,7 @@ bool GridRouter::route_net(int n) {
         (void)l;
       }
       done[target[hit]] = 1;
-      for (auto& t : groups[target[hit]]) in_tree[idx(t.l, t.i, t.j)] = 1;
+      for (int t : groups[target[hit]]) in_tree[t] = 1;
       for (int k = hit; k >= 0; k = prev[k]) in_tree[k] = 1;
       continue;
     }

@@ -10,6 +10,7 @@
 //   cuts  at node centres; every via and mcon takes a second cut in a neighbouring node when
 //         that node is free on both layers (yield), else stays single and the audit lists it.
 #pragma once
+#include <cstdint>
 #include <functional>
 #include <map>
 #include <set>
@@ -73,7 +74,9 @@ class GridRouter {
   std::vector<int> owner_;
   std::vector<int> via_;        // via_[l][i][j]: net id of a cut from layer l up to l+1 here, else -1
   std::vector<std::vector<int>> node_near_;  // nets whose fixed shapes come within spacing of the node
-  std::vector<std::vector<int>> edge_near_;  // same for the wire from node to its +x / +y neighbour
+  std::vector<int> edge_net_;   // the wire from node to its +x / +y neighbour: -1 open, a net id (only that net), -2 closed
+  unsigned pad_clash_[2][4] = {};  // see find_pad_clashes
+  void find_pad_clashes();
   std::vector<std::vector<Node>> terminals_; // per net: terminal nodes
   struct Seg { int l, i0, j0, i1, j1, net; };
   std::vector<Seg> segs_;
@@ -89,6 +92,14 @@ class GridRouter {
   bool cut_ok(int net, int l, int i, int j) const;
   void prepare();
   bool route_net(int net);
+  struct Groups { bool ready = false; std::vector<std::vector<int>> nodes; };
+  std::vector<Groups> groups_;  // per net: terminal node indices, one group per fixed shape
+  const std::vector<std::vector<int>>& groups_of(int net);
+  // Scratch of one search, kept between searches so that they allocate nothing.
+  std::vector<char> in_tree_;
+  std::vector<int> target_, dist_, prev_;
+  std::vector<signed char> cut_memo_;
+  std::vector<std::uint64_t> heap_;
   // Negotiation: a "soft" search may pass through nodes other routed nets hold (at a cost);
   // those nets are ripped up and routed again afterwards.
   bool soft_ = false;
