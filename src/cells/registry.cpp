@@ -55,8 +55,14 @@ std::vector<CellEntry> with_row_cells() {
     v.push_back({name, what, [spec](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, spec(), Form::row); }, spec,
                  true});
   };
+  auto searched = [](MatrixSpec s, RowSearch rs) {
+    s.row_search = rs;
+    return s;
+  };
   row("rudet_sc__inv_1", "row-cell inverter", [] { return row_spec(inv_spec()); });
-  row("rudet_sc__detff_proposed_1", "row-cell DETFF (proposed)", [] { return row_spec(fingers_spec(detff_proposed_spec(), {"inv1_n", "inv3_n"})); });
+  // Seed 0 of the proposed DETFF gives up after its 600 rip-up rounds; seed 1 routes.
+  row("rudet_sc__detff_proposed_1", "row-cell DETFF (proposed)",
+      [=] { return searched(row_spec(fingers_spec(detff_proposed_spec(), {"inv1_n", "inv3_n"})), {1, 8, 600}); });
   row("rudet_sc__detff_hossain_1", "row-cell DETFF (Hossain)", [] { return row_spec(detff_hossain_spec()); });
   row("rudet_sc__detff_proposed_2", "row-cell DETFF (proposed), drive 2",
       [] { return row_spec(fingers_spec(drive2_spec(detff_proposed_spec()), {"inv1_n", "inv3_n"})); });
@@ -67,10 +73,6 @@ std::vector<CellEntry> with_row_cells() {
   // also the order search that re-pairs n and p halves and leaves the pins free of the edges.
   // Each starts at the placement seed that routes (found by trying seeds from 0), so generation
   // stays quick; the later seeds remain as a fallback.
-  auto searched = [](MatrixSpec s, RowSearch rs) {
-    s.row_search = rs;
-    return s;
-  };
   row("rudet_sc__detff_blair_1", "row-cell DETFF (Blair)",
       [=] { return searched(row_spec(detff_blair_spec()), {3, 24, 4000}); });
   row("rudet_sc__detff_pedram_1", "row-cell DETFF (Pedram)",
