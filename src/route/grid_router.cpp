@@ -246,101 +246,182 @@ bool GridRouter::route_net(int n) {
   if (groups.size() < 2) return true;
   const int N = kLayers * g_.cols * g_.rows;
   const int plane = g_.cols * g_.rows;
+  const int rows = g_.rows, cols = g_.cols;
   std::vector<char>& in_tree = in_tree_;
+  std::vector<int>& tree = tree_;  // the nodes with in_tree set, in the order they joined
   in_tree.assign(N, 0);
-  for (int t : groups[0]) in_tree[t] = 1;
+  tree.clear();
+  auto join = [&](int k) {
+    if (!in_tree[k]) { in_tree[k] = 1; tree.push_back(k); }
+  };
+  for (int t : groups[0]) join(t);
   std::vector<char> done(groups.size(), 0);
   done[0] = 1;
   std::vector<int>& target = target_;
-  std::vector<int>& dist = dist_;
+  target.assign(N, -1);
   std::vector<int>& prev = prev_;
+  prev.resize(N);
+  // Per-search arrays are valid where their stamp is this search's (no clearing per search).
+  dist_.resize(N, 0);
+  if (node_l_.size() != size_t(N)) {
+    node_l_.resize(N);
+    node_i_.resize(N);
+    node_j_.resize(N);
+    for (int k = 0; k < N; ++k) {
+      node_l_[k] = k / plane;
+      node_i_[k] = k % plane / rows;
+      node_j_[k] = k % rows;
+    }
+  }
+  cut_memo_.resize(2 * plane);
+  cut_stamp_.resize(2 * plane, 0);
+  // The frontier: a ring of buckets by distance.  One step costs at most 12 + 40 + the highest
+  // history, so all live entries fit in the ring at once.  A bucket is complete when its turn
+  // comes (every step costs at least 1); its nodes then leave in index order, which is the
+  // (distance, node index) order of a priority queue, so ties break by node index.
+  const int max_step = 12 + 40 + hist_max_;
+  size_t ring = 1;
+  while (ring <= size_t(max_step)) ring *= 2;
+  if (buckets_.size() < ring) buckets_.resize(ring);
+  const size_t mask = ring - 1;
   for (size_t left = groups.size() - 1; left > 0; --left) {
-    target.assign(N, -1);
     for (size_t gi = 0; gi < groups.size(); ++gi)
       if (!done[gi])
         for (int t : groups[gi]) target[t] = static_cast<int>(gi);
-    dist.assign(N, 1 << 30);
-    prev.assign(N, -1);
+    const unsigned stamp = ++search_stamp_;
+    // Raw views of the state: nothing here changes it but the search's own arrays, and local
+    // pointers let the compiler keep them in registers.
+    const int* owner = owner_.data();
+    const int* base_owner = base_owner_.data();
+    const int* edge_net = edge_net_.data();
+    const int* hist = hist_.data();
+    const int* via = via_.data();
+    const char* tree_mark = in_tree.data();
+    const int* target_of = target.data();
+    std::uint64_t* dist_v = dist_.data();  // this search's stamp << 32 | distance
+    int* prev_v = prev.data();
+    char* memo = cut_memo_.data();
+    unsigned* memo_st = cut_stamp_.data();
+    const bool soft = soft_;
+    const std::uint64_t stamp_hi = std::uint64_t(stamp) << 32;
+    auto dist = [&](int k) { return (dist_v[k] >> 32) == stamp ? int(dist_v[k] & 0xffffffffu) : 1 << 30; };
+    // A node open to this net (free, its own, or another net's in a soft search).
+    auto open = [&](int k2) {
+      int o = owner[k2];
+      return o == -1 || o == n || (soft && o >= 0 && base_owner[k2] == -1);
+    };
+    auto foreign_here = [&](int k2) { return soft && owner[k2] >= 0 && owner[k2] != n && base_owner[k2] == -1; };
+    // cut_ok with the state above.
+    auto cut_legal = [&](int lc, int i, int j) {
+      int k0 = (lc * cols + i) * rows + j;
+      if (!open(k0) || !open(k0 + plane)) return false;
+      if (soft) return true;
+      const int di4[4] = {1, -1, 0, 0}, dj4[4] = {0, 0, 1, -1};
+      for (int dd = 0; dd < 4; ++dd) {
+        unsigned m = pad_clash_[lc][dd];
+        if (!m) continue;
+        int i2 = i + di4[dd], j2 = j + dj4[dd];
+        if (i2 < 0 || j2 < 0 || i2 >= cols || j2 >= rows) continue;
+        for (int t = 0; t < 2; ++t) {
+          if (!(m >> t & 1)) continue;
+          int v = via[(t * cols + i2) * rows + j2];
+          if (v >= 0 && v != n) return false;
+        }
+      }
+      return true;
+    };
     // Cut legality does not change during one search (nothing is claimed until it ends), so
-    // each node's answer is worked out once: -1 not yet asked, else 0/1.
-    cut_memo_.assign(2 * plane, -1);
+    // each node's answer is worked out once.
     auto cut_here = [&](int lc, int i, int j) {
-      if (i < 0 || j < 0 || i >= g_.cols || j >= g_.rows) return false;
-      signed char& m = cut_memo_[lc * plane + i * g_.rows + j];
-      if (m < 0) m = cut_ok(n, lc, i, j) ? 1 : 0;
-      return m == 1;
+      if (i < 0 || j < 0 || i >= cols || j >= rows) return false;
+      int m = lc * plane + i * rows + j;
+      if (memo_st[m] != stamp) {
+        memo_st[m] = stamp;
+        memo[m] = cut_legal(lc, i, j);
+      }
+      return memo[m] != 0;
     };
-    // The frontier, ordered by (distance, node index): a node's index breaks ties, so the
-    // order nodes leave it in is fixed by the grid alone.  Packed into one integer each.
-    auto key = [](int d, int k) { return std::uint64_t(std::uint32_t(d)) << 32 | std::uint32_t(k); };
-    std::vector<std::uint64_t>& q = heap_;
-    q.clear();
+    size_t queued = 0;
     auto push = [&](int d, int k) {
-      q.push_back(key(d, k));
-      std::push_heap(q.begin(), q.end(), std::greater<std::uint64_t>());
+      buckets_[size_t(d) & mask].push_back(k);
+      ++queued;
     };
-    for (int k = 0; k < N; ++k)
-      if (in_tree[k]) { dist[k] = 0; push(0, k); }
-    int hit = -1;
-    const int rows = g_.rows, cols = g_.cols;
-    while (!q.empty()) {
-      std::pop_heap(q.begin(), q.end(), std::greater<std::uint64_t>());
-      const std::uint64_t top = q.back();
-      q.pop_back();
-      const int d = int(top >> 32), k = int(top & 0xffffffffu);
-      if (d != dist[k]) continue;
-      if (target[k] >= 0 && !in_tree[k]) { hit = k; break; }
-      const int l = k / plane, rem = k - l * plane, i = rem / rows, j = rem - i * rows;
-      // A neighbour node open to this net (free, its own, or another net's in a soft search).
-      auto open = [&](int k2) {
-        int o = owner_[k2];
-        return o == -1 || o == n || (soft_ && o >= 0 && base_owner_[k2] == -1);
-      };
-      auto edge = [&](int e) {
-        int x = edge_net_[e];
-        return x == -1 || x == n;
-      };
-      auto relax = [&](int k2, int c) {
-        // History: nodes fought over before cost more for everyone, so ripped-up nets detour
-        // instead of taking the same path back (negotiated congestion).
-        c += hist_[k2];
-        if (foreign(n, k2)) c += 40;
-        if (d + c < dist[k2]) { dist[k2] = d + c; prev[k2] = k; push(d + c, k2); }
-      };
-      const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
-      // Long met2 runs go where met1 below is closed (no via could land there anyway), so the
-      // rows with via access stay free for the nets that need to come up.
-      auto h = [&](int ii) {
-        if (l != 2) return hcost[l];
-        bool access = base_owner_[idx(1, ii, j)] == -1 && base_owner_[idx(1, i, j)] == -1;
-        return access ? 3 : 1;
-      };
-      // Node k +- rows is the x neighbour, k +- 1 the y neighbour; edge 2k (+x) and 2k + 1 (+y).
-      if (i + 1 < cols && open(k + rows) && edge(2 * k)) relax(k + rows, h(i + 1));
-      if (i > 0 && open(k - rows) && edge(2 * (k - rows))) relax(k - rows, h(i - 1));
-      if (j + 1 < rows && open(k + 1) && edge(2 * k + 1)) relax(k + 1, vcost[l]);
-      if (j > 0 && open(k - 1) && edge(2 * (k - 1) + 1)) relax(k - 1, vcost[l]);
-      // A via costs more where no neighbour could take its second cut (yield).
-      auto via_cost = [&](int lc) {
-        for (auto [di, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}})
-          if (cut_here(lc, i + di, j + dj)) return 3;
-        return 8;
-      };
-      if (l + 1 < kLayers && cut_here(l, i, j)) relax(idx(l + 1, i, j), via_cost(l));
-      if (l > 0 && cut_here(l - 1, i, j)) relax(idx(l - 1, i, j), via_cost(l - 1));
+    for (int k : tree) {
+      dist_v[k] = stamp_hi;
+      prev_v[k] = -1;
+      push(0, k);
     }
+    const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
+    int hit = -1, d = 0;
+    for (; queued > 0 && hit < 0; ++d) {
+      std::vector<int>& bucket = buckets_[size_t(d) & mask];
+      if (bucket.empty()) continue;
+      std::sort(bucket.begin(), bucket.end());
+      for (size_t bi = 0; bi < bucket.size(); ++bi) {
+        const int k = bucket[bi];
+        if (d != dist(k)) continue;
+        if (target_of[k] >= 0 && !tree_mark[k]) { hit = k; break; }
+        const int l = node_l_[k], i = node_i_[k], j = node_j_[k];
+        auto edge = [&](int e) {
+          int x = edge_net[e];
+          return x == -1 || x == n;
+        };
+        auto relax = [&](int k2, int c) {
+          // History: nodes fought over before cost more for everyone, so ripped-up nets detour
+          // instead of taking the same path back (negotiated congestion).
+          c += hist[k2];
+          if (foreign_here(k2)) c += 40;
+          if (d + c < dist(k2)) {
+            dist_v[k2] = stamp_hi | std::uint32_t(d + c);
+            prev_v[k2] = k;
+            push(d + c, k2);
+          }
+        };
+        // Long met2 runs go where met1 below is closed (no via could land there anyway), so the
+        // rows with via access stay free for the nets that need to come up.
+        auto h = [&](int ii) {
+          if (l != 2) return hcost[l];
+          bool access = base_owner[(cols + ii) * rows + j] == -1 && base_owner[(cols + i) * rows + j] == -1;
+          return access ? 3 : 1;
+        };
+        // Node k +- rows is the x neighbour, k +- 1 the y neighbour; edge 2k (+x) and 2k + 1 (+y).
+        if (i + 1 < cols && open(k + rows) && edge(2 * k)) relax(k + rows, h(i + 1));
+        if (i > 0 && open(k - rows) && edge(2 * (k - rows))) relax(k - rows, h(i - 1));
+        if (j + 1 < rows && open(k + 1) && edge(2 * k + 1)) relax(k + 1, vcost[l]);
+        if (j > 0 && open(k - 1) && edge(2 * (k - 1) + 1)) relax(k - 1, vcost[l]);
+        // A via costs more where no neighbour could take its second cut (yield).
+        auto via_cost = [&](int lc) {
+          if (cut_here(lc, i + 1, j) || cut_here(lc, i - 1, j) || cut_here(lc, i, j + 1) || cut_here(lc, i, j - 1)) return 3;
+          return 8;
+        };
+        if (l + 1 < kLayers && cut_here(l, i, j)) relax(k + plane, via_cost(l));
+        if (l > 0 && cut_here(l - 1, i, j)) relax(k - plane, via_cost(l - 1));
+      }
+      queued -= bucket.size();
+      bucket.clear();
+    }
+    // Empty what is left of the ring for the next search.
+    for (; queued > 0; ++d) {
+      auto& bucket = buckets_[size_t(d) & mask];
+      queued -= bucket.size();
+      bucket.clear();
+    }
+    const int hit_group = hit >= 0 ? target[hit] : -1;
+    for (size_t gi = 0; gi < groups.size(); ++gi)
+      if (!done[gi])
+        for (int t : groups[gi]) target[t] = -1;
     if (hit < 0) {
       if (std::getenv("RUDET_ROUTE_DEBUG") && soft_) {
         for (int k = 0; k < N; ++k)
-          if (dist[k] < (1 << 30)) {
+          if (dist(k) < (1 << 30)) {
             int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows);
             std::fprintf(stderr, "reached l%d (%d,%d)\n", l, rem / g_.rows, rem % g_.rows);
           }
       }
       return false;
     }
-    done[target[hit]] = 1;
-    for (int t : groups[target[hit]]) in_tree[t] = 1;
+    done[hit_group] = 1;
+    for (int t : groups[hit_group]) join(t);
     auto dec = [&](int x, int& l, int& i, int& j) {
       l = x / (g_.cols * g_.rows);
       int rem = x % (g_.cols * g_.rows);
@@ -349,7 +430,11 @@ bool GridRouter::route_net(int n) {
     };
     if (soft_) {
       for (int k = hit; k >= 0; k = prev[k]) {
-        if (foreign(n, k)) { victims_.insert(owner_[k]); hist_[k] += 4; }
+        if (foreign(n, k)) {
+          victims_.insert(owner_[k]);
+          hist_[k] += 4;
+          hist_max_ = std::max(hist_max_, hist_[k]);
+        }
         int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows), i = rem / g_.rows, j = rem % g_.rows;
         // Cuts of other nets next to this path may clash with its pads: rip them too.
         for (auto [di, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) {
@@ -362,9 +447,9 @@ bool GridRouter::route_net(int n) {
         }
         (void)l;
       }
-      done[target[hit]] = 1;
-      for (int t : groups[target[hit]]) in_tree[t] = 1;
-      for (int k = hit; k >= 0; k = prev[k]) in_tree[k] = 1;
+      done[hit_group] = 1;
+      for (int t : groups[hit_group]) join(t);
+      for (int k = hit; k >= 0; k = prev[k]) join(k);
       continue;
     }
     for (int k = hit; prev[k] >= 0; k = prev[k]) {
@@ -373,7 +458,8 @@ bool GridRouter::route_net(int n) {
       dec(k, l1, i1, j1);
       dec(p, l2, i2, j2);
       owner_[k] = owner_[p] = n;
-      in_tree[k] = in_tree[p] = 1;
+      join(k);
+      join(p);
       if (l1 == l2) {
         segs_.push_back({l1, std::min(i1, i2), std::min(j1, j2), std::max(i1, i2), std::max(j1, j2), n});
       } else {
@@ -399,6 +485,7 @@ void GridRouter::route(const std::vector<std::string>& skip) {
   prepare();
   base_owner_ = owner_;
   hist_.assign(owner_.size(), 0);
+  hist_max_ = 0;
   std::vector<int> queue;
   for (size_t n = 0; n < nets_.size(); ++n)
     if (std::find(skip.begin(), skip.end(), nets_[n]) == skip.end()) queue.push_back(static_cast<int>(n));

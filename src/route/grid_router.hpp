@@ -97,9 +97,14 @@ class GridRouter {
   const std::vector<std::vector<int>>& groups_of(int net);
   // Scratch of one search, kept between searches so that they allocate nothing.
   std::vector<char> in_tree_;
-  std::vector<int> target_, dist_, prev_;
-  std::vector<signed char> cut_memo_;
-  std::vector<std::uint64_t> heap_;
+  std::vector<int> tree_, target_, prev_;
+  std::vector<std::uint64_t> dist_;
+  std::vector<unsigned> cut_stamp_;
+  std::vector<int> node_l_, node_i_, node_j_;  // layer, column, row of each node index
+  unsigned search_stamp_ = 0;
+  std::vector<char> cut_memo_;
+  std::vector<std::vector<int>> buckets_;
+  int hist_max_ = 0;  // the highest hist_ entry
   // Negotiation: a "soft" search may pass through nodes other routed nets hold (at a cost);
   // those nets are ripped up and routed again afterwards.
   bool soft_ = false;
