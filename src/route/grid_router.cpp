@@ -356,7 +356,10 @@ bool GridRouter::route_net(int n) {
     for (; queued > 0 && hit < 0; ++d) {
       std::vector<int>& bucket = buckets_[size_t(d) & mask];
       if (bucket.empty()) continue;
-      std::sort(bucket.begin(), bucket.end());
+      if (bucket.size() > 24) std::sort(bucket.begin(), bucket.end());
+      else  // most buckets hold a handful of nodes
+        for (size_t a = 1; a < bucket.size(); ++a)
+          for (size_t b = a; b > 0 && bucket[b - 1] > bucket[b]; --b) std::swap(bucket[b - 1], bucket[b]);
       for (size_t bi = 0; bi < bucket.size(); ++bi) {
         const int k = bucket[bi];
         if (d != dist(k)) continue;
@@ -565,6 +568,7 @@ void GridRouter::add_second_cuts() {
            seg_between(c.l + 1, c.net, a.i, a.j, c.i, c.j);
   };
   std::map<int, std::map<int, geom::Region>> reg_cache;
+  std::map<int, std::map<int, std::vector<Rect>>> rect_cache;
   bool cache_ready = false;
   // Two passes: a wire one cut's partner adds can give another cut room in the second.
   for (int pass = 0; pass < 2; ++pass) {
@@ -593,7 +597,11 @@ void GridRouter::add_second_cuts() {
       cache_ready = true;
     }
     if (!reg_cache.count(c.net)) reg_cache[c.net] = net_regions(c.net);
-    auto& net_reg = reg_cache[c.net];
+    // The same regions as disjoint rectangles: a rectangle lies inside a region when the
+    // pieces of it that those rectangles cover add up to its whole area.
+    auto& net_rects = rect_cache[c.net];
+    if (net_rects.empty())
+      for (int l = 0; l < kLayers; ++l) net_rects[l] = reg_cache[c.net][l].rects();
     for (int k = 0; k < 4 && !inline_done; ++k) {
       Coord ox = di4[k] * step, oy = dj4[k] * step;
       Coord cx = g_.x0 + c.i * g_.pitch_x + ox, cy = g_.y0 + c.j * g_.pitch_y + oy;
@@ -605,8 +613,17 @@ void GridRouter::add_second_cuts() {
         else if (l == 1 && c.l == 0) { all = r_.met1_enclosure_mcon.relaxed; end = r_.met1_enclosure_mcon_end.relaxed; }
         else if (l == 1) { all = r_.met1_enclosure_via.relaxed; end = r_.met1_enclosure_via_end.relaxed; }
         else { all = r_.met2_enclosure_via.relaxed; end = r_.met2_enclosure_via_end.relaxed; }
-        const geom::Region& reg = net_reg[l];
-        auto inside = [&](Coord ex, Coord ey) { geom::Region q; q.add(cut.grown(ex, ey)); return reg.contains(q); };
+        const std::vector<Rect>& pieces = net_rects[l];
+        auto inside = [&](Coord ex, Coord ey) {
+          Rect q = cut.grown(ex, ey);
+          long long covered = 0;
+          for (const Rect& pc : pieces) {
+            Coord x0 = std::max(q.x0, pc.x0), x1 = std::min(q.x1, pc.x1);
+            Coord y0 = std::max(q.y0, pc.y0), y1 = std::min(q.y1, pc.y1);
+            if (x0 < x1 && y0 < y1) covered += (long long)(x1 - x0) * (y1 - y0);
+          }
+          return covered == (long long)(q.x1 - q.x0) * (q.y1 - q.y0);
+        };
         fits &= inside(all, end) || inside(end, all);
       }
       if (!fits || !clear(c.l, cx, cy)) continue;
@@ -630,6 +647,7 @@ void GridRouter::add_second_cuts() {
       segs_.push_back({c.l, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
       segs_.push_back({c.l + 1, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
       reg_cache.erase(c.net);
+      rect_cache.erase(c.net);
       added.push_back({c.l, i2, j2, c.net});
       break;
     }
