@@ -1,6 +1,8 @@
 // rudet: draws, checks and writes the views of the Rudet SKY130 cells.
 //   rudet list
-//   rudet gen   [--rules F] [--out DIR] (--all | CELL...)   GDS, .mag, LEF, sign-off contexts
+//   rudet gen   [--rules F] [--out DIR] [--jobs N] (--all | CELL...)
+//                                                           GDS, .mag, LEF, sign-off contexts; N cells
+//                                                           drawn at a time (default: the CPUs it may use)
 //   rudet audit [--rules F] [--out DIR] (--all | CELL...)   yield audit; exit 1 on an avoidable single cut
 //   rudet audit --gds FILE.gds CELL                          the same audit on a GDS file (e.g. a damaged copy)
 //   rudet damage CELL KIND OUT.gds [--rules F]               a damaged flat copy for the damage tests
@@ -8,11 +10,15 @@
 //   rudet parts                                              the test tile's parts
 //   rudet tile  [--rules F] [--out DIR] (--all | PART...)    GDS and .mag of tile parts
 //   rudet info CELL                                          size, pins, devices, audit summary (datasheets)
+#include <sched.h>
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <map>
 #include <iostream>
+#include <set>
 #include <string>
+#include <thread>
 #include <vector>
 #include "audit/damage.hpp"
 #include "audit/yield_audit.hpp"
@@ -31,12 +37,13 @@ struct Args {
   std::string rules = rudet::tech::default_rules_path();
   std::string out = "build";
   std::string gds;  // audit a GDS file instead of a generated cell
+  int jobs = 0;      // gen: cells drawn at the same time; 0 for every CPU the process may use
   bool all = false;
   std::vector<std::string> names;
 };
 
 [[noreturn]] void usage_error(const std::string& msg) {
-  throw std::runtime_error(msg + " (usage: rudet list | gen|audit [--rules F] [--out DIR] (--all|CELL...) | damage CELL KIND OUT.gds)");
+  throw std::runtime_error(msg + " (usage: rudet list | gen|audit [--rules F] [--out DIR] [--jobs N] (--all|CELL...) | damage CELL KIND OUT.gds)");
 }
 
 Args parse(int argc, char** argv) {
@@ -48,6 +55,12 @@ Args parse(int argc, char** argv) {
     if (s == "--rules" || s == "--out" || s == "--gds") {
       if (i + 1 >= argc) usage_error(s + " needs a value");
       (s == "--rules" ? a.rules : s == "--out" ? a.out : a.gds) = argv[++i];
+    } else if (s == "--jobs") {
+      if (i + 1 >= argc) usage_error(s + " needs a value");
+      std::string v = argv[++i];
+      if (v.empty() || v.size() > 4 || v.find_first_not_of("0123456789") != std::string::npos || std::stoi(v) < 1)
+        usage_error("--jobs needs a whole number from 1 to 9999, not '" + v + "'");
+      a.jobs = std::stoi(v);
     } else if (s == "--all") {
       a.all = true;
     } else if (!s.empty() && s[0] == '-') {
@@ -86,14 +99,20 @@ void require_pdk() {
     throw std::runtime_error(std::string("PDK_ROOT=") + root + " holds no sky130A kit");
 }
 
+// The CPUs this process may run on (taskset narrows them).
+int usable_cpus() {
+  cpu_set_t set;
+  if (sched_getaffinity(0, sizeof set, &set) == 0) return std::max(1, CPU_COUNT(&set));
+  return std::max(1u, std::thread::hardware_concurrency());
+}
+
 int cmd_gen(const Args& a) {
   require_pdk();
   auto names = selected(a);
   auto rules = rudet::tech::load_rules(a.rules);
   // Draw everything first: a cell that cannot be drawn stops the run before any file is written.
   rudet::geom::Library lib;
-  std::vector<const rudet::geom::Cell*> cells;
-  for (auto& n : names) cells.push_back(&rudet::cells::build_cell(lib, rules, n));
+  std::vector<const rudet::geom::Cell*> cells = rudet::cells::build_cells(lib, rules, names, a.jobs ? a.jobs : usable_cpus());
   // Slices get their sign-off contexts here (tap slices, abutment array); row cells get theirs
   // from flow/row_context.py, which places the kit's own tap cells, read in place.
   std::vector<std::pair<const rudet::geom::Cell*, const rudet::geom::Cell*>> ctx;
@@ -101,17 +120,18 @@ int cmd_gen(const Args& a) {
     if (rudet::cells::find_cell(c->name)->row) ctx.push_back({nullptr, nullptr});
     else ctx.push_back({&rudet::cells::build_context(lib, rules, *c), &rudet::cells::build_array(lib, *c)});
   }
+  std::set<const rudet::geom::Cell*> mag_written;  // each cell's .mag once (the tap slice is in every context)
   for (size_t i = 0; i < cells.size(); ++i) {
     const auto& c = *cells[i];
     bool row = rudet::cells::find_cell(c.name)->row;
     rudet::geom::write_gds(c, a.out + "/gds/" + c.name + ".gds");
     if (row) {
-      rudet::geom::write_mag_hierarchy(c, a.out + "/mag");
+      rudet::geom::write_mag_hierarchy(c, a.out + "/mag", &mag_written);
     } else {
       rudet::geom::write_gds(*ctx[i].first, a.out + "/gds/" + ctx[i].first->name + ".gds");
       rudet::geom::write_gds(*ctx[i].second, a.out + "/gds/" + ctx[i].second->name + ".gds");
-      rudet::geom::write_mag_hierarchy(*ctx[i].first, a.out + "/mag");
-      rudet::geom::write_mag_hierarchy(*ctx[i].second, a.out + "/mag");
+      rudet::geom::write_mag_hierarchy(*ctx[i].first, a.out + "/mag", &mag_written);
+      rudet::geom::write_mag_hierarchy(*ctx[i].second, a.out + "/mag", &mag_written);
     }
     rudet::geom::write_atomic(a.out + "/lef/" + c.name + ".lef", rudet::views::lef_text(c, row ? "unithd" : ""));
     std::cout << "generated " << c.name << " " << c.boundary.width() / 1000.0 << " x " << c.boundary.height() / 1000.0

@@ -1,5 +1,10 @@
 #include "cells/registry.hpp"
+#include <algorithm>
+#include <atomic>
+#include <exception>
+#include <map>
 #include <stdexcept>
+#include <thread>
 #include "cells/detff.hpp"
 #include "cells/inv.hpp"
 #include "cells/logic.hpp"
@@ -111,6 +116,41 @@ const geom::Cell& build_cell(geom::Library& lib, const tech::Rules& r, const std
   geom::Cell& c = lib.add(name);
   e->build(c, r);
   return c;
+}
+
+std::vector<const geom::Cell*> build_cells(geom::Library& lib, const tech::Rules& r, const std::vector<std::string>& names,
+                                           int jobs) {
+  // The cells still to draw, each once, in the order first named.
+  std::vector<std::string> todo;
+  for (auto& n : names) {
+    if (lib.find(n) || std::find(todo.begin(), todo.end(), n) != todo.end()) continue;
+    if (!find_cell(n)) throw std::runtime_error("unknown cell '" + n + "' (see 'rudet list')");
+    todo.push_back(n);
+  }
+  std::vector<geom::Cell> drawn(todo.size());
+  std::vector<std::exception_ptr> failed(todo.size());
+  std::atomic<size_t> next{0};
+  auto work = [&] {
+    for (size_t k; (k = next++) < todo.size();) {
+      try {
+        drawn[k].name = todo[k];
+        find_cell(todo[k])->build(drawn[k], r);
+      } catch (...) {
+        failed[k] = std::current_exception();
+      }
+    }
+  };
+  size_t threads = std::min<size_t>(std::max(jobs, 1), todo.size());
+  std::vector<std::thread> pool;
+  for (size_t t = 1; t < threads; ++t) pool.emplace_back(work);
+  work();
+  for (auto& t : pool) t.join();
+  for (auto& f : failed)
+    if (f) std::rethrow_exception(f);
+  for (size_t k = 0; k < todo.size(); ++k) lib.add(todo[k]) = std::move(drawn[k]);
+  std::vector<const geom::Cell*> out;
+  for (auto& n : names) out.push_back(lib.find(n));
+  return out;
 }
 
 const geom::Cell& build_context(geom::Library& lib, const tech::Rules& r, const geom::Cell& cell) {

@@ -22,6 +22,12 @@ const CellEntry* find_cell(const std::string& name);  // nullptr if unknown
 
 // Builds the named cell into lib (once).  Throws std::runtime_error for an unknown name.
 const geom::Cell& build_cell(geom::Library& lib, const tech::Rules& r, const std::string& name);
+// Builds the named cells into lib (each once), drawing up to `jobs` of them at the same time.
+// Cells are drawn independently and added to lib in the order named, so the result does not
+// depend on `jobs`.  When some cannot be drawn, throws the error of the first of them named
+// and adds none.
+std::vector<const geom::Cell*> build_cells(geom::Library& lib, const tech::Rules& r, const std::vector<std::string>& names,
+                                           int jobs);
 // <cell>__ctx: the cell between two tap slices.
 const geom::Cell& build_context(geom::Library& lib, const tech::Rules& r, const geom::Cell& cell);
 // <cell>__array: 3 x 3 abutment array, columns alternately mirrored (MY), rows alternately
