@@ -397,8 +397,14 @@ bool GridRouter::route_net(int n) {
           if (cut_here(lc, i + 1, j) || cut_here(lc, i - 1, j) || cut_here(lc, i, j + 1) || cut_here(lc, i, j - 1)) return 3;
           return 8;
         };
-        if (l + 1 < kLayers && cut_here(l, i, j)) relax(k + plane, via_cost(l));
-        if (l > 0 && cut_here(l - 1, i, j)) relax(k - plane, via_cost(l - 1));
+        // The via's cost is at least 3: when even that cannot improve the node above or below,
+        // its neighbours' cut legality need not be asked.
+        auto via = [&](int k2, int lc) {
+          int extra = hist[k2] + (foreign_here(k2) ? 40 : 0);
+          if (d + 3 + extra < dist(k2)) relax(k2, via_cost(lc));
+        };
+        if (l + 1 < kLayers && cut_here(l, i, j)) via(k + plane, l);
+        if (l > 0 && cut_here(l - 1, i, j)) via(k - plane, l - 1);
       }
       queued -= bucket.size();
       bucket.clear();
