@@ -263,16 +263,6 @@ bool GridRouter::route_net(int n) {
   prev.resize(N);
   // Per-search arrays are valid where their stamp is this search's (no clearing per search).
   dist_.resize(N, 0);
-  if (node_l_.size() != size_t(N)) {
-    node_l_.resize(N);
-    node_i_.resize(N);
-    node_j_.resize(N);
-    for (int k = 0; k < N; ++k) {
-      node_l_[k] = k / plane;
-      node_i_[k] = k % plane / rows;
-      node_j_[k] = k % rows;
-    }
-  }
   cut_memo_.resize(2 * plane);
   cut_stamp_.resize(2 * plane, 0);
   // The frontier: a ring of buckets by distance.  One step costs at most 12 + 40 + the highest
@@ -293,7 +283,6 @@ bool GridRouter::route_net(int n) {
     // pointers let the compiler keep them in registers.
     const int* owner = owner_.data();
     const int* base_owner = base_owner_.data();
-    const int* edge_net = edge_net_.data();
     const int* hist = hist_.data();
     const int* via = via_.data();
     const char* tree_mark = in_tree.data();
@@ -311,20 +300,19 @@ bool GridRouter::route_net(int n) {
       return o == -1 || o == n || (soft && o >= 0 && base_owner[k2] == -1);
     };
     auto foreign_here = [&](int k2) { return soft && owner[k2] >= 0 && owner[k2] != n && base_owner[k2] == -1; };
-    // cut_ok with the state above.
-    auto cut_legal = [&](int lc, int i, int j) {
-      int k0 = (lc * cols + i) * rows + j;
+    const int* pos_nb = pos_nb_.data();
+    // cut_ok with the state above, for the node at position pos of layer lc.
+    auto cut_legal = [&](int lc, int pos) {
+      int k0 = lc * plane + pos;
       if (!open(k0) || !open(k0 + plane)) return false;
       if (soft) return true;
-      const int di4[4] = {1, -1, 0, 0}, dj4[4] = {0, 0, 1, -1};
       for (int dd = 0; dd < 4; ++dd) {
         unsigned m = pad_clash_[lc][dd];
-        if (!m) continue;
-        int i2 = i + di4[dd], j2 = j + dj4[dd];
-        if (i2 < 0 || j2 < 0 || i2 >= cols || j2 >= rows) continue;
+        int p2 = pos_nb[4 * pos + dd];
+        if (!m || p2 < 0) continue;
         for (int t = 0; t < 2; ++t) {
           if (!(m >> t & 1)) continue;
-          int v = via[(t * cols + i2) * rows + j2];
+          int v = via[t * plane + p2];
           if (v >= 0 && v != n) return false;
         }
       }
@@ -332,12 +320,11 @@ bool GridRouter::route_net(int n) {
     };
     // Cut legality does not change during one search (nothing is claimed until it ends), so
     // each node's answer is worked out once.
-    auto cut_here = [&](int lc, int i, int j) {
-      if (i < 0 || j < 0 || i >= cols || j >= rows) return false;
-      int m = lc * plane + i * rows + j;
+    auto cut_here = [&](int lc, int pos) {
+      int m = lc * plane + pos;
       if (memo_st[m] != stamp) {
         memo_st[m] = stamp;
-        memo[m] = cut_legal(lc, i, j);
+        memo[m] = cut_legal(lc, pos);
       }
       return memo[m] != 0;
     };
@@ -351,7 +338,8 @@ bool GridRouter::route_net(int n) {
       prev_v[k] = -1;
       push(0, k);
     }
-    const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
+    const Arc* arcs = arcs_.data();
+    const int* arc_begin = arc_begin_.data();
     int hit = -1, d = 0;
     for (; queued > 0 && hit < 0; ++d) {
       std::vector<int>& bucket = buckets_[size_t(d) & mask];
@@ -364,11 +352,6 @@ bool GridRouter::route_net(int n) {
         const int k = bucket[bi];
         if (d != dist(k)) continue;
         if (target_of[k] >= 0 && !tree_mark[k]) { hit = k; break; }
-        const int l = node_l_[k], i = node_i_[k], j = node_j_[k];
-        auto edge = [&](int e) {
-          int x = edge_net[e];
-          return x == -1 || x == n;
-        };
         auto relax = [&](int k2, int c) {
           // History: nodes fought over before cost more for everyone, so ripped-up nets detour
           // instead of taking the same path back (negotiated congestion).
@@ -380,31 +363,25 @@ bool GridRouter::route_net(int n) {
             push(d + c, k2);
           }
         };
-        // Long met2 runs go where met1 below is closed (no via could land there anyway), so the
-        // rows with via access stay free for the nets that need to come up.
-        auto h = [&](int ii) {
-          if (l != 2) return hcost[l];
-          bool access = base_owner[(cols + ii) * rows + j] == -1 && base_owner[(cols + i) * rows + j] == -1;
-          return access ? 3 : 1;
-        };
-        // Node k +- rows is the x neighbour, k +- 1 the y neighbour; edge 2k (+x) and 2k + 1 (+y).
-        if (i + 1 < cols && open(k + rows) && edge(2 * k)) relax(k + rows, h(i + 1));
-        if (i > 0 && open(k - rows) && edge(2 * (k - rows))) relax(k - rows, h(i - 1));
-        if (j + 1 < rows && open(k + 1) && edge(2 * k + 1)) relax(k + 1, vcost[l]);
-        if (j > 0 && open(k - 1) && edge(2 * (k - 1) + 1)) relax(k - 1, vcost[l]);
+        for (int a = arc_begin[k]; a < arc_begin[k + 1]; ++a)
+          if ((arcs[a].edge_net == -1 || arcs[a].edge_net == n) && open(arcs[a].to)) relax(arcs[a].to, arcs[a].cost);
+        const int l = node_l_[k], pos = k - l * plane;
         // A via costs more where no neighbour could take its second cut (yield).
         auto via_cost = [&](int lc) {
-          if (cut_here(lc, i + 1, j) || cut_here(lc, i - 1, j) || cut_here(lc, i, j + 1) || cut_here(lc, i, j - 1)) return 3;
+          for (int dd = 0; dd < 4; ++dd) {
+            int p2 = pos_nb[4 * pos + dd];
+            if (p2 >= 0 && cut_here(lc, p2)) return 3;
+          }
           return 8;
         };
         // The via's cost is at least 3: when even that cannot improve the node above or below,
         // its neighbours' cut legality need not be asked.
-        auto via = [&](int k2, int lc) {
+        auto via_to = [&](int k2, int lc) {
           int extra = hist[k2] + (foreign_here(k2) ? 40 : 0);
           if (d + 3 + extra < dist(k2)) relax(k2, via_cost(lc));
         };
-        if (l + 1 < kLayers && cut_here(l, i, j)) via(k + plane, l);
-        if (l > 0 && cut_here(l - 1, i, j)) via(k - plane, l - 1);
+        if (l + 1 < kLayers && cut_here(l, pos)) via_to(k + plane, l);
+        if (l > 0 && cut_here(l - 1, pos)) via_to(k - plane, l - 1);
       }
       queued -= bucket.size();
       bucket.clear();
@@ -481,6 +458,43 @@ bool GridRouter::route_net(int n) {
   return true;
 }
 
+// The grid's moves within a layer with their base costs, and each position's neighbours (for
+// cuts), worked out once the fixed shapes are in (the costs depend on base_owner_).
+void GridRouter::build_arcs() {
+  const int rows = g_.rows, cols = g_.cols, plane = cols * rows, N = kLayers * plane;
+  node_l_.resize(N);
+  for (int k = 0; k < N; ++k) node_l_[k] = k / plane;
+  pos_nb_.assign(4 * plane, -1);
+  for (int i = 0; i < cols; ++i)
+    for (int j = 0; j < rows; ++j) {
+      int pos = i * rows + j;
+      if (i + 1 < cols) pos_nb_[4 * pos + 0] = pos + rows;
+      if (i > 0) pos_nb_[4 * pos + 1] = pos - rows;
+      if (j + 1 < rows) pos_nb_[4 * pos + 2] = pos + 1;
+      if (j > 0) pos_nb_[4 * pos + 3] = pos - 1;
+    }
+  const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
+  arcs_.clear();
+  arc_begin_.assign(N + 1, 0);
+  for (int k = 0; k < N; ++k) {
+    arc_begin_[k] = static_cast<int>(arcs_.size());
+    int l = k / plane, i = k % plane / rows, j = k % rows;
+    // Long met2 runs go where met1 below is closed (no via could land there anyway), so the
+    // rows with via access stay free for the nets that need to come up.
+    auto h = [&](int ii) {
+      if (l != 2) return hcost[l];
+      bool access = base_owner_[idx(1, ii, j)] == -1 && base_owner_[idx(1, i, j)] == -1;
+      return access ? 3 : 1;
+    };
+    // Node k +- rows is the x neighbour, k +- 1 the y neighbour; edge 2k (+x) and 2k + 1 (+y).
+    if (i + 1 < cols) arcs_.push_back({k + rows, h(i + 1), edge_net_[2 * k]});
+    if (i > 0) arcs_.push_back({k - rows, h(i - 1), edge_net_[2 * (k - rows)]});
+    if (j + 1 < rows) arcs_.push_back({k + 1, vcost[l], edge_net_[2 * k + 1]});
+    if (j > 0) arcs_.push_back({k - 1, vcost[l], edge_net_[2 * (k - 1) + 1]});
+  }
+  arc_begin_[N] = static_cast<int>(arcs_.size());
+}
+
 void GridRouter::rip_up(int net) {
   for (size_t k = 0; k < owner_.size(); ++k) {
     if (owner_[k] == net && base_owner_[k] == -1) owner_[k] = -1;
@@ -493,6 +507,7 @@ void GridRouter::rip_up(int net) {
 void GridRouter::route(const std::vector<std::string>& skip) {
   prepare();
   base_owner_ = owner_;
+  build_arcs();
   hist_.assign(owner_.size(), 0);
   hist_max_ = 0;
   std::vector<int> queue;
