@@ -344,7 +344,7 @@ bool GridRouter::route_net(int n) {
     for (; queued > 0 && hit < 0; ++d) {
       std::vector<int>& bucket = buckets_[size_t(d) & mask];
       if (bucket.empty()) continue;
-      if (bucket.size() > 24) std::sort(bucket.begin(), bucket.end());
+      if (bucket.size() > 8) std::sort(bucket.begin(), bucket.end());
       else  // most buckets hold a handful of nodes
         for (size_t a = 1; a < bucket.size(); ++a)
           for (size_t b = a; b > 0 && bucket[b - 1] > bucket[b]; --b) std::swap(bucket[b - 1], bucket[b]);
@@ -496,9 +496,12 @@ void GridRouter::build_arcs() {
 }
 
 void GridRouter::rip_up(int net) {
-  for (size_t k = 0; k < owner_.size(); ++k) {
-    if (owner_[k] == net && base_owner_[k] == -1) owner_[k] = -1;
-    if (via_[k] == net) via_[k] = -1;
+  int* owner = owner_.data();
+  int* via = via_.data();
+  const int* base = base_owner_.data();
+  for (size_t k = 0, size = owner_.size(); k < size; ++k) {
+    if (owner[k] == net && base[k] == -1) owner[k] = -1;
+    if (via[k] == net) via[k] = -1;
   }
   segs_.erase(std::remove_if(segs_.begin(), segs_.end(), [&](const Seg& s) { return s.net == net; }), segs_.end());
   cuts_.erase(std::remove_if(cuts_.begin(), cuts_.end(), [&](const Cut& c) { return c.net == net; }), cuts_.end());
@@ -558,7 +561,7 @@ void GridRouter::add_second_cuts() {
     emit([&](Layer l, const Rect& r, int n) {
       for (int k = 0; k < kLayers; ++k)
         if (kLayer[k] == l && n == net) reg[k].add(r);
-    });
+    }, net);
     return reg;
   };
   // A new cut must keep the cut spacing to every cut already there (in-line cuts sit between
@@ -689,7 +692,11 @@ int GridRouter::single_cut_vias() const {
   return n;
 }
 
-void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out) const {
+void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_all, int only) const {
+  // With `only`, just that net's rectangles (the same ones, in the same order).
+  auto out = [&](Layer l, const Rect& r, int net) {
+    if (only < 0 || net == only) out_all(l, r, net);
+  };
   auto centre = [&](int i, int j) { return geom::Point{g_.x0 + i * g_.pitch_x, g_.y0 + j * g_.pitch_y}; };
   std::set<std::tuple<int, int, int>> drawn;
   auto node = [&](int l, int i, int j) {
@@ -708,7 +715,7 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out) c
   // A node that came near a fixed shape of its own net is joined to it, so no notch is left.
   for (auto& [l, i, j] : drawn) {
     int n = owner_[idx(l, i, j)];
-    if (n < 0) continue;
+    if (n < 0 || (only >= 0 && n != only)) continue;
     Rect nr = node_rect(l, i, j);
     auto p = centre(i, j);
     Rect sq = Rect::centered(p.x, p.y, st_.wire[l], st_.wire[l]);

@@ -58,8 +58,9 @@ class GridRouter {
   void route(const std::vector<std::string>& skip);
   // Draws wires, pads and cuts into the cell.
   void draw(geom::Cell& c) const;
-  // Every rectangle the routing draws (conductors and cuts), with its net.
-  void emit(const std::function<void(Layer, const Rect&, int)>& out) const;
+  // Every rectangle the routing draws (conductors and cuts), with its net; only that net's
+  // when `only` is a net id.
+  void emit(const std::function<void(Layer, const Rect&, int)>& out, int only = -1) const;
   int single_cut_vias() const;
 
  private:
