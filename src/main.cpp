@@ -14,6 +14,7 @@
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <iostream>
 #include <set>
@@ -27,6 +28,7 @@
 #include "geom/gds_writer.hpp"
 #include "geom/mag_writer.hpp"
 #include "geom/output.hpp"
+#include "geom/parallel.hpp"
 #include "tile/tile.hpp"
 #include "views/lef.hpp"
 
@@ -112,7 +114,8 @@ int cmd_gen(const Args& a) {
   auto rules = rudet::tech::load_rules(a.rules);
   // Draw everything first: a cell that cannot be drawn stops the run before any file is written.
   rudet::geom::Library lib;
-  std::vector<const rudet::geom::Cell*> cells = rudet::cells::build_cells(lib, rules, names, a.jobs ? a.jobs : usable_cpus());
+  const int jobs = a.jobs ? a.jobs : usable_cpus();
+  std::vector<const rudet::geom::Cell*> cells = rudet::cells::build_cells(lib, rules, names, jobs);
   // Slices get their sign-off contexts here (tap slices, abutment array); row cells get theirs
   // from flow/row_context.py, which places the kit's own tap cells, read in place.
   std::vector<std::pair<const rudet::geom::Cell*, const rudet::geom::Cell*>> ctx;
@@ -120,20 +123,35 @@ int cmd_gen(const Args& a) {
     if (rudet::cells::find_cell(c->name)->row) ctx.push_back({nullptr, nullptr});
     else ctx.push_back({&rudet::cells::build_context(lib, rules, *c), &rudet::cells::build_array(lib, *c)});
   }
-  std::set<const rudet::geom::Cell*> mag_written;  // each cell's .mag once (the tap slice is in every context)
+  // Then write every view, side by side: one job per file, each .mag once (the tap slice is in
+  // every context).
+  std::vector<std::pair<std::string, std::function<std::string()>>> files;
+  std::set<const rudet::geom::Cell*> mag_listed;
+  auto gds = [&](const rudet::geom::Cell& c) {
+    files.push_back({a.out + "/gds/" + c.name + ".gds", [&c] { return rudet::geom::gds_bytes(c); }});
+  };
+  auto mags = [&](const rudet::geom::Cell& top) {
+    for (const rudet::geom::Cell* c : top.hierarchy())
+      if (mag_listed.insert(c).second) files.push_back({a.out + "/mag/" + c->name + ".mag", [c] { return rudet::geom::mag_text(*c); }});
+  };
   for (size_t i = 0; i < cells.size(); ++i) {
     const auto& c = *cells[i];
     bool row = rudet::cells::find_cell(c.name)->row;
-    rudet::geom::write_gds(c, a.out + "/gds/" + c.name + ".gds");
+    gds(c);
     if (row) {
-      rudet::geom::write_mag_hierarchy(c, a.out + "/mag", &mag_written);
+      mags(c);
     } else {
-      rudet::geom::write_gds(*ctx[i].first, a.out + "/gds/" + ctx[i].first->name + ".gds");
-      rudet::geom::write_gds(*ctx[i].second, a.out + "/gds/" + ctx[i].second->name + ".gds");
-      rudet::geom::write_mag_hierarchy(*ctx[i].first, a.out + "/mag", &mag_written);
-      rudet::geom::write_mag_hierarchy(*ctx[i].second, a.out + "/mag", &mag_written);
+      gds(*ctx[i].first);
+      gds(*ctx[i].second);
+      mags(*ctx[i].first);
+      mags(*ctx[i].second);
     }
-    rudet::geom::write_atomic(a.out + "/lef/" + c.name + ".lef", rudet::views::lef_text(c, row ? "unithd" : ""));
+    files.push_back({a.out + "/lef/" + c.name + ".lef", [&c, row] { return rudet::views::lef_text(c, row ? "unithd" : ""); }});
+  }
+  for (const char* sub : {"/gds", "/mag", "/lef"}) std::filesystem::create_directories(a.out + sub);
+  rudet::geom::for_each_index(files.size(), jobs, [&](size_t k) { rudet::geom::write_atomic(files[k].first, files[k].second()); });
+  for (size_t i = 0; i < cells.size(); ++i) {
+    const auto& c = *cells[i];
     std::cout << "generated " << c.name << " " << c.boundary.width() / 1000.0 << " x " << c.boundary.height() / 1000.0
               << " um\n";
   }

@@ -34,15 +34,21 @@ def test_malformed_rule_tables():
 def test_missing_pdk_root():
     _refused(["gen", "--all"], "PDK_ROOT is not set", env={"PDK_ROOT": ""})
 
+def test_bad_jobs():
+    for bad in ("0", "two", "-1", ""):
+        _refused(["gen", "--all", "--jobs", bad], "--jobs needs a whole number")
+
 def test_deterministic_output():
+    """Two runs give the same bytes, one drawing a cell at a time and one three side by side."""
     a, b = tmpdir("detA"), tmpdir("detB")
-    for d in (a, b):
-        run([RUDET, "gen", "--all", "--out", d], check=True)
+    for d, jobs in ((a, "1"), (b, "3")):
+        run([RUDET, "gen", "--all", "--jobs", jobs, "--out", d], check=True)
     for sub in ("gds", "mag", "lef"):
         files = sorted(os.listdir(os.path.join(a, sub)))
         assert files, f"no {sub} written"
+        assert files == sorted(os.listdir(os.path.join(b, sub))), f"{sub}: different files written"
         match, mismatch, errors = filecmp.cmpfiles(os.path.join(a, sub), os.path.join(b, sub), files, shallow=False)
-        assert not mismatch and not errors, f"{sub} differs between runs: {mismatch + errors}"
+        assert not mismatch and not errors, f"{sub} differs between --jobs 1 and --jobs 3: {mismatch + errors}"
 
 def test_list_names_every_cell():
     out = run([RUDET, "list"], check=True).stdout

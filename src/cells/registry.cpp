@@ -1,13 +1,10 @@
 #include "cells/registry.hpp"
 #include <algorithm>
-#include <atomic>
-#include <exception>
-#include <map>
 #include <stdexcept>
-#include <thread>
 #include "cells/detff.hpp"
 #include "cells/inv.hpp"
 #include "cells/logic.hpp"
+#include "geom/parallel.hpp"
 
 namespace rudet::cells {
 
@@ -128,25 +125,10 @@ std::vector<const geom::Cell*> build_cells(geom::Library& lib, const tech::Rules
     todo.push_back(n);
   }
   std::vector<geom::Cell> drawn(todo.size());
-  std::vector<std::exception_ptr> failed(todo.size());
-  std::atomic<size_t> next{0};
-  auto work = [&] {
-    for (size_t k; (k = next++) < todo.size();) {
-      try {
-        drawn[k].name = todo[k];
-        find_cell(todo[k])->build(drawn[k], r);
-      } catch (...) {
-        failed[k] = std::current_exception();
-      }
-    }
-  };
-  size_t threads = std::min<size_t>(std::max(jobs, 1), todo.size());
-  std::vector<std::thread> pool;
-  for (size_t t = 1; t < threads; ++t) pool.emplace_back(work);
-  work();
-  for (auto& t : pool) t.join();
-  for (auto& f : failed)
-    if (f) std::rethrow_exception(f);
+  geom::for_each_index(todo.size(), jobs, [&](size_t k) {
+    drawn[k].name = todo[k];
+    find_cell(todo[k])->build(drawn[k], r);
+  });
   for (size_t k = 0; k < todo.size(); ++k) lib.add(todo[k]) = std::move(drawn[k]);
   std::vector<const geom::Cell*> out;
   for (auto& n : names) out.push_back(lib.find(n));

@@ -102,9 +102,8 @@ std::string mag_text(const Cell& c) {
   return o.str();
 }
 
-void write_mag_hierarchy(const Cell& top, const std::string& dir, std::set<const Cell*>* written) {
-  for (const Cell* c : top.hierarchy())
-    if (!written || written->insert(c).second) write_atomic(dir + "/" + c->name + ".mag", mag_text(*c));
+void write_mag_hierarchy(const Cell& top, const std::string& dir) {
+  for (const Cell* c : top.hierarchy()) write_atomic(dir + "/" + c->name + ".mag", mag_text(*c));
 }
 
 }  // namespace rudet::geom

@@ -359,7 +359,7 @@ width, spacing, enclosure or area rule.
 
 ```
 build/rudet list
-build/rudet gen   [--rules F] [--out DIR] (--all | CELL...)   # GDS, .mag, LEF + <cell>__ctx, <cell>__array
+build/rudet gen   [--rules F] [--out DIR] [--jobs N] (--all | CELL...)   # GDS, .mag, LEF + <cell>__ctx, <cell>__array
 build/rudet audit [--rules F] [--out DIR] (--all | CELL... | --gds FILE CELL)
 build/rudet damage CELL KIND OUT.gds                          # planted damage for the tests
 build/rudet dump CELL                                         # flat shapes (readback test)
@@ -370,7 +370,10 @@ build/rudet tile  [--rules F] [--out DIR] (--all | PART...)   # GDS and .mag of 
 Bad input exits non-zero with one line on stderr and writes nothing. Bad input means an unknown
 cell, a bad option, a missing or malformed rule table, or a missing `PDK_ROOT`. Views are written
 to a temporary name and then renamed. Two runs give byte-identical GDS.
-`benchmarks/generate.sh` times the whole library against the one-second goal.
+`gen` draws independent cells side by side, N at a time (`--jobs N`; by default as many as the
+CPUs it may run on, so `taskset` narrows it). The views do not depend on N.
+`benchmarks/generate.sh` times the whole library against the one-second goal, one cell at a time
+and side by side (`benchmarks/ci-times.md` has the figures).
 
 ## Layout of the repository
 
