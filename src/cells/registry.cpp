@@ -1,5 +1,6 @@
 #include "cells/registry.hpp"
 #include <algorithm>
+#include <exception>
 #include <stdexcept>
 #include "cells/detff.hpp"
 #include "cells/inv.hpp"
@@ -124,11 +125,29 @@ std::vector<const geom::Cell*> build_cells(geom::Library& lib, const tech::Rules
     if (!find_cell(n)) throw std::runtime_error("unknown cell '" + n + "' (see 'rudet list')");
     todo.push_back(n);
   }
+  // Start the cells that may take longest first (a row cell's rip-up budget says how long its
+  // routing may run; slices route at once), so that no long one is left for the end.
+  std::vector<size_t> order(todo.size());
+  std::vector<int> budget(todo.size(), 0);
+  for (size_t k = 0; k < todo.size(); ++k) {
+    order[k] = k;
+    const CellEntry* e = find_cell(todo[k]);
+    if (e->row && e->spec) budget[k] = e->spec().row_search.route_budget;
+  }
+  std::stable_sort(order.begin(), order.end(), [&](size_t x, size_t y) { return budget[x] > budget[y]; });
   std::vector<geom::Cell> drawn(todo.size());
-  geom::for_each_index(todo.size(), jobs, [&](size_t k) {
-    drawn[k].name = todo[k];
-    find_cell(todo[k])->build(drawn[k], r);
+  std::vector<std::exception_ptr> failed(todo.size());  // by name order, whatever ran first
+  geom::for_each_index(todo.size(), jobs, [&](size_t i) {
+    size_t k = order[i];
+    try {
+      drawn[k].name = todo[k];
+      find_cell(todo[k])->build(drawn[k], r);
+    } catch (...) {
+      failed[k] = std::current_exception();
+    }
   });
+  for (auto& f : failed)
+    if (f) std::rethrow_exception(f);
   for (size_t k = 0; k < todo.size(); ++k) lib.add(todo[k]) = std::move(drawn[k]);
   std::vector<const geom::Cell*> out;
   for (auto& n : names) out.push_back(lib.find(n));
