@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdint>
 #include <functional>
+#include <type_traits>
 #include <set>
 #include <stdexcept>
 
@@ -279,119 +280,125 @@ bool GridRouter::route_net(int n) {
       if (!done[gi])
         for (int t : groups[gi]) target[t] = static_cast<int>(gi);
     const unsigned stamp = ++search_stamp_;
-    // Raw views of the state: nothing here changes it but the search's own arrays, and local
-    // pointers let the compiler keep them in registers.
-    const int* owner = owner_.data();
-    const int* base_owner = base_owner_.data();
-    const int* hist = hist_.data();
-    const int* via = via_.data();
-    const char* tree_mark = in_tree.data();
-    const int* target_of = target.data();
-    std::uint64_t* dist_v = dist_.data();  // this search's stamp << 32 | distance
-    int* prev_v = prev.data();
-    char* memo = cut_memo_.data();
-    unsigned* memo_st = cut_stamp_.data();
-    const bool soft = soft_;
-    const std::uint64_t stamp_hi = std::uint64_t(stamp) << 32;
-    auto dist = [&](int k) { return (dist_v[k] >> 32) == stamp ? int(dist_v[k] & 0xffffffffu) : 1 << 30; };
-    // A node open to this net (free, its own, or another net's in a soft search).
-    auto open = [&](int k2) {
-      int o = owner[k2];
-      return o == -1 || o == n || (soft && o >= 0 && base_owner[k2] == -1);
-    };
-    auto foreign_here = [&](int k2) { return soft && owner[k2] >= 0 && owner[k2] != n && base_owner[k2] == -1; };
-    const int* pos_nb = pos_nb_.data();
-    // cut_ok with the state above, for the node at position pos of layer lc.
-    auto cut_legal = [&](int lc, int pos) {
-      int k0 = lc * plane + pos;
-      if (!open(k0) || !open(k0 + plane)) return false;
-      if (soft) return true;
-      for (int dd = 0; dd < 4; ++dd) {
-        unsigned m = pad_clash_[lc][dd];
-        int p2 = pos_nb[4 * pos + dd];
-        if (!m || p2 < 0) continue;
-        for (int t = 0; t < 2; ++t) {
-          if (!(m >> t & 1)) continue;
-          int v = via[t * plane + p2];
-          if (v >= 0 && v != n) return false;
+    // One search, compiled apart for the hard and the soft kind (no test of which per step).
+    auto search = [&](auto soft_search) -> int {
+      // Raw views of the state: nothing here changes it but the search's own arrays, and local
+      // pointers let the compiler keep them in registers.
+      const int* owner = owner_.data();
+      const int* base_owner = base_owner_.data();
+      const int* hist = hist_.data();
+      const int* via = via_.data();
+      const char* tree_mark = in_tree.data();
+      const int* target_of = target.data();
+      std::uint64_t* dist_v = dist_.data();  // this search's stamp << 32 | distance
+      int* prev_v = prev.data();
+      char* memo = cut_memo_.data();
+      unsigned* memo_st = cut_stamp_.data();
+      constexpr bool soft = decltype(soft_search)::value;
+      const std::uint64_t stamp_hi = std::uint64_t(stamp) << 32;
+      auto dist = [&](int k) { return (dist_v[k] >> 32) == stamp ? int(dist_v[k] & 0xffffffffu) : 1 << 30; };
+      // A node open to this net (free, its own, or another net's in a soft search).
+      auto open = [&](int k2) {
+        int o = owner[k2];
+        return o == -1 || o == n || (soft && o >= 0 && base_owner[k2] == -1);
+      };
+      auto foreign_here = [&](int k2) { return soft && owner[k2] >= 0 && owner[k2] != n && base_owner[k2] == -1; };
+      const int* pos_nb = pos_nb_.data();
+      // cut_ok with the state above, for the node at position pos of layer lc.
+      auto cut_legal = [&](int lc, int pos) {
+        int k0 = lc * plane + pos;
+        if (!open(k0) || !open(k0 + plane)) return false;
+        if (soft) return true;
+        for (int dd = 0; dd < 4; ++dd) {
+          unsigned m = pad_clash_[lc][dd];
+          int p2 = pos_nb[4 * pos + dd];
+          if (!m || p2 < 0) continue;
+          for (int t = 0; t < 2; ++t) {
+            if (!(m >> t & 1)) continue;
+            int v = via[t * plane + p2];
+            if (v >= 0 && v != n) return false;
+          }
         }
+        return true;
+      };
+      // Cut legality does not change during one search (nothing is claimed until it ends), so
+      // each node's answer is worked out once.
+      auto cut_here = [&](int lc, int pos) {
+        int m = lc * plane + pos;
+        if (memo_st[m] != stamp) {
+          memo_st[m] = stamp;
+          memo[m] = cut_legal(lc, pos);
+        }
+        return memo[m] != 0;
+      };
+      size_t queued = 0;
+      auto push = [&](int d, int k) {
+        buckets_[size_t(d) & mask].push_back(k);
+        ++queued;
+      };
+      for (int k : tree) {
+        dist_v[k] = stamp_hi;
+        prev_v[k] = -1;
+        push(0, k);
       }
-      return true;
-    };
-    // Cut legality does not change during one search (nothing is claimed until it ends), so
-    // each node's answer is worked out once.
-    auto cut_here = [&](int lc, int pos) {
-      int m = lc * plane + pos;
-      if (memo_st[m] != stamp) {
-        memo_st[m] = stamp;
-        memo[m] = cut_legal(lc, pos);
+      const Arc* arcs = arcs_.data();
+      const int* arc_begin = arc_begin_.data();
+      int hit = -1, d = 0;
+      for (; queued > 0 && hit < 0; ++d) {
+        std::vector<int>& bucket = buckets_[size_t(d) & mask];
+        if (bucket.empty()) continue;
+        if (bucket.size() > 8) std::sort(bucket.begin(), bucket.end());
+        else  // most buckets hold a handful of nodes
+          for (size_t a = 1; a < bucket.size(); ++a)
+            for (size_t b = a; b > 0 && bucket[b - 1] > bucket[b]; --b) std::swap(bucket[b - 1], bucket[b]);
+        for (size_t bi = 0; bi < bucket.size(); ++bi) {
+          const int k = bucket[bi];
+          if (d != dist(k)) continue;
+          if (target_of[k] >= 0 && !tree_mark[k]) { hit = k; break; }
+          auto relax = [&](int k2, int c) {
+            // History: nodes fought over before cost more for everyone, so ripped-up nets detour
+            // instead of taking the same path back (negotiated congestion).
+            c += hist[k2];
+            if (foreign_here(k2)) c += 40;
+            if (d + c < dist(k2)) {
+              dist_v[k2] = stamp_hi | std::uint32_t(d + c);
+              prev_v[k2] = k;
+              push(d + c, k2);
+            }
+          };
+          for (int a = arc_begin[k]; a < arc_begin[k + 1]; ++a)
+            if ((arcs[a].edge_net == -1 || arcs[a].edge_net == n) && open(arcs[a].to)) relax(arcs[a].to, arcs[a].cost);
+          const int l = node_l_[k], pos = k - l * plane;
+          // A via costs more where no neighbour could take its second cut (yield).
+          auto via_cost = [&](int lc) {
+            for (int dd = 0; dd < 4; ++dd) {
+              int p2 = pos_nb[4 * pos + dd];
+              if (p2 >= 0 && cut_here(lc, p2)) return 3;
+            }
+            return 8;
+          };
+          // The via's cost is at least 3: when even that cannot improve the node above or below,
+          // its neighbours' cut legality need not be asked.
+          auto via_to = [&](int k2, int lc) {
+            int extra = hist[k2] + (foreign_here(k2) ? 40 : 0);
+            if (d + 3 + extra < dist(k2)) relax(k2, via_cost(lc));
+          };
+          if (l + 1 < kLayers && cut_here(l, pos)) via_to(k + plane, l);
+          if (l > 0 && cut_here(l - 1, pos)) via_to(k - plane, l - 1);
+        }
+        queued -= bucket.size();
+        bucket.clear();
       }
-      return memo[m] != 0;
-    };
-    size_t queued = 0;
-    auto push = [&](int d, int k) {
-      buckets_[size_t(d) & mask].push_back(k);
-      ++queued;
-    };
-    for (int k : tree) {
-      dist_v[k] = stamp_hi;
-      prev_v[k] = -1;
-      push(0, k);
-    }
-    const Arc* arcs = arcs_.data();
-    const int* arc_begin = arc_begin_.data();
-    int hit = -1, d = 0;
-    for (; queued > 0 && hit < 0; ++d) {
-      std::vector<int>& bucket = buckets_[size_t(d) & mask];
-      if (bucket.empty()) continue;
-      if (bucket.size() > 8) std::sort(bucket.begin(), bucket.end());
-      else  // most buckets hold a handful of nodes
-        for (size_t a = 1; a < bucket.size(); ++a)
-          for (size_t b = a; b > 0 && bucket[b - 1] > bucket[b]; --b) std::swap(bucket[b - 1], bucket[b]);
-      for (size_t bi = 0; bi < bucket.size(); ++bi) {
-        const int k = bucket[bi];
-        if (d != dist(k)) continue;
-        if (target_of[k] >= 0 && !tree_mark[k]) { hit = k; break; }
-        auto relax = [&](int k2, int c) {
-          // History: nodes fought over before cost more for everyone, so ripped-up nets detour
-          // instead of taking the same path back (negotiated congestion).
-          c += hist[k2];
-          if (foreign_here(k2)) c += 40;
-          if (d + c < dist(k2)) {
-            dist_v[k2] = stamp_hi | std::uint32_t(d + c);
-            prev_v[k2] = k;
-            push(d + c, k2);
-          }
-        };
-        for (int a = arc_begin[k]; a < arc_begin[k + 1]; ++a)
-          if ((arcs[a].edge_net == -1 || arcs[a].edge_net == n) && open(arcs[a].to)) relax(arcs[a].to, arcs[a].cost);
-        const int l = node_l_[k], pos = k - l * plane;
-        // A via costs more where no neighbour could take its second cut (yield).
-        auto via_cost = [&](int lc) {
-          for (int dd = 0; dd < 4; ++dd) {
-            int p2 = pos_nb[4 * pos + dd];
-            if (p2 >= 0 && cut_here(lc, p2)) return 3;
-          }
-          return 8;
-        };
-        // The via's cost is at least 3: when even that cannot improve the node above or below,
-        // its neighbours' cut legality need not be asked.
-        auto via_to = [&](int k2, int lc) {
-          int extra = hist[k2] + (foreign_here(k2) ? 40 : 0);
-          if (d + 3 + extra < dist(k2)) relax(k2, via_cost(lc));
-        };
-        if (l + 1 < kLayers && cut_here(l, pos)) via_to(k + plane, l);
-        if (l > 0 && cut_here(l - 1, pos)) via_to(k - plane, l - 1);
+      // Empty what is left of the ring for the next search.
+      for (; queued > 0; ++d) {
+        auto& bucket = buckets_[size_t(d) & mask];
+        queued -= bucket.size();
+        bucket.clear();
       }
-      queued -= bucket.size();
-      bucket.clear();
-    }
-    // Empty what is left of the ring for the next search.
-    for (; queued > 0; ++d) {
-      auto& bucket = buckets_[size_t(d) & mask];
-      queued -= bucket.size();
-      bucket.clear();
-    }
+      return hit;
+    };
+    const int hit = soft_ ? search(std::true_type{}) : search(std::false_type{});
+    auto dist = [&](int k) { return (dist_[k] >> 32) == stamp ? int(dist_[k] & 0xffffffffu) : 1 << 30; };
     const int hit_group = hit >= 0 ? target[hit] : -1;
     for (size_t gi = 0; gi < groups.size(); ++gi)
       if (!done[gi])
