@@ -247,7 +247,6 @@ bool GridRouter::route_net(int n) {
   if (groups.size() < 2) return true;
   const int N = kLayers * g_.cols * g_.rows;
   const int plane = g_.cols * g_.rows;
-  const int rows = g_.rows, cols = g_.cols;
   std::vector<char>& in_tree = in_tree_;
   std::vector<int>& tree = tree_;  // the nodes with in_tree set, in the order they joined
   in_tree.assign(N, 0);
