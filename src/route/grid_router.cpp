@@ -450,6 +450,8 @@ bool GridRouter::route_net(int n) {
       dec(k, l1, i1, j1);
       dec(p, l2, i2, j2);
       owner_[k] = owner_[p] = n;
+      claimed_[n].push_back(k);
+      claimed_[n].push_back(p);
       join(k);
       join(p);
       if (l1 == l2) {
@@ -458,6 +460,7 @@ bool GridRouter::route_net(int n) {
         int lc = std::min(l1, l2);
         cuts_.push_back({lc, i1, j1, n});
         via_[idx(lc, i1, j1)] = n;
+        claimed_[n].push_back(idx(lc, i1, j1));
       }
     }
   }
@@ -502,13 +505,12 @@ void GridRouter::build_arcs() {
 }
 
 void GridRouter::rip_up(int net) {
-  int* owner = owner_.data();
-  int* via = via_.data();
-  const int* base = base_owner_.data();
-  for (size_t k = 0, size = owner_.size(); k < size; ++k) {
-    if (owner[k] == net && base[k] == -1) owner[k] = -1;
-    if (via[k] == net) via[k] = -1;
+  // Only the nodes the net claimed while routing can hold its wires or cuts.
+  for (int k : claimed_[net]) {
+    if (owner_[k] == net && base_owner_[k] == -1) owner_[k] = -1;
+    if (via_[k] == net) via_[k] = -1;
   }
+  claimed_[net].clear();
   segs_.erase(std::remove_if(segs_.begin(), segs_.end(), [&](const Seg& s) { return s.net == net; }), segs_.end());
   cuts_.erase(std::remove_if(cuts_.begin(), cuts_.end(), [&](const Cut& c) { return c.net == net; }), cuts_.end());
 }
@@ -519,6 +521,7 @@ void GridRouter::route(const std::vector<std::string>& skip) {
   build_arcs();
   hist_.assign(owner_.size(), 0);
   hist_max_ = 0;
+  claimed_.assign(nets_.size(), {});
   std::vector<int> queue;
   for (size_t n = 0; n < nets_.size(); ++n)
     if (std::find(skip.begin(), skip.end(), nets_[n]) == skip.end()) queue.push_back(static_cast<int>(n));

@@ -118,6 +118,7 @@ class GridRouter {
   std::vector<int> base_owner_, hist_;
   bool foreign(int net, int k) const { return soft_ && owner_[k] >= 0 && owner_[k] != net && base_owner_[k] == -1; }
   void rip_up(int net);
+  std::vector<std::vector<int>> claimed_;  // per net: nodes whose owner_ or via_ its routing set
   void add_second_cuts();
 };
 
