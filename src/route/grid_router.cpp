@@ -159,6 +159,12 @@ void GridRouter::prepare() {
     for (int x : v) mixed |= net_of(x) != own;
     owner_[k] = (own >= 0 && !mixed) ? own : -2;
   }
+  fixed_of_.assign(kLayers * nets_.size(), {});
+  for (size_t fi = 0; fi < fixed_.size(); ++fi) {
+    const Fixed& f = fixed_[fi];
+    for (int l = 0; l < kLayers; ++l)
+      if (kLayer[l] == f.layer && !f.net.empty()) fixed_of_[l * nets_.size() + net_id_.at(f.net)].push_back(static_cast<int>(fi));
+  }
   for (auto& t : terminals_) {  // drop terminal nodes that turned out blocked
     t.erase(std::remove_if(t.begin(), t.end(), [&](const Node& nd) { return owner_[idx(nd.l, nd.i, nd.j)] < 0; }), t.end());
   }
@@ -707,9 +713,12 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_al
     if (only < 0 || net == only) out_all(l, r, net);
   };
   auto centre = [&](int i, int j) { return geom::Point{g_.x0 + i * g_.pitch_x, g_.y0 + j * g_.pitch_y}; };
-  std::set<std::tuple<int, int, int>> drawn;
+  // Nodes drawn so far, by index (index order is (layer, column, row) order).
+  std::vector<char> drawn(owner_.size(), 0);
   auto node = [&](int l, int i, int j) {
-    if (!drawn.insert({l, i, j}).second) return;
+    char& seen = drawn[idx(l, i, j)];
+    if (seen) return;
+    seen = 1;
     auto p = centre(i, j);
     Coord w = st_.wire[l];
     out(kLayer[l], Rect::centered(p.x, p.y, w, w), owner_[idx(l, i, j)]);
@@ -722,14 +731,18 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_al
     node(s.l, s.i1, s.j1);
   }
   // A node that came near a fixed shape of its own net is joined to it, so no notch is left.
-  for (auto& [l, i, j] : drawn) {
-    int n = owner_[idx(l, i, j)];
+  const int plane = g_.cols * g_.rows;
+  for (int k = 0; k < static_cast<int>(drawn.size()); ++k) {
+    if (!drawn[k]) continue;
+    const int l = k / plane, i = k % plane / g_.rows, j = k % g_.rows;
+    int n = owner_[k];
     if (n < 0 || (only >= 0 && n != only)) continue;
     Rect nr = node_rect(l, i, j);
     auto p = centre(i, j);
     Rect sq = Rect::centered(p.x, p.y, st_.wire[l], st_.wire[l]);
-    for (auto& f : fixed_) {
-      if (f.layer != kLayer[l] || f.net != nets_[n] || sq.overlaps(f.rect) || distance(nr, f.rect) >= spacing(r_, l)) continue;
+    for (int fi : fixed_of_[l * nets_.size() + n]) {
+      const Fixed& f = fixed_[fi];
+      if (sq.overlaps(f.rect) || distance(nr, f.rect) >= spacing(r_, l)) continue;
       // Extend the square towards the shape along the axis where they face each other.
       Rect fill = sq;
       // Thin style: the fill is as wide as the shape and the node's footprint allow, so a cut

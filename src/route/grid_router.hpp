@@ -79,6 +79,7 @@ class GridRouter {
   unsigned pad_clash_[2][4] = {};  // see find_pad_clashes
   void find_pad_clashes();
   std::vector<std::vector<Node>> terminals_; // per net: terminal nodes
+  std::vector<std::vector<int>> fixed_of_;   // [layer * nets + net]: indices of that net's fixed shapes on the layer
   struct Seg { int l, i0, j0, i1, j1, net; };
   std::vector<Seg> segs_;
   struct Cut { int l, i, j, net; Coord ox = 0, oy = 0; };  // cut from layer l to l+1, offset from the node centre
