@@ -152,24 +152,26 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
     for (int k : order) {
       const Unit& u = units[k];
       const UnitEnds& e = uends[k];
-      int best = -1;
-      Placed bp{};
-      for (int fn = 0; fn < 2; ++fn)
-        for (int fp = 0; fp < 2; ++fp) {
-          Placed p{k, -1, -1, -1, -1, 0};
-          if (u.n) { p.nl = fn ? e.n.d : e.n.s; p.nr = e.n.d == p.nl ? e.n.s : e.n.d; }
-          if (u.p) { p.pl = fp ? e.p.d : e.p.s; p.pr = e.p.d == p.pl ? e.p.s : e.p.d; }
-          int score = 0;
-          bool ok = !out.empty();
-          if (!out.empty()) {
-            const Placed& last = out.back();
-            if (u.n && units[last.unit].n) { ok &= p.nl == last.nr; ++score; }
-            if (u.p && units[last.unit].p) { ok &= p.pl == last.pr; ++score; }
-          }
-          score = ok ? score + 1 : 0;
-          if (score > best) { best = score; bp = p; }
-        }
-      if (!out.empty()) col = out.back().gate_col + (best > 0 ? 2 : 4);
+      // The orientations: the first (n flipped, then p flipped) that shares the left column
+      // with the previous unit in every row both have devices in; else unflipped, a gap apart.
+      int fn = 0, fp = 0;
+      bool joined = false;
+      if (!out.empty()) {
+        const Placed& last = out.back();
+        auto first_match = [](const Ends& m, int want, int& f) {
+          for (f = 0; f < 2; ++f)
+            if ((f ? m.d : m.s) == want) return true;
+          return false;
+        };
+        bool okn = !(u.n && units[last.unit].n) || first_match(e.n, last.nr, fn);
+        bool okp = !(u.p && units[last.unit].p) || first_match(e.p, last.pr, fp);
+        joined = okn && okp;
+        if (!joined) fn = fp = 0;
+      }
+      Placed bp{k, -1, -1, -1, -1, 0};
+      if (u.n) { bp.nl = fn ? e.n.d : e.n.s; bp.nr = e.n.d == bp.nl ? e.n.s : e.n.d; }
+      if (u.p) { bp.pl = fp ? e.p.d : e.p.s; bp.pr = e.p.d == bp.pl ? e.p.s : e.p.d; }
+      if (!out.empty()) col = out.back().gate_col + (joined ? 2 : 4);
       bp.gate_col = col;
       out.push_back(bp);
     }
@@ -215,8 +217,9 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
   int cur = cost(lay(order)), best_cost = cur;
   auto rnd = [&]() { seed = seed * 1103515245u + 12345u; return (seed >> 8) & 0xffffff; };
   const int iters = 20000;
+  std::vector<int> cand;
   for (int it = 0; it < iters && units.size() > 1; ++it) {
-    std::vector<int> cand = order;
+    cand = order;
     std::vector<Unit> saved;
     size_t a = rnd() % cand.size(), b = rnd() % cand.size();
     if (spec.row_search.repair && rnd() % 3 == 0) {  // swap the p devices of two units of one gate net
