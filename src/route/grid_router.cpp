@@ -254,11 +254,17 @@ bool GridRouter::route_net(int n) {
   const int N = kLayers * g_.cols * g_.rows;
   const int plane = g_.cols * g_.rows;
   std::vector<char>& in_tree = in_tree_;
-  std::vector<int>& tree = tree_;  // the nodes with in_tree set, in the order they joined
+  std::vector<int>& tree = tree_;        // the nodes with in_tree set, in the order they joined
+  std::vector<int>& sources = sources_;  // tree nodes not yet started from
   in_tree.assign(N, 0);
   tree.clear();
+  sources.clear();
   auto join = [&](int k) {
-    if (!in_tree[k]) { in_tree[k] = 1; tree.push_back(k); }
+    if (!in_tree[k]) {
+      in_tree[k] = 1;
+      tree.push_back(k);
+      sources.push_back(k);
+    }
   };
   for (int t : groups[0]) join(t);
   std::vector<char> done(groups.size(), 0);
@@ -267,7 +273,7 @@ bool GridRouter::route_net(int n) {
   target.assign(N, -1);
   std::vector<int>& prev = prev_;
   prev.resize(N);
-  // Per-search arrays are valid where their stamp is this search's (no clearing per search).
+  // Per-search arrays are valid where their stamp is the search's (no clearing per search).
   dist_.resize(N, 0);
   cut_memo_.resize(2 * plane);
   cut_stamp_.resize(2 * plane, 0);
@@ -280,11 +286,24 @@ bool GridRouter::route_net(int n) {
   while (ring <= size_t(max_step)) ring *= 2;
   if (buckets_.size() < ring) buckets_.resize(ring);
   const size_t mask = ring - 1;
+  // A hard search's graph is the same for each terminal the net joins: the nodes and cuts it
+  // claims are its own, and only other nets' block it.  So the searches of one hard route_net
+  // share their distances: the next search starts from the nodes that joined the tree (distance
+  // 0) and from the frontier the last one left (pending, by distance then node).  Distances
+  // below the hit are the same as a search from scratch would find, and the path is read from
+  // them with the same tie rule (see pred below), so the result is the same.  A soft search
+  // raises the history as it goes, so each starts afresh.
+  pending_.clear();
+  unsigned stamp = soft_ ? 0 : ++search_stamp_;
   for (size_t left = groups.size() - 1; left > 0; --left) {
     for (size_t gi = 0; gi < groups.size(); ++gi)
       if (!done[gi])
         for (int t : groups[gi]) target[t] = static_cast<int>(gi);
-    const unsigned stamp = ++search_stamp_;
+    if (soft_) {
+      stamp = ++search_stamp_;
+      sources.assign(tree.begin(), tree.end());
+    }
+    path_.clear();
     // One search, compiled apart for the hard and the soft kind (no test of which per step).
     auto search = [&](auto soft_search) -> int {
       // Raw views of the state: nothing here changes it but the search's own arrays, and local
@@ -295,7 +314,7 @@ bool GridRouter::route_net(int n) {
       const int* via = via_.data();
       const char* tree_mark = in_tree.data();
       const int* target_of = target.data();
-      std::uint64_t* dist_v = dist_.data();  // this search's stamp << 32 | distance
+      std::uint64_t* dist_v = dist_.data();  // the search's stamp << 32 | distance
       int* prev_v = prev.data();
       char* memo = cut_memo_.data();
       unsigned* memo_st = cut_stamp_.data();
@@ -326,8 +345,8 @@ bool GridRouter::route_net(int n) {
         }
         return true;
       };
-      // Cut legality does not change during one search (nothing is claimed until it ends), so
-      // each node's answer is worked out once.
+      // Cut legality does not change during a search (nor, for this net, while a hard
+      // route_net claims), so each node's answer is worked out once.
       auto cut_here = [&](int lc, int pos) {
         int m = lc * plane + pos;
         if (memo_st[m] != stamp) {
@@ -336,22 +355,46 @@ bool GridRouter::route_net(int n) {
         }
         return memo[m] != 0;
       };
+      // A via costs more where no neighbour could take its second cut (yield).
+      auto via_cost = [&](int lc, int pos) {
+        for (int dd = 0; dd < 4; ++dd) {
+          int p2 = pos_nb[4 * pos + dd];
+          if (p2 >= 0 && cut_here(lc, p2)) return 3;
+        }
+        return 8;
+      };
       size_t queued = 0;
       auto push = [&](int d, int k) {
         buckets_[size_t(d) & mask].push_back(k);
         ++queued;
       };
-      for (int k : tree) {
+      for (int k : sources) {
         dist_v[k] = stamp_hi;
-        prev_v[k] = -1;
+        if (soft) prev_v[k] = -1;
         push(0, k);
       }
+      sources.clear();
+      const std::vector<std::uint64_t>& pending = pending_;  // (distance << 32 | node), ascending
+      size_t pi = 0;
       const Arc* arcs = arcs_.data();
       const int* arc_begin = arc_begin_.data();
       int hit = -1, d = 0;
-      for (; queued > 0 && hit < 0; ++d) {
+      size_t hit_at = 0;  // the hit's place in its bucket
+      while (hit < 0) {
+        while (pi < pending.size() && int(pending[pi] >> 32) == d) {
+          push(d, int(pending[pi] & 0xffffffffu));
+          ++pi;
+        }
+        if (queued == 0) {
+          if (pi == pending.size()) break;
+          d = int(pending[pi] >> 32);
+          continue;
+        }
         std::vector<int>& bucket = buckets_[size_t(d) & mask];
-        if (bucket.empty()) continue;
+        if (bucket.empty()) {
+          ++d;
+          continue;
+        }
         if (bucket.size() > 8) std::sort(bucket.begin(), bucket.end());
         else  // most buckets hold a handful of nodes
           for (size_t a = 1; a < bucket.size(); ++a)
@@ -359,7 +402,11 @@ bool GridRouter::route_net(int n) {
         for (size_t bi = 0; bi < bucket.size(); ++bi) {
           const int k = bucket[bi];
           if (d != dist(k)) continue;
-          if (target_of[k] >= 0 && !tree_mark[k]) { hit = k; break; }
+          if (target_of[k] >= 0 && !tree_mark[k]) {
+            hit = k;
+            hit_at = bi;
+            break;
+          }
           auto relax = [&](int k2, int c) {
             // History: nodes fought over before cost more for everyone, so ripped-up nets detour
             // instead of taking the same path back (negotiated congestion).
@@ -367,42 +414,69 @@ bool GridRouter::route_net(int n) {
             if (foreign_here(k2)) c += 40;
             if (d + c < dist(k2)) {
               dist_v[k2] = stamp_hi | std::uint32_t(d + c);
-              prev_v[k2] = k;
+              if (soft) prev_v[k2] = k;
               push(d + c, k2);
             }
           };
           for (int a = arc_begin[k]; a < arc_begin[k + 1]; ++a)
             if ((arcs[a].edge_net == -1 || arcs[a].edge_net == n) && open(arcs[a].to)) relax(arcs[a].to, arcs[a].cost);
           const int l = node_l_[k], pos = k - l * plane;
-          // A via costs more where no neighbour could take its second cut (yield).
-          auto via_cost = [&](int lc) {
-            for (int dd = 0; dd < 4; ++dd) {
-              int p2 = pos_nb[4 * pos + dd];
-              if (p2 >= 0 && cut_here(lc, p2)) return 3;
-            }
-            return 8;
-          };
           // The via's cost is at least 3: when even that cannot improve the node above or below,
           // its neighbours' cut legality need not be asked.
           auto via_to = [&](int k2, int lc) {
             int extra = hist[k2] + (foreign_here(k2) ? 40 : 0);
-            if (d + 3 + extra < dist(k2)) relax(k2, via_cost(lc));
+            if (d + 3 + extra < dist(k2)) relax(k2, via_cost(lc, pos));
           };
           if (l + 1 < kLayers && cut_here(l, pos)) via_to(k + plane, l);
           if (l > 0 && cut_here(l - 1, pos)) via_to(k - plane, l - 1);
         }
+        if (hit >= 0) break;
+        queued -= bucket.size();
+        bucket.clear();
+        ++d;
+      }
+      // What is left of the frontier: a hard search keeps it (in order) for the next one.
+      std::vector<std::uint64_t>& left_over = pending_spare_;
+      left_over.clear();
+      for (int dd = d; queued > 0; ++dd) {
+        auto& bucket = buckets_[size_t(dd) & mask];
+        for (size_t bi = dd == d && hit >= 0 ? hit_at + 1 : 0; bi < bucket.size(); ++bi)
+          if (!soft && hit >= 0 && dist(bucket[bi]) == dd) left_over.push_back(std::uint64_t(dd) << 32 | std::uint32_t(bucket[bi]));
         queued -= bucket.size();
         bucket.clear();
       }
-      // Empty what is left of the ring for the next search.
-      for (; queued > 0; ++d) {
-        auto& bucket = buckets_[size_t(d) & mask];
-        queued -= bucket.size();
-        bucket.clear();
+      if (!soft && hit >= 0) {
+        left_over.insert(left_over.end(), pending.begin() + pi, pending.end());
+        std::sort(left_over.begin(), left_over.end());
+        // The path back from the hit: each node's predecessor is, among the nodes one step
+        // before it on a shortest path, the one a search from scratch would have reached it
+        // from first (least distance, then least index).
+        auto pred = [&](int v) {
+          const int dv = dist(v);
+          if (dv == 0) return -1;
+          int best = -1, best_d = 0;
+          auto consider = [&](int u, int c) {
+            int du = dist(u);
+            if (du + c + hist[v] != dv) return;
+            if (best < 0 || du < best_d || (du == best_d && u < best)) {
+              best = u;
+              best_d = du;
+            }
+          };
+          // A move within a layer costs the same both ways (the same edge, the same base cost).
+          for (int a = arc_begin[v]; a < arc_begin[v + 1]; ++a)
+            if (arcs[a].edge_net == -1 || arcs[a].edge_net == n) consider(arcs[a].to, arcs[a].cost);
+          const int l = node_l_[v], pos = v - l * plane;
+          if (l + 1 < kLayers && cut_here(l, pos)) consider(v + plane, via_cost(l, pos));
+          if (l > 0 && cut_here(l - 1, pos)) consider(v - plane, via_cost(l - 1, pos));
+          return best;
+        };
+        for (int k = hit; k >= 0; k = pred(k)) path_.push_back(k);
       }
       return hit;
     };
     const int hit = soft_ ? search(std::true_type{}) : search(std::false_type{});
+    pending_.swap(pending_spare_);
     auto dist = [&](int k) { return (dist_[k] >> 32) == stamp ? int(dist_[k] & 0xffffffffu) : 1 << 30; };
     const int hit_group = hit >= 0 ? target[hit] : -1;
     for (size_t gi = 0; gi < groups.size(); ++gi)
@@ -450,8 +524,8 @@ bool GridRouter::route_net(int n) {
       for (int k = hit; k >= 0; k = prev[k]) join(k);
       continue;
     }
-    for (int k = hit; prev[k] >= 0; k = prev[k]) {
-      int p = prev[k];
+    for (size_t pk = 0; pk + 1 < path_.size(); ++pk) {
+      int k = path_[pk], p = path_[pk + 1];
       int l1, i1, j1, l2, i2, j2;
       dec(k, l1, i1, j1);
       dec(p, l2, i2, j2);

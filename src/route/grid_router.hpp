@@ -99,7 +99,8 @@ class GridRouter {
   const std::vector<std::vector<int>>& groups_of(int net);
   // Scratch of one search, kept between searches so that they allocate nothing.
   std::vector<char> in_tree_;
-  std::vector<int> tree_, target_, prev_;
+  std::vector<int> tree_, sources_, target_, prev_, path_;
+  std::vector<std::uint64_t> pending_, pending_spare_;  // a hard search's frontier for the next one
   std::vector<std::uint64_t> dist_;
   std::vector<unsigned> cut_stamp_;
   std::vector<int> node_l_;   // layer of each node index
