@@ -282,10 +282,14 @@ bool GridRouter::route_net(int n) {
   // comes (every step costs at least 1); its nodes then leave in index order, which is the
   // (distance, node index) order of a priority queue, so ties break by node index.
   const int max_step = 12 + 40 + hist_max_;
-  size_t ring = 1;
+  size_t ring = 64;
   while (ring <= size_t(max_step)) ring *= 2;
   if (buckets_.size() < ring) buckets_.resize(ring);
   const size_t mask = ring - 1;
+  // Which buckets of the ring hold entries, one bit each, to step over empty distances.
+  occupied_.assign(ring / 64, 0);
+  std::uint64_t* occupied = occupied_.data();
+  const size_t words = ring / 64;
   // A hard search's graph is the same for each terminal the net joins: the nodes and cuts it
   // claims are its own, and only other nets' block it.  So the searches of one hard route_net
   // share their distances: the next search starts from the nodes that joined the tree (distance
@@ -365,8 +369,28 @@ bool GridRouter::route_net(int n) {
       };
       size_t queued = 0;
       auto push = [&](int d, int k) {
-        buckets_[size_t(d) & mask].push_back(k);
+        size_t slot = size_t(d) & mask;
+        buckets_[slot].push_back(k);
+        occupied[slot >> 6] |= std::uint64_t(1) << (slot & 63);
         ++queued;
+      };
+      auto empty_slot = [&](int d) {
+        size_t slot = size_t(d) & mask;
+        buckets_[slot].clear();
+        occupied[slot >> 6] &= ~(std::uint64_t(1) << (slot & 63));
+      };
+      // The least distance from d on whose bucket holds entries (some must; all lie within
+      // max_step of d, so the ring's order is theirs).
+      auto next_occupied = [&](int d) {
+        size_t slot = size_t(d) & mask, w = slot >> 6;
+        std::uint64_t bits = occupied[w] & (~std::uint64_t(0) << (slot & 63));
+        for (size_t step = 0; !bits; ++step) {
+          w = (w + 1) % words;
+          bits = occupied[w];
+          if (step > words) throw std::logic_error("router frontier lost its entries");
+        }
+        size_t found = w * 64 + size_t(__builtin_ctzll(bits));
+        return d + int((found - slot) & mask);
       };
       for (int k : sources) {
         dist_v[k] = stamp_hi;
@@ -381,26 +405,24 @@ bool GridRouter::route_net(int n) {
       int hit = -1, d = 0;
       size_t hit_at = 0;  // the hit's place in its bucket
       while (hit < 0) {
+        if (queued == 0 && pi == pending.size()) break;
+        int next = queued ? next_occupied(d) : 1 << 30;
+        if (pi < pending.size()) next = std::min(next, int(pending[pi] >> 32));
+        d = next;
         while (pi < pending.size() && int(pending[pi] >> 32) == d) {
           push(d, int(pending[pi] & 0xffffffffu));
           ++pi;
         }
-        if (queued == 0) {
-          if (pi == pending.size()) break;
-          d = int(pending[pi] >> 32);
-          continue;
-        }
         std::vector<int>& bucket = buckets_[size_t(d) & mask];
-        if (bucket.empty()) {
-          ++d;
-          continue;
-        }
         if (bucket.size() > 8) std::sort(bucket.begin(), bucket.end());
         else  // most buckets hold a handful of nodes
           for (size_t a = 1; a < bucket.size(); ++a)
             for (size_t b = a; b > 0 && bucket[b - 1] > bucket[b]; --b) std::swap(bucket[b - 1], bucket[b]);
-        for (size_t bi = 0; bi < bucket.size(); ++bi) {
-          const int k = bucket[bi];
+        // Entries pushed now go to other buckets, so this one stays as it is.
+        const int* entries = bucket.data();
+        const size_t count = bucket.size();
+        for (size_t bi = 0; bi < count; ++bi) {
+          const int k = entries[bi];
           if (d != dist(k)) continue;
           if (target_of[k] >= 0 && !tree_mark[k]) {
             hit = k;
@@ -418,7 +440,7 @@ bool GridRouter::route_net(int n) {
               push(d + c, k2);
             }
           };
-          for (int a = arc_begin[k]; a < arc_begin[k + 1]; ++a)
+          for (int a = arc_begin[k], a_end = arc_begin[k + 1]; a < a_end; ++a)
             if ((arcs[a].edge_net == -1 || arcs[a].edge_net == n) && open(arcs[a].to)) relax(arcs[a].to, arcs[a].cost);
           const int l = node_l_[k], pos = k - l * plane;
           // The via's cost is at least 3: when even that cannot improve the node above or below,
@@ -431,19 +453,19 @@ bool GridRouter::route_net(int n) {
           if (l > 0 && cut_here(l - 1, pos)) via_to(k - plane, l - 1);
         }
         if (hit >= 0) break;
-        queued -= bucket.size();
-        bucket.clear();
-        ++d;
+        queued -= count;
+        empty_slot(d);
       }
       // What is left of the frontier: a hard search keeps it (in order) for the next one.
       std::vector<std::uint64_t>& left_over = pending_spare_;
       left_over.clear();
       for (int dd = d; queued > 0; ++dd) {
+        dd = next_occupied(dd);
         auto& bucket = buckets_[size_t(dd) & mask];
         for (size_t bi = dd == d && hit >= 0 ? hit_at + 1 : 0; bi < bucket.size(); ++bi)
           if (!soft && hit >= 0 && dist(bucket[bi]) == dd) left_over.push_back(std::uint64_t(dd) << 32 | std::uint32_t(bucket[bi]));
         queued -= bucket.size();
-        bucket.clear();
+        empty_slot(dd);
       }
       if (!soft && hit >= 0) {
         left_over.insert(left_over.end(), pending.begin() + pi, pending.end());

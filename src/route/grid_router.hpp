@@ -112,6 +112,7 @@ class GridRouter {
   unsigned search_stamp_ = 0;
   std::vector<char> cut_memo_;
   std::vector<std::vector<int>> buckets_;
+  std::vector<std::uint64_t> occupied_;
   int hist_max_ = 0;  // the highest hist_ entry
   // Negotiation: a "soft" search may pass through nodes other routed nets hold (at a cost);
   // those nets are ripped up and routed again afterwards.
