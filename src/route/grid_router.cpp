@@ -273,8 +273,9 @@ bool GridRouter::route_net(int n) {
   target.assign(N, -1);
   std::vector<int>& prev = prev_;
   prev.resize(N);
-  // Per-search arrays are valid where their stamp is the search's (no clearing per search).
-  dist_.resize(N, 0);
+  // Distances start unreached (1 << 30) for each search (each hard route_net); the cut memo is
+  // valid where its stamp is the search's.
+  dist_.resize(N);
   cut_memo_.resize(2 * plane);
   cut_stamp_.resize(2 * plane, 0);
   // The frontier: a ring of buckets by distance.  One step costs at most 12 + 40 + the highest
@@ -299,12 +300,14 @@ bool GridRouter::route_net(int n) {
   // raises the history as it goes, so each starts afresh.
   pending_.clear();
   unsigned stamp = soft_ ? 0 : ++search_stamp_;
+  if (!soft_) std::fill(dist_.begin(), dist_.end(), 1 << 30);
   for (size_t left = groups.size() - 1; left > 0; --left) {
     for (size_t gi = 0; gi < groups.size(); ++gi)
       if (!done[gi])
         for (int t : groups[gi]) target[t] = static_cast<int>(gi);
     if (soft_) {
       stamp = ++search_stamp_;
+      std::fill(dist_.begin(), dist_.end(), 1 << 30);
       sources.assign(tree.begin(), tree.end());
     }
     path_.clear();
@@ -318,13 +321,12 @@ bool GridRouter::route_net(int n) {
       const int* via = via_.data();
       const char* tree_mark = in_tree.data();
       const int* target_of = target.data();
-      std::uint64_t* dist_v = dist_.data();  // the search's stamp << 32 | distance
+      int* dist_v = dist_.data();
       int* prev_v = prev.data();
       char* memo = cut_memo_.data();
       unsigned* memo_st = cut_stamp_.data();
       constexpr bool soft = decltype(soft_search)::value;
-      const std::uint64_t stamp_hi = std::uint64_t(stamp) << 32;
-      auto dist = [&](int k) { return (dist_v[k] >> 32) == stamp ? int(dist_v[k] & 0xffffffffu) : 1 << 30; };
+      auto dist = [&](int k) { return dist_v[k]; };
       // A node open to this net (free, its own, or another net's in a soft search).
       auto open = [&](int k2) {
         int o = owner[k2];
@@ -393,7 +395,7 @@ bool GridRouter::route_net(int n) {
         return d + int((found - slot) & mask);
       };
       for (int k : sources) {
-        dist_v[k] = stamp_hi;
+        dist_v[k] = 0;
         if (soft) prev_v[k] = -1;
         push(0, k);
       }
@@ -435,7 +437,7 @@ bool GridRouter::route_net(int n) {
             c += hist[k2];
             if (foreign_here(k2)) c += 40;
             if (d + c < dist(k2)) {
-              dist_v[k2] = stamp_hi | std::uint32_t(d + c);
+              dist_v[k2] = d + c;
               if (soft) prev_v[k2] = k;
               push(d + c, k2);
             }
@@ -499,7 +501,7 @@ bool GridRouter::route_net(int n) {
     };
     const int hit = soft_ ? search(std::true_type{}) : search(std::false_type{});
     pending_.swap(pending_spare_);
-    auto dist = [&](int k) { return (dist_[k] >> 32) == stamp ? int(dist_[k] & 0xffffffffu) : 1 << 30; };
+    auto dist = [&](int k) { return dist_[k]; };
     const int hit_group = hit >= 0 ? target[hit] : -1;
     for (size_t gi = 0; gi < groups.size(); ++gi)
       if (!done[gi])

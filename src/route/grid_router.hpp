@@ -101,7 +101,7 @@ class GridRouter {
   std::vector<char> in_tree_;
   std::vector<int> tree_, sources_, target_, prev_, path_;
   std::vector<std::uint64_t> pending_, pending_spare_;  // a hard search's frontier for the next one
-  std::vector<std::uint64_t> dist_;
+  std::vector<int> dist_;
   std::vector<unsigned> cut_stamp_;
   std::vector<int> node_l_;   // layer of each node index
   struct Arc { int to, cost, edge_net; };  // a move within a layer: its base cost, what edge_net_ says of it
