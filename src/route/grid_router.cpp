@@ -273,11 +273,10 @@ bool GridRouter::route_net(int n) {
   target.assign(N, -1);
   std::vector<int>& prev = prev_;
   prev.resize(N);
-  // Distances start unreached (1 << 30) for each search (each hard route_net); the cut memo is
-  // valid where its stamp is the search's.
+  // Distances start unreached (1 << 30) and the cut memo unasked for each search (for each hard
+  // route_net: see below).
   dist_.resize(N);
   cut_memo_.resize(2 * plane);
-  cut_stamp_.resize(2 * plane, 0);
   // The frontier: a ring of buckets by distance.  One step costs at most 12 + 40 + the highest
   // history, so all live entries fit in the ring at once.  A bucket is complete when its turn
   // comes (every step costs at least 1); its nodes then leave in index order, which is the
@@ -299,15 +298,17 @@ bool GridRouter::route_net(int n) {
   // them with the same tie rule (see pred below), so the result is the same.  A soft search
   // raises the history as it goes, so each starts afresh.
   pending_.clear();
-  unsigned stamp = soft_ ? 0 : ++search_stamp_;
-  if (!soft_) std::fill(dist_.begin(), dist_.end(), 1 << 30);
+  if (!soft_) {
+    std::fill(dist_.begin(), dist_.end(), 1 << 30);
+    std::fill(cut_memo_.begin(), cut_memo_.end(), -1);
+  }
   for (size_t left = groups.size() - 1; left > 0; --left) {
     for (size_t gi = 0; gi < groups.size(); ++gi)
       if (!done[gi])
         for (int t : groups[gi]) target[t] = static_cast<int>(gi);
     if (soft_) {
-      stamp = ++search_stamp_;
       std::fill(dist_.begin(), dist_.end(), 1 << 30);
+      std::fill(cut_memo_.begin(), cut_memo_.end(), -1);
       sources.assign(tree.begin(), tree.end());
     }
     path_.clear();
@@ -323,8 +324,7 @@ bool GridRouter::route_net(int n) {
       const int* target_of = target.data();
       int* dist_v = dist_.data();
       int* prev_v = prev.data();
-      char* memo = cut_memo_.data();
-      unsigned* memo_st = cut_stamp_.data();
+      signed char* memo = cut_memo_.data();  // -1 not asked yet, else 0 or 1
       constexpr bool soft = decltype(soft_search)::value;
       auto dist = [&](int k) { return dist_v[k]; };
       // A node open to this net (free, its own, or another net's in a soft search).
@@ -354,12 +354,9 @@ bool GridRouter::route_net(int n) {
       // Cut legality does not change during a search (nor, for this net, while a hard
       // route_net claims), so each node's answer is worked out once.
       auto cut_here = [&](int lc, int pos) {
-        int m = lc * plane + pos;
-        if (memo_st[m] != stamp) {
-          memo_st[m] = stamp;
-          memo[m] = cut_legal(lc, pos);
-        }
-        return memo[m] != 0;
+        signed char& m = memo[lc * plane + pos];
+        if (m < 0) m = cut_legal(lc, pos);
+        return m != 0;
       };
       // A via costs more where no neighbour could take its second cut (yield).
       auto via_cost = [&](int lc, int pos) {

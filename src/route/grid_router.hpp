@@ -102,15 +102,13 @@ class GridRouter {
   std::vector<int> tree_, sources_, target_, prev_, path_;
   std::vector<std::uint64_t> pending_, pending_spare_;  // a hard search's frontier for the next one
   std::vector<int> dist_;
-  std::vector<unsigned> cut_stamp_;
   std::vector<int> node_l_;   // layer of each node index
   struct Arc { int to, cost, edge_net; };  // a move within a layer: its base cost, what edge_net_ says of it
   std::vector<Arc> arcs_;     // node k's moves are arcs_[arc_begin_[k] .. arc_begin_[k + 1])
   std::vector<int> arc_begin_;
   std::vector<int> pos_nb_;   // per position (column * rows + row): the +x, -x, +y, -y neighbour, or -1
   void build_arcs();
-  unsigned search_stamp_ = 0;
-  std::vector<char> cut_memo_;
+  std::vector<signed char> cut_memo_;
   std::vector<std::vector<int>> buckets_;
   std::vector<std::uint64_t> occupied_;
   int hist_max_ = 0;  // the highest hist_ entry
