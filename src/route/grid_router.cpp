@@ -277,19 +277,6 @@ bool GridRouter::route_net(int n) {
   // route_net: see below).
   dist_.resize(N);
   cut_memo_.resize(2 * plane);
-  // The frontier: a ring of buckets by distance.  One step costs at most 12 + 40 + the highest
-  // history, so all live entries fit in the ring at once.  A bucket is complete when its turn
-  // comes (every step costs at least 1); its nodes then leave in index order, which is the
-  // (distance, node index) order of a priority queue, so ties break by node index.
-  const int max_step = 12 + 40 + hist_max_;
-  size_t ring = 64;
-  while (ring <= size_t(max_step)) ring *= 2;
-  if (buckets_.size() < ring) buckets_.resize(ring);
-  const size_t mask = ring - 1;
-  // Which buckets of the ring hold entries, one bit each, to step over empty distances.
-  occupied_.assign(ring / 64, 0);
-  std::uint64_t* occupied = occupied_.data();
-  const size_t words = ring / 64;
   // A hard search's graph is the same for each terminal the net joins: the nodes and cuts it
   // claims are its own, and only other nets' block it.  So the searches of one hard route_net
   // share their distances: the next search starts from the nodes that joined the tree (distance
@@ -312,6 +299,21 @@ bool GridRouter::route_net(int n) {
       sources.assign(tree.begin(), tree.end());
     }
     path_.clear();
+    // The frontier: a ring of buckets by distance.  One step costs at most 12 + 40 + the highest
+    // history, so all live entries fit in the ring at once (sized per search: a soft search
+    // raises the history).  A bucket is complete when its turn comes (every step costs at least
+    // 1); its nodes then leave in index order, which is the (distance, node index) order of a
+    // priority queue, so ties break by node index.
+    const int max_step = 12 + 40 + hist_max_;
+    size_t ring = 64;
+    while (ring <= size_t(max_step)) ring *= 2;
+    if (buckets_.size() < ring) buckets_.resize(ring);
+    const size_t mask = ring - 1;
+    // Which buckets of the ring hold entries, one bit each, to step over empty distances (all
+    // are empty between searches).
+    const size_t words = ring / 64;
+    if (occupied_.size() != words) occupied_.assign(words, 0);
+    std::uint64_t* occupied = occupied_.data();
     // One search, compiled apart for the hard and the soft kind (no test of which per step).
     auto search = [&](auto soft_search) -> int {
       // Raw views of the state: nothing here changes it but the search's own arrays, and local
