@@ -40,13 +40,60 @@ The tests run side by side (`tests/run.py -j nproc`). On 2 cores the function te
 total; most of it is the monitor's two runs (about 170 s each).
 
 Library generation runs `benchmarks/generate.sh` against the 1 s goal. With the slices only, every
-cell, its sign-off contexts, GDS, `.mag` and LEF took about 0.03 s. **With the eleven row cells the
-goal is missed:** `rudet gen --all` takes 11.6 s on one quiet core (2026-12-16, `taskset -c 4`),
-ratio goal/actual about 0.09x. The row DETFFs take 0.25-2.1 s each (Pedram 2.1, Blair 1.4,
-C-element balanced 1.5), every slice under 0.25 s. `perf` on `rudet_sc__detff_pedram_1`: 48% in
-`GridRouter::route_net` (the maze expansion) and 35% in `GridRouter::cut_ok` (neighbour-pad
-spacing, asked for every via candidate of every expansion). Next step: precompute per-node cut
-legality once per rip-up round instead of per expansion, then route cells in parallel.
+cell, its sign-off contexts, GDS, `.mag` and LEF took about 0.03 s. With the eleven row cells,
+`rudet gen --all` took 11.6 s on one quiet core (2026-12-16, `taskset -c 4`), ratio goal/actual
+about 0.09x; `perf` on `rudet_sc__detff_pedram_1` put 48% in `GridRouter::route_net` and 35% in
+`GridRouter::cut_ok`.
+
+### Branch `genspeed` (2026-12-16): faster, same bytes; the goal is still missed
+
+Every view `gen --all` and `tile --all` write (GDS, `.mag`, LEF, 152 + 27 files) has the same
+sha256 as before the branch, checked after each step, and `make` (both DRC decks, LVS and the
+audit of every cell and tile part) passes as before. The committed LEFs are unchanged.
+
+What changed:
+- Router search (the rip-up loop and its results are unchanged):
+  - cut legality is worked out once per search from a precomputed pad-clash table;
+  - the moves are precomputed arcs with their base costs;
+  - the frontier is a ring of distance buckets, with ties taken by node index (the old heap's
+    order), and a bit per bucket to skip empty ones;
+  - the hard searches of one net share their distances; the path is read back from those
+    distances with the old tie rule;
+  - hard and soft searches are compiled apart;
+  - rip-up resets only the nodes its net claimed.
+- Placement search on integer net ids, each unit's orientation found directly.
+- The proposed row DETFF starts at placement seed 1. Seed 0 spent 0.7 s on its 600 rounds
+  and then failed; seed 1 was always the one kept.
+- Second cuts: containment by covered area over a net's own rectangles, no boolean per test.
+- `gen` draws the cells side by side and then writes the files side by side (`--jobs N`,
+  default the CPUs it may use). Each `.mag` is written once, and the longest rip-up budgets
+  start first. The output does not depend on N (`test_cli::test_deterministic_output`
+  compares `--jobs 1` with `--jobs 3`; ThreadSanitizer finds no race).
+
+Measured on the shared 8-core machine (load average 11-15 from other sessions, so wall times
+vary by about +-15% from run to run). `benchmarks/generate.sh`, mean of 5 runs each:
+
+| run | before | after | ratio goal/actual after |
+|---|---|---|---|
+| one core, `taskset -c 2`, `--jobs 1` | 11.6 s (quiet core), 11-15 s (this load) | 3.0-3.2 s | 0.31 |
+| 2 cores (as CI), `taskset -c 2,3`, `--jobs 2` | (the same as one core) | 1.8 s | 0.54 |
+| 6 cores, `taskset -c 2-7`, `--jobs 6` | (the same as one core) | 1.5 s | 0.66 |
+
+Instruction counts (callgrind) do not depend on the load:
+- `gen --all` on one thread: BASEALL G before, 8.1 G after.
+- `rudet_sc__detff_pedram_1` alone: 8.4 G before, 1.5 G after.
+
+The row DETFFs now take 0.2-0.6 s each on one core; Pedram's is the longest.
+
+`test_cli::test_deterministic_output` (two library runs) now takes about 6 s instead of 58 s.
+
+**The 1 s goal is still missed:** about 3 s on one core and 1.8 s on the CI's two. 72% of
+what is left is `route_net`, about 2000 rip-up rounds for the Pedram cell and 9000 over the
+library. Each search is already near its floor (about 100 nodes expanded, a few hundred
+instructions each). Going further means fewer rounds, and so other routes: that changes the
+layouts of the row DETFFs. The brief allows that only with a full sign-off, new LEFs and new
+characterisation (Liberty, datasheets, the function and block runs were made on these
+layouts). It was not done here.
 
 `tests/test_montecarlo.py` (Monte Carlo smoke run, 20 samples with statistics on, then 20 with
 them off, which must be refused) took 110 s with 2 ngspice processes on the shared, loaded
