@@ -16,6 +16,9 @@ namespace {
 constexpr int kLayers = 3;  // li1, met1, met2
 const Layer kLayer[kLayers] = {Layer::li1, Layer::met1, Layer::met2};
 const Layer kCut[2] = {Layer::mcon, Layer::via};
+// Search costs beyond the moves' own (build_arcs): a via where a neighbour could take its
+// second cut, a via where none could, and a step onto another net's node in a soft search.
+constexpr int kViaCost = 3, kLoneViaCost = 8, kForeignCost = 40;
 
 Coord spacing(const tech::Rules& r, int l) {
   return l == 0 ? r.li1_spacing.relaxed : l == 1 ? r.met1_spacing.relaxed : r.met2_spacing.relaxed;
@@ -299,12 +302,12 @@ bool GridRouter::route_net(int n) {
       sources.assign(tree.begin(), tree.end());
     }
     path_.clear();
-    // The frontier: a ring of buckets by distance.  One step costs at most 12 + 40 + the highest
-    // history, so all live entries fit in the ring at once (sized per search: a soft search
-    // raises the history).  A bucket is complete when its turn comes (every step costs at least
-    // 1); its nodes then leave in index order, which is the (distance, node index) order of a
-    // priority queue, so ties break by node index.
-    const int max_step = 12 + 40 + hist_max_;
+    // The frontier: a ring of buckets by distance.  One step costs at most the dearest move or
+    // via, kForeignCost and the highest history, so all live entries fit in the ring at once
+    // (sized per search: a soft search raises the history).  A bucket is complete when its turn
+    // comes (every step costs at least 1); its nodes then leave in index order, which is the
+    // (distance, node index) order of a priority queue, so ties break by node index.
+    const int max_step = max_base_step_ + kForeignCost + hist_max_;
     size_t ring = 64;
     while (ring <= size_t(max_step)) ring *= 2;
     if (buckets_.size() < ring) buckets_.resize(ring);
@@ -364,9 +367,9 @@ bool GridRouter::route_net(int n) {
       auto via_cost = [&](int lc, int pos) {
         for (int dd = 0; dd < 4; ++dd) {
           int p2 = pos_nb[4 * pos + dd];
-          if (p2 >= 0 && cut_here(lc, p2)) return 3;
+          if (p2 >= 0 && cut_here(lc, p2)) return kViaCost;
         }
-        return 8;
+        return kLoneViaCost;
       };
       size_t queued = 0;
       auto push = [&](int d, int k) {
@@ -434,7 +437,7 @@ bool GridRouter::route_net(int n) {
             // History: nodes fought over before cost more for everyone, so ripped-up nets detour
             // instead of taking the same path back (negotiated congestion).
             c += hist[k2];
-            if (foreign_here(k2)) c += 40;
+            if (foreign_here(k2)) c += kForeignCost;
             if (d + c < dist(k2)) {
               dist_v[k2] = d + c;
               if (soft) prev_v[k2] = k;
@@ -444,11 +447,11 @@ bool GridRouter::route_net(int n) {
           for (int a = arc_begin[k], a_end = arc_begin[k + 1]; a < a_end; ++a)
             if ((arcs[a].edge_net == -1 || arcs[a].edge_net == n) && open(arcs[a].to)) relax(arcs[a].to, arcs[a].cost);
           const int l = node_l_[k], pos = k - l * plane;
-          // The via's cost is at least 3: when even that cannot improve the node above or below,
-          // its neighbours' cut legality need not be asked.
+          // A via costs at least kViaCost: when even that cannot improve the node above or
+          // below, its neighbours' cut legality need not be asked.
           auto via_to = [&](int k2, int lc) {
-            int extra = hist[k2] + (foreign_here(k2) ? 40 : 0);
-            if (d + 3 + extra < dist(k2)) relax(k2, via_cost(lc, pos));
+            int extra = hist[k2] + (foreign_here(k2) ? kForeignCost : 0);
+            if (d + kViaCost + extra < dist(k2)) relax(k2, via_cost(lc, pos));
           };
           if (l + 1 < kLayers && cut_here(l, pos)) via_to(k + plane, l);
           if (l > 0 && cut_here(l - 1, pos)) via_to(k - plane, l - 1);
@@ -605,6 +608,8 @@ void GridRouter::build_arcs() {
     if (j > 0) arcs_.push_back({k - 1, vcost[l], edge_net_[2 * (k - 1) + 1]});
   }
   arc_begin_[N] = static_cast<int>(arcs_.size());
+  max_base_step_ = kLoneViaCost;
+  for (const Arc& a : arcs_) max_base_step_ = std::max(max_base_step_, a.cost);
 }
 
 void GridRouter::rip_up(int net) {

@@ -106,6 +106,7 @@ class GridRouter {
   struct Arc { int to, cost, edge_net; };  // a move within a layer: its base cost, what edge_net_ says of it
   std::vector<Arc> arcs_;     // node k's moves are arcs_[arc_begin_[k] .. arc_begin_[k + 1])
   std::vector<int> arc_begin_;
+  int max_base_step_ = 0;     // the dearest move or via before history and foreign costs
   std::vector<int> pos_nb_;   // per position (column * rows + row): the +x, -x, +y, -y neighbour, or -1
   void build_arcs();
   std::vector<signed char> cut_memo_;
