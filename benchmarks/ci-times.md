@@ -80,10 +80,12 @@ vary by about +-15% from run to run). `benchmarks/generate.sh`, mean of 5 runs e
 | 6 cores, `taskset -c 2-7`, `--jobs 6` | (the same as one core) | 1.5 s | 0.66 |
 
 Instruction counts (callgrind) do not depend on the load:
-- `gen --all` on one thread: BASEALL G before, 8.1 G after.
+- `gen --all` on one thread: 50.2 G before, 8.1 G after (6.2x fewer).
 - `rudet_sc__detff_pedram_1` alone: 8.4 G before, 1.5 G after.
 
-The row DETFFs now take 0.2-0.6 s each on one core; Pedram's is the longest.
+Wall time gains less than that, 3.2-4.3x in four interleaved runs of the old and new program on
+one core. CPU time per row DETFF is now 0.2-0.5 s: Pedram 0.49 s, Blair 0.41 s, C-element
+balanced 0.37 s. The 17 slices with their contexts and files take 0.26 s together.
 
 `test_cli::test_deterministic_output` (two library runs) now takes about 6 s instead of 58 s.
 
