@@ -1,8 +1,11 @@
 #include "cells/registry.hpp"
+#include <algorithm>
+#include <exception>
 #include <stdexcept>
 #include "cells/detff.hpp"
 #include "cells/inv.hpp"
 #include "cells/logic.hpp"
+#include "geom/parallel.hpp"
 
 namespace rudet::cells {
 
@@ -55,8 +58,14 @@ std::vector<CellEntry> with_row_cells() {
     v.push_back({name, what, [spec](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, spec(), Form::row); }, spec,
                  true});
   };
+  auto searched = [](MatrixSpec s, RowSearch rs) {
+    s.row_search = rs;
+    return s;
+  };
   row("rudet_sc__inv_1", "row-cell inverter", [] { return row_spec(inv_spec()); });
-  row("rudet_sc__detff_proposed_1", "row-cell DETFF (proposed)", [] { return row_spec(fingers_spec(detff_proposed_spec(), {"inv1_n", "inv3_n"})); });
+  // Seed 0 of the proposed DETFF gives up after its 600 rip-up rounds; seed 1 routes.
+  row("rudet_sc__detff_proposed_1", "row-cell DETFF (proposed)",
+      [=] { return searched(row_spec(fingers_spec(detff_proposed_spec(), {"inv1_n", "inv3_n"})), {1, 8, 600}); });
   row("rudet_sc__detff_hossain_1", "row-cell DETFF (Hossain)", [] { return row_spec(detff_hossain_spec()); });
   row("rudet_sc__detff_proposed_2", "row-cell DETFF (proposed), drive 2",
       [] { return row_spec(fingers_spec(drive2_spec(detff_proposed_spec()), {"inv1_n", "inv3_n"})); });
@@ -67,10 +76,6 @@ std::vector<CellEntry> with_row_cells() {
   // also the order search that re-pairs n and p halves and leaves the pins free of the edges.
   // Each starts at the placement seed that routes (found by trying seeds from 0), so generation
   // stays quick; the later seeds remain as a fallback.
-  auto searched = [](MatrixSpec s, RowSearch rs) {
-    s.row_search = rs;
-    return s;
-  };
   row("rudet_sc__detff_blair_1", "row-cell DETFF (Blair)",
       [=] { return searched(row_spec(detff_blair_spec()), {3, 24, 4000}); });
   row("rudet_sc__detff_pedram_1", "row-cell DETFF (Pedram)",
@@ -109,6 +114,44 @@ const geom::Cell& build_cell(geom::Library& lib, const tech::Rules& r, const std
   geom::Cell& c = lib.add(name);
   e->build(c, r);
   return c;
+}
+
+std::vector<const geom::Cell*> build_cells(geom::Library& lib, const tech::Rules& r, const std::vector<std::string>& names,
+                                           int jobs) {
+  // The cells still to draw, each once, in the order first named.
+  std::vector<std::string> todo;
+  for (auto& n : names) {
+    if (lib.find(n) || std::find(todo.begin(), todo.end(), n) != todo.end()) continue;
+    if (!find_cell(n)) throw std::runtime_error("unknown cell '" + n + "' (see 'rudet list')");
+    todo.push_back(n);
+  }
+  // Start the cells that may take longest first (a row cell's rip-up budget says how long its
+  // routing may run; slices route at once), so that no long one is left for the end.
+  std::vector<size_t> order(todo.size());
+  std::vector<int> budget(todo.size(), 0);
+  for (size_t k = 0; k < todo.size(); ++k) {
+    order[k] = k;
+    const CellEntry* e = find_cell(todo[k]);
+    if (e->row && e->spec) budget[k] = e->spec().row_search.route_budget;
+  }
+  std::stable_sort(order.begin(), order.end(), [&](size_t x, size_t y) { return budget[x] > budget[y]; });
+  std::vector<geom::Cell> drawn(todo.size());
+  std::vector<std::exception_ptr> failed(todo.size());  // by name order, whatever ran first
+  geom::for_each_index(todo.size(), jobs, [&](size_t i) {
+    size_t k = order[i];
+    try {
+      drawn[k].name = todo[k];
+      find_cell(todo[k])->build(drawn[k], r);
+    } catch (...) {
+      failed[k] = std::current_exception();
+    }
+  });
+  for (auto& f : failed)
+    if (f) std::rethrow_exception(f);
+  for (size_t k = 0; k < todo.size(); ++k) lib.add(todo[k]) = std::move(drawn[k]);
+  std::vector<const geom::Cell*> out;
+  for (auto& n : names) out.push_back(lib.find(n));
+  return out;
 }
 
 const geom::Cell& build_context(geom::Library& lib, const tech::Rules& r, const geom::Cell& cell) {

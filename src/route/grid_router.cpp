@@ -4,7 +4,9 @@
 #include <cstdio>
 #include <cstdlib>
 #include <cmath>
-#include <queue>
+#include <cstdint>
+#include <functional>
+#include <type_traits>
 #include <set>
 #include <stdexcept>
 
@@ -14,6 +16,9 @@ namespace {
 constexpr int kLayers = 3;  // li1, met1, met2
 const Layer kLayer[kLayers] = {Layer::li1, Layer::met1, Layer::met2};
 const Layer kCut[2] = {Layer::mcon, Layer::via};
+// Search costs beyond the moves' own (build_arcs): a via where a neighbour could take its
+// second cut, a via where none could, and a step onto another net's node in a soft search.
+constexpr int kViaCost = 3, kLoneViaCost = 8, kForeignCost = 40;
 
 Coord spacing(const tech::Rules& r, int l) {
   return l == 0 ? r.li1_spacing.relaxed : l == 1 ? r.met1_spacing.relaxed : r.met2_spacing.relaxed;
@@ -83,6 +88,7 @@ Coord min_pitch_y(const tech::Rules& r, bool thin) {
 GridRouter::GridRouter(const tech::Rules& r, GridSpec g) : r_(r), g_(g), st_(style_of(r, g.thin)) {
   if (g.pitch_x < min_pitch_x(r, g.thin) || g.pitch_y < min_pitch_y(r, g.thin))
     throw std::runtime_error("routing grid pitch below the relaxed rules (" + r.met1_spacing.id + ")");
+  find_pad_clashes();
 }
 
 void GridRouter::add_fixed(const Fixed& f) { fixed_.push_back(f); }
@@ -114,7 +120,9 @@ void GridRouter::prepare() {
   owner_.assign(n, -1);
   via_.assign(n, -1);
   node_near_.assign(n, {});
-  edge_near_.assign(2 * n, {});
+  edge_net_.assign(2 * n, -1);
+  // What the shapes near an edge leave of it: -1 open, a net id (only that net), -2 closed.
+  auto edge_near = [&](int e, int x) { edge_net_[e] = edge_net_[e] == -1 ? x : edge_net_[e] == x ? x : -2; };
   for (auto& f : fixed_) {
     int l = -1;
     for (int k = 0; k < kLayers; ++k)
@@ -137,9 +145,9 @@ void GridRouter::prepare() {
           if ((h == 0 && i + 1 >= g_.cols) || (h == 1 && j + 1 >= g_.rows)) continue;
           Rect er = edge_rect(l, i, j, h == 0);
           if (distance(er, f.rect) < spacing(r_, l) && !(er.overlaps(f.rect) && id >= 0))
-            edge_near_[2 * idx(l, i, j) + h].push_back(-2);
+            edge_near(2 * idx(l, i, j) + h, -2);
           else if (er.overlaps(f.rect))
-            edge_near_[2 * idx(l, i, j) + h].push_back(id);
+            edge_near(2 * idx(l, i, j) + h, id);
         }
       }
   }
@@ -153,6 +161,12 @@ void GridRouter::prepare() {
     bool mixed = false;
     for (int x : v) mixed |= net_of(x) != own;
     owner_[k] = (own >= 0 && !mixed) ? own : -2;
+  }
+  fixed_of_.assign(kLayers * nets_.size(), {});
+  for (size_t fi = 0; fi < fixed_.size(); ++fi) {
+    const Fixed& f = fixed_[fi];
+    for (int l = 0; l < kLayers; ++l)
+      if (kLayer[l] == f.layer && !f.net.empty()) fixed_of_[l * nets_.size() + net_id_.at(f.net)].push_back(static_cast<int>(fi));
   }
   for (auto& t : terminals_) {  // drop terminal nodes that turned out blocked
     t.erase(std::remove_if(t.begin(), t.end(), [&](const Node& nd) { return owner_[idx(nd.l, nd.i, nd.j)] < 0; }), t.end());
@@ -169,113 +183,343 @@ bool GridRouter::node_ok(int n, int l, int i, int j) const {
 bool GridRouter::edge_ok(int n, int l, int i, int j, bool horizontal) const {
   // Normalise to the lower-left node of the edge.
   if (i < 0 || j < 0) return false;
-  for (int x : edge_near_[2 * idx(l, i, j) + (horizontal ? 0 : 1)])
-    if (x != n) return false;
-  return true;
+  int e = edge_net_[2 * idx(l, i, j) + (horizontal ? 0 : 1)];
+  return e == -1 || e == n;
+}
+
+// Pads of cuts on the same metal layer in neighbouring nodes must keep their spacing.  Whether
+// a cut of type t (0 mcon, 1 via) in the neighbour in direction d is too close to a cut of type
+// l here depends only on the style and the pitches, so it is worked out once: bit t of
+// pad_clash_[l][d].
+void GridRouter::find_pad_clashes() {
+  const int di4[4] = {1, -1, 0, 0};
+  for (int l = 0; l < 2; ++l)
+    for (int d = 0; d < 4; ++d) {
+      int di = di4[d];
+      unsigned mask = 0;
+      for (int L : {l, l + 1}) {
+        if (L == 0) continue;  // li1 pads fit the grid
+        const PadDim& me = st_.pad[L][l];
+        for (int t = 0; t < 2; ++t) {  // cut types that have a pad on L: mcon (t=0) on met1, via (t=1)
+          if (st_.pad[L][t].hx == 0 || (t == 0 && L != 1) || (t == 1 && L < 1)) continue;
+          Coord need = di ? me.hx + st_.pad[L][t].hx : me.hy + st_.pad[L][t].hy;
+          if ((di ? g_.pitch_x : g_.pitch_y) < need + spacing(r_, L)) mask |= 1u << t;
+        }
+      }
+      pad_clash_[l][d] = mask;
+    }
 }
 
 bool GridRouter::cut_ok(int n, int l, int i, int j) const {
   if (!node_ok(n, l, i, j) || !node_ok(n, l + 1, i, j)) return false;
-  // Pads of cuts on the same metal layer in neighbouring nodes must keep their spacing.
-  for (int L : {l, l + 1}) {
-    if (L == 0) continue;  // li1 pads fit the grid
-    const PadDim& me = st_.pad[L][l];
-    for (auto [di, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) {
-      int i2 = i + di, j2 = j + dj;
-      if (i2 < 0 || j2 < 0 || i2 >= g_.cols || j2 >= g_.rows) continue;
-      for (int t = 0; t < 2; ++t) {  // cut types that have a pad on L: mcon (t=0) on met1, via (t=1)
-        if (st_.pad[L][t].hx == 0 || (t == 0 && L != 1) || (t == 1 && L < 1)) continue;
-        int v = via_[idx(t, i2, j2)];
-        if (v < 0 || v == n) continue;
-        if (soft_) continue;  // routed cuts can all be ripped up (they become victims)
-        Coord need = di ? me.hx + st_.pad[L][t].hx : me.hy + st_.pad[L][t].hy;
-        if ((di ? g_.pitch_x : g_.pitch_y) < need + spacing(r_, L)) return false;
-      }
+  if (soft_) return true;  // routed cuts can all be ripped up (they become victims)
+  const int di4[4] = {1, -1, 0, 0}, dj4[4] = {0, 0, 1, -1};
+  for (int d = 0; d < 4; ++d) {
+    unsigned mask = pad_clash_[l][d];
+    if (!mask) continue;
+    int i2 = i + di4[d], j2 = j + dj4[d];
+    if (i2 < 0 || j2 < 0 || i2 >= g_.cols || j2 >= g_.rows) continue;
+    for (int t = 0; t < 2; ++t) {
+      if (!(mask >> t & 1)) continue;
+      int v = via_[idx(t, i2, j2)];
+      if (v >= 0 && v != n) return false;
     }
   }
   return true;
 }
 
-bool GridRouter::route_net(int n) {
-  auto& terms = terminals_[n];
-  if (terms.empty()) return true;
-  // Group terminal nodes: nodes of one fixed shape form one terminal.
-  std::vector<std::vector<Node>> groups;
+// Terminal groups of a net: the grid nodes of each of its fixed shapes (one group per shape),
+// worked out once (fixed shapes and terminals do not change while routing).
+const std::vector<std::vector<int>>& GridRouter::groups_of(int n) {
+  if (groups_.size() < nets_.size()) groups_.resize(nets_.size());
+  auto& gs = groups_[n];
+  if (gs.ready) return gs.nodes;
   for (auto& f : fixed_) {
     if (f.net != nets_[n]) continue;
     int l = -1;
     for (int k = 0; k < kLayers; ++k)
       if (kLayer[k] == f.layer) l = k;
     if (l < 0) continue;
-    std::vector<Node> g;
-    for (auto& t : terms)
-      if (t.l == l && node_rect(l, t.i, t.j).overlaps(f.rect)) g.push_back(t);
+    std::vector<int> g;
+    for (auto& t : terminals_[n])
+      if (t.l == l && node_rect(l, t.i, t.j).overlaps(f.rect)) g.push_back(idx(t.l, t.i, t.j));
     if (g.empty()) throw std::runtime_error("net " + nets_[n] + ": a terminal reaches no routing grid node");
-    groups.push_back(g);
+    gs.nodes.push_back(g);
   }
+  gs.ready = true;
+  return gs.nodes;
+}
+
+bool GridRouter::route_net(int n) {
+  if (terminals_[n].empty()) return true;
+  const auto& groups = groups_of(n);
   if (groups.size() < 2) return true;
-  int N = kLayers * g_.cols * g_.rows;
-  std::vector<char> in_tree(N, 0);
-  for (auto& t : groups[0]) in_tree[idx(t.l, t.i, t.j)] = 1;
+  const int N = kLayers * g_.cols * g_.rows;
+  const int plane = g_.cols * g_.rows;
+  std::vector<char>& in_tree = in_tree_;
+  std::vector<int>& tree = tree_;        // the nodes with in_tree set, in the order they joined
+  std::vector<int>& sources = sources_;  // tree nodes not yet started from
+  in_tree.assign(N, 0);
+  tree.clear();
+  sources.clear();
+  auto join = [&](int k) {
+    if (!in_tree[k]) {
+      in_tree[k] = 1;
+      tree.push_back(k);
+      sources.push_back(k);
+    }
+  };
+  for (int t : groups[0]) join(t);
   std::vector<char> done(groups.size(), 0);
   done[0] = 1;
+  std::vector<int>& target = target_;
+  target.assign(N, -1);
+  std::vector<int>& prev = prev_;
+  prev.resize(N);
+  // Distances start unreached (1 << 30) and the cut memo unasked for each search (for each hard
+  // route_net: see below).
+  dist_.resize(N);
+  cut_memo_.resize(2 * plane);
+  // A hard search's graph is the same for each terminal the net joins: the nodes and cuts it
+  // claims are its own, and only other nets' block it.  So the searches of one hard route_net
+  // share their distances: the next search starts from the nodes that joined the tree (distance
+  // 0) and from the frontier the last one left (pending, by distance then node).  Distances
+  // below the hit are the same as a search from scratch would find, and the path is read from
+  // them with the same tie rule (see pred below), so the result is the same.  A soft search
+  // raises the history as it goes, so each starts afresh.
+  pending_.clear();
+  if (!soft_) {
+    std::fill(dist_.begin(), dist_.end(), 1 << 30);
+    std::fill(cut_memo_.begin(), cut_memo_.end(), -1);
+  }
   for (size_t left = groups.size() - 1; left > 0; --left) {
-    std::vector<int> target(N, -1);
     for (size_t gi = 0; gi < groups.size(); ++gi)
       if (!done[gi])
-        for (auto& t : groups[gi]) target[idx(t.l, t.i, t.j)] = static_cast<int>(gi);
-    std::vector<int> dist(N, 1 << 30), prev(N, -1);
-    using QI = std::pair<int, int>;
-    std::priority_queue<QI, std::vector<QI>, std::greater<QI>> q;
-    for (int k = 0; k < N; ++k)
-      if (in_tree[k]) { dist[k] = 0; q.push({0, k}); }
-    int hit = -1;
-    while (!q.empty()) {
-      auto [d, k] = q.top();
-      q.pop();
-      if (d != dist[k]) continue;
-      if (target[k] >= 0 && !in_tree[k]) { hit = k; break; }
-      int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows), i = rem / g_.rows, j = rem % g_.rows;
-      auto relax = [&](int k2, int c) {
-        // History: nodes fought over before cost more for everyone, so ripped-up nets detour
-        // instead of taking the same path back (negotiated congestion).
-        c += hist_[k2];
-        if (foreign(n, k2)) c += 40;
-        if (d + c < dist[k2]) { dist[k2] = d + c; prev[k2] = k; q.push({d + c, k2}); }
-      };
-      const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
-      // Long met2 runs go where met1 below is closed (no via could land there anyway), so the
-      // rows with via access stay free for the nets that need to come up.
-      auto h = [&](int ii) {
-        if (l != 2) return hcost[l];
-        bool access = base_owner_[idx(1, ii, j)] == -1 && base_owner_[idx(1, i, j)] == -1;
-        return access ? 3 : 1;
-      };
-      if (node_ok(n, l, i + 1, j) && edge_ok(n, l, i, j, true)) relax(idx(l, i + 1, j), h(i + 1));
-      if (node_ok(n, l, i - 1, j) && edge_ok(n, l, i - 1, j, true)) relax(idx(l, i - 1, j), h(i - 1));
-      if (node_ok(n, l, i, j + 1) && edge_ok(n, l, i, j, false)) relax(idx(l, i, j + 1), vcost[l]);
-      if (node_ok(n, l, i, j - 1) && edge_ok(n, l, i, j - 1, false)) relax(idx(l, i, j - 1), vcost[l]);
-      // A via costs more where no neighbour could take its second cut (yield).
-      auto via_cost = [&](int lc) {
-        for (auto [di, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}})
-          if (cut_ok(n, lc, i + di, j + dj)) return 3;
-        return 8;
-      };
-      if (l + 1 < kLayers && cut_ok(n, l, i, j)) relax(idx(l + 1, i, j), via_cost(l));
-      if (l > 0 && cut_ok(n, l - 1, i, j)) relax(idx(l - 1, i, j), via_cost(l - 1));
+        for (int t : groups[gi]) target[t] = static_cast<int>(gi);
+    if (soft_) {
+      std::fill(dist_.begin(), dist_.end(), 1 << 30);
+      std::fill(cut_memo_.begin(), cut_memo_.end(), -1);
+      sources.assign(tree.begin(), tree.end());
     }
+    path_.clear();
+    // The frontier: a ring of buckets by distance.  One step costs at most the dearest move or
+    // via, kForeignCost and the highest history, so all live entries fit in the ring at once
+    // (sized per search: a soft search raises the history).  A bucket is complete when its turn
+    // comes (every step costs at least 1); its nodes then leave in index order, which is the
+    // (distance, node index) order of a priority queue, so ties break by node index.
+    const int max_step = max_base_step_ + kForeignCost + hist_max_;
+    size_t ring = 64;
+    while (ring <= size_t(max_step)) ring *= 2;
+    if (buckets_.size() < ring) buckets_.resize(ring);
+    const size_t mask = ring - 1;
+    // Which buckets of the ring hold entries, one bit each, to step over empty distances (all
+    // are empty between searches).
+    const size_t words = ring / 64;
+    if (occupied_.size() != words) occupied_.assign(words, 0);
+    std::uint64_t* occupied = occupied_.data();
+    // One search, compiled apart for the hard and the soft kind (no test of which per step).
+    auto search = [&](auto soft_search) -> int {
+      // Raw views of the state: nothing here changes it but the search's own arrays, and local
+      // pointers let the compiler keep them in registers.
+      const int* owner = owner_.data();
+      const int* base_owner = base_owner_.data();
+      const int* hist = hist_.data();
+      const int* via = via_.data();
+      const char* tree_mark = in_tree.data();
+      const int* target_of = target.data();
+      int* dist_v = dist_.data();
+      int* prev_v = prev.data();
+      signed char* memo = cut_memo_.data();  // -1 not asked yet, else 0 or 1
+      constexpr bool soft = decltype(soft_search)::value;
+      auto dist = [&](int k) { return dist_v[k]; };
+      // A node open to this net (free, its own, or another net's in a soft search).
+      auto open = [&](int k2) {
+        int o = owner[k2];
+        return o == -1 || o == n || (soft && o >= 0 && base_owner[k2] == -1);
+      };
+      auto foreign_here = [&](int k2) { return soft && owner[k2] >= 0 && owner[k2] != n && base_owner[k2] == -1; };
+      const int* pos_nb = pos_nb_.data();
+      // cut_ok with the state above, for the node at position pos of layer lc.
+      auto cut_legal = [&](int lc, int pos) {
+        int k0 = lc * plane + pos;
+        if (!open(k0) || !open(k0 + plane)) return false;
+        if (soft) return true;
+        for (int dd = 0; dd < 4; ++dd) {
+          unsigned m = pad_clash_[lc][dd];
+          int p2 = pos_nb[4 * pos + dd];
+          if (!m || p2 < 0) continue;
+          for (int t = 0; t < 2; ++t) {
+            if (!(m >> t & 1)) continue;
+            int v = via[t * plane + p2];
+            if (v >= 0 && v != n) return false;
+          }
+        }
+        return true;
+      };
+      // Cut legality does not change during a search (nor, for this net, while a hard
+      // route_net claims), so each node's answer is worked out once.
+      auto cut_here = [&](int lc, int pos) {
+        signed char& m = memo[lc * plane + pos];
+        if (m < 0) m = cut_legal(lc, pos);
+        return m != 0;
+      };
+      // A via costs more where no neighbour could take its second cut (yield).
+      auto via_cost = [&](int lc, int pos) {
+        for (int dd = 0; dd < 4; ++dd) {
+          int p2 = pos_nb[4 * pos + dd];
+          if (p2 >= 0 && cut_here(lc, p2)) return kViaCost;
+        }
+        return kLoneViaCost;
+      };
+      size_t queued = 0;
+      auto push = [&](int d, int k) {
+        size_t slot = size_t(d) & mask;
+        buckets_[slot].push_back(k);
+        occupied[slot >> 6] |= std::uint64_t(1) << (slot & 63);
+        ++queued;
+      };
+      auto empty_slot = [&](int d) {
+        size_t slot = size_t(d) & mask;
+        buckets_[slot].clear();
+        occupied[slot >> 6] &= ~(std::uint64_t(1) << (slot & 63));
+      };
+      // The least distance from d on whose bucket holds entries (some must; all lie within
+      // max_step of d, so the ring's order is theirs).
+      auto next_occupied = [&](int d) {
+        size_t slot = size_t(d) & mask, w = slot >> 6;
+        std::uint64_t bits = occupied[w] & (~std::uint64_t(0) << (slot & 63));
+        for (size_t step = 0; !bits; ++step) {
+          w = (w + 1) % words;
+          bits = occupied[w];
+          if (step > words) throw std::logic_error("router frontier lost its entries");
+        }
+        size_t found = w * 64 + size_t(__builtin_ctzll(bits));
+        return d + int((found - slot) & mask);
+      };
+      for (int k : sources) {
+        dist_v[k] = 0;
+        if (soft) prev_v[k] = -1;
+        push(0, k);
+      }
+      sources.clear();
+      const std::vector<std::uint64_t>& pending = pending_;  // (distance << 32 | node), ascending
+      size_t pi = 0;
+      const Arc* arcs = arcs_.data();
+      const int* arc_begin = arc_begin_.data();
+      int hit = -1, d = 0;
+      size_t hit_at = 0;  // the hit's place in its bucket
+      while (hit < 0) {
+        if (queued == 0 && pi == pending.size()) break;
+        int next = queued ? next_occupied(d) : 1 << 30;
+        if (pi < pending.size()) next = std::min(next, int(pending[pi] >> 32));
+        d = next;
+        while (pi < pending.size() && int(pending[pi] >> 32) == d) {
+          push(d, int(pending[pi] & 0xffffffffu));
+          ++pi;
+        }
+        std::vector<int>& bucket = buckets_[size_t(d) & mask];
+        if (bucket.size() > 8) std::sort(bucket.begin(), bucket.end());
+        else  // most buckets hold a handful of nodes
+          for (size_t a = 1; a < bucket.size(); ++a)
+            for (size_t b = a; b > 0 && bucket[b - 1] > bucket[b]; --b) std::swap(bucket[b - 1], bucket[b]);
+        // Entries pushed now go to other buckets, so this one stays as it is.
+        const int* entries = bucket.data();
+        const size_t count = bucket.size();
+        for (size_t bi = 0; bi < count; ++bi) {
+          const int k = entries[bi];
+          if (d != dist(k)) continue;
+          if (target_of[k] >= 0 && !tree_mark[k]) {
+            hit = k;
+            hit_at = bi;
+            break;
+          }
+          auto relax = [&](int k2, int c) {
+            // History: nodes fought over before cost more for everyone, so ripped-up nets detour
+            // instead of taking the same path back (negotiated congestion).
+            c += hist[k2];
+            if (foreign_here(k2)) c += kForeignCost;
+            if (d + c < dist(k2)) {
+              dist_v[k2] = d + c;
+              if (soft) prev_v[k2] = k;
+              push(d + c, k2);
+            }
+          };
+          for (int a = arc_begin[k], a_end = arc_begin[k + 1]; a < a_end; ++a)
+            if ((arcs[a].edge_net == -1 || arcs[a].edge_net == n) && open(arcs[a].to)) relax(arcs[a].to, arcs[a].cost);
+          const int l = node_l_[k], pos = k - l * plane;
+          // A via costs at least kViaCost: when even that cannot improve the node above or
+          // below, its neighbours' cut legality need not be asked.
+          auto via_to = [&](int k2, int lc) {
+            int extra = hist[k2] + (foreign_here(k2) ? kForeignCost : 0);
+            if (d + kViaCost + extra < dist(k2)) relax(k2, via_cost(lc, pos));
+          };
+          if (l + 1 < kLayers && cut_here(l, pos)) via_to(k + plane, l);
+          if (l > 0 && cut_here(l - 1, pos)) via_to(k - plane, l - 1);
+        }
+        if (hit >= 0) break;
+        queued -= count;
+        empty_slot(d);
+      }
+      // What is left of the frontier: a hard search keeps it (in order) for the next one.
+      std::vector<std::uint64_t>& left_over = pending_spare_;
+      left_over.clear();
+      for (int dd = d; queued > 0; ++dd) {
+        dd = next_occupied(dd);
+        auto& bucket = buckets_[size_t(dd) & mask];
+        for (size_t bi = dd == d && hit >= 0 ? hit_at + 1 : 0; bi < bucket.size(); ++bi)
+          if (!soft && hit >= 0 && dist(bucket[bi]) == dd) left_over.push_back(std::uint64_t(dd) << 32 | std::uint32_t(bucket[bi]));
+        queued -= bucket.size();
+        empty_slot(dd);
+      }
+      if (!soft && hit >= 0) {
+        left_over.insert(left_over.end(), pending.begin() + pi, pending.end());
+        std::sort(left_over.begin(), left_over.end());
+        // The path back from the hit: each node's predecessor is, among the nodes one step
+        // before it on a shortest path, the one a search from scratch would have reached it
+        // from first (least distance, then least index).
+        auto pred = [&](int v) {
+          const int dv = dist(v);
+          if (dv == 0) return -1;
+          int best = -1, best_d = 0;
+          auto consider = [&](int u, int c) {
+            int du = dist(u);
+            if (du + c + hist[v] != dv) return;
+            if (best < 0 || du < best_d || (du == best_d && u < best)) {
+              best = u;
+              best_d = du;
+            }
+          };
+          // A move within a layer costs the same both ways (the same edge, the same base cost).
+          for (int a = arc_begin[v]; a < arc_begin[v + 1]; ++a)
+            if (arcs[a].edge_net == -1 || arcs[a].edge_net == n) consider(arcs[a].to, arcs[a].cost);
+          const int l = node_l_[v], pos = v - l * plane;
+          if (l + 1 < kLayers && cut_here(l, pos)) consider(v + plane, via_cost(l, pos));
+          if (l > 0 && cut_here(l - 1, pos)) consider(v - plane, via_cost(l - 1, pos));
+          return best;
+        };
+        for (int k = hit; k >= 0; k = pred(k)) path_.push_back(k);
+      }
+      return hit;
+    };
+    const int hit = soft_ ? search(std::true_type{}) : search(std::false_type{});
+    pending_.swap(pending_spare_);
+    auto dist = [&](int k) { return dist_[k]; };
+    const int hit_group = hit >= 0 ? target[hit] : -1;
+    for (size_t gi = 0; gi < groups.size(); ++gi)
+      if (!done[gi])
+        for (int t : groups[gi]) target[t] = -1;
     if (hit < 0) {
       if (std::getenv("RUDET_ROUTE_DEBUG") && soft_) {
         for (int k = 0; k < N; ++k)
-          if (dist[k] < (1 << 30)) {
+          if (dist(k) < (1 << 30)) {
             int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows);
             std::fprintf(stderr, "reached l%d (%d,%d)\n", l, rem / g_.rows, rem % g_.rows);
           }
       }
       return false;
     }
-    done[target[hit]] = 1;
-    for (auto& t : groups[target[hit]]) in_tree[idx(t.l, t.i, t.j)] = 1;
+    done[hit_group] = 1;
+    for (int t : groups[hit_group]) join(t);
     auto dec = [&](int x, int& l, int& i, int& j) {
       l = x / (g_.cols * g_.rows);
       int rem = x % (g_.cols * g_.rows);
@@ -284,7 +528,11 @@ bool GridRouter::route_net(int n) {
     };
     if (soft_) {
       for (int k = hit; k >= 0; k = prev[k]) {
-        if (foreign(n, k)) { victims_.insert(owner_[k]); hist_[k] += 4; }
+        if (foreign(n, k)) {
+          victims_.insert(owner_[k]);
+          hist_[k] += 4;
+          hist_max_ = std::max(hist_max_, hist_[k]);
+        }
         int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows), i = rem / g_.rows, j = rem % g_.rows;
         // Cuts of other nets next to this path may clash with its pads: rip them too.
         for (auto [di, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) {
@@ -297,35 +545,80 @@ bool GridRouter::route_net(int n) {
         }
         (void)l;
       }
-      done[target[hit]] = 1;
-      for (auto& t : groups[target[hit]]) in_tree[idx(t.l, t.i, t.j)] = 1;
-      for (int k = hit; k >= 0; k = prev[k]) in_tree[k] = 1;
+      done[hit_group] = 1;
+      for (int t : groups[hit_group]) join(t);
+      for (int k = hit; k >= 0; k = prev[k]) join(k);
       continue;
     }
-    for (int k = hit; prev[k] >= 0; k = prev[k]) {
-      int p = prev[k];
+    for (size_t pk = 0; pk + 1 < path_.size(); ++pk) {
+      int k = path_[pk], p = path_[pk + 1];
       int l1, i1, j1, l2, i2, j2;
       dec(k, l1, i1, j1);
       dec(p, l2, i2, j2);
       owner_[k] = owner_[p] = n;
-      in_tree[k] = in_tree[p] = 1;
+      claimed_[n].push_back(k);
+      claimed_[n].push_back(p);
+      join(k);
+      join(p);
       if (l1 == l2) {
         segs_.push_back({l1, std::min(i1, i2), std::min(j1, j2), std::max(i1, i2), std::max(j1, j2), n});
       } else {
         int lc = std::min(l1, l2);
         cuts_.push_back({lc, i1, j1, n});
         via_[idx(lc, i1, j1)] = n;
+        claimed_[n].push_back(idx(lc, i1, j1));
       }
     }
   }
   return true;
 }
 
+// The grid's moves within a layer with their base costs, and each position's neighbours (for
+// cuts), worked out once the fixed shapes are in (the costs depend on base_owner_).
+void GridRouter::build_arcs() {
+  const int rows = g_.rows, cols = g_.cols, plane = cols * rows, N = kLayers * plane;
+  node_l_.resize(N);
+  for (int k = 0; k < N; ++k) node_l_[k] = k / plane;
+  pos_nb_.assign(4 * plane, -1);
+  for (int i = 0; i < cols; ++i)
+    for (int j = 0; j < rows; ++j) {
+      int pos = i * rows + j;
+      if (i + 1 < cols) pos_nb_[4 * pos + 0] = pos + rows;
+      if (i > 0) pos_nb_[4 * pos + 1] = pos - rows;
+      if (j + 1 < rows) pos_nb_[4 * pos + 2] = pos + 1;
+      if (j > 0) pos_nb_[4 * pos + 3] = pos - 1;
+    }
+  const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
+  arcs_.clear();
+  arc_begin_.assign(N + 1, 0);
+  for (int k = 0; k < N; ++k) {
+    arc_begin_[k] = static_cast<int>(arcs_.size());
+    int l = k / plane, i = k % plane / rows, j = k % rows;
+    // Long met2 runs go where met1 below is closed (no via could land there anyway), so the
+    // rows with via access stay free for the nets that need to come up.
+    auto h = [&](int ii) {
+      if (l != 2) return hcost[l];
+      bool access = base_owner_[idx(1, ii, j)] == -1 && base_owner_[idx(1, i, j)] == -1;
+      return access ? 3 : 1;
+    };
+    // Node k +- rows is the x neighbour, k +- 1 the y neighbour; edge 2k (+x) and 2k + 1 (+y).
+    if (i + 1 < cols) arcs_.push_back({k + rows, h(i + 1), edge_net_[2 * k]});
+    if (i > 0) arcs_.push_back({k - rows, h(i - 1), edge_net_[2 * (k - rows)]});
+    if (j + 1 < rows) arcs_.push_back({k + 1, vcost[l], edge_net_[2 * k + 1]});
+    if (j > 0) arcs_.push_back({k - 1, vcost[l], edge_net_[2 * (k - 1) + 1]});
+  }
+  arc_begin_[N] = static_cast<int>(arcs_.size());
+  max_base_step_ = kLoneViaCost;
+  for (const Arc& a : arcs_) max_base_step_ = std::max(max_base_step_, a.cost);
+}
+
 void GridRouter::rip_up(int net) {
-  for (size_t k = 0; k < owner_.size(); ++k) {
+  // Only the nodes the net claimed while routing can hold its wires or cuts.
+  for (int k : claimed_[net]) {
     if (owner_[k] == net && base_owner_[k] == -1) owner_[k] = -1;
     if (via_[k] == net) via_[k] = -1;
   }
+  claimed_[net].clear();
   segs_.erase(std::remove_if(segs_.begin(), segs_.end(), [&](const Seg& s) { return s.net == net; }), segs_.end());
   cuts_.erase(std::remove_if(cuts_.begin(), cuts_.end(), [&](const Cut& c) { return c.net == net; }), cuts_.end());
 }
@@ -333,7 +626,10 @@ void GridRouter::rip_up(int net) {
 void GridRouter::route(const std::vector<std::string>& skip) {
   prepare();
   base_owner_ = owner_;
+  build_arcs();
   hist_.assign(owner_.size(), 0);
+  hist_max_ = 0;
+  claimed_.assign(nets_.size(), {});
   std::vector<int> queue;
   for (size_t n = 0; n < nets_.size(); ++n)
     if (std::find(skip.begin(), skip.end(), nets_[n]) == skip.end()) queue.push_back(static_cast<int>(n));
@@ -382,7 +678,7 @@ void GridRouter::add_second_cuts() {
     emit([&](Layer l, const Rect& r, int n) {
       for (int k = 0; k < kLayers; ++k)
         if (kLayer[k] == l && n == net) reg[k].add(r);
-    });
+    }, net);
     return reg;
   };
   // A new cut must keep the cut spacing to every cut already there (in-line cuts sit between
@@ -413,6 +709,7 @@ void GridRouter::add_second_cuts() {
            seg_between(c.l + 1, c.net, a.i, a.j, c.i, c.j);
   };
   std::map<int, std::map<int, geom::Region>> reg_cache;
+  std::map<int, std::map<int, std::vector<Rect>>> rect_cache;
   bool cache_ready = false;
   // Two passes: a wire one cut's partner adds can give another cut room in the second.
   for (int pass = 0; pass < 2; ++pass) {
@@ -441,7 +738,11 @@ void GridRouter::add_second_cuts() {
       cache_ready = true;
     }
     if (!reg_cache.count(c.net)) reg_cache[c.net] = net_regions(c.net);
-    auto& net_reg = reg_cache[c.net];
+    // The same regions as disjoint rectangles: a rectangle lies inside a region when the
+    // pieces of it that those rectangles cover add up to its whole area.
+    auto& net_rects = rect_cache[c.net];
+    if (net_rects.empty())
+      for (int l = 0; l < kLayers; ++l) net_rects[l] = reg_cache[c.net][l].rects();
     for (int k = 0; k < 4 && !inline_done; ++k) {
       Coord ox = di4[k] * step, oy = dj4[k] * step;
       Coord cx = g_.x0 + c.i * g_.pitch_x + ox, cy = g_.y0 + c.j * g_.pitch_y + oy;
@@ -453,8 +754,17 @@ void GridRouter::add_second_cuts() {
         else if (l == 1 && c.l == 0) { all = r_.met1_enclosure_mcon.relaxed; end = r_.met1_enclosure_mcon_end.relaxed; }
         else if (l == 1) { all = r_.met1_enclosure_via.relaxed; end = r_.met1_enclosure_via_end.relaxed; }
         else { all = r_.met2_enclosure_via.relaxed; end = r_.met2_enclosure_via_end.relaxed; }
-        const geom::Region& reg = net_reg[l];
-        auto inside = [&](Coord ex, Coord ey) { geom::Region q; q.add(cut.grown(ex, ey)); return reg.contains(q); };
+        const std::vector<Rect>& pieces = net_rects[l];
+        auto inside = [&](Coord ex, Coord ey) {
+          Rect q = cut.grown(ex, ey);
+          long long covered = 0;
+          for (const Rect& pc : pieces) {
+            Coord x0 = std::max(q.x0, pc.x0), x1 = std::min(q.x1, pc.x1);
+            Coord y0 = std::max(q.y0, pc.y0), y1 = std::min(q.y1, pc.y1);
+            if (x0 < x1 && y0 < y1) covered += (long long)(x1 - x0) * (y1 - y0);
+          }
+          return covered == (long long)(q.x1 - q.x0) * (q.y1 - q.y0);
+        };
         fits &= inside(all, end) || inside(end, all);
       }
       if (!fits || !clear(c.l, cx, cy)) continue;
@@ -478,6 +788,7 @@ void GridRouter::add_second_cuts() {
       segs_.push_back({c.l, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
       segs_.push_back({c.l + 1, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
       reg_cache.erase(c.net);
+      rect_cache.erase(c.net);
       added.push_back({c.l, i2, j2, c.net});
       break;
     }
@@ -498,11 +809,18 @@ int GridRouter::single_cut_vias() const {
   return n;
 }
 
-void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out) const {
+void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_all, int only) const {
+  // With `only`, just that net's rectangles (the same ones, in the same order).
+  auto out = [&](Layer l, const Rect& r, int net) {
+    if (only < 0 || net == only) out_all(l, r, net);
+  };
   auto centre = [&](int i, int j) { return geom::Point{g_.x0 + i * g_.pitch_x, g_.y0 + j * g_.pitch_y}; };
-  std::set<std::tuple<int, int, int>> drawn;
+  // Nodes drawn so far, by index (index order is (layer, column, row) order).
+  std::vector<char> drawn(owner_.size(), 0);
   auto node = [&](int l, int i, int j) {
-    if (!drawn.insert({l, i, j}).second) return;
+    char& seen = drawn[idx(l, i, j)];
+    if (seen) return;
+    seen = 1;
     auto p = centre(i, j);
     Coord w = st_.wire[l];
     out(kLayer[l], Rect::centered(p.x, p.y, w, w), owner_[idx(l, i, j)]);
@@ -515,14 +833,18 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out) c
     node(s.l, s.i1, s.j1);
   }
   // A node that came near a fixed shape of its own net is joined to it, so no notch is left.
-  for (auto& [l, i, j] : drawn) {
-    int n = owner_[idx(l, i, j)];
-    if (n < 0) continue;
+  const int plane = g_.cols * g_.rows;
+  for (int k = 0; k < static_cast<int>(drawn.size()); ++k) {
+    if (!drawn[k]) continue;
+    const int l = k / plane, i = k % plane / g_.rows, j = k % g_.rows;
+    int n = owner_[k];
+    if (n < 0 || (only >= 0 && n != only)) continue;
     Rect nr = node_rect(l, i, j);
     auto p = centre(i, j);
     Rect sq = Rect::centered(p.x, p.y, st_.wire[l], st_.wire[l]);
-    for (auto& f : fixed_) {
-      if (f.layer != kLayer[l] || f.net != nets_[n] || sq.overlaps(f.rect) || distance(nr, f.rect) >= spacing(r_, l)) continue;
+    for (int fi : fixed_of_[l * nets_.size() + n]) {
+      const Fixed& f = fixed_[fi];
+      if (sq.overlaps(f.rect) || distance(nr, f.rect) >= spacing(r_, l)) continue;
       // Extend the square towards the shape along the axis where they face each other.
       Rect fill = sq;
       // Thin style: the fill is as wide as the shape and the node's footprint allow, so a cut

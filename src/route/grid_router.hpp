@@ -10,6 +10,7 @@
 //   cuts  at node centres; every via and mcon takes a second cut in a neighbouring node when
 //         that node is free on both layers (yield), else stays single and the audit lists it.
 #pragma once
+#include <cstdint>
 #include <functional>
 #include <map>
 #include <set>
@@ -57,8 +58,9 @@ class GridRouter {
   void route(const std::vector<std::string>& skip);
   // Draws wires, pads and cuts into the cell.
   void draw(geom::Cell& c) const;
-  // Every rectangle the routing draws (conductors and cuts), with its net.
-  void emit(const std::function<void(Layer, const Rect&, int)>& out) const;
+  // Every rectangle the routing draws (conductors and cuts), with its net; only that net's
+  // when `only` is a net id.
+  void emit(const std::function<void(Layer, const Rect&, int)>& out, int only = -1) const;
   int single_cut_vias() const;
 
  private:
@@ -73,8 +75,11 @@ class GridRouter {
   std::vector<int> owner_;
   std::vector<int> via_;        // via_[l][i][j]: net id of a cut from layer l up to l+1 here, else -1
   std::vector<std::vector<int>> node_near_;  // nets whose fixed shapes come within spacing of the node
-  std::vector<std::vector<int>> edge_near_;  // same for the wire from node to its +x / +y neighbour
+  std::vector<int> edge_net_;   // the wire from node to its +x / +y neighbour: -1 open, a net id (only that net), -2 closed
+  unsigned pad_clash_[2][4] = {};  // see find_pad_clashes
+  void find_pad_clashes();
   std::vector<std::vector<Node>> terminals_; // per net: terminal nodes
+  std::vector<std::vector<int>> fixed_of_;   // [layer * nets + net]: indices of that net's fixed shapes on the layer
   struct Seg { int l, i0, j0, i1, j1, net; };
   std::vector<Seg> segs_;
   struct Cut { int l, i, j, net; Coord ox = 0, oy = 0; };  // cut from layer l to l+1, offset from the node centre
@@ -89,6 +94,25 @@ class GridRouter {
   bool cut_ok(int net, int l, int i, int j) const;
   void prepare();
   bool route_net(int net);
+  struct Groups { bool ready = false; std::vector<std::vector<int>> nodes; };
+  std::vector<Groups> groups_;  // per net: terminal node indices, one group per fixed shape
+  const std::vector<std::vector<int>>& groups_of(int net);
+  // Scratch of one search, kept between searches so that they allocate nothing.
+  std::vector<char> in_tree_;
+  std::vector<int> tree_, sources_, target_, prev_, path_;
+  std::vector<std::uint64_t> pending_, pending_spare_;  // a hard search's frontier for the next one
+  std::vector<int> dist_;
+  std::vector<int> node_l_;   // layer of each node index
+  struct Arc { int to, cost, edge_net; };  // a move within a layer: its base cost, what edge_net_ says of it
+  std::vector<Arc> arcs_;     // node k's moves are arcs_[arc_begin_[k] .. arc_begin_[k + 1])
+  std::vector<int> arc_begin_;
+  int max_base_step_ = 0;     // the dearest move or via before history and foreign costs
+  std::vector<int> pos_nb_;   // per position (column * rows + row): the +x, -x, +y, -y neighbour, or -1
+  void build_arcs();
+  std::vector<signed char> cut_memo_;
+  std::vector<std::vector<int>> buckets_;
+  std::vector<std::uint64_t> occupied_;
+  int hist_max_ = 0;  // the highest hist_ entry
   // Negotiation: a "soft" search may pass through nodes other routed nets hold (at a cost);
   // those nets are ripped up and routed again afterwards.
   bool soft_ = false;
@@ -96,6 +120,7 @@ class GridRouter {
   std::vector<int> base_owner_, hist_;
   bool foreign(int net, int k) const { return soft_ && owner_[k] >= 0 && owner_[k] != net && base_owner_[k] == -1; }
   void rip_up(int net);
+  std::vector<std::vector<int>> claimed_;  // per net: nodes whose owner_ or via_ its routing set
   void add_second_cuts();
 };
 
