@@ -9,7 +9,7 @@ JOBS   ?= $(shell nproc)
 PY     := /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all program gen signoff sim tile tile-signoff tile-sweep datasheets compare characterise liberty corners montecarlo check unit test lef block clean
+.PHONY: all program gen signoff sim tile tile-signoff tile-sweep array-options datasheets compare characterise liberty corners montecarlo check unit test lef block clean
 all: signoff sim datasheets tile-signoff
 
 program:
@@ -52,6 +52,16 @@ tile: tile-signoff
 	@$(PY) spice/ring.py --report reports/tile_ring.md
 	@$(PY) spice/array_scan.py --corner tt --corner ss --report reports/tile_array.md
 	@$(PY) flow/tile_report.py --out reports/tile_parts.md
+
+# The array's flip-flop options (docs/tile.md): sign off each option's 8 x 8 array (`rudet parts
+# --array-options`; their rows are in tile-signoff), then every option's row (1 x 8) written and
+# scanned on its C-extracted netlist at tt and ss (reports/tile_array_options.md; the sign-off
+# rows in reports/tile_array_options_signoff.csv).  About 10 minutes on 2 cores; not part of CI.
+array-options: gen
+	$(call signoff_all,parts --array-options,flow/signoff_part.sh,array_options,part)
+	@cp $(BUILD)/reports/array_options.csv reports/tile_array_options_signoff.csv
+	@$(PY) spice/array_scan.py $$($(RUDET) parts | cut -f1 | grep '^rudet_tile__array_row_' | sed 's/^/--part /') \
+	  --corner tt --corner ss --report reports/tile_array_options.md
 
 # The monitor row's ERR sweep through the two tapped delay lines at tt and ss, 13 runs per
 # corner (make check runs tt; reports/tile_err_sweep.md).

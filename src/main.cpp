@@ -5,7 +5,7 @@
 //   rudet audit --gds FILE.gds CELL                          the same audit on a GDS file (e.g. a damaged copy)
 //   rudet damage CELL KIND OUT.gds [--rules F]               a damaged flat copy for the damage tests
 //   rudet dump CELL                                          flat shapes, one per line (readback tests)
-//   rudet parts                                              the test tile's parts
+//   rudet parts [--array-options]                            the test tile's parts (or the array options' 8x8)
 //   rudet tile  [--rules F] [--out DIR] (--all | PART...)    GDS and .mag of tile parts
 //   rudet info CELL                                          size, pins, devices, audit summary (datasheets)
 #include <cstdlib>
@@ -32,6 +32,7 @@ struct Args {
   std::string out = "build";
   std::string gds;  // audit a GDS file instead of a generated cell
   bool all = false;
+  bool array_options = false;  // parts: list the array options' 8 x 8 arrays
   std::vector<std::string> names;
 };
 
@@ -50,6 +51,8 @@ Args parse(int argc, char** argv) {
       (s == "--rules" ? a.rules : s == "--out" ? a.out : a.gds) = argv[++i];
     } else if (s == "--all") {
       a.all = true;
+    } else if (s == "--array-options" && a.cmd == "parts") {
+      a.array_options = true;
     } else if (!s.empty() && s[0] == '-') {
       usage_error("unknown option '" + s + "'");
     } else {
@@ -238,7 +241,8 @@ int main(int argc, char** argv) {
       return 0;
     }
     if (a.cmd == "parts") {
-      for (auto& p : rudet::tile::all_parts()) std::cout << p.name << "\t" << p.description << "\n";
+      if (!a.names.empty()) usage_error("parts takes no names");
+      for (auto& p : a.array_options ? rudet::tile::array_option_parts() : rudet::tile::tile_parts()) std::cout << p.name << "\t" << p.description << "\n";
       return 0;
     }
     if (a.cmd == "gen") return cmd_gen(a);

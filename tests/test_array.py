@@ -4,11 +4,15 @@ through the addressing (WE<r>, DATA<c>) and read back through the scan chain, bi
     generator (spice/array_scan.py), and
   - for the whole 8 x 8 array at gate level in iverilog, on a model built from the hand netlist
     tile/rudet_tile__array.cdl and the cells' Verilog (flow/array_gatesim.py).
+The array options (every slice DETFF with pins D, CLK, Q as the flip-flop): each option's hand
+netlists are the default's circuit with that flip-flop, its 8 x 8 runs the same gate-level check,
+and one option's row (nand) the extracted write/scan at tt.  (Each option's row signs off in
+test_tile; the options' 8 x 8 arrays sign off in `make array-options`.)
 Damage: a scan link broken in a copy (the met1 hop of one column removed from the row's layout;
 one mux's SI cut in the netlist) must make the read-back fail on exactly the bits that pass
 through the broken link."""
 import os, re
-from common import BUILD, ROOT, run, tmpdir
+from common import BUILD, ROOT, RUDET, cells, run, tmpdir
 
 PY = "/usr/bin/python3"
 
@@ -106,3 +110,91 @@ def test_array_gate_level_bad_netlist_refused():
         f.write(".subckt rudet_tile__array SI SO\nXM0 SI SO rudet_sl__no_such_cell\n.ends\n")
     r = run([PY, os.path.join(ROOT, "flow", "array_gatesim.py"), "--cdl", cdl, "--out", d])
     assert r.returncode == 2 and "rudet_sl__no_such_cell" in r.stderr and r.stderr.count("\n") == 1, r.stderr
+
+
+DETFF = "rudet_sl__detff_"
+
+
+def _names(cmd):
+    return [l.split("\t")[0] for l in run(cmd, check=True).stdout.splitlines() if l.strip()]
+
+
+def _options():
+    """The array options from the program: {option: (8x8 part, row part)}."""
+    arrays = _names([RUDET, "parts", "--array-options"])
+    rows = [p for p in _names([RUDET, "parts"]) if p.startswith("rudet_tile__array_row_")]
+    opts = {p[len("rudet_tile__array_"):]: p for p in arrays}
+    assert sorted(opts) == sorted(r[len("rudet_tile__array_row_"):] for r in rows), (arrays, rows)
+    return {o: (p, "rudet_tile__array_row_" + o) for o, p in opts.items()}
+
+
+def _subckt(path):
+    """(name, ports, instance lines) of the one .subckt in a hand netlist; + lines joined."""
+    lines = []
+    for l in open(path):
+        l = l.rstrip("\n")
+        if l.startswith("+") and lines:
+            lines[-1] += " " + l[1:].strip()
+        elif l.strip() and not l.startswith("*"):
+            lines.append(l.strip())
+    heads = [l.split() for l in lines if l.lower().startswith(".subckt")]
+    assert len(heads) == 1, path
+    return heads[0][1], heads[0][2:], [l.split() for l in lines if l[0] in "Xx"]
+
+
+def test_array_options_are_every_plain_detff_slice():
+    """The options are every slice DETFF whose hand CDL has the ports D CLK Q (and power) only
+    (so not the monitor, which has ERR), less the default (proposed, rudet_tile__array)."""
+    plain = set()
+    for c in cells():
+        if c.startswith(DETFF):
+            name, ports, _ = _subckt(os.path.join(ROOT, "cells", c, c + ".cdl"))
+            if ports == ["D", "CLK", "Q", "VPWR", "VGND"]:
+                plain.add(c[len(DETFF):])
+    assert "monitor" not in plain and len(plain) >= 9, plain
+    assert sorted(_options()) == sorted(plain - {"proposed"}), (sorted(_options()), sorted(plain))
+
+
+def test_array_option_netlists_are_the_array_with_their_flip_flop():
+    """Each option's hand netlists (8 x 8 and row) are the default's, instance for instance, with
+    that option's flip-flop in every flip-flop instance and nothing else changed."""
+    default = {"array": _subckt(os.path.join(ROOT, "tile", "rudet_tile__array.cdl")),
+               "row": _subckt(os.path.join(ROOT, "tile", "rudet_tile__array_row.cdl"))}
+    for o, parts in _options().items():
+        for kind, part in zip(("array", "row"), parts):
+            _, dports, dinst = default[kind]
+            name, ports, inst = _subckt(os.path.join(ROOT, "tile", part + ".cdl"))
+            assert name == part and ports == dports, (part, name, ports)
+            ffs = [x for x in inst if x[-1].startswith(DETFF)]
+            assert ffs and all(x[-1] == DETFF + o for x in ffs), (part, {x[-1] for x in ffs})
+            swapped = [x[:-1] + [DETFF + "proposed"] if x[-1] == DETFF + o else x for x in inst]
+            assert swapped == dinst, part
+
+
+def test_array_options_gate_level_8x8():
+    """Every option's 8 x 8 hand netlist writes and reads back a checkerboard and its inverse at
+    gate level (the option's Verilog model)."""
+    d = tmpdir("array_options_gatesim")
+    bad = []
+    for o, (part, _) in sorted(_options().items()):
+        r = run([PY, os.path.join(ROOT, "flow", "array_gatesim.py"),
+                 "--cdl", os.path.join(ROOT, "tile", part + ".cdl"), "--out", os.path.join(d, o)])
+        rows = _lines(r.stdout, "ARRAYV")
+        if ([x["words"][1:3] for x in rows] != [[part, "checkerboard"], [part, "inverse"]] or r.returncode != 0
+                or not all(len(x["expect"]) == 64 and x["read"] == x["expect"] and x["ok"] for x in rows)):
+            bad.append((o, r.returncode, r.stdout[-400:], r.stderr[-400:]))
+    assert not bad, bad
+
+
+def test_array_option_nand_row_scan_extracted_tt():
+    """One non-default option on its extracted netlist: the nand array's row (1 x 8) at tt."""
+    part = _options()["nand"][1]
+    d = tmpdir("array_option_scan")
+    r = run([PY, os.path.join(ROOT, "spice", "array_scan.py"), "--part", part, "--corner", "tt",
+             "--out", d, "--report", os.path.join(d, "r.md")])
+    rows = _lines(r.stdout, "ARRAY")
+    assert [(x["words"][1], x["words"][2], x["words"][3]) for x in rows] == [
+        (part, "tt", "checkerboard"), (part, "tt", "inverse")], r.stdout + r.stderr
+    for x in rows:
+        assert len(x["expect"]) == 8 and x["read"] == x["expect"] and x["ok"], x
+    assert r.returncode == 0, r.stdout + r.stderr

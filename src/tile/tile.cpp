@@ -195,7 +195,6 @@ const char* kMonitor = "rudet_sl__detff_monitor";
 const char* kOr2 = "rudet_sl__or2";
 const char* kMux = "rudet_sl__mux2";
 const char* kClkgate = "rudet_sl__clkgate";
-const char* kArrayFF = "rudet_sl__detff_proposed";  // the array's flip-flop (docs/tile.md)
 
 std::vector<std::string> repeat(const std::string& n, int k) { return std::vector<std::string>(k, n); }
 std::vector<std::string> operator+(std::vector<std::string> a, const std::vector<std::string>& b) {
@@ -441,12 +440,12 @@ void build_monrow(Part& p) {
 // on tracks 0-2; the LINK riser comes up from the row below to track 3.
 constexpr int kTrGclk = 0, kTrSe = 1, kTrClk = 2, kTrLink = 3, kArrayTracks = 4;
 constexpr int kHopTracks = 6;  // the tA column: hop pad, DATA vertical, hop pad, SE drop
-void build_array(Part& p, int rows, int cols) {
+void build_array(Part& p, int rows, int cols, const std::string& ff) {
   using names = std::vector<std::string>;
   const Coord H = slice::pitch, T = slice::track;
   std::string hopcol = p.filler(kHopTracks);
   names row = {kTap, kClkgate, kTap, kTap};
-  for (int c = 0; c < cols; ++c) row = row + names{hopcol, kMux, kTap, kArrayFF};
+  for (int c = 0; c < cols; ++c) row = row + names{hopcol, kMux, kTap, ff};
   row = row + names{kTap, kTap, kTap} + repeat(kTap, kPowerSlices);
   p.channel(kArrayTracks);
   const Coord row_pitch = H + slice::met1_rail_half - p.bottom();
@@ -658,17 +657,59 @@ void build_top(Part& p) {
 
 }  // namespace
 
+const std::vector<std::string>& array_flip_flops() {
+  static const std::vector<std::string> ffs = {"proposed", "hossain", "blair", "khan", "pedram",
+                                                "celement", "celement_balanced", "nand", "nand_balanced"};
+  return ffs;
+}
+
+std::string array_part(const std::string& ff) {
+  return ff == array_flip_flops().front() ? "rudet_tile__array" : "rudet_tile__array_" + ff;
+}
+std::string array_row_part(const std::string& ff) {
+  return ff == array_flip_flops().front() ? "rudet_tile__array_row" : "rudet_tile__array_row_" + ff;
+}
+
+// The tile's parts, and for each array option one row (1 x 8) of its array: cheap to sign off,
+// so `make` signs them off and CI simulates one of them (docs/tile.md).
+const std::vector<PartEntry>& tile_parts() {
+  static const std::vector<PartEntry> parts = [] {
+    std::vector<PartEntry> v = {
+        {"rudet_tile__ring", "ring oscillator: nand2 enable + 40 slice inverters (41 stages), buffered tap"},
+        {"rudet_tile__chain", "delay chain of 12 slice inverters (the ring's stage delay)"},
+        {"rudet_tile__monrow", "monitor row: 2 detff_monitor cells on shared D and CLK (each through an input buffer), ERR flags ORed to ERR"},
+        {"rudet_tile__taps", "tapped delay line: 16 tapsel stages, one-hot tap select S0..S15, output TAP"},
+        {"rudet_tile__array", "addressable 8x8 array of proposed DETFFs: per-row write clock, column data, scan chain SI -> SO"},
+        {"rudet_tile__array_row", "one row of the array generator (1 x 8): the extracted-netlist write/scan check"},
+        {"rudet_tile__array_col", "one column of the array generator (8 x 1): the extracted-netlist write/scan check"},
+    };
+    for (auto& ff : array_flip_flops())
+      if (ff != array_flip_flops().front())
+        v.push_back({array_row_part(ff), "one row (1 x 8) of the array with rudet_sl__detff_" + ff + " (array option)"});
+    v.push_back({"rudet_tile__top", "the top tile: ring, chain, two tap lines (data, clock) driving the monitor row, array; met2 pins at the edges"});
+    return v;
+  }();
+  return parts;
+}
+
+// The 8 x 8 array of each non-default option (`make array-options`).
+const std::vector<PartEntry>& array_option_parts() {
+  static const std::vector<PartEntry> parts = [] {
+    std::vector<PartEntry> v;
+    for (auto& ff : array_flip_flops())
+      if (ff != array_flip_flops().front())
+        v.push_back({array_part(ff), "the 8x8 array with rudet_sl__detff_" + ff + " as its flip-flop (array option)"});
+    return v;
+  }();
+  return parts;
+}
+
 const std::vector<PartEntry>& all_parts() {
-  static const std::vector<PartEntry> parts = {
-      {"rudet_tile__ring", "ring oscillator: nand2 enable + 40 slice inverters (41 stages), buffered tap"},
-      {"rudet_tile__chain", "delay chain of 12 slice inverters (the ring's stage delay)"},
-      {"rudet_tile__monrow", "monitor row: 2 detff_monitor cells on shared D and CLK (each through an input buffer), ERR flags ORed to ERR"},
-      {"rudet_tile__taps", "tapped delay line: 16 tapsel stages, one-hot tap select S0..S15, output TAP"},
-      {"rudet_tile__array", "addressable 8x8 array of proposed DETFFs: per-row write clock, column data, scan chain SI -> SO"},
-      {"rudet_tile__array_row", "one row of the array generator (1 x 8): the extracted-netlist write/scan check"},
-      {"rudet_tile__array_col", "one column of the array generator (8 x 1): the extracted-netlist write/scan check"},
-      {"rudet_tile__top", "the top tile: ring, chain, two tap lines (data, clock) driving the monitor row, array; met2 pins at the edges"},
-  };
+  static const std::vector<PartEntry> parts = [] {
+    std::vector<PartEntry> v = tile_parts();
+    v.insert(v.end(), array_option_parts().begin(), array_option_parts().end());
+    return v;
+  }();
   return parts;
 }
 
@@ -686,9 +727,13 @@ const geom::Cell& build_part(geom::Library& lib, const tech::Rules& r, const std
   else if (name == "rudet_tile__chain") build_chain(p);
   else if (name == "rudet_tile__taps") build_taps(p);
   else if (name == "rudet_tile__monrow") build_monrow(p);
-  else if (name == "rudet_tile__array") build_array(p, array_rows, array_cols);
-  else if (name == "rudet_tile__array_row") build_array(p, 1, array_cols);
-  else if (name == "rudet_tile__array_col") build_array(p, array_rows, 1);
+  else if (name == "rudet_tile__array_col") build_array(p, array_rows, 1, "rudet_sl__detff_" + array_flip_flops().front());
+  else if (name.rfind("rudet_tile__array", 0) == 0) {
+    for (auto& ff : array_flip_flops()) {
+      if (name == array_part(ff)) build_array(p, array_rows, array_cols, "rudet_sl__detff_" + ff);
+      if (name == array_row_part(ff)) build_array(p, 1, array_cols, "rudet_sl__detff_" + ff);
+    }
+  }
   else if (name == "rudet_tile__top") build_top(p);
   return p.cell();
 }

@@ -14,6 +14,17 @@ struct PartEntry {
   std::string name;
   std::string description;
 };
+// The array's flip-flop options (slice DETFFs with pins D, CLK, Q, named without the
+// rudet_sl__detff_ prefix).  The first is the default: the top tile's rudet_tile__array and
+// rudet_tile__array_row; every other option o has the parts rudet_tile__array_o (8 x 8) and
+// rudet_tile__array_row_o (1 x 8) (docs/tile.md).
+const std::vector<std::string>& array_flip_flops();
+std::string array_part(const std::string& option);
+std::string array_row_part(const std::string& option);
+// `rudet parts`: the tile's parts and each option's row.  `rudet parts --array-options`: the
+// options' 8 x 8 arrays.  all_parts(): both (what `rudet tile --all` draws).
+const std::vector<PartEntry>& tile_parts();
+const std::vector<PartEntry>& array_option_parts();
 const std::vector<PartEntry>& all_parts();
 bool is_part(const std::string& name);
 

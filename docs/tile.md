@@ -31,6 +31,7 @@ the cells' hand CDL), and the yield audit.
 | `rudet_tile__monrow` | 136.68 x 6.25 (row 4.08 + channel 2.17) | `D`, `CLK` bottom edge (the input buffers' first columns); `Q0`, `Q1` top edge; `ERR` right edge, data track; `VGND`, `VPWR` bottom edge, power column at the left |
 | `rudet_tile__array` | 222.36 x 51.12 (8 rows of 4.08 + a 2.17 channel below each) | `DATA0`..`DATA7` bottom edge (one per column); `SI`, `CLK`, `SE` bottom edge; `WE0`..`WE7` left edge, data track of row r; `SO` top edge; `VGND`, `VPWR` bottom edge, power column at the right |
 | `rudet_tile__array_row`, `rudet_tile__array_col` | 222.36 x 6.25, 48.62 x 51.12 | the same generator for 1 x 8 and 8 x 1 (the extracted-netlist check); pins as the array (`WE0`, `DATA0`) |
+| `rudet_tile__array_<option>`, `rudet_tile__array_row_<option>` | 216.92-303.96 x 51.12, x 6.25 | the array (8 x 8) and its row (1 x 8) with another flip-flop (see *Array options*); pins as the array |
 
 ## The parts
 - **Ring oscillator** (`rudet_tile__ring`): a `rudet_sl__nand2` (A = EN, B = the ring's last
@@ -129,6 +130,50 @@ read back through the scan chain, bit exact:
   Verilog models.
 - Damage: the hop into column 4 removed from a copy of the row's layout reads back bits 4..7 and
   fails on bit 3; mux (3,4)'s SI cut in a copy of the netlist fails exactly on chain bits 0..27.
+
+## Array options (issue 8)
+The array's flip-flop can be any slice DETFF with pins D, CLK, Q: the default `proposed`
+(`rudet_tile__array`, the one in the top tile) or one of the options `hossain`, `blair`, `khan`,
+`pedram`, `celement`, `celement_balanced`, `nand`, `nand_balanced` (not the monitor: it has ERR).
+Each option `o` is two more parts from the same generator (`build_array`, flip-flop
+`rudet_sl__detff_o`): `rudet_tile__array_o` (8 x 8) and `rudet_tile__array_row_o` (1 x 8). The
+list is `array_flip_flops()` in `src/tile/tile.cpp`.
+
+- **Why parts, not a `--array-ff` option of `rudet tile`:** everything downstream works by part
+  name (sign-off rows in `build/signoff/<part>/`, the hand netlist `tile/<part>.cdl`, `array_scan.py
+  --part`, the tests' reuse of `make`'s rows), so the options sit beside each other in one build
+  and none replaces another's GDS. An option flag would give one GDS name two layouts.
+- **Listing:** `rudet parts` lists the tile's parts and each option's row (`make` signs them off
+  with the other parts); `rudet parts --array-options` lists the options' 8 x 8 arrays, signed
+  off by `make array-options` only (about 45 s each: 8 of them would add about 7 minutes to
+  CI on 2 cores). `rudet tile --all` draws both (about 1 s).
+- **Width:** the row pitch (the slice pitch plus the channel) is the same for every option; the
+  width follows the flip-flop slice (12.24 um Pedram to 23.12 um balanced NAND):
+
+| option | slice width (um) | 8 x 8 (um) |
+|---|---|---|
+| proposed (default), hossain | 12.92 | 222.36 x 51.12 |
+| blair, khan | 13.94 | 230.52 x 51.12 |
+| pedram | 12.24 | 216.92 x 51.12 |
+| celement | 19.38 | 274.04 x 51.12 |
+| celement_balanced | 22.10 | 295.80 x 51.12 |
+| nand | 20.40 | 282.20 x 51.12 |
+| nand_balanced | 23.12 | 303.96 x 51.12 |
+
+  Every slice has the same pins at the same heights (D and Q on the data track, CLK in row 2),
+  so the mux's Y still abuts D on the data track and the chain, the hops and the drops are
+  unchanged. The top tile keeps the default; a wider option would move the array's right edge.
+- **Hand netlists:** `tile/rudet_tile__array_o.cdl` and `tile/rudet_tile__array_row_o.cdl`,
+  written like the default's (one line per instance) with `rudet_sl__detff_o` in every flip-flop
+  line. `tests/test_array.py` checks that each is the default's netlist instance for instance
+  with only that flip-flop changed, and that the options are exactly the slice DETFFs whose hand
+  CDL has the ports D CLK Q VPWR VGND.
+- **Checks:** `make` signs off each option's row (both DRC decks 0, LVS unique match, no
+  avoidable single cut); `make array-options` signs off each option's 8 x 8 the same way and
+  runs every option's row through `spice/array_scan.py` at tt and ss
+  (`reports/tile_array_options.md`). `make check` re-judges the rows from `make`'s sign-off,
+  runs every option's 8 x 8 at gate level (`flow/array_gatesim.py`) and the `nand` row's extracted
+  write/scan at tt.
 
 ## The top tile (`rudet_tile__top`)
 754.46 x 55.33 um (41 745 um^2). Built by `build_top` in `src/tile/tile.cpp`: the parts stand
