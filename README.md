@@ -316,6 +316,11 @@ Results: `reports/tile.md`.
   `DATA<c>`; with SE = 1 the 64 bits shift out at `SO`, one per clock edge (both edges).
   222.36 x 51.12 um. `rudet_tile__array_row` (1 x 8) and `rudet_tile__array_col` (8 x 1) are the
   same generator's row and column for the extracted-netlist check.
+- Array options (issue 8): the array's flip-flop can be any slice DETFF with D, CLK, Q
+  (`rudet_tile__array_<o>`, 8 x 8, and `rudet_tile__array_row_<o>`, 1 x 8, for `o` = hossain,
+  blair, khan, pedram, celement, celement_balanced, nand, nand_balanced); the top tile keeps the
+  proposed one. `make` signs off the option rows, `make array-options` the 8 x 8 arrays and every
+  option row's write/scan at tt and ss (`reports/tile_array_options.md`). See `docs/tile.md`.
 - `rudet_tile__top`: the tile, 754.46 x 55.33 um: every part on a channel with the power buses;
   the two tap lines drive the monitor row's D and CLK (through its input buffers); 61 signal pins and VGND/VPWR on met2 at
   the bottom and top edges (pin list in `docs/tile.md`).
@@ -363,7 +368,7 @@ build/rudet gen   [--rules F] [--out DIR] (--all | CELL...)   # GDS, .mag, LEF +
 build/rudet audit [--rules F] [--out DIR] (--all | CELL... | --gds FILE CELL)
 build/rudet damage CELL KIND OUT.gds                          # planted damage for the tests
 build/rudet dump CELL                                         # flat shapes (readback test)
-build/rudet parts                                             # the test tile's parts
+build/rudet parts [--array-options]                           # the test tile's parts (the array options' 8 x 8)
 build/rudet tile  [--rules F] [--out DIR] (--all | PART...)   # GDS and .mag of tile parts
 ```
 
@@ -445,7 +450,9 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   exact, on the extracted row and column at tt and on the 8 x 8 at gate level; a scan link cut
   in a copy of the row's layout fails on chain bit 3 only (bits 4..7 still read back), and a
   link cut in a copy of the netlist fails on exactly chain bits 0..27; a netlist naming an
-  unknown cell is refused.
+  unknown cell is refused. Array options: the options are exactly the slice DETFFs with ports D
+  CLK Q; each option's hand netlists are the default's with only the flip-flop changed; every
+  option's 8 x 8 at gate level; the nand row's extracted write/scan at tt (about 20 s more).
 
 The sign-off of a cell has five parts:
 1. Magic `drc(full)` and the kit KLayout deck (`sky130A_mr.drc`, feol+beol) on

@@ -139,3 +139,14 @@ the 60 min budget. `test_func` is now the larger part of it. On this loaded mach
 `tests/run.py -j 3` did not finish within 35 min: after 33 min, `test_func` had started 12 of its
 42 runs, and the slice monitor's runs took more than 8 min each. Each new row cell's function
 runs were timed on their own (80-285 s each, in pairs).
+
+## Issue 8: the array options (branch array_opts)
+
+Measured on 2 cores (`taskset -c 2,3`, core 3 shared with a long corner run, so pessimistic):
+- `make` (tile-signoff): 8 option rows (1 x 8) signed off, 55 s at `-P 2`; `rudet tile --all`
+  draws the options in about 1 s more.
+- `make check`: the nand row's extracted write/scan at tt 19.7 s, the eight options' 8 x 8 at gate
+  level 1.2 s, the netlist and option-list checks under 0.1 s; the option rows' sign-off is
+  judged from `make`'s rows (`test_tile_parts_sign_off` 0.2 s).
+- Added: about 1.3 minutes. Not in CI: `make array-options` (the eight 8 x 8 sign-offs, about 45 s
+  each, and every option row at tt and ss), 619 s with `make gen` on `-j 2`.

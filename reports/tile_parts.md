@@ -11,7 +11,15 @@ Written by `flow/tile_report.py` (`make tile`). Parts and pins: `docs/tile.md`. 
 | `rudet_tile__array` | addressable 8x8 array of proposed DETFFs: per-row write clock, column data, scan chain SI -> SO | 222.36 x 51.12 | 11367 | 0 | 0 | match | 1408 | 0 |
 | `rudet_tile__array_row` | one row of the array generator (1 x 8): the extracted-netlist write/scan check | 222.36 x 6.25 | 1390 | 0 | 0 | match | 176 | 0 |
 | `rudet_tile__array_col` | one column of the array generator (8 x 1): the extracted-netlist write/scan check | 48.62 x 51.12 | 2485 | 0 | 0 | match | 176 | 0 |
-| `rudet_tile__top` | the top tile: ring, chain, two tap lines (data, clock) driving the monitor row, array; met2 pins at the edges | 754.46 x 55.33 | 41745 | 0 | 0 | match | 1593 | 0 |
+| `rudet_tile__array_row_hossain` | one row (1 x 8) of the array with rudet_sl__detff_hossain (array option) | 222.36 x 6.25 | 1390 | 0 | 0 | match | 144 | 0 |
+| `rudet_tile__array_row_blair` | one row (1 x 8) of the array with rudet_sl__detff_blair (array option) | 230.52 x 6.25 | 1441 | 0 | 0 | match | 192 | 0 |
+| `rudet_tile__array_row_khan` | one row (1 x 8) of the array with rudet_sl__detff_khan (array option) | 230.52 x 6.25 | 1441 | 0 | 0 | match | 184 | 0 |
+| `rudet_tile__array_row_pedram` | one row (1 x 8) of the array with rudet_sl__detff_pedram (array option) | 216.92 x 6.25 | 1356 | 0 | 0 | match | 168 | 0 |
+| `rudet_tile__array_row_celement` | one row (1 x 8) of the array with rudet_sl__detff_celement (array option) | 274.04 x 6.25 | 1713 | 0 | 0 | match | 248 | 0 |
+| `rudet_tile__array_row_celement_balanced` | one row (1 x 8) of the array with rudet_sl__detff_celement_balanced (array option) | 295.80 x 6.25 | 1849 | 0 | 0 | match | 344 | 0 |
+| `rudet_tile__array_row_nand` | one row (1 x 8) of the array with rudet_sl__detff_nand (array option) | 282.20 x 6.25 | 1764 | 0 | 0 | match | 208 | 0 |
+| `rudet_tile__array_row_nand_balanced` | one row (1 x 8) of the array with rudet_sl__detff_nand_balanced (array option) | 303.96 x 6.25 | 1900 | 0 | 0 | match | 304 | 0 |
+| `rudet_tile__top` | the top tile: ring, chain, two tap lines (data, clock) driving the monitor row, array; met2 pins at the edges | 754.46 x 55.33 | 41744 | 0 | 0 | match | 1593 | 0 |
 
 ## Ring oscillator against the stage delay
 
