@@ -1,5 +1,33 @@
 # CI wall times (`.ci/run` on a fresh clone)
 
+## Session 4 (2026-12-16): the 2-core budget measured
+
+Runs of `taskset -c C1,C2 bash .ci/run` on a clean clone, on this 8-core machine while other
+work (a corner run, helpers) kept the remaining cores busy (load average 13-19), so each figure
+is on the high side of what a quiet 2-core machine gives.
+
+| tree | `make` | `make check` | total | result |
+|---|---|---|---|---|
+| session-3 final (2f66593), cores 0,1 | 592 s | 3017 s | **3609 s (60.2 min): over the budget** | 54 passed |
+| + function test at 50 ps largest step, Monte Carlo off-run 4 samples, generation 3-4x faster (e64d130), cores 3,4 | 596 s | 1323 s | **1920 s (32.0 min)** | 55 passed |
+
+The landed session-3 CI took 1713 s on the CI machine. What the first row showed: `test_func`
+(2530 s wall, 40 extracted runs at a 5 ps largest step) set the total. The savings:
+- `spice/detff_func.py` largest step 5 ps -> 50 ps: the check reads levels 0.1 ns before each
+  edge, and ngspice's truncation-error control still steps finely through every edge. Measured
+  on the monitor and Hossain slices at ss: sample voltages equal within 1 mV, ngspice time a
+  quarter. `test_func` 2530 s -> 485 s. (The ERR sweep keeps its 20 ps: there the arrival times
+  are the measurement; 50 ps moved one band by more than a tap, so it was not taken.)
+- The Monte Carlo smoke test's statistics-off damage run uses 4 samples in one session (the
+  refusal is the same): 494 s -> 205 s.
+- Library generation (branch genspeed) 3-4x faster: `test_deterministic_output` 32 s -> 6 s.
+- Test and simulation scripts take their default parallelism from the CPU affinity
+  (`os.sched_getaffinity`), so under `taskset` they no longer start 8 workers on 2 cores.
+
+Slowest tests in the 32-min run: ERR sweep at tt 541 s, `test_func` 485 s, Liberty re-simulation
+299 s, Monte Carlo smoke 206 s, shadow-cut ERR sweep 197 s, `.mag` extraction 153 s, ring 149 s,
+block 137 s.
+
 ## Session 3 (2026-12-16): every branch merged, clean clone of main
 
 `bash .ci/run` on a clean clone, all 8 cores, machine otherwise quiet: `make` 287 s, `make check`
