@@ -2,7 +2,10 @@
 """Sign-off contexts of a row cell, built from the kit's own tap cell (read in place from the
 kit GDS, never copied into the repository): <cell>__ctx is tap | cell | tap, and <cell>__array
 three rows (the middle one mirrored, MX, sharing rails) of tap | cell | cell (MY) | cell | tap;
-for cells wider than LONE_MAX, five rows of two cells with staggered taps (see below).
+for cells wider than LONE_MAX, five rows of two cells with staggered taps (see below).  A
+double-height cell (unithddbl, 5.44 um: rails VGND / VPWR / VGND, taps of its own) has a kit tap in
+each of its two rows at both ends in the context, and three stacked double rows (the middle one
+mirrored) of tap | cell | cell (MY) | cell | tap in the array.
 usage: flow/row_context.py CELL   (reads build/gds/CELL.gds, writes build/gds/CELL__ctx.gds and
        build/gds/CELL__array.gds).  Run with /usr/bin/python3 (klayout.db)."""
 import os, sys
@@ -35,11 +38,15 @@ def main():
     tap = ly.create_cell(TAP)
     tap.copy_tree(ktap)
     w = ours.bbox().width()
+    h = ROW_H
     # The cell's abutment width is its prBoundary (235/4); the bbox may include the nwell overhang.
     pb = ly.find_layer(235, 4)
     if pb is not None:
         b = kdb.Region(ours.begin_shapes_rec(pb)).bbox()
         w = b.width()
+        h = b.height()
+    if h not in (ROW_H, 2 * ROW_H):
+        sys.exit(f"row_context.py: {cell} is {h} nm high, neither one nor two unithd rows")
     tw = 460
 
     def put(top, c, x, y, mx=False, my=False):
@@ -57,6 +64,9 @@ def main():
     put(ctx, tap, 0, 0)
     put(ctx, ours, tw, 0)
     put(ctx, tap, tw + w, 0)
+    if h == 2 * ROW_H:  # the upper row of a double-height cell is a mirrored unithd row
+        put(ctx, tap, 0, h, mx=True)
+        put(ctx, tap, tw + w, h, mx=True)
     arr = ly.create_cell(cell + "__array")
     def row_of(y, mx, items):
         """items: 'tap', 'cell' or 'cell_my', placed left to right from x = 0."""
@@ -72,7 +82,25 @@ def main():
                 put(arr, ours, x + w, y, mx=mx, my=True)
                 x += w
 
-    if w <= LONE_MAX:
+    if h == 2 * ROW_H:
+        # Double height: the cell's own taps keep its diffusion within the latch-up reach, so
+        # cells abut directly (left to left and right to right); the kit taps at the row ends
+        # cover nothing of ours, they check the abutment with kit cells.  Each double row is a
+        # lower unithd row and a mirrored upper one; the middle double row is mirrored as a whole.
+        def dbl_row(y, mx):
+            x = 0
+            for it in ["tap", "cell", "cell_my", "cell", "tap"]:
+                if it == "tap":
+                    put(arr, tap, x, y)
+                    put(arr, tap, x, y + h, mx=True)
+                    x += tw
+                else:
+                    put(arr, ours, x + (w if it == "cell_my" else 0), y + (h if mx else 0), mx=mx, my=it == "cell_my")
+                    x += w
+        dbl_row(0, False)
+        dbl_row(h, True)
+        dbl_row(2 * h, False)
+    elif w <= LONE_MAX:
         for r in range(3):
             row_of(2 * ROW_H if r == 1 else r * ROW_H, r == 1, ["tap", "cell", "cell_my", "cell", "tap"])
     else:

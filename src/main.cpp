@@ -113,7 +113,7 @@ int cmd_gen(const Args& a) {
       rudet::geom::write_mag_hierarchy(*ctx[i].first, a.out + "/mag");
       rudet::geom::write_mag_hierarchy(*ctx[i].second, a.out + "/mag");
     }
-    rudet::geom::write_atomic(a.out + "/lef/" + c.name + ".lef", rudet::views::lef_text(c, row ? "unithd" : ""));
+    rudet::geom::write_atomic(a.out + "/lef/" + c.name + ".lef", rudet::views::lef_text(c, !row ? "" : c.boundary.height() == rudet::cells::row::dbl_height ? "unithddbl" : "unithd"));
     std::cout << "generated " << c.name << " " << c.boundary.width() / 1000.0 << " x " << c.boundary.height() / 1000.0
               << " um\n";
   }

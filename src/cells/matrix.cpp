@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <map>
 #include <set>
+#include <tuple>
 #include <stdexcept>
 #include "devices/contact.hpp"
 #include "geom/region.hpp"
@@ -25,17 +26,20 @@ struct ColumnUse {
 std::string other(const Mos& m, const std::string& n) { return m.d == n ? m.s : m.d; }
 bool has(const Mos& m, const std::string& n) { return m.d == n || m.s == n; }
 
-// Geometry of a form: routing grid and the two device rows.
+// Geometry of a form: routing grid and the two device rows (of each half: the double-height
+// form has a second pair, the mirror image of the first about the middle rail).
 struct Frame {
-  Coord height, x0, pitch_y;
+  Coord height, x0, y0, pitch_y;
   int grid_rows;
-  Coord ntop, pbot;          // channel-side edges of the n and p rows
+  int halves = 1;
+  Coord ntop, pbot;          // channel-side edges of the n and p rows (lower half)
   Coord n_max_w, p_max_w;
   Coord rail_li_half, rail_met1_half;
 };
 
 Frame frame_of(const tech::Rules& r, Form form) {
   Frame f;
+  f.y0 = 0;
   if (form == Form::slice) {
     f.height = slice::pitch;
     f.grid_rows = 9;  // rows 0..8, rails on 0 and 8
@@ -47,8 +51,9 @@ Frame frame_of(const tech::Rules& r, Form form) {
     f.rail_li_half = devices::tap_half_height(r);
     f.rail_met1_half = slice::met1_rail_half;
   } else {
-    f.height = row::height;
-    f.grid_rows = 7;  // rows 0..6, 0.455 um apart with the thin-wire routing style
+    f.height = form == Form::dbl ? row::dbl_height : row::height;
+    f.halves = form == Form::dbl ? 2 : 1;
+    f.grid_rows = form == Form::dbl ? 13 : 7;  // rows 0..6 (0..12), 0.455 um apart with the thin-wire style
     f.x0 = row::site_width;
     // One poly-contact level between the rows: licon.14 above the n row, licon.9 + the psdm
     // enclosure below the p row; the p row starts where nwell encloses it (kit nwell edge 1.305).
@@ -61,20 +66,29 @@ Frame frame_of(const tech::Rules& r, Form form) {
     f.rail_met1_half = um(0.24);  // the kit's 0.48 um rails, so OpenROAD's followpins line up
   }
   // Rows evenly spread over the height, rounded up to the grid (the row form's top row then
-  // sits 5 nm above the VPWR rail centre; it belongs to the rail and is never routed).
+  // sits 5 nm above the VPWR rail centre; it belongs to the rail and is never routed).  The
+  // double-height grid is centred, so that it is its own mirror image about the middle rail and
+  // both halves see the grid alike (the rail rows 10 nm outside the outer rails).
   Coord span = f.grid_rows - 1;
   f.pitch_y = (f.height + span * geom::kGrid - 1) / span / geom::kGrid * geom::kGrid;
+  if (form == Form::dbl) f.y0 = (f.height - span * f.pitch_y) / 2;
   return f;
 }
 
-void draw_row_frame(Cell& c, const tech::Rules& r, const Frame& f, Coord width) {
+// Rails, wells and implants of the row forms.  ptap_implants / ntap_implants: the implant
+// patches of the double-height form's tap columns, cut out of the n and p implant bands.
+void draw_row_frame(Cell& c, const tech::Rules& r, const Frame& f, Coord width, const std::vector<Rect>& ptap_implants,
+                    const std::vector<Rect>& ntap_implants) {
   const Coord H = f.height;
+  const bool dbl = f.halves == 2;
   // Rails: the kit's li1 (0.17 um) and met1 (0.48 um) rails, so abutment with kit cells leaves
   // no notch.  The rail mcons, one per inner site, sit in the 0.17 um li1 band with no li1 beyond
   // it: kit cells in the next row draw li1 at the li1 spacing from that band, so an enclosure pad
   // would come too close to them.
   const Coord kit_li_half = um(0.085);
-  for (Coord y : {Coord(0), H}) {
+  std::vector<Coord> rails = {0, H};
+  if (dbl) rails = {0, row::height, H};
+  for (Coord y : rails) {
     Rect band{0, y - kit_li_half, width, y + kit_li_half};
     c.add_rect(Layer::li1, band);
     c.minimum_reasons.push_back({r.li1_width.id, band,
@@ -87,20 +101,33 @@ void draw_row_frame(Cell& c, const tech::Rules& r, const Frame& f, Coord width) 
       c.add_rect(Layer::mcon, Rect::centered(x, y, r.mcon_size.relaxed, r.mcon_size.relaxed));
   }
   // Wells and implants where the kit's cells have theirs, so that abutment joins them.
-  const Coord kit_over = um(0.19);
-  c.add_rect(Layer::nwell, {-kit_over, um(1.305), width + kit_over, H + kit_over});
-  c.add_rect(Layer::nsdm, {0, -kit_over, width, um(1.015)});
-  c.add_rect(Layer::psdm, {0, f.pbot - r.implant_enclosure_diff.relaxed, width, H + kit_over});
+  const Coord kit_over = um(0.19), kit_nwell = um(1.305), kit_nsdm = um(1.015);
+  c.add_rect(Layer::nwell, {-kit_over, kit_nwell, width + kit_over, dbl ? H - kit_nwell : H + kit_over});
+  geom::Region nsdm, psdm, holes_n, holes_p;
+  nsdm.add(Rect{0, -kit_over, width, kit_nsdm});
+  if (dbl) nsdm.add(Rect{0, H - kit_nsdm, width, H + kit_over});
+  const Coord p_edge = f.pbot - r.implant_enclosure_diff.relaxed;
+  psdm.add(Rect{0, p_edge, width, dbl ? H - p_edge : H + kit_over});
+  for (auto& q : ptap_implants) holes_n.add(q);
+  for (auto& q : ntap_implants) holes_p.add(q);
+  for (auto& q : (nsdm - holes_n).rects()) c.add_rect(Layer::nsdm, q);
+  for (auto& q : (psdm - holes_p).rects()) c.add_rect(Layer::psdm, q);
   c.add_pin("VGND", Layer::met1, {0, -f.rail_met1_half, width, f.rail_met1_half}, "INOUT", "GROUND");
-  c.add_pin("VPWR", Layer::met1, {0, H - f.rail_met1_half, width, H + f.rail_met1_half}, "INOUT", "POWER");
-  c.add_pin("VNB", Layer::pwell, {um(0.145), -um(0.085), um(0.315), um(0.085)}, "INOUT", "GROUND");
-  c.add_pin("VPB", Layer::nwell, {um(0.145), H - um(0.085), um(0.315), H + um(0.085)}, "INOUT", "POWER");
+  if (dbl) c.add_pin("VGND", Layer::met1, {0, H - f.rail_met1_half, width, H + f.rail_met1_half}, "INOUT", "GROUND");
+  const Coord vpwr = dbl ? row::height : H;
+  c.add_pin("VPWR", Layer::met1, {0, vpwr - f.rail_met1_half, width, vpwr + f.rail_met1_half}, "INOUT", "POWER");
+  // Body pins as the kit has them; the double-height form ties its wells to the rails with taps
+  // of its own (as the kit's tap cell, it has VPWR and VGND only).
+  if (!dbl) {
+    c.add_pin("VNB", Layer::pwell, {um(0.145), -um(0.085), um(0.315), um(0.085)}, "INOUT", "GROUND");
+    c.add_pin("VPB", Layer::nwell, {um(0.145), vpwr - um(0.085), um(0.315), vpwr + um(0.085)}, "INOUT", "POWER");
+  }
   c.boundary = {0, 0, width, H};
 }
 }  // namespace
 
-std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
-  struct Unit { const Mos* n = nullptr; const Mos* p = nullptr; };
+std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed, int* tap_col, int other_tap) {
+  struct Unit { const Mos* n = nullptr; const Mos* p = nullptr; bool tap = false; };
   std::vector<Unit> units;
   std::map<std::string, std::vector<const Mos*>> ng, pg;
   for (auto& m : spec.devices) (m.pmos ? pg : ng)[m.g].push_back(&m);
@@ -114,6 +141,7 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
     for (size_t i = k; i < a.size(); ++i) units.push_back({a[i], nullptr});
     for (size_t i = k; i < b.size(); ++i) units.push_back({nullptr, b[i]});
   }
+  if (tap_col) units.push_back({nullptr, nullptr, true});
   // Order the units along the row.  Each unit shares its left column with the previous one
   // when every row that has devices on both sides meets with the same net (orientations are
   // chosen to make that so); otherwise a gap column separates them.  The order is searched
@@ -125,6 +153,10 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
     int col = 1;
     for (int k : order) {
       const Unit& u = units[k];
+      if (u.tap) {  // the tap: halfway between two empty columns, then the next device's contact
+        out.push_back({u, "", "", "", "", out.empty() ? 0 : out.back().gate_col + 2});
+        continue;
+      }
       int best = -1;
       Placed bp;
       for (int fn = 0; fn < 2; ++fn)
@@ -142,7 +174,7 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
           score = ok ? score + 1 : 0;
           if (score > best) { best = score; bp = p; }
         }
-      if (!out.empty()) col = out.back().gate_col + (best > 0 ? 2 : 4);
+      if (!out.empty()) col = out.back().gate_col + (out.back().u.tap ? 3 : best > 0 ? 2 : 4);
       bp.gate_col = col;
       out.push_back(bp);
     }
@@ -164,14 +196,23 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
     }
     if (!spec.row_search.pins_anywhere)
       for (auto& pin : spec.pins) touch(pin.net, pin.left ? 0 : pl.back().gate_col + 1);
-    int width = pl.back().gate_col + 2, dens = 0, total = 0;
+    int width = pl.back().gate_col + 2, dens = 0, total = 0, off_centre = 0;
+    for (auto& p : pl)
+      if (p.u.tap) {
+        off_centre = std::abs(2 * p.gate_col + 1 - width);
+        // The other row's n-tap implant patch meets this one's at the middle rail: the same
+        // column, or far enough apart for the p implant between them (nsd.2 / psd.2).
+        const int d = std::abs(p.gate_col - other_tap);
+        if (d > 0 && d < 3) off_centre += 500;
+      }
     for (int c = 0; c < width; ++c) {
       int d = 0;
       for (auto& [n, sp] : span) d += sp.first < c && c <= sp.second;
       dens = std::max(dens, d);
       total += d;
     }
-    return dens * 1000 + total * 4 + width * 10;
+    const int over = spec.row_search.max_cols ? std::max(0, width - spec.row_search.max_cols) : 0;
+    return dens * 1000 + total * 4 + width * 10 + off_centre * 10 + over * 5000;
   };
   std::vector<int> order(units.size());
   for (size_t k = 0; k < units.size(); ++k) order[k] = static_cast<int>(k);
@@ -204,10 +245,13 @@ std::vector<Chain> auto_place(const MatrixSpec& spec, unsigned seed) {
   if (std::getenv("RUDET_ROUTE_DEBUG")) std::fprintf(stderr, "auto_place: cost %d (density x1000 + ...)\n", best_cost);
   // Chains per row: runs of devices whose gate columns are two apart.
   std::vector<Chain> chains;
+  for (auto& pl : placed)
+    if (pl.u.tap) *tap_col = pl.gate_col;
   for (int p = 0; p < 2; ++p) {
     Chain cur;
     int last_gate = -100;
     for (auto& pl : placed) {
+      if (pl.u.tap) { last_gate = -100; continue; }
       const Mos* m = p ? pl.u.p : pl.u.n;
       if (!m) continue;
       if (!cur.devices.empty() && pl.gate_col == last_gate + 2) {
@@ -227,6 +271,10 @@ namespace {
 void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form form) {
   const Frame f = frame_of(r, form);
   const Coord H = f.height;
+  // The upper half of the double-height form is the lower half's geometry mirrored about the
+  // middle rail (Hh); everything below is drawn in lower-half coordinates and mapped by M.
+  const Coord Hh = f.halves == 2 ? row::height : H;
+  auto M = [&](int h, Rect q) { return h ? Rect{q.x0, 2 * Hh - q.y1, q.x1, 2 * Hh - q.y0} : q; };
   const Coord px = route::min_pitch_x(r), py = f.pitch_y;
   const Coord x0 = f.x0;
   std::map<std::string, const Mos*> dev;
@@ -234,11 +282,11 @@ void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form fo
   std::map<std::string, int> used;
 
   // Lay out the chains on the columns of each row.
-  std::map<int, ColumnUse> rows[2];
-  std::map<std::string, std::pair<std::string, std::string>> sides;  // device -> (left, right) net
+  std::map<int, ColumnUse> rows[2][2];  // [half][n, p]
   int max_col = 0;
   for (auto& ch : spec.chains) {
-    auto& row = rows[ch.pmos ? 1 : 0];
+    if (ch.half < 0 || ch.half >= f.halves) throw std::runtime_error(c.name + ": chain in a half the form does not have");
+    auto& row = rows[ch.half][ch.pmos ? 1 : 0];
     // Orientation of the first device: the one for which every next device shares a net.
     std::string left;
     for (auto& dn : ch.devices)
@@ -283,16 +331,27 @@ void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form fo
     if (!used.count(m.name)) throw std::runtime_error(c.name + ": device " + m.name + " is not placed");
   // Chains of one row meet in a shared column or leave an empty column between them
   // (difftap.3 between their diffusions).
-  for (int p = 0; p < 2; ++p)
-    for (auto& [col, u] : rows[p])
-      if (!u.sd_net.empty()) {
-        auto nb = rows[p].find(col + 1);
-        if (nb != rows[p].end() && !nb->second.sd_net.empty())
-          throw std::runtime_error(c.name + ": chains at columns " + std::to_string(col) + " and " + std::to_string(col + 1) +
-                                   " too close (" + r.diff_spacing.id + ")");
-      }
+  for (int h = 0; h < f.halves; ++h)
+    for (int p = 0; p < 2; ++p)
+      for (auto& [col, u] : rows[h][p])
+        if (!u.sd_net.empty()) {
+          auto nb = rows[h][p].find(col + 1);
+          if (nb != rows[h][p].end() && !nb->second.sd_net.empty())
+            throw std::runtime_error(c.name + ": chains at columns " + std::to_string(col) + " and " + std::to_string(col + 1) +
+                                     " too close (" + r.diff_spacing.id + ")");
+        }
+  // Tap columns: a tap sits halfway between its column and the next, both free of devices of
+  // its half (the contacts beside them then keep the diffusion spacing).
+  if (!spec.taps.empty() && form != Form::dbl) throw std::logic_error(c.name + ": tap columns outside the double-height form");
+  for (auto& t : spec.taps) {
+    for (int p = 0; p < 2; ++p)
+      for (int col = t.col; col <= t.col + 1; ++col)
+        if (t.half < 0 || t.half >= f.halves || rows[t.half][p].count(col))
+          throw std::runtime_error(c.name + ": tap column " + std::to_string(t.col) + " meets a device");
+    max_col = std::max(max_col, t.col + 1);
+  }
   int cols = max_col + 1;
-  if (form == Form::row) {
+  if (form != Form::slice) {
     // Room for the staggered met1 pins of both ends (two columns per pin on each side).
     int k_in = 0, k_out = 0;
     for (auto& pin : spec.pins) (pin.left ? k_in : k_out)++;
@@ -300,12 +359,12 @@ void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form fo
   }
   Coord width = form == Form::slice ? round_to_width_grid(x0 + (cols - 1) * px + px)
                                     : x0 + (cols - 1) * px + row::site_width;
-  if (form == Form::row && width % row::site_width) throw std::logic_error(c.name + ": row cell off the site grid");
+  if (form != Form::slice && width % row::site_width) throw std::logic_error(c.name + ": row cell off the site grid");
   auto X = [&](int col) { return x0 + col * px; };
 
   const Coord ntop = f.ntop, pbot = f.pbot;
   const Coord ext = r.licon_size.relaxed / 2 + r.diff_enclosure_licon_end.relaxed;
-  route::GridRouter router(r, {x0, 0, px, py, cols, f.grid_rows, form == Form::row, spec.row_search.route_budget});
+  route::GridRouter router(r, {x0, f.y0, px, py, cols, f.grid_rows, form != Form::slice, spec.row_search.route_budget});
 
   // Diffusion, one rectangle per device.
   for (auto& ch : spec.chains)
@@ -315,86 +374,124 @@ void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form fo
       Coord y0 = ch.pmos ? pbot : ntop - m.w, y1 = ch.pmos ? pbot + m.w : ntop;
       if (m.w < um(0.42) || m.w > (ch.pmos ? f.p_max_w : f.n_max_w))
         throw std::runtime_error(c.name + ": " + m.name + " width outside 0.42 um .. row height");
-      c.add_rect(Layer::diff, {X(cs) - ext, y0, X(cs + 2) + ext, y1});
+      c.add_rect(Layer::diff, M(ch.half, {X(cs) - ext, y0, X(cs + 2) + ext, y1}));
     }
   // Source/drain contacts and their li1 straps; power straps run to their rail.
-  for (int p = 0; p < 2; ++p)
-    for (auto& [col, u] : rows[p]) {
-      if (u.sd_net.empty()) continue;
-      // Both devices cover the whole column, so the column is as tall as the wider one.
-      Coord w = *std::max_element(u.sd_w.begin(), u.sd_w.end());
-      Coord y0 = p ? pbot : ntop - w, y1 = p ? pbot + w : ntop;
-      Rect room{X(col) - r.licon_size.relaxed / 2, y0 + r.diff_enclosure_licon.relaxed, X(col) + r.licon_size.relaxed / 2,
-                y1 - r.diff_enclosure_licon.relaxed};
-      Rect cuts = devices::bbox(devices::draw_cuts(c, Layer::licon, room, r.licon_size, r.licon_spacing));
-      Rect strap = cuts.grown(r.li1_enclosure_mcon.relaxed, r.li1_enclosure_licon_end.relaxed);
-      if (u.sd_net == "VGND") {
-        if (p) throw std::runtime_error(c.name + ": VGND on a pmos");
-        strap.y0 = 0;
-      } else if (u.sd_net == "VPWR") {
-        if (!p) throw std::runtime_error(c.name + ": VPWR on an nmos");
-        strap.y1 = H;
+  for (int h = 0; h < f.halves; ++h)
+    for (int p = 0; p < 2; ++p)
+      for (auto& [col, u] : rows[h][p]) {
+        if (u.sd_net.empty()) continue;
+        // Both devices cover the whole column, so the column is as tall as the wider one.
+        Coord w = *std::max_element(u.sd_w.begin(), u.sd_w.end());
+        Coord y0 = p ? pbot : ntop - w, y1 = p ? pbot + w : ntop;
+        Rect room{X(col) - r.licon_size.relaxed / 2, y0 + r.diff_enclosure_licon.relaxed, X(col) + r.licon_size.relaxed / 2,
+                  y1 - r.diff_enclosure_licon.relaxed};
+        Rect cuts = M(h, devices::bbox(devices::draw_cuts(c, Layer::licon, M(h, room), r.licon_size, r.licon_spacing)));
+        Rect strap = cuts.grown(r.li1_enclosure_mcon.relaxed, r.li1_enclosure_licon_end.relaxed);
+        if (u.sd_net == "VGND") {
+          if (p) throw std::runtime_error(c.name + ": VGND on a pmos");
+          strap.y0 = 0;
+        } else if (u.sd_net == "VPWR") {
+          if (!p) throw std::runtime_error(c.name + ": VPWR on an nmos");
+          strap.y1 = Hh;
+        }
+        c.add_rect(Layer::li1, M(h, strap));
+        router.add_fixed({Layer::li1, M(h, strap), u.sd_net});
       }
-      c.add_rect(Layer::li1, strap);
-      router.add_fixed({Layer::li1, strap, u.sd_net});
-    }
   // Gates and their contacts.
   const Coord chan_mid = (3 * py + 4 * py) / 2;
   const Coord half = kGateLength / 2;
-  for (int col = 0; col < cols; ++col) {
-    const ColumnUse* g[2] = {nullptr, nullptr};
-    for (int p = 0; p < 2; ++p) {
-      auto it = rows[p].find(col);
-      if (it != rows[p].end() && !it->second.gate_net.empty()) g[p] = &it->second;
-    }
-    if (!g[0] && !g[1]) continue;
-    bool joint = g[0] && g[1] && g[0]->gate_net == g[1]->gate_net;
-    auto gate_at = [&](int cc) {
+  for (int h = 0; h < f.halves; ++h)
+    for (int col = 0; col < cols; ++col) {
+      auto& hr = rows[h];
+      const ColumnUse* g[2] = {nullptr, nullptr};
       for (int p = 0; p < 2; ++p) {
-        auto it = rows[p].find(cc);
-        if (it != rows[p].end() && !it->second.gate_net.empty()) return true;
+        auto it = hr[p].find(col);
+        if (it != hr[p].end() && !it->second.gate_net.empty()) g[p] = &it->second;
       }
-      return false;
-    };
-    // A poly line through the channel must not have a contact pad in a neighbouring column;
-    // in the row form every contact sits on the same level, so no two gates may be neighbours.
-    if ((joint || form == Form::row) && (gate_at(col - 1) || gate_at(col + 1)))
-      throw std::runtime_error(c.name + ": gate at column " + std::to_string(col) + " next to another gate (" +
-                               r.poly_spacing.id + ")");
-    if (form == Form::row && g[0] && g[1] && !joint)
-      throw std::runtime_error(c.name + ": row form cannot split the gates of column " + std::to_string(col));
-    Coord x = X(col);
-    auto contact = [&](Coord cy, int ncuts, const std::string& net) {
-      Coord h = ncuts * r.licon_size.relaxed + (ncuts - 1) * r.licon_spacing.relaxed;
-      Rect room = Rect::centered(x, cy, r.licon_size.relaxed, h);
-      Rect cuts = devices::bbox(devices::draw_cuts(c, Layer::licon, room, r.licon_size, r.licon_spacing));
-      Rect pad = cuts.grown(r.poly_enclosure_licon.relaxed, r.poly_enclosure_licon_end.relaxed);
-      c.add_rect(Layer::poly, pad);
-      c.add_rect(Layer::npc, cuts.grown(r.npc_enclosure_polylicon.relaxed));
+      if (!g[0] && !g[1]) continue;
+      bool joint = g[0] && g[1] && g[0]->gate_net == g[1]->gate_net;
+      auto gate_at = [&](int cc) {
+        for (int p = 0; p < 2; ++p) {
+          auto it = hr[p].find(cc);
+          if (it != hr[p].end() && !it->second.gate_net.empty()) return true;
+        }
+        return false;
+      };
+      // A poly line through the channel must not have a contact pad in a neighbouring column;
+      // in the row form every contact sits on the same level, so no two gates may be neighbours.
+      if ((joint || form != Form::slice) && (gate_at(col - 1) || gate_at(col + 1)))
+        throw std::runtime_error(c.name + ": gate at column " + std::to_string(col) + " next to another gate (" +
+                                 r.poly_spacing.id + ")");
+      if (form != Form::slice && g[0] && g[1] && !joint)
+        throw std::runtime_error(c.name + ": row form cannot split the gates of column " + std::to_string(col));
+      Coord x = X(col);
+      // Returns the poly pad in lower-half coordinates.
+      auto contact = [&](Coord cy, int ncuts, const std::string& net) {
+        Coord hgt = ncuts * r.licon_size.relaxed + (ncuts - 1) * r.licon_spacing.relaxed;
+        Rect room = Rect::centered(x, cy, r.licon_size.relaxed, hgt);
+        Rect cuts = devices::bbox(devices::draw_cuts(c, Layer::licon, M(h, room), r.licon_size, r.licon_spacing));
+        Rect pad = cuts.grown(r.poly_enclosure_licon.relaxed, r.poly_enclosure_licon_end.relaxed);
+        c.add_rect(Layer::poly, pad);
+        c.add_rect(Layer::npc, cuts.grown(r.npc_enclosure_polylicon.relaxed));
+        Rect li = cuts.grown(r.li1_enclosure_mcon.relaxed, r.li1_enclosure_licon_end.relaxed);
+        c.add_rect(Layer::li1, li);
+        router.add_fixed({Layer::li1, li, net});
+        return M(h, pad);
+      };
+      Coord n_contact = ntop + r.polylicon_spacing_diff.relaxed + r.licon_size.relaxed / 2;
+      Coord p_clear = std::max(r.polylicon_spacing_diff.relaxed, r.implant_enclosure_diff.relaxed + r.polylicon_spacing_psdm.relaxed);
+      Coord p_contact = pbot - p_clear - r.licon_size.relaxed / 2;
+      if (joint) {
+        Coord y0 = ntop - g[0]->gate_w - r.poly_endcap.relaxed, y1 = pbot + g[1]->gate_w + r.poly_endcap.relaxed;
+        c.add_rect(Layer::poly, M(h, {x - half, y0, x + half, y1}));
+        // Slice: two cuts in the middle of the channel.  Row: one cut at the single level.
+        if (form == Form::slice) contact(chan_mid, 2, g[0]->gate_net);
+        else contact(n_contact, 1, g[0]->gate_net);
+        continue;
+      }
+      if (g[0]) {  // n gate: contact just above the n row
+        Rect pad = contact(n_contact, 1, g[0]->gate_net);
+        c.add_rect(Layer::poly, M(h, {x - half, ntop - g[0]->gate_w - r.poly_endcap.relaxed, x + half, pad.y0 + half}));
+      }
+      if (g[1]) {  // p gate: contact just below the p row (at the single level in the row form)
+        Rect pad = contact(form == Form::slice ? p_contact : n_contact, 1, g[1]->gate_net);
+        c.add_rect(Layer::poly, M(h, {x - half, pad.y1 - half, x + half, pbot + g[1]->gate_w + r.poly_endcap.relaxed}));
+      }
+    }
+  // Tap columns of the double-height form: a p-tap joined to the VGND rail and an n-tap joined
+  // to the VPWR rail, each in its own implant patch cut out of the row's implant band.
+  std::vector<Rect> ptap_implants, ntap_implants;
+  for (auto& t : spec.taps) {
+    const Coord x = X(t.col) + px / 2, hw = r.diff_width.relaxed / 2, imp = r.implant_enclosure_diff.relaxed;
+    const Coord end = r.tap_enclosure_licon_end.relaxed;
+    const Coord kit_over = um(0.19), kit_nwell = um(1.305);
+    // n-tap: inside the n-well by its enclosure, up to the rail (the mirror half's tap continues it).
+    Rect ntap{x - hw, kit_nwell + r.nwell_enclosure_ntap.relaxed, x + hw, Hh};
+    // p-tap: above the kit's n implant strip along the rail; its p implant patch ends the implant
+    // spacing below the n-tap's patch (an n implant foot fills the space between them).
+    const Coord pimp_top = ntap.y0 - imp - r.implant_spacing.relaxed;
+    Rect ptap{x - hw, kit_over + imp, x + hw, pimp_top - imp};
+    for (auto [tap, net, rail_y] : {std::tuple{ptap, "VGND", Coord(0)}, std::tuple{ntap, "VPWR", Hh}}) {
+      c.add_rect(Layer::tap, M(t.half, tap));
+      Rect room{x - r.licon_size.relaxed / 2, tap.y0 + end, x + r.licon_size.relaxed / 2, tap.y1 - end};
+      Rect cuts = M(t.half, devices::bbox(devices::draw_cuts(c, Layer::licon, M(t.half, room), r.licon_size, r.licon_spacing)));
       Rect li = cuts.grown(r.li1_enclosure_mcon.relaxed, r.li1_enclosure_licon_end.relaxed);
-      c.add_rect(Layer::li1, li);
-      router.add_fixed({Layer::li1, li, net});
-      return pad;
-    };
-    Coord n_contact = ntop + r.polylicon_spacing_diff.relaxed + r.licon_size.relaxed / 2;
-    Coord p_clear = std::max(r.polylicon_spacing_diff.relaxed, r.implant_enclosure_diff.relaxed + r.polylicon_spacing_psdm.relaxed);
-    Coord p_contact = pbot - p_clear - r.licon_size.relaxed / 2;
-    if (joint) {
-      Coord y0 = ntop - g[0]->gate_w - r.poly_endcap.relaxed, y1 = pbot + g[1]->gate_w + r.poly_endcap.relaxed;
-      c.add_rect(Layer::poly, {x - half, y0, x + half, y1});
-      // Slice: two cuts in the middle of the channel.  Row: one cut at the single level.
-      if (form == Form::slice) contact(chan_mid, 2, g[0]->gate_net);
-      else contact(n_contact, 1, g[0]->gate_net);
-      continue;
+      if (rail_y == 0) li.y0 = 0;
+      else li.y1 = Hh;
+      c.add_rect(Layer::li1, M(t.half, li));
+      router.add_fixed({Layer::li1, M(t.half, li), net});
     }
-    if (g[0]) {  // n gate: contact just above the n row
-      Rect pad = contact(n_contact, 1, g[0]->gate_net);
-      c.add_rect(Layer::poly, {x - half, ntop - g[0]->gate_w - r.poly_endcap.relaxed, x + half, pad.y0 + half});
-    }
-    if (g[1]) {  // p gate: contact just below the p row (at the single level in the row form)
-      Rect pad = contact(form == Form::slice ? p_contact : n_contact, 1, g[1]->gate_net);
-      c.add_rect(Layer::poly, {x - half, pad.y1 - half, x + half, pbot + g[1]->gate_w + r.poly_endcap.relaxed});
-    }
+    Rect pimp{x - hw - imp, kit_over, x + hw + imp, pimp_top};
+    Rect nimp{x - hw - imp, ntap.y0 - imp, x + hw + imp, Hh};
+    // The n-tap's patch reaches down to the n implant band over a foot wider than the p-tap's
+    // patch, so that no two pieces of one implant meet at a corner only (nsd.1 / nsd.2).
+    Rect foot{pimp.x0 - r.implant_width.relaxed, pimp_top, pimp.x1 + r.implant_width.relaxed, nimp.y0};
+    c.add_rect(Layer::psdm, M(t.half, pimp));
+    c.add_rect(Layer::nsdm, M(t.half, nimp));
+    c.add_rect(Layer::nsdm, M(t.half, foot));
+    ptap_implants.push_back(M(t.half, pimp));
+    ntap_implants.push_back(M(t.half, nimp));
   }
   // Pins.
   Coord w2 = r.via_size.relaxed + 2 * r.met2_enclosure_via.relaxed;
@@ -413,26 +510,30 @@ void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form fo
     // kit's 0.34 um grid), placed over a column where the pin's net already has a terminal,
     // nearest the side the pin belongs to, so a pin never walls in another net's contacts; met2
     // is kept clear above them so that the block router can drop a via onto them.
-    // A met1 wire of the thin style (a taller pin would close the rows next to it).
+    // A met1 wire of the thin style (a taller pin would close the rows next to it).  In the
+    // double-height form a pin sits in the half of its terminal, on the mirrored rows.
     Coord ph = r.met1_width.relaxed / 2;
     Coord w1 = r.met1_width.relaxed;
+    const int half_rows = 7;  // grid rows 0..6 of one row (the rails on 0 and 6)
     std::set<std::pair<int, int>> taken;  // (row, column) of pin nodes
     for (auto& pin : spec.pins) {
-      std::vector<int> mine;
-      for (int p = 0; p < 2; ++p)
-        for (auto& [col, u] : rows[p])
-          if (u.sd_net == pin.net || u.gate_net == pin.net) mine.push_back(col);
+      std::vector<std::pair<int, int>> mine;  // (column, half)
+      for (int h = 0; h < f.halves; ++h)
+        for (int p = 0; p < 2; ++p)
+          for (auto& [col, u] : rows[h][p])
+            if (u.sd_net == pin.net || u.gate_net == pin.net) mine.push_back({col, h});
       if (mine.empty()) throw std::runtime_error(c.name + ": pin " + pin.net + " has no device terminal");
       std::sort(mine.begin(), mine.end());
       if (!pin.left) std::reverse(mine.begin(), mine.end());
       bool placed = false;
-      for (int col : mine) {
-        for (int rowi = 2; rowi <= f.grid_rows - 3 && !placed; ++rowi) {
+      for (auto [col, h] : mine) {
+        for (int ri = 2; ri <= half_rows - 3 && !placed; ++ri) {
+          int rowi = h ? f.grid_rows - 1 - ri : ri;
           int c0 = col + 1 < cols ? col : col - 1;
           if (taken.count({rowi, c0}) || taken.count({rowi, c0 + 1}) || taken.count({rowi, c0 - 1}) ||
               taken.count({rowi, c0 + 2}))
             continue;
-          Coord y = rowi * py;
+          Coord y = f.y0 + rowi * py;
           Rect pr{X(c0) - w1 / 2, y - ph, X(c0 + 1) + w1 / 2, y + ph};
           c.add_rect(Layer::met1, pr);
           c.add_pin(pin.net, Layer::met1, pr, pin.direction);
@@ -449,10 +550,12 @@ void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form fo
   }
   // Rails as the router sees them.
   Coord lh = f.rail_li_half, mh = f.rail_met1_half;
-  router.add_fixed({Layer::li1, {0, -lh, width, lh}, "VGND"});
-  router.add_fixed({Layer::li1, {0, H - lh, width, H + lh}, "VPWR"});
-  router.add_fixed({Layer::met1, {0, -mh, width, mh}, "VGND"});
-  router.add_fixed({Layer::met1, {0, H - mh, width, H + mh}, "VPWR"});
+  std::vector<std::pair<Coord, const char*>> rails = {{0, "VGND"}, {H, "VPWR"}};
+  if (f.halves == 2) rails = {{0, "VGND"}, {Hh, "VPWR"}, {H, "VGND"}};
+  for (auto [y, net] : rails) {
+    router.add_fixed({Layer::li1, {0, y - lh, width, y + lh}, net});
+    router.add_fixed({Layer::met1, {0, y - mh, width, y + mh}, net});
+  }
   // met2 on the rail rows would meet the mirrored neighbour's: keep it off the edges.
   router.add_fixed({Layer::met2, {0, -geom::kGrid, width, geom::kGrid}, ""});
   router.add_fixed({Layer::met2, {0, H - geom::kGrid, width, H + geom::kGrid}, ""});
@@ -468,7 +571,7 @@ void build_placed(Cell& c, const tech::Rules& r, const MatrixSpec& spec, Form fo
     draw_slice_frame(c, r, width);
     return;
   }
-  draw_row_frame(c, r, f, width);
+  draw_row_frame(c, r, f, width, ptap_implants, ntap_implants);
   // A row pin is the whole met1 piece of its net that the pin stub lies in (its wires and cut
   // pads), so that the block router may drop a via anywhere on it and no same-net met1 is left
   // in the LEF as an obstruction next to the pin.
@@ -499,7 +602,44 @@ void build_matrix(Cell& c, const tech::Rules& r, const MatrixSpec& spec_in, Form
   std::string first_error;
   const RowSearch& rs = spec_in.row_search;
   for (int attempt = rs.first_attempt; attempt < rs.first_attempt + rs.attempts; ++attempt) {
-    spec.chains = auto_place(spec, 12345u + 7919u * static_cast<unsigned>(attempt));
+    const unsigned seed = 12345u + 7919u * static_cast<unsigned>(attempt);
+    if (form == Form::row) {
+      spec.chains = auto_place(spec, seed);
+    } else {
+      // Double height: each row placed on its own (with its tap column), the upper one mirrored.
+      spec.chains.clear();
+      spec.taps.clear();
+      std::set<std::string> upper(spec_in.upper.begin(), spec_in.upper.end());
+      for (int h = 0; h < 2; ++h) {
+        MatrixSpec part = spec_in;
+        part.devices.clear();
+        part.pins.clear();
+        for (auto& m : spec_in.devices)
+          if (upper.count(m.name) == static_cast<size_t>(h)) part.devices.push_back(m);
+        if (part.devices.empty()) throw std::runtime_error(c.name + ": a row of the double-height form has no device");
+        for (auto& pin : spec_in.pins)
+          for (auto& m : part.devices)
+            if (m.d == pin.net || m.g == pin.net || m.s == pin.net) { part.pins.push_back(pin); break; }
+        int tap_col = 0;
+        const int other_tap = h ? spec.taps[0].col : -1000;
+        for (Chain ch : auto_place(part, seed + static_cast<unsigned>(h), &tap_col, other_tap)) {
+          ch.half = h;
+          spec.chains.push_back(ch);
+        }
+        spec.taps.push_back({h, tap_col});
+        if (std::getenv("RUDET_ROUTE_DEBUG")) {
+          int last = tap_col + 1;
+          for (auto& ch : spec.chains)
+            if (ch.half == h) last = std::max(last, ch.col + 2 * static_cast<int>(ch.devices.size()));
+          std::fprintf(stderr, "row %d: %zu devices, tap column %d, last column %d\n", h, part.devices.size(), tap_col, last);
+        }
+      }
+      for (auto& u : spec_in.upper) {
+        bool known = false;
+        for (auto& m : spec_in.devices) known |= m.name == u;
+        if (!known) throw std::runtime_error(c.name + ": upper row names unknown device " + u);
+      }
+    }
     Cell tmp = c;
     try {
       build_placed(tmp, r, spec, form);

@@ -87,6 +87,30 @@ std::vector<CellEntry> with_row_cells() {
       [=] { return searched(row_spec(detff_nand16_spec(true)), {5, 24, 3000, true, true}); });
   row("rudet_sc__detff_celement_balanced_1", "row-cell DETFF (16 nm paper, C-element, path-balanced clock)",
       [=] { return searched(row_spec(detff_celement16_spec(true)), {0, 24, 3000}); });
+  // The timing monitor (66 transistors with the two fingers) as a double-height cell on the kit's
+  // unithddbl site: in one 2.72 um row it needs about 30 um of gate columns, more than the 27.1 um
+  // the block's tap cells leave free in a row (issue 6).  Lower row: the proposed DETFF and the
+  // ERR compare (aoi22 and Q's inverter); upper row: the delayed sampling pulse, the shadow latch
+  // and the nand / inverter that make ERR.  Each row has a tap column of its own.
+  auto dbl = [&](const std::string& name, const std::string& what, std::function<MatrixSpec()> spec) {
+    v.push_back({name, what, [spec](geom::Cell& c, const tech::Rules& r) { build_matrix(c, r, spec(), Form::dbl); }, spec,
+                 true});
+  };
+  auto monitor_rows = [](MatrixSpec s, RowSearch rs) {
+    s.row_search = rs;
+    for (const char* u : {"dl1", "dl2", "dl3", "dl4", "dl5", "dl6", "tgp0", "tgp1", "pinv", "pbuf", "tgs", "sinv", "sfb",
+                          "tgsf"})
+      for (const char* k : {"_n", "_p"}) s.upper.push_back(std::string(u) + k);
+    for (const char* u : {"nand_na", "nand_nb", "nand_pa", "nand_pb"}) s.upper.push_back(u);
+    return s;
+  };
+  dbl("rudet_sc__detff_monitor_1", "double-height row cell: timing monitor (proposed DETFF, shadow latch, ERR)",
+      [=] { return monitor_rows(row_spec(fingers_spec(detff_monitor_spec(), {"inv1_n", "inv3_n"})), {4, 24, 3000, true, true, 58}); });
+  dbl("rudet_sc__detff_monitor_2", "double-height row cell: timing monitor, drive 2",
+      [=] {
+        return monitor_rows(row_spec(fingers_spec(drive2_spec(detff_monitor_spec()), {"inv1_n", "inv3_n"})),
+                            {38, 24, 3000, true, true, 58});
+      });
   return v;
 }
 }  // namespace

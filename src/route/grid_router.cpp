@@ -591,6 +591,27 @@ void GridRouter::draw(geom::Cell& c) const {
     auto it = net_id_.find(f.net);
     if (!f.net.empty() && it != net_id_.end()) reg[{f.layer, it->second}].add(f.rect);
   }
+  // Thin style: pads of different widths on neighbouring nodes of one net can leave a notch
+  // narrower than the spacing between a pad's overhang and a wire of the same net (met1.2 in the
+  // double-height monitor).  Each net's metal is closed (grown and shrunk by just under half the
+  // spacing); what that adds is drawn where it keeps the spacing to every other net.
+  if (g_.thin)
+    for (auto& [key, region] : reg) {
+      if (key.first == Layer::mcon || key.first == Layer::via) continue;
+      int l = key.first == Layer::li1 ? 0 : key.first == Layer::met1 ? 1 : 2;
+      Coord d = spacing(r_, l) / 2 - geom::kGrid;
+      geom::Region others;
+      for (auto& [k2, other] : reg)
+        if (k2.first == key.first && k2.second != key.second) others = others | other;
+      for (auto& f : fixed_)
+        if (f.layer == key.first && (f.net.empty() || !net_id_.count(f.net) || net_id_.at(f.net) != key.second)) others.add(f.rect);
+      geom::Region near = others.grown(spacing(r_, l));
+      for (auto& piece : (region.grown(d).shrunk(d) - region).components())
+        if ((piece & near).empty()) {
+          for (auto& q : piece.rects()) c.add_rect(key.first, q);
+          region = region | piece;
+        }
+    }
   // Pads, bridges and fills of one net can close a ring; its hole would be below the metal
   // hole-area rule (m1.7, ...), so holes that hold nothing are filled.
   for (auto& [key, region] : reg) {
