@@ -44,17 +44,23 @@ def main():
              "|---|---|---|---|---|",
              f"| `{REF}` (kit) | {rw:.2f} x {rh:.2f} | {ra:.2f} | 1.00 | {rn} |"]
     cells = sorted(c for c in os.listdir(os.path.join(ROOT, "cells")) if c.startswith("rudet_sc__"))
-    ratios = []
+    ratios, monitors = [], []
     for c in cells:
         w, h = size(open(os.path.join(ROOT, "cells", c, f"{c}.lef")).read(), c)
         n = devices(open(os.path.join(ROOT, "cells", c, f"{c}.cdl")).read(), c)
         lines.append(f"| `{c}` | {w:.2f} x {h:.2f} | {w * h:.2f} | {w * h / ra:.2f} | {n} |")
-        if "detff" in c:
+        if "detff" in c and "monitor" not in c:
             ratios.append(w * h / ra)
+        if "monitor" in c:
+            monitors.append((c, w * h / ra))
     lines += ["", f"The DETFF row cells are {min(ratios):.2f}-{max(ratios):.2f}x the area of dfxtp_1: the relaxed rule column (wider",
               "wires, spacings and enclosures than the kit's minimum), two-cut contacts where there is",
               "room, one poly-contact level in the 2.72 um row, and all routing inside the cell on a",
               "0.46 x 0.455 um grid. The kit cell draws at the minimum rules with hand-placed li1."]
+    if monitors:
+        lines += ["", "The timing monitors (" + ", ".join(f"`{c}` {r:.2f}x" for c, r in monitors) + ") are a DETFF plus a",
+                  "delay line, a shadow latch and a compare, on the kit's double-height site (unithddbl, two rows)",
+                  "with tap columns of their own."]
     tmp = out + ".tmp"
     with open(tmp, "w") as f:
         f.write("\n".join(lines) + "\n")

@@ -168,10 +168,22 @@ def pin_head(name, direction, ind, extra=()):
     return s
 
 
+def has_body_pins(cell):
+    """True when the cell's hand CDL has the kit's body pins VPB and VNB on its .subckt line (the
+    one-row row cells; the double-height ones tie their wells with taps of their own)."""
+    with open(os.path.join(ROOT, "cells", cell, f"{cell}.cdl")) as f:
+        for line in f:
+            w = line.split()
+            if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == cell:
+                return "VPB" in w and "VNB" in w
+    raise LibError(f"no .subckt {cell} line in cells/{cell}/{cell}.cdl")
+
+
 def pg_pins(cell, i2, i3):
-    """Supply pins; a row cell (rudet_sc__*) also has the kit's body pins VPB (n-well) and VNB."""
+    """Supply pins; a row cell with body pins (rudet_sc__*, one row) also has the kit's VPB
+    (n-well) and VNB."""
     pins = [("VPWR", "primary_power", "VPWR"), ("VGND", "primary_ground", "VGND")]
-    if cell.startswith("rudet_sc__"):
+    if cell.startswith("rudet_sc__") and has_body_pins(cell):
         pins += [("VPB", "nwell", "VPWR"), ("VNB", "pwell", "VGND")]
     return "".join(f"{i2}pg_pin (\"{n}\") {{\n{i3}pg_type : \"{t}\";\n{i3}voltage_name : \"{v}\";\n{i2}}}\n"
                    for n, t, v in pins)

@@ -12,6 +12,8 @@ both clock edges, so at the same data rate it runs at half the clock of dfxtp_1.
 | `rudet_sc__detff_celement_balanced_1` | 25.76 x 2.72 | 70.07 | 3.50 | 34 |
 | `rudet_sc__detff_hossain_1` | 16.56 x 2.72 | 45.04 | 2.25 | 18 |
 | `rudet_sc__detff_khan_1` | 20.24 x 2.72 | 55.05 | 2.75 | 22 |
+| `rudet_sc__detff_monitor_1` | 27.14 x 5.44 | 147.64 | 7.38 | 66 |
+| `rudet_sc__detff_monitor_2` | 27.14 x 5.44 | 147.64 | 7.38 | 68 |
 | `rudet_sc__detff_nand_1` | 23.00 x 2.72 | 62.56 | 3.12 | 30 |
 | `rudet_sc__detff_nand_balanced_1` | 27.60 x 2.72 | 75.07 | 3.75 | 34 |
 | `rudet_sc__detff_pedram_1` | 17.48 x 2.72 | 47.55 | 2.38 | 20 |
@@ -23,3 +25,7 @@ The DETFF row cells are 2.25-3.75x the area of dfxtp_1: the relaxed rule column 
 wires, spacings and enclosures than the kit's minimum), two-cut contacts where there is
 room, one poly-contact level in the 2.72 um row, and all routing inside the cell on a
 0.46 x 0.455 um grid. The kit cell draws at the minimum rules with hand-placed li1.
+
+The timing monitors (`rudet_sc__detff_monitor_1` 7.38x, `rudet_sc__detff_monitor_2` 7.38x) are a DETFF plus a
+delay line, a shadow latch and a compare, on the kit's double-height site (unithddbl, two rows)
+with tap columns of their own.
