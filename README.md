@@ -38,6 +38,8 @@ Only the sky130A processes under `$PDK_ROOT` are used. No kit cell is copied.
 | `rudet_sc__detff_nand_1` | the 16 nm paper's NAND DETFF (circuit I) as a row cell | 30 |
 | `rudet_sc__detff_nand_balanced_1` | the NAND DETFF with path balancing (circuit II) as a row cell | 34 |
 | `rudet_sc__detff_celement_balanced_1` | the C-element DETFF with path balancing as a row cell | 34 |
+| `rudet_sc__detff_monitor_1` | the timing monitor as a double-height row cell (`unithddbl`, taps of its own) | 66 |
+| `rudet_sc__detff_monitor_2` | the same with a second output-inverter finger (drive 2) | 68 |
 
 Each cell has a folder `cells/<cell>/` with these files:
 - the hand-written CDL;
@@ -97,16 +99,26 @@ what lets the DETFFs route in the 2.72 um row.
   row (ORFS `tapcell -distance 14`, checkerboard), so a row cell must fit in the 27.1 um between
   two taps, or in the 27.6 um from the core edge to the first tap. The balanced C-element cell
   uses the placement search without re-pairing (25.8 um); with re-pairing it is 28.5 um wide.
-- Not a row cell yet: the timing monitor (66 transistors with the two fingers). No seed routed
-  with the searches above. In an experiment (not kept in the code), an extra empty column pair
-  between units that share no diffusion made it route (72.7 um wide, LVS match). Three things
-  still fail:
-  - the cell has no taps of its own, so most of its diffusion is over 15 um from the kit taps
-    at its ends (LU.2 / LU.3);
-  - a few met1.2 spacings;
-  - the block's tap cells leave at most 27.6 um free in a row (see above), and 66 transistors
-    need at least 33 gate columns, each with a diffusion column (about 30 um), in one row.
-  The next step is a double-height form with taps inside the cell.
+- The timing monitor is a double-height row cell (`Form::dbl` in `src/cells/matrix.hpp`):
+  `rudet_sc__detff_monitor_1` (66 transistors) and `_2` (drive 2, 68), 27.14 x 5.44 um on the
+  kit's `unithddbl` site. Why not one row: 66 transistors need about 30 um of gate columns in one
+  2.72 um row, more than the 27.1 um between the block's taps; a narrower one-row cell would need
+  fewer columns than it has gates. In two rows (VGND / VPWR / VGND, the upper row the mirror
+  image of the lower) each row is placed on its own (the lower one: the proposed DETFF with the
+  two fingers and the compare; the upper one: delay line, window and shadow latch), within 58
+  columns, and the cell is routed as a whole; the nets between the rows cross the middle rail on
+  met2. Each row has a tap column of its own (p-tap on VGND, n-tap on VPWR, implant patches), so
+  the cell meets LU.2 / LU.3 by itself and abuts another monitor directly; like the kit's tap
+  cell it has VPWR and VGND only (no VPB / VNB). Its sign-off contexts (`flow/row_context.py`) put
+  kit taps in both rows at both ends, and the array stacks three double rows of three abutting
+  cells. Function at tt and ss in `test_func`; the router's thin style also fills a net's own
+  notches narrower than the spacing (a met1.2 the monitor showed).
+  In the block it needs two rows free of taps over 27.14 um, which the platform's staggered taps
+  never leave (13.3 um at most): `flow/block/tapcell.tcl` draws the same pattern and pitch as
+  `tapcell -distance 14` but puts both rows of every other n-well pair (rows 2-3, 6-7, ...) on the
+  same columns, with a tap at the row end where needed, so every diffusion stays within 13.8 um of
+  a tap of its own well. `flow/block/monitor_pdn.tcl` takes the power grid's via stacks off the
+  monitors' middle rails (the cell's met2 crosses there; the followpin stays, joined elsewhere).
 - `make block` (`flow/block/`): a small double-data-rate datapath with every row cell and kit
   logic through OpenROAD-flow-scripts (synthesis, placement, CTS, routing), then route DRC,
   OpenSTA with our Liberty and the kit's (both clock edges), Magic full DRC and netgen LVS of the
