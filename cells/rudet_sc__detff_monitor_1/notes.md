@@ -10,9 +10,9 @@ sky130_fd_sc_hd cells on both sides in both rows; 27.14 um (59 sites) wide.
 than the 27.14 um that the block's tap cells (a kit tap every 27.6 um in a row) leave free; a row
 cell cannot be narrower than its gate and contact columns (option a), and two abutting cells are
 not one monitor. In two rows it needs 58 columns (27.14 um): the lower row holds the proposed DETFF
-with the fingers and the compare (aoi22, Q's inverter, the ERR nand and inverter), the upper row the
-delay line, the window mux and its buffers and the shadow latch. The nets between them (D, CLK,
-CKB, S1, SB, EN) cross the middle VPWR rail on met2.
+with the fingers, the aoi22 compare, Q's inverter and the ERR inverter; the upper row the delay
+line, the window mux and its buffers, the shadow latch and the ERR nand. The nets between them (D,
+CLK, CKB, S1, SB, EN, ERRB) cross the middle VPWR rail on met2.
 
 **Taps of its own:** each row has a tap column near its middle (a p-tap on its VGND rail, an n-tap
 on the shared VPWR rail, in implant patches cut out of the rows' bands), so all its diffusion is
@@ -30,3 +30,7 @@ on li1, met1 and met2 (met2 is OBS in the LEF; pins D, CLK, Q, ERR on met1).
 **In a block:** OpenROAD places it on the `unithddbl` rows (ORFS `ADDITIONAL_SITES`). The block's
 power grid must not drop a via stack on its middle rail (its met2 crosses there), and it needs
 two rows free of taps over 27.14 um: `flow/block/tapcell.tcl` and `flow/block/monitor_pdn.tcl`.
+
+**Window and hold:** ERR rises for D that changes inside the shadow window after an edge (the
+main flip-flop has already taken the old bit); the same window is the cell's hold time (the
+Liberty hold values, `hold_worst` below), which a block pays in hold buffers on D.
