@@ -3,6 +3,8 @@
 //  - ten double-edge stages (proposed_1 -> inverter -> Hossain -> proposed_2 -> Blair -> Khan
 //    -> Pedram -> C-element -> NAND -> balanced NAND -> balanced C-element) move one bit per
 //    clock edge; the input is scrambled with the last stage under `mix`;
+//  - two timing monitors (double-height cells, drive 1 and 2) follow as the last two stages;
+//    their ERR flags are ORed to `err`;
 //  - a kit posedge register pipeline counts the cycles where the first and last stage differ.
 // The own cells are instantiated by name (DONT_USE_CELLS keeps synthesis from using them
 // anywhere else).
@@ -12,6 +14,7 @@ module blk (
     input  wire       din,
     input  wire       mix,
     output wire       dout,
+    output wire       err,
     output reg  [3:0] diffs
 );
     wire s0, s0b, s1, s2, s3, s4, s5, s6, s7, s8, s9;
@@ -27,7 +30,11 @@ module blk (
     rudet_sc__detff_nand_1     u_s7  (.D(s6 ^ din), .CLK(clk), .Q(s7));
     rudet_sc__detff_nand_balanced_1     u_s8 (.D(s7), .CLK(clk), .Q(s8));
     rudet_sc__detff_celement_balanced_1 u_s9 (.D(s8 ^ mix), .CLK(clk), .Q(s9));
-    assign dout = s9;
+    wire s10, s11, e10, e11;
+    rudet_sc__detff_monitor_1 u_m1 (.D(s9),  .CLK(clk), .Q(s10), .ERR(e10));
+    rudet_sc__detff_monitor_2 u_m2 (.D(s10 ^ din), .CLK(clk), .Q(s11), .ERR(e11));
+    assign dout = s11;
+    assign err = e10 | e11;
 
     reg a, b;
     always @(posedge clk) begin

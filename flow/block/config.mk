@@ -17,3 +17,10 @@ export DONT_USE_CELLS += $(BLOCK_CELLS)
 export DIE_AREA        = 0 0 70 50
 export CORE_AREA       = 5 5 65 45
 export PLACE_DENSITY   = 0.50
+# Tap cells at the platform's pitch and pattern, with both rows of every other n-well pair on the
+# same columns (flow/block/tapcell.tcl: why), and the kit's double-height site for the timing
+# monitor (rudet_sc__detff_monitor_*, unithddbl).
+export TAPCELL_TCL      = $(BLOCK_HERE)/tapcell.tcl
+export ADDITIONAL_SITES = unithddbl
+# No power-grid via stack on a timing monitor's middle rail (flow/block/monitor_pdn.tcl: why).
+export PRE_GLOBAL_ROUTE_TCL = $(BLOCK_HERE)/monitor_pdn.tcl
