@@ -33,6 +33,10 @@ on li1, met1 and met2 (met2 is OBS in the LEF; pins D, CLK, Q, ERR on met1).
 power grid must not drop a via stack on its middle rail (its met2 crosses there), and it needs
 two rows free of taps over 27.14 um: `flow/block/tapcell.tcl` and `flow/block/monitor_pdn.tcl`.
 
+**Window and hold:** ERR rises for D that changes inside the shadow window after an edge (the
+main flip-flop has already taken the old bit); the same window is the cell's hold time (the
+Liberty hold values, `hold_worst` below), which a block pays in hold buffers on D.
+
 ## Pins
 
 | pin | direction | layer | rectangle (um) |
@@ -158,3 +162,17 @@ rudet_sc__detff_monitor_1: headline numbers from char_<corner>.csv (spice/charli
 | tt_025C_1v80 | mpw_low | 258.9 | ps |
 | tt_025C_1v80 | energy_per_bit | 193.1 | fJ |
 | tt_025C_1v80 | leakage_mean | 1.358 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 333.6 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 462.6 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 359.2 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 410.5 | ps |
+| ss_100C_1v60 | clkerr_riseedge_errrise | 1412 | ps |
+| ss_100C_1v60 | clkerr_riseedge_errfall | 707.9 | ps |
+| ss_100C_1v60 | clkerr_falledge_errrise | 1387 | ps |
+| ss_100C_1v60 | clkerr_falledge_errfall | 653.2 | ps |
+| ss_100C_1v60 | setup_worst | 1482 | ps |
+| ss_100C_1v60 | hold_worst | 920.5 | ps |
+| ss_100C_1v60 | mpw_high | 503.2 | ps |
+| ss_100C_1v60 | mpw_low | 462.8 | ps |
+| ss_100C_1v60 | energy_per_bit | 155.5 | fJ |
+| ss_100C_1v60 | leakage_mean | 7.533 | nW |

@@ -170,3 +170,17 @@ rudet_sc__detff_monitor_2: headline numbers from char_<corner>.csv (spice/charli
 | tt_025C_1v80 | mpw_low | 252.5 | ps |
 | tt_025C_1v80 | energy_per_bit | 188.8 | fJ |
 | tt_025C_1v80 | leakage_mean | 1.58 | nW |
+| ss_100C_1v60 | clkq_riseedge_qrise | 306.2 | ps |
+| ss_100C_1v60 | clkq_riseedge_qfall | 449.4 | ps |
+| ss_100C_1v60 | clkq_falledge_qrise | 326.1 | ps |
+| ss_100C_1v60 | clkq_falledge_qfall | 419.8 | ps |
+| ss_100C_1v60 | clkerr_riseedge_errrise | 1379 | ps |
+| ss_100C_1v60 | clkerr_riseedge_errfall | 640.4 | ps |
+| ss_100C_1v60 | clkerr_falledge_errrise | 1347 | ps |
+| ss_100C_1v60 | clkerr_falledge_errfall | 588.7 | ps |
+| ss_100C_1v60 | setup_worst | 1500 | ps |
+| ss_100C_1v60 | hold_worst | 896.8 | ps |
+| ss_100C_1v60 | mpw_high | 455.7 | ps |
+| ss_100C_1v60 | mpw_low | 436.5 | ps |
+| ss_100C_1v60 | energy_per_bit | 152.1 | fJ |
+| ss_100C_1v60 | leakage_mean | 8.762 | nW |

@@ -87,9 +87,10 @@ Single cuts without room are the 0.42 um devices' diffusion contacts (one cut fi
 
 ## Characterisation (ngspice, RC-extracted)
 
-| # rudet_sc__detff_nand_balanced_1: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew |  3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity |  one bit per 5 ns |  incl. pin drivers; leakage = DC mean of 8 states |  VPWR plus pin drivers |
-|---|---|---|---|---|
+rudet_sc__detff_nand_balanced_1: headline numbers from char_<corner>.csv (spice/charlib.py); clk-q at 53.1329 ps slew, 3.4346 fF; setup/hold worst of both edges and D directions at 53.1329 ps CLK slew; energy per bit at 50% activity, one bit per 5 ns, incl. pin drivers; leakage = DC mean of 8 states, VPWR plus pin drivers
+
 | corner | metric | value | unit |
+|---|---|---|---|
 | tt_025C_1v80 | clkq_riseedge_qrise | 235.1 | ps |
 | tt_025C_1v80 | clkq_riseedge_qfall | 252.3 | ps |
 | tt_025C_1v80 | clkq_falledge_qrise | 281.4 | ps |
