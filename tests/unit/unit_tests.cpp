@@ -121,8 +121,9 @@ static void test_every_cell_on_grid_and_audit_clean() {
   geom::Library lib;
   for (auto& e : cells::all_cells()) {
     const auto& c = cells::build_cell(lib, r, e.name);
-    if (e.row) {  // the kit's unithd site
-      CHECK(c.boundary.height() == cells::row::height);
+    if (e.row) {  // the kit's unithd site, or its double-height unithddbl (the timing monitors)
+      CHECK(c.boundary.height() == cells::row::height ||
+            (c.boundary.height() == cells::row::dbl_height && e.name.find("monitor") != std::string::npos));
       CHECK(c.boundary.width() % cells::row::site_width == 0);
     } else {
       CHECK(c.boundary.height() == cells::slice::pitch);
