@@ -121,7 +121,7 @@ lef: gen
 
 # The block: every row cell with kit logic through OpenROAD-flow-scripts (synthesis to route),
 # then route DRC, OpenSTA on both clock edges, Magic DRC and netgen LVS of the merged GDS
-# (flow/block/run.sh; summary in build/block/block.md, copied to reports/block.md).  ~2-3 min.
+# (flow/block/run.sh; summary in build/block/block.md, copied to reports/block.md).  ~10 min with the two double-height monitors (benchmarks/ci-times.md).
 block: gen
 	@bash flow/block/run.sh $(BUILD)/block
 	@cp $(BUILD)/block/block.md reports/block.md

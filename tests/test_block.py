@@ -1,6 +1,7 @@
 """The block (flow/block/run.sh): every row cell with kit logic through OpenROAD-flow-scripts,
 route DRC 0, OpenSTA on both clock edges meeting the clock at tt, Magic DRC 0 and netgen LVS
-unique match of the merged GDS against OpenROAD's CDL.  About 2-3 minutes."""
+unique match of the merged GDS against OpenROAD's CDL.  About 10 minutes since it holds the two
+double-height timing monitors (benchmarks/ci-times.md)."""
 import os
 from common import ROOT, run, tmpdir
 

@@ -429,7 +429,7 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
   - a copy with the `ff_n40C_1v95` falling-edge Q-rise delay halved must fail on exactly that arc
     and corner;
   - OpenSTA reads every committed corner view.
-- **Block** (`tests/test_block.py`, about 2 minutes): `flow/block/run.sh` must route every row
+- **Block** (`tests/test_block.py`, about 10 minutes with the two timing monitors): `flow/block/run.sh` must route every row
   cell with DRC 0, meet the clock at tt with paths from both edges of every DETFF, and pass Magic
   DRC and netgen LVS of the merged GDS.
 - **Monte Carlo smoke run:** 20 samples of the proposed DETFF at tt must differ and capture

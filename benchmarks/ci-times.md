@@ -139,3 +139,22 @@ the 60 min budget. `test_func` is now the larger part of it. On this loaded mach
 `tests/run.py -j 3` did not finish within 35 min: after 33 min, `test_func` had started 12 of its
 42 runs, and the slice monitor's runs took more than 8 min each. Each new row cell's function
 runs were timed on their own (80-285 s each, in pairs).
+
+## Issue 6, branch `monitor_row`: the timing monitor as two double-height row cells
+
+Measured on the shared machine (cores 2-7, charlib and other helpers' runs alongside), not on a
+quiet 2-core run. What the branch adds to CI:
+- `test_func`: 4 more extracted-netlist runs (`rudet_sc__detff_monitor_1` and `_2` at tt and ss,
+  32 bits): 109-126 s each when run in pairs here (one ngspice process each), about 480 s of
+  CPU, so roughly +4 min on 2 cores.
+- `test_liberty`: 2 more re-simulated arcs and OpenSTA reads (the whole test 122 s here at -j 2).
+- `test_block`: the block now holds both monitors. ORFS took 604 s here (it was 115 s for the
+  block without them, `reports/block.md` before this branch); almost all of it is TritonRoute's
+  detailed routing, 25 iterations, because one violation stays from about the 10th iteration
+  to the 25th: a same-net met1 spacing at the stepped end of `rudet_sc__detff_monitor_1`'s Q pin
+  (`5_route_drc.rpt-N.rpt`). On 2 cores expect 10-12 min for `test_block`, about +8 min. That
+  is over the "< 3 min" a test should cost: the next step is a Q pin the router reaches at
+  once (a plain rectangle), which changes the cell and so needs its characterisation again.
+- `make`: two more cells to sign off (about 25 s each here).
+Together about +13 min on 2 cores on top of the 40-55 min estimated for main (section above):
+this may cross the 60 min budget; a measured 2-core run decides.
