@@ -149,7 +149,7 @@ int cmd_gen(const Args& a) {
       mags(*ctx[i].first);
       mags(*ctx[i].second);
     }
-    files.push_back({a.out + "/lef/" + c.name + ".lef", [&c, row] { return rudet::views::lef_text(c, row ? "unithd" : ""); }});
+    files.push_back({a.out + "/lef/" + c.name + ".lef", [&c, row] { return rudet::views::lef_text(c, !row ? "" : c.boundary.height() == rudet::cells::row::dbl_height ? "unithddbl" : "unithd"); }});
   }
   for (const char* sub : {"/gds", "/mag", "/lef"}) std::filesystem::create_directories(a.out + sub);
   rudet::geom::for_each_index(files.size(), jobs, [&](size_t k) { rudet::geom::write_atomic(files[k].first, files[k].second()); });
