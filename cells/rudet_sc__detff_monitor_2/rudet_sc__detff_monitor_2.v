@@ -6,12 +6,13 @@
 // after every edge. A shadow latch is transparent while P is high, so it holds D(edge + Td).
 // ERR = (Q != shadow) while P is low, forced 0 while P is high. D that changes within Td after
 // an edge (a late arrival the main flop missed) raises ERR from edge + Td to the next edge.
-// TD models the internal delay; the circuit's Td is roughly 0.1-0.3 ns (see characterisation).
+// TD is the window length; flow/specify.py sets its default to the characterised window (the
+// larger hold of the two edges at tt, char_tt_025C_1v80.csv).
 // Transistor-level circuit: cells/rudet_sc__detff_monitor_2/rudet_sc__detff_monitor_2.cdl.
 `timescale 1ns/1ps
 `celldefine
 module rudet_sc__detff_monitor_2 #(
-    parameter real TD = 0.2        // window length (ns): placeholder until characterised
+    parameter real TD = 0.5645         // window length (ns): max(th_r, th_f) at tt, flow/specify.py
 ) (
 `ifdef USE_POWER_PINS
     inout  VPWR,
