@@ -62,9 +62,11 @@ static, ratio-free latches, so only the output stage and the clock paths differ:
   paper.
 
 Each cell's `notes.md` gives the counts and every open choice. The glitches at Q are counted in
-the comparison session (`make compare`, which includes the four cells). The committed
-`reports/compare.md` predates them: it must be re-run (about 25 min on 3 cores). There is no
-`reports/16nm/` folder.
+the comparison session (`make compare`, which includes the four cells; the committed
+`reports/compare.md` is a tt run with all ten slices, 60 min on 2 cores). One of its 165 points is
+an ERROR: the monitor at 100 MHz and 2.0 V, where ngspice stops with "timestep too small" on the
+CLK driver's source, also when run alone and with Gear integration. There is no `reports/16nm/`
+folder.
 
 ### Row cells and the block (issue 6)
 Row cells (`rudet_sc__*`) sit on the kit's `unithd` site beside `sky130_fd_sc_hd` cells: 2.72 um
@@ -203,7 +205,8 @@ the Liberty set-up and hold against the Monte Carlo mean + 3 sigma); the datashe
 committed rows of the others. The committed report: the first seven cells from a 58-min run on 3
 cores (25 samples per cell and corner, 20 for dfxtp_1, set-up on 15, no hold), the 16 nm slices
 and the row forms merged in from a second run (10 samples per cell and corner with set-up and hold on all of
-them, 53 min on 2 cores; the 16 nm slices have no `low` row, they are not in `reports/compare.csv`); the full 500 would take
+them, 53 min on 2 cores), and the 16 nm slices' `low` rows (1.2 V, from the new
+`reports/compare.csv`; 10 samples with set-up and hold, 23 min on 2 cores); the full 500 would take
 about 36 h on 2 cores (`benchmarks/montecarlo-times.md`). `make check` has a 20-sample smoke run
 that fails when the statistics are off, and a merge test without simulation.
 

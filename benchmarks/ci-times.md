@@ -11,6 +11,14 @@ is on the high side of what a quiet 2-core machine gives.
 | session-3 final (2f66593), cores 0,1 | 592 s | 3017 s | **3609 s (60.2 min): over the budget** | 54 passed |
 | + function test at 50 ps largest step, Monte Carlo off-run 4 samples, generation 3-4x faster (e64d130), cores 3,4 | 596 s | 1323 s | **1920 s (32.0 min)** | 55 passed |
 
+| + array options, the two monitor row cells (304c8b5), cores 0,1 | 496 s | 1637 s | **2133 s (35.6 min)** | 58 passed, 1 failed (below) |
+
+The one failure of the last run was real and is fixed (one commit later, no time cost): the
+monitor row cells' Verilog still had the placeholder TD, which `specify.py --check` refused once
+TD was written from the characterised window. In that run `test_block` (both monitors in the
+block, see the `monitor_row` section) was the longest test at 1146 s; it runs beside the others,
+so the total stayed at 35.6 min.
+
 The landed session-3 CI took 1713 s on the CI machine. What the first row showed: `test_func`
 (2530 s wall, 40 extracted runs at a 5 ps largest step) set the total. The savings:
 - `spice/detff_func.py` largest step 5 ps -> 50 ps: the check reads levels 0.1 ns before each
