@@ -17,8 +17,9 @@ reports/corners/compare_C.md and .csv.  A corner's CSVs are written when its cha
 so a run stopped between corners keeps the finished ones.
 
 A cell that fails any characterisation measurement at a corner gets no Liberty there: its CSV
-is moved to build/corners/C/failed/ (never committed) and reports/corners.md names the first
-failure.  Wall times go to reports/corners_times.csv (one row per corner and stage).
+is moved to build/corners/C/failed/ (never committed); reports/corners_failures.csv (committed)
+keeps the number of failed rows and the first failure, and reports/corners.md names it.
+Wall times go to reports/corners_times.csv (one row per run; the report sums a corner's runs).
 reports/corners.md is rebuilt from the committed files after every corner.
 Exit 1 if any stage failed, 2 for bad input.
 """
@@ -32,6 +33,10 @@ PY = "/usr/bin/python3"
 RUDET = os.path.join(ROOT, "build", "rudet")
 REPORT = os.path.join(ROOT, "reports", "corners.md")
 TIMES = os.path.join(ROOT, "reports", "corners_times.csv")
+# Cells that failed a characterisation measurement at a corner (and so have no Liberty there):
+# committed, so the report names the failure on any checkout, not only where the run was made.
+FAILURES = os.path.join(ROOT, "reports", "corners_failures.csv")
+FAILURE_FIELDS = ["corner", "cell", "failed_rows", "first_failure"]
 CMP_DIR = os.path.join(ROOT, "reports", "corners")
 ALL = list(charlib.CORNERS) + list(charlib.EXTRA_CORNERS)
 
@@ -58,11 +63,36 @@ def stream(cmd, prefix):
     return p.wait()
 
 
+def read_failures():
+    if not os.path.exists(FAILURES):
+        return []
+    with open(FAILURES) as f:
+        return list(csv.DictReader(f))
+
+
+def record_failure(corner, cell, bad):
+    """Set (bad: the FAIL rows) or clear (bad empty) the failure row of cell at corner."""
+    rows = [r for r in read_failures() if not (r["corner"] == corner and r["cell"] == cell)]
+    if bad:
+        r = bad[0]
+        rows.append(dict(corner=corner, cell=cell, failed_rows=len(bad),
+                         first_failure=f"{r['q']} {r['pin']} {r['edge']} {r['dir']} slew {r['slew']}: "
+                                       f"{r['note']}".replace("\n", " ")))
+    rows.sort(key=lambda r: (ALL.index(r["corner"]), r["cell"]))
+    with open(FAILURES + ".tmp", "w", newline="") as f:
+        w = csv.DictWriter(f, FAILURE_FIELDS)
+        w.writeheader()
+        w.writerows(rows)
+    os.replace(FAILURES + ".tmp", FAILURES)
+
+
 def record_time(corner, stage, ncells, jobs, secs):
+    """Append one row per run: a corner is often run in groups of cells, and the report sums
+    a corner's rows."""
     rows = []
     if os.path.exists(TIMES):
         with open(TIMES) as f:
-            rows = [r for r in csv.DictReader(f) if not (r["corner"] == corner and r["stage"] == stage)]
+            rows = list(csv.DictReader(f))
     rows.append(dict(corner=corner, stage=stage, cells=ncells, jobs=jobs, seconds="%.0f" % secs))
     rows.sort(key=lambda r: (ALL.index(r["corner"]), r["stage"]))
     with open(TIMES + ".tmp", "w", newline="") as f:
@@ -88,10 +118,7 @@ def quarantine(cell, corner, bad):
     d = os.path.join(ROOT, "build", "corners", corner, "failed")
     os.makedirs(d, exist_ok=True)
     shutil.move(csv_path(cell, corner), os.path.join(d, f"{cell}.csv"))
-    r = bad[0]
-    with open(os.path.join(d, f"{cell}.why"), "w") as f:
-        f.write(f"{len(bad)} FAIL rows, first: {r['q']} {r['pin']} {r['edge']} {r['dir']} "
-                f"slew {r['slew']}: {r['note']}\n")
+    record_failure(corner, cell, bad)
     lib = os.path.join(ROOT, "cells", cell, f"{cell}__{corner}.lib")
     if os.path.exists(lib):
         os.remove(lib)
@@ -115,8 +142,9 @@ def run_corner(corner, cells, a, k, n):
             elif bad:
                 quarantine(cell, corner, bad)
                 print(f"[{corner}] {cell}: {len(bad)} failed measurement(s), no Liberty "
-                      f"(build/corners/{corner}/failed/{cell}.why)", flush=True)
+                      f"(reports/corners_failures.csv)", flush=True)
             else:
+                record_failure(corner, cell, [])
                 good.append(cell)
         subprocess.run([PY, "spice/charlib.py", "--summary", *cells], cwd=ROOT, capture_output=True)
         if rc not in (0, 1):
@@ -174,11 +202,14 @@ def compare_summary(corner):
 
 def write_report():
     cells = detffs()
-    times = {}
+    times = {}      # (corner, stage) -> [seconds, cells, set of -j values], summed over runs
     if os.path.exists(TIMES):
         with open(TIMES) as f:
             for r in csv.DictReader(f):
-                times[(r["corner"], r["stage"])] = r
+                t = times.setdefault((r["corner"], r["stage"]), [0, 0, set()])
+                t[0] += int(r["seconds"])
+                t[1] += int(r["cells"])
+                t[2].add(r["jobs"])
     L = ["# DETFF Liberty and comparison at every corner (`make corners`)", "",
          "Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and "
          "`reports/corners/compare_<corner>.csv`. Corners are named as the kit's sky130_fd_sc_hd "
@@ -192,7 +223,7 @@ def write_report():
     for c in ALL:
         proc, vdd, temp = charlib.ALL_CORNERS[c]
         have = [x for x in cells if os.path.exists(os.path.join(ROOT, "cells", x, f"{x}__{c}.lib"))]
-        tm = lambda s: (f"{int(times[(c, s)]['seconds']) / 60:.0f} min ({times[(c, s)]['cells']} cells, -j {times[(c, s)]['jobs']})"
+        tm = lambda s: (f"{times[(c, s)][0] / 60:.0f} min ({times[(c, s)][1]} cells, -j {'/'.join(sorted(times[(c, s)][2]))})"
                         if (c, s) in times else "")
         L.append(f"| {c} | {proc}, {vdd:g} V, {temp:g} C | {len(have)} of {len(cells)} | {tm('charlib')} | {tm('compare')} |")
     for m, title in METRICS:
@@ -203,15 +234,10 @@ def write_report():
                 h = headline(x, c)
                 vals.append("—" if h is None else h.get(m, "—"))
             L.append(f"| {x.replace('rudet_', '')} | " + " | ".join(vals) + " |")
-    failed = []
-    for c in ALL:
-        d = os.path.join(ROOT, "build", "corners", c, "failed")
-        if os.path.isdir(d):
-            for f in sorted(os.listdir(d)):
-                if f.endswith(".why") and not os.path.exists(csv_path(f[:-4], c)):
-                    failed.append(f"- {f[:-4]} at {c}: {open(os.path.join(d, f)).read().strip()}")
-    L += ["", "## Characterisation failures (no Liberty at that corner)", ""]
-    L += failed or ["None recorded in this build."]
+    failed = [f"- {r['cell'].replace('rudet_', '')} at {r['corner']}: {r['failed_rows']} failed "
+              f"measurement(s), first: {r['first_failure']}" for r in read_failures()]
+    L += ["", "## Characterisation failures (no Liberty at that corner; `reports/corners_failures.csv`)", ""]
+    L += failed or ["None recorded."]
     L += ["", "## Comparison at each corner (`reports/corners/compare_<corner>.md`)", "",
           "Every table at the corner's own supply; E/bit total (fJ) at 400 MHz DETFF clock "
           "(800 MHz dfxtp_1), pattern 1111010110010000.", ""]

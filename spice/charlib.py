@@ -212,6 +212,42 @@ def edge_kind(k):
     return "rise" if k % 2 == 0 else "fall"
 
 
+def load_sweep_control(cap, out, loads, arcs, te, T, tend, vdd, samples):
+    """Control lines: one transient per load (capacitor `cap` altered), each measuring for
+    every arc (edge k: CLK edge, direction of `out`) the 50%-50% CLK->out delay d<k> and the
+    20%-80% transition t<k>, and after every edge the (tag, node) `samples` half a period on."""
+    h = vdd / 2
+    ctl = [".control", "save v(clk) " + " ".join(f"v({n})" for _, n in samples)]
+    for il, load in enumerate(loads):
+        ctl += [f"alter {cap} = {f6(load * PF)}", f"tran 1p {f6(tend)} 0 {TMAX}"]
+        m = Meas()
+        m.let("tend", "time[length(time)-1]")
+        for k, (edge, od) in arcs.items():
+            td = te[k] - T / 4
+            lo, hi = (0.2 * vdd, 0.8 * vdd) if od == "rise" else (0.8 * vdd, 0.2 * vdd)
+            m.add(f"d{k}", f"trig v(clk) val={f6(h)} {edge}=1 td={f6(td)} targ v({out}) val={f6(h)} {od}=1 td={f6(td)}")
+            m.add(f"t{k}", f"trig v({out}) val={f6(lo)} {od}=1 td={f6(td)} targ v({out}) val={f6(hi)} {od}=1 td={f6(td)}")
+        for k in range(len(te)):
+            for tag, node in samples:
+                m.add(f"{tag}{k}", f"find v({node}) at={f6(te[k] + T / 2 - 0.05 * NS)}")
+        ctl += m.text(f"l{il}") + ["destroy all"]
+    return ctl + ["quit", ".endc", ".end"]
+
+
+def arc_rows(r, why, pin, arcs, slew, load, limit, note=lambda od: ""):
+    """Delay and transition rows of one load's results r: a FAIL row for each when the run
+    failed (why) or a value is missing or not in (0, limit) s."""
+    out = []
+    for k, (edge, od) in arcs.items():
+        for q, nm in (("delay", "d"), ("trans", "t")):
+            v = r.get(f"{nm}{k}")
+            if why or v is None or not (0 < v < limit):
+                out.append(fail(q, pin, edge, od, slew, load, why or f"no {q} measured"))
+            else:
+                out.append(row(q, pin, edge, od, slew, load, v / NS, note(od)))
+    return out
+
+
 def delay_session(c, slew, loads):
     """One CLK slew, every load; Q arcs."""
     vdd = ALL_CORNERS[c.corner][1]
@@ -228,21 +264,7 @@ def delay_session(c, slew, loads):
     if c.has_err:
         deck += f"Cle err 0 {f6(MID_LOAD * PF)}\n"
     h = vdd / 2
-    ctl = [".control", "save v(clk) v(q)"]
-    for il, load in enumerate(loads):
-        ctl += [f"alter Clq = {f6(load * PF)}", f"tran 1p {f6(tend)} 0 {TMAX}"]
-        m = Meas()
-        m.let("tend", "time[length(time)-1]")
-        for k, (edge, qd) in DELAY_ARCS.items():
-            td = te[k] - T / 4
-            lo, hi = (0.2 * vdd, 0.8 * vdd) if qd == "rise" else (0.8 * vdd, 0.2 * vdd)
-            m.add(f"d{k}", f"trig v(clk) val={f6(h)} {edge}=1 td={f6(td)} targ v(q) val={f6(h)} {qd}=1 td={f6(td)}")
-            m.add(f"t{k}", f"trig v(q) val={f6(lo)} {qd}=1 td={f6(td)} targ v(q) val={f6(hi)} {qd}=1 td={f6(td)}")
-        for k in range(len(te)):
-            m.add(f"s{k}", f"find v(q) at={f6(te[k] + T / 2 - 0.05 * NS)}")
-        ctl += m.text(f"l{il}") + ["destroy all"]
-    ctl += ["quit", ".endc", ".end"]
-    deck += "\n".join(ctl) + "\n"
+    deck += "\n".join(load_sweep_control("Clq", "q", loads, DELAY_ARCS, te, T, tend, vdd, [("s", "q")])) + "\n"
 
     def parse(log):
         res, out = parse_res(log), []
@@ -255,13 +277,7 @@ def delay_session(c, slew, loads):
                     if s is None or (s > h) != bool(DELAY_BITS[k]):
                         why = f"Q wrong after edge {k} (load {load} pF): {s}"
                         break
-            for k, (edge, qd) in DELAY_ARCS.items():
-                for q, nm in (("delay", "d"), ("trans", "t")):
-                    v = r.get(f"{nm}{k}")
-                    if why or v is None or not (0 < v < 0.9 * T):
-                        out.append(fail(q, "Q", edge, qd, slew, load, why or f"no {q} measured"))
-                    else:
-                        out.append(row(q, "Q", edge, qd, slew, load, v / NS))
+            out += arc_rows(r, why, "Q", DELAY_ARCS, slew, load, 0.9 * T)
         return out
     return deck, parse
 
@@ -299,22 +315,8 @@ def err_session(c, slew, loads):
     deck += f"Vclk clk 0 {pwl(clk)}\nVd d 0 {pwl(dd)}\n" + c.inst
     deck += f"Clq q 0 {f6(MID_LOAD * PF)}\nCle err 0 {f6(loads[0] * PF)}\n"
     h = vdd / 2
-    ctl = [".control", "save v(clk) v(q) v(err)"]
-    for il, load in enumerate(loads):
-        ctl += [f"alter Cle = {f6(load * PF)}", f"tran 1p {f6(tend)} 0 {TMAX}"]
-        m = Meas()
-        m.let("tend", "time[length(time)-1]")
-        for k, (edge, ed) in ERR_ARCS.items():
-            td = te[k] - T / 4
-            lo, hi = (0.2 * vdd, 0.8 * vdd) if ed == "rise" else (0.8 * vdd, 0.2 * vdd)
-            m.add(f"d{k}", f"trig v(clk) val={f6(h)} {edge}=1 td={f6(td)} targ v(err) val={f6(h)} {ed}=1 td={f6(td)}")
-            m.add(f"t{k}", f"trig v(err) val={f6(lo)} {ed}=1 td={f6(td)} targ v(err) val={f6(hi)} {ed}=1 td={f6(td)}")
-        for k in range(len(te)):
-            m.add(f"s{k}", f"find v(q) at={f6(te[k] + T / 2 - 0.05 * NS)}")
-            m.add(f"e{k}", f"find v(err) at={f6(te[k] + T / 2 - 0.05 * NS)}")
-        ctl += m.text(f"l{il}") + ["destroy all"]
-    ctl += ["quit", ".endc", ".end"]
-    deck += "\n".join(ctl) + "\n"
+    deck += "\n".join(load_sweep_control("Cle", "err", loads, ERR_ARCS, te, T, tend, vdd,
+                                         [("s", "q"), ("e", "err")])) + "\n"
 
     def parse(log):
         res, out = parse_res(log), []
@@ -328,14 +330,8 @@ def err_session(c, slew, loads):
                         why = f"Q wrong after edge {k} (late D captured?): {s}"; break
                     if e is None or (e > h) != (k in ERR_HIGH_AFTER):
                         why = f"ERR wrong after edge {k}: {e}"; break
-            for k, (edge, ed) in ERR_ARCS.items():
-                for q, nm in (("delay", "d"), ("trans", "t")):
-                    v = r.get(f"{nm}{k}")
-                    if why or v is None or not (0 < v < T / 2):
-                        out.append(fail(q, "ERR", edge, ed, slew, load, why or f"no {q} measured"))
-                    else:
-                        out.append(row(q, "ERR", edge, ed, slew, load, v / NS,
-                                       f"late_D_{delta/NS*1000:.0f}ps" if ed == "rise" else ""))
+            out += arc_rows(r, why, "ERR", ERR_ARCS, slew, load, T / 2,
+                            lambda od: f"late_D_{delta/NS*1000:.0f}ps" if od == "rise" else "")
         return out
     return deck, parse
 
