@@ -459,11 +459,9 @@ The C++ unit tests run under ctest. Everything else runs through `tests/run.py`:
     (ERR fires on edges with no D transition; the shadow node no longer holds);
   - a LEF pin moved off its shape;
   - the ring oscillator with its feedback turn cut: LVS of the part fails, DRC stays clean.
-- **Test tile** (`tests/test_tile.py`): every part signs off; the ring period against the
-  stage delay at tt and ss; the monitor row's ERR sweep at tt.
 - **Test tile** (`tests/test_tile.py`): every part signs off, the top tile included; the ring
-  period against the stage delay at tt and ss; the top tile's pins lie on its edges and match
-  its hand netlist (a pin moved inside is caught).
+  period against the stage delay at tt and ss; the monitor row's ERR sweep at tt; the top
+  tile's pins lie on its edges and match its hand netlist (a pin moved inside is caught).
 - **Array** (`tests/test_array.py`, about 1.5 minutes on 2 cores): write and scan read-back, bit
   exact, on the extracted row and column at tt and on the 8 x 8 at gate level; a scan link cut
   in a copy of the row's layout fails on chain bit 3 only (bits 4..7 still read back), and a

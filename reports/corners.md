@@ -4,126 +4,179 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 
 | corner | section, VDD, T | cells with Liberty | charlib wall time | compare wall time |
 |---|---|---|---|---|
-| tt_025C_1v80 | tt, 1.8 V, 25 C | 13 of 13 |  |  |
-| ss_100C_1v60 | ss, 1.6 V, 100 C | 13 of 13 |  |  |
-| ff_n40C_1v95 | ff, 1.95 V, -40 C | 1 of 13 | 16 min (1 cells, -j 3) |  |
-| ss_n40C_1v60 | ss, 1.6 V, -40 C | 1 of 13 | 7 min (1 cells, -j 3) |  |
-| ff_100C_1v95 | ff, 1.95 V, 100 C | 1 of 13 | 8 min (1 cells, -j 3) |  |
-| sf_025C_1v80 | sf, 1.8 V, 25 C | 1 of 13 | 9 min (1 cells, -j 3) |  |
-| fs_025C_1v80 | fs, 1.8 V, 25 C | 1 of 13 | 5 min (1 cells, -j 3) |  |
+| tt_025C_1v80 | tt, 1.8 V, 25 C | 22 of 22 |  |  |
+| ss_100C_1v60 | ss, 1.6 V, 100 C | 22 of 22 |  |  |
+| ff_n40C_1v95 | ff, 1.95 V, -40 C | 5 of 22 | 25 min (5 cells, -j 3/6) |  |
+| ss_n40C_1v60 | ss, 1.6 V, -40 C | 1 of 22 | 7 min (1 cells, -j 3) |  |
+| ff_100C_1v95 | ff, 1.95 V, 100 C | 1 of 22 | 8 min (1 cells, -j 3) |  |
+| sf_025C_1v80 | sf, 1.8 V, 25 C | 1 of 22 | 9 min (1 cells, -j 3) |  |
+| fs_025C_1v80 | fs, 1.8 V, 25 C | 1 of 22 | 5 min (1 cells, -j 3) |  |
 
 ## worst clk-Q (ps)
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 370.7 | 898.4 | — | — | — | — | — |
-| sl__detff_blair | 211.9 | 289.9 | — | 344.5 | — | — | — |
-| sl__detff_khan | 215.6 | 295.7 | — | — | — | — | — |
-| sl__detff_pedram | 210.4 | 295.1 | — | — | — | — | — |
+| sl__detff_hossain | 370.7 | 898.4 | 218.4 | — | — | — | — |
+| sl__detff_blair | 211.9 | 289.9 | 172 | 344.5 | — | — | — |
+| sl__detff_khan | 215.6 | 295.7 | 174.3 | — | — | — | — |
+| sl__detff_pedram | 210.4 | 295.1 | 165.3 | — | — | — | — |
 | sl__detff_proposed | 240.5 | 369.9 | 165.7 | — | 168.3 | 243.5 | 253.3 |
 | sl__detff_monitor | 346.3 | 522.7 | — | — | — | — | — |
 | sl__detff_celement | 362.6 | 509.5 | — | — | — | — | — |
 | sl__detff_nand | 253.9 | 351.6 | — | — | — | — | — |
 | sl__detff_nand_balanced | 267.2 | 371.1 | — | — | — | — | — |
 | sl__detff_celement_balanced | 377.7 | 538.4 | — | — | — | — | — |
-| sc__detff_proposed_1 | 239.4 | 369.2 | — | — | — | — | — |
+| sc__detff_proposed_1 | 226.9 | 347.9 | — | — | — | — | — |
 | sc__detff_hossain_1 | 380.4 | 1012 | — | — | — | — | — |
-| sc__detff_proposed_2 | 245.5 | 374.1 | — | — | — | — | — |
+| sc__detff_proposed_2 | 229.5 | 353.9 | — | — | — | — | — |
+| sc__detff_blair_1 | 218.7 | 301.9 | — | — | — | — | — |
+| sc__detff_pedram_1 | 197.5 | 277.2 | — | — | — | — | — |
+| sc__detff_khan_1 | 217.2 | 314.2 | — | — | — | — | — |
+| sc__detff_celement_1 | 324.9 | 456.5 | — | — | — | — | — |
+| sc__detff_nand_1 | 245.1 | 347.8 | — | — | — | — | — |
+| sc__detff_nand_balanced_1 | 281.4 | 403.6 | — | — | — | — | — |
+| sc__detff_celement_balanced_1 | 362.8 | 519.6 | — | — | — | — | — |
+| sc__detff_monitor_1 | 300.5 | 462.6 | — | — | — | — | — |
+| sc__detff_monitor_2 | 288.5 | 449.4 | — | — | — | — | — |
 
 ## setup (ps)
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 384.4 | 1139 | — | — | — | — | — |
-| sl__detff_blair | 130.4 | 196.3 | — | 230.6 | — | — | — |
-| sl__detff_khan | 115.4 | 166.4 | — | — | — | — | — |
-| sl__detff_pedram | 107.5 | 158.5 | — | — | — | — | — |
+| sl__detff_hossain | 384.4 | 1139 | 144.4 | — | — | — | — |
+| sl__detff_blair | 130.4 | 196.3 | 93.46 | 230.6 | — | — | — |
+| sl__detff_khan | 115.4 | 166.4 | 95.21 | — | — | — | — |
+| sl__detff_pedram | 107.5 | 158.5 | 89.06 | — | — | — | — |
 | sl__detff_proposed | 613.8 | 1303 | 223.5 | — | 233.2 | 342.2 | 1200 |
 | sl__detff_monitor | 568.1 | 1248 | — | — | — | — | — |
 | sl__detff_celement | 134.8 | 196.3 | — | — | — | — | — |
 | sl__detff_nand | 162.9 | 229.7 | — | — | — | — | — |
 | sl__detff_nand_balanced | 104.9 | 155 | — | — | — | — | — |
 | sl__detff_celement_balanced | 102.2 | 159.4 | — | — | — | — | — |
-| sc__detff_proposed_1 | 548.7 | 1625 | — | — | — | — | — |
+| sc__detff_proposed_1 | 476.7 | 1514 | — | — | — | — | — |
 | sc__detff_hossain_1 | 479.3 | 1568 | — | — | — | — | — |
-| sc__detff_proposed_2 | 637.5 | 1777 | — | — | — | — | — |
+| sc__detff_proposed_2 | 649.8 | 1706 | — | — | — | — | — |
+| sc__detff_blair_1 | 159.4 | 219.1 | — | — | — | — | — |
+| sc__detff_pedram_1 | 130.4 | 200.7 | — | — | — | — | — |
+| sc__detff_khan_1 | 143.6 | 194.5 | — | — | — | — | — |
+| sc__detff_celement_1 | 130.4 | 191 | — | — | — | — | — |
+| sc__detff_nand_1 | 159.4 | 242.9 | — | — | — | — | — |
+| sc__detff_nand_balanced_1 | 101.4 | 147.1 | — | — | — | — | — |
+| sc__detff_celement_balanced_1 | 106.6 | 153.2 | — | — | — | — | — |
+| sc__detff_monitor_1 | 586.5 | 1482 | — | — | — | — | — |
+| sc__detff_monitor_2 | 637.5 | 1500 | — | — | — | — | — |
 
 ## hold (ps)
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 37.89 | 18.75 | — | — | — | — | — |
-| sl__detff_blair | 20.31 | 7.422 | — | 46.48 | — | — | — |
-| sl__detff_khan | 50.78 | 51.95 | — | — | — | — | — |
-| sl__detff_pedram | 77.34 | 89.06 | — | — | — | — | — |
+| sl__detff_hossain | 37.89 | 18.75 | 41.41 | — | — | — | — |
+| sl__detff_blair | 20.31 | 7.422 | 28.52 | 46.48 | — | — | — |
+| sl__detff_khan | 50.78 | 51.95 | 49.61 | — | — | — | — |
+| sl__detff_pedram | 77.34 | 89.06 | 68.75 | — | — | — | — |
 | sl__detff_proposed | 64.84 | 71.88 | 58.2 | — | 53.52 | 68.36 | 59.38 |
 | sl__detff_monitor | 759.7 | 1197 | — | — | — | — | — |
 | sl__detff_celement | 298.4 | 403.1 | — | — | — | — | — |
 | sl__detff_nand | 105.9 | 137.9 | — | — | — | — | — |
 | sl__detff_nand_balanced | 116.4 | 129.3 | — | — | — | — | — |
 | sl__detff_celement_balanced | 312.9 | 427.7 | — | — | — | — | — |
-| sc__detff_proposed_1 | 50 | 60.16 | — | — | — | — | — |
+| sc__detff_proposed_1 | 44.92 | 55.08 | — | — | — | — | — |
 | sc__detff_hossain_1 | 7.422 | 14.45 | — | — | — | — | — |
-| sc__detff_proposed_2 | 51.56 | 61.33 | — | — | — | — | — |
+| sc__detff_proposed_2 | 52.73 | 61.72 | — | — | — | — | — |
+| sc__detff_blair_1 | 1.953 | 6.25 | — | — | — | — | — |
+| sc__detff_pedram_1 | 75.78 | 90.62 | — | — | — | — | — |
+| sc__detff_khan_1 | 44.14 | 46.48 | — | — | — | — | — |
+| sc__detff_celement_1 | 255.9 | 344.9 | — | — | — | — | — |
+| sc__detff_nand_1 | 103.1 | 133.2 | — | — | — | — | — |
+| sc__detff_nand_balanced_1 | 113.7 | 94.53 | — | — | — | — | — |
+| sc__detff_celement_balanced_1 | 285.2 | 392.6 | — | — | — | — | — |
+| sc__detff_monitor_1 | 579.5 | 920.5 | — | — | — | — | — |
+| sc__detff_monitor_2 | 564.5 | 896.8 | — | — | — | — | — |
 
 ## min pulse high (ps)
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 279.5 | 711 | — | — | — | — | — |
-| sl__detff_blair | 108.1 | 144.2 | — | 138.4 | — | — | — |
-| sl__detff_khan | 112.9 | 145.6 | — | — | — | — | — |
-| sl__detff_pedram | 105.3 | 150.1 | — | — | — | — | — |
+| sl__detff_hossain | 279.5 | 711 | 156.6 | — | — | — | — |
+| sl__detff_blair | 108.1 | 144.2 | 97.78 | 138.4 | — | — | — |
+| sl__detff_khan | 112.9 | 145.6 | 100.9 | — | — | — | — |
+| sl__detff_pedram | 105.3 | 150.1 | 90.9 | — | — | — | — |
 | sl__detff_proposed | 175.6 | 421.9 | 125.3 | — | 114.6 | 181.4 | 427.4 |
 | sl__detff_monitor | 210.6 | 438.6 | — | — | — | — | — |
 | sl__detff_celement | 125.3 | 199.6 | — | — | — | — | — |
 | sl__detff_nand | 145.9 | 220.3 | — | — | — | — | — |
 | sl__detff_nand_balanced | 145.6 | 219.6 | — | — | — | — | — |
 | sl__detff_celement_balanced | 145.6 | 227.8 | — | — | — | — | — |
-| sc__detff_proposed_1 | 221 | 666.2 | — | — | — | — | — |
+| sc__detff_proposed_1 | 181.4 | 512.4 | — | — | — | — | — |
 | sc__detff_hossain_1 | 314.2 | 933.3 | — | — | — | — | — |
-| sc__detff_proposed_2 | 216.8 | 566.5 | — | — | — | — | — |
+| sc__detff_proposed_2 | 184.8 | 510.7 | — | — | — | — | — |
+| sc__detff_blair_1 | 128.4 | 170.4 | — | — | — | — | — |
+| sc__detff_pedram_1 | 106.7 | 148.4 | — | — | — | — | — |
+| sc__detff_khan_1 | 120.8 | 172.8 | — | — | — | — | — |
+| sc__detff_celement_1 | 125.7 | 199.6 | — | — | — | — | — |
+| sc__detff_nand_1 | 162.5 | 244.4 | — | — | — | — | — |
+| sc__detff_nand_balanced_1 | 166.3 | 253.7 | — | — | — | — | — |
+| sc__detff_celement_balanced_1 | 148 | 229.2 | — | — | — | — | — |
+| sc__detff_monitor_1 | 179.3 | 503.2 | — | — | — | — | — |
+| sc__detff_monitor_2 | 181.5 | 455.7 | — | — | — | — | — |
 
 ## E/bit (fJ)
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 64.48 | 52.68 | — | — | — | — | — |
-| sl__detff_blair | 87 | 70.07 | — | 68.22 | — | — | — |
-| sl__detff_khan | 86.72 | 69.85 | — | — | — | — | — |
-| sl__detff_pedram | 532.7 | 286.8 | — | — | — | — | — |
+| sl__detff_hossain | 64.48 | 52.68 | 73.31 | — | — | — | — |
+| sl__detff_blair | 87 | 70.07 | 99.98 | 68.22 | — | — | — |
+| sl__detff_khan | 86.72 | 69.85 | 99.71 | — | — | — | — |
+| sl__detff_pedram | 532.7 | 286.8 | 844.5 | — | — | — | — |
 | sl__detff_proposed | 74.25 | 60.2 | 85.14 | — | 100.4 | 70.3 | 86.55 |
 | sl__detff_monitor | 238.8 | 191.3 | — | — | — | — | — |
 | sl__detff_celement | 86.57 | 69.38 | — | — | — | — | — |
 | sl__detff_nand | 99.99 | 80.22 | — | — | — | — | — |
 | sl__detff_nand_balanced | 117.3 | 94.41 | — | — | — | — | — |
 | sl__detff_celement_balanced | 102.5 | 83.16 | — | — | — | — | — |
-| sc__detff_proposed_1 | 68.06 | 54.82 | — | — | — | — | — |
+| sc__detff_proposed_1 | 68.89 | 55.92 | — | — | — | — | — |
 | sc__detff_hossain_1 | 60.85 | 49.79 | — | — | — | — | — |
-| sc__detff_proposed_2 | 67.82 | 54.7 | — | — | — | — | — |
+| sc__detff_proposed_2 | 74.06 | 59.93 | — | — | — | — | — |
+| sc__detff_blair_1 | 84.84 | 68.27 | — | — | — | — | — |
+| sc__detff_pedram_1 | 472.4 | 258.9 | — | — | — | — | — |
+| sc__detff_khan_1 | 73.13 | 58.93 | — | — | — | — | — |
+| sc__detff_celement_1 | 77.35 | 61.77 | — | — | — | — | — |
+| sc__detff_nand_1 | 86.75 | 69.44 | — | — | — | — | — |
+| sc__detff_nand_balanced_1 | 104.8 | 84.07 | — | — | — | — | — |
+| sc__detff_celement_balanced_1 | 92.32 | 74.35 | — | — | — | — | — |
+| sc__detff_monitor_1 | 193.1 | 155.5 | — | — | — | — | — |
+| sc__detff_monitor_2 | 188.8 | 152.1 | — | — | — | — | — |
 
 ## leakage (nW)
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 10.57 | 16.01 | — | — | — | — | — |
-| sl__detff_blair | 1.309 | 7.439 | — | 0.04942 | — | — | — |
-| sl__detff_khan | 1.835 | 9.782 | — | — | — | — | — |
-| sl__detff_pedram | 1.336e+05 | 6.762e+04 | — | — | — | — | — |
+| sl__detff_hossain | 10.57 | 16.01 | 13.79 | — | — | — | — |
+| sl__detff_blair | 1.309 | 7.439 | 0.3493 | 0.04942 | — | — | — |
+| sl__detff_khan | 1.835 | 9.782 | 0.6305 | — | — | — | — |
+| sl__detff_pedram | 1.336e+05 | 6.762e+04 | 2.179e+05 | — | — | — | — |
 | sl__detff_proposed | 0.801 | 4.062 | 5.67 | — | 221.9 | 8.027 | 4.888 |
 | sl__detff_monitor | 1.444 | 8.053 | — | — | — | — | — |
 | sl__detff_celement | 0.8128 | 4.742 | — | — | — | — | — |
 | sl__detff_nand | 1.186 | 6.976 | — | — | — | — | — |
 | sl__detff_nand_balanced | 1.193 | 6.988 | — | — | — | — | — |
 | sl__detff_celement_balanced | 0.8194 | 4.754 | — | — | — | — | — |
-| sc__detff_proposed_1 | 0.7243 | 3.698 | — | — | — | — | — |
+| sc__detff_proposed_1 | 0.7486 | 3.728 | — | — | — | — | — |
 | sc__detff_hossain_1 | 12.38 | 17.27 | — | — | — | — | — |
-| sc__detff_proposed_2 | 0.9461 | 4.927 | — | — | — | — | — |
+| sc__detff_proposed_2 | 0.9703 | 4.956 | — | — | — | — | — |
+| sc__detff_blair_1 | 1.174 | 6.702 | — | — | — | — | — |
+| sc__detff_pedram_1 | 1.174e+05 | 6.019e+04 | — | — | — | — | — |
+| sc__detff_khan_1 | 1.543 | 8.697 | — | — | — | — | — |
+| sc__detff_celement_1 | 0.7342 | 4.296 | — | — | — | — | — |
+| sc__detff_nand_1 | 1.085 | 6.42 | — | — | — | — | — |
+| sc__detff_nand_balanced_1 | 1.091 | 6.432 | — | — | — | — | — |
+| sc__detff_celement_balanced_1 | 0.7407 | 4.308 | — | — | — | — | — |
+| sc__detff_monitor_1 | 1.358 | 7.533 | — | — | — | — | — |
+| sc__detff_monitor_2 | 1.58 | 8.762 | — | — | — | — | — |
 
-## Characterisation failures (no Liberty at that corner)
+## Characterisation failures (no Liberty at that corner; `reports/corners_failures.csv`)
 
-- rudet_sl__detff_nand at ff_n40C_1v95: 2 FAIL rows, first: mpw CLK high  slew 0.01: D=1: reference fails (dq=9.64038E-11 q_end=1.9499)
-- rudet_sl__detff_proposed at ss_n40C_1v60: 219 FAIL rows, first: delay Q fall fall slew 0.01: Q wrong after edge 5 (load 0.0005 pF): -4.55517e-05
+None recorded.
 
 ## Comparison at each corner (`reports/corners/compare_<corner>.md`)
 
