@@ -8,18 +8,18 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | ss_100C_1v60 | ss, 1.6 V, 100 C | 22 of 22 |  |  |
 | ff_n40C_1v95 | ff, 1.95 V, -40 C | 5 of 22 | 25 min (5 cells, -j 3/6) |  |
 | ss_n40C_1v60 | ss, 1.6 V, -40 C | 3 of 22 | 16 min (5 cells, -j 3/6) |  |
-| ff_100C_1v95 | ff, 1.95 V, 100 C | 1 of 22 | 8 min (1 cells, -j 3) |  |
-| sf_025C_1v80 | sf, 1.8 V, 25 C | 1 of 22 | 9 min (1 cells, -j 3) |  |
+| ff_100C_1v95 | ff, 1.95 V, 100 C | 5 of 22 | 16 min (5 cells, -j 3/6) |  |
+| sf_025C_1v80 | sf, 1.8 V, 25 C | 5 of 22 | 15 min (5 cells, -j 3/6) |  |
 | fs_025C_1v80 | fs, 1.8 V, 25 C | 1 of 22 | 5 min (1 cells, -j 3) |  |
 
 ## worst clk-Q (ps)
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 370.7 | 898.4 | 218.4 | — | — | — | — |
-| sl__detff_blair | 211.9 | 289.9 | 172 | 344.5 | — | — | — |
-| sl__detff_khan | 215.6 | 295.7 | 174.3 | 353.2 | — | — | — |
-| sl__detff_pedram | 210.4 | 295.1 | 165.3 | 355.3 | — | — | — |
+| sl__detff_hossain | 370.7 | 898.4 | 218.4 | — | 205.8 | 275.8 | — |
+| sl__detff_blair | 211.9 | 289.9 | 172 | 344.5 | 158.2 | 225.9 | — |
+| sl__detff_khan | 215.6 | 295.7 | 174.3 | 353.2 | 159.3 | 230.2 | — |
+| sl__detff_pedram | 210.4 | 295.1 | 165.3 | 355.3 | 153.1 | 223.8 | — |
 | sl__detff_proposed | 240.5 | 369.9 | 165.7 | — | 168.3 | 243.5 | 253.3 |
 | sl__detff_monitor | 346.3 | 522.7 | — | — | — | — | — |
 | sl__detff_celement | 362.6 | 509.5 | — | — | — | — | — |
@@ -43,10 +43,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 384.4 | 1139 | 144.4 | — | — | — | — |
-| sl__detff_blair | 130.4 | 196.3 | 93.46 | 230.6 | — | — | — |
-| sl__detff_khan | 115.4 | 166.4 | 95.21 | 191 | — | — | — |
-| sl__detff_pedram | 107.5 | 158.5 | 89.06 | 183.1 | — | — | — |
+| sl__detff_hossain | 384.4 | 1139 | 144.4 | — | 150.6 | 184 | — |
+| sl__detff_blair | 130.4 | 196.3 | 93.46 | 230.6 | 94.34 | 126 | — |
+| sl__detff_khan | 115.4 | 166.4 | 95.21 | 191 | 95.21 | 119.8 | — |
+| sl__detff_pedram | 107.5 | 158.5 | 89.06 | 183.1 | 106.6 | 106.6 | — |
 | sl__detff_proposed | 613.8 | 1303 | 223.5 | — | 233.2 | 342.2 | 1200 |
 | sl__detff_monitor | 568.1 | 1248 | — | — | — | — | — |
 | sl__detff_celement | 134.8 | 196.3 | — | — | — | — | — |
@@ -70,10 +70,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 37.89 | 18.75 | 41.41 | — | — | — | — |
-| sl__detff_blair | 20.31 | 7.422 | 28.52 | 46.48 | — | — | — |
-| sl__detff_khan | 50.78 | 51.95 | 49.61 | 69.53 | — | — | — |
-| sl__detff_pedram | 77.34 | 89.06 | 68.75 | 128.9 | — | — | — |
+| sl__detff_hossain | 37.89 | 18.75 | 41.41 | — | 30.08 | 54.69 | — |
+| sl__detff_blair | 20.31 | 7.422 | 28.52 | 46.48 | 10.16 | 32.03 | — |
+| sl__detff_khan | 50.78 | 51.95 | 49.61 | 69.53 | 39.84 | 55.47 | — |
+| sl__detff_pedram | 77.34 | 89.06 | 68.75 | 128.9 | 62.11 | 88.67 | — |
 | sl__detff_proposed | 64.84 | 71.88 | 58.2 | — | 53.52 | 68.36 | 59.38 |
 | sl__detff_monitor | 759.7 | 1197 | — | — | — | — | — |
 | sl__detff_celement | 298.4 | 403.1 | — | — | — | — | — |
@@ -97,10 +97,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 279.5 | 711 | 156.6 | — | — | — | — |
-| sl__detff_blair | 108.1 | 144.2 | 97.78 | 138.4 | — | — | — |
-| sl__detff_khan | 112.9 | 145.6 | 100.9 | 144.9 | — | — | — |
-| sl__detff_pedram | 105.3 | 150.1 | 90.9 | 151.5 | — | — | — |
+| sl__detff_hossain | 279.5 | 711 | 156.6 | — | 157.3 | 186.9 | — |
+| sl__detff_blair | 108.1 | 144.2 | 97.78 | 138.4 | 94.68 | 116.7 | — |
+| sl__detff_khan | 112.9 | 145.6 | 100.9 | 144.9 | 98.47 | 120.8 | — |
+| sl__detff_pedram | 105.3 | 150.1 | 90.9 | 151.5 | 90.9 | 113.9 | — |
 | sl__detff_proposed | 175.6 | 421.9 | 125.3 | — | 114.6 | 181.4 | 427.4 |
 | sl__detff_monitor | 210.6 | 438.6 | — | — | — | — | — |
 | sl__detff_celement | 125.3 | 199.6 | — | — | — | — | — |
@@ -124,10 +124,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 64.48 | 52.68 | 73.31 | — | — | — | — |
-| sl__detff_blair | 87 | 70.07 | 99.98 | 68.22 | — | — | — |
-| sl__detff_khan | 86.72 | 69.85 | 99.71 | 68.03 | — | — | — |
-| sl__detff_pedram | 532.7 | 286.8 | 844.5 | 287.2 | — | — | — |
+| sl__detff_hossain | 64.48 | 52.68 | 73.31 | — | 97.1 | 59.23 | — |
+| sl__detff_blair | 87 | 70.07 | 99.98 | 68.22 | 105.5 | 85.69 | — |
+| sl__detff_khan | 86.72 | 69.85 | 99.71 | 68.03 | 105.1 | 85.58 | — |
+| sl__detff_pedram | 532.7 | 286.8 | 844.5 | 287.2 | 830.8 | 538.7 | — |
 | sl__detff_proposed | 74.25 | 60.2 | 85.14 | — | 100.4 | 70.3 | 86.55 |
 | sl__detff_monitor | 238.8 | 191.3 | — | — | — | — | — |
 | sl__detff_celement | 86.57 | 69.38 | — | — | — | — | — |
@@ -151,10 +151,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 | ff_100C_1v95 | sf_025C_1v80 | fs_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sl__detff_hossain | 10.57 | 16.01 | 13.79 | — | — | — | — |
-| sl__detff_blair | 1.309 | 7.439 | 0.3493 | 0.04942 | — | — | — |
-| sl__detff_khan | 1.835 | 9.782 | 0.6305 | 0.3837 | — | — | — |
-| sl__detff_pedram | 1.336e+05 | 6.762e+04 | 2.179e+05 | 6.844e+04 | — | — | — |
+| sl__detff_hossain | 10.57 | 16.01 | 13.79 | — | 279.5 | 8.321 | — |
+| sl__detff_blair | 1.309 | 7.439 | 0.3493 | 0.04942 | 406.1 | 0.2029 | — |
+| sl__detff_khan | 1.835 | 9.782 | 0.6305 | 0.3837 | 463.1 | 21.37 | — |
+| sl__detff_pedram | 1.336e+05 | 6.762e+04 | 2.179e+05 | 6.844e+04 | 2.144e+05 | 1.348e+05 | — |
 | sl__detff_proposed | 0.801 | 4.062 | 5.67 | — | 221.9 | 8.027 | 4.888 |
 | sl__detff_monitor | 1.444 | 8.053 | — | — | — | — | — |
 | sl__detff_celement | 0.8128 | 4.742 | — | — | — | — | — |
