@@ -1,5 +1,16 @@
 # CI wall times (`.ci/run` on a fresh clone)
 
+## Session 5 (2026-12-16): the landed tree (a5dda0e), measured again from clean clones
+
+| run | `make` | `make check` | total | result |
+|---|---|---|---|---|
+| all 8 cores, machine otherwise idle at the start | 129 s | 461 s | **591 s (9.9 min)** | 59 passed, 0 failed |
+| `taskset -c 0,1` (2 cores), the other 6 cores running `make corners` at -j 6 (load 8-9) | 412 s | 1449 s | **1861 s (31.0 min)** | 59 passed, 0 failed |
+
+On 2 cores the longest test sets `make check`: `test_block` 1239 s (ORFS on the block with both
+timing monitors), then `test_func` 450 s, the ERR sweep at tt 257 s, the Liberty re-simulation
+247 s, all running beside it. `.ci/run` now also prints every stage's time together at the end.
+
 ## Session 4 (2026-12-16): the 2-core budget measured
 
 Runs of `taskset -c C1,C2 bash .ci/run` on a clean clone, on this 8-core machine while other
