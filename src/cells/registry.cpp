@@ -149,16 +149,21 @@ std::vector<const geom::Cell*> build_cells(geom::Library& lib, const tech::Rules
     if (!find_cell(n)) throw std::runtime_error("unknown cell '" + n + "' (see 'rudet list')");
     todo.push_back(n);
   }
-  // Start the cells that may take longest first (a row cell's rip-up budget says how long its
-  // routing may run; slices route at once), so that no long one is left for the end.
+  // Start the cells that may take longest first, so that no long one is left for the end.  A
+  // row cell's routing takes most of the time: its rip-up budget says how many rounds it may
+  // run, and each round costs more the more devices (so nets, and grid) it has.  Slices route
+  // at once; the larger start first.
   std::vector<size_t> order(todo.size());
-  std::vector<int> budget(todo.size(), 0);
+  std::vector<long> estimate(todo.size(), 0);
   for (size_t k = 0; k < todo.size(); ++k) {
     order[k] = k;
     const CellEntry* e = find_cell(todo[k]);
-    if (e->row && e->spec) budget[k] = e->spec().row_search.route_budget;
+    if (!e->spec) continue;
+    const MatrixSpec spec = e->spec();
+    estimate[k] = static_cast<long>(spec.devices.size()) * (e->row ? spec.row_search.route_budget : 1);
   }
-  std::stable_sort(order.begin(), order.end(), [&](size_t x, size_t y) { return budget[x] > budget[y]; });
+  std::stable_sort(order.begin(), order.end(), [&](size_t x, size_t y) { return estimate[x] > estimate[y]; });
+
   std::vector<geom::Cell> drawn(todo.size());
   std::vector<std::exception_ptr> failed(todo.size());  // by name order, whatever ran first
   geom::for_each_index(todo.size(), jobs, [&](size_t i) {

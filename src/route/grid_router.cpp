@@ -273,34 +273,25 @@ bool GridRouter::route_net(int n) {
   std::vector<char> done(groups.size(), 0);
   done[0] = 1;
   std::vector<int>& target = target_;
-  target.assign(N, -1);
-  std::vector<int>& prev = prev_;
-  prev.resize(N);
-  // Distances start unreached (1 << 30) and the cut memo unasked for each search (for each hard
-  // route_net: see below).
+  target.resize(N, -1);  // each search sets its targets and clears them again
+  // Distances start unreached (1 << 30) and the cut memo unasked for each route_net.
   dist_.resize(N);
+  std::fill(dist_.begin(), dist_.end(), 1 << 30);
   cut_memo_.resize(2 * plane);
-  // A hard search's graph is the same for each terminal the net joins: the nodes and cuts it
-  // claims are its own, and only other nets' block it.  So the searches of one hard route_net
-  // share their distances: the next search starts from the nodes that joined the tree (distance
-  // 0) and from the frontier the last one left (pending, by distance then node).  Distances
-  // below the hit are the same as a search from scratch would find, and the path is read from
-  // them with the same tie rule (see pred below), so the result is the same.  A soft search
-  // raises the history as it goes, so each starts afresh.
+  std::fill(cut_memo_.begin(), cut_memo_.end(), -1);
+  // The searches of one route_net share their distances: the next search starts from the nodes
+  // that joined the tree (distance 0) and from the frontier the last one left (pending, by
+  // distance then node).  A hard search's graph is the same for each terminal the net joins:
+  // the nodes and cuts it claims are its own, and only other nets' block it.  A soft search
+  // raises the history of its path's nodes, but they join the tree, and a step into a tree node
+  // never shortens a path, so no distance the next search needs changes either.  Distances below
+  // the hit are the same as a search from scratch would find, and the path is read from them
+  // with the tie rule of a search from scratch (see pred below), so the result is the same.
   pending_.clear();
-  if (!soft_) {
-    std::fill(dist_.begin(), dist_.end(), 1 << 30);
-    std::fill(cut_memo_.begin(), cut_memo_.end(), -1);
-  }
   for (size_t left = groups.size() - 1; left > 0; --left) {
     for (size_t gi = 0; gi < groups.size(); ++gi)
       if (!done[gi])
         for (int t : groups[gi]) target[t] = static_cast<int>(gi);
-    if (soft_) {
-      std::fill(dist_.begin(), dist_.end(), 1 << 30);
-      std::fill(cut_memo_.begin(), cut_memo_.end(), -1);
-      sources.assign(tree.begin(), tree.end());
-    }
     path_.clear();
     // The frontier: a ring of buckets by distance.  One step costs at most the dearest move or
     // via, kForeignCost and the highest history, so all live entries fit in the ring at once
@@ -328,7 +319,6 @@ bool GridRouter::route_net(int n) {
       const char* tree_mark = in_tree.data();
       const int* target_of = target.data();
       int* dist_v = dist_.data();
-      int* prev_v = prev.data();
       signed char* memo = cut_memo_.data();  // -1 not asked yet, else 0 or 1
       constexpr bool soft = decltype(soft_search)::value;
       auto dist = [&](int k) { return dist_v[k]; };
@@ -398,7 +388,6 @@ bool GridRouter::route_net(int n) {
       };
       for (int k : sources) {
         dist_v[k] = 0;
-        if (soft) prev_v[k] = -1;
         push(0, k);
       }
       sources.clear();
@@ -440,7 +429,6 @@ bool GridRouter::route_net(int n) {
             if (foreign_here(k2)) c += kForeignCost;
             if (d + c < dist(k2)) {
               dist_v[k2] = d + c;
-              if (soft) prev_v[k2] = k;
               push(d + c, k2);
             }
           };
@@ -460,18 +448,18 @@ bool GridRouter::route_net(int n) {
         queued -= count;
         empty_slot(d);
       }
-      // What is left of the frontier: a hard search keeps it (in order) for the next one.
+      // What is left of the frontier: the next search starts from it (in order).
       std::vector<std::uint64_t>& left_over = pending_spare_;
       left_over.clear();
       for (int dd = d; queued > 0; ++dd) {
         dd = next_occupied(dd);
         auto& bucket = buckets_[size_t(dd) & mask];
         for (size_t bi = dd == d && hit >= 0 ? hit_at + 1 : 0; bi < bucket.size(); ++bi)
-          if (!soft && hit >= 0 && dist(bucket[bi]) == dd) left_over.push_back(std::uint64_t(dd) << 32 | std::uint32_t(bucket[bi]));
+          if (hit >= 0 && dist(bucket[bi]) == dd) left_over.push_back(std::uint64_t(dd) << 32 | std::uint32_t(bucket[bi]));
         queued -= bucket.size();
         empty_slot(dd);
       }
-      if (!soft && hit >= 0) {
+      if (hit >= 0) {
         left_over.insert(left_over.end(), pending.begin() + pi, pending.end());
         std::sort(left_over.begin(), left_over.end());
         // The path back from the hit: each node's predecessor is, among the nodes one step
@@ -483,7 +471,7 @@ bool GridRouter::route_net(int n) {
           int best = -1, best_d = 0;
           auto consider = [&](int u, int c) {
             int du = dist(u);
-            if (du + c + hist[v] != dv) return;
+            if (du + c + hist[v] + (foreign_here(v) ? kForeignCost : 0) != dv) return;
             if (best < 0 || du < best_d || (du == best_d && u < best)) {
               best = u;
               best_d = du;
@@ -527,7 +515,7 @@ bool GridRouter::route_net(int n) {
       j = rem % g_.rows;
     };
     if (soft_) {
-      for (int k = hit; k >= 0; k = prev[k]) {
+      for (int k : path_) {
         if (foreign(n, k)) {
           victims_.insert(owner_[k]);
           hist_[k] += 4;
@@ -547,7 +535,7 @@ bool GridRouter::route_net(int n) {
       }
       done[hit_group] = 1;
       for (int t : groups[hit_group]) join(t);
-      for (int k = hit; k >= 0; k = prev[k]) join(k);
+      for (int k : path_) join(k);
       continue;
     }
     for (size_t pk = 0; pk + 1 < path_.size(); ++pk) {
@@ -922,13 +910,15 @@ void GridRouter::draw(geom::Cell& c) const {
       if (key.first == Layer::mcon || key.first == Layer::via) continue;
       int l = key.first == Layer::li1 ? 0 : key.first == Layer::met1 ? 1 : 2;
       Coord d = spacing(r_, l) / 2 - geom::kGrid;
+      const std::vector<geom::Region> pieces = (region.grown(d).shrunk(d) - region).components();
+      if (pieces.empty()) continue;  // most nets leave no notch: no need for the others' metal
       geom::Region others;
       for (auto& [k2, other] : reg)
         if (k2.first == key.first && k2.second != key.second) others = others | other;
       for (auto& f : fixed_)
         if (f.layer == key.first && (f.net.empty() || !net_id_.count(f.net) || net_id_.at(f.net) != key.second)) others.add(f.rect);
       geom::Region near = others.grown(spacing(r_, l));
-      for (auto& piece : (region.grown(d).shrunk(d) - region).components())
+      for (auto& piece : pieces)
         if ((piece & near).empty()) {
           for (auto& q : piece.rects()) c.add_rect(key.first, q);
           region = region | piece;
