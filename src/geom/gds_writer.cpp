@@ -18,23 +18,25 @@ class Stream {
  public:
   std::string buf;
   void rec(uint16_t type, const std::string& payload = {}) {
-    uint16_t len = static_cast<uint16_t>(4 + payload.size());
-    put16(len);
-    put16(type);
+    head(type, payload.size());
     buf += payload;
   }
-  static std::string i16(std::initializer_list<int> v) {
-    std::string s;
-    for (int x : v) { s += char((x >> 8) & 0xff); s += char(x & 0xff); }
-    return s;
+  // Records of 16-bit or 32-bit integers, written in place (a shape has several, and a cell
+  // thousands of shapes).
+  void rec16(uint16_t type, std::initializer_list<int> v) {
+    head(type, 2 * v.size());
+    for (int x : v) put16(static_cast<uint16_t>(x));
   }
-  static std::string i32(const std::vector<int64_t>& v) {
-    std::string s;
-    for (int64_t x64 : v) {
-      uint32_t x = static_cast<uint32_t>(static_cast<int32_t>(x64));
-      for (int sh = 24; sh >= 0; sh -= 8) s += char((x >> sh) & 0xff);
-    }
-    return s;
+  void rec32(uint16_t type, std::initializer_list<int64_t> v) {
+    head(type, 4 * v.size());
+    for (int64_t x : v) put32(x);
+  }
+  // The XY record of a closed boundary: its points, then the first again.
+  void rec_boundary_xy(const std::vector<Point>& pts) {
+    head(XY, 8 * (pts.size() + 1));
+    for (auto& p : pts) { put32(p.x); put32(p.y); }
+    put32(pts[0].x);
+    put32(pts[0].y);
   }
   static std::string str(const std::string& t) {
     std::string s = t;
@@ -57,28 +59,32 @@ class Stream {
     return s;
   }
  private:
+  void head(uint16_t type, size_t payload_bytes) {
+    put16(static_cast<uint16_t>(4 + payload_bytes));
+    put16(type);
+  }
   void put16(uint16_t x) { buf += char(x >> 8); buf += char(x & 0xff); }
+  void put32(int64_t x64) {
+    const uint32_t x = static_cast<uint32_t>(static_cast<int32_t>(x64));
+    const char bytes[4] = {char(x >> 24), char((x >> 16) & 0xff), char((x >> 8) & 0xff), char(x & 0xff)};
+    buf.append(bytes, 4);
+  }
 };
 
 void write_strans(Stream& g, const Transform& t) {
   if (t.orient == Orient::R0) return;
-  g.rec(STRANS, Stream::i16({t.gds_reflect() ? 0x8000 : 0}));
+  g.rec16(STRANS, {t.gds_reflect() ? 0x8000 : 0});
   if (int a = t.gds_angle()) g.rec(ANGLE, Stream::real8(a));
 }
 
 void write_cell(Stream& g, const Cell& c) {
-  static const std::string date = Stream::i16({1970, 1, 1, 0, 0, 0, 1970, 1, 1, 0, 0, 0});
-  g.rec(BGNSTR, date);
+  g.rec16(BGNSTR, {1970, 1, 1, 0, 0, 0, 1970, 1, 1, 0, 0, 0});
   g.rec(STRNAME, Stream::str(c.name));
   auto boundary = [&](int layer, int dt, const std::vector<Point>& pts) {
     g.rec(BOUNDARY);
-    g.rec(LAYER, Stream::i16({layer}));
-    g.rec(DATATYPE, Stream::i16({dt}));
-    std::vector<int64_t> xy;
-    for (auto& p : pts) { xy.push_back(p.x); xy.push_back(p.y); }
-    xy.push_back(pts[0].x);
-    xy.push_back(pts[0].y);
-    g.rec(XY, Stream::i32(xy));
+    g.rec16(LAYER, {layer});
+    g.rec16(DATATYPE, {dt});
+    g.rec_boundary_xy(pts);
     g.rec(ENDEL);
   };
   auto rect_pts = [](const Rect& r) { return std::vector<Point>{{r.x0, r.y0}, {r.x1, r.y0}, {r.x1, r.y1}, {r.x0, r.y1}}; };
@@ -96,10 +102,10 @@ void write_cell(Stream& g, const Cell& c) {
     auto& li = tech::info(p.layer);
     boundary(li.gds_layer, li.gds_pin_datatype, rect_pts(p.rect));
     g.rec(TEXT);
-    g.rec(LAYER, Stream::i16({li.gds_text_layer}));
-    g.rec(TEXTTYPE, Stream::i16({li.gds_text_datatype}));
-    g.rec(PRESENTATION, Stream::i16({0x0005}));  // centre/middle
-    g.rec(XY, Stream::i32({(p.rect.x0 + p.rect.x1) / 2, (p.rect.y0 + p.rect.y1) / 2}));
+    g.rec16(LAYER, {li.gds_text_layer});
+    g.rec16(TEXTTYPE, {li.gds_text_datatype});
+    g.rec16(PRESENTATION, {0x0005});  // centre/middle
+    g.rec32(XY, {(p.rect.x0 + p.rect.x1) / 2, (p.rect.y0 + p.rect.y1) / 2});
     g.rec(STRING, Stream::str(p.net));
     g.rec(ENDEL);
   }
@@ -109,11 +115,11 @@ void write_cell(Stream& g, const Cell& c) {
     g.rec(SNAME, Stream::str(i.cell->name));
     write_strans(g, i.xform);
     if (arr) {
-      g.rec(COLROW, Stream::i16({i.cols, i.rows}));
+      g.rec16(COLROW, {i.cols, i.rows});
       Point o = i.xform.offset;
-      g.rec(XY, Stream::i32({o.x, o.y, o.x + i.cols * i.col_pitch, o.y, o.x, o.y + i.rows * i.row_pitch}));
+      g.rec32(XY, {o.x, o.y, o.x + i.cols * i.col_pitch, o.y, o.x, o.y + i.rows * i.row_pitch});
     } else {
-      g.rec(XY, Stream::i32({i.xform.offset.x, i.xform.offset.y}));
+      g.rec32(XY, {i.xform.offset.x, i.xform.offset.y});
     }
     g.rec(ENDEL);
   }
@@ -123,8 +129,8 @@ void write_cell(Stream& g, const Cell& c) {
 
 std::string gds_bytes(const Cell& top, const std::string& libname) {
   Stream g;
-  g.rec(HEADER, Stream::i16({600}));
-  g.rec(BGNLIB, Stream::i16({1970, 1, 1, 0, 0, 0, 1970, 1, 1, 0, 0, 0}));
+  g.rec16(HEADER, {600});
+  g.rec16(BGNLIB, {1970, 1, 1, 0, 0, 0, 1970, 1, 1, 0, 0, 0});
   g.rec(LIBNAME, Stream::str(libname));
   g.rec(UNITS, Stream::real8(1e-3) + Stream::real8(1e-9));  // 1 nm database unit
   for (const Cell* c : top.hierarchy()) write_cell(g, *c);

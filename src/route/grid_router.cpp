@@ -658,17 +658,45 @@ void GridRouter::route(const std::vector<std::string>& skip) {
   add_second_cuts();
 }
 
+namespace {
+// Whether the rectangles cover q: the pieces of q they cover are cut at every edge of theirs
+// inside q, and each cell of that grid must lie in one of them.
+bool covered(const Rect& q, const std::vector<Rect>& rects) {
+  std::vector<Rect> in;
+  std::vector<Coord> xs = {q.x0, q.x1}, ys = {q.y0, q.y1};
+  for (const Rect& r : rects) {
+    Rect c{std::max(q.x0, r.x0), std::max(q.y0, r.y0), std::min(q.x1, r.x1), std::min(q.y1, r.y1)};
+    if (c.x0 >= c.x1 || c.y0 >= c.y1) continue;
+    in.push_back(c);
+    xs.insert(xs.end(), {c.x0, c.x1});
+    ys.insert(ys.end(), {c.y0, c.y1});
+  }
+  if (in.empty()) return false;
+  for (auto* v : {&xs, &ys}) {
+    std::sort(v->begin(), v->end());
+    v->erase(std::unique(v->begin(), v->end()), v->end());
+  }
+  for (size_t a = 0; a + 1 < xs.size(); ++a)
+    for (size_t b = 0; b + 1 < ys.size(); ++b) {
+      bool cell_in = false;
+      for (const Rect& c : in) cell_in |= c.x0 <= xs[a] && xs[a + 1] <= c.x1 && c.y0 <= ys[b] && ys[b + 1] <= c.y1;
+      if (!cell_in) return false;
+    }
+  return true;
+}
+}  // namespace
+
 void GridRouter::add_second_cuts() {
   std::vector<Cut> added;
-  // What a net has drawn on each routing layer so far (second cuts add wires as they go).
-  auto net_regions = [&](int net) {
-    std::map<int, geom::Region> reg;
-    emit([&](Layer l, const Rect& r, int n) {
-      for (int k = 0; k < kLayers; ++k)
-        if (kLayer[k] == l && n == net) reg[k].add(r);
-    }, net);
-    return reg;
+  // What each net has drawn on each routing layer so far (second cuts add wires as they go):
+  // drawn_by[net][layer], the rectangles emit gives, worked out for every net at once and again
+  // for a net whenever a claim adds wires to it.
+  std::map<int, std::map<int, std::vector<Rect>>> drawn_by;
+  auto collect = [&](Layer l, const Rect& r, int n) {
+    for (int k = 0; k < kLayers; ++k)
+      if (kLayer[k] == l && n >= 0) drawn_by[n][k].push_back(r);
   };
+  emit(collect);
   // A new cut must keep the cut spacing to every cut already there (in-line cuts sit between
   // nodes, so node ownership alone does not tell).
   auto clear = [&](int l, Coord x, Coord y) {
@@ -696,9 +724,6 @@ void GridRouter::add_second_cuts() {
     return std::abs(a.i - c.i) + std::abs(a.j - c.j) == 1 && seg_between(c.l, c.net, a.i, a.j, c.i, c.j) &&
            seg_between(c.l + 1, c.net, a.i, a.j, c.i, c.j);
   };
-  std::map<int, std::map<int, geom::Region>> reg_cache;
-  std::map<int, std::map<int, std::vector<Rect>>> rect_cache;
-  bool cache_ready = false;
   // Two passes: a wire one cut's partner adds can give another cut room in the second.
   for (int pass = 0; pass < 2; ++pass) {
   if (pass == 1) {
@@ -717,20 +742,8 @@ void GridRouter::add_second_cuts() {
     Coord cut_w = c.l == 0 ? r_.mcon_size.relaxed : r_.via_size.relaxed;
     Coord step = cut_w + (c.l == 0 ? r_.mcon_spacing.relaxed : r_.via_spacing.relaxed);
     const int di4[4] = {1, -1, 0, 0}, dj4[4] = {0, 0, 1, -1};
-    // Regions per net, built for all nets in one pass, rebuilt for a net when a claim adds wires.
-    if (!cache_ready) {
-      emit([&](Layer l, const Rect& r, int n) {
-        for (int k = 0; k < kLayers; ++k)
-          if (kLayer[k] == l && n >= 0) reg_cache[n][k].add(r);
-      });
-      cache_ready = true;
-    }
-    if (!reg_cache.count(c.net)) reg_cache[c.net] = net_regions(c.net);
-    // The same regions as disjoint rectangles: a rectangle lies inside a region when the
-    // pieces of it that those rectangles cover add up to its whole area.
-    auto& net_rects = rect_cache[c.net];
-    if (net_rects.empty())
-      for (int l = 0; l < kLayers; ++l) net_rects[l] = reg_cache[c.net][l].rects();
+    if (!drawn_by.count(c.net)) emit(collect, c.net);
+    auto& net_rects = drawn_by[c.net];
     for (int k = 0; k < 4 && !inline_done; ++k) {
       Coord ox = di4[k] * step, oy = dj4[k] * step;
       Coord cx = g_.x0 + c.i * g_.pitch_x + ox, cy = g_.y0 + c.j * g_.pitch_y + oy;
@@ -743,17 +756,7 @@ void GridRouter::add_second_cuts() {
         else if (l == 1) { all = r_.met1_enclosure_via.relaxed; end = r_.met1_enclosure_via_end.relaxed; }
         else { all = r_.met2_enclosure_via.relaxed; end = r_.met2_enclosure_via_end.relaxed; }
         const std::vector<Rect>& pieces = net_rects[l];
-        auto inside = [&](Coord ex, Coord ey) {
-          Rect q = cut.grown(ex, ey);
-          long long covered = 0;
-          for (const Rect& pc : pieces) {
-            Coord x0 = std::max(q.x0, pc.x0), x1 = std::min(q.x1, pc.x1);
-            Coord y0 = std::max(q.y0, pc.y0), y1 = std::min(q.y1, pc.y1);
-            if (x0 < x1 && y0 < y1) covered += (long long)(x1 - x0) * (y1 - y0);
-          }
-          return covered == (long long)(q.x1 - q.x0) * (q.y1 - q.y0);
-        };
-        fits &= inside(all, end) || inside(end, all);
+        fits &= covered(cut.grown(all, end), pieces) || covered(cut.grown(end, all), pieces);
       }
       if (!fits || !clear(c.l, cx, cy)) continue;
       Cut nc = c;
@@ -775,8 +778,7 @@ void GridRouter::add_second_cuts() {
       via_[idx(c.l, i2, j2)] = c.net;
       segs_.push_back({c.l, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
       segs_.push_back({c.l + 1, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
-      reg_cache.erase(c.net);
-      rect_cache.erase(c.net);
+      drawn_by.erase(c.net);
       added.push_back({c.l, i2, j2, c.net});
       break;
     }
@@ -798,10 +800,12 @@ int GridRouter::single_cut_vias() const {
 }
 
 void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_all, int only) const {
-  // With `only`, just that net's rectangles (the same ones, in the same order).
+  // With `only`, just that net's rectangles (the same ones, in the same order).  Other nets'
+  // wires and cuts are skipped whole: a wire's end nodes and a cut's pads belong to its net.
   auto out = [&](Layer l, const Rect& r, int net) {
     if (only < 0 || net == only) out_all(l, r, net);
   };
+  auto skipped = [&](int net) { return only >= 0 && net != only; };
   auto centre = [&](int i, int j) { return geom::Point{g_.x0 + i * g_.pitch_x, g_.y0 + j * g_.pitch_y}; };
   // Nodes drawn so far, by index (index order is (layer, column, row) order).
   std::vector<char> drawn(owner_.size(), 0);
@@ -814,6 +818,7 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_al
     out(kLayer[l], Rect::centered(p.x, p.y, w, w), owner_[idx(l, i, j)]);
   };
   for (auto& s : segs_) {
+    if (skipped(s.net)) continue;
     auto a = centre(s.i0, s.j0), b = centre(s.i1, s.j1);
     Coord h = st_.wire[s.l] / 2;
     out(kLayer[s.l], {a.x - h, a.y - h, b.x + h, b.y + h}, s.net);
@@ -826,7 +831,7 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_al
     if (!drawn[k]) continue;
     const int l = k / plane, i = k % plane / g_.rows, j = k % g_.rows;
     int n = owner_[k];
-    if (n < 0 || (only >= 0 && n != only)) continue;
+    if (n < 0 || skipped(n)) continue;
     Rect nr = node_rect(l, i, j);
     auto p = centre(i, j);
     Rect sq = Rect::centered(p.x, p.y, st_.wire[l], st_.wire[l]);
@@ -861,6 +866,7 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_al
   // Cut pads; pads of one net in neighbouring nodes are bridged at pad width (no notch).
   std::map<std::tuple<int, int, int>, std::pair<Rect, int>> pads;  // (layer, i, j) -> pad, net
   for (auto& cut : cuts_) {
+    if (skipped(cut.net)) continue;
     auto p = centre(cut.i, cut.j);
     if (!(cut.ox || cut.oy))  // an in-line second cut sits inside the wires
       for (int l : {cut.l, cut.l + 1}) {
