@@ -296,8 +296,9 @@ bool GridRouter::route_net(int n) {
     // The frontier: a ring of buckets by distance.  One step costs at most the dearest move or
     // via, kForeignCost and the highest history, so all live entries fit in the ring at once
     // (sized per search: a soft search raises the history).  A bucket is complete when its turn
-    // comes (every step costs at least 1); its nodes then leave in index order, which is the
-    // (distance, node index) order of a priority queue, so ties break by node index.
+    // comes (every step costs at least 1).  The order its nodes leave in does not change any
+    // distance up to the hit, only which targets tie: the hit is the least of the targets in its
+    // bucket, as in the (distance, node index) order of a priority queue.
     const int max_step = max_base_step_ + kForeignCost + hist_max_;
     size_t ring = 64;
     while (ring <= size_t(max_step)) ring *= 2;
@@ -309,9 +310,12 @@ bool GridRouter::route_net(int n) {
     if (occupied_.size() != words) occupied_.assign(words, 0);
     std::uint64_t* occupied = occupied_.data();
     // One search, compiled apart for the hard and the soft kind (no test of which per step).
-    auto search = [&](auto soft_search) -> int {
+    auto search = [&, n, plane, mask, words, occupied](auto soft_search) -> int {
       // Raw views of the state: nothing here changes it but the search's own arrays, and local
-      // pointers let the compiler keep them in registers.
+      // pointers (and the copies of n, plane, mask, words and occupied above) let the compiler
+      // keep them in registers instead of reloading them after every store.
+      std::vector<int>* buckets = buckets_.data();
+      const int* node_l = node_l_.data();
       const int* owner = owner_.data();
       const int* base_owner = base_owner_.data();
       const int* hist = hist_.data();
@@ -364,13 +368,13 @@ bool GridRouter::route_net(int n) {
       size_t queued = 0;
       auto push = [&](int d, int k) {
         size_t slot = size_t(d) & mask;
-        buckets_[slot].push_back(k);
+        buckets[slot].push_back(k);
         occupied[slot >> 6] |= std::uint64_t(1) << (slot & 63);
         ++queued;
       };
       auto empty_slot = [&](int d) {
         size_t slot = size_t(d) & mask;
-        buckets_[slot].clear();
+        buckets[slot].clear();
         occupied[slot >> 6] &= ~(std::uint64_t(1) << (slot & 63));
       };
       // The least distance from d on whose bucket holds entries (some must; all lie within
@@ -396,7 +400,7 @@ bool GridRouter::route_net(int n) {
       const Arc* arcs = arcs_.data();
       const int* arc_begin = arc_begin_.data();
       int hit = -1, d = 0;
-      size_t hit_at = 0;  // the hit's place in its bucket
+      size_t first_target = 0;  // where the hit's bucket stopped: from here on none was expanded
       while (hit < 0) {
         if (queued == 0 && pi == pending.size()) break;
         int next = queued ? next_occupied(d) : 1 << 30;
@@ -406,20 +410,19 @@ bool GridRouter::route_net(int n) {
           push(d, int(pending[pi] & 0xffffffffu));
           ++pi;
         }
-        std::vector<int>& bucket = buckets_[size_t(d) & mask];
-        if (bucket.size() > 8) std::sort(bucket.begin(), bucket.end());
-        else  // most buckets hold a handful of nodes
-          for (size_t a = 1; a < bucket.size(); ++a)
-            for (size_t b = a; b > 0 && bucket[b - 1] > bucket[b]; --b) std::swap(bucket[b - 1], bucket[b]);
+        std::vector<int>& bucket = buckets[size_t(d) & mask];
         // Entries pushed now go to other buckets, so this one stays as it is.
         const int* entries = bucket.data();
         const size_t count = bucket.size();
+        auto is_target = [&](int k) { return d == dist(k) && target_of[k] >= 0 && !tree_mark[k]; };
         for (size_t bi = 0; bi < count; ++bi) {
           const int k = entries[bi];
           if (d != dist(k)) continue;
-          if (target_of[k] >= 0 && !tree_mark[k]) {
+          if (is_target(k)) {  // the least target of the bucket is the hit
             hit = k;
-            hit_at = bi;
+            first_target = bi;
+            for (size_t b2 = bi + 1; b2 < count; ++b2)
+              if (entries[b2] < hit && is_target(entries[b2])) hit = entries[b2];
             break;
           }
           auto relax = [&](int k2, int c) {
@@ -434,7 +437,7 @@ bool GridRouter::route_net(int n) {
           };
           for (int a = arc_begin[k], a_end = arc_begin[k + 1]; a < a_end; ++a)
             if ((arcs[a].edge_net == -1 || arcs[a].edge_net == n) && open(arcs[a].to)) relax(arcs[a].to, arcs[a].cost);
-          const int l = node_l_[k], pos = k - l * plane;
+          const int l = node_l[k], pos = k - l * plane;
           // A via costs at least kViaCost: when even that cannot improve the node above or
           // below, its neighbours' cut legality need not be asked.
           auto via_to = [&](int k2, int lc) {
@@ -453,9 +456,9 @@ bool GridRouter::route_net(int n) {
       left_over.clear();
       for (int dd = d; queued > 0; ++dd) {
         dd = next_occupied(dd);
-        auto& bucket = buckets_[size_t(dd) & mask];
-        for (size_t bi = dd == d && hit >= 0 ? hit_at + 1 : 0; bi < bucket.size(); ++bi)
-          if (hit >= 0 && dist(bucket[bi]) == dd) left_over.push_back(std::uint64_t(dd) << 32 | std::uint32_t(bucket[bi]));
+        auto& bucket = buckets[size_t(dd) & mask];
+        for (size_t bi = dd == d && hit >= 0 ? first_target : 0; bi < bucket.size(); ++bi)
+          if (hit >= 0 && bucket[bi] != hit && dist(bucket[bi]) == dd) left_over.push_back(std::uint64_t(dd) << 32 | std::uint32_t(bucket[bi]));
         queued -= bucket.size();
         empty_slot(dd);
       }
@@ -480,7 +483,7 @@ bool GridRouter::route_net(int n) {
           // A move within a layer costs the same both ways (the same edge, the same base cost).
           for (int a = arc_begin[v]; a < arc_begin[v + 1]; ++a)
             if (arcs[a].edge_net == -1 || arcs[a].edge_net == n) consider(arcs[a].to, arcs[a].cost);
-          const int l = node_l_[v], pos = v - l * plane;
+          const int l = node_l[v], pos = v - l * plane;
           if (l + 1 < kLayers && cut_here(l, pos)) consider(v + plane, via_cost(l, pos));
           if (l > 0 && cut_here(l - 1, pos)) consider(v - plane, via_cost(l - 1, pos));
           return best;
