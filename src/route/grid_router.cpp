@@ -398,7 +398,6 @@ bool GridRouter::route_net(int n) {
       const std::vector<std::uint64_t>& pending = pending_;  // (distance << 32 | node), ascending
       size_t pi = 0;
       const Arc* arcs = arcs_.data();
-      const int* arc_begin = arc_begin_.data();
       int hit = -1, d = 0;
       size_t first_target = 0;  // where the hit's bucket stopped: from here on none was expanded
       while (hit < 0) {
@@ -435,8 +434,8 @@ bool GridRouter::route_net(int n) {
               push(d + c, k2);
             }
           };
-          for (int a = arc_begin[k], a_end = arc_begin[k + 1]; a < a_end; ++a)
-            if ((arcs[a].edge_net == -1 || arcs[a].edge_net == n) && open(arcs[a].to)) relax(arcs[a].to, arcs[a].cost);
+          for (const Arc* a = arcs + kMoves * k; a < arcs + kMoves * (k + 1); ++a)
+            if ((a->edge_net == -1 || a->edge_net == n) && open(a->to)) relax(a->to, a->cost);
           const int l = node_l[k], pos = k - l * plane;
           // A via costs at least kViaCost: when even that cannot improve the node above or
           // below, its neighbours' cut legality need not be asked.
@@ -481,8 +480,8 @@ bool GridRouter::route_net(int n) {
             }
           };
           // A move within a layer costs the same both ways (the same edge, the same base cost).
-          for (int a = arc_begin[v]; a < arc_begin[v + 1]; ++a)
-            if (arcs[a].edge_net == -1 || arcs[a].edge_net == n) consider(arcs[a].to, arcs[a].cost);
+          for (const Arc* a = arcs + kMoves * v; a < arcs + kMoves * (v + 1); ++a)
+            if (a->edge_net == -1 || a->edge_net == n) consider(a->to, a->cost);
           const int l = node_l[v], pos = v - l * plane;
           if (l + 1 < kLayers && cut_here(l, pos)) consider(v + plane, via_cost(l, pos));
           if (l > 0 && cut_here(l - 1, pos)) consider(v - plane, via_cost(l - 1, pos));
@@ -580,10 +579,11 @@ void GridRouter::build_arcs() {
       if (j > 0) pos_nb_[4 * pos + 3] = pos - 1;
     }
   const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
+  // kMoves per node, a fixed count so that the search's loop over them unrolls; a move off the
+  // grid is closed to every net (edge_net -2).
+  const Arc off_grid{0, 0, -2};
   arcs_.clear();
-  arc_begin_.assign(N + 1, 0);
   for (int k = 0; k < N; ++k) {
-    arc_begin_[k] = static_cast<int>(arcs_.size());
     int l = k / plane, i = k % plane / rows, j = k % rows;
     // Long met2 runs go where met1 below is closed (no via could land there anyway), so the
     // rows with via access stay free for the nets that need to come up.
@@ -593,12 +593,11 @@ void GridRouter::build_arcs() {
       return access ? 3 : 1;
     };
     // Node k +- rows is the x neighbour, k +- 1 the y neighbour; edge 2k (+x) and 2k + 1 (+y).
-    if (i + 1 < cols) arcs_.push_back({k + rows, h(i + 1), edge_net_[2 * k]});
-    if (i > 0) arcs_.push_back({k - rows, h(i - 1), edge_net_[2 * (k - rows)]});
-    if (j + 1 < rows) arcs_.push_back({k + 1, vcost[l], edge_net_[2 * k + 1]});
-    if (j > 0) arcs_.push_back({k - 1, vcost[l], edge_net_[2 * (k - 1) + 1]});
+    arcs_.push_back(i + 1 < cols ? Arc{k + rows, h(i + 1), edge_net_[2 * k]} : off_grid);
+    arcs_.push_back(i > 0 ? Arc{k - rows, h(i - 1), edge_net_[2 * (k - rows)]} : off_grid);
+    arcs_.push_back(j + 1 < rows ? Arc{k + 1, vcost[l], edge_net_[2 * k + 1]} : off_grid);
+    arcs_.push_back(j > 0 ? Arc{k - 1, vcost[l], edge_net_[2 * (k - 1) + 1]} : off_grid);
   }
-  arc_begin_[N] = static_cast<int>(arcs_.size());
   max_base_step_ = kLoneViaCost;
   for (const Arc& a : arcs_) max_base_step_ = std::max(max_base_step_, a.cost);
 }

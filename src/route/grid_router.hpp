@@ -104,8 +104,8 @@ class GridRouter {
   std::vector<int> dist_;
   std::vector<int> node_l_;   // layer of each node index
   struct Arc { int to, cost, edge_net; };  // a move within a layer: its base cost, what edge_net_ says of it
-  std::vector<Arc> arcs_;     // node k's moves are arcs_[arc_begin_[k] .. arc_begin_[k + 1])
-  std::vector<int> arc_begin_;
+  static constexpr int kMoves = 4;  // +x, -x, +y, -y
+  std::vector<Arc> arcs_;     // node k's moves are arcs_[kMoves * k .. kMoves * (k + 1))
   int max_base_step_ = 0;     // the dearest move or via before history and foreign costs
   std::vector<int> pos_nb_;   // per position (column * rows + row): the +x, -x, +y, -y neighbour, or -1
   void build_arcs();
