@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdint>
 #include <functional>
+#include <iterator>
 #include <type_traits>
 #include <set>
 #include <stdexcept>
@@ -395,7 +396,7 @@ bool GridRouter::route_net(int n) {
         push(0, k);
       }
       sources.clear();
-      const std::vector<std::uint64_t>& pending = pending_;  // (distance << 32 | node), ascending
+      const std::vector<std::uint64_t>& pending = pending_;  // (distance << 32 | node), by distance
       size_t pi = 0;
       const Arc* arcs = arcs_.data();
       int hit = -1, d = 0;
@@ -450,7 +451,8 @@ bool GridRouter::route_net(int n) {
         queued -= count;
         empty_slot(d);
       }
-      // What is left of the frontier: the next search starts from it (in order).
+      // What is left of the frontier: the next search starts from it, by distance (the ring is
+      // read in distance order; within a distance any order will do, see the ring above).
       std::vector<std::uint64_t>& left_over = pending_spare_;
       left_over.clear();
       for (int dd = d; queued > 0; ++dd) {
@@ -462,8 +464,11 @@ bool GridRouter::route_net(int n) {
         empty_slot(dd);
       }
       if (hit >= 0) {
-        left_over.insert(left_over.end(), pending.begin() + pi, pending.end());
-        std::sort(left_over.begin(), left_over.end());
+        std::vector<std::uint64_t>& merged = pending_merged_;
+        merged.clear();
+        std::merge(left_over.begin(), left_over.end(), pending.begin() + pi, pending.end(), std::back_inserter(merged),
+                   [](std::uint64_t a, std::uint64_t b) { return (a >> 32) < (b >> 32); });
+        left_over.swap(merged);
         // The path back from the hit: each node's predecessor is, among the nodes one step
         // before it on a shortest path, the one a search from scratch would have reached it
         // from first (least distance, then least index).

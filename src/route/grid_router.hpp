@@ -100,7 +100,7 @@ class GridRouter {
   // Scratch of one search, kept between searches so that they allocate nothing.
   std::vector<char> in_tree_;
   std::vector<int> tree_, sources_, target_, path_;
-  std::vector<std::uint64_t> pending_, pending_spare_;  // a search's frontier for the next one
+  std::vector<std::uint64_t> pending_, pending_spare_, pending_merged_;  // a search's frontier for the next one
   std::vector<int> dist_;
   std::vector<int> node_l_;   // layer of each node index
   struct Arc { int to, cost, edge_net; };  // a move within a layer: its base cost, what edge_net_ says of it
