@@ -190,8 +190,8 @@ bool GridRouter::edge_ok(int n, int l, int i, int j, bool horizontal) const {
 
 // Pads of cuts on the same metal layer in neighbouring nodes must keep their spacing.  Whether
 // a cut of type t (0 mcon, 1 via) in the neighbour in direction d is too close to a cut of type
-// l here depends only on the style and the pitches, so it is worked out once: bit t of
-// pad_clash_[l][d].
+// l here depends only on the style and the pitches, so it is worked out once: {d, t} in
+// pad_clashes_[l].
 void GridRouter::find_pad_clashes() {
   const int di4[4] = {1, -1, 0, 0};
   for (int l = 0; l < 2; ++l)
@@ -207,26 +207,53 @@ void GridRouter::find_pad_clashes() {
           if ((di ? g_.pitch_x : g_.pitch_y) < need + spacing(r_, L)) mask |= 1u << t;
         }
       }
-      pad_clash_[l][d] = mask;
+      for (int t = 0; t < 2; ++t)
+        if (mask >> t & 1) pad_clashes_[l].push_back({d, t});
     }
 }
 
 bool GridRouter::cut_ok(int n, int l, int i, int j) const {
   if (!node_ok(n, l, i, j) || !node_ok(n, l + 1, i, j)) return false;
   if (soft_) return true;  // routed cuts can all be ripped up (they become victims)
-  const int di4[4] = {1, -1, 0, 0}, dj4[4] = {0, 0, 1, -1};
-  for (int d = 0; d < 4; ++d) {
-    unsigned mask = pad_clash_[l][d];
-    if (!mask) continue;
-    int i2 = i + di4[d], j2 = j + dj4[d];
-    if (i2 < 0 || j2 < 0 || i2 >= g_.cols || j2 >= g_.rows) continue;
-    for (int t = 0; t < 2; ++t) {
-      if (!(mask >> t & 1)) continue;
-      int v = via_[idx(t, i2, j2)];
-      if (v >= 0 && v != n) return false;
-    }
-  }
-  return true;
+  const int c = cut_net_[idx(l, i, j)];
+  return c == -1 || c == n;
+}
+
+// What keeps a cut from layer l up at position pos from the nets (see cut_net_): the owners of
+// the two nodes it joins and the nets of the cuts whose pads would clash with its own.
+int GridRouter::cut_net_at(int l, int pos) const {
+  const int plane = g_.cols * g_.rows;
+  int net = -1;
+  auto add = [&](int x) {
+    if (x != -1 && x != net) net = net == -1 ? x : -2;
+  };
+  add(owner_[l * plane + pos]);
+  add(owner_[(l + 1) * plane + pos]);
+  if (net == -2) return net;  // no cut for anyone, whatever the neighbours
+  for (const PadClash& c : pad_clashes_[l])
+    if (const int p2 = pos_nb_[4 * pos + c.direction]; p2 >= 0) add(via_[c.cut_layer * plane + p2]);
+  return net;
+}
+
+// Owner and cut changes, with the cut summaries they touch.
+void GridRouter::set_owner(int k, int net) {
+  if (owner_[k] == net) return;
+  owner_[k] = net;
+  const int plane = g_.cols * g_.rows, l = k / plane, pos = k % plane;
+  if (l + 1 < kLayers) cut_net_[k] = cut_net_at(l, pos);
+  if (l > 0) cut_net_[k - plane] = cut_net_at(l - 1, pos);
+}
+
+void GridRouter::set_via(int k, int net) {
+  if (via_[k] == net) return;
+  via_[k] = net;
+  // The positions whose cuts this one's clashes with: the neighbours that see it in a clashing
+  // direction (the opposite of theirs towards it, d ^ 1).
+  const int plane = g_.cols * g_.rows, t = k / plane, pos = k % plane;
+  for (int l = 0; l + 1 < kLayers; ++l)
+    for (const PadClash& c : pad_clashes_[l])
+      if (const int p2 = pos_nb_[4 * pos + (c.direction ^ 1)]; c.cut_layer == t && p2 >= 0)
+        cut_net_[l * plane + p2] = cut_net_at(l, p2);
 }
 
 // Terminal groups of a net: the grid nodes of each of its fixed shapes (one group per shape),
@@ -275,11 +302,10 @@ bool GridRouter::route_net(int n) {
   done[0] = 1;
   std::vector<int>& target = target_;
   target.resize(N, -1);  // each search sets its targets and clears them again
-  // Distances start unreached (1 << 30) and the cut memo unasked for each route_net.
+  // Distances start unreached (1 << 30) for each route_net.
   dist_.resize(N);
   std::fill(dist_.begin(), dist_.end(), 1 << 30);
-  cut_memo_.resize(2 * plane);
-  std::fill(cut_memo_.begin(), cut_memo_.end(), -1);
+
   // The searches of one route_net share their distances: the next search starts from the nodes
   // that joined the tree (distance 0) and from the frontier the last one left (pending, by
   // distance then node).  A hard search's graph is the same for each terminal the net joins:
@@ -320,11 +346,10 @@ bool GridRouter::route_net(int n) {
       const int* owner = owner_.data();
       const int* base_owner = base_owner_.data();
       const int* hist = hist_.data();
-      const int* via = via_.data();
       const char* tree_mark = in_tree.data();
       const int* target_of = target.data();
       int* dist_v = dist_.data();
-      signed char* memo = cut_memo_.data();  // -1 not asked yet, else 0 or 1
+      const int* cut_net = cut_net_.data();
       constexpr bool soft = decltype(soft_search)::value;
       auto dist = [&](int k) { return dist_v[k]; };
       // A node open to this net (free, its own, or another net's in a soft search).
@@ -334,29 +359,12 @@ bool GridRouter::route_net(int n) {
       };
       auto foreign_here = [&](int k2) { return soft && owner[k2] >= 0 && owner[k2] != n && base_owner[k2] == -1; };
       const int* pos_nb = pos_nb_.data();
-      // cut_ok with the state above, for the node at position pos of layer lc.
-      auto cut_legal = [&](int lc, int pos) {
-        int k0 = lc * plane + pos;
-        if (!open(k0) || !open(k0 + plane)) return false;
-        if (soft) return true;
-        for (int dd = 0; dd < 4; ++dd) {
-          unsigned m = pad_clash_[lc][dd];
-          int p2 = pos_nb[4 * pos + dd];
-          if (!m || p2 < 0) continue;
-          for (int t = 0; t < 2; ++t) {
-            if (!(m >> t & 1)) continue;
-            int v = via[t * plane + p2];
-            if (v >= 0 && v != n) return false;
-          }
-        }
-        return true;
-      };
-      // Cut legality does not change during a search (nor, for this net, while a hard
-      // route_net claims), so each node's answer is worked out once.
+      // cut_ok with the state above, for the node at position pos of layer lc: in a soft search
+      // both nodes open (routed cuts can all be ripped up), in a hard one as cut_net_ says.
       auto cut_here = [&](int lc, int pos) {
-        signed char& m = memo[lc * plane + pos];
-        if (m < 0) m = cut_legal(lc, pos);
-        return m != 0;
+        if (soft) return open(lc * plane + pos) && open((lc + 1) * plane + pos);
+        const int c = cut_net[lc * plane + pos];
+        return c == -1 || c == n;
       };
       // A via costs more where no neighbour could take its second cut (yield).
       auto via_cost = [&](int lc, int pos) {
@@ -550,7 +558,8 @@ bool GridRouter::route_net(int n) {
       int l1, i1, j1, l2, i2, j2;
       dec(k, l1, i1, j1);
       dec(p, l2, i2, j2);
-      owner_[k] = owner_[p] = n;
+      set_owner(k, n);
+      set_owner(p, n);
       claimed_[n].push_back(k);
       claimed_[n].push_back(p);
       join(k);
@@ -560,7 +569,7 @@ bool GridRouter::route_net(int n) {
       } else {
         int lc = std::min(l1, l2);
         cuts_.push_back({lc, i1, j1, n});
-        via_[idx(lc, i1, j1)] = n;
+        set_via(idx(lc, i1, j1), n);
         claimed_[n].push_back(idx(lc, i1, j1));
       }
     }
@@ -610,8 +619,8 @@ void GridRouter::build_arcs() {
 void GridRouter::rip_up(int net) {
   // Only the nodes the net claimed while routing can hold its wires or cuts.
   for (int k : claimed_[net]) {
-    if (owner_[k] == net && base_owner_[k] == -1) owner_[k] = -1;
-    if (via_[k] == net) via_[k] = -1;
+    if (owner_[k] == net && base_owner_[k] == -1) set_owner(k, -1);
+    if (via_[k] == net) set_via(k, -1);
   }
   claimed_[net].clear();
   segs_.erase(std::remove_if(segs_.begin(), segs_.end(), [&](const Seg& s) { return s.net == net; }), segs_.end());
@@ -622,6 +631,10 @@ void GridRouter::route(const std::vector<std::string>& skip) {
   prepare();
   base_owner_ = owner_;
   build_arcs();
+  const int plane = g_.cols * g_.rows;
+  cut_net_.assign(owner_.size(), -2);  // the top layer has no cut up
+  for (int l = 0; l + 1 < kLayers; ++l)
+    for (int pos = 0; pos < plane; ++pos) cut_net_[l * plane + pos] = cut_net_at(l, pos);
   hist_.assign(owner_.size(), 0);
   hist_max_ = 0;
   claimed_.assign(nets_.size(), {});
@@ -781,8 +794,9 @@ void GridRouter::add_second_cuts() {
       int ei = std::min(c.i, i2), ej = std::min(c.j, j2);
       bool h = dj[k] == 0;
       if (!edge_ok(c.net, c.l, ei, ej, h) || !edge_ok(c.net, c.l + 1, ei, ej, h)) continue;
-      owner_[idx(c.l, i2, j2)] = owner_[idx(c.l + 1, i2, j2)] = c.net;
-      via_[idx(c.l, i2, j2)] = c.net;
+      set_owner(idx(c.l, i2, j2), c.net);
+      set_owner(idx(c.l + 1, i2, j2), c.net);
+      set_via(idx(c.l, i2, j2), c.net);
       segs_.push_back({c.l, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
       segs_.push_back({c.l + 1, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
       drawn_by.erase(c.net);

@@ -76,7 +76,8 @@ class GridRouter {
   std::vector<int> via_;        // via_[l][i][j]: net id of a cut from layer l up to l+1 here, else -1
   std::vector<std::vector<int>> node_near_;  // nets whose fixed shapes come within spacing of the node
   std::vector<int> edge_net_;   // the wire from node to its +x / +y neighbour: -1 open, a net id (only that net), -2 closed
-  unsigned pad_clash_[2][4] = {};  // see find_pad_clashes
+  struct PadClash { int direction, cut_layer; };  // see find_pad_clashes
+  std::vector<PadClash> pad_clashes_[2];
   void find_pad_clashes();
   std::vector<std::vector<Node>> terminals_; // per net: terminal nodes
   std::vector<std::vector<int>> fixed_of_;   // [layer * nets + net]: indices of that net's fixed shapes on the layer
@@ -92,6 +93,13 @@ class GridRouter {
   bool node_ok(int net, int l, int i, int j) const;
   bool edge_ok(int net, int l, int i, int j, bool horizontal) const;
   bool cut_ok(int net, int l, int i, int j) const;
+  // cut_net_[l][i][j]: who may put a cut from layer l up at (i, j) in a hard search: -1 any net,
+  // a net id only that net, -2 none (nodes or neighbouring cuts of two nets, or a blockage).
+  // Kept up to date by set_owner and set_via.
+  std::vector<int> cut_net_;
+  int cut_net_at(int l, int pos) const;
+  void set_owner(int k, int net);
+  void set_via(int k, int net);
   void prepare();
   bool route_net(int net);
   struct Groups { bool ready = false; std::vector<std::vector<int>> nodes; };
@@ -109,7 +117,6 @@ class GridRouter {
   int max_base_step_ = 0;     // the dearest move or via before history and foreign costs
   std::vector<int> pos_nb_;   // per position (column * rows + row): the +x, -x, +y, -y neighbour, or -1
   void build_arcs();
-  std::vector<signed char> cut_memo_;
   std::vector<std::vector<int>> buckets_;
   std::vector<std::uint64_t> occupied_;
   int hist_max_ = 0;  // the highest hist_ entry
