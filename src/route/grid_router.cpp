@@ -20,6 +20,9 @@ const Layer kCut[2] = {Layer::mcon, Layer::via};
 // Search costs beyond the moves' own (build_arcs): a via where a neighbour could take its
 // second cut, a via where none could, and a step onto another net's node in a soft search.
 constexpr int kViaCost = 3, kLoneViaCost = 8, kForeignCost = 40;
+// The cost of entering a node a net may not use: a distance plus it is never below an unreached
+// node's (1 << 30), and no sum of it overflows.
+constexpr int kClosed = 1 << 30;
 
 Coord spacing(const tech::Rules& r, int l) {
   return l == 0 ? r.li1_spacing.relaxed : l == 1 ? r.met1_spacing.relaxed : r.met2_spacing.relaxed;
@@ -239,6 +242,7 @@ int GridRouter::cut_net_at(int l, int pos) const {
 void GridRouter::set_owner(int k, int net) {
   if (owner_[k] == net) return;
   owner_[k] = net;
+  entry_cost_[k] = net == -1 ? hist_[k] : kClosed;
   const int plane = g_.cols * g_.rows, l = k / plane, pos = k % plane;
   if (l + 1 < kLayers) cut_net_[k] = cut_net_at(l, pos);
   if (l > 0) cut_net_[k - plane] = cut_net_at(l - 1, pos);
@@ -279,6 +283,22 @@ const std::vector<std::vector<int>>& GridRouter::groups_of(int n) {
 }
 
 bool GridRouter::route_net(int n) {
+  if (soft_) return connect(n);
+  // A hard search enters the net's own nodes as free ones: open them while it runs (the nodes
+  // it claims are tree nodes at distance 0, which no step improves, so closing them as they
+  // are claimed changes nothing), and close them all again after.
+  auto open_own = [&](bool open) {
+    for (const std::vector<int>* nodes : {&base_nodes_[n], &claimed_[n]})
+      for (int k : *nodes)
+        if (owner_[k] == n) entry_cost_[k] = open ? hist_[k] : kClosed;
+  };
+  open_own(true);
+  const bool routed = connect(n);
+  open_own(false);
+  return routed;
+}
+
+bool GridRouter::connect(int n) {
   if (terminals_[n].empty()) return true;
   const auto& groups = groups_of(n);
   if (groups.size() < 2) return true;
@@ -346,6 +366,7 @@ bool GridRouter::route_net(int n) {
       const int* owner = owner_.data();
       const int* base_owner = base_owner_.data();
       const int* hist = hist_.data();
+      const int* entry_cost = entry_cost_.data();
       const char* tree_mark = in_tree.data();
       const int* target_of = target.data();
       int* dist_v = dist_.data();
@@ -433,18 +454,23 @@ bool GridRouter::route_net(int n) {
               if (entries[b2] < hit && is_target(entries[b2])) hit = entries[b2];
             break;
           }
+          // History: nodes fought over before cost more for everyone, so ripped-up nets detour
+          // instead of taking the same path back (negotiated congestion).  A hard search has
+          // it in entry_cost_, with kClosed (no step improves) where the net may not go.
           auto relax = [&](int k2, int c) {
-            // History: nodes fought over before cost more for everyone, so ripped-up nets detour
-            // instead of taking the same path back (negotiated congestion).
-            c += hist[k2];
-            if (foreign_here(k2)) c += kForeignCost;
+            if (soft) {
+              c += hist[k2];
+              if (foreign_here(k2)) c += kForeignCost;
+            } else {
+              c += entry_cost[k2];
+            }
             if (d + c < dist(k2)) {
               dist_v[k2] = d + c;
               push(d + c, k2);
             }
           };
           for (const Arc* a = arcs + kMoves * k; a < arcs + kMoves * (k + 1); ++a)
-            if ((a->edge_net == -1 || a->edge_net == n) && open(a->to)) relax(a->to, a->cost);
+            if ((a->edge_net == -1 || a->edge_net == n) && (!soft || open(a->to))) relax(a->to, a->cost);
           const int l = node_l[k], pos = k - l * plane;
           // A via costs at least kViaCost: when even that cannot improve the node above or
           // below, its neighbours' cut legality need not be asked.
@@ -637,6 +663,11 @@ void GridRouter::route(const std::vector<std::string>& skip) {
     for (int pos = 0; pos < plane; ++pos) cut_net_[l * plane + pos] = cut_net_at(l, pos);
   hist_.assign(owner_.size(), 0);
   hist_max_ = 0;
+  entry_cost_.resize(owner_.size());
+  for (size_t k = 0; k < owner_.size(); ++k) entry_cost_[k] = owner_[k] == -1 ? hist_[k] : kClosed;
+  base_nodes_.assign(nets_.size(), {});
+  for (size_t k = 0; k < owner_.size(); ++k)
+    if (base_owner_[k] >= 0) base_nodes_[base_owner_[k]].push_back(static_cast<int>(k));
   claimed_.assign(nets_.size(), {});
   std::vector<int> queue;
   for (size_t n = 0; n < nets_.size(); ++n)

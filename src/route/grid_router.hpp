@@ -102,6 +102,11 @@ class GridRouter {
   void set_via(int k, int net);
   void prepare();
   bool route_net(int net);
+  bool connect(int net);  // route_net's searches
+  // What entering a node costs a hard search: its history when free, kClosed when a net owns it
+  // or it is blocked (route_net opens the net's own nodes while it runs).
+  std::vector<int> entry_cost_;
+  std::vector<std::vector<int>> base_nodes_;  // per net: the nodes it owns before routing
   struct Groups { bool ready = false; std::vector<std::vector<int>> nodes; };
   std::vector<Groups> groups_;  // per net: terminal node indices, one group per fixed shape
   const std::vector<std::vector<int>>& groups_of(int net);
