@@ -222,20 +222,26 @@ bool GridRouter::cut_ok(int n, int l, int i, int j) const {
   return c == -1 || c == n;
 }
 
-// What keeps a cut from layer l up at position pos from the nets (see cut_net_): the owners of
-// the two nodes it joins and the nets of the cuts whose pads would clash with its own.
-int GridRouter::cut_net_at(int l, int pos) const {
+namespace {
+// Who may use something two others' claims decide (each -1 anyone, a net id only that net, -2
+// no one): -1 anyone, the one net both allow, or -2.
+int only_net(int a, int b) { return a == -1 ? b : b == -1 || b == a ? a : -2; }
+}  // namespace
+
+// The nets of the cuts whose pads would clash with a cut from layer l up at position pos.
+int GridRouter::clashing_net_at(int l, int pos) const {
   const int plane = g_.cols * g_.rows;
   int net = -1;
-  auto add = [&](int x) {
-    if (x != -1 && x != net) net = net == -1 ? x : -2;
-  };
-  add(owner_[l * plane + pos]);
-  add(owner_[(l + 1) * plane + pos]);
-  if (net == -2) return net;  // no cut for anyone, whatever the neighbours
   for (const PadClash& c : pad_clashes_[l])
-    if (const int p2 = pos_nb_[4 * pos + c.direction]; p2 >= 0) add(via_[c.cut_layer * plane + p2]);
+    if (const int p2 = pos_nb_[4 * pos + c.direction]; p2 >= 0) net = only_net(net, via_[c.cut_layer * plane + p2]);
   return net;
+}
+
+// What keeps a cut from layer l up at the node k of that layer from the nets (see cut_net_): the
+// owners of the two nodes it joins and the nets of the cuts whose pads would clash with its own.
+void GridRouter::update_cut_net(int k) {
+  const int plane = g_.cols * g_.rows;
+  cut_net_[k] = only_net(only_net(owner_[k], owner_[k + plane]), clashing_net_[k]);
 }
 
 // Owner and cut changes, with the cut summaries they touch.
@@ -243,9 +249,9 @@ void GridRouter::set_owner(int k, int net) {
   if (owner_[k] == net) return;
   owner_[k] = net;
   entry_cost_[k] = net == -1 ? hist_[k] : kClosed;
-  const int plane = g_.cols * g_.rows, l = k / plane, pos = k % plane;
-  if (l + 1 < kLayers) cut_net_[k] = cut_net_at(l, pos);
-  if (l > 0) cut_net_[k - plane] = cut_net_at(l - 1, pos);
+  const int plane = g_.cols * g_.rows, l = k / plane;
+  if (l + 1 < kLayers) update_cut_net(k);
+  if (l > 0) update_cut_net(k - plane);
 }
 
 void GridRouter::set_via(int k, int net) {
@@ -256,8 +262,10 @@ void GridRouter::set_via(int k, int net) {
   const int plane = g_.cols * g_.rows, t = k / plane, pos = k % plane;
   for (int l = 0; l + 1 < kLayers; ++l)
     for (const PadClash& c : pad_clashes_[l])
-      if (const int p2 = pos_nb_[4 * pos + (c.direction ^ 1)]; c.cut_layer == t && p2 >= 0)
-        cut_net_[l * plane + p2] = cut_net_at(l, p2);
+      if (const int p2 = pos_nb_[4 * pos + (c.direction ^ 1)]; c.cut_layer == t && p2 >= 0) {
+        clashing_net_[l * plane + p2] = clashing_net_at(l, p2);
+        update_cut_net(l * plane + p2);
+      }
 }
 
 // Terminal groups of a net: the grid nodes of each of its fixed shapes (one group per shape),
@@ -659,8 +667,8 @@ void GridRouter::route(const std::vector<std::string>& skip) {
   build_arcs();
   const int plane = g_.cols * g_.rows;
   cut_net_.assign(owner_.size(), -2);  // the top layer has no cut up
-  for (int l = 0; l + 1 < kLayers; ++l)
-    for (int pos = 0; pos < plane; ++pos) cut_net_[l * plane + pos] = cut_net_at(l, pos);
+  clashing_net_.assign(owner_.size(), -1);  // no cuts yet
+  for (int k = 0; k < (kLayers - 1) * plane; ++k) update_cut_net(k);
   hist_.assign(owner_.size(), 0);
   hist_max_ = 0;
   entry_cost_.resize(owner_.size());

@@ -97,7 +97,9 @@ class GridRouter {
   // a net id only that net, -2 none (nodes or neighbouring cuts of two nets, or a blockage).
   // Kept up to date by set_owner and set_via.
   std::vector<int> cut_net_;
-  int cut_net_at(int l, int pos) const;
+  std::vector<int> clashing_net_;  // the part of cut_net_ the neighbouring cuts decide
+  int clashing_net_at(int l, int pos) const;
+  void update_cut_net(int k);
   void set_owner(int k, int net);
   void set_via(int k, int net);
   void prepare();
