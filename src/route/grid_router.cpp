@@ -244,11 +244,17 @@ void GridRouter::update_cut_net(int k) {
   cut_net_[k] = only_net(only_net(owner_[k], owner_[k + plane]), clashing_net_[k]);
 }
 
+// What entering node k costs a hard and a soft search while net owns it (see entry_cost_).
+void GridRouter::set_entry_costs(int k, int net) {
+  entry_cost_[0][k] = net == -1 ? hist_[k] : kClosed;
+  entry_cost_[1][k] = net == -1 ? hist_[k] : net >= 0 && base_owner_[k] == -1 ? hist_[k] + kForeignCost : kClosed;
+}
+
 // Owner and cut changes, with the cut summaries they touch.
 void GridRouter::set_owner(int k, int net) {
   if (owner_[k] == net) return;
   owner_[k] = net;
-  entry_cost_[k] = net == -1 ? hist_[k] : kClosed;
+  set_entry_costs(k, net);
   const int plane = g_.cols * g_.rows, l = k / plane;
   if (l + 1 < kLayers) update_cut_net(k);
   if (l > 0) update_cut_net(k - plane);
@@ -291,18 +297,20 @@ const std::vector<std::vector<int>>& GridRouter::groups_of(int n) {
 }
 
 bool GridRouter::route_net(int n) {
-  if (soft_) return connect(n);
-  // A hard search enters the net's own nodes as free ones: open them while it runs (the nodes
-  // it claims are tree nodes at distance 0, which no step improves, so closing them as they
+  // A search enters the net's own nodes as free ones: open them while it runs (the nodes a hard
+  // search claims are tree nodes at distance 0, which no step improves, so closing them as they
   // are claimed changes nothing), and close them all again after.
-  auto open_own = [&](bool open) {
+  auto own_entry_costs = [&](bool open) {
     for (const std::vector<int>* nodes : {&base_nodes_[n], &claimed_[n]})
       for (int k : *nodes)
-        if (owner_[k] == n) entry_cost_[k] = open ? hist_[k] : kClosed;
+        if (owner_[k] == n) {
+          if (open) entry_cost_[0][k] = entry_cost_[1][k] = hist_[k];
+          else set_entry_costs(k, n);
+        }
   };
-  open_own(true);
+  own_entry_costs(true);
   const bool routed = connect(n);
-  open_own(false);
+  own_entry_costs(false);
   return routed;
 }
 
@@ -371,22 +379,15 @@ bool GridRouter::connect(int n) {
       // keep them in registers instead of reloading them after every store.
       std::vector<int>* buckets = buckets_.data();
       const int* node_l = node_l_.data();
-      const int* owner = owner_.data();
-      const int* base_owner = base_owner_.data();
-      const int* hist = hist_.data();
-      const int* entry_cost = entry_cost_.data();
+      constexpr bool soft = decltype(soft_search)::value;
+      const int* entry_cost = entry_cost_[soft].data();
       const char* tree_mark = in_tree.data();
       const int* target_of = target.data();
       int* dist_v = dist_.data();
       const int* cut_net = cut_net_.data();
-      constexpr bool soft = decltype(soft_search)::value;
       auto dist = [&](int k) { return dist_v[k]; };
       // A node open to this net (free, its own, or another net's in a soft search).
-      auto open = [&](int k2) {
-        int o = owner[k2];
-        return o == -1 || o == n || (soft && o >= 0 && base_owner[k2] == -1);
-      };
-      auto foreign_here = [&](int k2) { return soft && owner[k2] >= 0 && owner[k2] != n && base_owner[k2] == -1; };
+      auto open = [&](int k2) { return entry_cost[k2] < kClosed; };
       const int* pos_nb = pos_nb_.data();
       // cut_ok with the state above, for the node at position pos of layer lc: in a soft search
       // both nodes open (routed cuts can all be ripped up), in a hard one as cut_net_ says.
@@ -463,27 +464,23 @@ bool GridRouter::connect(int n) {
             break;
           }
           // History: nodes fought over before cost more for everyone, so ripped-up nets detour
-          // instead of taking the same path back (negotiated congestion).  A hard search has
-          // it in entry_cost_, with kClosed (no step improves) where the net may not go.
+          // instead of taking the same path back (negotiated congestion); it is in
+          // entry_cost_, with kForeignCost on another net's node in a soft search, and kClosed
+          // (no step improves) where the net may not go.
           auto relax = [&](int k2, int c) {
-            if (soft) {
-              c += hist[k2];
-              if (foreign_here(k2)) c += kForeignCost;
-            } else {
-              c += entry_cost[k2];
-            }
+            c += entry_cost[k2];
             if (d + c < dist(k2)) {
               dist_v[k2] = d + c;
               push(d + c, k2);
             }
           };
           for (const Arc* a = arcs + kMoves * k; a < arcs + kMoves * (k + 1); ++a)
-            if ((a->edge_net == -1 || a->edge_net == n) && (!soft || open(a->to))) relax(a->to, a->cost);
+            if (a->edge_net == -1 || a->edge_net == n) relax(a->to, a->cost);
           const int l = node_l[k], pos = k - l * plane;
           // A via costs at least kViaCost: when even that cannot improve the node above or
           // below, its neighbours' cut legality need not be asked.
           auto via_to = [&](int k2, int lc) {
-            int extra = hist[k2] + (foreign_here(k2) ? kForeignCost : 0);
+            int extra = entry_cost[k2];
             if (d + kViaCost + extra < dist(k2)) relax(k2, via_cost(lc, pos));
           };
           if (l + 1 < kLayers && cut_here(l, pos)) via_to(k + plane, l);
@@ -520,7 +517,7 @@ bool GridRouter::connect(int n) {
           int best = -1, best_d = 0;
           auto consider = [&](int u, int c) {
             int du = dist(u);
-            if (du + c + hist[v] + (foreign_here(v) ? kForeignCost : 0) != dv) return;
+            if (du + c + entry_cost[v] != dv) return;
             if (best < 0 || du < best_d || (du == best_d && u < best)) {
               best = u;
               best_d = du;
@@ -568,6 +565,7 @@ bool GridRouter::connect(int n) {
         if (foreign(n, k)) {
           victims_.insert(owner_[k]);
           hist_[k] += 4;
+          entry_cost_[1][k] += 4;  // another net's node: closed to hard searches
           hist_max_ = std::max(hist_max_, hist_[k]);
         }
         int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows), i = rem / g_.rows, j = rem % g_.rows;
@@ -671,8 +669,8 @@ void GridRouter::route(const std::vector<std::string>& skip) {
   for (int k = 0; k < (kLayers - 1) * plane; ++k) update_cut_net(k);
   hist_.assign(owner_.size(), 0);
   hist_max_ = 0;
-  entry_cost_.resize(owner_.size());
-  for (size_t k = 0; k < owner_.size(); ++k) entry_cost_[k] = owner_[k] == -1 ? hist_[k] : kClosed;
+  for (auto& costs : entry_cost_) costs.resize(owner_.size());
+  for (size_t k = 0; k < owner_.size(); ++k) set_entry_costs(static_cast<int>(k), owner_[k]);
   base_nodes_.assign(nets_.size(), {});
   for (size_t k = 0; k < owner_.size(); ++k)
     if (base_owner_[k] >= 0) base_nodes_[base_owner_[k]].push_back(static_cast<int>(k));

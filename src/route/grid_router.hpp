@@ -105,9 +105,12 @@ class GridRouter {
   void prepare();
   bool route_net(int net);
   bool connect(int net);  // route_net's searches
-  // What entering a node costs a hard search: its history when free, kClosed when a net owns it
-  // or it is blocked (route_net opens the net's own nodes while it runs).
-  std::vector<int> entry_cost_;
+  // What entering a node costs a search, [0] hard, [1] soft: its history when free; in a hard
+  // search kClosed when a net owns it or it is blocked; in a soft one the history plus
+  // kForeignCost on a node another net routed through, kClosed on a blocked node or one a net
+  // owns from the start.  route_net opens the net's own nodes while it runs.
+  std::vector<int> entry_cost_[2];
+  void set_entry_costs(int k, int net);
   std::vector<std::vector<int>> base_nodes_;  // per net: the nodes it owns before routing
   struct Groups { bool ready = false; std::vector<std::vector<int>> nodes; };
   std::vector<Groups> groups_;  // per net: terminal node indices, one group per fixed shape
