@@ -133,9 +133,18 @@ void GridRouter::prepare() {
       if (kLayer[k] == f.layer) l = k;
     if (l < 0) continue;
     int id = f.net.empty() ? -2 : net(f.net);
-    std::set<int> touched;
-    for (int i = 0; i < g_.cols; ++i)
-      for (int j = 0; j < g_.rows; ++j) {
+    // Only the nodes whose squares or edges (which reach a pitch on) come within the spacing of
+    // the shape, in the same order as the whole grid's.
+    const Coord sp = spacing(r_, l), reach_x = std::max(st_.foot[l].hx, st_.wire[l] / 2),
+                reach_y = std::max(st_.foot[l].hy, st_.wire[l] / 2);
+    auto first_index = [](Coord from, Coord pitch) { return from <= 0 ? 0 : int(from / pitch); };
+    auto last_index = [](Coord to, Coord pitch, int count) { return to < 0 ? -1 : std::min(count - 1, int(to / pitch) + 1); };
+    const int i0 = first_index(f.rect.x0 - sp - g_.pitch_x - reach_x - g_.x0, g_.pitch_x);
+    const int i1 = last_index(f.rect.x1 + sp + reach_x - g_.x0, g_.pitch_x, g_.cols);
+    const int j0 = first_index(f.rect.y0 - sp - g_.pitch_y - reach_y - g_.y0, g_.pitch_y);
+    const int j1 = last_index(f.rect.y1 + sp + reach_y - g_.y0, g_.pitch_y, g_.rows);
+    for (int i = i0; i <= i1; ++i)
+      for (int j = j0; j <= j1; ++j) {
         Rect nr = node_rect(l, i, j);
         if (nr.overlaps(f.rect) && id >= 0) {
           terminals_[id].push_back({l, i, j});
