@@ -483,8 +483,10 @@ bool GridRouter::connect(int n) {
               push(d + c, k2);
             }
           };
-          for (const Arc* a = arcs + kMoves * k; a < arcs + kMoves * (k + 1); ++a)
-            if (a->edge_net == -1 || a->edge_net == n) relax(a->to, a->cost);
+          const Arc* moves = arcs + kMoves * k;
+#pragma GCC unroll 4
+          for (int m = 0; m < kMoves; ++m)
+            if (moves[m].edge_net == -1 || moves[m].edge_net == n) relax(moves[m].to, moves[m].cost);
           const int l = node_l[k], pos = k - l * plane;
           // A via costs at least kViaCost: when even that cannot improve the node above or
           // below, its neighbours' cut legality need not be asked.
