@@ -136,6 +136,60 @@ layouts). It was not done here.
 `tests/test_montecarlo.py` (Monte Carlo smoke run, 20 samples with statistics on, then 20 with
 them off, which must be refused) took 110 s with 2 ngspice processes on the shared, loaded
 machine: about 2 minutes more on 2 cores, run side by side with the other tests.
+### Branch `genspeed2` (2026-12-16): 1.7-1.8x faster again, same bytes; the 1 s goal is still missed
+
+Every file `gen --all` and `tile --all` write (158 + 67) has the same sha256 as main's (a5dda0e),
+checked after each step; `--jobs 1`, 2 and 3 give the same bytes; the unit tests, `test_cli` and
+`test_views` pass.
+
+Since the first `genspeed` branch the two double-height monitor cells were added; they now set
+the time. At the start of this branch main took 5.5 s on one core and 3.0-3.1 s on two (machine
+less loaded than below), `rudet_sc__detff_monitor_2` alone 1.55 s.
+
+What changed (the router's paths, rip-up order and tie rules are unchanged):
+- Router search:
+  - soft (rip-up) searches share their distances across a net's terminals as hard ones do (the
+    history they raise is on the path, which joins the tree);
+  - a bucket's nodes are expanded in any order and the hit is the least target of its bucket,
+    so buckets are not sorted; the frontier left for the next search is merged by distance;
+  - a step's cost into a node comes from one array per search kind (history, the foreign cost,
+    or closed), kept with the owners; the net's own nodes are opened while it routes;
+  - cut legality is a per-position summary kept as owners and cuts change (no per-search memo);
+  - four fixed moves per node (unrolled), and the search keeps the net, ring and arrays in
+    locals (no reloads after every store);
+  - `prepare` looks only at the grid nodes within a fixed shape's reach.
+- Second cuts: coverage is tested against the net's own rectangles (no Boost region per claim),
+  and `emit` for one net skips the other nets' wires and cuts.
+- `draw`: the other nets' metal is only merged for a net that has a notch to fill.
+- GDS records are written in place (no temporary strings per record).
+- `gen` starts the cells in order of an estimate (rip-up budget x devices), so the two monitor
+  cells start first instead of after seven others.
+
+Tried and dropped (no gain or slower): A* (only 21% fewer nodes expanded, heuristic cost eats
+it), re-using a net's last route when nothing it read changed (valid for 72 of 15871 re-routes),
+a cheap reachability test before each hard search, tighter `auto_place` cost code.
+
+Measured on the shared 8-core machine, load average 7-9 from other sessions (ngspice and
+OpenROAD also ran on cores 2 and 3), main's and this branch's programs interleaved:
+
+| run | main (a5dda0e) | `genspeed2` | ratio goal/actual |
+|---|---|---|---|
+| one core, `taskset -c 2`, `--jobs 1`, mean of 4 | 6.90 s | 4.02 s | 0.25 |
+| 2 cores (as CI), `taskset -c 2,3`, `--jobs 2`, mean of 8 | 4.58 s | 2.48 s (2.27-2.75) | 0.40 |
+
+Instruction counts (callgrind, `gen --all --jobs 1`): 16.4 G on main, 11.3 G now;
+`rudet_sc__detff_monitor_2` alone 4.61 G -> 3.10 G. CPU time per cell now (same load):
+monitor_2 1.09 s, monitor_1 0.67 s, Pedram 0.39 s, Blair 0.34 s, C-element balanced 0.26 s, the
+other row cells 0.01-0.18 s, all 17 slices with contexts and files 0.17 s.
+
+**The 1 s goal is missed:** on 2 cores the run cannot take less than half its CPU time (about
+3.7-4 s under this load), so about 2.5x less work would still be needed. 75% of the
+instructions are the router's searches (hard 56%, soft 13%), which now expand each node for
+about 200 instructions; the node count is set by the rip-up trajectory (about 2900 rounds for
+monitor_2), which the same bytes fix. The rest: `auto_place` 8% (20000 annealing steps per row,
+each must be scored exactly, as the random stream depends on it), cut-summary upkeep 6%, the
+writers (`.mag` booleans, GDS, LEF) about 7%.
+
 ## Issue 8 (the 16 nm paper's four DETFFs), branch c8
 
 Not re-timed on 2 cores (no time left on the branch). Added to CI, estimated from the runs on 3
