@@ -237,13 +237,37 @@ namespace {
 int only_net(int a, int b) { return a == -1 ? b : b == -1 || b == a ? a : -2; }
 }  // namespace
 
-// The nets of the cuts whose pads would clash with a cut from layer l up at position pos.
-int GridRouter::clashing_net_at(int l, int pos) const {
-  const int plane = g_.cols * g_.rows;
+// The nets of the cuts whose pads would clash with a cut from the node q up.
+int GridRouter::clashing_net_at(int q) const {
   int net = -1;
-  for (const PadClash& c : pad_clashes_[l])
-    if (const int p2 = pos_nb_[4 * pos + c.direction]; p2 >= 0) net = only_net(net, via_[c.cut_layer * plane + p2]);
+  for (int a = clash_begin_[q]; a < clash_begin_[q + 1]; ++a) net = only_net(net, via_[clash_cuts_[a]]);
   return net;
+}
+
+// Which cuts clash with which (see find_pad_clashes), as lists both ways: for each cut node q,
+// the cut nodes whose cuts would clash with one at q (clash_cuts_), and the cut nodes whose
+// lists hold q (clashed_by_).
+void GridRouter::list_clashing_cuts() {
+  const int plane = g_.cols * g_.rows, cut_nodes = (kLayers - 1) * plane;
+  std::vector<std::vector<int>> by(cut_nodes);
+  clash_begin_.assign(cut_nodes + 1, 0);
+  clash_cuts_.clear();
+  for (int q = 0; q < cut_nodes; ++q) {
+    clash_begin_[q] = static_cast<int>(clash_cuts_.size());
+    for (const PadClash& c : pad_clashes_[q / plane])
+      if (const int p2 = pos_nb_[4 * (q % plane) + c.direction]; p2 >= 0) {
+        clash_cuts_.push_back(c.cut_layer * plane + p2);
+        by[c.cut_layer * plane + p2].push_back(q);
+      }
+  }
+  clash_begin_.back() = static_cast<int>(clash_cuts_.size());
+  clashed_by_begin_.assign(cut_nodes + 1, 0);
+  clashed_by_.clear();
+  for (int k = 0; k < cut_nodes; ++k) {
+    clashed_by_begin_[k] = static_cast<int>(clashed_by_.size());
+    clashed_by_.insert(clashed_by_.end(), by[k].begin(), by[k].end());
+  }
+  clashed_by_begin_.back() = static_cast<int>(clashed_by_.size());
 }
 
 // What keeps a cut from layer l up at the node k of that layer from the nets (see cut_net_): the
@@ -272,15 +296,11 @@ void GridRouter::set_owner(int k, int net) {
 void GridRouter::set_via(int k, int net) {
   if (via_[k] == net) return;
   via_[k] = net;
-  // The positions whose cuts this one's clashes with: the neighbours that see it in a clashing
-  // direction (the opposite of theirs towards it, d ^ 1).
-  const int plane = g_.cols * g_.rows, t = k / plane, pos = k % plane;
-  for (int l = 0; l + 1 < kLayers; ++l)
-    for (const PadClash& c : pad_clashes_[l])
-      if (const int p2 = pos_nb_[4 * pos + (c.direction ^ 1)]; c.cut_layer == t && p2 >= 0) {
-        clashing_net_[l * plane + p2] = clashing_net_at(l, p2);
-        update_cut_net(l * plane + p2);
-      }
+  for (int a = clashed_by_begin_[k]; a < clashed_by_begin_[k + 1]; ++a) {
+    const int q = clashed_by_[a];
+    clashing_net_[q] = clashing_net_at(q);
+    update_cut_net(q);
+  }
 }
 
 // Terminal groups of a net: the grid nodes of each of its fixed shapes (one group per shape),
@@ -677,6 +697,7 @@ void GridRouter::route(const std::vector<std::string>& skip) {
   const int plane = g_.cols * g_.rows;
   cut_net_.assign(owner_.size(), -2);  // the top layer has no cut up
   clashing_net_.assign(owner_.size(), -1);  // no cuts yet
+  list_clashing_cuts();
   for (int k = 0; k < (kLayers - 1) * plane; ++k) update_cut_net(k);
   hist_.assign(owner_.size(), 0);
   hist_max_ = 0;

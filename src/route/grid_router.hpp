@@ -98,7 +98,12 @@ class GridRouter {
   // Kept up to date by set_owner and set_via.
   std::vector<int> cut_net_;
   std::vector<int> clashing_net_;  // the part of cut_net_ the neighbouring cuts decide
-  int clashing_net_at(int l, int pos) const;
+  int clashing_net_at(int q) const;
+  // Cut nodes (layer * plane + position) whose cuts clash with the cut node q's:
+  // clash_cuts_[clash_begin_[q] .. clash_begin_[q + 1]), and those whose lists hold q:
+  // clashed_by_[clashed_by_begin_[q] .. clashed_by_begin_[q + 1]).
+  std::vector<int> clash_begin_, clash_cuts_, clashed_by_begin_, clashed_by_;
+  void list_clashing_cuts();
   void update_cut_net(int k);
   void set_owner(int k, int net);
   void set_via(int k, int net);
