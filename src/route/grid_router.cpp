@@ -370,10 +370,9 @@ bool GridRouter::connect(int n) {
   // Distances start unreached (1 << 30) for each route_net.
   dist_.resize(N);
   std::fill(dist_.begin(), dist_.end(), 1 << 30);
-
   // The searches of one route_net share their distances: the next search starts from the nodes
   // that joined the tree (distance 0) and from the frontier the last one left (pending, by
-  // distance then node).  A hard search's graph is the same for each terminal the net joins:
+  // distance).  A hard search's graph is the same for each terminal the net joins:
   // the nodes and cuts it claims are its own, and only other nets' block it.  A soft search
   // raises the history of its path's nodes, but they join the tree, and a step into a tree node
   // never shortens a path, so no distance the next search needs changes either.  Distances below
