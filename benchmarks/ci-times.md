@@ -136,7 +136,7 @@ layouts). It was not done here.
 `tests/test_montecarlo.py` (Monte Carlo smoke run, 20 samples with statistics on, then 20 with
 them off, which must be refused) took 110 s with 2 ngspice processes on the shared, loaded
 machine: about 2 minutes more on 2 cores, run side by side with the other tests.
-### Branch `genspeed2` (2026-12-16): 1.7-1.8x faster again, same bytes; the 1 s goal is still missed
+### Branch `genspeed2` (2026-12-16): 1.6-1.8x faster again, same bytes; the 1 s goal is still missed
 
 Every file `gen --all` and `tile --all` write (158 + 67) has the same sha256 as main's (a5dda0e),
 checked after each step; `--jobs 1`, 2 and 3 give the same bytes; the unit tests, `test_cli` and
@@ -167,28 +167,30 @@ What changed (the router's paths, rip-up order and tie rules are unchanged):
 
 Tried and dropped (no gain or slower): A* (only 21% fewer nodes expanded, heuristic cost eats
 it), re-using a net's last route when nothing it read changed (valid for 72 of 15871 re-routes),
-a cheap reachability test before each hard search, tighter `auto_place` cost code.
+a cheap reachability test before each hard search, tighter `auto_place` cost code (branch-free
+spans, counted nets numbered first), a cut-legality check computed lazily on demand.
 
 Measured on the shared 8-core machine, load average 7-9 from other sessions (ngspice and
-OpenROAD also ran on cores 2 and 3), main's and this branch's programs interleaved:
+OpenROAD also ran on cores 2 and 3), main's and this branch's programs interleaved, two rounds
+(the load differed between them):
 
 | run | main (a5dda0e) | `genspeed2` | ratio goal/actual |
 |---|---|---|---|
-| one core, `taskset -c 2`, `--jobs 1`, mean of 4 | 6.90 s | 4.02 s | 0.25 |
-| 2 cores (as CI), `taskset -c 2,3`, `--jobs 2`, mean of 8 | 4.58 s | 2.48 s (2.27-2.75) | 0.40 |
+| one core, `taskset -c 2`, `--jobs 1`, mean of 4 | 6.90 s / 7.78 s | 4.02 s / 4.74 s | 0.25 / 0.21 |
+| 2 cores (as CI), `taskset -c 2,3`, `--jobs 2`, mean of 8 | 4.58 s / 4.17 s | 2.48 s / 2.37 s (2.22-2.75) | 0.40 / 0.42 |
 
-Instruction counts (callgrind, `gen --all --jobs 1`): 16.4 G on main, 11.3 G now;
-`rudet_sc__detff_monitor_2` alone 4.61 G -> 3.10 G. CPU time per cell now (same load):
+Instruction counts (callgrind, `gen --all --jobs 1`): 16.4 G on main, 11.1 G now;
+`rudet_sc__detff_monitor_2` alone 4.61 G -> 3.05 G. CPU time per cell now (first round's load):
 monitor_2 1.09 s, monitor_1 0.67 s, Pedram 0.39 s, Blair 0.34 s, C-element balanced 0.26 s, the
 other row cells 0.01-0.18 s, all 17 slices with contexts and files 0.17 s.
 
 **The 1 s goal is missed:** on 2 cores the run cannot take less than half its CPU time (about
-3.7-4 s under this load), so about 2.5x less work would still be needed. 75% of the
-instructions are the router's searches (hard 56%, soft 13%), which now expand each node for
+3.7-4.7 s under this load), so about 2.5x less work would still be needed. 71% of the
+instructions are the router's searches (hard 57%, soft 14%), which now expand each node for
 about 200 instructions; the node count is set by the rip-up trajectory (about 2900 rounds for
-monitor_2), which the same bytes fix. The rest: `auto_place` 8% (20000 annealing steps per row,
-each must be scored exactly, as the random stream depends on it), cut-summary upkeep 6%, the
-writers (`.mag` booleans, GDS, LEF) about 7%.
+monitor_2), which the same bytes fix. The rest: `auto_place` 8.5% (20000 annealing steps per
+row, each scored exactly, as the random stream depends on the score), the upkeep of the cut and
+step-cost summaries 4.6%, `.mag` 4.2%, `draw` 2.7%, LEF 1.6%, second cuts 1.4%.
 
 ## Issue 8 (the 16 nm paper's four DETFFs), branch c8
 
