@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdint>
 #include <functional>
+#include <iterator>
 #include <type_traits>
 #include <set>
 #include <stdexcept>
@@ -19,6 +20,9 @@ const Layer kCut[2] = {Layer::mcon, Layer::via};
 // Search costs beyond the moves' own (build_arcs): a via where a neighbour could take its
 // second cut, a via where none could, and a step onto another net's node in a soft search.
 constexpr int kViaCost = 3, kLoneViaCost = 8, kForeignCost = 40;
+// The cost of entering a node a net may not use: a distance plus it is never below an unreached
+// node's (1 << 30), and no sum of it overflows.
+constexpr int kClosed = 1 << 30;
 
 Coord spacing(const tech::Rules& r, int l) {
   return l == 0 ? r.li1_spacing.relaxed : l == 1 ? r.met1_spacing.relaxed : r.met2_spacing.relaxed;
@@ -129,9 +133,18 @@ void GridRouter::prepare() {
       if (kLayer[k] == f.layer) l = k;
     if (l < 0) continue;
     int id = f.net.empty() ? -2 : net(f.net);
-    std::set<int> touched;
-    for (int i = 0; i < g_.cols; ++i)
-      for (int j = 0; j < g_.rows; ++j) {
+    // Only the nodes whose squares or edges (which reach a pitch on) come within the spacing of
+    // the shape, in the same order as the whole grid's.
+    const Coord sp = spacing(r_, l), reach_x = std::max(st_.foot[l].hx, st_.wire[l] / 2),
+                reach_y = std::max(st_.foot[l].hy, st_.wire[l] / 2);
+    auto first_index = [](Coord from, Coord pitch) { return from <= 0 ? 0 : int(from / pitch); };
+    auto last_index = [](Coord to, Coord pitch, int count) { return to < 0 ? -1 : std::min(count - 1, int(to / pitch) + 1); };
+    const int i0 = first_index(f.rect.x0 - sp - g_.pitch_x - reach_x - g_.x0, g_.pitch_x);
+    const int i1 = last_index(f.rect.x1 + sp + reach_x - g_.x0, g_.pitch_x, g_.cols);
+    const int j0 = first_index(f.rect.y0 - sp - g_.pitch_y - reach_y - g_.y0, g_.pitch_y);
+    const int j1 = last_index(f.rect.y1 + sp + reach_y - g_.y0, g_.pitch_y, g_.rows);
+    for (int i = i0; i <= i1; ++i)
+      for (int j = j0; j <= j1; ++j) {
         Rect nr = node_rect(l, i, j);
         if (nr.overlaps(f.rect) && id >= 0) {
           terminals_[id].push_back({l, i, j});
@@ -189,8 +202,8 @@ bool GridRouter::edge_ok(int n, int l, int i, int j, bool horizontal) const {
 
 // Pads of cuts on the same metal layer in neighbouring nodes must keep their spacing.  Whether
 // a cut of type t (0 mcon, 1 via) in the neighbour in direction d is too close to a cut of type
-// l here depends only on the style and the pitches, so it is worked out once: bit t of
-// pad_clash_[l][d].
+// l here depends only on the style and the pitches, so it is worked out once: {d, t} in
+// pad_clashes_[l].
 void GridRouter::find_pad_clashes() {
   const int di4[4] = {1, -1, 0, 0};
   for (int l = 0; l < 2; ++l)
@@ -206,26 +219,88 @@ void GridRouter::find_pad_clashes() {
           if ((di ? g_.pitch_x : g_.pitch_y) < need + spacing(r_, L)) mask |= 1u << t;
         }
       }
-      pad_clash_[l][d] = mask;
+      for (int t = 0; t < 2; ++t)
+        if (mask >> t & 1) pad_clashes_[l].push_back({d, t});
     }
 }
 
 bool GridRouter::cut_ok(int n, int l, int i, int j) const {
   if (!node_ok(n, l, i, j) || !node_ok(n, l + 1, i, j)) return false;
   if (soft_) return true;  // routed cuts can all be ripped up (they become victims)
-  const int di4[4] = {1, -1, 0, 0}, dj4[4] = {0, 0, 1, -1};
-  for (int d = 0; d < 4; ++d) {
-    unsigned mask = pad_clash_[l][d];
-    if (!mask) continue;
-    int i2 = i + di4[d], j2 = j + dj4[d];
-    if (i2 < 0 || j2 < 0 || i2 >= g_.cols || j2 >= g_.rows) continue;
-    for (int t = 0; t < 2; ++t) {
-      if (!(mask >> t & 1)) continue;
-      int v = via_[idx(t, i2, j2)];
-      if (v >= 0 && v != n) return false;
-    }
+  const int c = cut_net_[idx(l, i, j)];
+  return c == -1 || c == n;
+}
+
+namespace {
+// Who may use something two others' claims decide (each -1 anyone, a net id only that net, -2
+// no one): -1 anyone, the one net both allow, or -2.
+int only_net(int a, int b) { return a == -1 ? b : b == -1 || b == a ? a : -2; }
+}  // namespace
+
+// The nets of the cuts whose pads would clash with a cut from the node q up.
+int GridRouter::clashing_net_at(int q) const {
+  int net = -1;
+  for (int a = clash_begin_[q]; a < clash_begin_[q + 1]; ++a) net = only_net(net, via_[clash_cuts_[a]]);
+  return net;
+}
+
+// Which cuts clash with which (see find_pad_clashes), as lists both ways: for each cut node q,
+// the cut nodes whose cuts would clash with one at q (clash_cuts_), and the cut nodes whose
+// lists hold q (clashed_by_).
+void GridRouter::list_clashing_cuts() {
+  const int plane = g_.cols * g_.rows, cut_nodes = (kLayers - 1) * plane;
+  std::vector<std::vector<int>> by(cut_nodes);
+  clash_begin_.assign(cut_nodes + 1, 0);
+  clash_cuts_.clear();
+  for (int q = 0; q < cut_nodes; ++q) {
+    clash_begin_[q] = static_cast<int>(clash_cuts_.size());
+    for (const PadClash& c : pad_clashes_[q / plane])
+      if (const int p2 = pos_nb_[4 * (q % plane) + c.direction]; p2 >= 0) {
+        clash_cuts_.push_back(c.cut_layer * plane + p2);
+        by[c.cut_layer * plane + p2].push_back(q);
+      }
   }
-  return true;
+  clash_begin_.back() = static_cast<int>(clash_cuts_.size());
+  clashed_by_begin_.assign(cut_nodes + 1, 0);
+  clashed_by_.clear();
+  for (int k = 0; k < cut_nodes; ++k) {
+    clashed_by_begin_[k] = static_cast<int>(clashed_by_.size());
+    clashed_by_.insert(clashed_by_.end(), by[k].begin(), by[k].end());
+  }
+  clashed_by_begin_.back() = static_cast<int>(clashed_by_.size());
+}
+
+// What keeps a cut from layer l up at the node k of that layer from the nets (see cut_net_): the
+// owners of the two nodes it joins and the nets of the cuts whose pads would clash with its own.
+void GridRouter::update_cut_net(int k) {
+  const int plane = g_.cols * g_.rows;
+  cut_net_[k] = only_net(only_net(owner_[k], owner_[k + plane]), clashing_net_[k]);
+}
+
+// What entering node k costs a hard and a soft search while net owns it (see entry_cost_).
+void GridRouter::set_entry_costs(int k, int net) {
+  entry_cost_[0][k] = net == -1 ? hist_[k] : kClosed;
+  entry_cost_[1][k] = net == -1 ? hist_[k] : net >= 0 && base_owner_[k] == -1 ? hist_[k] + kForeignCost : kClosed;
+}
+
+// Owner and cut changes, with the cut summaries they touch.
+void GridRouter::set_owner(int k, int net) {
+  if (owner_[k] == net) return;
+  owner_[k] = net;
+  set_entry_costs(k, net);
+  const int plane = g_.cols * g_.rows, l = k / plane;
+  if (l + 1 < kLayers) update_cut_net(k);
+  if (l > 0) update_cut_net(k - plane);
+}
+
+void GridRouter::set_via(int k, int net) {
+  if (via_[k] == net) return;
+  via_[k] = net;
+  for (int a = clashed_by_begin_[k]; a < clashed_by_begin_[k + 1]; ++a) {
+    const int q = clashed_by_[a];
+    clashing_net_[q] = clashing_net_at(q);
+    update_cut_net(q);
+  }
 }
 
 // Terminal groups of a net: the grid nodes of each of its fixed shapes (one group per shape),
@@ -251,6 +326,24 @@ const std::vector<std::vector<int>>& GridRouter::groups_of(int n) {
 }
 
 bool GridRouter::route_net(int n) {
+  // A search enters the net's own nodes as free ones: open them while it runs (the nodes a hard
+  // search claims are tree nodes at distance 0, which no step improves, so closing them as they
+  // are claimed changes nothing), and close them all again after.
+  auto own_entry_costs = [&](bool open) {
+    for (const std::vector<int>* nodes : {&base_nodes_[n], &claimed_[n]})
+      for (int k : *nodes)
+        if (owner_[k] == n) {
+          if (open) entry_cost_[0][k] = entry_cost_[1][k] = hist_[k];
+          else set_entry_costs(k, n);
+        }
+  };
+  own_entry_costs(true);
+  const bool routed = connect(n);
+  own_entry_costs(false);
+  return routed;
+}
+
+bool GridRouter::connect(int n) {
   if (terminals_[n].empty()) return true;
   const auto& groups = groups_of(n);
   if (groups.size() < 2) return true;
@@ -273,40 +366,30 @@ bool GridRouter::route_net(int n) {
   std::vector<char> done(groups.size(), 0);
   done[0] = 1;
   std::vector<int>& target = target_;
-  target.assign(N, -1);
-  std::vector<int>& prev = prev_;
-  prev.resize(N);
-  // Distances start unreached (1 << 30) and the cut memo unasked for each search (for each hard
-  // route_net: see below).
+  target.resize(N, -1);  // each search sets its targets and clears them again
+  // Distances start unreached (1 << 30) for each route_net.
   dist_.resize(N);
-  cut_memo_.resize(2 * plane);
-  // A hard search's graph is the same for each terminal the net joins: the nodes and cuts it
-  // claims are its own, and only other nets' block it.  So the searches of one hard route_net
-  // share their distances: the next search starts from the nodes that joined the tree (distance
-  // 0) and from the frontier the last one left (pending, by distance then node).  Distances
-  // below the hit are the same as a search from scratch would find, and the path is read from
-  // them with the same tie rule (see pred below), so the result is the same.  A soft search
-  // raises the history as it goes, so each starts afresh.
+  std::fill(dist_.begin(), dist_.end(), 1 << 30);
+  // The searches of one route_net share their distances: the next search starts from the nodes
+  // that joined the tree (distance 0) and from the frontier the last one left (pending, by
+  // distance).  A hard search's graph is the same for each terminal the net joins:
+  // the nodes and cuts it claims are its own, and only other nets' block it.  A soft search
+  // raises the history of its path's nodes, but they join the tree, and a step into a tree node
+  // never shortens a path, so no distance the next search needs changes either.  Distances below
+  // the hit are the same as a search from scratch would find, and the path is read from them
+  // with the tie rule of a search from scratch (see pred below), so the result is the same.
   pending_.clear();
-  if (!soft_) {
-    std::fill(dist_.begin(), dist_.end(), 1 << 30);
-    std::fill(cut_memo_.begin(), cut_memo_.end(), -1);
-  }
   for (size_t left = groups.size() - 1; left > 0; --left) {
     for (size_t gi = 0; gi < groups.size(); ++gi)
       if (!done[gi])
         for (int t : groups[gi]) target[t] = static_cast<int>(gi);
-    if (soft_) {
-      std::fill(dist_.begin(), dist_.end(), 1 << 30);
-      std::fill(cut_memo_.begin(), cut_memo_.end(), -1);
-      sources.assign(tree.begin(), tree.end());
-    }
     path_.clear();
     // The frontier: a ring of buckets by distance.  One step costs at most the dearest move or
     // via, kForeignCost and the highest history, so all live entries fit in the ring at once
     // (sized per search: a soft search raises the history).  A bucket is complete when its turn
-    // comes (every step costs at least 1); its nodes then leave in index order, which is the
-    // (distance, node index) order of a priority queue, so ties break by node index.
+    // comes (every step costs at least 1).  The order its nodes leave in does not change any
+    // distance up to the hit, only which targets tie: the hit is the least of the targets in its
+    // bucket, as in the (distance, node index) order of a priority queue.
     const int max_step = max_base_step_ + kForeignCost + hist_max_;
     size_t ring = 64;
     while (ring <= size_t(max_step)) ring *= 2;
@@ -318,50 +401,28 @@ bool GridRouter::route_net(int n) {
     if (occupied_.size() != words) occupied_.assign(words, 0);
     std::uint64_t* occupied = occupied_.data();
     // One search, compiled apart for the hard and the soft kind (no test of which per step).
-    auto search = [&](auto soft_search) -> int {
+    auto search = [&, n, plane, mask, words, occupied](auto soft_search) -> int {
       // Raw views of the state: nothing here changes it but the search's own arrays, and local
-      // pointers let the compiler keep them in registers.
-      const int* owner = owner_.data();
-      const int* base_owner = base_owner_.data();
-      const int* hist = hist_.data();
-      const int* via = via_.data();
+      // pointers (and the copies of n, plane, mask, words and occupied above) let the compiler
+      // keep them in registers instead of reloading them after every store.
+      std::vector<int>* buckets = buckets_.data();
+      const int* node_l = node_l_.data();
+      constexpr bool soft = decltype(soft_search)::value;
+      const int* entry_cost = entry_cost_[soft].data();
       const char* tree_mark = in_tree.data();
       const int* target_of = target.data();
       int* dist_v = dist_.data();
-      int* prev_v = prev.data();
-      signed char* memo = cut_memo_.data();  // -1 not asked yet, else 0 or 1
-      constexpr bool soft = decltype(soft_search)::value;
+      const int* cut_net = cut_net_.data();
       auto dist = [&](int k) { return dist_v[k]; };
       // A node open to this net (free, its own, or another net's in a soft search).
-      auto open = [&](int k2) {
-        int o = owner[k2];
-        return o == -1 || o == n || (soft && o >= 0 && base_owner[k2] == -1);
-      };
-      auto foreign_here = [&](int k2) { return soft && owner[k2] >= 0 && owner[k2] != n && base_owner[k2] == -1; };
+      auto open = [&](int k2) { return entry_cost[k2] < kClosed; };
       const int* pos_nb = pos_nb_.data();
-      // cut_ok with the state above, for the node at position pos of layer lc.
-      auto cut_legal = [&](int lc, int pos) {
-        int k0 = lc * plane + pos;
-        if (!open(k0) || !open(k0 + plane)) return false;
-        if (soft) return true;
-        for (int dd = 0; dd < 4; ++dd) {
-          unsigned m = pad_clash_[lc][dd];
-          int p2 = pos_nb[4 * pos + dd];
-          if (!m || p2 < 0) continue;
-          for (int t = 0; t < 2; ++t) {
-            if (!(m >> t & 1)) continue;
-            int v = via[t * plane + p2];
-            if (v >= 0 && v != n) return false;
-          }
-        }
-        return true;
-      };
-      // Cut legality does not change during a search (nor, for this net, while a hard
-      // route_net claims), so each node's answer is worked out once.
+      // cut_ok with the state above, for the node at position pos of layer lc: in a soft search
+      // both nodes open (routed cuts can all be ripped up), in a hard one as cut_net_ says.
       auto cut_here = [&](int lc, int pos) {
-        signed char& m = memo[lc * plane + pos];
-        if (m < 0) m = cut_legal(lc, pos);
-        return m != 0;
+        if (soft) return open(lc * plane + pos) && open((lc + 1) * plane + pos);
+        const int c = cut_net[lc * plane + pos];
+        return c == -1 || c == n;
       };
       // A via costs more where no neighbour could take its second cut (yield).
       auto via_cost = [&](int lc, int pos) {
@@ -374,13 +435,13 @@ bool GridRouter::route_net(int n) {
       size_t queued = 0;
       auto push = [&](int d, int k) {
         size_t slot = size_t(d) & mask;
-        buckets_[slot].push_back(k);
+        buckets[slot].push_back(k);
         occupied[slot >> 6] |= std::uint64_t(1) << (slot & 63);
         ++queued;
       };
       auto empty_slot = [&](int d) {
         size_t slot = size_t(d) & mask;
-        buckets_[slot].clear();
+        buckets[slot].clear();
         occupied[slot >> 6] &= ~(std::uint64_t(1) << (slot & 63));
       };
       // The least distance from d on whose bucket holds entries (some must; all lie within
@@ -398,16 +459,14 @@ bool GridRouter::route_net(int n) {
       };
       for (int k : sources) {
         dist_v[k] = 0;
-        if (soft) prev_v[k] = -1;
         push(0, k);
       }
       sources.clear();
-      const std::vector<std::uint64_t>& pending = pending_;  // (distance << 32 | node), ascending
+      const std::vector<std::uint64_t>& pending = pending_;  // (distance << 32 | node), by distance
       size_t pi = 0;
       const Arc* arcs = arcs_.data();
-      const int* arc_begin = arc_begin_.data();
       int hit = -1, d = 0;
-      size_t hit_at = 0;  // the hit's place in its bucket
+      size_t first_target = 0;  // where the hit's bucket stopped: from here on none was expanded
       while (hit < 0) {
         if (queued == 0 && pi == pending.size()) break;
         int next = queued ? next_occupied(d) : 1 << 30;
@@ -417,40 +476,41 @@ bool GridRouter::route_net(int n) {
           push(d, int(pending[pi] & 0xffffffffu));
           ++pi;
         }
-        std::vector<int>& bucket = buckets_[size_t(d) & mask];
-        if (bucket.size() > 8) std::sort(bucket.begin(), bucket.end());
-        else  // most buckets hold a handful of nodes
-          for (size_t a = 1; a < bucket.size(); ++a)
-            for (size_t b = a; b > 0 && bucket[b - 1] > bucket[b]; --b) std::swap(bucket[b - 1], bucket[b]);
+        std::vector<int>& bucket = buckets[size_t(d) & mask];
         // Entries pushed now go to other buckets, so this one stays as it is.
         const int* entries = bucket.data();
         const size_t count = bucket.size();
+        auto is_target = [&](int k) { return d == dist(k) && target_of[k] >= 0 && !tree_mark[k]; };
         for (size_t bi = 0; bi < count; ++bi) {
           const int k = entries[bi];
           if (d != dist(k)) continue;
-          if (target_of[k] >= 0 && !tree_mark[k]) {
+          if (is_target(k)) {  // the least target of the bucket is the hit
             hit = k;
-            hit_at = bi;
+            first_target = bi;
+            for (size_t b2 = bi + 1; b2 < count; ++b2)
+              if (entries[b2] < hit && is_target(entries[b2])) hit = entries[b2];
             break;
           }
+          // History: nodes fought over before cost more for everyone, so ripped-up nets detour
+          // instead of taking the same path back (negotiated congestion); it is in
+          // entry_cost_, with kForeignCost on another net's node in a soft search, and kClosed
+          // (no step improves) where the net may not go.
           auto relax = [&](int k2, int c) {
-            // History: nodes fought over before cost more for everyone, so ripped-up nets detour
-            // instead of taking the same path back (negotiated congestion).
-            c += hist[k2];
-            if (foreign_here(k2)) c += kForeignCost;
+            c += entry_cost[k2];
             if (d + c < dist(k2)) {
               dist_v[k2] = d + c;
-              if (soft) prev_v[k2] = k;
               push(d + c, k2);
             }
           };
-          for (int a = arc_begin[k], a_end = arc_begin[k + 1]; a < a_end; ++a)
-            if ((arcs[a].edge_net == -1 || arcs[a].edge_net == n) && open(arcs[a].to)) relax(arcs[a].to, arcs[a].cost);
-          const int l = node_l_[k], pos = k - l * plane;
+          const Arc* moves = arcs + kMoves * k;
+#pragma GCC unroll 4
+          for (int m = 0; m < kMoves; ++m)
+            if (moves[m].edge_net == -1 || moves[m].edge_net == n) relax(moves[m].to, moves[m].cost);
+          const int l = node_l[k], pos = k - l * plane;
           // A via costs at least kViaCost: when even that cannot improve the node above or
           // below, its neighbours' cut legality need not be asked.
           auto via_to = [&](int k2, int lc) {
-            int extra = hist[k2] + (foreign_here(k2) ? kForeignCost : 0);
+            int extra = entry_cost[k2];
             if (d + kViaCost + extra < dist(k2)) relax(k2, via_cost(lc, pos));
           };
           if (l + 1 < kLayers && cut_here(l, pos)) via_to(k + plane, l);
@@ -460,20 +520,24 @@ bool GridRouter::route_net(int n) {
         queued -= count;
         empty_slot(d);
       }
-      // What is left of the frontier: a hard search keeps it (in order) for the next one.
+      // What is left of the frontier: the next search starts from it, by distance (the ring is
+      // read in distance order; within a distance any order will do, see the ring above).
       std::vector<std::uint64_t>& left_over = pending_spare_;
       left_over.clear();
       for (int dd = d; queued > 0; ++dd) {
         dd = next_occupied(dd);
-        auto& bucket = buckets_[size_t(dd) & mask];
-        for (size_t bi = dd == d && hit >= 0 ? hit_at + 1 : 0; bi < bucket.size(); ++bi)
-          if (!soft && hit >= 0 && dist(bucket[bi]) == dd) left_over.push_back(std::uint64_t(dd) << 32 | std::uint32_t(bucket[bi]));
+        auto& bucket = buckets[size_t(dd) & mask];
+        for (size_t bi = dd == d && hit >= 0 ? first_target : 0; bi < bucket.size(); ++bi)
+          if (hit >= 0 && bucket[bi] != hit && dist(bucket[bi]) == dd) left_over.push_back(std::uint64_t(dd) << 32 | std::uint32_t(bucket[bi]));
         queued -= bucket.size();
         empty_slot(dd);
       }
-      if (!soft && hit >= 0) {
-        left_over.insert(left_over.end(), pending.begin() + pi, pending.end());
-        std::sort(left_over.begin(), left_over.end());
+      if (hit >= 0) {
+        std::vector<std::uint64_t>& merged = pending_merged_;
+        merged.clear();
+        std::merge(left_over.begin(), left_over.end(), pending.begin() + pi, pending.end(), std::back_inserter(merged),
+                   [](std::uint64_t a, std::uint64_t b) { return (a >> 32) < (b >> 32); });
+        left_over.swap(merged);
         // The path back from the hit: each node's predecessor is, among the nodes one step
         // before it on a shortest path, the one a search from scratch would have reached it
         // from first (least distance, then least index).
@@ -483,16 +547,16 @@ bool GridRouter::route_net(int n) {
           int best = -1, best_d = 0;
           auto consider = [&](int u, int c) {
             int du = dist(u);
-            if (du + c + hist[v] != dv) return;
+            if (du + c + entry_cost[v] != dv) return;
             if (best < 0 || du < best_d || (du == best_d && u < best)) {
               best = u;
               best_d = du;
             }
           };
           // A move within a layer costs the same both ways (the same edge, the same base cost).
-          for (int a = arc_begin[v]; a < arc_begin[v + 1]; ++a)
-            if (arcs[a].edge_net == -1 || arcs[a].edge_net == n) consider(arcs[a].to, arcs[a].cost);
-          const int l = node_l_[v], pos = v - l * plane;
+          for (const Arc* a = arcs + kMoves * v; a < arcs + kMoves * (v + 1); ++a)
+            if (a->edge_net == -1 || a->edge_net == n) consider(a->to, a->cost);
+          const int l = node_l[v], pos = v - l * plane;
           if (l + 1 < kLayers && cut_here(l, pos)) consider(v + plane, via_cost(l, pos));
           if (l > 0 && cut_here(l - 1, pos)) consider(v - plane, via_cost(l - 1, pos));
           return best;
@@ -527,10 +591,11 @@ bool GridRouter::route_net(int n) {
       j = rem % g_.rows;
     };
     if (soft_) {
-      for (int k = hit; k >= 0; k = prev[k]) {
+      for (int k : path_) {
         if (foreign(n, k)) {
           victims_.insert(owner_[k]);
           hist_[k] += 4;
+          entry_cost_[1][k] += 4;  // another net's node: closed to hard searches
           hist_max_ = std::max(hist_max_, hist_[k]);
         }
         int l = k / (g_.cols * g_.rows), rem = k % (g_.cols * g_.rows), i = rem / g_.rows, j = rem % g_.rows;
@@ -547,7 +612,7 @@ bool GridRouter::route_net(int n) {
       }
       done[hit_group] = 1;
       for (int t : groups[hit_group]) join(t);
-      for (int k = hit; k >= 0; k = prev[k]) join(k);
+      for (int k : path_) join(k);
       continue;
     }
     for (size_t pk = 0; pk + 1 < path_.size(); ++pk) {
@@ -555,7 +620,8 @@ bool GridRouter::route_net(int n) {
       int l1, i1, j1, l2, i2, j2;
       dec(k, l1, i1, j1);
       dec(p, l2, i2, j2);
-      owner_[k] = owner_[p] = n;
+      set_owner(k, n);
+      set_owner(p, n);
       claimed_[n].push_back(k);
       claimed_[n].push_back(p);
       join(k);
@@ -565,7 +631,7 @@ bool GridRouter::route_net(int n) {
       } else {
         int lc = std::min(l1, l2);
         cuts_.push_back({lc, i1, j1, n});
-        via_[idx(lc, i1, j1)] = n;
+        set_via(idx(lc, i1, j1), n);
         claimed_[n].push_back(idx(lc, i1, j1));
       }
     }
@@ -589,10 +655,11 @@ void GridRouter::build_arcs() {
       if (j > 0) pos_nb_[4 * pos + 3] = pos - 1;
     }
   const int hcost[kLayers] = {4, 12, 1}, vcost[kLayers] = {4, 1, 2};
+  // kMoves per node, a fixed count so that the search's loop over them unrolls; a move off the
+  // grid is closed to every net (edge_net -2).
+  const Arc off_grid{0, 0, -2};
   arcs_.clear();
-  arc_begin_.assign(N + 1, 0);
   for (int k = 0; k < N; ++k) {
-    arc_begin_[k] = static_cast<int>(arcs_.size());
     int l = k / plane, i = k % plane / rows, j = k % rows;
     // Long met2 runs go where met1 below is closed (no via could land there anyway), so the
     // rows with via access stay free for the nets that need to come up.
@@ -602,12 +669,11 @@ void GridRouter::build_arcs() {
       return access ? 3 : 1;
     };
     // Node k +- rows is the x neighbour, k +- 1 the y neighbour; edge 2k (+x) and 2k + 1 (+y).
-    if (i + 1 < cols) arcs_.push_back({k + rows, h(i + 1), edge_net_[2 * k]});
-    if (i > 0) arcs_.push_back({k - rows, h(i - 1), edge_net_[2 * (k - rows)]});
-    if (j + 1 < rows) arcs_.push_back({k + 1, vcost[l], edge_net_[2 * k + 1]});
-    if (j > 0) arcs_.push_back({k - 1, vcost[l], edge_net_[2 * (k - 1) + 1]});
+    arcs_.push_back(i + 1 < cols ? Arc{k + rows, h(i + 1), edge_net_[2 * k]} : off_grid);
+    arcs_.push_back(i > 0 ? Arc{k - rows, h(i - 1), edge_net_[2 * (k - rows)]} : off_grid);
+    arcs_.push_back(j + 1 < rows ? Arc{k + 1, vcost[l], edge_net_[2 * k + 1]} : off_grid);
+    arcs_.push_back(j > 0 ? Arc{k - 1, vcost[l], edge_net_[2 * (k - 1) + 1]} : off_grid);
   }
-  arc_begin_[N] = static_cast<int>(arcs_.size());
   max_base_step_ = kLoneViaCost;
   for (const Arc& a : arcs_) max_base_step_ = std::max(max_base_step_, a.cost);
 }
@@ -615,8 +681,8 @@ void GridRouter::build_arcs() {
 void GridRouter::rip_up(int net) {
   // Only the nodes the net claimed while routing can hold its wires or cuts.
   for (int k : claimed_[net]) {
-    if (owner_[k] == net && base_owner_[k] == -1) owner_[k] = -1;
-    if (via_[k] == net) via_[k] = -1;
+    if (owner_[k] == net && base_owner_[k] == -1) set_owner(k, -1);
+    if (via_[k] == net) set_via(k, -1);
   }
   claimed_[net].clear();
   segs_.erase(std::remove_if(segs_.begin(), segs_.end(), [&](const Seg& s) { return s.net == net; }), segs_.end());
@@ -627,8 +693,18 @@ void GridRouter::route(const std::vector<std::string>& skip) {
   prepare();
   base_owner_ = owner_;
   build_arcs();
+  const int plane = g_.cols * g_.rows;
+  cut_net_.assign(owner_.size(), -2);  // the top layer has no cut up
+  clashing_net_.assign(owner_.size(), -1);  // no cuts yet
+  list_clashing_cuts();
+  for (int k = 0; k < (kLayers - 1) * plane; ++k) update_cut_net(k);
   hist_.assign(owner_.size(), 0);
   hist_max_ = 0;
+  for (auto& costs : entry_cost_) costs.resize(owner_.size());
+  for (size_t k = 0; k < owner_.size(); ++k) set_entry_costs(static_cast<int>(k), owner_[k]);
+  base_nodes_.assign(nets_.size(), {});
+  for (size_t k = 0; k < owner_.size(); ++k)
+    if (base_owner_[k] >= 0) base_nodes_[base_owner_[k]].push_back(static_cast<int>(k));
   claimed_.assign(nets_.size(), {});
   std::vector<int> queue;
   for (size_t n = 0; n < nets_.size(); ++n)
@@ -670,17 +746,45 @@ void GridRouter::route(const std::vector<std::string>& skip) {
   add_second_cuts();
 }
 
+namespace {
+// Whether the rectangles cover q: the pieces of q they cover are cut at every edge of theirs
+// inside q, and each cell of that grid must lie in one of them.
+bool covered(const Rect& q, const std::vector<Rect>& rects) {
+  std::vector<Rect> in;
+  std::vector<Coord> xs = {q.x0, q.x1}, ys = {q.y0, q.y1};
+  for (const Rect& r : rects) {
+    Rect c{std::max(q.x0, r.x0), std::max(q.y0, r.y0), std::min(q.x1, r.x1), std::min(q.y1, r.y1)};
+    if (c.x0 >= c.x1 || c.y0 >= c.y1) continue;
+    in.push_back(c);
+    xs.insert(xs.end(), {c.x0, c.x1});
+    ys.insert(ys.end(), {c.y0, c.y1});
+  }
+  if (in.empty()) return false;
+  for (auto* v : {&xs, &ys}) {
+    std::sort(v->begin(), v->end());
+    v->erase(std::unique(v->begin(), v->end()), v->end());
+  }
+  for (size_t a = 0; a + 1 < xs.size(); ++a)
+    for (size_t b = 0; b + 1 < ys.size(); ++b) {
+      bool cell_in = false;
+      for (const Rect& c : in) cell_in |= c.x0 <= xs[a] && xs[a + 1] <= c.x1 && c.y0 <= ys[b] && ys[b + 1] <= c.y1;
+      if (!cell_in) return false;
+    }
+  return true;
+}
+}  // namespace
+
 void GridRouter::add_second_cuts() {
   std::vector<Cut> added;
-  // What a net has drawn on each routing layer so far (second cuts add wires as they go).
-  auto net_regions = [&](int net) {
-    std::map<int, geom::Region> reg;
-    emit([&](Layer l, const Rect& r, int n) {
-      for (int k = 0; k < kLayers; ++k)
-        if (kLayer[k] == l && n == net) reg[k].add(r);
-    }, net);
-    return reg;
+  // What each net has drawn on each routing layer so far (second cuts add wires as they go):
+  // drawn_by[net][layer], the rectangles emit gives, worked out for every net at once and again
+  // for a net whenever a claim adds wires to it.
+  std::map<int, std::map<int, std::vector<Rect>>> drawn_by;
+  auto collect = [&](Layer l, const Rect& r, int n) {
+    for (int k = 0; k < kLayers; ++k)
+      if (kLayer[k] == l && n >= 0) drawn_by[n][k].push_back(r);
   };
+  emit(collect);
   // A new cut must keep the cut spacing to every cut already there (in-line cuts sit between
   // nodes, so node ownership alone does not tell).
   auto clear = [&](int l, Coord x, Coord y) {
@@ -708,9 +812,6 @@ void GridRouter::add_second_cuts() {
     return std::abs(a.i - c.i) + std::abs(a.j - c.j) == 1 && seg_between(c.l, c.net, a.i, a.j, c.i, c.j) &&
            seg_between(c.l + 1, c.net, a.i, a.j, c.i, c.j);
   };
-  std::map<int, std::map<int, geom::Region>> reg_cache;
-  std::map<int, std::map<int, std::vector<Rect>>> rect_cache;
-  bool cache_ready = false;
   // Two passes: a wire one cut's partner adds can give another cut room in the second.
   for (int pass = 0; pass < 2; ++pass) {
   if (pass == 1) {
@@ -729,20 +830,8 @@ void GridRouter::add_second_cuts() {
     Coord cut_w = c.l == 0 ? r_.mcon_size.relaxed : r_.via_size.relaxed;
     Coord step = cut_w + (c.l == 0 ? r_.mcon_spacing.relaxed : r_.via_spacing.relaxed);
     const int di4[4] = {1, -1, 0, 0}, dj4[4] = {0, 0, 1, -1};
-    // Regions per net, built for all nets in one pass, rebuilt for a net when a claim adds wires.
-    if (!cache_ready) {
-      emit([&](Layer l, const Rect& r, int n) {
-        for (int k = 0; k < kLayers; ++k)
-          if (kLayer[k] == l && n >= 0) reg_cache[n][k].add(r);
-      });
-      cache_ready = true;
-    }
-    if (!reg_cache.count(c.net)) reg_cache[c.net] = net_regions(c.net);
-    // The same regions as disjoint rectangles: a rectangle lies inside a region when the
-    // pieces of it that those rectangles cover add up to its whole area.
-    auto& net_rects = rect_cache[c.net];
-    if (net_rects.empty())
-      for (int l = 0; l < kLayers; ++l) net_rects[l] = reg_cache[c.net][l].rects();
+    if (!drawn_by.count(c.net)) emit(collect, c.net);
+    auto& net_rects = drawn_by[c.net];
     for (int k = 0; k < 4 && !inline_done; ++k) {
       Coord ox = di4[k] * step, oy = dj4[k] * step;
       Coord cx = g_.x0 + c.i * g_.pitch_x + ox, cy = g_.y0 + c.j * g_.pitch_y + oy;
@@ -755,17 +844,7 @@ void GridRouter::add_second_cuts() {
         else if (l == 1) { all = r_.met1_enclosure_via.relaxed; end = r_.met1_enclosure_via_end.relaxed; }
         else { all = r_.met2_enclosure_via.relaxed; end = r_.met2_enclosure_via_end.relaxed; }
         const std::vector<Rect>& pieces = net_rects[l];
-        auto inside = [&](Coord ex, Coord ey) {
-          Rect q = cut.grown(ex, ey);
-          long long covered = 0;
-          for (const Rect& pc : pieces) {
-            Coord x0 = std::max(q.x0, pc.x0), x1 = std::min(q.x1, pc.x1);
-            Coord y0 = std::max(q.y0, pc.y0), y1 = std::min(q.y1, pc.y1);
-            if (x0 < x1 && y0 < y1) covered += (long long)(x1 - x0) * (y1 - y0);
-          }
-          return covered == (long long)(q.x1 - q.x0) * (q.y1 - q.y0);
-        };
-        fits &= inside(all, end) || inside(end, all);
+        fits &= covered(cut.grown(all, end), pieces) || covered(cut.grown(end, all), pieces);
       }
       if (!fits || !clear(c.l, cx, cy)) continue;
       Cut nc = c;
@@ -783,12 +862,12 @@ void GridRouter::add_second_cuts() {
       int ei = std::min(c.i, i2), ej = std::min(c.j, j2);
       bool h = dj[k] == 0;
       if (!edge_ok(c.net, c.l, ei, ej, h) || !edge_ok(c.net, c.l + 1, ei, ej, h)) continue;
-      owner_[idx(c.l, i2, j2)] = owner_[idx(c.l + 1, i2, j2)] = c.net;
-      via_[idx(c.l, i2, j2)] = c.net;
+      set_owner(idx(c.l, i2, j2), c.net);
+      set_owner(idx(c.l + 1, i2, j2), c.net);
+      set_via(idx(c.l, i2, j2), c.net);
       segs_.push_back({c.l, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
       segs_.push_back({c.l + 1, ei, ej, std::max(c.i, i2), std::max(c.j, j2), c.net});
-      reg_cache.erase(c.net);
-      rect_cache.erase(c.net);
+      drawn_by.erase(c.net);
       added.push_back({c.l, i2, j2, c.net});
       break;
     }
@@ -810,10 +889,12 @@ int GridRouter::single_cut_vias() const {
 }
 
 void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_all, int only) const {
-  // With `only`, just that net's rectangles (the same ones, in the same order).
+  // With `only`, just that net's rectangles (the same ones, in the same order).  Other nets'
+  // wires and cuts are skipped whole: a wire's end nodes and a cut's pads belong to its net.
   auto out = [&](Layer l, const Rect& r, int net) {
     if (only < 0 || net == only) out_all(l, r, net);
   };
+  auto skipped = [&](int net) { return only >= 0 && net != only; };
   auto centre = [&](int i, int j) { return geom::Point{g_.x0 + i * g_.pitch_x, g_.y0 + j * g_.pitch_y}; };
   // Nodes drawn so far, by index (index order is (layer, column, row) order).
   std::vector<char> drawn(owner_.size(), 0);
@@ -826,6 +907,7 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_al
     out(kLayer[l], Rect::centered(p.x, p.y, w, w), owner_[idx(l, i, j)]);
   };
   for (auto& s : segs_) {
+    if (skipped(s.net)) continue;
     auto a = centre(s.i0, s.j0), b = centre(s.i1, s.j1);
     Coord h = st_.wire[s.l] / 2;
     out(kLayer[s.l], {a.x - h, a.y - h, b.x + h, b.y + h}, s.net);
@@ -838,7 +920,7 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_al
     if (!drawn[k]) continue;
     const int l = k / plane, i = k % plane / g_.rows, j = k % g_.rows;
     int n = owner_[k];
-    if (n < 0 || (only >= 0 && n != only)) continue;
+    if (n < 0 || skipped(n)) continue;
     Rect nr = node_rect(l, i, j);
     auto p = centre(i, j);
     Rect sq = Rect::centered(p.x, p.y, st_.wire[l], st_.wire[l]);
@@ -873,6 +955,7 @@ void GridRouter::emit(const std::function<void(Layer, const Rect&, int)>& out_al
   // Cut pads; pads of one net in neighbouring nodes are bridged at pad width (no notch).
   std::map<std::tuple<int, int, int>, std::pair<Rect, int>> pads;  // (layer, i, j) -> pad, net
   for (auto& cut : cuts_) {
+    if (skipped(cut.net)) continue;
     auto p = centre(cut.i, cut.j);
     if (!(cut.ox || cut.oy))  // an in-line second cut sits inside the wires
       for (int l : {cut.l, cut.l + 1}) {
@@ -922,13 +1005,15 @@ void GridRouter::draw(geom::Cell& c) const {
       if (key.first == Layer::mcon || key.first == Layer::via) continue;
       int l = key.first == Layer::li1 ? 0 : key.first == Layer::met1 ? 1 : 2;
       Coord d = spacing(r_, l) / 2 - geom::kGrid;
+      const std::vector<geom::Region> pieces = (region.grown(d).shrunk(d) - region).components();
+      if (pieces.empty()) continue;  // most nets leave no notch: no need for the others' metal
       geom::Region others;
       for (auto& [k2, other] : reg)
         if (k2.first == key.first && k2.second != key.second) others = others | other;
       for (auto& f : fixed_)
         if (f.layer == key.first && (f.net.empty() || !net_id_.count(f.net) || net_id_.at(f.net) != key.second)) others.add(f.rect);
       geom::Region near = others.grown(spacing(r_, l));
-      for (auto& piece : (region.grown(d).shrunk(d) - region).components())
+      for (auto& piece : pieces)
         if ((piece & near).empty()) {
           for (auto& q : piece.rects()) c.add_rect(key.first, q);
           region = region | piece;

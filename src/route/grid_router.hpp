@@ -76,7 +76,8 @@ class GridRouter {
   std::vector<int> via_;        // via_[l][i][j]: net id of a cut from layer l up to l+1 here, else -1
   std::vector<std::vector<int>> node_near_;  // nets whose fixed shapes come within spacing of the node
   std::vector<int> edge_net_;   // the wire from node to its +x / +y neighbour: -1 open, a net id (only that net), -2 closed
-  unsigned pad_clash_[2][4] = {};  // see find_pad_clashes
+  struct PadClash { int direction, cut_layer; };  // see find_pad_clashes
+  std::vector<PadClash> pad_clashes_[2];
   void find_pad_clashes();
   std::vector<std::vector<Node>> terminals_; // per net: terminal nodes
   std::vector<std::vector<int>> fixed_of_;   // [layer * nets + net]: indices of that net's fixed shapes on the layer
@@ -92,24 +93,45 @@ class GridRouter {
   bool node_ok(int net, int l, int i, int j) const;
   bool edge_ok(int net, int l, int i, int j, bool horizontal) const;
   bool cut_ok(int net, int l, int i, int j) const;
+  // cut_net_[l][i][j]: who may put a cut from layer l up at (i, j) in a hard search: -1 any net,
+  // a net id only that net, -2 none (nodes or neighbouring cuts of two nets, or a blockage).
+  // Kept up to date by set_owner and set_via.
+  std::vector<int> cut_net_;
+  std::vector<int> clashing_net_;  // the part of cut_net_ the neighbouring cuts decide
+  int clashing_net_at(int q) const;
+  // Cut nodes (layer * plane + position) whose cuts clash with the cut node q's:
+  // clash_cuts_[clash_begin_[q] .. clash_begin_[q + 1]), and those whose lists hold q:
+  // clashed_by_[clashed_by_begin_[q] .. clashed_by_begin_[q + 1]).
+  std::vector<int> clash_begin_, clash_cuts_, clashed_by_begin_, clashed_by_;
+  void list_clashing_cuts();
+  void update_cut_net(int k);
+  void set_owner(int k, int net);
+  void set_via(int k, int net);
   void prepare();
   bool route_net(int net);
+  bool connect(int net);  // route_net's searches
+  // What entering a node costs a search, [0] hard, [1] soft: its history when free; in a hard
+  // search kClosed when a net owns it or it is blocked; in a soft one the history plus
+  // kForeignCost on a node another net routed through, kClosed on a blocked node or one a net
+  // owns from the start.  route_net opens the net's own nodes while it runs.
+  std::vector<int> entry_cost_[2];
+  void set_entry_costs(int k, int net);
+  std::vector<std::vector<int>> base_nodes_;  // per net: the nodes it owns before routing
   struct Groups { bool ready = false; std::vector<std::vector<int>> nodes; };
   std::vector<Groups> groups_;  // per net: terminal node indices, one group per fixed shape
   const std::vector<std::vector<int>>& groups_of(int net);
   // Scratch of one search, kept between searches so that they allocate nothing.
   std::vector<char> in_tree_;
-  std::vector<int> tree_, sources_, target_, prev_, path_;
-  std::vector<std::uint64_t> pending_, pending_spare_;  // a hard search's frontier for the next one
+  std::vector<int> tree_, sources_, target_, path_;
+  std::vector<std::uint64_t> pending_, pending_spare_, pending_merged_;  // a search's frontier for the next one
   std::vector<int> dist_;
   std::vector<int> node_l_;   // layer of each node index
   struct Arc { int to, cost, edge_net; };  // a move within a layer: its base cost, what edge_net_ says of it
-  std::vector<Arc> arcs_;     // node k's moves are arcs_[arc_begin_[k] .. arc_begin_[k + 1])
-  std::vector<int> arc_begin_;
+  static constexpr int kMoves = 4;  // +x, -x, +y, -y
+  std::vector<Arc> arcs_;     // node k's moves are arcs_[kMoves * k .. kMoves * (k + 1))
   int max_base_step_ = 0;     // the dearest move or via before history and foreign costs
   std::vector<int> pos_nb_;   // per position (column * rows + row): the +x, -x, +y, -y neighbour, or -1
   void build_arcs();
-  std::vector<signed char> cut_memo_;
   std::vector<std::vector<int>> buckets_;
   std::vector<std::uint64_t> occupied_;
   int hist_max_ = 0;  // the highest hist_ entry
