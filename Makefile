@@ -114,11 +114,16 @@ characterise: gen
 # (tt and ss_100C are `make characterise`), and the comparison table at each corner
 # (flow/corners.py: corner by corner, charlib and compare JOBS-wide, progress per session;
 # reports/corners.md, reports/corners/).  Hours, not part of CI: see benchmarks/ci-times.md.
-# CORNER_LIST and CORNER_CELLS (comma-separated) restrict the run.
+# CORNER_LIST and CORNER_CELLS (comma-separated) restrict the run; CORNER_MISSING=1 resumes it
+# (only the cell-corners with no CSV and no recorded failure); CORNER_GROUP=N characterises N
+# cells at a time, so a stopped run keeps the finished groups.
 CORNER_LIST ?=
 CORNER_CELLS ?=
+CORNER_MISSING ?=
+CORNER_GROUP ?=
 corners: gen
-	@$(PY) flow/corners.py -j $(JOBS) $(foreach c,$(CORNER_LIST),--corner $(c)) $(if $(CORNER_CELLS),--cells $(CORNER_CELLS))
+	@$(PY) flow/corners.py -j $(JOBS) $(foreach c,$(CORNER_LIST),--corner $(c)) $(if $(CORNER_CELLS),--cells $(CORNER_CELLS)) \
+	  $(if $(CORNER_MISSING),--missing) $(if $(CORNER_GROUP),--group $(CORNER_GROUP))
 
 liberty: program
 	@$(PY) flow/liberty.py $(DETFFS)

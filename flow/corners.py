@@ -2,13 +2,17 @@
 """`make corners`: Liberty for every DETFF at the extra corners, and the comparison at each.
 
 usage: flow/corners.py [-j N] [--corner C]... [--cells CELL,...] [--no-char] [--no-compare]
-                       [--report-only]
+                       [--missing] [--group N] [--report-only]
   --corner C   one of spice/charlib.py EXTRA_CORNERS (repeatable; default all five:
                ff_n40C_1v95 ss_n40C_1v60 ff_100C_1v95 sf_025C_1v80 fs_025C_1v80)
   --cells      DETFFs to characterise (default every rudet_sl__detff_* and rudet_sc__detff_* in
                `build/rudet list`); the comparison takes the slices among them
   -j N         ngspice sessions side by side (charlib and compare; default nproc)
   --no-char / --no-compare   skip a stage; --report-only only rewrites reports/corners.md
+  --missing    resume a run: skip every cell that has a committed CSV or a recorded failure at
+               the corner, and the comparison where reports/corners/compare_C.csv exists
+  --group N    characterise N cells at a time inside a corner (default all at once): each
+               finished group's CSVs and Liberty are written, so a stopped run keeps them
 
 The corners run one after another; inside each, spice/charlib.py runs every cell's sessions
 N-wide (a '[corner k/n]' line, then charlib's '[i/N]' line per session), then flow/liberty.py
@@ -124,34 +128,53 @@ def quarantine(cell, corner, bad):
         os.remove(lib)
 
 
+def done(cell, corner):
+    """True when cell has a committed CSV or a recorded failure at corner."""
+    return os.path.exists(csv_path(cell, corner)) or any(
+        r["corner"] == corner and r["cell"] == cell for r in read_failures())
+
+
+def characterise(corner, cells, a):
+    """charlib on cells at corner, then Liberty for those with no failed measurement."""
+    ok = True
+    t = time.time()
+    rc = stream([PY, "spice/charlib.py", "-j", str(a.j), "--corner", corner, *cells], f"[{corner}]")
+    record_time(corner, "charlib", len(cells), a.j, time.time() - t)
+    good = []
+    for cell in cells:
+        bad = failures(cell, corner)
+        if bad is None:
+            print(f"[{corner}] {cell}: no CSV written", flush=True)
+            ok = False
+        elif bad:
+            quarantine(cell, corner, bad)
+            print(f"[{corner}] {cell}: {len(bad)} failed measurement(s), no Liberty "
+                  f"(reports/corners_failures.csv)", flush=True)
+        else:
+            record_failure(corner, cell, [])
+            good.append(cell)
+    subprocess.run([PY, "spice/charlib.py", "--summary", *cells], cwd=ROOT, capture_output=True)
+    if rc not in (0, 1):
+        ok = False
+    if good:
+        ok &= stream([PY, "flow/liberty.py", *good], f"[{corner}]") == 0
+    return ok
+
+
 def run_corner(corner, cells, a, k, n):
     ok = True
     proc, vdd, temp = charlib.ALL_CORNERS[corner]
+    todo = [c for c in cells if not (a.missing and done(c, corner))]
+    size = a.group or len(todo) or 1
+    groups = [todo[i:i + size] for i in range(0, len(todo), size)]
     print(f"[corner {k}/{n}] {corner}: kit section {proc}, {vdd} V, {temp:g} C, "
-          f"{len(cells)} cells", flush=True)
+          f"{len(todo)} of {len(cells)} cells in {len(groups)} group(s)", flush=True)
     if not a.no_char:
-        t = time.time()
-        rc = stream([PY, "spice/charlib.py", "-j", str(a.j), "--corner", corner, *cells], f"[{corner}]")
-        record_time(corner, "charlib", len(cells), a.j, time.time() - t)
-        good = []
-        for cell in cells:
-            bad = failures(cell, corner)
-            if bad is None:
-                print(f"[{corner}] {cell}: no CSV written", flush=True)
-                ok = False
-            elif bad:
-                quarantine(cell, corner, bad)
-                print(f"[{corner}] {cell}: {len(bad)} failed measurement(s), no Liberty "
-                      f"(reports/corners_failures.csv)", flush=True)
-            else:
-                record_failure(corner, cell, [])
-                good.append(cell)
-        subprocess.run([PY, "spice/charlib.py", "--summary", *cells], cwd=ROOT, capture_output=True)
-        if rc not in (0, 1):
-            ok = False
-        if good:
-            ok &= stream([PY, "flow/liberty.py", *good], f"[{corner}]") == 0
-    if not a.no_compare:
+        for g in groups:
+            ok &= characterise(corner, g, a)
+            write_report()
+    cmp_done = os.path.exists(os.path.join(CMP_DIR, f"compare_{corner}.csv"))
+    if not a.no_compare and not (a.missing and cmp_done):
         slices = [c.replace("rudet_sl__detff_", "") for c in cells if c.startswith("rudet_sl__detff_")]
         if slices:
             t = time.time()
@@ -265,9 +288,16 @@ def main():
     ap.add_argument("--no-char", action="store_true")
     ap.add_argument("--no-compare", action="store_true")
     ap.add_argument("--report-only", action="store_true")
+    ap.add_argument("--missing", action="store_true",
+                    help="resume: skip the cells with a CSV or a recorded failure at a corner, "
+                         "and the comparison where its CSV exists")
+    ap.add_argument("--group", type=int, default=0,
+                    help="characterise N cells at a time, so a stopped run keeps finished groups")
     a = ap.parse_args()
     if a.j < 1:
         die("-j must be at least 1")
+    if a.group < 0:
+        die("--group must be 0 (all cells at once) or more")
     corners = a.corner or list(charlib.EXTRA_CORNERS)
     for c in corners:
         if c not in charlib.EXTRA_CORNERS:

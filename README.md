@@ -261,10 +261,15 @@ line per session. `flow/liberty.py` then writes `cells/<cell>/<cell>__<corner>.l
 at the corner's own supply, no supply sweep). A corner's CSVs are written when its run ends, so
 an interrupted run keeps the finished corners.
 - A cell with any failed measurement at a corner gets no Liberty there. Its CSV goes to
-  `build/corners/`, and the report names the failure.
+  `build/corners/`; `reports/corners_failures.csv` (committed) keeps the count of failed rows
+  and the first failure, and the report names it.
 - `reports/corners.md` gathers the headline numbers of every cell at every corner and the wall
   times (`reports/corners_times.csv`).
 - `CORNER_LIST="ff_n40C_1v95 ..."` and `CORNER_CELLS=a,b` restrict the run.
+- `CORNER_MISSING=1` resumes it: only the cell-corners with neither a committed CSV nor a
+  recorded failure are run, and a corner's comparison only where it has no CSV yet.
+  `CORNER_GROUP=N` characterises N cells at a time inside a corner, so that a run stopped
+  mid-corner keeps its finished groups (a charlib run writes its CSVs when it ends).
 - The sf and fs views are checked in OpenSTA beside the kit's tt Liberty, because the kit ships
   no skewed-process Liberty.
 - Not part of CI: the full run is estimated at 12-13 h on 3 cores (`benchmarks/ci-times.md`).
