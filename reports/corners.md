@@ -8,9 +8,9 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | ss_100C_1v60 | ss, 1.6 V, 100 C | 22 of 22 |  |  |
 | ff_n40C_1v95 | ff, 1.95 V, -40 C | 8 of 22 | 38 min (9 cells, -j 3/6) | 27 min (11 cells, -j 2) |
 | ss_n40C_1v60 | ss, 1.6 V, -40 C | 7 of 22 | 29 min (9 cells, -j 3/6) |  |
-| ff_100C_1v95 | ff, 1.95 V, 100 C | 9 of 22 | 28 min (9 cells, -j 3/6) |  |
+| ff_100C_1v95 | ff, 1.95 V, 100 C | 9 of 22 | 28 min (9 cells, -j 3/6) | 19 min (11 cells, -j 3) |
 | sf_025C_1v80 | sf, 1.8 V, 25 C | 9 of 22 | 30 min (9 cells, -j 3/6) | 14 min (11 cells, -j 3) |
-| fs_025C_1v80 | fs, 1.8 V, 25 C | 5 of 22 | 12 min (5 cells, -j 3/6) | 15 min (11 cells, -j 3) |
+| fs_025C_1v80 | fs, 1.8 V, 25 C | 9 of 22 | 28 min (9 cells, -j 3/6) | 15 min (11 cells, -j 3) |
 
 ## worst clk-Q (ps)
 
@@ -22,10 +22,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_pedram | 210.4 | 295.1 | 165.3 | 355.3 | 153.1 | 223.8 | 202.2 |
 | sl__detff_proposed | 240.5 | 369.9 | 165.7 | — | 168.3 | 243.5 | 253.3 |
 | sl__detff_monitor | 346.3 | 522.7 | — | — | — | — | — |
-| sl__detff_celement | 362.6 | 509.5 | 281.8 | 602.6 | 266.5 | 379.3 | — |
-| sl__detff_nand | 253.9 | 351.6 | — | 401.3 | 194.9 | 264.1 | — |
-| sl__detff_nand_balanced | 267.2 | 371.1 | 216.1 | 422.9 | 204.8 | 277.7 | — |
-| sl__detff_celement_balanced | 377.7 | 538.4 | 292.8 | 623.7 | 280 | 393.3 | — |
+| sl__detff_celement | 362.6 | 509.5 | 281.8 | 602.6 | 266.5 | 379.3 | 352.5 |
+| sl__detff_nand | 253.9 | 351.6 | — | 401.3 | 194.9 | 264.1 | 249.1 |
+| sl__detff_nand_balanced | 267.2 | 371.1 | 216.1 | 422.9 | 204.8 | 277.7 | 262.4 |
+| sl__detff_celement_balanced | 377.7 | 538.4 | 292.8 | 623.7 | 280 | 393.3 | 371.6 |
 | sc__detff_proposed_1 | 226.9 | 347.9 | — | — | — | — | — |
 | sc__detff_hossain_1 | 380.4 | 1012 | — | — | — | — | — |
 | sc__detff_proposed_2 | 229.5 | 353.9 | — | — | — | — | — |
@@ -49,10 +49,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_pedram | 107.5 | 158.5 | 89.06 | 183.1 | 106.6 | 106.6 | 110.2 |
 | sl__detff_proposed | 613.8 | 1303 | 223.5 | — | 233.2 | 342.2 | 1200 |
 | sl__detff_monitor | 568.1 | 1248 | — | — | — | — | — |
-| sl__detff_celement | 134.8 | 196.3 | 89.94 | 232.3 | 91.7 | 126.9 | — |
-| sl__detff_nand | 162.9 | 229.7 | — | 283.3 | 108.4 | 159.4 | — |
-| sl__detff_nand_balanced | 104.9 | 155 | 75.88 | 205.1 | 64.45 | 106.6 | — |
-| sl__detff_celement_balanced | 102.2 | 159.4 | 69.73 | 197.2 | 68.85 | 104 | — |
+| sl__detff_celement | 134.8 | 196.3 | 89.94 | 232.3 | 91.7 | 126.9 | 136.5 |
+| sl__detff_nand | 162.9 | 229.7 | — | 283.3 | 108.4 | 159.4 | 162 |
+| sl__detff_nand_balanced | 104.9 | 155 | 75.88 | 205.1 | 64.45 | 106.6 | 100.5 |
+| sl__detff_celement_balanced | 102.2 | 159.4 | 69.73 | 197.2 | 68.85 | 104 | 104.9 |
 | sc__detff_proposed_1 | 476.7 | 1514 | — | — | — | — | — |
 | sc__detff_hossain_1 | 479.3 | 1568 | — | — | — | — | — |
 | sc__detff_proposed_2 | 649.8 | 1706 | — | — | — | — | — |
@@ -76,10 +76,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_pedram | 77.34 | 89.06 | 68.75 | 128.9 | 62.11 | 88.67 | 69.92 |
 | sl__detff_proposed | 64.84 | 71.88 | 58.2 | — | 53.52 | 68.36 | 59.38 |
 | sl__detff_monitor | 759.7 | 1197 | — | — | — | — | — |
-| sl__detff_celement | 298.4 | 403.1 | 240.2 | 521.1 | 212.1 | 324.2 | — |
-| sl__detff_nand | 105.9 | 137.9 | — | 159.4 | 81.25 | 110.2 | — |
-| sl__detff_nand_balanced | 116.4 | 129.3 | 100.8 | 164.8 | 96.09 | 141.4 | — |
-| sl__detff_celement_balanced | 312.9 | 427.7 | 250.8 | 541.4 | 224.6 | 337.5 | — |
+| sl__detff_celement | 298.4 | 403.1 | 240.2 | 521.1 | 212.1 | 324.2 | 276.9 |
+| sl__detff_nand | 105.9 | 137.9 | — | 159.4 | 81.25 | 110.2 | 104.3 |
+| sl__detff_nand_balanced | 116.4 | 129.3 | 100.8 | 164.8 | 96.09 | 141.4 | 84.38 |
+| sl__detff_celement_balanced | 312.9 | 427.7 | 250.8 | 541.4 | 224.6 | 337.5 | 297.7 |
 | sc__detff_proposed_1 | 44.92 | 55.08 | — | — | — | — | — |
 | sc__detff_hossain_1 | 7.422 | 14.45 | — | — | — | — | — |
 | sc__detff_proposed_2 | 52.73 | 61.72 | — | — | — | — | — |
@@ -103,10 +103,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_pedram | 105.3 | 150.1 | 90.9 | 151.5 | 90.9 | 113.9 | 118.1 |
 | sl__detff_proposed | 175.6 | 421.9 | 125.3 | — | 114.6 | 181.4 | 427.4 |
 | sl__detff_monitor | 210.6 | 438.6 | — | — | — | — | — |
-| sl__detff_celement | 125.3 | 199.6 | 92.62 | 218.9 | 97.09 | 114.3 | — |
-| sl__detff_nand | 145.9 | 220.3 | — | 215.8 | 117 | 135.3 | — |
-| sl__detff_nand_balanced | 145.6 | 219.6 | 109.5 | 244.4 | 110.5 | 137 | — |
-| sl__detff_celement_balanced | 145.6 | 227.8 | 102.6 | 275 | 104.3 | 137 | — |
+| sl__detff_celement | 125.3 | 199.6 | 92.62 | 218.9 | 97.09 | 114.3 | 142.9 |
+| sl__detff_nand | 145.9 | 220.3 | — | 215.8 | 117 | 135.3 | 160.4 |
+| sl__detff_nand_balanced | 145.6 | 219.6 | 109.5 | 244.4 | 110.5 | 137 | 157 |
+| sl__detff_celement_balanced | 145.6 | 227.8 | 102.6 | 275 | 104.3 | 137 | 157.3 |
 | sc__detff_proposed_1 | 181.4 | 512.4 | — | — | — | — | — |
 | sc__detff_hossain_1 | 314.2 | 933.3 | — | — | — | — | — |
 | sc__detff_proposed_2 | 184.8 | 510.7 | — | — | — | — | — |
@@ -130,10 +130,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_pedram | 532.7 | 286.8 | 844.5 | 287.2 | 830.8 | 538.7 | 518.9 |
 | sl__detff_proposed | 74.25 | 60.2 | 85.14 | — | 100.4 | 70.3 | 86.55 |
 | sl__detff_monitor | 238.8 | 191.3 | — | — | — | — | — |
-| sl__detff_celement | 86.57 | 69.38 | 99.46 | 67.47 | 104.6 | 85.2 | — |
-| sl__detff_nand | 99.99 | 80.22 | — | 77.84 | 120.7 | 98.41 | — |
-| sl__detff_nand_balanced | 117.3 | 94.41 | 133.6 | 91.92 | 140.3 | 115.2 | — |
-| sl__detff_celement_balanced | 102.5 | 83.16 | 116.1 | 80.65 | 122.4 | 100.5 | — |
+| sl__detff_celement | 86.57 | 69.38 | 99.46 | 67.47 | 104.6 | 85.2 | 87.76 |
+| sl__detff_nand | 99.99 | 80.22 | — | 77.84 | 120.7 | 98.41 | 101.3 |
+| sl__detff_nand_balanced | 117.3 | 94.41 | 133.6 | 91.92 | 140.3 | 115.2 | 119.1 |
+| sl__detff_celement_balanced | 102.5 | 83.16 | 116.1 | 80.65 | 122.4 | 100.5 | 104.3 |
 | sc__detff_proposed_1 | 68.89 | 55.92 | — | — | — | — | — |
 | sc__detff_hossain_1 | 60.85 | 49.79 | — | — | — | — | — |
 | sc__detff_proposed_2 | 74.06 | 59.93 | — | — | — | — | — |
@@ -157,10 +157,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_pedram | 1.336e+05 | 6.762e+04 | 2.179e+05 | 6.844e+04 | 2.144e+05 | 1.348e+05 | 1.301e+05 |
 | sl__detff_proposed | 0.801 | 4.062 | 5.67 | — | 221.9 | 8.027 | 4.888 |
 | sl__detff_monitor | 1.444 | 8.053 | — | — | — | — | — |
-| sl__detff_celement | 0.8128 | 4.742 | 0.233 | 0.04575 | 257 | 0.1442 | — |
-| sl__detff_nand | 1.186 | 6.976 | — | 0.05011 | 367 | 0.1833 | — |
-| sl__detff_nand_balanced | 1.193 | 6.988 | 0.3216 | 0.05524 | 367 | 0.1898 | — |
-| sl__detff_celement_balanced | 0.8194 | 4.754 | 0.2407 | 0.05089 | 257 | 0.1507 | — |
+| sl__detff_celement | 0.8128 | 4.742 | 0.233 | 0.04575 | 257 | 0.1442 | 5.626 |
+| sl__detff_nand | 1.186 | 6.976 | — | 0.05011 | 367 | 0.1833 | 8.039 |
+| sl__detff_nand_balanced | 1.193 | 6.988 | 0.3216 | 0.05524 | 367 | 0.1898 | 8.045 |
+| sl__detff_celement_balanced | 0.8194 | 4.754 | 0.2407 | 0.05089 | 257 | 0.1507 | 5.632 |
 | sc__detff_proposed_1 | 0.7486 | 3.728 | — | — | — | — | — |
 | sc__detff_hossain_1 | 12.38 | 17.27 | — | — | — | — | — |
 | sc__detff_proposed_2 | 0.9703 | 4.956 | — | — | — | — | — |
@@ -186,6 +186,6 @@ Every table at the corner's own supply; E/bit total (fJ) at 400 MHz DETFF clock 
 
 - ff_n40C_1v95: 110 pattern points, 0 FAIL. E/bit: dfxtp_1 82.1, hossain 71.6, blair 100.2, khan 100.4, pedram 293.1, proposed 84.1, monitor 276.6, celement 96.6, celement_balanced 106.3, nand 113.1, nand_balanced 120.7.
 - ss_n40C_1v60: not run.
-- ff_100C_1v95: not run.
+- ff_100C_1v95: 110 pattern points, 0 FAIL. E/bit: dfxtp_1 87.6, hossain 84.7, blair 105.6, khan 105.7, pedram 297.9, proposed 93.5, monitor 293.9, celement 101.9, celement_balanced 112.4, nand 118.2, nand_balanced 126.8.
 - sf_025C_1v80: 110 pattern points, 0 FAIL. E/bit: dfxtp_1 69.8, hossain 59.0, blair 85.6, khan 85.9, pedram 194.1, proposed 70.5, monitor 255.2, celement 82.4, celement_balanced 90.8, nand 96.1, nand_balanced 103.0.
 - fs_025C_1v80: 110 pattern points, 13 FAIL (hossain (400 MHz 0100000000000000); hossain (400 MHz 1111010110010000); hossain (400 MHz); monitor (400 MHz 0100000000000000); monitor (400 MHz 1010101010101010); monitor (400 MHz 1100110011001100); monitor (400 MHz 1111010110010000); monitor (400 MHz); proposed (400 MHz 0100000000000000); proposed (400 MHz 1010101010101010); proposed (400 MHz 1100110011001100); proposed (400 MHz 1111010110010000); proposed (400 MHz)). E/bit: dfxtp_1 70.0, blair 88.0, khan 88.0, pedram 195.5, celement 85.0, celement_balanced 94.0, nand 99.0, nand_balanced 106.3.
