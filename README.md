@@ -272,28 +272,39 @@ an interrupted run keeps the finished corners.
   mid-corner keeps its finished groups (a charlib run writes its CSVs when it ends).
 - The sf and fs views are checked in OpenSTA beside the kit's tt Liberty, because the kit ships
   no skewed-process Liberty.
-- Not part of CI: the full run is estimated at 12-13 h on 3 cores (`benchmarks/ci-times.md`).
+- Not part of CI: the full run is about 50 CPU-hours (a plain DETFF 10-20 CPU-minutes per
+  corner, a monitor about an hour, a corner's comparison about 45 CPU-minutes).
   `tests/test_corners.py` is its quick check (see Tests).
 
-Status (issue 8, `reports/corners.md`): only part of the run is done.
-- The proposed slice has Liberty at ff_n40C, ff_100C, sf and fs.
-- At `ss_n40C_1v60` the proposed slice **fails**: it does not capture a 1 on the falling edge
-  (Q stays low in the delay benches). Its NMOS pass gates hand the latch a high of VDD - Vth,
-  and at -40 C, 1.6 V that high is too weak to flip it; the ss Monte Carlo samples fail the same way.
-  So it has no Liberty at that corner.
-- Blair's slice is characterised at `ss_n40C_1v60` and works there.
-- The NAND slice (circuit I) has no Liberty at `ff_n40C_1v95`. In 2 of its 3 minimum-pulse-width
-  sessions the reference pulse fails: Q reaches its level, but crosses back after the first edge.
-  That is a glitch at the NAND multiplexer output, which the pulse-width criterion forbids. Its
-  other sessions pass.
-- A first `compare.py --corner ss_n40C_1v60` run was stopped after its set-up/hold bisections
-  (8 of 121 sessions, 14 min at `-j 2`):
-  - Hossain, the proposed cell and the monitor had missing (ERROR) set-up/hold points there;
-  - Blair, Khan, Pedram and the two C-element cells had all eight.
-- `compare.py --corner ff_n40C_1v95 --quick` (proposed, nand, dfxtp_1) ran in 292 s at `-j 3` with
-  no failure. It was a check of the code and is not committed.
-- The other cells, and the comparison tables at the corners, are still to run.
-- The row cells (`rudet_sc__detff_*`) must be run after the row branch's Liberty changes land.
+Status (issue 8, `reports/corners.md`, `reports/corners_failures.csv`): the slices are done but
+for the monitor; the row cells and both monitors are still to run.
+- Every slice DETFF but the monitor (Hossain, Blair, Khan, Pedram, proposed and the four 16 nm
+  slices) is characterised at all five corners, and has Liberty at each one it works at.
+- Where a cell does not work, it has no Liberty, and the failure is recorded:
+  - Hossain's and the proposed slice fail at `ss_n40C_1v60`: Q does not reach the captured
+    value in their delay benches (the proposed cell's Q stays low where a 1 was captured;
+    Hossain's stops at 0.8 V where a 0 was). Their NMOS pass gates hand the latch a high of
+    VDD - Vth, and at -40 C, 1.6 V that is too weak to flip it. The ss Monte Carlo samples fail
+    the same way.
+  - The NAND slice (circuit I) fails at `ff_n40C_1v95`, in 2 of its minimum-pulse-width
+    sessions: Q reaches its level, then crosses back after the first edge. That is a glitch at
+    the NAND multiplexer output, which the pulse-width criterion forbids. Its balanced form
+    (circuit II) passes there.
+- The comparison beside dfxtp_1 (`reports/corners/compare_<corner>.md`, all ten slices) is written
+  at ff_n40C, ff_100C, sf and fs; at ss_n40C it is still to run. Findings:
+  - At fs (fast N, slow P) Hossain, the proposed cell and the monitor (built on the proposed
+    cell) fail at 400 MHz (800 Mb/s): Hossain's and the proposed cell's set-up time there is
+    about 1.2 ns, as long as the 1.25 ns bit.
+  - Every other point passes.
+  - Path balancing leaves the NAND DETFF's glitch count at Q unchanged (22 over the 10 runs at
+    each corner), but cuts their energy 2.7-3.9x (ff_n40C 157 -> 57 fJ, sf 93 -> 27, fs 103 ->
+    26). The C-element cells never glitch.
+- Still to run: the ten `rudet_sc__detff_*` row DETFFs and the two monitors (slice and row
+  forms) at every corner, and the comparison at ss_n40C. Resume with
+  `make corners CORNER_MISSING=1 CORNER_GROUP=5`.
+  - What remains is about 35 CPU-hours, 4-5 hours on 8 cores. Measured this session: a group of
+    4-5 plain DETFFs took 9-14 min per corner at -j 6, and a corner's comparison 15-27 min at
+    -j 2-3.
 
 ## The slice and its pitch
 

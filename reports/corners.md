@@ -6,8 +6,8 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 |---|---|---|---|---|
 | tt_025C_1v80 | tt, 1.8 V, 25 C | 22 of 22 |  |  |
 | ss_100C_1v60 | ss, 1.6 V, 100 C | 22 of 22 |  |  |
-| ff_n40C_1v95 | ff, 1.95 V, -40 C | 8 of 22 | 38 min (9 cells, -j 3/6) | 27 min (11 cells, -j 2) |
-| ss_n40C_1v60 | ss, 1.6 V, -40 C | 7 of 22 | 29 min (9 cells, -j 3/6) |  |
+| ff_n40C_1v95 | ff, 1.95 V, -40 C | 11 of 22 | 47 min (14 cells, -j 3/6) | 27 min (11 cells, -j 2) |
+| ss_n40C_1v60 | ss, 1.6 V, -40 C | 9 of 22 | 35 min (14 cells, -j 3/6) |  |
 | ff_100C_1v95 | ff, 1.95 V, 100 C | 9 of 22 | 28 min (9 cells, -j 3/6) | 19 min (11 cells, -j 3) |
 | sf_025C_1v80 | sf, 1.8 V, 25 C | 9 of 22 | 30 min (9 cells, -j 3/6) | 14 min (11 cells, -j 3) |
 | fs_025C_1v80 | fs, 1.8 V, 25 C | 9 of 22 | 28 min (9 cells, -j 3/6) | 15 min (11 cells, -j 3) |
@@ -27,10 +27,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand_balanced | 267.2 | 371.1 | 216.1 | 422.9 | 204.8 | 277.7 | 262.4 |
 | sl__detff_celement_balanced | 377.7 | 538.4 | 292.8 | 623.7 | 280 | 393.3 | 371.6 |
 | sc__detff_proposed_1 | 226.9 | 347.9 | — | — | — | — | — |
-| sc__detff_hossain_1 | 380.4 | 1012 | — | — | — | — | — |
+| sc__detff_hossain_1 | 380.4 | 1012 | 219.8 | — | — | — | — |
 | sc__detff_proposed_2 | 229.5 | 353.9 | — | — | — | — | — |
-| sc__detff_blair_1 | 218.7 | 301.9 | — | — | — | — | — |
-| sc__detff_pedram_1 | 197.5 | 277.2 | — | — | — | — | — |
+| sc__detff_blair_1 | 218.7 | 301.9 | 174.6 | 367.1 | — | — | — |
+| sc__detff_pedram_1 | 197.5 | 277.2 | 154.1 | 333.8 | — | — | — |
 | sc__detff_khan_1 | 217.2 | 314.2 | — | — | — | — | — |
 | sc__detff_celement_1 | 324.9 | 456.5 | — | — | — | — | — |
 | sc__detff_nand_1 | 245.1 | 347.8 | — | — | — | — | — |
@@ -54,10 +54,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand_balanced | 104.9 | 155 | 75.88 | 205.1 | 64.45 | 106.6 | 100.5 |
 | sl__detff_celement_balanced | 102.2 | 159.4 | 69.73 | 197.2 | 68.85 | 104 | 104.9 |
 | sc__detff_proposed_1 | 476.7 | 1514 | — | — | — | — | — |
-| sc__detff_hossain_1 | 479.3 | 1568 | — | — | — | — | — |
+| sc__detff_hossain_1 | 479.3 | 1568 | 188.4 | — | — | — | — |
 | sc__detff_proposed_2 | 649.8 | 1706 | — | — | — | — | — |
-| sc__detff_blair_1 | 159.4 | 219.1 | — | — | — | — | — |
-| sc__detff_pedram_1 | 130.4 | 200.7 | — | — | — | — | — |
+| sc__detff_blair_1 | 159.4 | 219.1 | 129.5 | 237.6 | — | — | — |
+| sc__detff_pedram_1 | 130.4 | 200.7 | 112.8 | 224.4 | — | — | — |
 | sc__detff_khan_1 | 143.6 | 194.5 | — | — | — | — | — |
 | sc__detff_celement_1 | 130.4 | 191 | — | — | — | — | — |
 | sc__detff_nand_1 | 159.4 | 242.9 | — | — | — | — | — |
@@ -81,10 +81,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand_balanced | 116.4 | 129.3 | 100.8 | 164.8 | 96.09 | 141.4 | 84.38 |
 | sl__detff_celement_balanced | 312.9 | 427.7 | 250.8 | 541.4 | 224.6 | 337.5 | 297.7 |
 | sc__detff_proposed_1 | 44.92 | 55.08 | — | — | — | — | — |
-| sc__detff_hossain_1 | 7.422 | 14.45 | — | — | — | — | — |
+| sc__detff_hossain_1 | 7.422 | 14.45 | 11.33 | — | — | — | — |
 | sc__detff_proposed_2 | 52.73 | 61.72 | — | — | — | — | — |
-| sc__detff_blair_1 | 1.953 | 6.25 | — | — | — | — | — |
-| sc__detff_pedram_1 | 75.78 | 90.62 | — | — | — | — | — |
+| sc__detff_blair_1 | 1.953 | 6.25 | 0 | 16.02 | — | — | — |
+| sc__detff_pedram_1 | 75.78 | 90.62 | 66.8 | 129.3 | — | — | — |
 | sc__detff_khan_1 | 44.14 | 46.48 | — | — | — | — | — |
 | sc__detff_celement_1 | 255.9 | 344.9 | — | — | — | — | — |
 | sc__detff_nand_1 | 103.1 | 133.2 | — | — | — | — | — |
@@ -108,10 +108,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand_balanced | 145.6 | 219.6 | 109.5 | 244.4 | 110.5 | 137 | 157 |
 | sl__detff_celement_balanced | 145.6 | 227.8 | 102.6 | 275 | 104.3 | 137 | 157.3 |
 | sc__detff_proposed_1 | 181.4 | 512.4 | — | — | — | — | — |
-| sc__detff_hossain_1 | 314.2 | 933.3 | — | — | — | — | — |
+| sc__detff_hossain_1 | 314.2 | 933.3 | 161.8 | — | — | — | — |
 | sc__detff_proposed_2 | 184.8 | 510.7 | — | — | — | — | — |
-| sc__detff_blair_1 | 128.4 | 170.4 | — | — | — | — | — |
-| sc__detff_pedram_1 | 106.7 | 148.4 | — | — | — | — | — |
+| sc__detff_blair_1 | 128.4 | 170.4 | 109.1 | 178.3 | — | — | — |
+| sc__detff_pedram_1 | 106.7 | 148.4 | 95.72 | 162.5 | — | — | — |
 | sc__detff_khan_1 | 120.8 | 172.8 | — | — | — | — | — |
 | sc__detff_celement_1 | 125.7 | 199.6 | — | — | — | — | — |
 | sc__detff_nand_1 | 162.5 | 244.4 | — | — | — | — | — |
@@ -135,10 +135,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand_balanced | 117.3 | 94.41 | 133.6 | 91.92 | 140.3 | 115.2 | 119.1 |
 | sl__detff_celement_balanced | 102.5 | 83.16 | 116.1 | 80.65 | 122.4 | 100.5 | 104.3 |
 | sc__detff_proposed_1 | 68.89 | 55.92 | — | — | — | — | — |
-| sc__detff_hossain_1 | 60.85 | 49.79 | — | — | — | — | — |
+| sc__detff_hossain_1 | 60.85 | 49.79 | 68.96 | — | — | — | — |
 | sc__detff_proposed_2 | 74.06 | 59.93 | — | — | — | — | — |
-| sc__detff_blair_1 | 84.84 | 68.27 | — | — | — | — | — |
-| sc__detff_pedram_1 | 472.4 | 258.9 | — | — | — | — | — |
+| sc__detff_blair_1 | 84.84 | 68.27 | 97.53 | 66.53 | — | — | — |
+| sc__detff_pedram_1 | 472.4 | 258.9 | 739.2 | 255.5 | — | — | — |
 | sc__detff_khan_1 | 73.13 | 58.93 | — | — | — | — | — |
 | sc__detff_celement_1 | 77.35 | 61.77 | — | — | — | — | — |
 | sc__detff_nand_1 | 86.75 | 69.44 | — | — | — | — | — |
@@ -162,10 +162,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand_balanced | 1.193 | 6.988 | 0.3216 | 0.05524 | 367 | 0.1898 | 8.045 |
 | sl__detff_celement_balanced | 0.8194 | 4.754 | 0.2407 | 0.05089 | 257 | 0.1507 | 5.632 |
 | sc__detff_proposed_1 | 0.7486 | 3.728 | — | — | — | — | — |
-| sc__detff_hossain_1 | 12.38 | 17.27 | — | — | — | — | — |
+| sc__detff_hossain_1 | 12.38 | 17.27 | 17.29 | — | — | — | — |
 | sc__detff_proposed_2 | 0.9703 | 4.956 | — | — | — | — | — |
-| sc__detff_blair_1 | 1.174 | 6.702 | — | — | — | — | — |
-| sc__detff_pedram_1 | 1.174e+05 | 6.019e+04 | — | — | — | — | — |
+| sc__detff_blair_1 | 1.174 | 6.702 | 0.3155 | 0.04953 | — | — | — |
+| sc__detff_pedram_1 | 1.174e+05 | 6.019e+04 | 1.896e+05 | 5.989e+04 | — | — | — |
 | sc__detff_khan_1 | 1.543 | 8.697 | — | — | — | — | — |
 | sc__detff_celement_1 | 0.7342 | 4.296 | — | — | — | — | — |
 | sc__detff_nand_1 | 1.085 | 6.42 | — | — | — | — | — |
@@ -176,7 +176,12 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 
 ## Characterisation failures (no Liberty at that corner; `reports/corners_failures.csv`)
 
+- sc__detff_proposed_1 at ff_n40C_1v95: 8 failed measurement(s), first: leak  !CLK&!D&Q  slew None: Q not 1 at the operating point of !CLK&!D&Q: 8.94993e-08
+- sc__detff_proposed_2 at ff_n40C_1v95: 8 failed measurement(s), first: leak  !CLK&!D&Q  slew None: Q not 1 at the operating point of !CLK&!D&Q: 1.00788e-07
 - sl__detff_nand at ff_n40C_1v95: 2 failed measurement(s), first: mpw CLK high  slew 0.01: D=1: reference fails (dq=9.64038E-11 q_end=1.9499)
+- sc__detff_hossain_1 at ss_n40C_1v60: 225 failed measurement(s), first: delay Q fall fall slew 0.01: Q wrong after edge 2 (load 0.0005 pF): 0.000666353
+- sc__detff_proposed_1 at ss_n40C_1v60: 219 failed measurement(s), first: delay Q fall fall slew 0.01: Q wrong after edge 2 (load 0.0005 pF): 0.000542248
+- sc__detff_proposed_2 at ss_n40C_1v60: 219 failed measurement(s), first: delay Q fall fall slew 0.01: Q wrong after edge 2 (load 0.0005 pF): 0.000208466
 - sl__detff_hossain at ss_n40C_1v60: 113 failed measurement(s), first: delay Q fall fall slew 0.01: Q wrong after edge 3 (load 0.0034346 pF): 0.801251
 - sl__detff_proposed at ss_n40C_1v60: 219 failed measurement(s), first: delay Q fall fall slew 0.01: Q wrong after edge 5 (load 0.0005 pF): -4.55517e-05
 
