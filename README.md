@@ -290,19 +290,28 @@ for the monitor; the row cells and both monitors are still to run.
     sessions: Q reaches its level, then crosses back after the first edge. That is a glitch at
     the NAND multiplexer output, which the pulse-width criterion forbids. Its balanced form
     (circuit II) passes there.
+- The row cells run so far (proposed_1, proposed_2, Hossain, Blair, Pedram at all five corners): Blair
+  and Pedram work at all of them. Hossain_1, proposed_1 and proposed_2 fail at
+  ss_n40C, as their slices do. proposed_1 and proposed_2 also fail at ff_n40C, in one leakage
+  state only: the DC operating point of (CLK=0, D=0, Q=1) did not converge from its `.nodeset`
+  values, and ngspice's gmin stepping then found the Q=0 solution. The 30 ns transient before it
+  holds Q=1, so this looks like a limit of the leakage bench rather than a lost state. It is not
+  settled.
 - The comparison beside dfxtp_1 (`reports/corners/compare_<corner>.md`, all ten slices) is written
-  at ff_n40C, ff_100C, sf and fs; at ss_n40C it is still to run. Findings:
+  at all five corners. Findings:
+  - At ss_n40C Hossain, the proposed cell and the monitor fail (24 FAIL points; their set-up
+    and hold references fail, so those points are ERROR); the others pass everywhere.
   - At fs (fast N, slow P) Hossain, the proposed cell and the monitor (built on the proposed
     cell) fail at 400 MHz (800 Mb/s): Hossain's and the proposed cell's set-up time there is
     about 1.2 ns, as long as the 1.25 ns bit.
-  - Every other point passes.
+  - Every other point at ff_n40C, ff_100C, sf and fs passes.
   - Path balancing leaves the NAND DETFF's glitch count at Q unchanged (22 over the 10 runs at
     each corner), but cuts their energy 2.7-3.9x (ff_n40C 157 -> 57 fJ, sf 93 -> 27, fs 103 ->
     26). The C-element cells never glitch.
-- Still to run: the ten `rudet_sc__detff_*` row DETFFs and the two monitors (slice and row
-  forms) at every corner, and the comparison at ss_n40C. Resume with
+- Still to run: the other five row DETFFs (Khan and the four 16 nm row cells) and the two
+  monitors (slice and row forms) at every corner. Resume with
   `make corners CORNER_MISSING=1 CORNER_GROUP=5`.
-  - What remains is about 35 CPU-hours, 4-5 hours on 8 cores. Measured this session: a group of
+  - What remains is about 30 CPU-hours, 4-5 hours on 8 cores. Measured this session: a group of
     4-5 plain DETFFs took 9-14 min per corner at -j 6, and a corner's comparison 15-27 min at
     -j 2-3.
 

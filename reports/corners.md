@@ -7,10 +7,10 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | tt_025C_1v80 | tt, 1.8 V, 25 C | 22 of 22 |  |  |
 | ss_100C_1v60 | ss, 1.6 V, 100 C | 22 of 22 |  |  |
 | ff_n40C_1v95 | ff, 1.95 V, -40 C | 11 of 22 | 47 min (14 cells, -j 3/6) | 27 min (11 cells, -j 2) |
-| ss_n40C_1v60 | ss, 1.6 V, -40 C | 9 of 22 | 35 min (14 cells, -j 3/6) |  |
-| ff_100C_1v95 | ff, 1.95 V, 100 C | 9 of 22 | 28 min (9 cells, -j 3/6) | 19 min (11 cells, -j 3) |
-| sf_025C_1v80 | sf, 1.8 V, 25 C | 9 of 22 | 30 min (9 cells, -j 3/6) | 14 min (11 cells, -j 3) |
-| fs_025C_1v80 | fs, 1.8 V, 25 C | 9 of 22 | 28 min (9 cells, -j 3/6) | 15 min (11 cells, -j 3) |
+| ss_n40C_1v60 | ss, 1.6 V, -40 C | 9 of 22 | 35 min (14 cells, -j 3/6) | 15 min (11 cells, -j 3) |
+| ff_100C_1v95 | ff, 1.95 V, 100 C | 14 of 22 | 34 min (14 cells, -j 3/6) | 19 min (11 cells, -j 3) |
+| sf_025C_1v80 | sf, 1.8 V, 25 C | 14 of 22 | 34 min (14 cells, -j 3/6) | 14 min (11 cells, -j 3) |
+| fs_025C_1v80 | fs, 1.8 V, 25 C | 14 of 22 | 33 min (14 cells, -j 3/6) | 15 min (11 cells, -j 3) |
 
 ## worst clk-Q (ps)
 
@@ -26,11 +26,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand | 253.9 | 351.6 | — | 401.3 | 194.9 | 264.1 | 249.1 |
 | sl__detff_nand_balanced | 267.2 | 371.1 | 216.1 | 422.9 | 204.8 | 277.7 | 262.4 |
 | sl__detff_celement_balanced | 377.7 | 538.4 | 292.8 | 623.7 | 280 | 393.3 | 371.6 |
-| sc__detff_proposed_1 | 226.9 | 347.9 | — | — | — | — | — |
-| sc__detff_hossain_1 | 380.4 | 1012 | 219.8 | — | — | — | — |
-| sc__detff_proposed_2 | 229.5 | 353.9 | — | — | — | — | — |
-| sc__detff_blair_1 | 218.7 | 301.9 | 174.6 | 367.1 | — | — | — |
-| sc__detff_pedram_1 | 197.5 | 277.2 | 154.1 | 333.8 | — | — | — |
+| sc__detff_proposed_1 | 226.9 | 347.9 | — | — | 159.1 | 219.8 | 245.2 |
+| sc__detff_hossain_1 | 380.4 | 1012 | 219.8 | — | 205.6 | 277.7 | 1065 |
+| sc__detff_proposed_2 | 229.5 | 353.9 | — | — | 159.2 | 221.1 | 248.7 |
+| sc__detff_blair_1 | 218.7 | 301.9 | 174.6 | 367.1 | 157.8 | 234.1 | 218.4 |
+| sc__detff_pedram_1 | 197.5 | 277.2 | 154.1 | 333.8 | 141.8 | 211.6 | 193.5 |
 | sc__detff_khan_1 | 217.2 | 314.2 | — | — | — | — | — |
 | sc__detff_celement_1 | 324.9 | 456.5 | — | — | — | — | — |
 | sc__detff_nand_1 | 245.1 | 347.8 | — | — | — | — | — |
@@ -53,11 +53,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand | 162.9 | 229.7 | — | 283.3 | 108.4 | 159.4 | 162 |
 | sl__detff_nand_balanced | 104.9 | 155 | 75.88 | 205.1 | 64.45 | 106.6 | 100.5 |
 | sl__detff_celement_balanced | 102.2 | 159.4 | 69.73 | 197.2 | 68.85 | 104 | 104.9 |
-| sc__detff_proposed_1 | 476.7 | 1514 | — | — | — | — | — |
-| sc__detff_hossain_1 | 479.3 | 1568 | 188.4 | — | — | — | — |
-| sc__detff_proposed_2 | 649.8 | 1706 | — | — | — | — | — |
-| sc__detff_blair_1 | 159.4 | 219.1 | 129.5 | 237.6 | — | — | — |
-| sc__detff_pedram_1 | 130.4 | 200.7 | 112.8 | 224.4 | — | — | — |
+| sc__detff_proposed_1 | 476.7 | 1514 | — | — | 216.5 | 305.3 | 1596 |
+| sc__detff_hossain_1 | 479.3 | 1568 | 188.4 | — | 187.5 | 222.7 | 1973 |
+| sc__detff_proposed_2 | 649.8 | 1706 | — | — | 221.8 | 329 | 1742 |
+| sc__detff_blair_1 | 159.4 | 219.1 | 129.5 | 237.6 | 126 | 168.2 | 153.2 |
+| sc__detff_pedram_1 | 130.4 | 200.7 | 112.8 | 224.4 | 123.3 | 136.5 | 137.4 |
 | sc__detff_khan_1 | 143.6 | 194.5 | — | — | — | — | — |
 | sc__detff_celement_1 | 130.4 | 191 | — | — | — | — | — |
 | sc__detff_nand_1 | 159.4 | 242.9 | — | — | — | — | — |
@@ -80,11 +80,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand | 105.9 | 137.9 | — | 159.4 | 81.25 | 110.2 | 104.3 |
 | sl__detff_nand_balanced | 116.4 | 129.3 | 100.8 | 164.8 | 96.09 | 141.4 | 84.38 |
 | sl__detff_celement_balanced | 312.9 | 427.7 | 250.8 | 541.4 | 224.6 | 337.5 | 297.7 |
-| sc__detff_proposed_1 | 44.92 | 55.08 | — | — | — | — | — |
-| sc__detff_hossain_1 | 7.422 | 14.45 | 11.33 | — | — | — | — |
-| sc__detff_proposed_2 | 52.73 | 61.72 | — | — | — | — | — |
-| sc__detff_blair_1 | 1.953 | 6.25 | 0 | 16.02 | — | — | — |
-| sc__detff_pedram_1 | 75.78 | 90.62 | 66.8 | 129.3 | — | — | — |
+| sc__detff_proposed_1 | 44.92 | 55.08 | — | — | 25.39 | 43.75 | 41.41 |
+| sc__detff_hossain_1 | 7.422 | 14.45 | 11.33 | — | 9.375 | 25 | 9.375 |
+| sc__detff_proposed_2 | 52.73 | 61.72 | — | — | 33.98 | 48.83 | 48.44 |
+| sc__detff_blair_1 | 1.953 | 6.25 | 0 | 16.02 | 0.3906 | 7.031 | 3.906 |
+| sc__detff_pedram_1 | 75.78 | 90.62 | 66.8 | 129.3 | 58.98 | 86.72 | 68.75 |
 | sc__detff_khan_1 | 44.14 | 46.48 | — | — | — | — | — |
 | sc__detff_celement_1 | 255.9 | 344.9 | — | — | — | — | — |
 | sc__detff_nand_1 | 103.1 | 133.2 | — | — | — | — | — |
@@ -107,11 +107,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand | 145.9 | 220.3 | — | 215.8 | 117 | 135.3 | 160.4 |
 | sl__detff_nand_balanced | 145.6 | 219.6 | 109.5 | 244.4 | 110.5 | 137 | 157 |
 | sl__detff_celement_balanced | 145.6 | 227.8 | 102.6 | 275 | 104.3 | 137 | 157.3 |
-| sc__detff_proposed_1 | 181.4 | 512.4 | — | — | — | — | — |
-| sc__detff_hossain_1 | 314.2 | 933.3 | 161.8 | — | — | — | — |
-| sc__detff_proposed_2 | 184.8 | 510.7 | — | — | — | — | — |
-| sc__detff_blair_1 | 128.4 | 170.4 | 109.1 | 178.3 | — | — | — |
-| sc__detff_pedram_1 | 106.7 | 148.4 | 95.72 | 162.5 | — | — | — |
+| sc__detff_proposed_1 | 181.4 | 512.4 | — | — | 116 | 159.4 | 596.4 |
+| sc__detff_hossain_1 | 314.2 | 933.3 | 161.8 | — | 161.1 | 184.5 | 1095 |
+| sc__detff_proposed_2 | 184.8 | 510.7 | — | — | 137 | 183.1 | 606.4 |
+| sc__detff_blair_1 | 128.4 | 170.4 | 109.1 | 178.3 | 109.8 | 134.6 | 131.8 |
+| sc__detff_pedram_1 | 106.7 | 148.4 | 95.72 | 162.5 | 90.9 | 127 | 118.1 |
 | sc__detff_khan_1 | 120.8 | 172.8 | — | — | — | — | — |
 | sc__detff_celement_1 | 125.7 | 199.6 | — | — | — | — | — |
 | sc__detff_nand_1 | 162.5 | 244.4 | — | — | — | — | — |
@@ -134,11 +134,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand | 99.99 | 80.22 | — | 77.84 | 120.7 | 98.41 | 101.3 |
 | sl__detff_nand_balanced | 117.3 | 94.41 | 133.6 | 91.92 | 140.3 | 115.2 | 119.1 |
 | sl__detff_celement_balanced | 102.5 | 83.16 | 116.1 | 80.65 | 122.4 | 100.5 | 104.3 |
-| sc__detff_proposed_1 | 68.89 | 55.92 | — | — | — | — | — |
-| sc__detff_hossain_1 | 60.85 | 49.79 | 68.96 | — | — | — | — |
-| sc__detff_proposed_2 | 74.06 | 59.93 | — | — | — | — | — |
-| sc__detff_blair_1 | 84.84 | 68.27 | 97.53 | 66.53 | — | — | — |
-| sc__detff_pedram_1 | 472.4 | 258.9 | 739.2 | 255.5 | — | — | — |
+| sc__detff_proposed_1 | 68.89 | 55.92 | — | — | 94.22 | 64.39 | 82.63 |
+| sc__detff_hossain_1 | 60.85 | 49.79 | 68.96 | — | 91.35 | 54.94 | 85.9 |
+| sc__detff_proposed_2 | 74.06 | 59.93 | — | — | 103 | 69.52 | 87.77 |
+| sc__detff_blair_1 | 84.84 | 68.27 | 97.53 | 66.53 | 102.7 | 83.62 | 85.92 |
+| sc__detff_pedram_1 | 472.4 | 258.9 | 739.2 | 255.5 | 734.4 | 477.6 | 460.6 |
 | sc__detff_khan_1 | 73.13 | 58.93 | — | — | — | — | — |
 | sc__detff_celement_1 | 77.35 | 61.77 | — | — | — | — | — |
 | sc__detff_nand_1 | 86.75 | 69.44 | — | — | — | — | — |
@@ -161,11 +161,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sl__detff_nand | 1.186 | 6.976 | — | 0.05011 | 367 | 0.1833 | 8.039 |
 | sl__detff_nand_balanced | 1.193 | 6.988 | 0.3216 | 0.05524 | 367 | 0.1898 | 8.045 |
 | sl__detff_celement_balanced | 0.8194 | 4.754 | 0.2407 | 0.05089 | 257 | 0.1507 | 5.632 |
-| sc__detff_proposed_1 | 0.7486 | 3.728 | — | — | — | — | — |
-| sc__detff_hossain_1 | 12.38 | 17.27 | 17.29 | — | — | — | — |
-| sc__detff_proposed_2 | 0.9703 | 4.956 | — | — | — | — | — |
-| sc__detff_blair_1 | 1.174 | 6.702 | 0.3155 | 0.04953 | — | — | — |
-| sc__detff_pedram_1 | 1.174e+05 | 6.019e+04 | 1.896e+05 | 5.989e+04 | — | — | — |
+| sc__detff_proposed_1 | 0.7486 | 3.728 | — | — | 198.3 | 14.9 | 4.695 |
+| sc__detff_hossain_1 | 12.38 | 17.27 | 17.29 | — | 275.1 | 7.936 | 280.1 |
+| sc__detff_proposed_2 | 0.9703 | 4.956 | — | — | 269.2 | 14.93 | 5.967 |
+| sc__detff_blair_1 | 1.174 | 6.702 | 0.3155 | 0.04953 | 358.7 | 0.1772 | 7.52 |
+| sc__detff_pedram_1 | 1.174e+05 | 6.019e+04 | 1.896e+05 | 5.989e+04 | 1.883e+05 | 1.185e+05 | 1.143e+05 |
 | sc__detff_khan_1 | 1.543 | 8.697 | — | — | — | — | — |
 | sc__detff_celement_1 | 0.7342 | 4.296 | — | — | — | — | — |
 | sc__detff_nand_1 | 1.085 | 6.42 | — | — | — | — | — |
@@ -190,7 +190,7 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 Every table at the corner's own supply; E/bit total (fJ) at 400 MHz DETFF clock (800 MHz dfxtp_1), pattern 1111010110010000.
 
 - ff_n40C_1v95: 110 pattern points, 0 FAIL. E/bit: dfxtp_1 82.1, hossain 71.6, blair 100.2, khan 100.4, pedram 293.1, proposed 84.1, monitor 276.6, celement 96.6, celement_balanced 106.3, nand 113.1, nand_balanced 120.7.
-- ss_n40C_1v60: not run.
+- ss_n40C_1v60: 110 pattern points, 24 FAIL (hossain (200 MHz); hossain (250 MHz); hossain (400 MHz 0100000000000000); hossain (400 MHz 1010101010101010); hossain (400 MHz 1100110011001100); hossain (400 MHz 1111010110010000); hossain (400 MHz); monitor (100 MHz); monitor (200 MHz); monitor (250 MHz); monitor (400 MHz 0100000000000000); monitor (400 MHz 1010101010101010); monitor (400 MHz 1100110011001100); monitor (400 MHz 1111010110010000); monitor (400 MHz); proposed (100 MHz); proposed (200 MHz); proposed (250 MHz); proposed (400 MHz 0100000000000000); proposed (400 MHz 1010101010101010); proposed (400 MHz 1100110011001100); proposed (400 MHz 1111010110010000); proposed (400 MHz 1111111111111111); proposed (400 MHz)). E/bit: dfxtp_1 53.5, blair 67.6, khan 67.8, pedram 112.1, celement 64.6, celement_balanced 71.2, nand 75.4, nand_balanced 80.9.
 - ff_100C_1v95: 110 pattern points, 0 FAIL. E/bit: dfxtp_1 87.6, hossain 84.7, blair 105.6, khan 105.7, pedram 297.9, proposed 93.5, monitor 293.9, celement 101.9, celement_balanced 112.4, nand 118.2, nand_balanced 126.8.
 - sf_025C_1v80: 110 pattern points, 0 FAIL. E/bit: dfxtp_1 69.8, hossain 59.0, blair 85.6, khan 85.9, pedram 194.1, proposed 70.5, monitor 255.2, celement 82.4, celement_balanced 90.8, nand 96.1, nand_balanced 103.0.
 - fs_025C_1v80: 110 pattern points, 13 FAIL (hossain (400 MHz 0100000000000000); hossain (400 MHz 1111010110010000); hossain (400 MHz); monitor (400 MHz 0100000000000000); monitor (400 MHz 1010101010101010); monitor (400 MHz 1100110011001100); monitor (400 MHz 1111010110010000); monitor (400 MHz); proposed (400 MHz 0100000000000000); proposed (400 MHz 1010101010101010); proposed (400 MHz 1100110011001100); proposed (400 MHz 1111010110010000); proposed (400 MHz)). E/bit: dfxtp_1 70.0, blair 88.0, khan 88.0, pedram 195.5, celement 85.0, celement_balanced 94.0, nand 99.0, nand_balanced 106.3.
