@@ -277,7 +277,7 @@ an interrupted run keeps the finished corners.
   `tests/test_corners.py` is its quick check (see Tests).
 
 Status (issue 8, `reports/corners.md`, `reports/corners_failures.csv`): the slices are done but
-for the monitor; the row cells and both monitors are still to run.
+for the monitor; half the row DETFFs and both monitors are still to run.
 - Every slice DETFF but the monitor (Hossain, Blair, Khan, Pedram, proposed and the four 16 nm
   slices) is characterised at all five corners, and has Liberty at each one it works at.
 - Where a cell does not work, it has no Liberty, and the failure is recorded:
@@ -305,9 +305,12 @@ for the monitor; the row cells and both monitors are still to run.
     cell) fail at 400 MHz (800 Mb/s): Hossain's and the proposed cell's set-up time there is
     about 1.2 ns, as long as the 1.25 ns bit.
   - Every other point at ff_n40C, ff_100C, sf and fs passes.
-  - Path balancing leaves the NAND DETFF's glitch count at Q unchanged (22 over the 10 runs at
-    each corner), but cuts their energy 2.7-3.9x (ff_n40C 157 -> 57 fJ, sf 93 -> 27, fs 103 ->
-    26). The C-element cells never glitch.
+  - Path balancing and the NAND DETFF's glitches at Q (count / energy over the 10 runs):
+    - at ss_n40C it removes them (22 / 63 fJ -> 0);
+    - at the other corners it keeps the count (22) and cuts the energy 2.9-3.9x (ff_n40C 157
+      -> 57 fJ, ff_100C 131 -> 44, sf 93 -> 27, fs 103 -> 26).
+    - The C-element cells glitch once at ss_n40C (energy below 0.1 fJ), with and without balancing,
+      and never elsewhere.
 - Still to run: the other five row DETFFs (Khan and the four 16 nm row cells) and the two
   monitors (slice and row forms) at every corner. Resume with
   `make corners CORNER_MISSING=1 CORNER_GROUP=5`.
