@@ -311,12 +311,12 @@ for the monitor; half the row DETFFs and both monitors are still to run.
       -> 57 fJ, ff_100C 131 -> 44, sf 93 -> 27, fs 103 -> 26).
     - The C-element cells glitch once at ss_n40C (energy below 0.1 fJ), with and without balancing,
       and never elsewhere.
-- Khan_1 and the four 16 nm row cells are done at ff_n40C, where all five work (the NAND row
-  cell too, unlike its slice).
-- Still to run: those five at the other four corners, and the two monitors (slice and row
+- Khan_1 and the four 16 nm row cells are done at ff_n40C and ss_n40C, where all five work
+  (at ff_n40C the NAND row cell too, unlike its slice).
+- Still to run: those five at ff_100C, sf and fs, and the two monitors (slice and row
   forms) at every corner. Resume with
   `make corners CORNER_MISSING=1 CORNER_GROUP=5`.
-  - What remains is about 27 CPU-hours, 4-5 hours on 8 cores. Measured this session: a group of
+  - What remains is about 25 CPU-hours, 4-5 hours on 8 cores. Measured this session: a group of
     4-5 plain DETFFs took 9-14 min per corner at -j 6, and a corner's comparison 15-27 min at
     -j 2-3.
 

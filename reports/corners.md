@@ -7,7 +7,7 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | tt_025C_1v80 | tt, 1.8 V, 25 C | 22 of 22 |  |  |
 | ss_100C_1v60 | ss, 1.6 V, 100 C | 22 of 22 |  |  |
 | ff_n40C_1v95 | ff, 1.95 V, -40 C | 16 of 22 | 55 min (19 cells, -j 3/6) | 27 min (11 cells, -j 2) |
-| ss_n40C_1v60 | ss, 1.6 V, -40 C | 9 of 22 | 35 min (14 cells, -j 3/6) | 15 min (11 cells, -j 3) |
+| ss_n40C_1v60 | ss, 1.6 V, -40 C | 14 of 22 | 42 min (19 cells, -j 3/6) | 15 min (11 cells, -j 3) |
 | ff_100C_1v95 | ff, 1.95 V, 100 C | 14 of 22 | 34 min (14 cells, -j 3/6) | 19 min (11 cells, -j 3) |
 | sf_025C_1v80 | sf, 1.8 V, 25 C | 14 of 22 | 34 min (14 cells, -j 3/6) | 14 min (11 cells, -j 3) |
 | fs_025C_1v80 | fs, 1.8 V, 25 C | 14 of 22 | 33 min (14 cells, -j 3/6) | 15 min (11 cells, -j 3) |
@@ -31,11 +31,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sc__detff_proposed_2 | 229.5 | 353.9 | — | — | 159.2 | 221.1 | 248.7 |
 | sc__detff_blair_1 | 218.7 | 301.9 | 174.6 | 367.1 | 157.8 | 234.1 | 218.4 |
 | sc__detff_pedram_1 | 197.5 | 277.2 | 154.1 | 333.8 | 141.8 | 211.6 | 193.5 |
-| sc__detff_khan_1 | 217.2 | 314.2 | 172.7 | — | — | — | — |
-| sc__detff_celement_1 | 324.9 | 456.5 | 250.2 | — | — | — | — |
-| sc__detff_nand_1 | 245.1 | 347.8 | 192.7 | — | — | — | — |
-| sc__detff_nand_balanced_1 | 281.4 | 403.6 | 218.9 | — | — | — | — |
-| sc__detff_celement_balanced_1 | 362.8 | 519.6 | 274.6 | — | — | — | — |
+| sc__detff_khan_1 | 217.2 | 314.2 | 172.7 | 363.8 | — | — | — |
+| sc__detff_celement_1 | 324.9 | 456.5 | 250.2 | 535.6 | — | — | — |
+| sc__detff_nand_1 | 245.1 | 347.8 | 192.7 | 385.8 | — | — | — |
+| sc__detff_nand_balanced_1 | 281.4 | 403.6 | 218.9 | 443 | — | — | — |
+| sc__detff_celement_balanced_1 | 362.8 | 519.6 | 274.6 | 591.3 | — | — | — |
 | sc__detff_monitor_1 | 300.5 | 462.6 | — | — | — | — | — |
 | sc__detff_monitor_2 | 288.5 | 449.4 | — | — | — | — | — |
 
@@ -58,11 +58,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sc__detff_proposed_2 | 649.8 | 1706 | — | — | 221.8 | 329 | 1742 |
 | sc__detff_blair_1 | 159.4 | 219.1 | 129.5 | 237.6 | 126 | 168.2 | 153.2 |
 | sc__detff_pedram_1 | 130.4 | 200.7 | 112.8 | 224.4 | 123.3 | 136.5 | 137.4 |
-| sc__detff_khan_1 | 143.6 | 194.5 | 120.7 | — | — | — | — |
-| sc__detff_celement_1 | 130.4 | 191 | 92.58 | — | — | — | — |
-| sc__detff_nand_1 | 159.4 | 242.9 | 115.4 | — | — | — | — |
-| sc__detff_nand_balanced_1 | 101.4 | 147.1 | 71.48 | — | — | — | — |
-| sc__detff_celement_balanced_1 | 106.6 | 153.2 | 69.73 | — | — | — | — |
+| sc__detff_khan_1 | 143.6 | 194.5 | 120.7 | 220 | — | — | — |
+| sc__detff_celement_1 | 130.4 | 191 | 92.58 | 225.3 | — | — | — |
+| sc__detff_nand_1 | 159.4 | 242.9 | 115.4 | 289.4 | — | — | — |
+| sc__detff_nand_balanced_1 | 101.4 | 147.1 | 71.48 | 198.1 | — | — | — |
+| sc__detff_celement_balanced_1 | 106.6 | 153.2 | 69.73 | 190.1 | — | — | — |
 | sc__detff_monitor_1 | 586.5 | 1482 | — | — | — | — | — |
 | sc__detff_monitor_2 | 637.5 | 1500 | — | — | — | — | — |
 
@@ -85,11 +85,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sc__detff_proposed_2 | 52.73 | 61.72 | — | — | 33.98 | 48.83 | 48.44 |
 | sc__detff_blair_1 | 1.953 | 6.25 | 0 | 16.02 | 0.3906 | 7.031 | 3.906 |
 | sc__detff_pedram_1 | 75.78 | 90.62 | 66.8 | 129.3 | 58.98 | 86.72 | 68.75 |
-| sc__detff_khan_1 | 44.14 | 46.48 | 40.23 | — | — | — | — |
-| sc__detff_celement_1 | 255.9 | 344.9 | 205.1 | — | — | — | — |
-| sc__detff_nand_1 | 103.1 | 133.2 | 83.59 | — | — | — | — |
-| sc__detff_nand_balanced_1 | 113.7 | 94.53 | 98.83 | — | — | — | — |
-| sc__detff_celement_balanced_1 | 285.2 | 392.6 | 227.3 | — | — | — | — |
+| sc__detff_khan_1 | 44.14 | 46.48 | 40.23 | 65.62 | — | — | — |
+| sc__detff_celement_1 | 255.9 | 344.9 | 205.1 | 447.7 | — | — | — |
+| sc__detff_nand_1 | 103.1 | 133.2 | 83.59 | 160.2 | — | — | — |
+| sc__detff_nand_balanced_1 | 113.7 | 94.53 | 98.83 | 217.2 | — | — | — |
+| sc__detff_celement_balanced_1 | 285.2 | 392.6 | 227.3 | 490.6 | — | — | — |
 | sc__detff_monitor_1 | 579.5 | 920.5 | — | — | — | — | — |
 | sc__detff_monitor_2 | 564.5 | 896.8 | — | — | — | — | — |
 
@@ -112,11 +112,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sc__detff_proposed_2 | 184.8 | 510.7 | — | — | 137 | 183.1 | 606.4 |
 | sc__detff_blair_1 | 128.4 | 170.4 | 109.1 | 178.3 | 109.8 | 134.6 | 131.8 |
 | sc__detff_pedram_1 | 106.7 | 148.4 | 95.72 | 162.5 | 90.9 | 127 | 118.1 |
-| sc__detff_khan_1 | 120.8 | 172.8 | 101.2 | — | — | — | — |
-| sc__detff_celement_1 | 125.7 | 199.6 | 92.62 | — | — | — | — |
-| sc__detff_nand_1 | 162.5 | 244.4 | 129.8 | — | — | — | — |
-| sc__detff_nand_balanced_1 | 166.3 | 253.7 | 121.9 | — | — | — | — |
-| sc__detff_celement_balanced_1 | 148 | 229.2 | 107.4 | — | — | — | — |
+| sc__detff_khan_1 | 120.8 | 172.8 | 101.2 | 171.8 | — | — | — |
+| sc__detff_celement_1 | 125.7 | 199.6 | 92.62 | 213.4 | — | — | — |
+| sc__detff_nand_1 | 162.5 | 244.4 | 129.8 | 232.3 | — | — | — |
+| sc__detff_nand_balanced_1 | 166.3 | 253.7 | 121.9 | 264 | — | — | — |
+| sc__detff_celement_balanced_1 | 148 | 229.2 | 107.4 | 272.2 | — | — | — |
 | sc__detff_monitor_1 | 179.3 | 503.2 | — | — | — | — | — |
 | sc__detff_monitor_2 | 181.5 | 455.7 | — | — | — | — | — |
 
@@ -139,11 +139,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sc__detff_proposed_2 | 74.06 | 59.93 | — | — | 103 | 69.52 | 87.77 |
 | sc__detff_blair_1 | 84.84 | 68.27 | 97.53 | 66.53 | 102.7 | 83.62 | 85.92 |
 | sc__detff_pedram_1 | 472.4 | 258.9 | 739.2 | 255.5 | 734.4 | 477.6 | 460.6 |
-| sc__detff_khan_1 | 73.13 | 58.93 | 83.87 | — | — | — | — |
-| sc__detff_celement_1 | 77.35 | 61.77 | 88.97 | — | — | — | — |
-| sc__detff_nand_1 | 86.75 | 69.44 | 100 | — | — | — | — |
-| sc__detff_nand_balanced_1 | 104.8 | 84.07 | 119.3 | — | — | — | — |
-| sc__detff_celement_balanced_1 | 92.32 | 74.35 | 104.9 | — | — | — | — |
+| sc__detff_khan_1 | 73.13 | 58.93 | 83.87 | 57.24 | — | — | — |
+| sc__detff_celement_1 | 77.35 | 61.77 | 88.97 | 60.05 | — | — | — |
+| sc__detff_nand_1 | 86.75 | 69.44 | 100 | 67.28 | — | — | — |
+| sc__detff_nand_balanced_1 | 104.8 | 84.07 | 119.3 | 81.56 | — | — | — |
+| sc__detff_celement_balanced_1 | 92.32 | 74.35 | 104.9 | 72.02 | — | — | — |
 | sc__detff_monitor_1 | 193.1 | 155.5 | — | — | — | — | — |
 | sc__detff_monitor_2 | 188.8 | 152.1 | — | — | — | — | — |
 
@@ -166,11 +166,11 @@ Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and 
 | sc__detff_proposed_2 | 0.9703 | 4.956 | — | — | 269.2 | 14.93 | 5.967 |
 | sc__detff_blair_1 | 1.174 | 6.702 | 0.3155 | 0.04953 | 358.7 | 0.1772 | 7.52 |
 | sc__detff_pedram_1 | 1.174e+05 | 6.019e+04 | 1.896e+05 | 5.989e+04 | 1.883e+05 | 1.185e+05 | 1.143e+05 |
-| sc__detff_khan_1 | 1.543 | 8.697 | 0.4902 | — | — | — | — |
-| sc__detff_celement_1 | 0.7342 | 4.296 | 0.2136 | — | — | — | — |
-| sc__detff_nand_1 | 1.085 | 6.42 | 0.2887 | — | — | — | — |
-| sc__detff_nand_balanced_1 | 1.091 | 6.432 | 0.2963 | — | — | — | — |
-| sc__detff_celement_balanced_1 | 0.7407 | 4.308 | 0.2212 | — | — | — | — |
+| sc__detff_khan_1 | 1.543 | 8.697 | 0.4902 | 0.327 | — | — | — |
+| sc__detff_celement_1 | 0.7342 | 4.296 | 0.2136 | 0.04584 | — | — | — |
+| sc__detff_nand_1 | 1.085 | 6.42 | 0.2887 | 0.05016 | — | — | — |
+| sc__detff_nand_balanced_1 | 1.091 | 6.432 | 0.2963 | 0.0553 | — | — | — |
+| sc__detff_celement_balanced_1 | 0.7407 | 4.308 | 0.2212 | 0.05096 | — | — | — |
 | sc__detff_monitor_1 | 1.358 | 7.533 | — | — | — | — | — |
 | sc__detff_monitor_2 | 1.58 | 8.762 | — | — | — | — | — |
 
