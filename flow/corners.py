@@ -67,11 +67,25 @@ def stream(cmd, prefix):
     return p.wait()
 
 
-def read_failures():
-    if not os.path.exists(FAILURES):
+def read_rows(path):
+    if not os.path.exists(path):
         return []
-    with open(FAILURES) as f:
+    with open(path) as f:
         return list(csv.DictReader(f))
+
+
+def write_rows(path, fields, rows, then):
+    """Write rows sorted by corner (in ALL's order), then by the column `then`; atomically."""
+    rows = sorted(rows, key=lambda r: (ALL.index(r["corner"]), r[then]))
+    with open(path + ".tmp", "w", newline="") as f:
+        w = csv.DictWriter(f, fields)
+        w.writeheader()
+        w.writerows(rows)
+    os.replace(path + ".tmp", path)
+
+
+def read_failures():
+    return read_rows(FAILURES)
 
 
 def record_failure(corner, cell, bad):
@@ -82,28 +96,15 @@ def record_failure(corner, cell, bad):
         rows.append(dict(corner=corner, cell=cell, failed_rows=len(bad),
                          first_failure=f"{r['q']} {r['pin']} {r['edge']} {r['dir']} slew {r['slew']}: "
                                        f"{r['note']}".replace("\n", " ")))
-    rows.sort(key=lambda r: (ALL.index(r["corner"]), r["cell"]))
-    with open(FAILURES + ".tmp", "w", newline="") as f:
-        w = csv.DictWriter(f, FAILURE_FIELDS)
-        w.writeheader()
-        w.writerows(rows)
-    os.replace(FAILURES + ".tmp", FAILURES)
+    write_rows(FAILURES, FAILURE_FIELDS, rows, "cell")
 
 
 def record_time(corner, stage, ncells, jobs, secs):
     """Append one row per run: a corner is often run in groups of cells, and the report sums
     a corner's rows."""
-    rows = []
-    if os.path.exists(TIMES):
-        with open(TIMES) as f:
-            rows = list(csv.DictReader(f))
-    rows.append(dict(corner=corner, stage=stage, cells=ncells, jobs=jobs, seconds="%.0f" % secs))
-    rows.sort(key=lambda r: (ALL.index(r["corner"]), r["stage"]))
-    with open(TIMES + ".tmp", "w", newline="") as f:
-        w = csv.DictWriter(f, ["corner", "stage", "cells", "jobs", "seconds"])
-        w.writeheader()
-        w.writerows(rows)
-    os.replace(TIMES + ".tmp", TIMES)
+    rows = read_rows(TIMES) + [dict(corner=corner, stage=stage, cells=ncells, jobs=jobs,
+                                    seconds="%.0f" % secs)]
+    write_rows(TIMES, ["corner", "stage", "cells", "jobs", "seconds"], rows, "stage")
 
 
 def csv_path(cell, corner):
@@ -226,13 +227,11 @@ def compare_summary(corner):
 def write_report():
     cells = detffs()
     times = {}      # (corner, stage) -> [seconds, cells, set of -j values], summed over runs
-    if os.path.exists(TIMES):
-        with open(TIMES) as f:
-            for r in csv.DictReader(f):
-                t = times.setdefault((r["corner"], r["stage"]), [0, 0, set()])
-                t[0] += int(r["seconds"])
-                t[1] += int(r["cells"])
-                t[2].add(r["jobs"])
+    for r in read_rows(TIMES):
+        t = times.setdefault((r["corner"], r["stage"]), [0, 0, set()])
+        t[0] += int(r["seconds"])
+        t[1] += int(r["cells"])
+        t[2].add(r["jobs"])
     L = ["# DETFF Liberty and comparison at every corner (`make corners`)", "",
          "Written by `flow/corners.py` from the committed `cells/*/char_<corner>.csv` and "
          "`reports/corners/compare_<corner>.csv`. Corners are named as the kit's sky130_fd_sc_hd "
